@@ -1,0 +1,27 @@
+# singlewell-ringpll: netlists, benches, plots and tests.
+#   make        netlists of every leaf cell, then the typical-corner lock run and its plot
+#   make test   the project's own tests, then `signoff run signoff/ringpll.toml`
+
+SHELL   := /bin/bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+# xschem needs a writable ~/.xschem; CI runs with an empty HOME.
+XHOME   := $(CURDIR)/build/xschem_home
+NETDIR  := build/netlist
+CELLS   := ldo replica_bias delay_cell buf_d2s div2_tspc div_count pfd cp loop_filter
+NETLISTS := $(CELLS:%=$(NETDIR)/%.spice)
+
+.PHONY: all netlists test lock-run plots clean
+all: netlists lock-run plots
+
+netlists: $(NETLISTS)
+
+# One leaf a netlist; the schematic's top is written as a .subckt so the levels above can call it.
+$(NETDIR)/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(NETDIR) $(XHOME)/.xschem
+	cd xschem && HOME=$(XHOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/$(NETDIR) $*.sch
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build
