@@ -11,7 +11,7 @@ NETDIR  := build/netlist
 CELLS   := ldo replica_bias delay_cell buf_d2s div2_tspc div_count pfd cp loop_filter
 NETLISTS := $(CELLS:%=$(NETDIR)/%.spice)
 
-.PHONY: all netlists test lock-run plots clean
+.PHONY: all netlists test lock-run ring-run plots clean
 all: netlists lock-run plots
 
 netlists: $(NETLISTS)
@@ -25,3 +25,22 @@ $(NETDIR)/%.spice: xschem/%.sch xschem/%.sym
 
 clean:
 	rm -rf build
+
+# The typical-corner lock run (the loop bench at tt) and the plots made from named runs.
+LOOP_RUN := build/signoff/ringpll.sim.loop/spec/loop/tt
+RING_RUN := build/signoff/ringpll.sim.ring/spec/ring/tt
+lock-run: netlists
+	signoff sim signoff/ringpll.toml loop --corner tt
+
+plots:
+	python3 docs/plots/lock_transient.py $(LOOP_RUN)
+	python3 docs/plots/tuning_curves.py $(RING_RUN)/run.log
+
+ring-run: netlists
+	signoff sim signoff/ringpll.toml ring --corner tt
+
+# The project's own tests, then the sign-off. Its last line is the verdict: only SIGNOFF PASS is
+# signed off; SIGNOFF OPEN means all that failed is on signoff/pending.
+test: netlists
+	python3 -m pytest -q tests
+	signoff run signoff/ringpll.toml

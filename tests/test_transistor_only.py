@@ -1,0 +1,70 @@
+"""Every leaf cell and every hand-written level above them is transistors: no behavioural source.
+
+Allowed in a leaf: kit devices (X... sky130_fd_pr__*), capacitors marked as wire-load estimates, and
+nothing else. Allowed in the levels above: subcircuit calls and 0 V sources that split the supply
+current for the power figure.
+"""
+import glob
+import os
+import re
+
+import pytest
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+CELLS = ["ldo", "replica_bias", "delay_cell", "buf_d2s", "div2_tspc", "div_count", "pfd", "cp",
+         "loop_filter"]
+LEVELS = ["ring", "vco", "pll_analog"]
+
+
+def logical_lines(path):
+    lines = []
+    for raw in open(path):
+        raw = raw.rstrip("\n")
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    return [ln.strip() for ln in lines if ln.strip() and not ln.strip().startswith("*")]
+
+
+def elements(path):
+    return [ln for ln in logical_lines(path) if not ln.startswith(".")]
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_leaf_is_transistors(cell):
+    path = os.path.join(ROOT, "build", "netlist", f"{cell}.spice")
+    assert os.path.exists(path), f"no netlist of {cell}: run `make netlists`"
+    for ln in elements(path):
+        kind = ln[0].lower()
+        if kind == "x":
+            assert re.search(r"\bsky130_fd_pr__\w+", ln), f"{cell}: not a kit device: {ln}"
+        elif kind == "c":
+            pass  # wire-load estimates, marked in the schematic
+        else:
+            pytest.fail(f"{cell}: element that is not a kit device: {ln}")
+
+
+@pytest.mark.parametrize("level", LEVELS)
+def test_level_calls_cells_only(level):
+    path = os.path.join(ROOT, "spice", f"{level}.spice")
+    for ln in elements(path):
+        kind = ln[0].lower()
+        if kind == "x":
+            continue
+        if kind == "v":
+            # a 0 V source that measures a block's supply current
+            assert re.match(r"^\S+\s+\S+\s+\S+\s+0\s*$", ln), f"{level}: not a 0 V ammeter: {ln}"
+            continue
+        if kind == "c":
+            continue  # wire-load estimates
+        pytest.fail(f"{level}: element that is not a subcircuit call: {ln}")
+
+
+def test_the_transistor_levels_hold_every_cell():
+    text = "".join(open(p).read() for p in glob.glob(os.path.join(ROOT, "spice", "*.spice")))
+    for cell in CELLS:
+        if cell == "delay_cell":
+            assert re.search(r"\bdelay_cell\b", text)
+        else:
+            assert re.search(rf"\b{cell}\b", text), f"{cell} is not used above the leaves"

@@ -1,0 +1,39 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -20 80 -20 {}
+L 4 -80 100 80 100 {}
+L 4 -80 -20 -80 100 {}
+L 4 80 -20 80 100 {}
+T {@symname} -60 -40 0 0 0.3 0.3 {}
+T {@name} -60 105 0 0 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
+L 7 -100 0 -80 0 {}
+T {VDD} -75 -6 0 0 0.15 0.15 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=VSS dir=inout}
+L 7 -100 20 -80 20 {}
+T {VSS} -75 14 0 0 0.15 0.15 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=REF dir=in}
+L 7 -100 40 -80 40 {}
+T {REF} -75 34 0 0 0.15 0.15 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=FB dir=in}
+L 7 -100 60 -80 60 {}
+T {FB} -75 54 0 0 0.15 0.15 {}
+B 5 97.5 -2.5 102.5 2.5 {name=UP dir=out}
+L 7 80 0 100 0 {}
+T {UP} 75 -6 0 1 0.15 0.15 {}
+B 5 97.5 17.5 102.5 22.5 {name=UPB dir=out}
+L 7 80 20 100 20 {}
+T {UPB} 75 14 0 1 0.15 0.15 {}
+B 5 97.5 37.5 102.5 42.5 {name=DN dir=out}
+L 7 80 40 100 40 {}
+T {DN} 75 34 0 1 0.15 0.15 {}
+B 5 97.5 57.5 102.5 62.5 {name=DNB dir=out}
+L 7 80 60 100 60 {}
+T {DNB} 75 54 0 1 0.15 0.15 {}
