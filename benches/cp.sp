@@ -46,6 +46,10 @@ Vfb_ fb 0 PWL(
 + 275.0750n 0  285.1750n 0  285.2250n {vdd}  295.1750n {vdd}  295.2250n 0  305.1750n 0  305.2250n {vdd}  315.1750n {vdd}
 + 315.2250n 0 )
 xpfd vddb 0 ref fb upb_ upbb_ dnb_ dnbb_ pfd
+* the detector's reset state for the operating point (both flip-flops cleared, clock low), so that
+* the first cycles do not start from a metastable latch
+.nodeset v(xpfd.a1)={vdd} v(xpfd.a2)={vdd} v(xpfd.a3)={vdd} v(xpfd.a4)=0 v(xpfd.qa_i)=0 v(xpfd.qab_i)={vdd}
+.nodeset v(xpfd.b1)={vdd} v(xpfd.b2)={vdd} v(xpfd.b3)={vdd} v(xpfd.b4)=0 v(xpfd.qb_i)=0 v(xpfd.qbb_i)={vdd}
 xb vddb 0 vring vref upb_ upbb_ dnb_ dnbb_ hi hi hi lo lo hi hi hi lo wellb c1b cp
 VWB wellb 0 {vring}
 xlfb wellb c1b vring loop_filter
@@ -153,7 +157,7 @@ let idd_pump = op1.idd_pump
 echo "idd_pump_ua = $&idd_pump"
 
 * transient: detector + pump (0 to 325 ns), then the presets to 24 us
-tran 10p 325n 0 20p
+tran 10p 325n
 let ib = i(vwb)
 * a transient that stopped early prints no charge figures (the rows then fail as missing)
 let tlast = time[length(time)-1]
@@ -189,9 +193,10 @@ let kpd10 = (q_m10 - q_p10)/(20e-12*icp_ua*1e-6)*100
 let kpd200 = (q_m200 - q_p200)/(400e-12*icp_ua*1e-6)*100
 echo "gain_10ps_pct = $&kpd10"
 echo "gain_200ps_pct = $&kpd200"
-* reset pulse: UP's width in the second zero-offset cycle (UP and DN overlap there)
-meas tran reset_w trig v(upb_) val=0.9 td=182n rise=1 targ v(upb_) val=0.9 td=182n fall=1
-meas tran dn_w trig v(dnb_) val=0.9 td=182n rise=1 targ v(dnb_) val=0.9 td=182n fall=1
+* reset pulse: UP's width at VDD/2 in the second zero-offset cycle (UP and DN overlap there)
+let vhalf = 0.5*v(vddb)[0]
+meas tran reset_w trig v(upb_) val=$&vhalf td=182n rise=1 targ v(upb_) val=$&vhalf td=182n fall=1
+meas tran dn_w trig v(dnb_) val=$&vhalf td=182n rise=1 targ v(dnb_) val=$&vhalf td=182n fall=1
 let reset_ps = reset_w*1e12
 let dn_ps = dn_w*1e12
 echo "reset_ps = $&reset_ps"
@@ -202,7 +207,7 @@ echo "idd_pfd_pump_ua = $&idd_pfd_pump"
 
 * presets: taps with WELL and C1TOP on the filter, at the end of each 8 us step, and the time to come
 * within 1 mV of the final value after each change (the sequencer's settling budget)
-tran 10n 24u 0 20n
+tran 20n 24u 0 100n
 meas tran pre_mid find v(wellc) at=7.9u
 meas tran pre_mid_c1 find v(c1c) at=7.9u
 meas tran pre_low find v(wellc) at=15.9u

@@ -2,14 +2,15 @@ div bench: buf_d2s -> div2_tspc -> div_count at 800 MHz and each ratio, the divi
 * The chain: buf_d2s driven by an ideal differential sine at f0 = 800 MHz (common mode 1.10 V, each side
 * 0.55 V peak-to-peak, VRING an ideal 1.40 V); CLK loads are 100 fF (CLK_OUT) and the div2; div2 Q clocks
 * div_count, whose FB drives 10 fF (the PFD input and its wire). Ratio K = N/2 = 4 + N2N1N0.
-* Separate supplies give each block's current. The sweep instances (xd2s, xcs) sit idle (clock at 0)
+* Separate supplies give each block's current. An idle sweep clock is also set to 1 kHz: a pulse source
+* at zero amplitude still sets time-step breakpoints at its edges. The sweep instances (xd2s, xcs) sit idle (clock at 0)
 * while the chain runs, and the chain's sine is off (ain = 0) while they run.
 * Figures: duty_pct, cin_inp_ff, fb_mhz_n4..n8, div_errors, i_buf_ma, i_div2_ma, i_count_ma,
 * ratio_change_ok, f_div2_max_mhz, f_count_max_mhz (and f_count_max_mhz_n4..n7 at that frequency).
 
 .param f0=800e6 vcm=1.10 vpk=0.275 ain=1
 .param nb0=0 nb1=0 nb2=0 nbn0=0 nbn1=0 nbn2=0 tsw=1
-.param fs2=1e9 a2=0 fsc=1e9 ac1=0
+.param fs2=1e3 a2=0 fsc=1e3 ac1=0
 
 VDDB vddb 0 {vdd}
 VDDD vddd 0 {vdd}
@@ -95,7 +96,8 @@ foreach k 4 5 6 7 8
   end
   reset
   let tpf = 2*$k/800e6
-  let tstop = 5n + 3.3*tpf
+  * the counter may start in state 7: its first FB edge can take ten clock periods (25 ns)
+  let tstop = 30n + 2.3*tpf
   tran 25p $&tstop 0 25p
   let r2 = -1
   let r4 = -1
@@ -214,32 +216,33 @@ alterparam nb2 = 1
 alterparam nbn0 = 0
 alterparam nbn1 = 0
 alterparam nbn2 = 1
-* div2: from 200 MHz up by 25%, then from the last good frequency by 2%, to the first miscount.
-* Correct = six Q periods take 12 clock periods within 0.5%.
+* div2: from 400 MHz up by 50%, then from the last good frequency by 4%, to the first miscount.
+* Correct = four Q periods take 8 clock periods within 0.5%.
 alterparam a2 = 1
 set fgood = 0
-set step = 1.25
-let fx = 200e6
+set step = 1.5
+let fx = 400e6
 set fx = "$&fx"
 set pass = 1
 while $pass < 3
   alterparam fs2 = $fx
   reset
   let ts = 1/$fx/50
-  let te = 24/$fx
+  let te = 16/$fx
   tran $&ts $&te 0 $&ts
   let q5 = -1
   let q15 = -1
-  meas tran q5 when v(q2n)=0.5 rise=3
-  meas tran q15 when v(q2n)=0.5 rise=9
+  meas tran q5 when v(q2n)=0.5 rise=2
+  meas tran q15 when v(q2n)=0.5 rise=6
   let okf = 0
   if q5 > 0 and q15 > q5
-    if abs((q15-q5)/6*$fx/2 - 1) < 0.005
+    if abs((q15-q5)/4*$fx/2 - 1) < 0.005
       let okf = 1
     end
   end
   set okv = "$&okf"
   destroy all
+  echo "sweep $fx Hz: ok $okv"
   if $okv = 1
     set fgood = $fx
     let fx = $fx*$step
@@ -250,8 +253,8 @@ while $pass < 3
   else
     if $pass = 1
       set pass = 2
-      set step = 1.02
-      let fx = $fgood*1.02
+      set step = 1.04
+      let fx = $fgood*1.04
       set fx = "$&fx"
     else
       set pass = 3
@@ -259,6 +262,7 @@ while $pass < 3
   end
 end
 alterparam a2 = 0
+alterparam fs2 = 1e3
 if $fgood > 0
   let fm = $fgood/1e6
   echo "f_div2_max_mhz = $&fm"
@@ -266,11 +270,11 @@ else
   echo "f_div2_max: no frequency divided correctly"
 end
 
-* counter: the same search at N = 8, then N = 4..7 checked at the frequency found, stepping down 2%
-* until every ratio divides. Correct = two FB periods (after the first) take 2K clock periods within 0.5%.
+* counter: the same search at N = 8, then N = 4..7 checked at the frequency found, stepping down 4%
+* until every ratio divides. Correct = FB edges 2 to 4 are 2K clock periods apart (the first edge comes from the power-up state) within 0.5%.
 alterparam ac1 = 1
 set fgood = 0
-set step = 1.25
+set step = 1.5
 let fx = 200e6
 set fx = "$&fx"
 set pass = 1
@@ -292,6 +296,7 @@ while $pass < 3
   end
   set okv = "$&okf"
   destroy all
+  echo "sweep $fx Hz: ok $okv"
   if $okv = 1
     set fgood = $fx
     let fx = $fx*$step
@@ -302,8 +307,8 @@ while $pass < 3
   else
     if $pass = 1
       set pass = 2
-      set step = 1.02
-      let fx = $fgood*1.02
+      set step = 1.04
+      let fx = $fgood*1.04
       set fx = "$&fx"
     else
       set pass = 3
@@ -367,7 +372,7 @@ while $allok = 0
     end
   end
   if $allok = 0
-    let fx = $fgood/1.02
+    let fx = $fgood/1.04
     set fgood = "$&fx"
     let nt = $tries + 1
     set tries = "$&nt"

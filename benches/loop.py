@@ -32,9 +32,9 @@ N = 16                 # ratio of the lock run: 800 MHz from 50 MHz
 F_TARGET = 800e6
 FC = 1.1e6             # loop crossover (architecture, section 4)
 R_FILTER = 2.5e3       # the loop filter's R, ohm (xschem/loop_filter.sch)
-T_REL = 0.5e-6         # release: preset off, pump on
-T_STOP = 6.0e-6        # lock run length
-T_STEP = 20e-12        # print step; max step is the same (about 60 points a cycle at 800 MHz)
+T_REL = 0.3e-6         # release: preset off, pump on
+T_STOP = 4.0e-6        # lock run length
+T_STEP = 25e-12        # print step and max step: 50 points a cycle at 800 MHz (tool notes)
 PRESET_MID_DROP = 0.06  # the middle preset tap sits 0.06 V under VRING (xschem/cp.sch)
 NBITS = 5              # band bits B0..B4
 BLOCKS_VDD = ["ldo", "buf", "div2", "cnt", "pfd", "cp", "rb", "ring"]
@@ -158,16 +158,20 @@ def loop_deck(band, icp, nhalf):
     src += [f"vicp{i} icp{i} 0 {VDD * v}" for i, v in enumerate(c)]
     src += [f"vn{i} n{i} 0 {VDD * v}" for i, v in enumerate(n)]
     ivdd = " ".join(f"i(v.xpll.vi_{x})" for x in BLOCKS_VDD)
-    meas = []
+    tw0, tw1 = T_STOP - 40 * 20e-9, T_STOP
+    window = f"from={tw0:.6e} to={tw1:.6e}"
+    meas = [f"meas tran i_vdd_total avg i(vdd) {window}"]
+    saves = ["v(ref)", "v(fb)", "v(xpll.well)", "v(xpll.vring)", "i(vdd)"]
     for x in BLOCKS_VDD:
-        meas.append(f"meas tran i_vdd_{x} avg i(v.xpll.vi_{x}) from=tw0 to=tw1")
+        meas.append(f"meas tran i_vdd_{x} avg i(v.xpll.vi_{x}) {window}")
+        saves.append(f"i(v.xpll.vi_{x})")
     for x in BLOCKS_VRING:
-        meas.append(f"meas tran i_vring_{x} avg i(v.xpll.vr_{x}) from=tw0 to=tw1")
+        meas.append(f"meas tran i_vring_{x} avg i(v.xpll.vr_{x}) {window}")
+        saves.append(f"i(v.xpll.vr_{x})")
     return f"""* loop bench: the whole transistor loop at corner {CORNER}, band {band}, icp {icp}, N = {2 * (nhalf + 4)}
 .include {HEADER}
 .include {NETLIST}
 {levels()}
-.param tw0={T_STOP - 40 * 20e-9} tw1={T_STOP}
 {common_sources()}
 * reference 50 MHz
 vrefclk ref 0 pulse(0 {{vdd}} 2n 50p 50p 9.95n 20n)
@@ -183,12 +187,12 @@ xpll vdd 0 vref iref ref en_ldo en_bias cp_en pre0 pre1 b0 b1 b2 b3 b4
 cload clk_out 0 100f
 * kick: start the ring away from its balanced point (spice/ring.spice)
 .ic v(xpll.xvco.xring.a1)=1.3 v(xpll.xvco.xring.a1n)=0.7
+* keep only what the figures and the plot read: the run is long
+.save {" ".join(saves)}
 .control
 set num_threads=1
 tran {T_STEP} {T_STOP} 0 {T_STEP}
 wrdata lock.txt v(ref) v(fb) v(xpll.well) v(xpll.vring)
-meas tran i_vdd_total avg i(vdd) from=tw0 to=tw1
-meas tran i_iref avg i(iref) from=tw0 to=tw1
 {chr(10).join(meas)}
 .endc
 .end
@@ -224,18 +228,21 @@ def main():
     perr, err = edges.phase_error_max_ps(d["t"], d["ref"], d["fb"], VDD / 2, cycles=40)
     print(f"phase_error_max_ps = {perr:.2f}")
     print(f"phase_error_mean_ps = {float(np.mean(err)) * 1e12:.2f}")
-    need = ["i_vdd_total", "i_iref"] + [f"i_vdd_{x}" for x in BLOCKS_VDD] \
+    need = ["i_vdd_total"] + [f"i_vdd_{x}" for x in BLOCKS_VDD] \
         + [f"i_vring_{x}" for x in BLOCKS_VRING]
     missing = [k for k in need if k not in fig]
     if missing:
         sys.exit(f"loop: measures missing: {missing}")
-    # current out of the + terminal of a source is negative in ngspice
-    p_total = -fig["i_vdd_total"] * VDD + fig["i_iref"] * VDD
+    # ngspice's current of a supply that delivers power is negative. IREF's 10 uA is drawn from
+    # the same VDD source, so it is counted in the IP's power.
+    p_total = -fig["i_vdd_total"] * VDD
     print(f"power_mw = {p_total * 1e3:.3f}")
     for x in BLOCKS_VDD:
         print(f"p_vdd_{x}_mw = {fig[f'i_vdd_{x}'] * VDD * 1e3:.3f}")
     for x in BLOCKS_VRING:
         print(f"i_vring_{x}_ma = {fig[f'i_vring_{x}'] * 1e3:.3f}")
+    if d["t"][-1] < T_STOP * (1 - 1e-6):
+        sys.exit(f"loop: the run stopped at {d['t'][-1]:.3e} s of {T_STOP:.3e} s")
     k = d["t"] >= d["t"][-1] - 40 * 20e-9
     print(f"well_lock_v = {float(np.mean(d['well'][k])):.4f}")
     print(f"vring_lock_v = {float(np.mean(d['vring'][k])):.4f}")

@@ -15,7 +15,7 @@ T {P path (INP)} -40 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CCP model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=ap}
-T {72 fF: 15x the inverter input (with Miller), so the ring sees about 5 fF and the gate gets 0.9 of the swing} 60 18 0 0 0.15 0.15 {}
+T {72 fF: about 15x the inverter input with its Miller part, so the gate gets most of the swing and the ring sees 3.6 to 3.8 fF (div bench, cin_inp_ff)} 60 18 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 140 0 0 {name=RFP L=70 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 110 0 0 {name=l3 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 0 170 0 0 {name=l4 sig_type=std_logic lab=ap}
@@ -26,7 +26,7 @@ C {lab_pin.sym} 20 250 0 1 {name=l6 sig_type=std_logic lab=bp}
 C {lab_pin.sym} -20 280 0 0 {name=l7 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 20 310 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 280 0 1 {name=l9 sig_type=std_logic lab=VSS}
-T {self-biased inverter: 0.84/2.0 sets about 70 uA standing current and a gain of 5 at 800 MHz} 60 298 0 0 0.15 0.15 {}
+T {self-biased inverter: 0.84/2.0, a small standing current at its trip point (hand estimate 70 uA) with enough gain at 800 MHz to square the sine in two stages} 60 298 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 420 0 0 {name=M1PP L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 450 0 1 {name=l10 sig_type=std_logic lab=bp}
 C {lab_pin.sym} -20 420 0 0 {name=l11 sig_type=std_logic lab=ap}
@@ -59,7 +59,7 @@ C {lab_pin.sym} 20 1090 0 1 {name=l30 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} -20 1120 0 0 {name=l31 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 20 1150 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1120 0 1 {name=l33 sig_type=std_logic lab=VSS}
-T {driver: 3/7.5 gives about 60 ps edges into 100 fF plus the div2; P/N 2.5 for equal rise and fall} 60 1138 0 0 0.15 0.15 {}
+T {driver: 3/7.5 for fast edges into 100 fF plus the div2; P/N 2.5 for equal rise and fall (duty 49.7 to 50.3% over the corners run)} 60 1138 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1260 0 0 {name=M4PP L=0.15 W=7.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1290 0 1 {name=l34 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} -20 1260 0 0 {name=l35 sig_type=std_logic lab=dp}

@@ -155,18 +155,18 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1460 920 0 0 {name=RDA L=154 model=res_hig
 C {lab_pin.sym} 1460 890 0 0 {name=lp94 sig_type=std_logic lab=VRING}
 C {lab_pin.sym} 1460 950 0 0 {name=lp95 sig_type=std_logic lab=VTAP}
 C {lab_pin.sym} 1440 920 0 0 {name=lp96 sig_type=std_logic lab=VSS}
-T {divider, upper part (about 880 kOhm): VTAP = VLR + 0.12 (VRING - VLR)} 1400 970 0 0 0.18 0.18 {}
+T {divider, upper part (about 154 kOhm): VTAP = VLR + 0.12 (VRING - VLR)} 1400 970 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1880 920 0 0 {name=RDB L=21 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1880 890 0 0 {name=lp97 sig_type=std_logic lab=VTAP}
 C {lab_pin.sym} 1880 950 0 0 {name=lp98 sig_type=std_logic lab=VLR}
 C {lab_pin.sym} 1860 920 0 0 {name=lp99 sig_type=std_logic lab=VSS}
-T {divider, lower part (about 120 kOhm): VSW = 0.88 Vgs, the margin under the saturation edge (DR1); about 1 uA} 1820 970 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2300 920 0 0 {name=RF L=350 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {divider, lower part (about 21 kOhm): VSW = 0.88 Vgs, the margin under the saturation edge (DR1); about 5 uA} 1820 970 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2300 920 0 0 {name=RF L=250 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2300 890 0 0 {name=lp100 sig_type=std_logic lab=VTAP}
 C {lab_pin.sym} 2300 950 0 0 {name=lp101 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 2280 920 0 0 {name=lp102 sig_type=std_logic lab=VSS}
-T {swing-reference filter resistor, about 2 MOhm (DR13)} 2240 970 0 0 0.18 0.18 {}
+T {swing-reference filter resistor, xhigh_po, about 1.8 MOhm (DR13)} 2240 970 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1180 0 0 {name=CF model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 1150 0 0 {name=lp103 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 200 1210 0 0 {name=lp104 sig_type=std_logic lab=VRING}
-T {filter capacitor, about 10 pF to VRING (pole near 8 kHz with RF, DR13)} 140 1230 0 0 0.18 0.18 {}
+T {filter capacitor, about 10 pF to VRING; with RF and the ring load gates, a pole near 8 kHz (DR13)} 140 1230 0 0 0.18 0.18 {}

@@ -39,7 +39,7 @@ def main():
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, ax = plt.subplots(figsize=(5.2, 3.6), dpi=110)
+    fig, ax = plt.subplots(figsize=(5.2, 3.6), dpi=90)
     cmap = plt.get_cmap("viridis")
     nb = max(bands) + 1
     for b in sorted(bands):

@@ -22,3 +22,45 @@ drive the lvt PMOS switches (about 48 fF each) and UP and UPB the smaller NMOS s
 steering pairs switched at different times. 2.4 fC at 28.9 uA is an 83 ps static phase offset,
 against the lock row's 100 ps. Fix: two minimum inverters in the reset path and an 8 x 2/0.2 NMOS
 gate-load dummy on UP and on UPB in the pump, so both pairs see the same load.
+
+**Detector + pump transient stopped at ss, and the early cycles were wrong.** At ss 125 C the
+transient stopped with "timestep too small" at a REF or FB ramp (with a 10 or 20 ps step limit), and
+the printed charges of the cycles after it read 0 because a measure over a missing interval keeps
+no value. Before that, the first cycles carried a slow settling of the pump's bit gates (each bit's
+gate reaches VBN or VBP through a 0.42/0.15 pass switch onto about 1 pF, a few ns) from the
+operating point: the sink carried 41 uA instead of 24 uA at 5 ns. Fix: the REF and FB sources are
+plain PWL sources at {vdd} (no B-sources), no step limit, the first edge at 45 ns, and the deck stops
+without printing any charge figure when the transient ends early.
+
+**Detector gain 2.6x too high near zero offset (ss); open.** At ss 125 C the charge per cycle
+changed by 1.25 fC between -10 and +10 ps (62 uA against Icp = 24 uA), 1.6x over +-50 ps and
+1.07x over +-200 ps; tt 1.28x, ff 1.26x, ss -40 C 1.23x at +-10 ps. The detector's own outputs are
+linear (UP width minus DN width moves 1.06 ps per ps of offset), and splitting the pump's charge by
+switch puts the excess on the source side. Cause (partly shown): the source's common node PS follows
+the dummy through its closed switch, so every kick that the UP and UPB edges give the dummy reaches
+WELL as C(PS) x kick, and the kick depends on how close the UP and DN edges are; PS carries the
+drains of all 63 source units. Fix so far: the dummy capacitor from 2 to 8 pF, which halved the
+excess at ss (1.5x at +-10 ps, B-only run). Still to try: a smaller PS (fewer, narrower units),
+feedthrough cancellation on the dummy, and a separate bias line for the two OTA tails, which now
+share VBN with the sink's bit gates.
+
+**Static charge at zero offset up to 1.8 fC; open.** -0.29 fC at tt, -0.97 fC at ss, +0.74 fC at ff
+and -1.83 fC at ss -40 C (before the 8 pF dummy); at 24 to 35 uA that is a static phase offset of 10
+to 70 ps against the lock row's 100 ps. Cause: UP's pulse is 40 to 50 ps wider than DN's at every
+corner (DN's steering pair switches later, its lvt PMOS gates load DN more than the NMOS pair loads
+UP even with the gate-load dummy) and the switches' charge injection differs. Still to try:
+matched edges from the driver (size DN's driver for its load, not UP's) and half-size dummy switches
+on WELL.
+
+**Bench over its time budget at ff and ss -40 C; open.** 6.3 and 5.9 minutes against 5. Cause:
+three pump instances are solved through both transients, and the 24 us preset run had a 20 ns step
+limit. Tried: a 100 ns step limit on the preset run: tt and ss now 3.5 and 2.9 minutes, but ff
+still 5.6 and ss -40 C 6.2 minutes. Still to try: fewer instances in the transients, or the preset
+run in a deck of its own.
+
+**Detector metastable at the operating point; the 8 pF dummy then spoiled the first cycles at ff.**
+The operating point solved the detector's latches at a symmetric middle state (UPB 0.85 V at ff),
+so the transient began with the steering pairs half on and the dummy away from WELL; with 8 pF on
+the dummy it had not recovered by the first measured cycle, and at ff the charge at -200 ps read
+1.39 fC (below that at -50 ps). Fix: `.nodeset` of both flip-flops' cleared state in the bench
+(what the loop's reset gives).
