@@ -3,7 +3,7 @@ cp bench: pump currents against a held well, Icp*R, preset taps, and detector + 
 * from WELL and DN makes it SOURCE current into WELL. iup_* and idn_* are magnitudes (uA).
 * Offsets are t(FB edge) - t(REF edge): a positive offset means REF leads, so the net charge into WELL
 * (q_*_fc, fC per 20 ns cycle, positive = into WELL) is negative there.
-* icp = 28 = ICP5..ICP0 011100. VRING is an ideal 1.40 V source.
+* icp = 36 = ICP5..ICP0 100100 (72 uA at 2 uA a unit). VRING is an ideal 1.40 V source.
 
 .param vring=1.40
 VDDA vdda 0 {vdd}
@@ -11,7 +11,7 @@ VDDB vddb 0 {vdd}
 VDDC vddc 0 {vdd}
 VREF vref 0 {vref}
 VVR vring 0 {vring}
-* code 011100, logic levels from the supply
+* code 100100, logic levels from the supply
 Vhi hi 0 {vdd}
 Vlo lo 0 0
 
@@ -22,7 +22,7 @@ Bupa upa 0 V=v(vdda)*v(mup)
 Bupba upba 0 V=v(vdda)*(1-v(mup))
 Bdna dna 0 V=v(vdda)*v(mdn)
 Bdnba dnba 0 V=v(vdda)*(1-v(mdn))
-xa vdda 0 vring vref upa upba dna dnba hi hi hi lo lo hi hi hi lo wella c1a cp
+xa vdda 0 vring vref upa upba dna dnba hi hi hi lo lo hi lo lo hi wella c1a cp
 VWA wella 0 1.40
 xlfa wella c1a vring loop_filter
 
@@ -50,14 +50,14 @@ xpfd vddb 0 ref fb upb_ upbb_ dnb_ dnbb_ pfd
 * the first cycles do not start from a metastable latch
 .nodeset v(xpfd.a1)={vdd} v(xpfd.a2)={vdd} v(xpfd.a3)={vdd} v(xpfd.a4)=0 v(xpfd.qa_i)=0 v(xpfd.qab_i)={vdd}
 .nodeset v(xpfd.b1)={vdd} v(xpfd.b2)={vdd} v(xpfd.b3)={vdd} v(xpfd.b4)=0 v(xpfd.qb_i)=0 v(xpfd.qbb_i)={vdd}
-xb vddb 0 vring vref upb_ upbb_ dnb_ dnbb_ hi hi hi lo lo hi hi hi lo wellb c1b cp
+xb vddb 0 vring vref upb_ upbb_ dnb_ dnbb_ hi hi hi lo lo hi lo lo hi wellb c1b cp
 VWB wellb 0 {vring}
 xlfb wellb c1b vring loop_filter
 
-* ---- C: presets into the filter (WELL and C1TOP free), pump off (CP_EN = 0): middle, then low at 8 us, high at 16 us ----
-Vp0 p0c 0 PWL(0 0 8u 0 8.01u {vdd} 16u {vdd} 16.01u 0)
-Vp1 p1c 0 PWL(0 0 16u 0 16.01u {vdd})
-xc vddc 0 vring vref lo hi lo hi lo p0c p1c lo lo hi hi hi lo wellc c1c cp
+* ---- C: presets into the filter (WELL and C1TOP free), pump off (CP_EN = 0): middle, then low at 4 us, high at 8 us ----
+Vp0 p0c 0 PWL(0 0 4u 0 4.01u {vdd} 8u {vdd} 8.01u 0)
+Vp1 p1c 0 PWL(0 0 8u 0 8.01u {vdd})
+xc vddc 0 vring vref lo hi lo hi lo p0c p1c lo lo hi lo lo hi wellc c1c cp
 xlfc wellc c1c vring loop_filter
 
 * ---- the filter's resistor at this corner: 10 uA through a loop_filter's R ----
@@ -156,7 +156,7 @@ echo "icp_r_v = $&icp_r_v"
 let idd_pump = op1.idd_pump
 echo "idd_pump_ua = $&idd_pump"
 
-* transient: detector + pump (0 to 325 ns), then the presets to 24 us
+* transient: detector + pump (0 to 325 ns), then the presets to 12 us
 tran 10p 325n
 let ib = i(vwb)
 * a transient that stopped early prints no charge figures (the rows then fail as missing)
@@ -205,15 +205,15 @@ meas tran iddb avg i(vddb) from=182n to=202n
 let idd_pfd_pump = -iddb*1e6
 echo "idd_pfd_pump_ua = $&idd_pfd_pump"
 
-* presets: taps with WELL and C1TOP on the filter, at the end of each 8 us step, and the time to come
+* presets: taps with WELL and C1TOP on the filter, at the end of each 4 us step, and the time to come
 * within 1 mV of the final value after each change (the sequencer's settling budget)
-tran 20n 24u 0 100n
-meas tran pre_mid find v(wellc) at=7.9u
-meas tran pre_mid_c1 find v(c1c) at=7.9u
-meas tran pre_low find v(wellc) at=15.9u
-meas tran pre_low_c1 find v(c1c) at=15.9u
-meas tran pre_high find v(wellc) at=23.9u
-meas tran pre_high_c1 find v(c1c) at=23.9u
+tran 20n 12u 0 100n
+meas tran pre_mid find v(wellc) at=3.9u
+meas tran pre_mid_c1 find v(c1c) at=3.9u
+meas tran pre_low find v(wellc) at=7.9u
+meas tran pre_low_c1 find v(c1c) at=7.9u
+meas tran pre_high find v(wellc) at=11.9u
+meas tran pre_high_c1 find v(c1c) at=11.9u
 meas tran vr find v(vring) at=1u
 let pre_mid_ratio = pre_mid/vr
 let pre_low_ratio = pre_low/vr
@@ -229,13 +229,13 @@ echo "pre_mid_ratio = $&pre_mid_ratio"
 echo "pre_high_ratio = $&pre_high_ratio"
 let lvl_low = pre_low + 1e-3
 let lvl_high = pre_high - 1e-3
-meas tran t_low when v(c1c)=lvl_low fall=1 from=8u
-meas tran t_high when v(c1c)=lvl_high rise=1 from=16u
-let settle_low_us = (t_low - 8e-6)*1e6
-let settle_high_us = (t_high - 16e-6)*1e6
+meas tran t_low when v(c1c)=lvl_low fall=1 from=4u
+meas tran t_high when v(c1c)=lvl_high rise=1 from=8u
+let settle_low_us = (t_low - 4e-6)*1e6
+let settle_high_us = (t_high - 8e-6)*1e6
 echo "pre_low_settle_us = $&settle_low_us"
 echo "pre_high_settle_us = $&settle_high_us"
-meas tran ivr_pre avg i(vvr) from=15u to=15.9u
+meas tran ivr_pre avg i(vvr) from=7u to=7.9u
 let ivr_pre_ua = -ivr_pre*1e6
 echo "ivring_preset_ua = $&ivr_pre_ua"
 .endc

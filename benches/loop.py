@@ -9,7 +9,8 @@ this bench does what the sequencer will do, from its own measurements at this co
      whose frequency there is nearest 800 MHz (so the lock point sits near VRING - 0.06 V,
      inside VRING +- 0.1 V, design review DR10);
   2. gain: |Kvco| of that band from the well held 30 mV either side of the preset;
-  3. pump current: icp = round(2 pi N fc / (R |Kvco|)) with fc = 1.1 MHz (architecture, section 4);
+  3. pump current: icp = round(2 pi N fc / (R |Kvco| ICP_LSB)) with fc = 1.1 MHz (architecture,
+     section 4), R and ICP_LSB at their typical values (Icp R tracks over corners, DR5);
   4. the loop: every block in transistors, reset state (middle preset, pump off), release at
      T_REL, lock at N = 16; then phase_error_max_ps over the last 40 reference cycles and the
      power split by block (DR12) over the same window.
@@ -31,9 +32,10 @@ ROOT = os.getcwd()
 N = 16                 # ratio of the lock run: 800 MHz from 50 MHz
 F_TARGET = 800e6
 FC = 1.1e6             # loop crossover (architecture, section 4)
-R_FILTER = 2.5e3       # the loop filter's R, ohm (xschem/loop_filter.sch)
-T_REL = 0.3e-6         # release: preset off, pump on
-T_STOP = 4.0e-6        # lock run length
+R_FILTER = 3.3e3       # the loop filter's R at tt, ohm (xschem/loop_filter.sch)
+ICP_LSB = 2e-6         # pump current a code step (xschem/cp.sch)
+T_REL = 0.1e-6         # release: preset off, pump on
+T_STOP = 3.0e-6        # lock run length: the last 40 reference cycles start at 2.2 us
 T_STEP = 25e-12        # print step and max step: 50 points a cycle at 800 MHz (tool notes)
 PRESET_MID_DROP = 0.06  # the middle preset tap sits 0.06 V under VRING (xschem/cp.sch)
 NBITS = 5              # band bits B0..B4
@@ -77,7 +79,9 @@ def run_ngspice(name, text):
     if res.returncode != 0 or bad:
         sys.exit(f"loop: ngspice failed on {name} (see {log})")
     figures = {}
-    for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", res.stdout, re.M):
+    # `name = number` lines; a meas line goes on with its window (from= to=) after the number
+    for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)",
+                         res.stdout, re.M):
         figures[m.group(1)] = float(m.group(2))
     return figures
 
@@ -214,13 +218,14 @@ def main():
     kvco = (f_hi_well - f_lo_well) / 0.06
     if kvco >= 0:
         sys.exit(f"loop: band {band} has Kvco {kvco:.3g} Hz/V, not negative")
-    icp = round(2 * math.pi * N * FC / (R_FILTER * abs(kvco)) / 1e-6)
+    icp = round(2 * math.pi * N * FC / (R_FILTER * abs(kvco)) / ICP_LSB)
     icp = min(max(icp, 1), 63)
     print(f"band = {band}")
     print(f"f_band_mid_mhz = {f_mid / 1e6:.2f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"kappa_per_v = {abs(kvco) / f_mid:.3f}")
-    print(f"icp_ua = {icp}")
+    print(f"icp_code = {icp}")
+    print(f"icp_nominal_ua = {icp * ICP_LSB * 1e6:.0f}")
 
     # 4. the loop
     fig = run_ngspice("loop", loop_deck(band, icp, N // 2 - 4))
@@ -255,7 +260,7 @@ def main():
     fout = N / np.diff(f)
     well_at_r = np.interp(r, d["t"], d["well"])
     with open(os.path.join(RUNDIR, "lock.csv"), "w") as out:
-        out.write(f"# loop bench, corner {CORNER}, band {band}, icp {icp} uA, N {N}\n")
+        out.write(f"# loop bench, corner {CORNER}, band {band}, icp code {icp} ({icp * ICP_LSB * 1e6:.0f} uA nominal), N {N}\n")
         out.write("t_s,well_v,phase_error_s,fout_hz\n")
         for tk, wk, ek in zip(r, well_at_r, e):
             fk = float(np.interp(tk, tf, fout)) if len(tf) > 1 else float("nan")

@@ -383,8 +383,8 @@ C {lab_pin.sym} 1800 280 0 0 {name=l283 sig_type=std_logic lab=UP_N}
 C {lab_pin.sym} 1840 250 0 0 {name=l284 sig_type=std_logic lab=UP}
 C {lab_pin.sym} 1840 310 0 0 {name=l285 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1840 280 0 0 {name=l286 sig_type=std_logic lab=VSS}
-T {output 2/4 um: drives the pump's steering switches (about 30 fF)} 1860 298 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1820 420 0 0 {name=MPUP2 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {output 2/3.2 um: drives the pump's NMOS steering switch and its gate-load dummy. PMOS 3.2 um, not 4: a slower UP rise shortens the sink's window so that it equals the source's; the static charge at zero offset went from -5.3 fC (4 um) to within +-0.7 fC at the four corners (72 uA)} 1860 298 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 420 0 0 {name=MPUP2 L=0.15 W=3.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1800 420 0 0 {name=l287 sig_type=std_logic lab=UP_N}
 C {lab_pin.sym} 1840 390 0 0 {name=l288 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1840 450 0 0 {name=l289 sig_type=std_logic lab=UP}
@@ -436,7 +436,7 @@ C {lab_pin.sym} 2060 280 0 0 {name=l319 sig_type=std_logic lab=DN_N}
 C {lab_pin.sym} 2100 250 0 0 {name=l320 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 2100 310 0 0 {name=l321 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2100 280 0 0 {name=l322 sig_type=std_logic lab=VSS}
-T {output 2/4 um: drives the pump's steering switches (about 30 fF)} 2120 298 0 0 0.15 0.15 {}
+T {output 2/4 um: drives the pump's lvt PMOS steering switch (about 30 fF)} 2120 298 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2080 420 0 0 {name=MPDN2 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2060 420 0 0 {name=l323 sig_type=std_logic lab=DN_N}
 C {lab_pin.sym} 2100 390 0 0 {name=l324 sig_type=std_logic lab=VDD}

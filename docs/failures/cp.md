@@ -64,3 +64,64 @@ so the transient began with the steering pairs half on and the dummy away from W
 the dummy it had not recovered by the first measured cycle, and at ff the charge at -200 ps read
 1.39 fC (below that at -50 ps). Fix: `.nodeset` of both flip-flops' cleared state in the bench
 (what the loop's reset gives).
+
+# Failure notes: pump and filter resized to the measured ring gain (2 uA units, R = 3.3 kOhm)
+
+**The dummy latched low and the source stayed off at Icp = 75 uA (first tt run at 2 uA a unit).**
+After the DN-only DC sweep the detector transient began from a second operating point: the dummy
+near ground, VBP at the rail, the source off, and about -18 uA net into WELL in every cycle
+(q = -356 fC per cycle at zero offset); the DN-only source current read 0.5 nA. Cause: with UP off
+the sink pulls its whole current from the dummy, and the follower that holds the dummy can source at
+most its tail, a fixed 40 uA, less than the 75 uA sink; the dummy falls, the replica's OTA (which
+compares the replica's node with the dummy) turns the source off, and nothing brings the dummy back.
+The same state follows any long DN-only stretch of acquisition. Fix: the follower's tail is a base
+of 5 units (10 uA) plus one unit for each unit on in the pump (six bit devices sharing the sink's
+bit gates), so it can always carry the whole steered current.
+
+**Static charge -5.3 fC per cycle at zero offset (tt, 75 uA), -5.2 fC at ss.** UP's pulse was 43 ps
+wider than DN's at VDD/2 (the old 40 to 50 ps), and splitting WELL's current by switch at ss showed
+the sink taking 40.5 fC and the source giving 35.3 fC. Causes, found one at a time in a short
+detector-and-pump deck: (1) the dummy sat 9 to 20 mV below WELL (ss worst), and the source's common
+node PS, which follows the node its switch connects, steps by that offset at each steering edge:
+forcing the dummy to WELL moved the net charge at ss from -5.2 to +2.2 fC (about 0.3 fC per mV).
+The follower's lvt mirror (4/0.5) had an overdrive of about 0.4 V at 36 uA against VDD - WELL =
+0.31 V at ss, so its output device was in triode and the follower's gain gone. (2) The UP driver's
+PMOS (4 um) made UP's rise, and so the sink's window, the longer. Fixes: the follower's pair 16/1
+and lvt mirror 48/1 (dummy within -9 to +2 mV of WELL), then UP's output PMOS 3.2 um instead of 4
+(chosen from runs at 2.5, 3.4 and 4 um at all four corners: 3.4 um gave -0.8 to -1.3 fC, 2.5 um
++1.3 to +5.4 fC).
+
+**The low preset took 6 to 7 us to settle within 1 mV.** Cause: the 81 kOhm ladder's low tap has
+about 6.4 kOhm of source resistance, plus 1 kOhm of switch, into C1 + C2. Fix: ladder units of
+0.60 kOhm (2.85 x 4 um, 13.8 kOhm in all, 0.1 mA from VRING only while a preset is on), preset
+switches 4 x 4/0.15 and a 3 x 4/0.15 foot switch: 1.29 us for the low preset and 0.34 us for the
+high one at tt with the new filter; the bench's preset steps were shortened from 8 to 4 us.
+
+**Pump current 3.6 % above icp x VREF/(18 R)/10.** At tt Icp = 75.2 uA at icp = 36 against
+72.7 uA from 20.2 uA / 10; the bias mirror's reference side (the resistor copy at VREF, the NMOS
+reference at its own gate) and the pump's source and sink sit at other drain voltages. Not fixed:
+Icp*R still tracks over corners (the gain trim sets icp from the measured gain); noted so that the
+model takes Icp from this bench, not from the code.
+
+**Static charge still -0.56 fC (tt) and -0.94 fC (ss) at zero offset with 63 to 75 uA; open** (ff
+-0.13 fC, ss -40 C -0.41 fC). The short
+deck (the first cycles of zero offset) read -0.2 fC at tt for the 3.2 um UP driver; the bench's
+later zero-offset cycle reads -0.56 fC at tt and -0.94 fC at ss, against the 0.5 fC aim (13 and
+15 ps of static phase offset, against the lock row's 100 ps). Cause: what is left after the dummy fix
+is the edge-shape difference of the two steering pairs (the NMOS sink switch conducts only near the
+top of UP's swing, the lvt PMOS source switch near the middle of DNB's), which the driver sizes
+balance at one corner only. Still to try: a driver PMOS of about 3.0 um (the sink's window shorter
+by about 10 ps), or a steering pair whose switches both turn at mid-swing.
+
+**The DN-only DC state of the harsher check degrades at ss (14.6 % at 1.50 V); not a pulse state.**
+With DN alone held on in DC the follower must source the whole 63 uA sink current from its 73 uA
+tail, its pair is far out of balance, and the replica matches at a dummy tens of mV off WELL.
+Printed as before (`idn_dnonly_*`, `mismatch_dnonly_*`); the mismatch rows use the UP-and-DN state.
+
+**Bench time over 5 minutes at ff and ss -40 C: closed.** With the preset steps cut from 8 to 4 us
+(the presets now settle within 1.0 to 1.7 us) the bench ran in 216 s (tt), 241 s (ss), 264 s (ff)
+and 247 s (ss -40 C) on one core, while other work shared the machine.
+
+**Detector gain near zero offset, after the dummy fix (icp = 36): 118 % (tt), 107 % (ss), 142 %
+(ff), 113 % (ss -40 C) at +-10 ps; 106 to 113 % at +-200 ps.** The ss excess of the first cut
+(150 to 260 %) is gone at the new sizes (which change did it was not isolated); ff is now the worst. Open.
