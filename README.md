@@ -44,7 +44,7 @@ all the set-up and the work:
 - `make test`: the project's own tests (pytest: the edge-timing measure, and that every leaf and
   every level above is transistors) and then `signoff run signoff/ringpll.toml`, the sign-off.
 
-`.ci/run` installs what these use (`requirements.txt` through pip; make and rsync through apt where
+`.ci/run` installs what these use (`requirements.txt` through pip; make through apt where
 missing), checks the tools, prints the pending list and calls `make test`.
 
 The project needs the `signoff` tool: it judges every row of the specification from the project's
