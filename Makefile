@@ -11,8 +11,8 @@ NETDIR  := build/netlist
 CELLS   := ldo replica_bias delay_cell buf_d2s div2_tspc div_count pfd cp loop_filter
 NETLISTS := $(CELLS:%=$(NETDIR)/%.spice)
 
-.PHONY: all netlists test lock-run ring-run plots clean
-all: netlists lock-run plots
+.PHONY: all netlists test lock-run lock-plot ring-run clean
+all: netlists lock-run lock-plot
 
 netlists: $(NETLISTS)
 
@@ -26,18 +26,19 @@ $(NETDIR)/%.spice: xschem/%.sch xschem/%.sym
 clean:
 	rm -rf build
 
-# The typical-corner lock run (the loop bench at tt) and the plots made from named runs.
+# The typical-corner lock run (the loop bench at tt) and its plot; the ring's tuning curves at tt.
+# Each plot names the run folder it was made from.
 LOOP_RUN := build/signoff/ringpll.sim.loop/spec/loop/tt
-RING_RUN := build/signoff/ringpll.sim.ring/spec/ring/tt
+RING_RUN := build/signoff/ringpll.sim.ring/spec/ring/tt_temp_27
 lock-run: netlists
 	signoff sim signoff/ringpll.toml loop --corner tt
 
-plots:
-	python3 docs/plots/lock_transient.py $(LOOP_RUN)
-	python3 docs/plots/tuning_curves.py $(RING_RUN)/run.log
+lock-plot:
+	python3 docs/plots/lock_transient.py $(LOOP_RUN) docs/lock_tt.png
 
 ring-run: netlists
-	signoff sim signoff/ringpll.toml ring --corner tt
+	signoff sim signoff/ringpll.toml ring --corner tt --at temp=27
+	python3 docs/plots/tuning_curves.py $(RING_RUN)/run.log
 
 # The project's own tests, then the sign-off. Its last line is the verdict: only SIGNOFF PASS is
 # signed off; SIGNOFF OPEN means all that failed is on signoff/pending.
