@@ -17,7 +17,9 @@ plan added. Each rule names the case that it answers and the test that must show
   by the lowest ratio that the search or trim counts at, with 10% margin. That clock, not the 20 ns of
   FB in lock, is the period of the FB domain in the SDC, and the gate-level simulation drives FB at
   that rate with the routed delays. The figure is taken from the ring bench's nine-point run; until
-  the ring covers all nine points it is the highest frequency measured so far.
+  the ring covers all nine points it is the highest frequency measured so far: 1969 MHz (ff 125 °C,
+  top band, well at the bottom of its span; the sign-off run on commit 08022e5), so FB at N = 8 runs
+  at up to 246 MHz (4.1 ns) and the ÷2 output at up to 985 MHz (1.0 ns), against FB's 20 ns in lock.
 
 ## Start-up sequence
 
