@@ -37,7 +37,7 @@ lock-plot:
 	python3 docs/plots/lock_transient.py $(LOOP_RUN) docs/lock_tt.png
 
 ring-run: netlists
-	signoff sim signoff/ringpll.toml ring --corner tt --at temp=27
+	signoff sim signoff/ringpll.toml ring --corner tt
 	python3 docs/plots/tuning_curves.py $(RING_RUN)/run.log
 
 # The project's own tests, then the sign-off. Its last line is the verdict: only SIGNOFF PASS is
