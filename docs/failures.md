@@ -297,9 +297,10 @@ and 247 s (ss -40 C) on one core, while other work shared the machine.
 - **Loop bench: the run was cut at 4.08 µs of 6 µs.** The first whole-loop run (6 µs at a 20 ps
   step, every node saved) ran 0.53 s of CPU a ns and was stopped at 40 minutes; ngspice ends an
   interrupted `tran` and goes on with the control lines, so the waveform file looked whole. Fix:
-  `.save` of only the vectors the figures read, a 25 ps step (50 a cycle at 800 MHz, the tool notes),
-  release at 0.3 µs and a 4 µs run (0.35 s a ns); the bench now fails when the waveform ends before
-  the run's stop time.
+  `.save` of only the vectors the figures read, a 25 ps step (50 a cycle at 800 MHz, the tool notes;
+  0.35 s a ns alone on the machine), release at 0.1 µs and a 3 µs run; the bench now fails when the
+  waveform ends before the run's stop time. In the sign-off run, with the other benches beside it, a
+  corner still takes 25 to 39 minutes, so its time-out is 60 minutes against the plan's budget of 40.
 - **Loop bench: power measures missing.** The measure windows were `.param` names, which ngspice's
   control language does not evaluate (`from=tw0`); then the figure parser dropped `meas` lines that
   go on with `from= to=` after the number. Fix: numeric windows, and a parser that takes the first
