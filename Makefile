@@ -42,6 +42,14 @@ ring-run: netlists
 
 # The project's own tests, then the sign-off. Its last line is the verdict: only SIGNOFF PASS is
 # signed off; SIGNOFF OPEN means all that failed is on signoff/pending.
+# CI prints the CPU time of the whole `signoff run` beside its verdict (design review DR21: the budget
+# is 200 CPU-minutes, since CI may get 2 cores): bash's `times` gives the user and system time of the
+# shell's finished children, that is of signoff and every simulation it waited for (written to a
+# file first: `times` in a command substitution would report the subshell's own children).
 test: netlists
 	python3 -m pytest -q tests
-	signoff run signoff/ringpll.toml
+	@rc=0; signoff run signoff/ringpll.toml || rc=$$?; \
+	 mkdir -p build; times > build/signoff_times.txt; t=$$(tail -n 1 build/signoff_times.txt); \
+	 m=$$(echo "$$t" | awk '{n = 0; for (i = 1; i <= 2; i++) {split($$i, a, /[ms]/); n += a[1]*60 + a[2]} printf "%.1f", n/60}'); \
+	 echo "signoff run CPU time: $$m CPU-minutes (user + system: $$t; budget 200)"; \
+	 exit $$rc
