@@ -8,13 +8,20 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 # xschem needs a writable ~/.xschem; CI runs with an empty HOME.
 XHOME   := $(CURDIR)/build/xschem_home
 NETDIR  := build/netlist
-CELLS   := ldo replica_bias delay_cell buf_d2s div2_tspc div_count pfd cp loop_filter
+CELLS   := ldo replica_bias delay_cell buf_d2s div2_tspc div_count pfd cp loop_filter inbuf lock_window
 NETLISTS := $(CELLS:%=$(NETDIR)/%.spice)
 
-.PHONY: all netlists test lock-run lock-plot ring-run clean
-all: netlists lock-run lock-plot
+.PHONY: all netlists cosim logic test lock-run lock-plot ring-run clean
+all: netlists cosim lock-run lock-plot
 
 netlists: $(NETLISTS)
+
+# The control logic Verilated for ngspice's d_cosim (the transistor loop runs it), and its bench.
+cosim:
+	$(MAKE) -C rtl cosim
+
+logic:
+	python3 tb/run.py
 
 # One leaf a netlist; the schematic's top is written as a .subckt so the levels above can call it.
 $(NETDIR)/%.spice: xschem/%.sch xschem/%.sym
@@ -30,7 +37,7 @@ clean:
 # Each plot names the run folder it was made from.
 LOOP_RUN := build/signoff/ringpll.sim.loop/spec/loop/tt
 RING_RUN := build/signoff/ringpll.sim.ring/spec/ring/tt_temp_27
-lock-run: netlists
+lock-run: netlists cosim
 	signoff sim signoff/ringpll.toml loop --corner tt
 
 lock-plot:
@@ -46,7 +53,7 @@ ring-run: netlists
 # is 200 CPU-minutes, since CI may get 2 cores): bash's `times` gives the user and system time of the
 # shell's finished children, that is of signoff and every simulation it waited for (written to a
 # file first: `times` in a command substitution would report the subshell's own children).
-test: netlists
+test: netlists cosim
 	python3 -m pytest -q tests
 	@rc=0; signoff run signoff/ringpll.toml || rc=$$?; \
 	 mkdir -p build; times > build/signoff_times.txt; t=$$(tail -n 1 build/signoff_times.txt); \

@@ -1,51 +1,81 @@
-cp bench: pump currents against a held well, Icp*R, preset taps, and detector + pump charge per cycle
+cp bench: pump currents against a held well over the whole span at icp = 36 and 63, Icp at codes 1, 32 and 63, Icp*R, preset taps and their settling, and the charge a cycle of the detector and pump behind their input buffers
 * Signs, as used everywhere in this project: Kvco < 0, so UP (REF leads) makes the pump SINK current
 * from WELL and DN makes it SOURCE current into WELL. iup_* and idn_* are magnitudes (uA).
-* Offsets are t(FB edge) - t(REF edge): a positive offset means REF leads, so the net charge into WELL
-* (q_*_fc, fC per 20 ns cycle, positive = into WELL) is negative there.
-* icp = 36 = ICP5..ICP0 100100 (72 uA at 2 uA a unit). VRING is an ideal 1.40 V source.
+* Offsets are t(FB edge) - t(REF edge) at the pins: a positive offset means REF leads, so the net charge
+* into WELL (q_*_fc, fC per 20 ns cycle, positive = into WELL) is negative there.
+* The pump's unit is VREF/(120 R) (Ib = VREF/(12 R) into 10 units, 3.85 uA at tt), so Icp*R = icp x 10 mV.
+* The well span is VRING - 0.20 V to VRING + 0.15 V (the specification); it is swept for VRING = 1.40 V
+* and for VRING -2 % and +2 % (1.372 and 1.428 V, the regulator's limits), each side alone and both on,
+* at icp = 36 (100100) in 5 mV steps and at icp = 63 (the largest current, where the source's switch
+* drops most) in 12.5 mV steps.
+* Two pumps: A (forced UP and DN, held or free WELL: the DC rows, the codes and the presets) and B (behind
+* the detector: the charge a cycle). Run time: about 2.4 CPU-minutes at tt, two thirds of it the 290 ns
+* detector transient, whose 10 ps steps hold the charge figures (25 to 50 ps moved q_0ps by fC).
 
 .param vring=1.40
 VDDA vdda 0 {vdd}
 VDDB vddb 0 {vdd}
-VDDC vddc 0 {vdd}
 VREF vref 0 {vref}
 VVR vring 0 {vring}
-* code 100100, logic levels from the supply
+* code 100100 for pump B, logic levels from the supply
 Vhi hi 0 {vdd}
 Vlo lo 0 0
 
-* ---- A: the pump alone, WELL held by VWA (swept), UP and DN forced by mup and mdn (0 or 1) ----
+* ---- A: the pump with its filter. UP and DN forced by mup and mdn (0 or 1); its code from Vca0..Vca5
+* (100100 = 36 at the operating point); CP_EN from Vena; PRE0, PRE1 each a DC source (Vdp0, Vdp1: 11 = no
+* preset at the operating point) in series with a PWL source that is zero until 0.4 us (the preset
+* transient: middle until 0.4 us, low until 3.4 us, then high). WELL held by VWA through RWA (1 mOhm;
+* 1 TOhm leaves WELL free for the presets). ----
 Vmup mup 0 0
 Vmdn mdn 0 0
 Bupa upa 0 V=v(vdda)*v(mup)
 Bupba upba 0 V=v(vdda)*(1-v(mup))
 Bdna dna 0 V=v(vdda)*v(mdn)
 Bdnba dnba 0 V=v(vdda)*(1-v(mdn))
-xa vdda 0 vring vref upa upba dna dnba hi hi hi lo lo hi lo lo hi wella c1a cp
-VWA wella 0 1.40
+Vca0 ca0 0 0
+Vca1 ca1 0 0
+Vca2 ca2 0 {vdd}
+Vca3 ca3 0 0
+Vca4 ca4 0 0
+Vca5 ca5 0 {vdd}
+Vena ena 0 {vdd}
+Vdp0 p0d 0 {vdd}
+Vdp1 p1d 0 {vdd}
+Vp0 p0a p0d PWL(0 0 0.4u 0 0.41u {vdd} 3.4u {vdd} 3.41u 0)
+Vp1 p1a p1d PWL(0 0 3.4u 0 3.41u {vdd})
+xa vdda 0 vring vref upa upba dna dnba ena p0a p1a ca0 ca1 ca2 ca3 ca4 ca5 wella c1a cp
+RWA wella wellh 1m
+VWA wellh 0 1.40
 xlfa wella c1a vring loop_filter
 
-* ---- B: detector + pump, WELL held at VRING by VWB, REF and FB 50 MHz with offsets -200 -50 -10 0 10 50 200 ps, two cycles each, the first edge at 45 ns once the bias nodes have settled ----
-Vref_ ref 0 PWL(
-+ 0.0000n 0  44.9750n 0  45.0250n {vdd}  54.9750n {vdd}  55.0250n 0  64.9750n 0  65.0250n {vdd}  74.9750n {vdd}
-+ 75.0250n 0  84.9750n 0  85.0250n {vdd}  94.9750n {vdd}  95.0250n 0  104.9750n 0  105.0250n {vdd}  114.9750n {vdd}
-+ 115.0250n 0  124.9750n 0  125.0250n {vdd}  134.9750n {vdd}  135.0250n 0  144.9750n 0  145.0250n {vdd}  154.9750n {vdd}
-+ 155.0250n 0  164.9750n 0  165.0250n {vdd}  174.9750n {vdd}  175.0250n 0  184.9750n 0  185.0250n {vdd}  194.9750n {vdd}
-+ 195.0250n 0  204.9750n 0  205.0250n {vdd}  214.9750n {vdd}  215.0250n 0  224.9750n 0  225.0250n {vdd}  234.9750n {vdd}
-+ 235.0250n 0  244.9750n 0  245.0250n {vdd}  254.9750n {vdd}  255.0250n 0  264.9750n 0  265.0250n {vdd}  274.9750n {vdd}
-+ 275.0250n 0  284.9750n 0  285.0250n {vdd}  294.9750n {vdd}  295.0250n 0  304.9750n 0  305.0250n {vdd}  314.9750n {vdd}
-+ 315.0250n 0 )
-Vfb_ fb 0 PWL(
-+ 0.0000n 0  44.7750n 0  44.8250n {vdd}  54.7750n {vdd}  54.8250n 0  64.7750n 0  64.8250n {vdd}  74.7750n {vdd}
-+ 74.8250n 0  84.9250n 0  84.9750n {vdd}  94.9250n {vdd}  94.9750n 0  104.9250n 0  104.9750n {vdd}  114.9250n {vdd}
-+ 114.9750n 0  124.9650n 0  125.0150n {vdd}  134.9650n {vdd}  135.0150n 0  144.9650n 0  145.0150n {vdd}  154.9650n {vdd}
-+ 155.0150n 0  164.9750n 0  165.0250n {vdd}  174.9750n {vdd}  175.0250n 0  184.9750n 0  185.0250n {vdd}  194.9750n {vdd}
-+ 195.0250n 0  204.9850n 0  205.0350n {vdd}  214.9850n {vdd}  215.0350n 0  224.9850n 0  225.0350n {vdd}  234.9850n {vdd}
-+ 235.0350n 0  245.0250n 0  245.0750n {vdd}  255.0250n {vdd}  255.0750n 0  265.0250n 0  265.0750n {vdd}  275.0250n {vdd}
-+ 275.0750n 0  285.1750n 0  285.2250n {vdd}  295.1750n {vdd}  295.2250n 0  305.1750n 0  305.2250n {vdd}  315.1750n {vdd}
-+ 315.2250n 0 )
-xpfd vddb 0 ref fb upb_ upbb_ dnb_ dnbb_ pfd
+* ---- B: detector + pump, WELL held at VRING by VWB, REF and FB 50 MHz with offsets -200 -50 -10 0 10 50 200 ps,
+* two cycles each, the first edge at 10 ns (the operating point is settled). REF and FB each come from a
+* 50 ps ramp through 200 ohm into an input buffer (inbuf), as in pll_analog, so the detector sees gate-made
+* edges (DR22, DR26); the lock window loads the detector's outputs as in the loop ----
+Vref_ refs 0 PWL(
++ 0.0000n 0  9.9750n 0  10.0250n {vdd}  19.9750n {vdd}  20.0250n 0  29.9750n 0  30.0250n {vdd}  39.9750n {vdd}
++ 40.0250n 0  49.9750n 0  50.0250n {vdd}  59.9750n {vdd}  60.0250n 0  69.9750n 0  70.0250n {vdd}  79.9750n {vdd}
++ 80.0250n 0  89.9750n 0  90.0250n {vdd}  99.9750n {vdd}  100.0250n 0  109.9750n 0  110.0250n {vdd}  119.9750n {vdd}
++ 120.0250n 0  129.9750n 0  130.0250n {vdd}  139.9750n {vdd}  140.0250n 0  149.9750n 0  150.0250n {vdd}  159.9750n {vdd}
++ 160.0250n 0  169.9750n 0  170.0250n {vdd}  179.9750n {vdd}  180.0250n 0  189.9750n 0  190.0250n {vdd}  199.9750n {vdd}
++ 200.0250n 0  209.9750n 0  210.0250n {vdd}  219.9750n {vdd}  220.0250n 0  229.9750n 0  230.0250n {vdd}  239.9750n {vdd}
++ 240.0250n 0  249.9750n 0  250.0250n {vdd}  259.9750n {vdd}  260.0250n 0  269.9750n 0  270.0250n {vdd}  279.9750n {vdd}
++ 280.0250n 0 )
+Vfb_ fbs 0 PWL(
++ 0.0000n 0  9.7750n 0  9.8250n {vdd}  19.7750n {vdd}  19.8250n 0  29.7750n 0  29.8250n {vdd}  39.7750n {vdd}
++ 39.8250n 0  49.9250n 0  49.9750n {vdd}  59.9250n {vdd}  59.9750n 0  69.9250n 0  69.9750n {vdd}  79.9250n {vdd}
++ 79.9750n 0  89.9650n 0  90.0150n {vdd}  99.9650n {vdd}  100.0150n 0  109.9650n 0  110.0150n {vdd}  119.9650n {vdd}
++ 120.0150n 0  129.9750n 0  130.0250n {vdd}  139.9750n {vdd}  140.0250n 0  149.9750n 0  150.0250n {vdd}  159.9750n {vdd}
++ 160.0250n 0  169.9850n 0  170.0350n {vdd}  179.9850n {vdd}  180.0350n 0  189.9850n 0  190.0350n {vdd}  199.9850n {vdd}
++ 200.0350n 0  210.0250n 0  210.0750n {vdd}  220.0250n {vdd}  220.0750n 0  230.0250n 0  230.0750n {vdd}  240.0250n {vdd}
++ 240.0750n 0  250.1750n 0  250.2250n {vdd}  260.1750n {vdd}  260.2250n 0  270.1750n 0  270.2250n {vdd}  280.1750n {vdd}
++ 280.2250n 0 )
+Rrefs refs refpin 200
+Rfbs fbs fbpin 200
+xbr vddb 0 refpin ref refys inbuf
+xbf vddb 0 fbpin fb fbys inbuf
+xpfd vddb 0 ref fb upb_ upbb_ dnb_ dnbb_ vddb pfd
+xlw vddb 0 upb_ upbb_ dnb_ dnbb_ refys inwinb lock_window
 * the detector's reset state for the operating point (both flip-flops cleared, clock low), so that
 * the first cycles do not start from a metastable latch
 .nodeset v(xpfd.a1)={vdd} v(xpfd.a2)={vdd} v(xpfd.a3)={vdd} v(xpfd.a4)=0 v(xpfd.qa_i)=0 v(xpfd.qab_i)={vdd}
@@ -53,12 +83,6 @@ xpfd vddb 0 ref fb upb_ upbb_ dnb_ dnbb_ pfd
 xb vddb 0 vring vref upb_ upbb_ dnb_ dnbb_ hi hi hi lo lo hi lo lo hi wellb c1b cp
 VWB wellb 0 {vring}
 xlfb wellb c1b vring loop_filter
-
-* ---- C: presets into the filter (WELL and C1TOP free), pump off (CP_EN = 0): middle, then low at 4 us, high at 8 us ----
-Vp0 p0c 0 PWL(0 0 4u 0 4.01u {vdd} 8u {vdd} 8.01u 0)
-Vp1 p1c 0 PWL(0 0 8u 0 8.01u {vdd})
-xc vddc 0 vring vref lo hi lo hi lo p0c p1c lo lo hi lo lo hi wellc c1c cp
-xlfc wellc c1c vring loop_filter
 
 * ---- the filter's resistor at this corner: 10 uA through a loop_filter's R ----
 xlfr wr cr vring loop_filter
@@ -68,111 +92,421 @@ Vcr cr 0 1.30
 .control
 set num_threads=1
 option method=trap
-* DC: UP on (sink to WELL), then DN on (source into WELL), well held from 1.15 to 1.60 V in 50 mV steps
 op
 let r_ohm = (v(wr) - v(cr))/10e-6
 let idd_pump = -i(vdda)*1e6
-* DC, well held from 1.15 to 1.60 V in 50 mV steps.
-* dc1: UP alone: the sink's current from WELL (iup; the sink does not depend on the dummy).
-* dc2: UP and DN together, both steered to WELL, the dummy unloaded as in the detector's reset overlap
-*      and in lock: the net current into WELL is idn - iup, so idn = iup + net.
-* dc3: DN alone: the source into WELL while the dummy buffer carries the whole sink current in DC,
-*      a harsher state than any pulse (printed as idn_dnonly_*, not used for the mismatch rows).
+let vr = v(vring)
+let vddv = v(vdda)
+* values that later plots read are kept as variables
+set s_r_ohm = $&r_ohm
+set s_idd = $&idd_pump
+set s_vr = $&vr
+set vddv = $&vddv
+* DC over the well span VRING - 0.20 to VRING + 0.15 V for VRING = 1.40, 1.372 and 1.428 V (icp = 36:
+* 5 mV steps, 71 points, the middle VRING - 0.025 V at index 35; icp = 63: 12.5 mV steps, 29 points,
+* the middle at index 14), each point in three states:
+*   UP alone: the sink's current from WELL (iup), the source steered to the dummy;
+*   DN alone: the source's current into WELL (idn), the sink steered to the dummy;
+*   UP and DN together: the net current into WELL (inet = idn - iup), as in the reset overlap and in lock.
+* mismatch at a point: max(|inet|, |iup - idn|) / mean(iup, idn) (row cp_mismatch);
+* side deviation: |iup / iup(middle) - 1| and |idn / idn(middle) - 1| (row cp_side_dev).
+* Both rows take the worst of the two codes.
+* icp = 36: dc1 .. dc9
+alter vvr dc=1.40
 alter vmup dc=1
 alter vmdn dc=0
-dc vwa 1.15 1.60 0.05
-let iupv = -i(vwa)*1e6
-let wv = v(wella)
-alter vmup dc=1
-alter vmdn dc=1
-dc vwa 1.15 1.60 0.05
-let inet = i(vwa)*1e6
+dc vwa 1.2 1.55 0.005
 alter vmup dc=0
 alter vmdn dc=1
-dc vwa 1.15 1.60 0.05
-let idnov = i(vwa)*1e6
+dc vwa 1.2 1.55 0.005
+alter vmup dc=1
+alter vmdn dc=1
+dc vwa 1.2 1.55 0.005
+alter vvr dc=1.372
+alter vmup dc=1
 alter vmdn dc=0
-let iupv = dc1.iupv
-let idnv = dc1.iupv + dc2.inet
-let wv = dc1.wv
-let mmv = abs(iupv - idnv)/(0.5*(iupv + idnv))*100
-let mmov = abs(iupv - idnov)/(0.5*(iupv + idnov))*100
-* indices 0..9 = 1.15 1.20 1.25 1.30 1.35 1.40 1.45 1.50 1.55 1.60 V
-echo "well_points_v = $&wv"
-let iup_1p15 = iupv[0]
-let iup_1p20 = iupv[1]
-let iup_1p30 = iupv[3]
-let iup_1p40 = iupv[5]
-let iup_1p50 = iupv[7]
-let iup_1p55 = iupv[8]
-let iup_1p60 = iupv[9]
-let idn_1p15 = idnv[0]
-let idn_1p20 = idnv[1]
-let idn_1p30 = idnv[3]
-let idn_1p40 = idnv[5]
-let idn_1p50 = idnv[7]
-let idn_1p55 = idnv[8]
-let idn_1p60 = idnv[9]
-let idno_1p20 = idnov[1]
-let idno_1p50 = idnov[7]
-let idno_1p55 = idnov[8]
-let mm_in = mmv[1,7]
-let mm_max = vecmax(mm_in)
-let mm_155 = mmv[8]
-let mm_160 = mmv[9]
-let mmo_in = mmov[1,7]
-let mmo_max = vecmax(mmo_in)
-let mmo_155 = mmov[8]
-echo "iup_1p15_ua = $&iup_1p15"
-echo "idn_1p15_ua = $&idn_1p15"
+dc vwa 1.172 1.522 0.005
+alter vmup dc=0
+alter vmdn dc=1
+dc vwa 1.172 1.522 0.005
+alter vmup dc=1
+alter vmdn dc=1
+dc vwa 1.172 1.522 0.005
+alter vvr dc=1.428
+alter vmup dc=1
+alter vmdn dc=0
+dc vwa 1.228 1.578 0.005
+alter vmup dc=0
+alter vmdn dc=1
+dc vwa 1.228 1.578 0.005
+alter vmup dc=1
+alter vmdn dc=1
+dc vwa 1.228 1.578 0.005
+* icp = 63: dc10 .. dc18
+alter vca0 dc=$vddv
+alter vca1 dc=$vddv
+alter vca2 dc=$vddv
+alter vca3 dc=$vddv
+alter vca4 dc=$vddv
+alter vca5 dc=$vddv
+alter vvr dc=1.40
+alter vmup dc=1
+alter vmdn dc=0
+dc vwa 1.2 1.55 0.0125
+alter vmup dc=0
+alter vmdn dc=1
+dc vwa 1.2 1.55 0.0125
+alter vmup dc=1
+alter vmdn dc=1
+dc vwa 1.2 1.55 0.0125
+alter vvr dc=1.372
+alter vmup dc=1
+alter vmdn dc=0
+dc vwa 1.172 1.522 0.0125
+alter vmup dc=0
+alter vmdn dc=1
+dc vwa 1.172 1.522 0.0125
+alter vmup dc=1
+alter vmdn dc=1
+dc vwa 1.172 1.522 0.0125
+alter vvr dc=1.428
+alter vmup dc=1
+alter vmdn dc=0
+dc vwa 1.228 1.578 0.0125
+alter vmup dc=0
+alter vmdn dc=1
+dc vwa 1.228 1.578 0.0125
+alter vmup dc=1
+alter vmdn dc=1
+dc vwa 1.228 1.578 0.0125
+let mm_max = 0
+let devu_max = 0
+let devd_max = 0
+let iup = -1e6*dc1.vwa#branch
+let idn = 1e6*dc2.vwa#branch
+let inet = 1e6*dc3.vwa#branch
+let mean = 0.5*(iup + idn)
+let m1 = abs(inet)/mean*100
+let m2 = abs(iup - idn)/mean*100
+let mmv = 0.5*(m1 + m2 + abs(m1 - m2))
+let mm_1p40 = vecmax(mmv)
+let devu_1p40 = vecmax(abs(iup/iup[35] - 1))*100
+let devd_1p40 = vecmax(abs(idn/idn[35] - 1))*100
+if mm_1p40 > mm_max
+  let mm_max = mm_1p40
+end
+if devu_1p40 > devu_max
+  let devu_max = devu_1p40
+end
+if devd_1p40 > devd_max
+  let devd_max = devd_1p40
+end
+echo "mismatch_vring1p40_pct = $&mm_1p40"
+echo "iup_dev_vring1p40_pct = $&devu_1p40"
+echo "idn_dev_vring1p40_pct = $&devd_1p40"
+* spot values at VRING = 1.40 V: indices 0, 35, 54, 70 = 1.20, 1.375, 1.47, 1.55 V
+let iup_1p20 = iup[0]
+let idn_1p20 = idn[0]
+let inet_1p20 = inet[0]
+let iup_1p375 = iup[35]
+let idn_1p375 = idn[35]
+let inet_1p375 = inet[35]
+let iup_1p47 = iup[54]
+let idn_1p47 = idn[54]
+let inet_1p47 = inet[54]
+let iup_1p55 = iup[70]
+let idn_1p55 = idn[70]
+let inet_1p55 = inet[70]
 echo "iup_1p20_ua = $&iup_1p20"
 echo "idn_1p20_ua = $&idn_1p20"
-echo "iup_1p30_ua = $&iup_1p30"
-echo "idn_1p30_ua = $&idn_1p30"
-echo "iup_1p40_ua = $&iup_1p40"
-echo "idn_1p40_ua = $&idn_1p40"
-echo "iup_1p50_ua = $&iup_1p50"
-echo "idn_1p50_ua = $&idn_1p50"
+echo "inet_1p20_ua = $&inet_1p20"
+echo "iup_1p375_ua = $&iup_1p375"
+echo "idn_1p375_ua = $&idn_1p375"
+echo "inet_1p375_ua = $&inet_1p375"
+echo "iup_1p47_ua = $&iup_1p47"
+echo "idn_1p47_ua = $&idn_1p47"
+echo "inet_1p47_ua = $&inet_1p47"
 echo "iup_1p55_ua = $&iup_1p55"
 echo "idn_1p55_ua = $&idn_1p55"
-echo "iup_1p60_ua = $&iup_1p60"
-echo "idn_1p60_ua = $&idn_1p60"
+echo "inet_1p55_ua = $&inet_1p55"
+let icp_ua = 0.5*(iup[35] + idn[35])
+let iup = -1e6*dc4.vwa#branch
+let idn = 1e6*dc5.vwa#branch
+let inet = 1e6*dc6.vwa#branch
+let mean = 0.5*(iup + idn)
+let m1 = abs(inet)/mean*100
+let m2 = abs(iup - idn)/mean*100
+let mmv = 0.5*(m1 + m2 + abs(m1 - m2))
+let mm_1p372 = vecmax(mmv)
+let devu_1p372 = vecmax(abs(iup/iup[35] - 1))*100
+let devd_1p372 = vecmax(abs(idn/idn[35] - 1))*100
+if mm_1p372 > mm_max
+  let mm_max = mm_1p372
+end
+if devu_1p372 > devu_max
+  let devu_max = devu_1p372
+end
+if devd_1p372 > devd_max
+  let devd_max = devd_1p372
+end
+echo "mismatch_vring1p372_pct = $&mm_1p372"
+echo "iup_dev_vring1p372_pct = $&devu_1p372"
+echo "idn_dev_vring1p372_pct = $&devd_1p372"
+let iup = -1e6*dc7.vwa#branch
+let idn = 1e6*dc8.vwa#branch
+let inet = 1e6*dc9.vwa#branch
+let mean = 0.5*(iup + idn)
+let m1 = abs(inet)/mean*100
+let m2 = abs(iup - idn)/mean*100
+let mmv = 0.5*(m1 + m2 + abs(m1 - m2))
+let mm_1p428 = vecmax(mmv)
+let devu_1p428 = vecmax(abs(iup/iup[35] - 1))*100
+let devd_1p428 = vecmax(abs(idn/idn[35] - 1))*100
+if mm_1p428 > mm_max
+  let mm_max = mm_1p428
+end
+if devu_1p428 > devu_max
+  let devu_max = devu_1p428
+end
+if devd_1p428 > devd_max
+  let devd_max = devd_1p428
+end
+echo "mismatch_vring1p428_pct = $&mm_1p428"
+echo "iup_dev_vring1p428_pct = $&devu_1p428"
+echo "idn_dev_vring1p428_pct = $&devd_1p428"
+let mm_max_c63 = 0
+let devu_max_c63 = 0
+let devd_max_c63 = 0
+let iup = -1e6*dc10.vwa#branch
+let idn = 1e6*dc11.vwa#branch
+let inet = 1e6*dc12.vwa#branch
+let mean = 0.5*(iup + idn)
+let m1 = abs(inet)/mean*100
+let m2 = abs(iup - idn)/mean*100
+let mmv = 0.5*(m1 + m2 + abs(m1 - m2))
+let mm_1p40_c63 = vecmax(mmv)
+let devu_1p40_c63 = vecmax(abs(iup/iup[14] - 1))*100
+let devd_1p40_c63 = vecmax(abs(idn/idn[14] - 1))*100
+if mm_1p40_c63 > mm_max_c63
+  let mm_max_c63 = mm_1p40_c63
+end
+if devu_1p40_c63 > devu_max_c63
+  let devu_max_c63 = devu_1p40_c63
+end
+if devd_1p40_c63 > devd_max_c63
+  let devd_max_c63 = devd_1p40_c63
+end
+echo "mismatch_vring1p40_c63_pct = $&mm_1p40_c63"
+echo "iup_dev_vring1p40_c63_pct = $&devu_1p40_c63"
+echo "idn_dev_vring1p40_c63_pct = $&devd_1p40_c63"
+* spot values at VRING = 1.40 V: indices 0, 14, 28 = 1.20, 1.375, 1.55 V
+let iup_1p20_c63 = iup[0]
+let idn_1p20_c63 = idn[0]
+let inet_1p20_c63 = inet[0]
+let iup_1p375_c63 = iup[14]
+let idn_1p375_c63 = idn[14]
+let inet_1p375_c63 = inet[14]
+let iup_1p55_c63 = iup[28]
+let idn_1p55_c63 = idn[28]
+let inet_1p55_c63 = inet[28]
+echo "iup_1p20_c63_ua = $&iup_1p20_c63"
+echo "idn_1p20_c63_ua = $&idn_1p20_c63"
+echo "inet_1p20_c63_ua = $&inet_1p20_c63"
+echo "iup_1p375_c63_ua = $&iup_1p375_c63"
+echo "idn_1p375_c63_ua = $&idn_1p375_c63"
+echo "inet_1p375_c63_ua = $&inet_1p375_c63"
+echo "iup_1p55_c63_ua = $&iup_1p55_c63"
+echo "idn_1p55_c63_ua = $&idn_1p55_c63"
+echo "inet_1p55_c63_ua = $&inet_1p55_c63"
+let icp_c63_ua = 0.5*(iup[14] + idn[14])
+let iup = -1e6*dc13.vwa#branch
+let idn = 1e6*dc14.vwa#branch
+let inet = 1e6*dc15.vwa#branch
+let mean = 0.5*(iup + idn)
+let m1 = abs(inet)/mean*100
+let m2 = abs(iup - idn)/mean*100
+let mmv = 0.5*(m1 + m2 + abs(m1 - m2))
+let mm_1p372_c63 = vecmax(mmv)
+let devu_1p372_c63 = vecmax(abs(iup/iup[14] - 1))*100
+let devd_1p372_c63 = vecmax(abs(idn/idn[14] - 1))*100
+if mm_1p372_c63 > mm_max_c63
+  let mm_max_c63 = mm_1p372_c63
+end
+if devu_1p372_c63 > devu_max_c63
+  let devu_max_c63 = devu_1p372_c63
+end
+if devd_1p372_c63 > devd_max_c63
+  let devd_max_c63 = devd_1p372_c63
+end
+echo "mismatch_vring1p372_c63_pct = $&mm_1p372_c63"
+echo "iup_dev_vring1p372_c63_pct = $&devu_1p372_c63"
+echo "idn_dev_vring1p372_c63_pct = $&devd_1p372_c63"
+let iup = -1e6*dc16.vwa#branch
+let idn = 1e6*dc17.vwa#branch
+let inet = 1e6*dc18.vwa#branch
+let mean = 0.5*(iup + idn)
+let m1 = abs(inet)/mean*100
+let m2 = abs(iup - idn)/mean*100
+let mmv = 0.5*(m1 + m2 + abs(m1 - m2))
+let mm_1p428_c63 = vecmax(mmv)
+let devu_1p428_c63 = vecmax(abs(iup/iup[14] - 1))*100
+let devd_1p428_c63 = vecmax(abs(idn/idn[14] - 1))*100
+if mm_1p428_c63 > mm_max_c63
+  let mm_max_c63 = mm_1p428_c63
+end
+if devu_1p428_c63 > devu_max_c63
+  let devu_max_c63 = devu_1p428_c63
+end
+if devd_1p428_c63 > devd_max_c63
+  let devd_max_c63 = devd_1p428_c63
+end
+echo "mismatch_vring1p428_c63_pct = $&mm_1p428_c63"
+echo "iup_dev_vring1p428_c63_pct = $&devu_1p428_c63"
+echo "idn_dev_vring1p428_c63_pct = $&devd_1p428_c63"
+echo "mismatch_c36_max_pct = $&mm_max"
+echo "mismatch_c63_max_pct = $&mm_max_c63"
+echo "iup_dev_c36_max_pct = $&devu_max"
+echo "idn_dev_c36_max_pct = $&devd_max"
+echo "iup_dev_c63_max_pct = $&devu_max_c63"
+echo "idn_dev_c63_max_pct = $&devd_max_c63"
+if mm_max_c63 > mm_max
+  let mm_max = mm_max_c63
+end
+if devu_max_c63 > devu_max
+  let devu_max = devu_max_c63
+end
+if devd_max_c63 > devd_max
+  let devd_max = devd_max_c63
+end
+let dev_max = devu_max
+if devd_max > dev_max
+  let dev_max = devd_max
+end
 echo "mismatch_max_pct = $&mm_max"
-echo "mismatch_1p55_pct = $&mm_155"
-echo "mismatch_1p60_pct = $&mm_160"
-echo "idn_dnonly_1p20_ua = $&idno_1p20"
-echo "idn_dnonly_1p50_ua = $&idno_1p50"
-echo "idn_dnonly_1p55_ua = $&idno_1p55"
-echo "mismatch_dnonly_max_pct = $&mmo_max"
-echo "mismatch_dnonly_1p55_pct = $&mmo_155"
-* Icp*R: Icp the mean of the two at the well's middle (VRING), R of the filter's own resistor in this run
-let icp_ua = 0.5*(iup_1p40 + idn_1p40)
-let r_ohm = op1.r_ohm
+echo "iup_dev_max_pct = $&devu_max"
+echo "idn_dev_max_pct = $&devd_max"
+echo "side_dev_max_pct = $&dev_max"
+* Icp*R: Icp the mean of the two sides alone at the span's middle (VRING = 1.40 V), R of the filter's
+* own resistor in this run (DR5); at icp = 36 and at the largest code, 63
+let r_ohm = $s_r_ohm
 let icp_r_v = icp_ua*1e-6*r_ohm
+let icp_r_c63_v = icp_c63_ua*1e-6*r_ohm
+let icp_r_unit_mv = icp_r_c63_v/63*1e3
 echo "icp_ua = $&icp_ua"
 echo "r_filter_ohm = $&r_ohm"
 echo "icp_r_v = $&icp_r_v"
-* supply current of pump A, steering to the dummy (UP = DN = 0), WELL at 1.40 V
-let idd_pump = op1.idd_pump
+echo "icp_r_c63_v = $&icp_r_c63_v"
+echo "icp_r_unit_mv = $&icp_r_unit_mv"
+set s_icp36 = $&icp_ua
+set s_icp63 = $&icp_c63_ua
+* Icp at codes 1 and 32 (63 from its sweep), each the mean of the two sides alone, WELL at VRING - 0.025 V
+alter vvr dc=1.40
+alter vwa dc=1.375
+alter vca1 dc=0
+alter vca2 dc=0
+alter vca3 dc=0
+alter vca4 dc=0
+alter vca5 dc=0
+alter vmup dc=1
+alter vmdn dc=0
+op
+let iup_c1 = -1e6*vwa#branch
+set s_iup_c1 = $&iup_c1
+alter vmup dc=0
+alter vmdn dc=1
+op
+let idn_c1 = 1e6*vwa#branch
+set s_idn_c1 = $&idn_c1
+alter vca0 dc=0
+alter vca5 dc=$vddv
+op
+let idn_c32 = 1e6*vwa#branch
+set s_idn_c32 = $&idn_c32
+alter vmup dc=1
+alter vmdn dc=0
+op
+let iup_c32 = -1e6*vwa#branch
+set s_iup_c32 = $&iup_c32
+let icp_c1_ua = 0.5*($s_iup_c1 + $s_idn_c1)
+let icp_c32_ua = 0.5*($s_iup_c32 + $s_idn_c32)
+let icp_c63_ua = $s_icp63
+let step_c32_pct = (icp_c32_ua/(32*icp_c1_ua) - 1)*100
+let step_c63_pct = (icp_c63_ua/(63*icp_c1_ua) - 1)*100
+echo "icp_c1_ua = $&icp_c1_ua"
+echo "icp_c32_ua = $&icp_c32_ua"
+echo "icp_c63_ua = $&icp_c63_ua"
+echo "icp_c32_vs_32units_pct = $&step_c32_pct"
+echo "icp_c63_vs_63units_pct = $&step_c63_pct"
+* back to icp = 36, steering to the dummy
+alter vmup dc=0
+alter vmdn dc=0
+alter vca2 dc=$vddv
+* supply current of pump A at icp = 36, steering to the dummy (UP = DN = 0), WELL at 1.40 V (first op)
+let idd_pump = $s_idd
 echo "idd_pump_ua = $&idd_pump"
+* preset taps: the DC state of each preset with the pump off (CP_EN = 0) and WELL free (RWA 1 TOhm),
+* WELL and C1TOP on the filter
+alter vena dc=0
+alter rwa resistance=1e12
+alter vdp0 dc=0
+alter vdp1 dc=0
+op
+let pre_mid = v(wella)
+let pre_mid_c1 = v(c1a)
+set s_pre_mid = $&pre_mid
+set s_pre_mid_c1 = $&pre_mid_c1
+alter vdp0 dc=$vddv
+op
+let pre_low = v(wella)
+let pre_low_c1 = v(c1a)
+set s_pre_low = $&pre_low
+set s_pre_low_c1 = $&pre_low_c1
+alter vdp0 dc=0
+alter vdp1 dc=$vddv
+op
+let pre_high = v(wella)
+let pre_high_c1 = v(c1a)
+let ivr_pre_ua = -i(vvr)*1e6
+set s_pre_high = $&pre_high
+set s_ivr = $&ivr_pre_ua
+let pre_low = $s_pre_low
+let pre_low_c1 = $s_pre_low_c1
+let pre_mid = $s_pre_mid
+let pre_mid_c1 = $s_pre_mid_c1
+let vr = $s_vr
+let pre_mid_ratio = pre_mid/vr
+let pre_low_ratio = pre_low/vr
+let pre_high_ratio = pre_high/vr
+echo "pre_low_v = $&pre_low"
+echo "pre_mid_v = $&pre_mid"
+echo "pre_high_v = $&pre_high"
+echo "pre_low_c1top_v = $&pre_low_c1"
+echo "pre_mid_c1top_v = $&pre_mid_c1"
+echo "pre_high_c1top_v = $&pre_high_c1"
+echo "pre_low_ratio = $&pre_low_ratio"
+echo "pre_mid_ratio = $&pre_mid_ratio"
+echo "pre_high_ratio = $&pre_high_ratio"
+echo "ivring_preset_ua = $&ivr_pre_ua"
+* pump A stays off with the middle preset through the detector's transient (its PWLs start at 0.4 us)
+alter vdp1 dc=0
 
-* transient: detector + pump (0 to 325 ns), then the presets to 12 us
-tran 10p 325n
+* transient: detector + pump B, 0 to 290 ns
+tran 10p 290n
 let ib = i(vwb)
-* a transient that stopped early prints no charge figures (the rows then fail as missing)
+* a transient that stopped early prints no charge figures (the rows do not read them)
 let tlast = time[length(time)-1]
-if tlast < 324e-9
+if tlast < 289e-9
   echo "transient_stopped_at_ns = $&tlast"
   quit
 end
-* net charge into WELL over the second cycle of each offset: cycle k (k = 1, 3, 5, ...) spans 45 + 20k - 3 ns to 20 ns later
-meas tran q_m200 integ ib from=62n to=82n
-meas tran q_m50 integ ib from=102n to=122n
-meas tran q_m10 integ ib from=142n to=162n
-meas tran q_0 integ ib from=182n to=202n
-meas tran q_p10 integ ib from=222n to=242n
-meas tran q_p50 integ ib from=262n to=282n
-meas tran q_p200 integ ib from=302n to=322n
+* net charge into WELL over the second cycle of each offset: cycle k (k = 1, 3, 5, ...) spans 10 + 20k - 3 ns to 20 ns later
+meas tran q_m200 integ ib from=27n to=47n
+meas tran q_m50 integ ib from=67n to=87n
+meas tran q_m10 integ ib from=107n to=127n
+meas tran q_0 integ ib from=147n to=167n
+meas tran q_p10 integ ib from=187n to=207n
+meas tran q_p50 integ ib from=227n to=247n
+meas tran q_p200 integ ib from=267n to=287n
 let q_m200ps = q_m200*1e15
 let q_m50ps = q_m50*1e15
 let q_m10ps = q_m10*1e15
@@ -187,56 +521,41 @@ echo "q_0ps_fc = $&q_0ps"
 echo "q_p10ps_fc = $&q_p10ps"
 echo "q_p50ps_fc = $&q_p50ps"
 echo "q_p200ps_fc = $&q_p200ps"
+* the static charge as a time offset at icp = 36: q_0ps / Icp
+let t_static = q_0*1e12/($s_icp36*1e-6)
+echo "q_0ps_as_ps = $&t_static"
 * detector gain near zero against the ideal Icp: 100 % means no dead zone at +-10 ps
-let icp_ua = dc3.icp_ua
-let kpd10 = (q_m10 - q_p10)/(20e-12*icp_ua*1e-6)*100
-let kpd200 = (q_m200 - q_p200)/(400e-12*icp_ua*1e-6)*100
+let kpd10 = (q_m10 - q_p10)/(20e-12*$s_icp36*1e-6)*100
+let kpd200 = (q_m200 - q_p200)/(400e-12*$s_icp36*1e-6)*100
 echo "gain_10ps_pct = $&kpd10"
 echo "gain_200ps_pct = $&kpd200"
-* reset pulse: UP's width at VDD/2 in the second zero-offset cycle (UP and DN overlap there)
+* reset pulse: UP's width at VDD/2 in the second zero-offset cycle (UP and DN overlap there), with the
+* input buffers in place; q_0ps_fc is the static charge a cycle
 let vhalf = 0.5*v(vddb)[0]
-meas tran reset_w trig v(upb_) val=$&vhalf td=182n rise=1 targ v(upb_) val=$&vhalf td=182n fall=1
-meas tran dn_w trig v(dnb_) val=$&vhalf td=182n rise=1 targ v(dnb_) val=$&vhalf td=182n fall=1
+meas tran reset_w trig v(upb_) val=$&vhalf td=147n rise=1 targ v(upb_) val=$&vhalf td=147n fall=1
+meas tran dn_w trig v(dnb_) val=$&vhalf td=147n rise=1 targ v(dnb_) val=$&vhalf td=147n fall=1
 let reset_ps = reset_w*1e12
 let dn_ps = dn_w*1e12
 echo "reset_ps = $&reset_ps"
 echo "reset_dn_ps = $&dn_ps"
-meas tran iddb avg i(vddb) from=182n to=202n
+meas tran iddb avg i(vddb) from=147n to=167n
 let idd_pfd_pump = -iddb*1e6
 echo "idd_pfd_pump_ua = $&idd_pfd_pump"
 
-* presets: taps with WELL and C1TOP on the filter, at the end of each 4 us step, and the time to come
-* within 1 mV of the final value after each change (the sequencer's settling budget)
-tran 20n 12u 0 100n
-meas tran pre_mid find v(wellc) at=3.9u
-meas tran pre_mid_c1 find v(c1c) at=3.9u
-meas tran pre_low find v(wellc) at=7.9u
-meas tran pre_low_c1 find v(c1c) at=7.9u
-meas tran pre_high find v(wellc) at=11.9u
-meas tran pre_high_c1 find v(c1c) at=11.9u
-meas tran vr find v(vring) at=1u
-let pre_mid_ratio = pre_mid/vr
-let pre_low_ratio = pre_low/vr
-let pre_high_ratio = pre_high/vr
-echo "pre_low_v = $&pre_low"
-echo "pre_mid_v = $&pre_mid"
-echo "pre_high_v = $&pre_high"
-echo "pre_low_c1top_v = $&pre_low_c1"
-echo "pre_mid_c1top_v = $&pre_mid_c1"
-echo "pre_high_c1top_v = $&pre_high_c1"
-echo "pre_low_ratio = $&pre_low_ratio"
-echo "pre_mid_ratio = $&pre_mid_ratio"
-echo "pre_high_ratio = $&pre_high_ratio"
-let lvl_low = pre_low + 1e-3
-let lvl_high = pre_high - 1e-3
-meas tran t_low when v(c1c)=lvl_low fall=1 from=4u
-meas tran t_high when v(c1c)=lvl_high rise=1 from=8u
-let settle_low_us = (t_low - 4e-6)*1e6
-let settle_high_us = (t_high - 8e-6)*1e6
+* presets into the filter, pump A off and WELL free: the middle (the operating point), low at 0.4 us,
+* high at 3.4 us (the detector's edges of the first 290 ns run again); the time for C1TOP (the slow node)
+* to come within 1 mV of that preset's DC value (the sequencer's settling budget). A crossing not found
+* leaves t_low or t_high at 1 s, which prints as a settling time of about 1e6 us.
+tran 20n 6.4u 0 50n
+let t_low = 1
+let t_high = 1
+let lvl_low = $s_pre_low + 1e-3
+let lvl_high = $s_pre_high - 1e-3
+meas tran t_low when v(c1a)=lvl_low fall=1 from=0.4u
+meas tran t_high when v(c1a)=lvl_high rise=1 from=3.4u
+let settle_low_us = (t_low - 0.4e-6)*1e6
+let settle_high_us = (t_high - 3.4e-6)*1e6
 echo "pre_low_settle_us = $&settle_low_us"
 echo "pre_high_settle_us = $&settle_high_us"
-meas tran ivr_pre avg i(vvr) from=7u to=7.9u
-let ivr_pre_ua = -ivr_pre*1e6
-echo "ivring_preset_ua = $&ivr_pre_ua"
 .endc
 .end

@@ -24,7 +24,7 @@ VN inn 0 sin({vcm} {-ain*vpk} {f0})
 xbuf vddb 0 vring inp inn clk buf_d2s
 CL clk 0 100f
 xd2 vddd 0 clk q qb div2_tspc
-xcnt vddc 0 q n0 n1 n2 fb div_count
+xcnt vddc 0 q n0 n1 n2 vddc fb div_count
 CFB fb 0 10f
 * ratio bits: nb* before tsw, nbn* after (the ratio change test); levels from the supply
 VSWT swt 0 PWL(0 0 {tsw} 0 {tsw+50p} 1)
@@ -38,7 +38,7 @@ xd2s vdds 0 ck2 q2s q2bs div2_tspc
 * Q's load in the chain: the counter's clock inverter (about 2 fF) and its wire
 CQ2S q2s 0 5f
 VCKC ckc 0 pulse(0 {ac1*vdd} 0 {0.1/fsc} {0.1/fsc} {0.4/fsc} {1/fsc})
-xcs vdds 0 ckc n0 n1 n2 fbs div_count
+xcs vdds 0 ckc n0 n1 n2 vdds fbs div_count
 CFBS fbs 0 10f
 
 * levels normalised to the supply, so that every crossing is at 0.5

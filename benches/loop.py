@@ -1,19 +1,28 @@
 #!/usr/bin/env python3
-"""Command bench `loop`: the corner's whole transistor loop, locked at 800 MHz (N = 16).
+"""Command bench `loop`: the corner's whole transistor loop, locked at 800 MHz (N = 16), then a
+reference phase step, against the loop model on the same step.
 
 Run by signoff once for each corner, in $SIGNOFF_DIR, with $SIGNOFF_HEADER (models, corner,
-temperature, {vdd} {vref} {iref}) and $SIGNOFF_NETLIST (the leaf cells). Until the logic exists,
-this bench does what the sequencer will do, from its own measurements at this corner:
+temperature, {vdd} {vref} {iref}) and $SIGNOFF_NETLIST (the leaf cells). Benches share no results,
+so this bench measures at its own corner what it needs:
 
-  1. band choice: the regulator and oscillator with WELL held at the middle preset tap; the band
-     whose frequency there is nearest 800 MHz (so the lock point sits near VRING - 0.06 V,
-     inside VRING +- 0.1 V, design review DR10);
+  1. band: the regulator and oscillator with WELL held at the middle preset tap; binary search for
+     the band whose frequency there is nearest 800 MHz (the lock point within VRING +- 0.1 V, DR10);
   2. gain: |Kvco| of that band from the well held 30 mV either side of the preset;
-  3. pump current: icp = round(2 pi N fc / (R |Kvco| ICP_LSB)) with fc = 1.1 MHz (architecture,
-     section 4), R and ICP_LSB at their typical values (Icp R tracks over corners, DR5);
-  4. the loop: every block in transistors, reset state (middle preset, pump off), release at
-     T_REL, lock at N = 16; then phase_error_max_ps over the last 40 reference cycles and the
-     power split by block (DR12) over the same window.
+  3. pump current: icp = round(2 pi N fc / (|Kvco| ICPR_CODE)) for the design crossover FC, since
+     the pump's Icp R is ICPR_CODE a code at every corner (its unit current is VREF across a copy of
+     R, DR5);
+  4. the model's parameters: the filter's R, C1 and C2 (small-signal, at this corner), the well's
+     capacitance at the lock point, and the pump's current at the chosen code;
+  5. the loop: every block in transistors. The control logic (the Verilated RTL through d_cosim)
+     runs the start-up with band and pump current written to its override registers, releases the
+     preset and the pump on a reference edge (the divider starts there, DR16) and raises LOCK on
+     INWIN. The run stops when LOCK has been high for LOCKED_CYCLES reference cycles (or at the
+     cycle limit MAX_CYCLES, a miss); phase_error_max_ps and the power are taken over the last 40
+     reference cycles before the step; then the reference phase steps by STEP_S and the run goes
+     on for STEP_CYCLES cycles;
+  6. the step response (peak of the output phase's overshoot, its time, the 10 % settling time)
+     against model/loop.py on the same step with the parameters of 4: step_error_pct.
 
 Prints figures as `name = number`; exits non-zero if a simulation or a measurement fails.
 """
@@ -25,20 +34,36 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "lib"))
+sys.path.insert(0, os.path.join(HERE, "..", "model"))
 import edges  # noqa: E402
 
 ROOT = os.getcwd()
 N = 16                 # ratio of the lock run: 800 MHz from 50 MHz
-F_TARGET = 800e6
-FC = 1.1e6             # loop crossover (architecture, section 4)
-R_FILTER = 3.3e3       # the loop filter's R at tt, ohm (xschem/loop_filter.sch)
-ICP_LSB = 2e-6         # pump current a code step (xschem/cp.sch)
-T_REL = 0.1e-6         # release: preset off, pump on
-T_STOP = 3.0e-6        # lock run length: the last 40 reference cycles start at 2.2 us
+F_REF = 50e6
+T_REF = 1 / F_REF
+F_TARGET = N * F_REF
+FC = 1.18e6            # loop crossover: 2 MHz closed-loop bandwidth (model/filter_design.py)
+ICPR_CODE = 1.2 / 120  # Icp R a pump code: VREF across 12 copies of R, 10 units (xschem/cp.sch)
 T_STEP = 25e-12        # print step and max step: 50 points a cycle at 800 MHz (tool notes)
+T0 = 2e-9              # first rising reference edge
+R_SRC = 200.0          # source resistance of the reference (DR22): a real edge, not an ideal one
 PRESET_MID_DROP = 0.06  # the middle preset tap sits 0.06 V under VRING (xschem/cp.sch)
-NBITS = 5              # band bits B0..B4
+NBITS = 6              # band bits B0..B5
+LOCKED_CYCLES = 60     # cycles run after LOCK rose before the step (the last 40 are judged)
+STEP_S = 0.3e-9        # reference phase step: inside the lock window (0.5 ns +- 20 %), so LOCK holds
+STEP_CYCLES = 100      # cycles after the step (2 us: the 10 % settling is well inside)
+MAX_CYCLES = 400       # cycle limit of the lock run (8 us): LOCK not high by then is a miss
+# Modes (make targets, run once outside the sign-off; no row reads them):
+#   --lock-drop V  choose the band whose lock point sits V under VRING (DR10: 0.1 at ss)
+#   --powerup      the supply ramps from 0 V and the logic drives the regulator and bias enables
+#                  from its reset state (DR9); the run ends at LOCK, with no phase step
+LOCK_DROP = float(sys.argv[sys.argv.index("--lock-drop") + 1]) if "--lock-drop" in sys.argv \
+    else PRESET_MID_DROP
+POWERUP = "--powerup" in sys.argv
+T_VDD_RAMP = 0.5e-6    # --powerup: VDD from 0 to its corner value
+T_RST_PU = 0.7e-6      # --powerup: RST_N rises after the supply
 BLOCKS_VDD = ["ldo", "buf", "div2", "cnt", "pfd", "cp", "rb", "ring"]
 BLOCKS_VRING = ["ring", "rb", "buf", "cp"]
 
@@ -86,28 +111,36 @@ def run_ngspice(name, text):
     return figures
 
 
-def common_sources():
-    return f"""vdd vdd 0 {{vdd}}
+def common_sources(ramp=False):
+    vdd = f"pwl(0 0 {T_VDD_RAMP:.4e} {{vdd}})" if ramp else "{vdd}"
+    return f"""vdd vdd 0 {vdd}
 vref vref 0 {{vref}}
 * IREF: 10 uA into the IP's pin
 iref vdd iref {{iref}}
 """
 
 
+def band_sources(band):
+    return "\n".join(f"vb{i} b{i} 0 {VDD * v}" for i, v in enumerate(bits(band, NBITS)))
+
+
+def band_pins():
+    return " ".join(f"b{i}" for i in range(NBITS))
+
+
 def band_deck(name, band, drop):
     """Regulator and oscillator at one band, WELL held at VRING - drop; prints the period."""
-    bsrc = "\n".join(f"vb{i} b{i} 0 {VDD * v}" for i, v in enumerate(bits(band, NBITS)))
     return f"""* loop bench, {name}: band {band}, WELL = VRING - {drop} V, corner {CORNER}
 .include {HEADER}
 .include {NETLIST}
 {levels()}
 {common_sources()}
 ven en 0 {{vdd}}
-{bsrc}
+{band_sources(band)}
 xldo vdd 0 vref iref en vring nbias ldo
 * WELL held at the preset tap
 bwell well 0 v = v(vring) - {drop}
-xvco vdd vdd vdd 0 vring vring vring well nbias en b0 b1 b2 b3 b4 clk vco
+xvco vdd vdd vdd 0 vring vring vring well nbias en {band_pins()} clk vco
 cload clk 0 100f
 * kick: start the ring away from its balanced point (spice/ring.spice)
 .ic v(xvco.xring.a1)=1.3 v(xvco.xring.a1n)=0.7
@@ -133,61 +166,218 @@ def band_frequency(cache, band, drop=PRESET_MID_DROP, name="band search"):
     return cache[key]
 
 
-def choose_band(cache):
-    """Binary search, as the sequencer does: the lowest band at or above 800 MHz at the middle
-    preset, then whichever of it and the band under it is nearer 800 MHz."""
+def choose_band(cache, drop):
+    """Binary search, as the sequencer does: the lowest band at or above 800 MHz with WELL at
+    VRING - drop (the middle preset unless --lock-drop), then whichever of it and the band under
+    it is nearer 800 MHz."""
     lo, hi = 0, 2 ** NBITS - 1
-    if band_frequency(cache, hi) < F_TARGET:
+    if band_frequency(cache, hi, drop) < F_TARGET:
         return hi
     while lo < hi:
         mid = (lo + hi) // 2
-        if band_frequency(cache, mid) >= F_TARGET:
+        if band_frequency(cache, mid, drop) >= F_TARGET:
             hi = mid
         else:
             lo = mid + 1
     if lo > 0:
-        below = band_frequency(cache, lo - 1)
-        if below > 0 and abs(below - F_TARGET) < abs(band_frequency(cache, lo) - F_TARGET):
+        below = band_frequency(cache, lo - 1, drop)
+        if below > 0 and abs(below - F_TARGET) < abs(band_frequency(cache, lo, drop) - F_TARGET):
             return lo - 1
     return lo
 
 
-def loop_deck(band, icp, nhalf):
-    b = bits(band, NBITS)
+def params_deck(band, icp, well_v):
+    """Small-signal parameters of the loop model at this corner: the filter (AC of loop_filter
+    alone between WELL and VRING), the well's capacitance (AC of the ring's balanced operating point
+    with WELL at the lock point) and the pump's current at code icp (UP alone and DN alone, WELL at
+    the lock point, the pump's EN on and the preset off)."""
     c = bits(icp, 6)
-    n = bits(nhalf, 3)
-    t1 = T_REL
-    t2 = T_REL + 100e-12
-    src = [f"vb{i} b{i} 0 {VDD * v}" for i, v in enumerate(b)]
-    src += [f"vicp{i} icp{i} 0 {VDD * v}" for i, v in enumerate(c)]
-    src += [f"vn{i} n{i} 0 {VDD * v}" for i, v in enumerate(n)]
-    ivdd = " ".join(f"i(v.xpll.vi_{x})" for x in BLOCKS_VDD)
-    tw0, tw1 = T_STOP - 40 * 20e-9, T_STOP
-    window = f"from={tw0:.6e} to={tw1:.6e}"
-    meas = [f"meas tran i_vdd_total avg i(vdd) {window}"]
-    saves = ["v(ref)", "v(fb)", "v(xpll.well)", "v(xpll.vring)", "i(vdd)"]
-    for x in BLOCKS_VDD:
-        meas.append(f"meas tran i_vdd_{x} avg i(v.xpll.vi_{x}) {window}")
-        saves.append(f"i(v.xpll.vi_{x})")
-    for x in BLOCKS_VRING:
-        meas.append(f"meas tran i_vring_{x} avg i(v.xpll.vr_{x}) {window}")
-        saves.append(f"i(v.xpll.vr_{x})")
-    return f"""* loop bench: the whole transistor loop at corner {CORNER}, band {band}, icp {icp}, N = {2 * (nhalf + 4)}
+    icp_src = "\n".join(f"vicp{i} icp{i} 0 {VDD * v}" for i, v in enumerate(c))
+    return f"""* loop bench, model parameters at corner {CORNER}: band {band}, icp {icp}, WELL {well_v:.4f} V
 .include {HEADER}
 .include {NETLIST}
 {levels()}
 {common_sources()}
-* reference 50 MHz
-vrefclk ref 0 pulse(0 {{vdd}} 2n 50p 50p 9.95n 20n)
-* reset state until T_REL: middle preset (00), pump off; then preset none (11), pump on
-ven_ldo en_ldo 0 {{vdd}}
-ven_bias en_bias 0 {{vdd}}
-vcp_en cp_en 0 pwl(0 0 {t1} 0 {t2} {{vdd}})
-vpre0 pre0 0 pwl(0 0 {t1} 0 {t2} {{vdd}})
-vpre1 pre1 0 pwl(0 0 {t1} 0 {t2} {{vdd}})
-{chr(10).join(src)}
-xpll vdd 0 vref iref ref en_ldo en_bias cp_en pre0 pre1 b0 b1 b2 b3 b4
-+ icp0 icp1 icp2 icp3 icp4 icp5 n0 n1 n2 clk_out fb pll_analog
+ven en 0 {{vdd}}
+{band_sources(band)}
+vring vring 0 1.40
+* the filter alone, driven from WELL against VRING
+vf wf 0 dc 1.40 ac 1
+xlf wf c1f vring loop_filter
+* the ring and its replica at its balanced operating point, WELL at the lock point
+vw ww 0 dc {well_v:.4f} ac 1
+xldo vdd 0 vref iref en vldo nbias ldo
+xvco vdd vdd vdd 0 vring vring vring ww nbias en {band_pins()} clk vco
+* the pump at code icp: UP alone, then DN alone, WELL held at the lock point
+{icp_src}
+vup up 0 dc 0
+vupb upb 0 dc {{vdd}}
+vdn dn 0 dc 0
+vdnb dnb 0 dc {{vdd}}
+vcpen cpen 0 {{vdd}}
+vpre pre 0 {{vdd}}
+vwp wp 0 dc {well_v:.4f}
+xcp vdd 0 vring vref up upb dn dnb cpen pre pre icp0 icp1 icp2 icp3 icp4 icp5 wp c1p cp
+cc1p c1p vring 100p
+.control
+set num_threads=1
+ac lin 1 1e3 1e3
+let yl = -i(vf)
+let cl = imag(yl)/(2*pi*1e3)
+echo "c_total_f = $&cl"
+let yw = -i(vw)
+let cw = imag(yw)/(2*pi*1e3)
+destroy all
+ac lin 1 1e9 1e9
+let yh = -i(vf)
+let gh = real(yh)
+let ch = imag(yh)/(2*pi*1e9)
+echo "g_high_s = $&gh"
+echo "c_high_f = $&ch"
+destroy all
+ac lin 1 1e6 1e6
+let cw = abs(imag(i(vw)))/(2*pi*1e6)
+echo "c_well_f = $&cw"
+destroy all
+alter vup dc = {VDD}
+alter vupb dc = 0
+op
+let iu = -i(vwp)
+echo "i_up_a = $&iu"
+destroy all
+alter vup dc = 0
+alter vupb dc = {VDD}
+alter vdn dc = {VDD}
+alter vdnb dc = 0
+op
+let idn = i(vwp)
+echo "i_dn_a = $&idn"
+.endc
+.end
+"""
+
+
+COSIM = os.path.join(ROOT, "build", "cosim", "pll_ctrl_cosim.so")
+# d_cosim vectors (rtl/pll_ctrl_cosim.sv), most significant bit first
+DIN = ["rst_n", "ref", "fb", "ps", "inwin", "we", "a2", "a1", "a0",
+       "d7", "d6", "d5", "d4", "d3", "d2", "d1", "d0"]
+DOUT = ["en_ldo", "en_bias", "cp_en", "pre1", "pre0", "b5", "b4", "b3", "b2", "b1", "b0",
+        "icp5", "icp4", "icp3", "icp2", "icp1", "icp0", "n2", "n1", "n0", "lock", "lol"]
+T_RST = 20e-9          # RST_N rises, between two reference edges
+
+
+def register_writes(writes, t_rst):
+    """PWL sources of the register bus: each (address, data) set up at a falling reference edge
+    and taken by the logic at the next rising one, the first at the 4th edge after RST_N (its
+    reset synchroniser takes two)."""
+    k0 = 4 + math.ceil((t_rst - T0) / T_REF)
+    t_set = [T0 + (k0 + j) * T_REF - T_REF / 2 for j in range(len(writes))]
+    t_off = t_set[-1] + T_REF
+
+    def pwl(values):
+        pts = [(0.0, 0)]
+        for t, v in zip(t_set, values):
+            pts += [(t - 50e-12, pts[-1][1]), (t, v)]
+        pts += [(t_off - 50e-12, pts[-1][1]), (t_off, 0)]
+        return " ".join(f"{t:.4e} {VDD * v}" for t, v in pts)
+
+    lines = [f"vwe we 0 pwl({pwl([1] * len(writes))})"]
+    for k in range(3):
+        lines.append(f"va{k} a{k} 0 pwl({pwl([(a >> k) & 1 for a, _ in writes])})")
+    for k in range(8):
+        lines.append(f"vd{k} d{k} 0 pwl({pwl([(d >> k) & 1 for _, d in writes])})")
+    return "\n".join(lines)
+
+
+def logic_lines(band, icp, nhalf, powerup=False):
+    """The control logic, Verilated, through d_cosim: band, pump current and ratio written to its
+    registers (2 band, 3 icp, 1 ratio; then 0: enable with both overrides on), so that it skips
+    the search and the trim that the bench has done, releases the preset and the pump on a
+    reference edge and raises LOCK on INWIN. Its regulator and bias enables are read but not used:
+    the deck starts with the regulator and the bias settled (its operating point)."""
+    writes = [(2, band), (3, icp), (1, 2 * (nhalf + 4)), (0, 0x0D)]
+    din_d = " ".join(f"l_{x}" for x in DIN)
+    dout_d = " ".join(f"l_{x}" for x in DOUT)
+    # the enables reach the analog only in the power-up run; otherwise they are read and unused
+    dout_a = " ".join(f"{x}_q" if x in ("en_ldo", "en_bias") and not powerup else x for x in DOUT)
+    t_rst = T_RST_PU if powerup else T_RST
+    return f"""* ---- control logic: rtl/ Verilated (rtl/pll_ctrl_cosim.sv, waits shortened for this run) ----
+.model pll_ctrl d_cosim simulation="{COSIM}" delay=10p
+.model adcb adc_bridge(in_low={VDD / 2} in_high={VDD / 2} rise_delay=1p fall_delay=1p)
+.model dacb dac_bridge(out_low=0 out_high={VDD} out_undef={VDD / 2} input_load=1f t_rise=50p t_fall=50p)
+vrst rst_n 0 pwl(0 0 {t_rst:.4e} 0 {t_rst + 100e-12:.4e} {VDD})
+{register_writes(writes, t_rst)}
+aadc [{" ".join(DIN)}]
++ [{din_d}] adcb
+actrl [{din_d}]
++ [{dout_d}] pll_ctrl
+adac [{dout_d}]
++ [{dout_a}] dacb
+"""
+
+
+def control_lock_and_step():
+    """The lock run until LOCK rises (under the cycle limit), LOCKED_CYCLES more, then the phase
+    step at a quarter period after a reference edge (REF steady) and STEP_CYCLES after it."""
+    return f"""* the lock run: until LOCK rises, under the cycle limit
+stop when v(lock) > {VDD / 2}
+tran {T_STEP} {T0 + MAX_CYCLES * T_REF:.6e} 0 {T_STEP}
+let tlock = time[length(time)-1]
+echo "t_lock_s = $&tlock"
+if tlock < {T0 + MAX_CYCLES * T_REF - 1e-9:.6e}
+* then LOCKED_CYCLES more, to a quarter period after a reference edge (REF steady), and the step
+  let kq = floor((tlock - {T0})/{T_REF}) + {LOCKED_CYCLES} + 0.25
+  let tq = {T0} + kq*{T_REF}
+  echo "t_step_s = $&tq"
+  delete all
+  stop when time > $&tq
+  resume
+  alter vstep dc = 1
+  let te = tq + {STEP_CYCLES * T_REF}
+  echo "t_end_s = $&te"
+  delete all
+  stop when time > $&te
+  resume
+else
+  echo "note: LOCK did not rise within the cycle limit"
+end
+"""
+
+
+def loop_deck(band, icp, nhalf):
+    """The whole loop; the control block stops on the run's own counts (see the module's text)."""
+    saves = ["v(ref)", "v(fb)", "v(cp_en)", "v(lock)", "v(lol)", "v(xpll.well)", "v(xpll.vring)",
+             "i(vdd)"]
+    for x in BLOCKS_VDD:
+        saves.append(f"i(v.xpll.vi_{x})")
+    for x in BLOCKS_VRING:
+        saves.append(f"i(v.xpll.vr_{x})")
+    if POWERUP:
+        enables = "* power-up run (DR9): the logic drives the regulator and bias enables from its reset state"
+        control = f"""stop when v(lock) > {VDD / 2}
+tran {T_STEP} {T0 + MAX_CYCLES * T_REF:.6e} 0 {T_STEP}
+let tlock = time[length(time)-1]
+echo "t_lock_s = $&tlock"
+"""
+    else:
+        enables = """* regulator and bias on from the start (settled at the operating point)
+ven_ldo en_ldo 0 {vdd}
+ven_bias en_bias 0 {vdd}"""
+        control = control_lock_and_step()
+    return f"""* loop bench: the whole transistor loop at corner {CORNER}, band {band}, icp {icp}, N = {2 * (nhalf + 4)}
+.include {HEADER}
+.include {NETLIST}
+{levels()}
+{common_sources(POWERUP)}
+* reference 50 MHz with a real edge (tanh of a sine, about 0.25 ns from 10 to 90 %) through a source
+* resistance (DR22); its phase steps by {STEP_S * 1e9:.2f} ns when vstep goes from 0 to 1
+vstep st 0 dc 0
+bref refsrc 0 v = {VDD / 2}*(1 + tanh(20*sin(2*pi*{F_REF}*(time - {T0} - {STEP_S}*v(st)))))
+rsrc refsrc ref {R_SRC}
+{enables}
+{logic_lines(band, icp, nhalf, POWERUP)}
+xpll vdd 0 vref iref ref en_ldo en_bias cp_en pre0 pre1 {band_pins()}
++ icp0 icp1 icp2 icp3 icp4 icp5 n0 n1 n2 clk_out fb ps inwin pll_analog
 cload clk_out 0 100f
 * kick: start the ring away from its balanced point (spice/ring.spice)
 .ic v(xpll.xvco.xring.a1)=1.3 v(xpll.xvco.xring.a1n)=0.7
@@ -195,72 +385,171 @@ cload clk_out 0 100f
 .save {" ".join(saves)}
 .control
 set num_threads=1
-tran {T_STEP} {T_STOP} 0 {T_STEP}
-wrdata lock.txt v(ref) v(fb) v(xpll.well) v(xpll.vring)
-{chr(10).join(meas)}
+{control}let tlast = time[length(time)-1]
+echo "t_last_s = $&tlast"
+wrdata lock.txt v(ref) v(fb) v(cp_en) v(lock) v(lol) v(xpll.well) v(xpll.vring) i(vdd) {" ".join(f"i(v.xpll.vi_{x})" for x in BLOCKS_VDD)} {" ".join(f"i(v.xpll.vr_{x})" for x in BLOCKS_VRING)}
 .endc
 .end
 """
 
 
 def main():
+    if not os.path.exists(COSIM):
+        sys.exit(f"loop: {COSIM} is missing: the logic is built by `make cosim`")
     # 1. band choice at the middle preset, 2. gain from the well 30 mV either side
     cache = {}
-    band = choose_band(cache)
-    f_mid = band_frequency(cache, band)
+    band = choose_band(cache, LOCK_DROP)
+    f_mid = band_frequency(cache, band, LOCK_DROP)
     if f_mid <= 0:
-        sys.exit(f"loop: band {band} does not oscillate at the middle preset")
-    f_hi_well = band_frequency(cache, band, PRESET_MID_DROP - 0.03, "gain")
-    f_lo_well = band_frequency(cache, band, PRESET_MID_DROP + 0.03, "gain")
+        sys.exit(f"loop: band {band} does not oscillate at VRING - {LOCK_DROP} V")
+    f_hi_well = band_frequency(cache, band, LOCK_DROP - 0.03, "gain")
+    f_lo_well = band_frequency(cache, band, LOCK_DROP + 0.03, "gain")
     if f_hi_well <= 0 or f_lo_well <= 0:
         sys.exit(f"loop: band {band} stopped within 30 mV of the middle preset")
     # VRING - 0.03 is the higher well: the lower frequency. Kvco = df/dWELL is negative.
     kvco = (f_hi_well - f_lo_well) / 0.06
     if kvco >= 0:
         sys.exit(f"loop: band {band} has Kvco {kvco:.3g} Hz/V, not negative")
-    icp = round(2 * math.pi * N * FC / (R_FILTER * abs(kvco)) / ICP_LSB)
+    icp = round(2 * math.pi * N * FC / (abs(kvco) * ICPR_CODE))
     icp = min(max(icp, 1), 63)
+    # the lock point, on the chord of the two gain points
+    well_lock = 1.40 - LOCK_DROP + (F_TARGET - f_mid) / kvco
     print(f"band = {band}")
     print(f"f_band_mid_mhz = {f_mid / 1e6:.2f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"kappa_per_v = {abs(kvco) / f_mid:.3f}")
     print(f"icp_code = {icp}")
-    print(f"icp_nominal_ua = {icp * ICP_LSB * 1e6:.0f}")
 
-    # 4. the loop
-    fig = run_ngspice("loop", loop_deck(band, icp, N // 2 - 4))
-    d = edges.read_wrdata(os.path.join(RUNDIR, "lock.txt"), ["ref", "fb", "well", "vring"])
-    perr, err = edges.phase_error_max_ps(d["t"], d["ref"], d["fb"], VDD / 2, cycles=40)
-    print(f"phase_error_max_ps = {perr:.2f}")
-    print(f"phase_error_mean_ps = {float(np.mean(err)) * 1e12:.2f}")
-    need = ["i_vdd_total"] + [f"i_vdd_{x}" for x in BLOCKS_VDD] \
-        + [f"i_vring_{x}" for x in BLOCKS_VRING]
-    missing = [k for k in need if k not in fig]
+    # 4. the model's parameters at this corner
+    p = run_ngspice("params", params_deck(band, icp, well_lock))
+    need = ["c_total_f", "g_high_s", "c_high_f", "c_well_f", "i_up_a", "i_dn_a"]
+    missing = [k for k in need if k not in p]
     if missing:
-        sys.exit(f"loop: measures missing: {missing}")
-    # ngspice's current of a supply that delivers power is negative. IREF's 10 uA is drawn from
-    # the same VDD source, so it is counted in the IP's power.
-    p_total = -fig["i_vdd_total"] * VDD
-    print(f"power_mw = {p_total * 1e3:.3f}")
-    for x in BLOCKS_VDD:
-        print(f"p_vdd_{x}_mw = {fig[f'i_vdd_{x}'] * VDD * 1e3:.3f}")
-    for x in BLOCKS_VRING:
-        print(f"i_vring_{x}_ma = {fig[f'i_vring_{x}'] * 1e3:.3f}")
-    if d["t"][-1] < T_STOP * (1 - 1e-6):
-        sys.exit(f"loop: the run stopped at {d['t'][-1]:.3e} s of {T_STOP:.3e} s")
-    k = d["t"] >= d["t"][-1] - 40 * 20e-9
-    print(f"well_lock_v = {float(np.mean(d['well'][k])):.4f}")
-    print(f"vring_lock_v = {float(np.mean(d['vring'][k])):.4f}")
+        sys.exit(f"loop: parameter measures missing: {missing}")
+    r_f = 1.0 / p["g_high_s"]
+    c2 = p["c_high_f"]
+    c1 = p["c_total_f"] - c2
+    icp_a = 0.5 * (abs(p["i_up_a"]) + abs(p["i_dn_a"]))
+    print(f"r_filter_ohm = {r_f:.1f}")
+    print(f"c1_pf = {c1 * 1e12:.2f}")
+    print(f"c2_pf = {c2 * 1e12:.3f}")
+    print(f"c_well_pf = {p['c_well_f'] * 1e12:.3f}")
+    print(f"icp_ua = {icp_a * 1e6:.2f}")
 
-    # a small record of the lock transient for the plot (docs/plots/lock_transient.py)
+    # 5. the loop
+    run_ngspice("loop", loop_deck(band, icp, N // 2 - 4))
+    names = ["ref", "fb", "cp_en", "lock", "lol", "well", "vring", "ivdd"] + [f"ivdd_{x}" for x in BLOCKS_VDD] \
+        + [f"ivring_{x}" for x in BLOCKS_VRING]
+    d = edges.read_wrdata(os.path.join(RUNDIR, "lock.txt"), names)
+    log = open(os.path.join(RUNDIR, "loop.log")).read()
+
+    def logged(name):
+        m = re.search(rf"^{name} = ([-+0-9.eE]+)", log, re.M)
+        if not m:
+            sys.exit(f"loop: {name} missing from the loop run's log")
+        return float(m.group(1))
+
+    t_lock = logged("t_lock_s")
+    t_limit = T0 + MAX_CYCLES * T_REF
+    locked = t_lock < t_limit - 1e-9
+    if POWERUP:
+        # DR9: once VRING is up (within 2 % of 1.40 V), WELL stays inside the span and never falls
+        # more than 0.3 V under VRING
+        up = np.nonzero(d["vring"] > 0.98 * 1.40)[0]
+        if len(up) == 0:
+            sys.exit("loop: VRING never came up in the power-up run")
+        k = up[0]
+        rel = d["well"][k:] - d["vring"][k:]
+        print(f"vring_up_us = {d['t'][k] * 1e6:.3f}")
+        print(f"well_min_rel_v = {float(np.min(rel)):.4f}")
+        print(f"well_max_rel_v = {float(np.max(rel)):.4f}")
+        print(f"well_min_rel_all_v = {float(np.min(d['well'] - d['vring'])):.4f}")
+        if locked:
+            print(f"lock_rose_us = {t_lock * 1e6:.3f}")
+        else:
+            print(f"note: LOCK did not rise within {MAX_CYCLES} reference cycles")
+        return
+    if locked:
+        t_step, t_end = logged("t_step_s"), logged("t_end_s")
+        print(f"lock_rose_us = {t_lock * 1e6:.3f}")
+    else:
+        # no lock within the cycle limit: the lock row is judged on the run's last 40 cycles and
+        # no step is applied, so step_error_pct is not printed (its row fails)
+        t_step = t_end = t_limit
+        print(f"note: LOCK did not rise within {MAX_CYCLES} reference cycles")
+    if d["t"][-1] < t_end * (1 - 1e-6):
+        sys.exit(f"loop: the run stopped at {d['t'][-1]:.3e} s of {t_end:.3e} s")
+    # the release: the divider starts when CP_EN rises, just after a reference edge (DR16); its first
+    # FB edge against the reference edge nearest to it is the loop's initial phase error
+    t_rel = edges.rising_edges(d["t"], d["cp_en"], VDD / 2)
+    if len(t_rel) != 1:
+        sys.exit(f"loop: CP_EN rose {len(t_rel)} times, once expected")
+    r_all = edges.rising_edges(d["t"], d["ref"], VDD / 2)
+    f_all = edges.rising_edges(d["t"], d["fb"], VDD / 2)
+    f_first = f_all[f_all > t_rel[0]]
+    if len(f_first) == 0:
+        sys.exit("loop: no FB edge after the release")
+    e0 = f_first[0] - r_all[np.argmin(np.abs(r_all - f_first[0]))]
+    print(f"release_us = {t_rel[0] * 1e6:.3f}")
+    print(f"release_phase_error_ns = {e0 * 1e9:.3f}")
+    # the lock row: the last 40 reference cycles before the step
+    pre = d["t"] <= t_step
+    perr, err40 = edges.phase_error_max_ps(d["t"][pre], d["ref"][pre], d["fb"][pre], VDD / 2,
+                                           cycles=40)
+    print(f"phase_error_max_ps = {perr:.2f}")
+    print(f"phase_error_mean_ps = {float(np.mean(err40)) * 1e12:.2f}")
+    # power over the same 40 cycles: ngspice's current of a supply that delivers power is
+    # negative; IREF's 10 uA is drawn from the same VDD source, so it is counted in the IP's power
+    w = (d["t"] > t_step - 40 * T_REF) & pre
+
+    def avg(v):
+        return float(np.trapezoid(v[w], d["t"][w]) / (d["t"][w][-1] - d["t"][w][0]))
+
+    print(f"power_mw = {-avg(d['ivdd']) * VDD * 1e3:.3f}")
+    for x in BLOCKS_VDD:
+        print(f"p_vdd_{x}_mw = {avg(d[f'ivdd_{x}']) * VDD * 1e3:.3f}")
+    for x in BLOCKS_VRING:
+        print(f"i_vring_{x}_ma = {avg(d[f'ivring_{x}']) * 1e3:.3f}")
+    print(f"well_lock_v = {float(np.mean(d['well'][w])):.4f}")
+    print(f"vring_lock_v = {float(np.mean(d['vring'][w])):.4f}")
+
+    # 6. the step response against the model (model/loop.py): the normalised phase error
+    # e = (reference phase - feedback phase) / step, 1 at the first reference edge after the step,
+    # read once a reference cycle from both
     r = edges.rising_edges(d["t"], d["ref"], VDD / 2)
     f = edges.rising_edges(d["t"], d["fb"], VDD / 2)
+    r = r[r < t_end - T_REF]
     e = edges.phase_errors(r, f)
+    if locked:
+        import loop as loop_model  # model/loop.py
+        base = float(np.mean(e[(r < t_step) & (r > t_step - 40 * T_REF)]))
+        after = r > t_step
+        t_tr = r[after] - r[after][0]
+        e_tr = -(e[after] - base) / STEP_S
+        m_tr = loop_model.step_metrics(t_tr, e_tr)
+        lp = loop_model.Loop(icp=icp_a, kvco=abs(kvco), r=r_f, c1=c1, c2=c2, n=N,
+                             cwell=p["c_well_f"])
+        tm, em = loop_model.step_response(lp, t_end=t_tr[-1])
+        tk, ek = loop_model.sampled(tm, em)
+        m_mod = loop_model.step_metrics(tk, ek)
+        print(f"step_peak_pct = {m_tr['peak'] * 100:.1f}")
+        print(f"step_t_peak_ns = {m_tr['t_peak'] * 1e9:.1f}")
+        print(f"step_t_settle_ns = {m_tr['t_settle'] * 1e9:.1f}")
+        print(f"model_step_peak_pct = {m_mod['peak'] * 100:.1f}")
+        print(f"model_step_t_peak_ns = {m_mod['t_peak'] * 1e9:.1f}")
+        print(f"model_step_t_settle_ns = {m_mod['t_settle'] * 1e9:.1f}")
+        print(f"model_pm_deg = {loop_model.phase_margin_deg(lp):.1f}")
+        print(f"model_fc_mhz = {loop_model.crossover(lp) / 1e6:.3f}")
+        print(f"step_error_pct = {loop_model.step_error_pct(m_mod, m_tr):.1f}")
+        lol = edges.rising_edges(d["t"], d["lol"], VDD / 2)
+        print(f"lol_edges = {len(lol)}")
+
+    # a small record of the lock transient for the plot (doc/plots/lock_transient.py)
     tf = f[1:]
     fout = N / np.diff(f)
     well_at_r = np.interp(r, d["t"], d["well"])
     with open(os.path.join(RUNDIR, "lock.csv"), "w") as out:
-        out.write(f"# loop bench, corner {CORNER}, band {band}, icp code {icp} ({icp * ICP_LSB * 1e6:.0f} uA nominal), N {N}\n")
+        out.write(f"# loop bench, corner {CORNER}, band {band}, icp code {icp} ({icp_a * 1e6:.0f} uA), N {N}\n")
         out.write("t_s,well_v,phase_error_s,fout_hz\n")
         for tk, wk, ek in zip(r, well_at_r, e):
             fk = float(np.interp(tk, tf, fout)) if len(tf) > 1 else float("nan")

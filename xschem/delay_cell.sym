@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -120 -20 120 -20 {}
-L 4 -120 300 120 300 {}
-L 4 -120 -20 -120 300 {}
-L 4 120 -20 120 300 {}
+L 4 -120 320 120 320 {}
+L 4 -120 -20 -120 320 {}
+L 4 120 -20 120 320 {}
 L 7 -140 0 -120 0 {}
 B 5 -142.5 -2.5 -137.5 2.5 {name=VDD dir=inout}
 T {VDD} -115 -6 0 0 0.2 0.2 {}
@@ -56,5 +56,8 @@ T {B3} -115 254 0 0 0.2 0.2 {}
 L 7 -140 280 -120 280 {}
 B 5 -142.5 277.5 -137.5 282.5 {name=B4 dir=in}
 T {B4} -115 274 0 0 0.2 0.2 {}
-T {@symname} -60 305 0 0 0.25 0.25 {}
+L 7 -140 300 -120 300 {}
+B 5 -142.5 297.5 -137.5 302.5 {name=B5 dir=in}
+T {B5} -115 294 0 0 0.2 0.2 {}
+T {@symname} -60 325 0 0 0.25 0.25 {}
 T {@name} -60 -45 0 0 0.25 0.25 {}

@@ -8,11 +8,11 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 120 80 120 {}
-L 4 -80 -20 -80 120 {}
-L 4 80 -20 80 120 {}
+L 4 -80 140 80 140 {}
+L 4 -80 -20 -80 140 {}
+L 4 80 -20 80 140 {}
 T {@symname} -60 -40 0 0 0.3 0.3 {}
-T {@name} -60 125 0 0 0.2 0.2 {}
+T {@name} -60 145 0 0 0.2 0.2 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
 L 7 -100 0 -80 0 {}
 T {VDD} -75 -6 0 0 0.15 0.15 {}
@@ -31,6 +31,9 @@ T {N1} -75 74 0 0 0.15 0.15 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=N2 dir=in}
 L 7 -100 100 -80 100 {}
 T {N2} -75 94 0 0 0.15 0.15 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=EN dir=in}
+L 7 -100 120 -80 120 {}
+T {EN} -75 114 0 0 0.15 0.15 {}
 B 5 97.5 -2.5 102.5 2.5 {name=FB dir=out}
 L 7 80 0 100 0 {}
 T {FB} 75 -6 0 1 0.15 0.15 {}

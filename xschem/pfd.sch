@@ -13,6 +13,7 @@ C {opin.sym} -300 120 0 0 {name=p5 lab=UP}
 C {opin.sym} -300 150 0 0 {name=p6 lab=UPB}
 C {opin.sym} -300 180 0 0 {name=p7 lab=DN}
 C {opin.sym} -300 210 0 0 {name=p8 lab=DNB}
+C {ipin.sym} -300 240 0 0 {name=p9 lab=EN}
 T {A: edge-triggered D=1 flip-flop on REF, cleared by RB (NAND gates)} -40 -80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNAG1_0 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=A4}
@@ -341,11 +342,22 @@ C {lab_pin.sym} 1540 420 0 0 {name=l253 sig_type=std_logic lab=QB_I}
 C {lab_pin.sym} 1580 390 0 0 {name=l254 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1580 450 0 0 {name=l255 sig_type=std_logic lab=R0}
 C {lab_pin.sym} 1580 420 0 0 {name=l256 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 560 0 0 {name=MND1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 560 0 0 {name=MND1 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1540 560 0 0 {name=l257 sig_type=std_logic lab=R0}
 C {lab_pin.sym} 1580 530 0 0 {name=l258 sig_type=std_logic lab=R1}
-C {lab_pin.sym} 1580 590 0 0 {name=l259 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 590 0 0 {name=l259 sig_type=std_logic lab=D1_s}
 C {lab_pin.sym} 1580 560 0 0 {name=l260 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 560 0 0 {name=MND1E L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 560 0 0 {name=l900 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1420 530 0 0 {name=l901 sig_type=std_logic lab=D1_s}
+C {lab_pin.sym} 1420 590 0 0 {name=l902 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1420 560 0 0 {name=l903 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 700 0 0 {name=MPD1E L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 700 0 0 {name=l904 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1420 670 0 0 {name=l905 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1420 730 0 0 {name=l906 sig_type=std_logic lab=R1}
+C {lab_pin.sym} 1420 700 0 0 {name=l907 sig_type=std_logic lab=VDD}
+T {enable: the first reset inverter is a NAND with EN (series nfets 0.84 for the inverter's pull-down strength); EN low (pump off, the reset state, DR9) holds RB low, so both flip-flops stay cleared and the release starts with UP and DN low (DR16)} 1200 480 0 0 0.15 0.15 {}
 T {two minimum inverters: the reset pulse (about 0.45 ns at tt) stays >= 1.5x the pump's turn-on (< 0.1 ns) at ss, yet short, since the spur grows with it} 1600 578 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 700 0 0 {name=MPD1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1540 700 0 0 {name=l261 sig_type=std_logic lab=R0}

@@ -37,3 +37,6 @@ T {DN} 75 34 0 1 0.15 0.15 {}
 B 5 97.5 57.5 102.5 62.5 {name=DNB dir=out}
 L 7 80 60 100 60 {}
 T {DNB} 75 54 0 1 0.15 0.15 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=EN dir=in}
+L 7 -100 80 -80 80 {}
+T {EN} -75 74 0 0 0.15 0.15 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -120 -20 120 -20 {}
-L 4 -120 160 120 160 {}
-L 4 -120 -20 -120 160 {}
-L 4 120 -20 120 160 {}
+L 4 -120 200 120 200 {}
+L 4 -120 -20 -120 200 {}
+L 4 120 -20 120 200 {}
 L 7 -140 0 -120 0 {}
 B 5 -142.5 -2.5 -137.5 2.5 {name=VDD dir=inout}
 T {VDD} -115 -6 0 0 0.2 0.2 {}
@@ -30,10 +30,16 @@ L 7 -140 100 -120 100 {}
 B 5 -142.5 97.5 -137.5 102.5 {name=EN dir=in}
 T {EN} -115 94 0 0 0.2 0.2 {}
 L 7 -140 120 -120 120 {}
-B 5 -142.5 117.5 -137.5 122.5 {name=VBN dir=out}
-T {VBN} -115 114 0 0 0.2 0.2 {}
+B 5 -142.5 117.5 -137.5 122.5 {name=OUTP dir=in}
+T {OUTP} -115 114 0 0 0.2 0.2 {}
 L 7 -140 140 -120 140 {}
-B 5 -142.5 137.5 -137.5 142.5 {name=VBP dir=out}
-T {VBP} -115 134 0 0 0.2 0.2 {}
-T {@symname} -60 165 0 0 0.25 0.25 {}
+B 5 -142.5 137.5 -137.5 142.5 {name=OUTN dir=in}
+T {OUTN} -115 134 0 0 0.2 0.2 {}
+L 7 -140 160 -120 160 {}
+B 5 -142.5 157.5 -137.5 162.5 {name=VBN dir=out}
+T {VBN} -115 154 0 0 0.2 0.2 {}
+L 7 -140 180 -120 180 {}
+B 5 -142.5 177.5 -137.5 182.5 {name=VBP dir=out}
+T {VBP} -115 174 0 0 0.2 0.2 {}
+T {@symname} -60 205 0 0 0.25 0.25 {}
 T {@name} -60 -45 0 0 0.25 0.25 {}

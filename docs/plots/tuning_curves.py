@@ -1,19 +1,20 @@
 #!/usr/bin/env python3
-"""Tuning curves of the ring: frequency against WELL, one curve per band.
+"""Tuning curves of the ring: frequency against WELL, one curve per band (six band bits: bands 0..63).
 
 Reads the `f_bK_wJ_mhz = number` lines of a ring-bench log and writes docs/tuning_tt.png.
 
     python3 docs/plots/tuning_curves.py [LOG] [-o PNG]
 
 LOG defaults to build/signoff/ringpll.sim.ring/spec/ring/tt_temp_27/run.log. The well voltage of point J
-is the bench's: VRING - 0.20, -0.11, -0.035, -0.015 and +0.15 V with VRING = 1.40 V.
+is the bench's: VRING - 0.20, -0.11, -0.06 (the middle preset), -0.015 and +0.15 V with VRING = 1.40 V.
+Each band's points are sorted by well voltage before they are drawn.
 """
 import argparse
 import re
 import sys
 from pathlib import Path
 
-WELL_V = [1.20, 1.29, 1.365, 1.385, 1.55]
+WELL_V = [1.20, 1.29, 1.34, 1.385, 1.55]
 DEFAULT_LOG = "build/signoff/ringpll.sim.ring/spec/ring/tt_temp_27/run.log"
 
 

@@ -1,0 +1,338 @@
+#!/usr/bin/env python3
+"""Command bench `buffer`: the output duty cycle of the ring and buffer at 800 MHz, untrimmed, one
+fixed-seed mismatch sample a run (the row duty_cycle gives samples = 30; signoff sets each run's
+seed and the kit's mismatch models in $SIGNOFF_HEADER).
+
+The circuit: the ring, its replica bias with the swing loop, and buf_d2s (spice/vco.spice) on an
+ideal 1.40 V rail, WELL at the middle of its span (VRING - 0.025 V), CLK loaded as in the loop
+(100 fF of CLK_OUT and the TSPC div2, whose Q carries the counter's clock input, 5 fF). The ring
+starts from a kick (`.ic` on A1/A1N). Its frequency and swing settle with the swing loop, which
+overshoots: +3.6 % at 10 ns, -1 % at 30 ns, within 0.05 % from 60 ns on (tt, top band, 250 ns run);
+the buffer's AC coupling (72 fF, 400 kOhm), which the kick moves 0.5 V off its settled charge,
+settles in about 60 ns (duty within 0.05 % of a 200 ns run from 80 ns on). So every figure that
+needs the settled ring is read after T_SETTLE = 80 ns.
+
+  1. op: the self-bias points of the buffer's two AC-coupled first stages; they differ by the
+     sample's mismatch (buf_bias_offset_mv), which shows that the samples differ.
+  2. the top band, run to T_SETTLE and 12 periods more (run `top`): its settled frequency, and its
+     early frequency between the ring's 3rd and 6th rising crossings, whose ratio to the settled
+     one (rho, trial_ratio: 1.01 to 1.09 at tt) is the swing loop's start-up error for the short
+     trials below. If the top band is
+     under 800 MHz, it is the band nearest 800 MHz and its duty is read in the same run.
+  3. otherwise, unless the top band is within 1 % over 800 MHz (then the band under it is the
+     first guess): the sequencer's binary search under it on short trials (run `search`, 10 ns at
+     25 ps, the early frequency over rho; a band too slow for 6 crossings counts as under
+     800 MHz) for a first guess only, since the swing loop's start-up error depends on the band
+     (at ff the trials alone chose bands at 690 to 735 MHz); then long runs of single bands (runs
+     `bandB_long`, each the same as the top band's): the band where the line through the two
+     bands run last (ln f against the band) crosses 800 MHz, kept inside the bracket, until a band
+     under and the band over 800 MHz are both settled or MAX_LONG runs are spent; the band whose
+     settled frequency is nearest 800 MHz, and its duty from its own long run.
+  The duty: the summed high times of CLK at VDD/2 over 10 whole periods after T_SETTLE, over their
+  length, at 50 trap steps a cycle. The duty over the first and the last 5 periods and the mean
+  voltage across the P side's feedback resistor (zero when settled) show what is still settling.
+
+A ngspice limitation: `.if` cannot choose between two instance lines of a subcircuit (the instance
+is checked against the subcircuit before `.if` is read), so the deck is written here and NBITS is
+the one line that sets the number of band bits.
+
+Prints figures as `name = number`; exits non-zero if a simulation or the duty measure fails.
+"""
+import os
+import re
+import resource
+import subprocess
+import sys
+
+ROOT = os.getcwd()
+NBITS = 6              # band bits B0..B(NBITS-1) of spice/vco.spice: the one line to change
+F_TARGET = 800e6
+T_SETTLE = 80e-9       # time before the measured periods: swing loop and AC coupling settled
+T_STEP = 25e-12        # 50 trap steps a cycle at 800 MHz
+F_SLOWEST = 0.7 * F_TARGET   # run length: 12.5 periods after T_SETTLE of a band this slow
+TRIAL = 10e-9          # short trial of the band search: the 3rd to the 6th rising crossing
+MAX_LONG = 3           # long runs of the refinement after the top band's (each about 18 CPU-s)
+NEAR_TOP = 1.01        # a top band under 1.01 x 800 MHz: the refinement starts at the band under it
+
+
+def env(name):
+    value = os.environ.get(name)
+    if value is None:
+        sys.exit(f"buffer: ${name} is not set (run through signoff)")
+    return value
+
+
+HEADER = env("SIGNOFF_HEADER")
+NETLIST = env("SIGNOFF_NETLIST")
+RUNDIR = env("SIGNOFF_DIR")
+CORNER = env("SIGNOFF_CORNER")
+VHALF = float(env("SIGNOFF_VDD")) / 2     # CLK's threshold
+SEED = os.environ.get("SIGNOFF_SEED", "")
+TOP = 2 ** NBITS - 1
+
+
+def circuit(title):
+    bsrc = "\n".join(f"VB{k} B{k} 0 {{vdd*(floor(bb/{2 ** k})-2*floor(bb/{2 ** (k + 1)}))}}"
+                     for k in range(NBITS))
+    bnodes = " ".join(f"B{k}" for k in range(NBITS))
+    return f"""* buffer bench, {title}: corner {CORNER}, mismatch sample {SEED or 'none'}
+.include {HEADER}
+.include {NETLIST}
+.include {ROOT}/spice/ring.spice
+.include {ROOT}/spice/vco.spice
+.param bb={TOP}
+VDD VDD 0 {{vdd}}
+VR VRING 0 1.40
+* the middle of the well span, VRING - 0.20 .. VRING + 0.15 V
+VW WELL 0 1.375
+* bench bias: the 10 uA reference diode that the regulator cell makes in the product
+IREF VDD NB {{iref}}
+XNB NB NB 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
+VEN EN 0 {{vdd}}
+{bsrc}
+XVCO VDD VDD VDD 0 VRING VRING VRING WELL NB EN {bnodes} CLK vco
+CL CLK 0 100f
+XD2 VDD 0 CLK Q QB div2_tspc
+CQ Q 0 5f
+* the ring's differential output, whose crossings give the frequency
+BDIF DIF 0 V=v(xvco.outp)-v(xvco.outn)
+* the buffer's P-side first stage, input minus output: its feedback resistor's voltage
+BAPBP APBP 0 V=v(xvco.xbuf.ap)-v(xvco.xbuf.bp)
+* kick: start the ring away from its balanced point
+.ic v(xvco.xring.a1)=1.3 v(xvco.xring.a1n)=0.7
+"""
+
+
+def long_run(f_guess):
+    """The long run of the band in bb: early and settled frequency, and the duty over 10 periods
+    after T_SETTLE (12.5 periods at 0.97 f_guess are run)."""
+    t_stop = T_SETTLE + 12.5 / (0.97 * f_guess)
+    return f"""tran {T_STEP:.4g} {t_stop:.6g} 0 {T_STEP:.4g}
+set vhalf = {VHALF:.6g}
+let tm = {T_SETTLE:.6g}
+let tper = -1
+meas tran tper trig v(dif) val=0 rise=3 targ v(dif) val=0 rise=6
+if tper > 0
+  let fe = 3/tper
+  echo "f_early_hz = $&fe"
+end
+* rising CLK edges 1..11 after tm, the falling edge after each of the first ten
+let rs = vector(11)*0 - 1
+let fs = vector(10)*0 - 1
+let k = 1
+while k <= 11
+  let r = -1
+  meas tran r when v(clk)=$vhalf rise=$&k td=$&tm
+  let rs[k-1] = r
+  if k <= 10
+    let f = -1
+    meas tran f when v(clk)=$vhalf fall=1 td=$&r
+    let fs[k-1] = f
+  end
+  let k = k + 1
+end
+if rs[0] > 0 and rs[10] > rs[0] and fs[9] > rs[9] and fs[9] < rs[10]
+  let duty = 100*mean(fs - rs[0,9])*10/(rs[10] - rs[0])
+  let d1 = 100*mean(fs[0,4] - rs[0,4])*5/(rs[5] - rs[0])
+  let d2 = 100*mean(fs[5,9] - rs[5,9])*5/(rs[10] - rs[5])
+  let fclk = 10/(rs[10] - rs[0])
+  echo "duty_pct = $&duty"
+  echo "duty_first5_pct = $&d1"
+  echo "duty_last5_pct = $&d2"
+  echo "f_settled_hz = $&fclk"
+  let tw0 = rs[0]
+  let tw1 = rs[10]
+  meas tran apbp avg v(apbp) from=$&tw0 to=$&tw1
+  let apbp_mv = apbp*1000
+  echo "buf_bias_error_mv = $&apbp_mv"
+else
+  echo "duty: CLK edges not found"
+end
+"""
+
+
+def top_control():
+    return f""".control
+set num_threads=1
+option method=trap
+op
+let offm = (v(xvco.xbuf.ap) - v(xvco.xbuf.an))*1000
+echo "buf_bias_offset_mv = $&offm"
+{long_run(F_SLOWEST)}.endc
+.end
+"""
+
+
+def search_control(rho):
+    """The sequencer's binary search over 0..TOP (TOP is known to be at or over 800 MHz) on short
+    trials, each trial's early frequency divided by rho: a first guess for refine()."""
+    return f""".control
+set num_threads=1
+option method=trap
+* Persistent figures live in shell variables: each analysis makes a new plot.
+set lo = 0
+set hi = {TOP}
+let nmid = floor({TOP}/2)
+set btry = "$&nmid"
+set more = 1
+while $more = 1
+  alterparam bb = $btry
+  reset
+  tran {T_STEP:.4g} {TRIAL:.4g} 0 {T_STEP:.4g}
+  let tper = -1
+  meas tran tper trig v(dif) val=0 rise=3 targ v(dif) val=0 rise=6
+  let ftry = 0
+  if tper > 0
+    let ftry = 3/tper/{rho:.6g}
+  end
+  set ftry = "$&ftry"
+  echo "trial band $btry: $ftry Hz (early frequency over rho)"
+  if $ftry >= {F_TARGET:.6g}
+    set hi = $btry
+  else
+    let nlo = $btry + 1
+    set lo = "$&nlo"
+  end
+  if $lo < $hi
+    let nmid = floor(($lo + $hi)/2)
+    set btry = "$&nmid"
+  else
+    set more = 0
+  end
+  destroy all
+end
+echo "guess = $hi"
+.endc
+.end
+"""
+
+
+def long_control():
+    return f""".control
+set num_threads=1
+option method=trap
+{long_run(F_TARGET)}.endc
+.end
+"""
+
+
+def refine(guess, settled_f):
+    """The band nearest F_TARGET on settled frequencies, from a guess; TOP is known to be at or
+    over F_TARGET. Each step runs the band where the line through the two bands run last (ln f
+    against the band) crosses F_TARGET, kept inside the bracket, until a band under and the band
+    above it are both settled, or MAX_LONG long runs are spent; then the nearest settled band."""
+    import math
+    b_hi, b_lo = TOP, None
+    b = min(max(guess, 0), TOP)
+    for _ in range(MAX_LONG):
+        f = settled_f(b)
+        if f >= F_TARGET:
+            b_hi = min(b_hi, b)
+        else:
+            b_lo = b if b_lo is None else max(b_lo, b)
+        if b_hi == 0 or (b_lo is not None and b_hi - b_lo <= 1):
+            break
+        lower = 0 if b_lo is None else b_lo + 1
+        upper = b_hi - 1
+        order = settled_f.known()
+        pa, pb = order[-1], (order[-2] if len(order) > 1 else TOP)
+        fa, fb = settled_f(pa), settled_f(pb)
+        if pa != pb and fa > 0 and fb > 0 and fa != fb:
+            nxt = round(pa + (math.log(F_TARGET) - math.log(fa)) * (pb - pa) / (math.log(fb) - math.log(fa)))
+        else:
+            nxt = (lower + upper) // 2
+        nxt = min(max(nxt, lower), upper)
+        if nxt in settled_f.known():
+            nxt = (lower + upper) // 2
+            if nxt in settled_f.known():
+                break
+        b = nxt
+    return min(settled_f.known(), key=lambda k: abs(settled_f(k) - F_TARGET))
+
+
+ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|"
+                    r"Timestep too small|no such vector|no such command|Unable to open|cannot open|"
+                    r"^Undefined parameter|^Too (few|many) parameters|interrupted due to error|"
+                    r"no such variable",
+                    re.I | re.M)
+# a failed measure is not an error here: a band trial too slow for 6 crossings fails its tper
+FAILED_MEASURE = re.compile(r"^\s*(error: measure\s+tper\b|\.?meas(ure)?\s+\w+\s+tper\b.*failed!).*$",
+                            re.I | re.M)
+
+
+def run(name, text):
+    path = os.path.join(RUNDIR, name + ".sp")
+    log = os.path.join(RUNDIR, name + ".log")
+    with open(path, "w") as f:
+        f.write(text)
+    res = subprocess.run(["ngspice", "-b", path], cwd=RUNDIR, capture_output=True, text=True)
+    out = res.stdout + res.stderr
+    with open(log, "w") as f:
+        f.write(out)
+    bad = ERRORS.search(FAILED_MEASURE.sub("", out))
+    if res.returncode != 0 or bad:
+        sys.exit(f"buffer: ngspice failed on {name}: {bad.group(0) if bad else res.returncode} (see {log})")
+    figures = {}
+    for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$", res.stdout, re.M):
+        figures[m.group(1).lower()] = float(m.group(2))
+    return figures, log
+
+
+def main():
+    top, log = run("top", circuit("top band") + top_control())
+    missing = [k for k in ("buf_bias_offset_mv", "f_early_hz", "f_settled_hz", "duty_pct")
+               if k not in top]
+    if missing:
+        sys.exit(f"buffer: top band not measured: {missing} (see {log})")
+    rho = top["f_early_hz"] / top["f_settled_hz"]
+    print(f"buf_bias_offset_mv = {top['buf_bias_offset_mv']:.4f}")
+    print(f"f_top_mhz = {top['f_settled_hz'] / 1e6:.3f}")
+    print(f"trial_ratio = {rho:.4f}")
+    n_trials, runs = 0, {TOP: (top, log)}
+    if top["f_settled_hz"] < F_TARGET:
+        band = TOP
+    else:
+        if top["f_settled_hz"] < NEAR_TOP * F_TARGET:
+            guess = TOP - 1
+        else:
+            trials, tlog = run("search", circuit("band search") + search_control(rho))
+            if "guess" not in trials:
+                sys.exit(f"buffer: the band search gave no guess (see {tlog})")
+            n_trials = len(re.findall(r"^trial band", open(tlog).read(), re.M))
+            guess = int(trials["guess"])
+
+        class Settled:
+            def __call__(self, b):
+                if b not in runs:
+                    text = circuit(f"band {b}").replace(f".param bb={TOP}", f".param bb={b}")
+                    runs[b] = run(f"band{b}_long", text + long_control())
+                    if "f_settled_hz" not in runs[b][0]:
+                        sys.exit(f"buffer: band {b} gave no settled frequency (see {runs[b][1]})")
+                return runs[b][0]["f_settled_hz"]
+
+            def known(self):
+                return list(runs)
+
+        band = refine(guess, Settled())
+    fin, log = runs[band]
+    fin = dict(fin, band=band)
+    need = ["band", "duty_pct", "duty_first5_pct", "duty_last5_pct", "f_settled_hz", "buf_bias_error_mv"]
+    missing = [k for k in need if k not in fin]
+    if missing:
+        sys.exit(f"buffer: not measured: {missing} (see {log})")
+    print(f"band = {int(fin['band'])}")
+    print(f"band_trials = {n_trials}")
+    print(f"band_long_runs = {len(runs)}")
+    print(f"f_clk_mhz = {fin['f_settled_hz'] / 1e6:.3f}")
+    print(f"duty_pct = {fin['duty_pct']:.4f}")
+    print(f"duty_first5_pct = {fin['duty_first5_pct']:.4f}")
+    print(f"duty_last5_pct = {fin['duty_last5_pct']:.4f}")
+    print(f"duty_settling_pct = {fin['duty_last5_pct'] - fin['duty_first5_pct']:.4f}")
+    print(f"buf_bias_error_mv = {fin['buf_bias_error_mv']:.3f}")
+    # CPU time of this run, ngspice included (the run-time budget is in CPU time: architecture, 9)
+    use = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in use):.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,613 @@
+#!/usr/bin/env python3
+"""Command bench `spur`: the reference spur at 800 MHz (N = 16, 50 MHz reference) from the
+detector, pump and filter in transistors, with the ring's gain measured at this corner.
+
+Run by signoff once for each corner and temperature, in $SIGNOFF_DIR, with $SIGNOFF_HEADER
+(models, corner, temperature, {vdd} {vref} {iref}) and $SIGNOFF_NETLIST (the leaf cells). Benches
+share no results, so this one measures what it needs itself:
+
+  1. band: the regulator and oscillator (spice/vco.spice) with WELL held at the middle preset tap;
+     the band nearest 800 MHz there. The ring's swing loop settles with an overshoot (+3.6 % at
+     10 ns, -1 % at 30 ns, within 0.05 % from 60 ns on), so a settled frequency is read after
+     T_SETTLE_VCO. The top band is run long first and is the choice if it is under 800 MHz;
+     within 1 % over 800 MHz the refinement below starts at the band under it; otherwise the
+     sequencer's binary search runs under it on short trials, each trial's early
+     frequency divided by the top band's early-to-settled ratio (trial_ratio), for a first guess
+     only (that error depends on the band), and long runs settle the choice: the band where the
+     line through the two nearest settled points crosses 800 MHz, until a band under and the band
+     over 800 MHz are both settled, and the nearer of them;
+  2. gain and lock point: that band settled at the middle preset and at a second point towards
+     the lock point, 30 mV or more so that it lies beyond the lock point for any |Kvco|/f over
+     KAPPA_MIN; the lock point is where the line through them gives 800 MHz, and where that lies
+     more than 10 mV outside the pair, a third run 30 mV beyond it pairs with the nearer point.
+     Every point lies inside the well span; a lock point outside it is no lock at this corner, and
+     the bench exits with that reason (no spur figure).
+     The well's capacitance at the lock point comes from an AC run of the same circuit at its
+     balanced operating point (the ring bench's method);
+  3. pump current: icp = round(2 pi N fc / (|Kvco| ICPR_CODE)), the pump's Icp R being ICPR_CODE
+     a code at every corner; fc and ICPR_CODE are read from the loop bench (benches/loop.py), so
+     that the two benches use the same loop design;
+  4. balance: detector, pump and filter in transistors (with the input buffers of REF and FB and
+     the lock window, as in spice/pll_analog.spice), VRING an ideal source at the regulator's
+     measured output, WELL held at the lock point, FB an ideal 50 MHz clock (50 ps edges, as REF)
+     at -10 and +10 ps from REF, one cycle each after a warm-up cycle; the net charge into WELL in
+     each, and the offset where the line through them is zero (again through two offsets 5 ps
+     either side of it where it lies outside the pair): the static phase offset, the FB edge
+     position that balances the pump's static charge, where a locked loop settles;
+  5. ripple: the same circuit with WELL released (WELL and C1TOP start at the lock point, the
+     well's measured capacitance on WELL, to VRING), FB at the balancing offset: the locked steady
+     state. Of RIPPLE_CYCLES reference cycles the last two are read; the drift that the first
+     cycles' transient and any residual charge leave is removed (a straight line through the two
+     cycles' means) and the last cycle's Fourier series gives the ripple's amplitude A_k at
+     k x fref (on the transient's own time points);
+  6. spur: each harmonic of the ripple is a sinusoidal FM of the oscillator, narrow-band since
+     its peak phase deviation |Kvco| A_k / (k fref) is far below 1 rad, so its sidebands at
+     +-k fref sit at 20 log10(|Kvco| A_k / (2 k fref)) dBc (beta_max_rad prints the largest
+     deviation). spur_dbc is the worst of k = 1..5 (the first is the reference spur proper, and
+     is the largest in every run so far). The ripple here does not include VRING's own ripple
+     (ideal rail), nor the ring's response to it.
+
+Signs, as in the cp bench: offsets are t(FB edge) - t(REF edge); positive means REF leads, so
+UP is the longer pulse and the pump sinks charge from WELL (Kvco < 0).
+
+Prints figures as `name = number`; exits non-zero if a simulation or a measurement fails.
+"""
+import ast
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.getcwd()
+NBITS = 6              # band bits B0..B(NBITS-1) of spice/vco.spice: the one line to change
+N = 16                 # ratio: 800 MHz from 50 MHz
+FREF = 50e6
+F_TARGET = N * FREF
+GAIN_STEP = 0.03       # WELL held this far either side of a point to measure the gain, V
+T_SETTLE_VCO = 60e-9   # oscillator runs: the swing loop's start-up (+3.6 % at 10 ns, -1 % at 30 ns,
+                       # within 0.05 % from 60 ns on: tt, top band, 250 ns run) is over
+SETTLED_PERIODS = 12   # periods read after T_SETTLE_VCO
+SPAN_BOTTOM = 0.20     # the well span: VRING - SPAN_BOTTOM .. VRING + SPAN_TOP (specification)
+SPAN_TOP = 0.15
+NEAR_TOP = 1.01        # a top band under 1.01 x 800 MHz needs no short trials to start the search
+KAPPA_MIN = 0.3        # least |Kvco|/f expected (ring status, STAGE A: 0.37 to 0.75 per volt):
+                       # sets the second gain point beyond the lock point
+F_SLOWEST = 0.7 * F_TARGET   # run length: SETTLED_PERIODS after T_SETTLE_VCO of a band this slow
+T_TRIAL = 10e-9        # short trial of the band search: the 3rd to the 6th rising crossing
+T_EDGE = 10e-9         # first REF edge; the first cycle is a warm-up (the pump's bias nodes
+                       # start from the operating point), within 0.01 fC of settled from the second
+BAL_OFFSETS_PS = [-10, 10]   # FB offsets of the balance run, ps, one cycle each after the warm-up
+RIPPLE_CYCLES = 6      # reference cycles of the ripple run, the last two read: A_1 within 0.1 dB
+                       # of a 10-cycle run (tt 27 C, 2026-12-21)
+HARMONICS = 5
+
+
+def env(name):
+    value = os.environ.get(name)
+    if value is None:
+        sys.exit(f"spur: ${name} is not set (run through signoff)")
+    return value
+
+
+HEADER = env("SIGNOFF_HEADER")
+NETLIST = env("SIGNOFF_NETLIST")
+RUNDIR = env("SIGNOFF_DIR")
+VDD = float(env("SIGNOFF_VDD"))
+CORNER = env("SIGNOFF_CORNER")
+
+
+def loop_design():
+    """fc, the pump's Icp R a code and the middle preset's drop, as the loop bench holds them: one
+    place for the loop's design, which this bench must follow. Numbers or plain arithmetic."""
+    path = os.path.join(ROOT, "benches", "loop.py")
+    want = {"FC", "ICPR_CODE", "PRESET_MID_DROP"}
+    ops = {ast.Add: lambda x, y: x + y, ast.Sub: lambda x, y: x - y,
+           ast.Mult: lambda x, y: x * y, ast.Div: lambda x, y: x / y}
+
+    def value(node):
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.BinOp) and type(node.op) in ops:
+            return ops[type(node.op)](value(node.left), value(node.right))
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, ast.USub):
+            return -value(node.operand)
+        raise ValueError(ast.dump(node))
+
+    found = {}
+    for node in ast.parse(open(path).read()).body:
+        if isinstance(node, ast.Assign) and len(node.targets) == 1 \
+                and isinstance(node.targets[0], ast.Name) and node.targets[0].id in want:
+            found[node.targets[0].id] = value(node.value)
+    if set(found) != want:
+        sys.exit(f"spur: {path} does not define {sorted(want - set(found))}")
+    return found
+
+
+DESIGN = loop_design()
+PRESET_MID_DROP = DESIGN["PRESET_MID_DROP"]
+
+# a failed measure is not an error here: the band trials expect some (a slow band)
+FAILED_MEASURE = re.compile(r"^\s*(error: measure\s+\S+|\.?meas(ure)?\s+\w+\s+\S+.*failed!).*$", re.I | re.M)
+ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|"
+                    r"Timestep too small|no such vector|no such command|Unable to open|cannot open|"
+                    r"^Undefined parameter|^Too (few|many) parameters|interrupted due to error",
+                    re.I | re.M)
+
+
+def run_ngspice(name, text, t_needed=None):
+    """Write and run one deck; return {figure: value} from its `name = number` lines. With
+    t_needed, a "Timestep too small" at or after t_needed is no error: the transient ran past
+    every window read (ngspice 45 sometimes gives it on the detector-and-pump runs' very last
+    point, 1.25e-23 s, and then reports the run aborted after the control section has run)."""
+    deck = os.path.join(RUNDIR, name + ".sp")
+    log = os.path.join(RUNDIR, name + ".log")
+    with open(deck, "w") as f:
+        f.write(text)
+    res = subprocess.run(["ngspice", "-b", deck], cwd=RUNDIR, capture_output=True, text=True)
+    out = res.stdout + res.stderr
+    with open(log, "w") as f:
+        f.write(out)
+    scan = FAILED_MEASURE.sub("", out)
+    late = re.search(r"Timestep too small; time = ([-+0-9.eE]+)", scan)
+    code = res.returncode
+    if t_needed is not None and late and float(late.group(1)) >= t_needed * (1 - 1e-9):
+        code = 0
+        scan = re.sub(r"(?m)^.*(Timestep too small|simulation\(s\) aborted|incomplete or empty netlist).*$",
+                      "", scan)
+        print(f"spur: {name}: ngspice stopped at its last point ({late.group(1)} s); every window "
+              "read lies before it", file=sys.stderr)
+    bad = ERRORS.search(scan)
+    if code != 0 or bad:
+        sys.exit(f"spur: ngspice failed on {name}: {bad.group(0) if bad else code} (see {log})")
+    figures = {}
+    for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)",
+                         res.stdout, re.M):
+        figures[m.group(1).lower()] = float(m.group(2))
+    return figures
+
+
+def bits(value, n):
+    return [(value >> k) & 1 for k in range(n)]
+
+
+def supplies():
+    return """vdd vdd 0 {vdd}
+vref vref 0 {vref}
+* IREF: 10 uA into the IP's pin
+iref vdd iref {iref}
+"""
+
+
+# ---- 1, 2: the oscillator at one band and well point ----
+
+def vco_deck(title, band, drop, long=False, ac=False):
+    """Regulator and oscillator, WELL held at VRING - drop. Prints the early frequency of the
+    ring's differential output (between its 3rd and 6th rising crossings, the short trial), and
+    for a long run also the settled frequency (SETTLED_PERIODS periods after T_SETTLE_VCO) and
+    VRING; or (ac) the well's capacitance at the balanced operating point."""
+    bsrc = "\n".join(f"vb{i} b{i} 0 {VDD * v}" for i, v in enumerate(bits(band, NBITS)))
+    bnodes = " ".join(f"b{i}" for i in range(NBITS))
+    t_step = 1 / F_TARGET / 50
+    if ac:
+        analysis = """ac lin 1 1e6 1e6
+let cw = abs(imag(i(vwac)))/(2*pi*1e6)*1e12
+echo "well_cap_pf = $&cw"
+"""
+    else:
+        t_stop = T_SETTLE_VCO + (SETTLED_PERIODS + 1.5) / F_SLOWEST if long else T_TRIAL
+        analysis = f"""tran {t_step:.4g} {t_stop:.4g} 0 {t_step:.4g}
+let tper = -1
+meas tran tper trig v(dif) val=0 rise=3 targ v(dif) val=0 rise=6
+if tper > 0
+  let fe = 3/tper
+  echo "f_early_hz = $&fe"
+end
+"""
+        if long:
+            analysis += f"""let tset = -1
+meas tran tset trig v(dif) val=0 rise=1 td={T_SETTLE_VCO:.4g} targ v(dif) val=0 rise={SETTLED_PERIODS + 1} td={T_SETTLE_VCO:.4g}
+if tset > 0
+  let fs = {SETTLED_PERIODS}/tset
+  echo "f_settled_hz = $&fs"
+end
+meas tran vring_avg avg v(vring) from={T_SETTLE_VCO:.4g} to={t_stop:.4g}
+echo "vring_v = $&vring_avg"
+"""
+    return f"""* spur bench, {title}: band {band}, WELL = VRING - {drop:.4f} V, corner {CORNER}
+.include {HEADER}
+.include {NETLIST}
+.include {ROOT}/spice/ring.spice
+.include {ROOT}/spice/vco.spice
+{supplies()}
+ven en 0 {{vdd}}
+{bsrc}
+xldo vdd 0 vref iref en vring nbias ldo
+* WELL held at the point; vwac carries the AC test of the well's capacitance
+bwell wsrc 0 v = v(vring) - {drop:.5f}
+vwac well wsrc dc 0 ac 1
+xvco vdd vdd vdd 0 vring vring vring well nbias en {bnodes} clk vco
+cload clk 0 100f
+* the ring's differential output, whose period is the frequency's
+bdiff dif 0 v = v(xvco.outp) - v(xvco.outn)
+* kick: start the ring away from its balanced point (spice/ring.spice)
+.ic v(xvco.xring.a1)=1.3 v(xvco.xring.a1n)=0.7
+.control
+set num_threads=1
+option method=trap
+{analysis}.endc
+.end
+"""
+
+
+def settled(band, drop, tag):
+    """A long run: the settled frequency, the early one and VRING."""
+    fig = run_ngspice(tag, vco_deck("settled frequency", band, drop, long=True))
+    if "f_settled_hz" not in fig or "vring_v" not in fig or "f_early_hz" not in fig:
+        sys.exit(f"spur: {tag}: the oscillator gave no settled frequency (see {tag}.log)")
+    return fig
+
+
+def refine(guess, top, settled_f):
+    """The band nearest F_TARGET on settled frequencies, from a guess: the top band is known to be
+    at or over F_TARGET. Each step runs the band where the line through the two bands run last
+    (ln f against the band) crosses F_TARGET, kept inside the bracket, until a band under
+    and the band above it are both settled; then the nearer of the two. settled_f(b) runs or
+    recalls band b; settled_f.known() lists the bands run, in order."""
+    b_hi, b_lo = top, None
+    b = min(max(guess, 0), top)
+    for _ in range(8):
+        f = settled_f(b)
+        if f >= F_TARGET:
+            b_hi = min(b_hi, b)
+        else:
+            b_lo = b if b_lo is None else max(b_lo, b)
+        if b_hi == 0 or (b_lo is not None and b_hi - b_lo <= 1):
+            break
+        lower = 0 if b_lo is None else b_lo + 1
+        upper = b_hi - 1
+        # the secant through the two bands run last (the top band first), kept in the bracket
+        order = settled_f.known()
+        pa, pb = order[-1], (order[-2] if len(order) > 1 else top)
+        fa, fb = settled_f(pa), settled_f(pb)
+        if pa != pb and fa > 0 and fb > 0 and fa != fb:
+            nxt = round(pa + (math.log(F_TARGET) - math.log(fa)) * (pb - pa) / (math.log(fb) - math.log(fa)))
+        else:
+            nxt = (lower + upper) // 2
+        nxt = min(max(nxt, lower), upper)
+        if nxt in settled_f.known():
+            nxt = (lower + upper) // 2
+            if nxt in settled_f.known():
+                break
+        b = nxt
+    if b_lo is not None and b_hi - b_lo == 1 and \
+            F_TARGET - settled_f(b_lo) < settled_f(b_hi) - F_TARGET:
+        return b_lo
+    return b_hi
+
+
+class Settled:
+    """Settled frequencies of the bands at one well point, each run once."""
+
+    def __init__(self, drop):
+        self.drop, self.runs = drop, {}
+
+    def __call__(self, band):
+        if band not in self.runs:
+            self.runs[band] = settled(band, self.drop, f"band{band}_long")
+        return self.runs[band]["f_settled_hz"]
+
+    def known(self):
+        return list(self.runs)
+
+
+def choose_band(drop):
+    """The band nearest 800 MHz with WELL at VRING - drop, on settled frequencies. The top band is
+    run long first; if it is under 800 MHz it is the choice; if it is under NEAR_TOP x 800 MHz the
+    refinement starts at the band under it. Otherwise a first guess comes from
+    the sequencer's binary search under it on short trials (each trial's early frequency divided
+    by the top band's early-to-settled ratio, which is only a rough correction: the swing loop's
+    start-up error depends on the band), and refine() settles it on long runs.
+    Returns (band, its long run, the ratio, the number of trials, the number of long runs)."""
+    top = 2 ** NBITS - 1
+    runs = Settled(drop)
+    ftop = runs(top)
+    rho = runs.runs[top]["f_early_hz"] / ftop
+    if ftop < F_TARGET:
+        return top, runs.runs[top], rho, 0, 1
+    if ftop < NEAR_TOP * F_TARGET:
+        # within a band or two of the top: the band under it, settled, starts the refinement
+        band = refine(top - 1, top, runs)
+        return band, runs.runs[band], rho, 0, len(runs.runs)
+    trials = {}
+
+    def trial(band):
+        if band not in trials:
+            fig = run_ngspice(f"band{band}", vco_deck("band search", band, drop))
+            trials[band] = fig.get("f_early_hz", 0.0) / rho
+        return trials[band]
+
+    lo, hi = 0, top
+    while lo < hi:
+        mid = (lo + hi) // 2
+        if mid == top or trial(mid) >= F_TARGET:
+            hi = mid
+        else:
+            lo = mid + 1
+    band = refine(lo, top, runs)
+    return band, runs.runs[band], rho, len(trials), len(runs.runs)
+
+
+# ---- 4, 5: detector, pump and filter ----
+
+def pulse_pwl(edges, high="{vdd}", tr=50e-12):
+    """A 50 % clock as a plain PWL source: rising edges at the given times (mid-ramp)."""
+    pts = ["0 0"]
+    half = 0.5 / FREF
+    for t in edges:
+        pts.append(f"{(t - tr / 2) * 1e9:.4f}n 0")
+        pts.append(f"{(t + tr / 2) * 1e9:.4f}n {high}")
+        pts.append(f"{(t + half - tr / 2) * 1e9:.4f}n {high}")
+        pts.append(f"{(t + half + tr / 2) * 1e9:.4f}n 0")
+    text = "PWL("
+    for k in range(0, len(pts), 8):
+        text += "\n+ " + "  ".join(pts[k:k + 8])
+    return text + " )"
+
+
+def pump_stop(cycles):
+    """End of a detector-and-pump run of this many cycles: 2.5 ns before the next REF edge, after
+    the last window read (each ends 3 ns before a REF edge)."""
+    return T_EDGE + cycles / FREF - 2.5e-9
+
+
+def pump_deck(title, icp, vring, vlock, fb_offsets_ps, held, cwell_pf):
+    """Detector, pump and filter; REF from T_EDGE, each FB edge at its offset (one a cycle).
+    held: WELL held at vlock by vwh (the charge into WELL is i(vwh)); otherwise WELL is
+    released, starting at vlock with C1TOP, loaded by the well's capacitance."""
+    n = len(fb_offsets_ps)
+    t_stop = pump_stop(n)
+    ref_edges = [T_EDGE + k / FREF for k in range(n)]
+    fb_edges = [T_EDGE + k / FREF + fb_offsets_ps[k] * 1e-12 for k in range(n)]
+    c = bits(icp, 6)
+    csrc = "\n".join(f"vicp{i} icp{i} 0 {{vdd}}" if v else f"vicp{i} icp{i} 0 0"
+                     for i, v in enumerate(c))
+    if held:
+        well = f"vwh well 0 {vlock:.6f}"
+        ic = ""
+    else:
+        well = f"cwell well vring {cwell_pf:.4f}p"
+        ic = f".ic v(well)={vlock:.6f} v(c1top)={vlock:.6f}"
+    return f"""* spur bench, {title}: detector, pump and filter, icp {icp}, corner {CORNER}
+.include {HEADER}
+.include {NETLIST}
+vdd vdd 0 {{vdd}}
+vref vref 0 {{vref}}
+* the ring's rail: ideal, at the regulator's output measured at this corner
+vvr vring 0 {vring:.6f}
+vcp_en cp_en 0 {{vdd}}
+* preset none (11): the loop closed
+vpre pre 0 {{vdd}}
+{csrc}
+vrefclk ref 0 {pulse_pwl(ref_edges)}
+vfbclk fb 0 {pulse_pwl(fb_edges)}
+* REF and FB each through an equal input buffer with an equal load, the lock window on UP and DN
+* and the buffered REF, as in spice/pll_analog.spice; the detector enabled (its EN is CP_EN there)
+xinr vdd 0 ref refi refs inbuf
+xinf vdd 0 fb fbi fbs inbuf
+xpfd vdd 0 refi fbi up upb dn dnb cp_en pfd
+xlw vdd 0 up upb dn dnb refs inwin lock_window
+* the detector's reset state for the operating point (both flip-flops cleared, clock low), as
+* the loop's reset gives it (cp bench)
+.nodeset v(xpfd.a1)={{vdd}} v(xpfd.a2)={{vdd}} v(xpfd.a3)={{vdd}} v(xpfd.a4)=0 v(xpfd.qa_i)=0 v(xpfd.qab_i)={{vdd}}
+.nodeset v(xpfd.b1)={{vdd}} v(xpfd.b2)={{vdd}} v(xpfd.b3)={{vdd}} v(xpfd.b4)=0 v(xpfd.qb_i)=0 v(xpfd.qbb_i)={{vdd}}
+xcp vdd 0 vring vref up upb dn dnb cp_en pre pre icp0 icp1 icp2 icp3 icp4 icp5 well c1top cp
+xlf well c1top vring loop_filter
+{well}
+{ic}
+* the filter's parts at this corner, from two spare copies at 1 MHz: R and C1 from C1TOP with
+* WELL grounded, C2 from WELL with C1TOP grounded
+xlfa 0 fa 0 loop_filter
+vfa fa 0 dc 0 ac 1
+xlfb fb2 0 0 loop_filter
+vfb2 fb2 0 dc 0 ac 1
+.control
+set num_threads=1
+option method=trap
+ac lin 1 1e6 1e6
+let r_f = 1/real(-i(vfa))
+let c1_f = imag(-i(vfa))/(2*pi*1e6)*1e12
+let c2_f = imag(-i(vfb2))/(2*pi*1e6)*1e12
+echo "r_filter_ohm = $&r_f"
+echo "c1_pf = $&c1_f"
+echo "c2_pf = $&c2_f"
+destroy all
+tran 10p {t_stop:.6e}
+let tlast = time[length(time)-1]
+echo "t_end_s = $&tlast"
+{"wrdata held.txt i(vwh)" if held else "wrdata ripple.txt v(well) v(c1top)"}
+.endc
+.end
+"""
+
+
+def read_columns(path, k):
+    raw = np.loadtxt(path)
+    return raw[:, 0], [raw[:, 2 * j + 1] for j in range(k)]
+
+
+def integrate(t, y, t0, t1):
+    """Trapezoidal integral of y over [t0, t1] (the transient's own points, ends interpolated)."""
+    tt = np.concatenate(([t0], t[(t > t0) & (t < t1)], [t1]))
+    yy = np.interp(tt, t, y)
+    return float(np.sum(0.5 * (yy[1:] + yy[:-1]) * np.diff(tt)))
+
+
+def balance(icp, vring, vlock, offsets_ps, tag):
+    """Net charge into WELL (C) in one cycle at each offset, after a warm-up cycle at the first."""
+    seq = [offsets_ps[0]] + list(offsets_ps)
+    fig = run_ngspice(tag, pump_deck("balance", icp, vring, vlock, seq, True, 0),
+                      T_EDGE + len(seq) / FREF - 3e-9)
+    t_stop = T_EDGE + len(seq) / FREF - 3e-9
+    if fig.get("t_end_s", 0) < t_stop * (1 - 1e-6):
+        sys.exit(f"spur: {tag}: the transient stopped at {fig.get('t_end_s', 0):.4g} s")
+    os.replace(os.path.join(RUNDIR, "held.txt"), os.path.join(RUNDIR, tag + ".txt"))
+    t, (q,) = read_columns(os.path.join(RUNDIR, tag + ".txt"), 1)
+    charges = []
+    for j in range(len(offsets_ps)):
+        # cycle j + 1, from 3 ns before its REF edge
+        t0 = T_EDGE + (j + 1) / FREF - 3e-9
+        charges.append(integrate(t, q, t0, t0 + 1 / FREF))
+    return charges, fig
+
+
+def main():
+    # 1. band at the middle preset
+    band, fa, rho, n_trials, n_long = choose_band(PRESET_MID_DROP)
+    # 2. gain and lock point: the band's settled run at the middle preset and a second point
+    # towards the lock point; a higher well (smaller drop) runs slower
+    d_a = PRESET_MID_DROP
+    f_band_mid = fa["f_settled_hz"]
+    # the second point 30 mV or more towards the lock point, beyond it for any kappa over KAPPA_MIN
+    # (kept inside the well span, VRING + SPAN_TOP .. VRING - SPAN_BOTTOM)
+    step = max(GAIN_STEP, 1.2 * abs(fa["f_settled_hz"] - F_TARGET) / (KAPPA_MIN * F_TARGET))
+    d_b = max(d_a - step, -SPAN_TOP) if fa["f_settled_hz"] > F_TARGET else min(d_a + step, SPAN_BOTTOM)
+    fb = settled(band, d_b, "gain_step")
+    (d_a, fa), (d_b, fb) = sorted([(d_a, fa), (d_b, fb)], key=lambda p: p[0])
+
+    def line(fa, fb, d_a, d_b):
+        kvco = (fa["f_settled_hz"] - fb["f_settled_hz"]) / (d_b - d_a)     # Hz per volt of WELL
+        if kvco >= 0:
+            sys.exit(f"spur: band {band} has Kvco {kvco:.3g} Hz/V, not negative")
+        return kvco, d_a - (F_TARGET - fa["f_settled_hz"]) / kvco
+
+    kvco, d_lock = line(fa, fb, d_a, d_b)
+    gain_runs = 2
+    if not -SPAN_TOP <= d_lock <= SPAN_BOTTOM:
+        # no lock at 800 MHz inside the well span: the spur at 800 MHz does not exist here
+        print(f"band = {band}")
+        print(f"f_band_mid_mhz = {f_band_mid / 1e6:.2f}")
+        print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+        print(f"well_lock_drop_mv = {d_lock * 1e3:.2f}")
+        sys.exit(f"spur: band {band} (the band search's choice) reaches 800 MHz only at WELL = VRING - "
+                 f"{d_lock:.3f} V, outside the well span (VRING - {SPAN_BOTTOM} to VRING + {SPAN_TOP} V): "
+                 f"no lock point at this corner")
+    if not (d_a - 0.01 <= d_lock <= d_b + 0.01):
+        # the lock point lies outside the pair: a third point 30 mV beyond it, with the nearer one
+        d_c = min(d_lock + GAIN_STEP, SPAN_BOTTOM) if d_lock > d_b else max(d_lock - GAIN_STEP, -SPAN_TOP)
+        fc = settled(band, d_c, "gain_third")
+        pts = sorted([(d_b, fb) if d_lock > d_b else (d_a, fa), (d_c, fc)], key=lambda p: p[0])
+        (d_a, fa), (d_b, fb) = pts
+        kvco, d_lock = line(fa, fb, d_a, d_b)
+        gain_runs = 3
+    vring = 0.5 * (fa["vring_v"] + fb["vring_v"])
+    # the well's capacitance at the lock point (AC at the balanced operating point)
+    cfig = run_ngspice("well_cap", vco_deck("well capacitance", band, d_lock, ac=True))
+    if "well_cap_pf" not in cfig:
+        sys.exit("spur: the well's capacitance was not measured (see well_cap.log)")
+    cwell = cfig["well_cap_pf"]
+    vlock = vring - d_lock
+    print(f"band = {band}")
+    print(f"f_band_mid_mhz = {f_band_mid / 1e6:.2f}")
+    print(f"trial_ratio = {rho:.4f}")
+    print(f"band_trials = {n_trials}")
+    print(f"band_long_runs = {n_long}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    print(f"kappa_per_v = {abs(kvco) / F_TARGET:.4f}")
+    print(f"gain_runs = {gain_runs}")
+    print(f"vring_v = {vring:.5f}")
+    print(f"well_lock_v = {vlock:.5f}")
+    print(f"well_lock_drop_mv = {d_lock * 1e3:.2f}")
+    print(f"well_cap_pf = {cwell:.4f}")
+
+    # 3. the pump current that the loop would use
+    icp = round(2 * math.pi * N * DESIGN["FC"] / (abs(kvco) * DESIGN["ICPR_CODE"]))
+    icp = min(max(icp, 1), 63)
+    print(f"icp_code = {icp}")
+    print(f"icp_r_mv = {icp * DESIGN['ICPR_CODE'] * 1e3:.1f}")
+
+    # 4. balance: charge per cycle against the FB offset, WELL held at the lock point. The charge
+    # is close to linear in the offset (cp bench); the zero is found by the secant through two
+    # offsets, and again through two offsets 5 ps either side of it if it lay outside the first pair.
+    offs = list(BAL_OFFSETS_PS)
+    q, bfig = balance(icp, vring, vlock, offs, "balance")
+    for o, qq in zip(offs, q):
+        tag = f"m{-o}" if o < 0 else f"p{o}"
+        print(f"q_{tag}ps_fc = {qq * 1e15:.4f}")
+    if q[1] == q[0]:
+        sys.exit("spur: the pump's charge does not change with the offset")
+    t_bal = offs[0] - q[0] * (offs[1] - offs[0]) / (q[1] - q[0])
+    slope = (q[1] - q[0]) / ((offs[1] - offs[0]) * 1e-12)
+    q0 = q[0] - slope * offs[0] * 1e-12
+    if not offs[0] <= t_bal <= offs[1]:
+        offs = [round(t_bal - 5, 2), round(t_bal + 5, 2)]
+        q, _ = balance(icp, vring, vlock, offs, "balance_near")
+        if q[1] == q[0]:
+            sys.exit("spur: the pump's charge does not change with the offset")
+        t_bal = offs[0] - q[0] * (offs[1] - offs[0]) / (q[1] - q[0])
+        if abs(t_bal - sum(offs) / 2) > 20:
+            sys.exit(f"spur: the balancing offset did not converge ({t_bal:.1f} ps)")
+    if slope >= 0:
+        sys.exit("spur: a later FB edge should take charge from WELL (Kvco < 0)")
+    print(f"r_filter_ohm = {bfig['r_filter_ohm']:.1f}")
+    print(f"c1_pf = {bfig['c1_pf']:.2f}")
+    print(f"c2_pf = {bfig['c2_pf']:.3f}")
+    print(f"static_charge_fc = {q0 * 1e15:.4f}")
+    print(f"detector_gain_ua = {-slope * 1e6:.2f}")
+    print(f"static_phase_offset_ps = {t_bal:.3f}")
+
+    # 5. ripple: WELL released at the lock point, FB at the balancing offset
+    fig = run_ngspice("ripple", pump_deck("ripple", icp, vring, vlock, [t_bal] * RIPPLE_CYCLES,
+                                          False, cwell), T_EDGE + RIPPLE_CYCLES / FREF - 3e-9)
+    t_stop = T_EDGE + RIPPLE_CYCLES / FREF - 3e-9
+    if fig.get("t_end_s", 0) < t_stop * (1 - 1e-6):
+        sys.exit(f"spur: ripple: the transient stopped at {fig.get('t_end_s', 0):.4g} s")
+    t, (vw, vc) = read_columns(os.path.join(RUNDIR, "ripple.txt"), 2)
+    T = 1 / FREF
+    # the last two whole cycles, each from 3 ns before a REF edge, on the transient's own points
+    t0 = T_EDGE + (RIPPLE_CYCLES - 2) / FREF - 3e-9
+
+    def window(ta, v=vw):
+        tt = np.concatenate(([ta], t[(t > ta) & (t < ta + T)], [ta + T]))
+        return tt, np.interp(tt, t, v)
+
+    def mean(tt, ww):
+        return float(np.sum(0.5 * (ww[1:] + ww[:-1]) * np.diff(tt))) / T
+
+    t1, w1 = window(t0)
+    t2, w2 = window(t0 + T)
+    drift = (mean(t2, w2) - mean(t1, w1)) / T                # V/s, from any residual charge
+    w = w2 - drift * (t2 - t2[0] - T / 2)
+    w = w - mean(t2, w)
+    amp = []
+    for k in range(1, HARMONICS + 1):
+        y = w * np.exp(-2j * math.pi * k * (t2 - t2[0]) / T)
+        amp.append(2 * abs(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(t2))) / T)   # A_k, V
+    c_tot = (bfig["c1_pf"] + bfig["c2_pf"] + cwell) * 1e-12
+    print(f"well_ripple_pp_uv = {np.ptp(w) * 1e6:.3f}")
+    print(f"well_drift_uv_per_cycle = {drift * T * 1e6:.4f}")
+    # the net charge still left in a cycle: C1TOP's step over the last cycle on all the capacitance
+    c1_step = mean(*window(t0 + T, vc)) - mean(*window(t0, vc))
+    print(f"residual_charge_fc = {c1_step * c_tot * 1e15:.4f}")
+    spurs = []
+    for k in range(1, HARMONICS + 1):
+        a = amp[k - 1]
+        beta = abs(kvco) * a / (k * FREF)
+        s = 20 * math.log10(max(beta / 2, 1e-30))
+        spurs.append(s)
+        print(f"ripple_a{k}_uv = {a * 1e6:.4f}")
+        print(f"spur{k}_dbc = {s:.2f}")
+    # the narrow-band formula holds while every deviation is far below 1 rad (0.06 rad is -30 dBc)
+    print(f"beta_max_rad = {max(abs(kvco) * amp[k - 1] / (k * FREF) for k in range(1, HARMONICS + 1)):.3e}")
+    print(f"spur_dbc = {max(spurs):.2f}")
+    print(f"spur_worst_harmonic = {int(np.argmax(spurs)) + 1}")
+    # CPU time of this run, ngspice included (the run-time budget is in CPU time: architecture, 9)
+    use = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in use):.1f}")
+
+
+if __name__ == "__main__":
+    main()
