@@ -11,7 +11,7 @@ NETDIR  := build/netlist
 CELLS   := ldo replica_bias delay_cell buf_d2s div2_tspc div_count pfd cp loop_filter inbuf lock_window
 NETLISTS := $(CELLS:%=$(NETDIR)/%.spice)
 
-.PHONY: all netlists cosim logic test lock-run lock-plot ring-run clean
+.PHONY: all netlists cosim logic test lock-run lock-plot ring-run dr9 dr10 crossings clean
 all: netlists cosim lock-run lock-plot
 
 netlists: $(NETLISTS)
@@ -46,6 +46,23 @@ lock-plot:
 ring-run: netlists
 	signoff sim signoff/ringpll.toml ring --corner tt
 	python3 docs/plots/tuning_curves.py $(RING_RUN)/run.log
+
+# Runs made once outside CI, their figures recorded in the README (no row reads them):
+#   dr9        the transistor loop from VDD = 0, the logic driving the enables (design review DR9)
+#   dr10       the loop at ss with the lock point at VRING - 0.1 V (design review DR10)
+#   crossings  each block's shortest bench at the crossing corners of signoff/crossings.toml
+dr9: netlists cosim
+	signoff sim signoff/ringpll.toml loop_powerup --corner tt --out build/signoff/dr9
+
+dr10: netlists cosim
+	signoff sim signoff/ringpll.toml loop_low_lock --corner ss --out build/signoff/dr10
+
+CROSS_AT := ss_cold:-40 ff_lowv_hot:125 ss_rc_low:125 ff_rc_high:-40
+crossings: netlists
+	for c in $(CROSS_AT); do \
+	  signoff sim signoff/crossings.toml ldo div cp lock_window ring --corner $${c%%:*} \
+	    --at temp=$${c##*:} --out build/signoff/crossings_$${c%%:*} || true; \
+	done
 
 # The project's own tests, then the sign-off. Its last line is the verdict: only SIGNOFF PASS is
 # signed off; SIGNOFF OPEN means all that failed is on signoff/pending.

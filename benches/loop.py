@@ -51,10 +51,10 @@ T0 = 2e-9              # first rising reference edge
 R_SRC = 200.0          # source resistance of the reference (DR22): a real edge, not an ideal one
 PRESET_MID_DROP = 0.06  # the middle preset tap sits 0.06 V under VRING (xschem/cp.sch)
 NBITS = 6              # band bits B0..B5
-LOCKED_CYCLES = 60     # cycles run after LOCK rose before the step (the last 40 are judged)
+LOCKED_CYCLES = 42     # cycles run after LOCK rose before the step (the last 40 are judged)
 STEP_S = 0.3e-9        # reference phase step: inside the lock window (0.5 ns +- 20 %), so LOCK holds
-STEP_CYCLES = 100      # cycles after the step (2 us: the 10 % settling is well inside)
-MAX_CYCLES = 400       # cycle limit of the lock run (8 us): LOCK not high by then is a miss
+STEP_CYCLES = 60       # cycles after the step (1.2 us; the model puts the 10 % settling at 0.6 to 0.9 us)
+MAX_CYCLES = 200       # cycle limit of the lock run (4 us): LOCK not high by then is a miss
 # Modes (make targets, run once outside the sign-off; no row reads them):
 #   --lock-drop V  choose the band whose lock point sits V under VRING (DR10: 0.1 at ss)
 #   --powerup      the supply ramps from 0 V and the logic drives the regulator and bias enables
@@ -142,27 +142,30 @@ xldo vdd 0 vref iref en vring nbias ldo
 bwell well 0 v = v(vring) - {drop}
 xvco vdd vdd vdd 0 vring vring vring well nbias en {band_pins()} clk vco
 cload clk 0 100f
-* kick: start the ring away from its balanced point (spice/ring.spice)
-.ic v(xvco.xring.a1)=1.3 v(xvco.xring.a1n)=0.7
+* kick: start the ring away from its balanced point (spice/ring.spice), and the swing loop's
+* integrator and detectors near their running levels. The regulator settles with the running ring's
+* load in about 150 ns (tau): twenty periods from the 100th read within about 0.5 % of the settled
+* frequency (band 61, tt: 787 MHz against 782.5 MHz after 600 ns)
+.ic v(xvco.xring.a1)=1.3 v(xvco.xring.a1n)=0.7 {SWING_IC.format(p="xvco.xrb")}
 .control
 set num_threads=1
-tran 20p 45n 0 20p
+tran 20p 170n 0 20p
 let tper = -1
-meas tran tper trig v(clk) val={VDD / 2} rise=8 targ v(clk) val={VDD / 2} rise=18
-echo "period10 = $&tper"
+meas tran tper trig v(clk) val={VDD / 2} rise=100 targ v(clk) val={VDD / 2} rise=120
+echo "period20 = $&tper"
 .endc
 .end
 """
 
 
 def band_frequency(cache, band, drop=PRESET_MID_DROP, name="band search"):
-    """Frequency of a band with WELL at VRING - drop; 0 where it does not oscillate fast enough
-    to give 18 edges in 45 ns (under about 400 MHz, far from the 800 MHz target)."""
+    """Frequency of a band with WELL at VRING - drop; 0 where it does not give 120 edges in 170 ns
+    (under about 710 MHz: the search reads such a band as below 800 MHz, which it is)."""
     key = (band, round(drop, 4))
     if key not in cache:
         fig = run_ngspice(f"band{band}_{int(round(drop * 1000))}mv", band_deck(name, band, drop))
-        t = fig.get("period10", -1)
-        cache[key] = 10.0 / t if t > 0 else 0.0
+        t = fig.get("period20", -1)
+        cache[key] = 20.0 / t if t > 0 else 0.0
     return cache[key]
 
 
@@ -264,6 +267,9 @@ DIN = ["rst_n", "ref", "fb", "ps", "inwin", "we", "a2", "a1", "a0",
 DOUT = ["en_ldo", "en_bias", "cp_en", "pre1", "pre0", "b5", "b4", "b3", "b2", "b1", "b0",
         "icp5", "icp4", "icp3", "icp2", "icp1", "icp0", "n2", "n1", "n0", "lock", "lol"]
 T_RST = 20e-9          # RST_N rises, between two reference edges
+# the swing loop's integrator and its detectors' outputs start near their running levels
+# (benches/ring.sp starts its first group from the same values)
+SWING_IC = "v({p}.vint)=1.2 v({p}.smax)=0.5 v({p}.smin)=1.1"
 
 
 def register_writes(writes, t_rst):
@@ -379,9 +385,13 @@ rsrc refsrc ref {R_SRC}
 xpll vdd 0 vref iref ref en_ldo en_bias cp_en pre0 pre1 {band_pins()}
 + icp0 icp1 icp2 icp3 icp4 icp5 n0 n1 n2 clk_out fb ps inwin pll_analog
 cload clk_out 0 100f
-* kick: start the ring away from its balanced point (spice/ring.spice)
-.ic v(xpll.xvco.xring.a1)=1.3 v(xpll.xvco.xring.a1n)=0.7
-* keep only what the figures and the plot read: the run is long
+* kick: start the ring away from its balanced point (spice/ring.spice), the swing loop near its
+* running levels
+.ic v(xpll.xvco.xring.a1)=1.3 v(xpll.xvco.xring.a1n)=0.7 {SWING_IC.format(p="xpll.xvco.xrb")}
+* keep only what the figures and the plot read: the run is long. reltol 2e-3 (ngspice's default
+* 1e-3) saved a sixth of the Newton iterations in a 30 ns trial of this deck (tt), and moved ten
+* periods of the band trial at band 61 by 0.1 ps
+.options reltol=2e-3
 .save {" ".join(saves)}
 .control
 set num_threads=1
@@ -399,6 +409,14 @@ def main():
     # 1. band choice at the middle preset, 2. gain from the well 30 mV either side
     cache = {}
     band = choose_band(cache, LOCK_DROP)
+    if band == 2 ** NBITS - 1 and band_frequency(cache, band, LOCK_DROP) < F_TARGET:
+        # the top band is short of 800 MHz where the release leaves the well: the loop can lock only
+        # if the top band reaches it before the bottom of the well span (VRING - 0.20 V)
+        f_bottom = band_frequency(cache, band, 0.20, "span bottom")
+        print(f"f_top_band_span_bottom_mhz = {f_bottom / 1e6:.2f}")
+        if f_bottom < F_TARGET:
+            sys.exit(f"loop: the top band runs {f_bottom / 1e6:.1f} MHz at the bottom of the well "
+                     f"span (VRING - 0.2 V): 800 MHz is out of the ring's reach at this corner")
     f_mid = band_frequency(cache, band, LOCK_DROP)
     if f_mid <= 0:
         sys.exit(f"loop: band {band} does not oscillate at VRING - {LOCK_DROP} V")

@@ -1,37 +1,185 @@
-Design review: cases from the second review of the plan
-=======================================================
+Design review: every finding, its test and its result
+=====================================================
 
-The second review read the plan and the specification without simulating. Each case below held
-for the plan as it stood; none of the parts it concerns (the control logic, its lock detection and
-its flow) was built when it was entered, so each rule went into the logic's description (the page
-"The control logic: its description") and each case onto the pending list, to be tested when the
-logic is built. No limit was eased.
+One table for every finding of the design review (DR1 to DR31: the review of the plan, the second
+revision from the first closed loop's measurements, and the reviews of its fixes) and for the three
+cases of the second review of the plan. Each row names the test or run that answers the finding, its
+result and its status. No limit of the specification was eased.
 
-Case 1: LOCK stays high while the loop slips cycles
----------------------------------------------------
+Unless a row says otherwise, its figures come from the sign-off run named in the README's section
+"Results" (``.ci/run`` on a clean clone, schematic netlists with estimated wire loads; nothing is
+drawn yet). Figures from design runs name their run. "Pending" rows are on ``signoff/pending``.
 
-If the ring drifts until WELL reaches the end of its span and settles 1% low, a 64-cycle FB window
-counts 63 or 64 edges, so the plan's loss-of-lock test (two windows off by two or more) never fires;
-LOCK stays high while the loop slips a reference cycle every hundred. Rule added: loss of lock also
-when the edge error stays outside the lock window for 4 consecutive reference cycles; the count
-test stays for large errors. Pending: ``case_lol_slow_slip``.
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 36 20
 
-Case 2: the lock window had no width and no signal
---------------------------------------------------
-
-The plan's lock rule named a window but gave it no width, and nothing returned the edge error to
-the logic, whose REF-sampled view of FB resolves only about 10 ns; a loop still 0.5% off could raise
-LOCK early and ``lock_time`` would pass on it. Rule added: the window is ±0.5 ns, detected in
-``pll_analog`` from the detector's UP and DN pulses and returned as ``INWIN``; the model uses the same
-detector for ``lock_time``. Pending: ``case_lock_window`` (the detector is not drawn in transistors
-yet).
-
-Case 3: the FB counter had no speed requirement
------------------------------------------------
-
-The natural constraint of the FB domain is the 20 ns of FB in lock, but the band search and the gain
-trim count FB (or a prescaled ÷2 output) at up to several times that rate at fast corners; a routed
-counter that meets 20 ns miscounts there and picks a wrong band or pump current. Rule added: the FB
-domain is constrained at the highest frequency of any trial band, preset and ratio over all corners
-(from the ring bench's nine-point run), and the gate simulation runs at that rate with routed
-delays. Pending: ``case_fb_counter_speed``.
+   * - finding
+     - test or run
+     - result
+     - status
+   * - DR1 load devices and the swing window
+     - ring bench at 3 corners x 3 temperatures: ``vsw_v``, ``load_ov_top_v``,
+       ``pair_vds_margin_min_v`` (drain switch included), ``f_low_mhz``, ``f_high_mhz``; rows
+       ``ring_pair_saturation``, ``ring_load_overdrive``
+     - lvt loads; VSW is now the Vsg of an lvt load unit at VSW/R (not an NMOS pair replica: the
+       frequency spread over the nine points fell from 2.3x to 1.5x); the pair's margin is checked
+       at the swing peaks instead. @RING_DR1@
+     - @RING_DR1_STATUS@
+   * - DR2 band plan and the dividers at over-speed
+     - nine-point ring table (six bits, n0 = 20); div bench ``f_div2_max_mhz``,
+       ``f_count_max_mhz``; the model's band search on the measured table
+     - @RING_DR2@
+     - @RING_DR2_STATUS@
+   * - DR3 Kvco several times the plan's
+     - ring bench ``kappa_800_per_v`` and ``kappa_b*_per_v`` at every point; loop bench
+       ``kappa_per_v``
+     - |Kvco|/f at the band nearest 800 MHz is 0.32 to 0.52 per volt over the nine points (ring
+       bench runs of 2026-12-22, see the README); the filter and pump were resized from it
+       (R 2.6 kOhm, C1 228 pF, C2 11.4 pF; Icp R 10 mV a code)
+     - met (filter resized); the noise budget's resistor term waits for the noise budget
+   * - DR4 the well's own capacitance
+     - ring bench ``well_cap_pf_*``; model bench ``cwell``; the model adds it
+     - 1.9 to 2.2 pF with the six-bit ring. C2 = 11.4 pF is 5.2x, not 10x: the phase margin is kept
+       by a larger C1 instead (model/filter_design.py: worst 55.9 degrees over the R, C and trim
+       corners with the well included)
+     - open as written (C2 under 10x the well); the margin is judged by the row phase_margin
+   * - DR5 phase-margin budget
+     - model bench: the loop gain with the well, Tref/2 and the swing loop's measured pole at every
+       corner, temperature and ratio; cp bench ``icp_r_v``
+     - @DR5@
+     - @DR5_STATUS@
+   * - DR6 gain-trim resolution
+     - logic bench (``cold*`` tests: trim count difference ``dcount_n*``); model bench ``dcount``
+     - @DR6@
+     - @DR6_STATUS@
+   * - DR7 counts of FB, not of the VCO
+     - logic bench ``dr7``: FB locked 10,000 windows with its phase swept +-1 ns; Icp Kvco / N at
+       N = 8 and 16
+     - no LOL in 10,000 windows; Icp Kvco / N within -2.0 to +2.6 % of its target (logic bench)
+     - met
+   * - DR8 a stopped reference
+     - logic bench ``dr8``: REF stopped 1 us
+     - LOL 8 FB cycles after REF stopped, pump parked; relock 10.4 us after REF returned
+     - met (logic bench; the transistor loop was not run with REF stopped)
+   * - DR9 reset state
+     - reset state middle preset, pump off (logic ``reset`` test); the transistor loop from VDD = 0
+       (``make dr9``)
+     - @DR9@
+     - @DR9_STATUS@
+   * - DR10 the pump at the top of the span; well leakage
+     - cp bench over 1.20 to 1.55 V at nine points (rows ``cp_mismatch``, ``cp_side_dev``); the loop
+       at ss with the lock point at VRING - 0.1 V (``make dr10``)
+     - @DR10@
+     - @DR10_STATUS@
+   * - DR11 regulator dropout
+     - ldo bench at every corner with 6 mA (rows ``ldo_regulation``, ``ldo_dropout``)
+     - @DR11@
+     - @DR11_STATUS@
+   * - DR12 ring current
+     - loop bench power split by block; ring bench ``i_ring_800_ma`` (row ``ring_current``)
+     - @DR12@
+     - @DR12_STATUS@
+   * - DR13 replica bias and swing reference in the jitter budget
+     - .noise of VBN and VBP into the noise budget
+     - not built (the noise budget is the next issue's)
+     - pending (``noise_budget``)
+   * - DR14 the ring never reaches its set swing
+     - the swing loop (replica bias); ring bench: swing of every band at five well points, VSET,
+       margins at the swing peaks; three recorded attempts (doc/failures.md)
+     - @DR14@
+     - @DR14_STATUS@
+   * - DR15 a fixed pair couples the low bands
+     - the pair split into the band's segments, each switched at drain and tail; ring bench band 0
+       and top band at the nine points
+     - @DR15@
+     - @DR15_STATUS@
+   * - DR16 the lock run ends on the loop's slow tail
+     - filter resized (fz 268 kHz at tt, fc/fz 4.4); band step from the nine-point table; release
+       with the divider held and the detector cleared until CP_EN (div_count and pfd EN); the loop
+       bench stops on LOCK plus 42 cycles under a 200-cycle limit and prints
+       ``release_phase_error_ns``
+     - @DR16@
+     - @DR16_STATUS@
+   * - DR17 the pump's top 50 mV
+     - cp bench: each side alone and both, 1.20 to 1.55 V, at every corner and temperature (rows
+       ``cp_mismatch``, ``cp_side_dev``)
+     - @DR17@
+     - @DR17_STATUS@
+   * - DR18 the lock window has no circuit
+     - ``lock_window`` leaf; its bench driven by the real detector at 0, +-0.3, +-0.5, +-0.7 ns at
+       nine points (row ``lock_window_errors``); the logic and the model on INWIN
+     - @DR18@
+     - @DR18_STATUS@
+   * - DR19 a slow slip keeps LOCK high
+     - logic bench ``dr19_slip`` (FB 1 % off) and ``dr19_wander`` (+-0.3 ns over 10,000 cycles)
+     - LOL 7 cycles after FB went 1 % off; no LOL over 10,000 cycles of wander
+     - met
+   * - DR20 the FB counter timed at the wrong rate
+     - the flow's FB and PS clocks at the highest trial rate
+     - not built (the flow is a later issue's); the logic keeps the PS domain to a ripple counter
+       and its synchronisers (rtl/pll_count.sv states the rates)
+     - pending (``logic_flow``, ``case_fb_counter_speed``)
+   * - DR21 CI outgrows a small machine
+     - ``make test`` prints the CPU-minutes of the whole ``signoff run``
+     - @DR21@
+     - @DR21_STATUS@
+   * - DR22 ideal edges at the reference
+     - ``inbuf`` on REF and FB in pll_analog; benches feed REF through 200 ohm with a real edge; cp
+       bench static charge and reset pulse with the buffers
+     - @DR22@
+     - met
+   * - DR23 a clamping load cannot reach 800 MHz
+     - ring bench ``load_ov_top_v`` and the top band at the span's bottom
+     - load overdrive 0.36 to 0.53 V kept for speed (ring bench runs of 2026-12-22); @DR23@
+     - @DR23_STATUS@
+   * - DR24 the clamp's formula misses the swing row
+     - the swing is regulated by the swing loop instead (DR14)
+     - see DR14
+     - see DR14
+   * - DR25 INWIN would measure the reset pulse
+     - the lock window times UP.DNB and DN.UPB only; its bench at ss 125 C and ff -40 C among the
+       nine points
+     - @DR25@
+     - @DR25_STATUS@
+   * - DR26 a buffer on REF alone shifts the lock point
+     - equal ``inbuf`` cells on REF and FB with equal loads; loop bench phase error at the pins
+     - @DR26@
+     - @DR26_STATUS@
+   * - DR27 an off segment switched at its tail stays on the nodes
+     - each segment switched at its drain and its tail; the drain switch's drop counted in
+       ``pair_vds_margin_min_v``
+     - @DR27@
+     - @DR27_STATUS@
+   * - DR28 two targets for one swing
+     - VBP stays at VRING - VSW; VSET is the replica's own static target; the ring bench prints VSW,
+       VSET and reads VSET as the set swing
+     - built as written; VSET = 0.6 VSW (0.7 VSW left the tail out of saturation at ss)
+     - met (structure); the swing row itself: see DR14
+   * - DR29 a peak detector reads low by its conduction angle
+     - replica followers at K = 5 times the current (a PTAT offset n Ut ln K); ring bench
+       ``det_err`` at the bands nearest 400 MHz and 2 GHz
+     - @DR29@
+     - @DR29_STATUS@
+   * - DR30 a frozen trim neither holds the swing nor keeps the lock point
+     - a continuous loop (no frozen trim); model bench: the swing loop's pole and share of the
+       well's gain at each corner
+     - @DR30@
+     - @DR30_STATUS@
+   * - DR31 the actuator's gain must stay flat
+     - the ring's tails take 0.5 to 3 times the replica's unit current through a mirror ratio
+     - built; the loop's step response at the end bands was not run separately
+     - partly tested (model bench's well-path measure at the top band only)
+   * - Case 1 (second review): LOCK stays high while the loop slips
+     - logic bench ``dr19_slip``
+     - LOL 7 cycles after the slip began
+     - met
+   * - Case 2 (second review): the lock window had no width and no signal
+     - ``lock_window`` leaf and bench; ``INWIN`` in pll_analog; the logic's ``lock_consec`` test;
+       the model's detector
+     - @CASE2@
+     - @CASE2_STATUS@
+   * - Case 3 (second review): the FB counter had no speed requirement
+     - the flow's constraint and gate simulation
+     - not built (the flow is a later issue's)
+     - pending (``case_fb_counter_speed``)

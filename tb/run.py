@@ -45,6 +45,7 @@ TESTS = [
     ("dr8", "dr8", []),
     ("dr19_slip", "dr19_slip", []),
     ("dr19_wander", "dr19_wander", []),
+    ("lock_consec", "lock_consec", []),
     ("nocal_slow", "nocal_slow", ["+f_scale=0.3"]),
     ("nocal_dead", "nocal_dead", ["+f_scale=0"]),
     # 5 uA into WELL: a static error of 1.2 ns, outside the lock window: never locks

@@ -37,9 +37,10 @@ module tb_pll;
   logic [2:0] nhalf;
   logic       fb_m, ps_m, iw_m;
   logic       fb_b = 1'b0, iw_b = 1'b0;
-  bit         fb_sel = 0, iw_force = 0;
+  bit         fb_sel = 0, iw_force = 0, iw_pat_on = 0;
+  logic       iw_p = 1'b0;
   wire        fb_d = fb_sel ? fb_b : fb_m;
-  wire        iw_d = iw_force ? 1'b1 : (fb_sel ? iw_b : iw_m);
+  wire        iw_d = iw_pat_on ? iw_p : (iw_force ? 1'b1 : (fb_sel ? iw_b : iw_m));
 
   pll_ctrl dut (
     .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb_d), .ps(ps_m), .inwin(iw_d),
@@ -305,6 +306,45 @@ module tb_pll;
       wr(3'd0, 8'h03);
       #100;
       check(dut.state != 4'd10, "nocal_restart", "restart bit leaves FAIL");
+
+    end else if (test == "lock_consec") begin
+      // ------------------------------------------------ LOCK needs 32 CONSECUTIVE in-window cycles
+      // INWIN from the bench: 31 cycles in, 1 out, over and over, from before the release; LOCK must
+      // not rise; then INWIN stays high and LOCK rises after 32 cycles (DR18, the lock rule)
+      iw_pat_on = 1;
+      fork
+        begin : pat
+          integer c;
+          c = 0;
+          forever begin
+            @(negedge ref_clk);
+            iw_p = (c % 32) != 31;
+            c = c + 1;
+          end
+        end
+      join_none
+      reset_dut();
+      t_rel = $realtime;
+      while (dut.state != 4'd7 && $realtime - t_rel < 40000.0) @(posedge ref_clk);
+      check(dut.state == 4'd7, "consec_track", "the sequence reached tracking (released)");
+      ok = 1;
+      repeat (1000) begin
+        @(posedge ref_clk);
+        if (lock) ok = 0;
+      end
+      check(ok, "consec_no_lock", "INWIN high 31 of every 32 cycles for 1000 cycles: LOCK stays low");
+      disable pat;
+      @(negedge ref_clk) iw_p = 1'b0;     // one cycle out of the window, then in it for good
+      @(negedge ref_clk) iw_p = 1'b1;
+      k = 0;
+      while (!lock && k < 200) begin
+        @(posedge ref_clk);
+        k = k + 1;
+      end
+      $display("consec_lock_cycles = %0d", k);
+      check(lock && k >= 32 && k <= 40, "consec_lock",
+            $sformatf("LOCK %0d cycles after INWIN stayed high (32 to 40)", k));
+      iw_pat_on = 0;
 
     end else if (test == "nolock") begin
       // ------------------------------------------------ calibration passes, the loop never locks
