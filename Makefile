@@ -41,11 +41,11 @@ lock-run: netlists cosim
 	signoff sim signoff/ringpll.toml loop --corner tt
 
 lock-plot:
-	python3 docs/plots/lock_transient.py $(LOOP_RUN) docs/lock_tt.png
+	python3 doc/plots/lock_transient.py $(LOOP_RUN) doc/lock_tt.png
 
 ring-run: netlists
 	signoff sim signoff/ringpll.toml ring --corner tt
-	python3 docs/plots/tuning_curves.py $(RING_RUN)/run.log
+	python3 doc/plots/tuning_curves.py $(RING_RUN)/run.log
 
 # Runs made once outside CI, their figures recorded in the README (no row reads them):
 #   dr9        the transistor loop from VDD = 0, the logic driving the enables (design review DR9)

@@ -6,11 +6,12 @@ seed and the kit's mismatch models in $SIGNOFF_HEADER).
 The circuit: the ring, its replica bias with the swing loop, and buf_d2s (spice/vco.spice) on an
 ideal 1.40 V rail, WELL at the middle of its span (VRING - 0.025 V), CLK loaded as in the loop
 (100 fF of CLK_OUT and the TSPC div2, whose Q carries the counter's clock input, 5 fF). The ring
-starts from a kick (`.ic` on A1/A1N). Its frequency and swing settle with the swing loop, which
-overshoots: +3.6 % at 10 ns, -1 % at 30 ns, within 0.05 % from 60 ns on (tt, top band, 250 ns run);
-the buffer's AC coupling (72 fF, 400 kOhm), which the kick moves 0.5 V off its settled charge,
-settles in about 60 ns (duty within 0.05 % of a 200 ns run from 80 ns on). So every figure that
-needs the settled ring is read after T_SETTLE = 80 ns.
+starts from a kick (`.ic` on A1/A1N). Its frequency, swing and common mode settle with the swing
+loop, which rings: with the replica bias of 2026-12-21 23:59 (tt, sample 10, band 63) the ring's
+output common mode swings +-25 mV with a period of about 50 ns and settles by about 200 ns, and the
+duty follows it (46.9 % at 80 ns, 49.0 % at 100 ns, 48.3 % from 200 to 300 ns), while the frequency
+moves only +-0.2 %. The buffer's AC coupling (72 fF, 400 kOhm) settles within that. So the duty is
+read after T_SETTLE = 200 ns, and frequencies for the band choice after T_SETTLE_F = 80 ns.
 
   1. op: the self-bias points of the buffer's two AC-coupled first stages; they differ by the
      sample's mismatch (buf_bias_offset_mv), which shows that the samples differ.
@@ -24,10 +25,10 @@ needs the settled ring is read after T_SETTLE = 80 ns.
      25 ps, the early frequency over rho; a band too slow for 6 crossings counts as under
      800 MHz) for a first guess only, since the swing loop's start-up error depends on the band
      (at ff the trials alone chose bands at 690 to 735 MHz); then long runs of single bands (runs
-     `bandB_long`, each the same as the top band's): the band where the line through the two
+     `bandB_f`, read after T_SETTLE_F): the band where the line through the two
      bands run last (ln f against the band) crosses 800 MHz, kept inside the bracket, until a band
      under and the band over 800 MHz are both settled or MAX_LONG runs are spent; the band whose
-     settled frequency is nearest 800 MHz, and its duty from its own long run.
+     settled frequency is nearest 800 MHz, and its duty from a run to T_SETTLE (`bandB_duty`).
   The duty: the summed high times of CLK at VDD/2 over 10 whole periods after T_SETTLE, over their
   length, at 50 trap steps a cycle. The duty over the first and the last 5 periods and the mean
   voltage across the P side's feedback resistor (zero when settled) show what is still settling.
@@ -47,11 +48,13 @@ import sys
 ROOT = os.getcwd()
 NBITS = 6              # band bits B0..B(NBITS-1) of spice/vco.spice: the one line to change
 F_TARGET = 800e6
-T_SETTLE = 80e-9       # time before the measured periods: swing loop and AC coupling settled
+T_SETTLE = 200e-9      # duty runs: time before the measured periods (swing loop, the ring's
+                       # common mode and the AC coupling settled: see the module's notes)
+T_SETTLE_F = 80e-9     # frequency-only runs of the band refinement (frequency within 0.2 %)
 T_STEP = 25e-12        # 50 trap steps a cycle at 800 MHz
 F_SLOWEST = 0.7 * F_TARGET   # run length: 12.5 periods after T_SETTLE of a band this slow
 TRIAL = 10e-9          # short trial of the band search: the 3rd to the 6th rising crossing
-MAX_LONG = 3           # long runs of the refinement after the top band's (each about 18 CPU-s)
+MAX_LONG = 3           # frequency runs of the refinement after the top band's (each about 18 CPU-s)
 NEAR_TOP = 1.01        # a top band under 1.01 x 800 MHz: the refinement starts at the band under it
 
 
@@ -103,13 +106,13 @@ BAPBP APBP 0 V=v(xvco.xbuf.ap)-v(xvco.xbuf.bp)
 """
 
 
-def long_run(f_guess):
+def long_run(f_guess, t_settle=T_SETTLE):
     """The long run of the band in bb: early and settled frequency, and the duty over 10 periods
-    after T_SETTLE (12.5 periods at 0.97 f_guess are run)."""
-    t_stop = T_SETTLE + 12.5 / (0.97 * f_guess)
+    after t_settle (12.5 periods at 0.97 f_guess are run)."""
+    t_stop = t_settle + 12.5 / (0.97 * f_guess)
     return f"""tran {T_STEP:.4g} {t_stop:.6g} 0 {T_STEP:.4g}
 set vhalf = {VHALF:.6g}
-let tm = {T_SETTLE:.6g}
+let tm = {t_settle:.6g}
 let tper = -1
 meas tran tper trig v(dif) val=0 rise=3 targ v(dif) val=0 rise=6
 if tper > 0
@@ -207,11 +210,11 @@ echo "guess = $hi"
 """
 
 
-def long_control():
+def long_control(t_settle):
     return f""".control
 set num_threads=1
 option method=trap
-{long_run(F_TARGET)}.endc
+{long_run(F_TARGET, t_settle)}.endc
 .end
 """
 
@@ -305,7 +308,7 @@ def main():
             def __call__(self, b):
                 if b not in runs:
                     text = circuit(f"band {b}").replace(f".param bb={TOP}", f".param bb={b}")
-                    runs[b] = run(f"band{b}_long", text + long_control())
+                    runs[b] = run(f"band{b}_f", text + long_control(T_SETTLE_F))
                     if "f_settled_hz" not in runs[b][0]:
                         sys.exit(f"buffer: band {b} gave no settled frequency (see {runs[b][1]})")
                 return runs[b][0]["f_settled_hz"]
@@ -315,6 +318,10 @@ def main():
 
         band = refine(guess, Settled())
     fin, log = runs[band]
+    if band != TOP:
+        # the duty of the chosen band after the full settling time
+        text = circuit(f"band {band}").replace(f".param bb={TOP}", f".param bb={band}")
+        fin, log = run(f"band{band}_duty", text + long_control(T_SETTLE))
     fin = dict(fin, band=band)
     need = ["band", "duty_pct", "duty_first5_pct", "duty_last5_pct", "f_settled_hz", "buf_bias_error_mv"]
     missing = [k for k in need if k not in fin]
@@ -322,7 +329,7 @@ def main():
         sys.exit(f"buffer: not measured: {missing} (see {log})")
     print(f"band = {int(fin['band'])}")
     print(f"band_trials = {n_trials}")
-    print(f"band_long_runs = {len(runs)}")
+    print(f"band_long_runs = {len(runs) + (band != TOP)}")
     print(f"f_clk_mhz = {fin['f_settled_hz'] / 1e6:.3f}")
     print(f"duty_pct = {fin['duty_pct']:.4f}")
     print(f"duty_first5_pct = {fin['duty_first5_pct']:.4f}")

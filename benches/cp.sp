@@ -6,11 +6,10 @@ cp bench: pump currents against a held well over the whole span at icp = 36 and 
 * The pump's unit is VREF/(120 R) (Ib = VREF/(12 R) into 10 units, 3.85 uA at tt), so Icp*R = icp x 10 mV.
 * The well span is VRING - 0.20 V to VRING + 0.15 V (the specification); it is swept for VRING = 1.40 V
 * and for VRING -2 % and +2 % (1.372 and 1.428 V, the regulator's limits), each side alone and both on,
-* at icp = 36 (100100) in 5 mV steps and at icp = 63 (the largest current, where the source's switch
-* drops most) in 12.5 mV steps.
+* at icp = 36 (100100) and at icp = 63 (the largest current, where the source's switch drops most).
 * Two pumps: A (forced UP and DN, held or free WELL: the DC rows, the codes and the presets) and B (behind
-* the detector: the charge a cycle). Run time: about 2.4 CPU-minutes at tt, two thirds of it the 290 ns
-* detector transient, whose 10 ps steps hold the charge figures (25 to 50 ps moved q_0ps by fC).
+* the detector: the charge a cycle). The 290 ns detector transient keeps 10 ps steps, which hold the
+* charge figures (25 to 50 ps moved q_0ps by fC).
 
 .param vring=1.40
 VDDA vdda 0 {vdd}
@@ -102,9 +101,12 @@ set s_r_ohm = $&r_ohm
 set s_idd = $&idd_pump
 set s_vr = $&vr
 set vddv = $&vddv
-* DC over the well span VRING - 0.20 to VRING + 0.15 V for VRING = 1.40, 1.372 and 1.428 V (icp = 36:
-* 5 mV steps, 71 points, the middle VRING - 0.025 V at index 35; icp = 63: 12.5 mV steps, 29 points,
-* the middle at index 14), each point in three states:
+* DC over the well span VRING - 0.20 to VRING + 0.15 V for VRING = 1.40, 1.372 and 1.428 V, at icp = 36
+* and 63, in 25 mV steps (15 points, the ends of the span and its middle VRING - 0.025 V, index 7, on the
+* grid). 5 mV steps gave both rows within 0.03 % of these at tt 27 C, ss 125 C and ss -40 C. Not finer: in
+* signoff's simulator settings (ngbehavior=hsa) every DC point falls back to gmin stepping, about 1 CPU-s a
+* point at 27 and 125 C and 3 at -40 C; 5 mV steps at both codes had spent 7.9 CPU-minutes on 7 of their 18
+* sweeps. Each point in three states:
 *   UP alone: the sink's current from WELL (iup), the source steered to the dummy;
 *   DN alone: the source's current into WELL (idn), the sink steered to the dummy;
 *   UP and DN together: the net current into WELL (inet = idn - iup), as in the reset overlap and in lock.
@@ -115,33 +117,33 @@ set vddv = $&vddv
 alter vvr dc=1.40
 alter vmup dc=1
 alter vmdn dc=0
-dc vwa 1.2 1.55 0.005
+dc vwa 1.2 1.55 0.025
 alter vmup dc=0
 alter vmdn dc=1
-dc vwa 1.2 1.55 0.005
+dc vwa 1.2 1.55 0.025
 alter vmup dc=1
 alter vmdn dc=1
-dc vwa 1.2 1.55 0.005
+dc vwa 1.2 1.55 0.025
 alter vvr dc=1.372
 alter vmup dc=1
 alter vmdn dc=0
-dc vwa 1.172 1.522 0.005
+dc vwa 1.172 1.522 0.025
 alter vmup dc=0
 alter vmdn dc=1
-dc vwa 1.172 1.522 0.005
+dc vwa 1.172 1.522 0.025
 alter vmup dc=1
 alter vmdn dc=1
-dc vwa 1.172 1.522 0.005
+dc vwa 1.172 1.522 0.025
 alter vvr dc=1.428
 alter vmup dc=1
 alter vmdn dc=0
-dc vwa 1.228 1.578 0.005
+dc vwa 1.228 1.578 0.025
 alter vmup dc=0
 alter vmdn dc=1
-dc vwa 1.228 1.578 0.005
+dc vwa 1.228 1.578 0.025
 alter vmup dc=1
 alter vmdn dc=1
-dc vwa 1.228 1.578 0.005
+dc vwa 1.228 1.578 0.025
 * icp = 63: dc10 .. dc18
 alter vca0 dc=$vddv
 alter vca1 dc=$vddv
@@ -152,33 +154,33 @@ alter vca5 dc=$vddv
 alter vvr dc=1.40
 alter vmup dc=1
 alter vmdn dc=0
-dc vwa 1.2 1.55 0.0125
+dc vwa 1.2 1.55 0.025
 alter vmup dc=0
 alter vmdn dc=1
-dc vwa 1.2 1.55 0.0125
+dc vwa 1.2 1.55 0.025
 alter vmup dc=1
 alter vmdn dc=1
-dc vwa 1.2 1.55 0.0125
+dc vwa 1.2 1.55 0.025
 alter vvr dc=1.372
 alter vmup dc=1
 alter vmdn dc=0
-dc vwa 1.172 1.522 0.0125
+dc vwa 1.172 1.522 0.025
 alter vmup dc=0
 alter vmdn dc=1
-dc vwa 1.172 1.522 0.0125
+dc vwa 1.172 1.522 0.025
 alter vmup dc=1
 alter vmdn dc=1
-dc vwa 1.172 1.522 0.0125
+dc vwa 1.172 1.522 0.025
 alter vvr dc=1.428
 alter vmup dc=1
 alter vmdn dc=0
-dc vwa 1.228 1.578 0.0125
+dc vwa 1.228 1.578 0.025
 alter vmup dc=0
 alter vmdn dc=1
-dc vwa 1.228 1.578 0.0125
+dc vwa 1.228 1.578 0.025
 alter vmup dc=1
 alter vmdn dc=1
-dc vwa 1.228 1.578 0.0125
+dc vwa 1.228 1.578 0.025
 let mm_max = 0
 let devu_max = 0
 let devd_max = 0
@@ -190,8 +192,8 @@ let m1 = abs(inet)/mean*100
 let m2 = abs(iup - idn)/mean*100
 let mmv = 0.5*(m1 + m2 + abs(m1 - m2))
 let mm_1p40 = vecmax(mmv)
-let devu_1p40 = vecmax(abs(iup/iup[35] - 1))*100
-let devd_1p40 = vecmax(abs(idn/idn[35] - 1))*100
+let devu_1p40 = vecmax(abs(iup/iup[7] - 1))*100
+let devd_1p40 = vecmax(abs(idn/idn[7] - 1))*100
 if mm_1p40 > mm_max
   let mm_max = mm_1p40
 end
@@ -204,32 +206,32 @@ end
 echo "mismatch_vring1p40_pct = $&mm_1p40"
 echo "iup_dev_vring1p40_pct = $&devu_1p40"
 echo "idn_dev_vring1p40_pct = $&devd_1p40"
-* spot values at VRING = 1.40 V: indices 0, 35, 54, 70 = 1.20, 1.375, 1.47, 1.55 V
+* spot values at VRING = 1.40 V: indices 0, 7, 11, 14 = 1.20, 1.375, 1.475, 1.55 V
 let iup_1p20 = iup[0]
 let idn_1p20 = idn[0]
 let inet_1p20 = inet[0]
-let iup_1p375 = iup[35]
-let idn_1p375 = idn[35]
-let inet_1p375 = inet[35]
-let iup_1p47 = iup[54]
-let idn_1p47 = idn[54]
-let inet_1p47 = inet[54]
-let iup_1p55 = iup[70]
-let idn_1p55 = idn[70]
-let inet_1p55 = inet[70]
+let iup_1p375 = iup[7]
+let idn_1p375 = idn[7]
+let inet_1p375 = inet[7]
+let iup_1p475 = iup[11]
+let idn_1p475 = idn[11]
+let inet_1p475 = inet[11]
+let iup_1p55 = iup[14]
+let idn_1p55 = idn[14]
+let inet_1p55 = inet[14]
 echo "iup_1p20_ua = $&iup_1p20"
 echo "idn_1p20_ua = $&idn_1p20"
 echo "inet_1p20_ua = $&inet_1p20"
 echo "iup_1p375_ua = $&iup_1p375"
 echo "idn_1p375_ua = $&idn_1p375"
 echo "inet_1p375_ua = $&inet_1p375"
-echo "iup_1p47_ua = $&iup_1p47"
-echo "idn_1p47_ua = $&idn_1p47"
-echo "inet_1p47_ua = $&inet_1p47"
+echo "iup_1p475_ua = $&iup_1p475"
+echo "idn_1p475_ua = $&idn_1p475"
+echo "inet_1p475_ua = $&inet_1p475"
 echo "iup_1p55_ua = $&iup_1p55"
 echo "idn_1p55_ua = $&idn_1p55"
 echo "inet_1p55_ua = $&inet_1p55"
-let icp_ua = 0.5*(iup[35] + idn[35])
+let icp_ua = 0.5*(iup[7] + idn[7])
 let iup = -1e6*dc4.vwa#branch
 let idn = 1e6*dc5.vwa#branch
 let inet = 1e6*dc6.vwa#branch
@@ -238,8 +240,8 @@ let m1 = abs(inet)/mean*100
 let m2 = abs(iup - idn)/mean*100
 let mmv = 0.5*(m1 + m2 + abs(m1 - m2))
 let mm_1p372 = vecmax(mmv)
-let devu_1p372 = vecmax(abs(iup/iup[35] - 1))*100
-let devd_1p372 = vecmax(abs(idn/idn[35] - 1))*100
+let devu_1p372 = vecmax(abs(iup/iup[7] - 1))*100
+let devd_1p372 = vecmax(abs(idn/idn[7] - 1))*100
 if mm_1p372 > mm_max
   let mm_max = mm_1p372
 end
@@ -260,8 +262,8 @@ let m1 = abs(inet)/mean*100
 let m2 = abs(iup - idn)/mean*100
 let mmv = 0.5*(m1 + m2 + abs(m1 - m2))
 let mm_1p428 = vecmax(mmv)
-let devu_1p428 = vecmax(abs(iup/iup[35] - 1))*100
-let devd_1p428 = vecmax(abs(idn/idn[35] - 1))*100
+let devu_1p428 = vecmax(abs(iup/iup[7] - 1))*100
+let devd_1p428 = vecmax(abs(idn/idn[7] - 1))*100
 if mm_1p428 > mm_max
   let mm_max = mm_1p428
 end
@@ -285,8 +287,8 @@ let m1 = abs(inet)/mean*100
 let m2 = abs(iup - idn)/mean*100
 let mmv = 0.5*(m1 + m2 + abs(m1 - m2))
 let mm_1p40_c63 = vecmax(mmv)
-let devu_1p40_c63 = vecmax(abs(iup/iup[14] - 1))*100
-let devd_1p40_c63 = vecmax(abs(idn/idn[14] - 1))*100
+let devu_1p40_c63 = vecmax(abs(iup/iup[7] - 1))*100
+let devd_1p40_c63 = vecmax(abs(idn/idn[7] - 1))*100
 if mm_1p40_c63 > mm_max_c63
   let mm_max_c63 = mm_1p40_c63
 end
@@ -299,26 +301,32 @@ end
 echo "mismatch_vring1p40_c63_pct = $&mm_1p40_c63"
 echo "iup_dev_vring1p40_c63_pct = $&devu_1p40_c63"
 echo "idn_dev_vring1p40_c63_pct = $&devd_1p40_c63"
-* spot values at VRING = 1.40 V: indices 0, 14, 28 = 1.20, 1.375, 1.55 V
+* spot values at VRING = 1.40 V: indices 0, 7, 11, 14 = 1.20, 1.375, 1.475, 1.55 V
 let iup_1p20_c63 = iup[0]
 let idn_1p20_c63 = idn[0]
 let inet_1p20_c63 = inet[0]
-let iup_1p375_c63 = iup[14]
-let idn_1p375_c63 = idn[14]
-let inet_1p375_c63 = inet[14]
-let iup_1p55_c63 = iup[28]
-let idn_1p55_c63 = idn[28]
-let inet_1p55_c63 = inet[28]
+let iup_1p375_c63 = iup[7]
+let idn_1p375_c63 = idn[7]
+let inet_1p375_c63 = inet[7]
+let iup_1p475_c63 = iup[11]
+let idn_1p475_c63 = idn[11]
+let inet_1p475_c63 = inet[11]
+let iup_1p55_c63 = iup[14]
+let idn_1p55_c63 = idn[14]
+let inet_1p55_c63 = inet[14]
 echo "iup_1p20_c63_ua = $&iup_1p20_c63"
 echo "idn_1p20_c63_ua = $&idn_1p20_c63"
 echo "inet_1p20_c63_ua = $&inet_1p20_c63"
 echo "iup_1p375_c63_ua = $&iup_1p375_c63"
 echo "idn_1p375_c63_ua = $&idn_1p375_c63"
 echo "inet_1p375_c63_ua = $&inet_1p375_c63"
+echo "iup_1p475_c63_ua = $&iup_1p475_c63"
+echo "idn_1p475_c63_ua = $&idn_1p475_c63"
+echo "inet_1p475_c63_ua = $&inet_1p475_c63"
 echo "iup_1p55_c63_ua = $&iup_1p55_c63"
 echo "idn_1p55_c63_ua = $&idn_1p55_c63"
 echo "inet_1p55_c63_ua = $&inet_1p55_c63"
-let icp_c63_ua = 0.5*(iup[14] + idn[14])
+let icp_c63_ua = 0.5*(iup[7] + idn[7])
 let iup = -1e6*dc13.vwa#branch
 let idn = 1e6*dc14.vwa#branch
 let inet = 1e6*dc15.vwa#branch
@@ -327,8 +335,8 @@ let m1 = abs(inet)/mean*100
 let m2 = abs(iup - idn)/mean*100
 let mmv = 0.5*(m1 + m2 + abs(m1 - m2))
 let mm_1p372_c63 = vecmax(mmv)
-let devu_1p372_c63 = vecmax(abs(iup/iup[14] - 1))*100
-let devd_1p372_c63 = vecmax(abs(idn/idn[14] - 1))*100
+let devu_1p372_c63 = vecmax(abs(iup/iup[7] - 1))*100
+let devd_1p372_c63 = vecmax(abs(idn/idn[7] - 1))*100
 if mm_1p372_c63 > mm_max_c63
   let mm_max_c63 = mm_1p372_c63
 end
@@ -349,8 +357,8 @@ let m1 = abs(inet)/mean*100
 let m2 = abs(iup - idn)/mean*100
 let mmv = 0.5*(m1 + m2 + abs(m1 - m2))
 let mm_1p428_c63 = vecmax(mmv)
-let devu_1p428_c63 = vecmax(abs(iup/iup[14] - 1))*100
-let devd_1p428_c63 = vecmax(abs(idn/idn[14] - 1))*100
+let devu_1p428_c63 = vecmax(abs(iup/iup[7] - 1))*100
+let devd_1p428_c63 = vecmax(abs(idn/idn[7] - 1))*100
 if mm_1p428_c63 > mm_max_c63
   let mm_max_c63 = mm_1p428_c63
 end

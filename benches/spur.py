@@ -8,8 +8,9 @@ share no results, so this one measures what it needs itself:
 
   1. band: the regulator and oscillator (spice/vco.spice) with WELL held at the middle preset tap;
      the band nearest 800 MHz there. The ring's swing loop settles with an overshoot (+3.6 % at
-     10 ns, -1 % at 30 ns, within 0.05 % from 60 ns on), so a settled frequency is read after
-     T_SETTLE_VCO. The top band is run long first and is the choice if it is under 800 MHz;
+     10 ns, -1 % at 30 ns) and then rings slowly (+-0.2 %, about 50 ns a period, settled by about
+     200 ns), so a settled frequency is the mean over SETTLED_PERIODS (50 ns) from T_SETTLE_VCO.
+     The top band is run long first and is the choice if it is under 800 MHz;
      within 1 % over 800 MHz the refinement below starts at the band under it; otherwise the
      sequencer's binary search runs under it on short trials, each trial's early
      frequency divided by the top band's early-to-settled ratio (trial_ratio), for a first guess
@@ -68,9 +69,10 @@ N = 16                 # ratio: 800 MHz from 50 MHz
 FREF = 50e6
 F_TARGET = N * FREF
 GAIN_STEP = 0.03       # WELL held this far either side of a point to measure the gain, V
-T_SETTLE_VCO = 60e-9   # oscillator runs: the swing loop's start-up (+3.6 % at 10 ns, -1 % at 30 ns,
-                       # within 0.05 % from 60 ns on: tt, top band, 250 ns run) is over
-SETTLED_PERIODS = 12   # periods read after T_SETTLE_VCO
+T_SETTLE_VCO = 60e-9   # oscillator runs: the swing loop's start-up (+3.6 % at 10 ns, -1 % at 30 ns)
+                       # is over; a slower ringing of +-0.2 % is averaged by SETTLED_PERIODS
+SETTLED_PERIODS = 40   # periods read after T_SETTLE_VCO: 50 ns, about one period of the swing
+                       # loop's slow ringing (the ring's common mode, +-0.2 % in frequency, tt)
 SPAN_BOTTOM = 0.20     # the well span: VRING - SPAN_BOTTOM .. VRING + SPAN_TOP (specification)
 SPAN_TOP = 0.15
 NEAR_TOP = 1.01        # a top band under 1.01 x 800 MHz needs no short trials to start the search
@@ -184,7 +186,7 @@ iref vdd iref {iref}
 
 # ---- 1, 2: the oscillator at one band and well point ----
 
-def vco_deck(title, band, drop, long=False, ac=False):
+def vco_deck(title, band, drop, long=False, ac=False, f_guess=F_SLOWEST):
     """Regulator and oscillator, WELL held at VRING - drop. Prints the early frequency of the
     ring's differential output (between its 3rd and 6th rising crossings, the short trial), and
     for a long run also the settled frequency (SETTLED_PERIODS periods after T_SETTLE_VCO) and
@@ -198,7 +200,7 @@ let cw = abs(imag(i(vwac)))/(2*pi*1e6)*1e12
 echo "well_cap_pf = $&cw"
 """
     else:
-        t_stop = T_SETTLE_VCO + (SETTLED_PERIODS + 1.5) / F_SLOWEST if long else T_TRIAL
+        t_stop = T_SETTLE_VCO + (SETTLED_PERIODS + 1.5) / (0.95 * f_guess) if long else T_TRIAL
         analysis = f"""tran {t_step:.4g} {t_stop:.4g} 0 {t_step:.4g}
 let tper = -1
 meas tran tper trig v(dif) val=0 rise=3 targ v(dif) val=0 rise=6
@@ -243,9 +245,12 @@ option method=trap
 """
 
 
-def settled(band, drop, tag):
-    """A long run: the settled frequency, the early one and VRING."""
-    fig = run_ngspice(tag, vco_deck("settled frequency", band, drop, long=True))
+def settled(band, drop, tag, f_guess=F_SLOWEST):
+    """A long run: the settled frequency, the early one and VRING. Its length is set from f_guess;
+    a band slower than 0.95 f_guess is run again at the length for F_SLOWEST."""
+    fig = run_ngspice(tag, vco_deck("settled frequency", band, drop, long=True, f_guess=f_guess))
+    if "f_settled_hz" not in fig and f_guess > F_SLOWEST:
+        fig = run_ngspice(tag, vco_deck("settled frequency", band, drop, long=True))
     if "f_settled_hz" not in fig or "vring_v" not in fig or "f_early_hz" not in fig:
         sys.exit(f"spur: {tag}: the oscillator gave no settled frequency (see {tag}.log)")
     return fig
@@ -297,7 +302,7 @@ class Settled:
 
     def __call__(self, band):
         if band not in self.runs:
-            self.runs[band] = settled(band, self.drop, f"band{band}_long")
+            self.runs[band] = settled(band, self.drop, f"band{band}_long", 0.95 * F_TARGET)
         return self.runs[band]["f_settled_hz"]
 
     def known(self):
@@ -475,7 +480,7 @@ def main():
     # (kept inside the well span, VRING + SPAN_TOP .. VRING - SPAN_BOTTOM)
     step = max(GAIN_STEP, 1.2 * abs(fa["f_settled_hz"] - F_TARGET) / (KAPPA_MIN * F_TARGET))
     d_b = max(d_a - step, -SPAN_TOP) if fa["f_settled_hz"] > F_TARGET else min(d_a + step, SPAN_BOTTOM)
-    fb = settled(band, d_b, "gain_step")
+    fb = settled(band, d_b, "gain_step", 0.9 * f_band_mid)
     (d_a, fa), (d_b, fb) = sorted([(d_a, fa), (d_b, fb)], key=lambda p: p[0])
 
     def line(fa, fb, d_a, d_b):
@@ -498,7 +503,7 @@ def main():
     if not (d_a - 0.01 <= d_lock <= d_b + 0.01):
         # the lock point lies outside the pair: a third point 30 mV beyond it, with the nearer one
         d_c = min(d_lock + GAIN_STEP, SPAN_BOTTOM) if d_lock > d_b else max(d_lock - GAIN_STEP, -SPAN_TOP)
-        fc = settled(band, d_c, "gain_third")
+        fc = settled(band, d_c, "gain_third", 0.9 * f_band_mid)
         pts = sorted([(d_b, fb) if d_lock > d_b else (d_a, fa), (d_c, fc)], key=lambda p: p[0])
         (d_a, fa), (d_b, fb) = pts
         kvco, d_lock = line(fa, fb, d_a, d_b)

@@ -10,16 +10,19 @@ from this bench's own runs:
      taps (pump off) and the time constant with which a preset pulls C1; the pump's Icp at codes
      8, 16, 32, 63 with WELL at the middle tap; the filter's R, C1 and C2 from the netlist's own
      devices at this corner;
-  2. the well's path (one deck, the top band): the ring's start-up from a kick to 1 % and 0.2 %,
-     a step of WELL up and back (|Kvco| there; the pole in the well's path and the fraction of the
-     gain it carries, from the frequency's settling: the swing loop, DR5), a band change (the
-     frequency error just after it and its time constant);
+  2. the well's path (one deck, the top band, from a cold kick): the ring's start-up to 1 % and
+     0.2 %, the swing loop's settled state (VINT and its detectors' holds), WELL from the middle tap
+     to the low, the high and the middle tap again: f at the three taps (each plateau's settled
+     value) and the slow part of the well's gain (the swing loop: its fraction and time constant,
+     from the frequency's settling after each step, DR5);
   3. the well (op and AC, the ring at its balanced point): the well's capacitance and leakage at
      the middle tap (DR4); the bias (a transient from the replica's EN): VBN's first arrival at its
-     value in the running ring;
-  4. the band table (one deck a band, two at a time): bands 0, 31 and 63 at the three preset taps,
-     15 and 47 at the middle one; every band's f_mid, kappa and kappa2 between them (log f linear in
-     log units, a ring's power law);
+     value in the running ring; both beside the well-path deck;
+  4. the band table (two decks, side by side, from the top band's settled swing loop): bands 31
+     and 0 at the middle, low, high and middle taps again (the two middle readings take out the
+     swing loop's remaining drift), then bands 47 and 15 at the middle tap after a band switch (its
+     step and time constant, for the model's band trials); every band's f_mid, kappa and kappa2
+     between them (log f linear in log units, a ring's power law);
   5. the real-number SystemVerilog model with the project's RTL (Icarus), from cold start at
      N = 8, 10, 12, 14, 16, with the figures above as plusargs: the band that the RTL's search picks,
      the icp that its trim chooses from its own counts, and the lock time (from RST_N's rise, the
@@ -28,9 +31,12 @@ from this bench's own runs:
      Cwell, the Tref/2 delay and the well path's pole: crossover, phase margin, bandwidth.
 
 Rows: bandwidth_min_mhz, bandwidth_max_mhz, phase_margin_min_deg (worst over N; printed only when
-every N has its figures) and lock_time_us (worst over N; printed only when every N locked and the
-bias arrived). Other lines are the measurements and the per-N figures; `note:` lines say what was
-not computed. Exits non-zero when a simulation or a measurement fails.
+every N has its figures: where no band reaches N fref, e.g. N = 16 at ss, a note says so and the
+rows have no figure) and lock_time_us (worst over N; printed only when every N locked and the bias
+arrived). Other lines are the measurements and the per-N figures; `note:` lines say what was not
+computed. Exits non-zero, with its reason, when a simulation or a measurement fails (a ring that
+stops, a swing loop that does not settle, steps that disagree). About 150 s of CPU at tt 27 C, two
+simulations at a time ($MODEL_BENCH_JOBS sets how many).
 """
 from concurrent.futures import ThreadPoolExecutor
 import math
@@ -49,6 +55,9 @@ sys.path.insert(0, os.path.join(HERE, "..", "benches", "lib"))
 import edges  # noqa: E402
 import loop  # noqa: E402
 
+# at most this many simulations at a time (ngspice or vvp)
+JOBS = max(1, int(os.environ.get("MODEL_BENCH_JOBS", "2")))
+
 # ---- the design as built (change with the blocks) ----
 NBITS = 6               # band bits B0..B(NBITS-1) of the vco (spice/vco.spice)
 N0_UNITS = 20           # base units a cell: band b runs N0_UNITS + b units (n0 of the delay cell)
@@ -61,16 +70,23 @@ STEPS_PER_CYCLE = 50
 # the guess (at least 43 steps a cycle, at least 3 periods read on each plateau), else run again
 # at the measured frequency.
 STEP_START_CYCLES = 36  # from the kick to the well step of the well-path deck, and at least
-STEP_START_S = 80e-9    # this long (the swing loop settles in 60 to 90 ns from the kick at tt)
+STEP_START_S = 130e-9   # this long (from a cold kick the swing loop rings with a period of about
+                        # 60 ns and settles to 0.2 % in 130 ns at tt 27 C, band 63); doubled if short
 SETTLE_CYCLES = 5       # after each well step, before the period is read
 MEASURE_CYCLES = 7      # periods read on each plateau
 GUESS_WINDOW = (0.45, 1.15)
-STEP_MV = 25.0          # the well step of the well-path deck
 T_TAP_MAX = 40e-9       # the longest wait after a tap step (the rest is corrected), s
 LOCK_REACH = 0.03       # how far outside the measured taps a lock point may lie, V
-WELLPATH_GUESS = 1.0e9  # the top band's frequency guessed for the well-path deck's time step
+# the top band's frequency guessed for the well-path deck's time step, by corner (a guess off by
+# more than -55 %/+15 % costs a second run; the ring bench's tables: about 0.7, 0.95 and 1.2 GHz)
+WELLPATH_GUESS = {"ss": 0.8e9, "tt": 1.0e9, "ff": 1.25e9}
 STEP_HOLD_CYCLES = 24   # cycles held after each well step there, and at least
-STEP_HOLD_S = 36e-9     # this long (5 time constants of the swing loop at tt)
+STEP_HOLD_S = 35e-9     # this long (3 to 6 time constants of the swing loop)
+WARM_START_S = 60e-9    # a tuning deck's first plateau from the top band's settled swing loop, and
+                        # at least the top band's 1 % settling from cold (tt 27 C: band 31 within
+                        # 0.1 % in 50 ns, band 0 within 0.3 % in 60 ns; the rest is the drift that
+                        # the second middle-tap plateau takes out)
+BAND_SWITCH_S = 40e-9   # a band switch of many bands inside a tuning deck
 
 
 class BenchError(Exception):
@@ -91,16 +107,42 @@ def levels():
     return "\n".join(f".include {ROOT}/spice/{f}.spice" for f in ("ring", "vco"))
 
 
-def kick(netlist):
-    """The initial conditions that start the ring away from its balanced point, and the swing
-    loop's integrator near its working point where the replica bias has one (node VINT)."""
+SWING_STATE = ("vint", "smax", "smin")   # the swing loop's integrator and its detectors' holds
+COLD_STATE = {"vint": 1.1, "smax": 0.5, "smin": 1.1}   # the ring bench's cold start: no swing seen
+
+
+def swing_nodes(netlist):
+    """The swing loop's state nodes that the replica bias has (VINT, SMAX, SMIN)."""
     with open(netlist) as f:
         text = f.read()
     m = re.search(r"^\.subckt\s+replica_bias\b(.*?)^\.ends", text, re.S | re.M | re.I)
+    body = m.group(1) if m else ""
+    return [k for k in SWING_STATE if re.search(rf"\s{k}\s", body, re.I)]
+
+
+def kick(netlist, state=None):
+    """The initial conditions that start the ring away from its balanced point, and the swing loop's
+    integrator and detector holds: from a settled running ring (state), or as the ring bench starts
+    cold (detectors reading no swing). Left at their balanced-ring values, the holds read a swing
+    far above the target after the kick, the loop cuts the tails and the ring stops (tt 27 C, band
+    63: dead from 20 to 95 ns)."""
     ic = ".ic v(xvco.xring.a1)=1.3 v(xvco.xring.a1n)=0.7"
-    if m and re.search(r"\svint\s", m.group(1), re.I):
-        ic += " v(xvco.xrb.vint)=1.1"
+    st = state or COLD_STATE
+    for k in swing_nodes(netlist):
+        ic += f" v(xvco.xrb.{k})={st[k]:.4f}"
     return ic
+
+
+def check_running(r, t0, t1, what):
+    """The ring ran through [t0, t1]: no period there longer than twice the median (a stop)."""
+    e = r[(r >= t0) & (r <= t1)]
+    if len(e) < 6:
+        raise BenchError(f"{what}: the ring stopped ({len(e)} edges from {t0 * 1e9:.1f} to "
+                         f"{t1 * 1e9:.1f} ns)")
+    p = np.diff(e)
+    if np.max(p) > 2 * np.median(p) or (t1 - e[-1]) > 3 * np.median(p):
+        raise BenchError(f"{what}: the ring stopped or skipped between {t0 * 1e9:.1f} and "
+                         f"{t1 * 1e9:.1f} ns")
 
 
 def bits(value, n):
@@ -305,7 +347,11 @@ def measure_well(c, b):
     return {"leak": leak * 1e-9, "cwell": cw * 1e-12}
 
 
-def measure_bias(c, b, w):
+def run_bias(c, b):
+    run_ngspice(c["dir"], "bias", bias_deck(c, b["vring"], b["pre"]["mid"]))
+
+
+def measure_bias(c, w):
     """From EN until VBN first comes within 1 % of its value in the running ring (the well-path
     deck's, before its step). The ring here is not kicked, so the swing loop sees no swing and
     raises VBN (the tails' gate) at its full rate, and winds on past the running value once there:
@@ -314,7 +360,6 @@ def measure_bias(c, b, w):
     settling with the ring running is the well-path deck's start-up, which the caller adds. VBP
     is not timed here: with the swing loop in the replica it follows the ring's swing, which an
     unkicked ring does not have. None where VBN never arrives in the run."""
-    run_ngspice(c["dir"], "bias", bias_deck(c, b["vring"], b["pre"]["mid"]))
     d = edges.read_wrdata(os.path.join(c["dir"], "bias.txt"), ["vbn", "vbp"])
     t = d["t"]
     fig = {"vbn": float(d["vbn"][-1]), "vbp": float(d["vbp"][-1])}
@@ -366,7 +411,7 @@ def icp_of_code(b, code):
 
 # ---- 2. tuning: f(V) of one band at the three preset taps ----
 
-def tune_deck(c, b, plan, name, t_start, t_tap, t_band):
+def tune_deck(c, b, plan, name, t_start, t_tap, t_band, state):
     """The vco, the regulator's VRING ideal at its DC level, at each band of the plan in turn (the
     band bits switch while it runs), WELL stepping through that band's preset taps; one plateau a
     tap, the first from t_start after the kick, later ones t_tap after a tap step and t_band after
@@ -374,15 +419,15 @@ def tune_deck(c, b, plan, name, t_start, t_tap, t_band):
     plateau's length by its own band's guess. plan: [(band, f_guess, taps), ...]."""
     tstep = 1.0 / (max(g for _, g, _ in plan) * STEPS_PER_CYCLE)
     t = max(t_start, 8.0 / plan[0][1])
-    pts = [(0.0, b["pre"][plan[0][2][0]])]
+    pts = [(0.0, b["pre"][TAP_OF[plan[0][2][0]]])]
     bit_pts = {i: [(0.0, bits(plan[0][0], NBITS)[i])] for i in range(NBITS)}
-    plateaus = []
+    plateaus, switches = [], []
     for j, (band, fg, taps) in enumerate(plan):
         period = 1.0 / fg
         for k, key in enumerate(taps):
             settle = SETTLE_CYCLES * period
             if j or k:
-                pts += [(t, pts[-1][1]), (t + 100e-12, b["pre"][key])]
+                pts += [(t, pts[-1][1]), (t + 100e-12, b["pre"][TAP_OF[key]])]
                 if k == 0:
                     for i in range(NBITS):
                         bit_pts[i] += [(t, bit_pts[i][-1][1]),
@@ -394,6 +439,8 @@ def tune_deck(c, b, plan, name, t_start, t_tap, t_band):
             # the start and after a band switch), the previous plateau of the same band
             prev = plateaus[-1][0] if k else None
             plateaus.append(((band, key), t + settle, t_end, t if k else None, prev))
+            if j and not k:
+                switches.append((band, t - 100e-12, t_end))
             t = t_end
     pts.append((t, pts[-1][1]))
     pwl = " ".join(f"{tt:.6e} {vv:.6f}" for tt, vv in pts)
@@ -422,7 +469,7 @@ vvr vring 0 {b['vring']:.6f}
 vwell well 0 pwl({pwl})
 xvco vdd vdd vdd 0 vring vring vring well nbias en {bnodes} clk vco
 cload clk 0 100f
-{kick(c['netlist'])}
+{kick(c['netlist'], state)}
 .save v(clk)
 .control
 set num_threads=1
@@ -432,18 +479,23 @@ wrdata {name}.txt v(clk)
 .endc
 .end
 """
-    return text, plateaus
+    return text, plateaus, switches
+
+
+TAP_OF = {"low": "low", "mid": "mid", "high": "high", "mid2": "mid"}
+DRIFT_MAX = 0.01        # the largest drift of a band's middle tap over its plateaus (1 %)
 
 
 def plateau_freqs(c, name, plateaus, slow):
-    """The settled frequency of each plateau. After a tap step the swing loop moves the frequency
-    on by f(t) = A - a (A - A_prev) exp(-t/tau) (the well-path deck's pole: fraction a, tau); a
-    window that opens before that has died away reads f_bar = A - a (A - A_prev) m, with m the mean
-    of exp(-t/tau) over the window's cycles, so A = (f_bar - a m A_prev) / (1 - a m)."""
+    """The settled frequency of each plateau, and the middle of its window. After a tap step the
+    swing loop moves the frequency on by f(t) = A - a (A - A_prev) exp(-t/tau) (the well-path
+    deck's slow part: fraction a, tau); a window that opens before that has died away reads
+    f_bar = A - a (A - A_prev) m, with m the mean of exp(-t/tau) over the window's cycles, so
+    A = (f_bar - a m A_prev) / (1 - a m). A plateau whose ring stopped fails the bench."""
     a, tau = slow
     d = edges.read_wrdata(os.path.join(c["dir"], name + ".txt"), ["clk"])
     r = edges.rising_edges(d["t"], d["clk"], c["vdd"] / 2)
-    out = {}
+    out, when = {}, {}
     for key, t0, t1, t_step, prev in plateaus:
         e = r[(r >= t0) & (r <= t1)]
         if len(e) < 4:
@@ -455,19 +507,23 @@ def plateau_freqs(c, name, plateaus, slow):
             m = float(np.mean(np.exp(-mid / tau)))
             f_bar = (f_bar - a * m * out[prev]) / (1 - a * m)
         out[key] = f_bar
-    return out
+        when[key] = 0.5 * (e[0] + e[-1])
+    return out, when, r
 
 
-def measure_bands(c, b, plan, t_start, t_tap, t_band, slow):
-    """f at each band's taps, in one run; run again with the measured frequencies as the guesses
-    where a band ran faster than the time step allows or slower than its plateaus hold (at most
-    three tries)."""
+def measure_bands(c, b, plan, t_start, t_tap, t_band, slow, state):
+    """f at each band's taps, in one run from the top band's settled swing loop (state); run again
+    with the measured frequencies as the guesses where a band ran faster than the time step allows
+    or slower than its plateaus hold (at most three tries). A band at three taps is read at the
+    middle tap before and after them (mid, low, high, mid2): the two middle readings give the
+    drift of a swing loop not yet settled, which is taken out linearly in time (more than
+    DRIFT_MAX fails the bench)."""
     plan = [list(x) for x in plan]
     for attempt in range(3):
         name = f"tune_b{'_'.join(str(x[0]) for x in plan)}_{attempt}"
-        text, plateaus = tune_deck(c, b, plan, name, t_start, t_tap, t_band)
+        text, plateaus, switches = tune_deck(c, b, plan, name, t_start, t_tap, t_band, state)
         run_ngspice(c["dir"], name, text)
-        f = plateau_freqs(c, name, plateaus, slow)
+        f, when, r = plateau_freqs(c, name, plateaus, slow)
         again = False
         for x in plan:
             got = [f[(x[0], k)] for k in x[2]]
@@ -478,9 +534,39 @@ def measure_bands(c, b, plan, t_start, t_tap, t_band, slow):
                 x[1] = max(got)
                 again = True
         if not again:
-            return {x[0]: {k: f[(x[0], k)] for k in x[2]} for x in plan}
-    raise BenchError(f"tuning: bands {[x[0] for x in plan]} gave no steady frequency in three "
-                     f"tries (last guesses {[round(x[1] / 1e6) for x in plan]} MHz)")
+            break
+    else:
+        raise BenchError(f"tuning: bands {[x[0] for x in plan]} gave no steady frequency in "
+                         f"three tries (last guesses {[round(x[1] / 1e6) for x in plan]} MHz)")
+    check_running(r, plateaus[0][1], plateaus[-1][2], f"tuning deck {name}")
+    out = {}
+    for x in plan:
+        bd = x[0]
+        got = {k: f[(bd, k)] for k in x[2]}
+        if "mid2" in got:
+            t0, t1 = when[(bd, "mid")], when[(bd, "mid2")]
+            drift = (got["mid2"] - got["mid"]) / (t1 - t0)
+            if abs(got["mid2"] - got["mid"]) > DRIFT_MAX * got["mid"]:
+                raise BenchError(f"tuning: band {bd} drifted {(got['mid2'] / got['mid'] - 1) * 100:+.2f} % "
+                                 f"at the middle tap over its plateaus (more than "
+                                 f"{DRIFT_MAX * 100:g} %): the swing loop did not settle")
+            for k in ("low", "high"):
+                got[k] -= drift * (when[(bd, k)] - t0)
+            got["drift_pct"] = (got["mid2"] / got["mid"] - 1) * 100
+            del got["mid2"]
+        out[bd] = got
+    # a band switch of many bands at the middle tap: f(t) = A + B exp(-t/tau) from the switch to the
+    # end of the new band's plateau; the error just after it is -B/A (the swing loop's settling,
+    # for the model's band trials)
+    sw = []
+    for bd, ts, te in switches:
+        fk = 1.0 / np.diff(r)
+        tk = r[1:]
+        period = 1.0 / out[bd]["mid"]
+        after = (tk > ts + period) & (tk < te)
+        a, bb, tau = fit_settling(tk[after] - ts, fk[after], 0.0, 2 * period)
+        sw.append((bd, -bb / a * 100, tau))
+    return out, sw
 
 
 # ---- the band search and the trim (the logic's rules; see the module's text) ----
@@ -510,26 +596,23 @@ def quad(v, f):
 
 # ---- 3. the well's path: start-up, well step, Cwell, pole ----
 
-def step_deck(c, b, band, band2, f0, name):
-    """The vco at one band: kicked at 0, WELL up STEP_MV at t1 and back at t2, band2 from t3 to t4."""
+def step_deck(c, b, band, f0, name, t_first):
+    """The vco at one band: kicked cold at 0 at the middle tap; WELL to the low tap at t1, to the
+    high tap at t2, back to the middle at t3 until t4."""
     period = 1.0 / f0
     tstep = period / STEPS_PER_CYCLE
-    dv = STEP_MV / 1000
     hold = max(STEP_HOLD_CYCLES * period, STEP_HOLD_S)
-    t1 = max(STEP_START_CYCLES * period, STEP_START_S)
-    t2 = t1 + hold
-    t3 = t2 + hold
-    t4 = t3 + hold
-    vm = b["pre"]["mid"]
-    pwl = (f"0 {vm:.6f} {t1:.6e} {vm:.6f} {t1 + 100e-12:.6e} {vm + dv:.6f} "
-           f"{t2:.6e} {vm + dv:.6f} {t2 + 100e-12:.6e} {vm:.6f} {t4:.6e} {vm:.6f}")
-    src = []
-    for i, (v1, v2) in enumerate(zip(bits(band, NBITS), bits(band2, NBITS))):
-        a, z = c["vdd"] * v1, c["vdd"] * v2
-        src.append(f"vb{i} b{i} 0 pwl(0 {a:.4f} {t3:.6e} {a:.4f} {t3 + 100e-12:.6e} {z:.4f})")
-    bsrc = "\n".join(src)
+    t1 = max(STEP_START_CYCLES * period, t_first)
+    t2, t3, t4 = t1 + hold, t1 + 2 * hold, t1 + 3 * hold
+    pre = b["pre"]
+    pts = [(0, pre["mid"]), (t1, pre["mid"]), (t1 + 100e-12, pre["low"]), (t2, pre["low"]),
+           (t2 + 100e-12, pre["high"]), (t3, pre["high"]), (t3 + 100e-12, pre["mid"]),
+           (t4, pre["mid"])]
+    pwl = " ".join(f"{tt:.6e} {vv:.6f}" for tt, vv in pts)
+    bsrc = "\n".join(f"vb{i} b{i} 0 {c['vdd'] * v:.4f}" for i, v in enumerate(bits(band, NBITS)))
     bnodes = " ".join(f"b{i}" for i in range(NBITS))
-    text = f"""* model bench, {name}: band {band}, start-up, WELL up {STEP_MV} mV and back, band {band2}, corner {c['corner']}
+    nodes = " ".join(f"v(xvco.xrb.{k})" for k in swing_nodes(c["netlist"]))
+    text = f"""* model bench, {name}: band {band}, start-up, WELL to the low, high and middle taps, corner {c['corner']}
 .include {c['header']}
 .include {c['netlist']}
 {levels()}
@@ -541,17 +624,16 @@ xldo vdd 0 vref iref en vrl nbias ldo
 rl vrl 0 930
 vvr vring 0 {b['vring']:.6f}
 {bsrc}
-vwell wellx 0 pwl({pwl})
-vwm wellx well 0
+vwell well 0 pwl({pwl})
 xvco vdd vdd vdd 0 vring vring vring well nbias en {bnodes} clk vco
 cload clk 0 100f
 {kick(c['netlist'])}
-.save v(clk) i(vwm) v(xvco.vbn) v(xvco.vbp)
+.save v(clk) v(xvco.vbn) v(xvco.vbp) {nodes}
 .control
 set num_threads=1
 option method=trap
 tran {tstep:.4e} {t4:.6e} 0 {tstep:.4e}
-wrdata {name}.txt v(clk) i(vwm) v(xvco.vbn) v(xvco.vbp)
+wrdata {name}.txt v(clk) v(xvco.vbn) v(xvco.vbp) {nodes}
 .endc
 .end
 """
@@ -573,73 +655,84 @@ def fit_settling(t, f, f_before, min_tau):
 
 
 def measure_well_path(c, b, band, f0):
+    """The top band from a cold start: its settling (1 % and 0.2 %), the swing loop's settled state
+    (the warm start of the tuning decks), f at the three taps (each plateau's settled value from a
+    fit of its settling), the well path's slow part (the swing loop: fraction and time constant,
+    weighted over the three steps) and a band change (its step and time constant)."""
     name = "wellpath"
-    band2 = band + 1 if band < 2 ** NBITS - 1 else band - 1
-    for attempt in range(2):
-        text, (t1, t2, t3, t4) = step_deck(c, b, band, band2, f0, name)
+    nodes = swing_nodes(c["netlist"])
+    t_first = STEP_START_S
+    for attempt in range(3):
+        text, (t1, t2, t3, t4) = step_deck(c, b, band, f0, name, t_first)
         run_ngspice(c["dir"], name, text)
-        d = edges.read_wrdata(os.path.join(c["dir"], name + ".txt"), ["clk", "iw", "vbn", "vbp"])
+        d = edges.read_wrdata(os.path.join(c["dir"], name + ".txt"), ["clk", "vbn", "vbp"] + nodes)
         r = edges.rising_edges(d["t"], d["clk"], c["vdd"] / 2)
         if len(r) < 20:
             raise BenchError("well path: the ring did not start")
         fk = 1.0 / np.diff(r)
         tk = r[1:]
-        f_end = float(np.mean(fk[-8:]))
+        f_end = float(np.mean(fk[(tk > t1 - 8 / f0) & (tk < t1)]))
         # the start-up may overshoot: 1.3 times the guess still gives 38 steps a cycle there
-        if np.max(fk) <= 1.3 * f0 and 0.45 * f0 <= f_end <= 1.15 * f0:
+        if not (np.max(fk) <= 1.3 * f0 and 0.45 * f0 <= f_end <= 1.15 * f0):
+            f0 = 1.1 * f_end
+            continue
+        check_running(r, 0.5 * t1, t4, "well path")
+        period = 1.0 / f0
+        pre = tk < t1
+        f_set = float(np.mean(fk[pre][-8:]))
+        off = np.nonzero(np.abs(fk[pre] - f_set) >= 0.01 * f_set)[0]
+        t_start = float(tk[pre][off[-1]]) if len(off) else float(tk[pre][0])
+        if t_start <= t1 - 12 * period:
             break
-        f0 = 1.1 * f_end
+        # the swing loop still rings: a longer start
+        t_first = 2 * t_first
     else:
-        raise BenchError("well path: the ring ran faster than the time step allows")
-    period = 1.0 / f0
-    # start-up: the last cycle before the step whose frequency is off by 1 % (0.2 %) or more of
-    # the mean of the last 8 cycles before the step
-    pre = tk < t1
-    f_set = float(np.mean(fk[pre][-8:]))
-    out = {"f_set": f_set, "f_mid": f_set}
+        raise BenchError("well path: the top band did not settle to 1 % before the first well "
+                         f"step in three tries (last start {t_first * 1e9:.0f} ns)")
+    out = {"f_set": f_set, "t_start": t_start}
+    off = np.nonzero(np.abs(fk[pre] - f_set) >= 0.002 * f_set)[0]
+    out["t_start_fine"] = float(tk[pre][off[-1]]) if len(off) else float(tk[pre][0])
     late = (d["t"] > tk[pre][-8]) & (d["t"] < t1)
     out["vbn"] = float(np.mean(d["vbn"][late]))
     out["vbp"] = float(np.mean(d["vbp"][late]))
-    for key, tol in (("t_start", 0.01), ("t_start_fine", 0.002)):
-        off = np.nonzero(np.abs(fk[pre] - f_set) >= tol * f_set)[0]
-        out[key] = float(tk[pre][off[-1]]) if len(off) else float(tk[pre][0])
-        if out[key] > t1 - 8 * period:
-            raise BenchError(f"well path: the ring had not settled to {tol * 100:g} % "
-                             "8 cycles before the well step")
-    # the steps: up at t1, back at t2
-    fits = []
-    for ts, te, sign in ((t1, t2, 1), (t2, t3, -1)):
-        before = (tk > ts - 8 * period) & (tk < ts)
+    out["state"] = {k: float(np.mean(d[k][late])) for k in nodes}
+    # the tap steps: each plateau's frequency is its mean over its last 70 % (the swing loop may
+    # still ring there: at -40 C by +-1 % with a period of about 55 ns); the slow part of the gain
+    # from a fit of f(t) = A + B exp(-t/tau) after each step, kept where it is a fit of a settling
+    # (tau between 2 periods and half the hold, A within 30 % of the step from the plateau's mean)
+    pre_v = b["pre"]
+    f_prev, v_prev = f_set, pre_v["mid"]
+    kv, fits, taps = [], [], {}
+    for ts, te, key in ((t1, t2, "low"), (t2, t3, "high"), (t3, t4, "mid")):
+        late = r[r > ts + 0.3 * (te - ts)]
+        late = late[late <= te]
+        if len(late) < 6:
+            raise BenchError(f"well path: too few cycles on the {key} tap's plateau")
+        fm = (len(late) - 1) / (late[-1] - late[0])
+        dv = pre_v[key] - v_prev
+        kv.append((fm - f_prev) / dv)
         after = (tk > ts + period) & (tk < te)
-        fb0 = float(np.mean(fk[before]))
-        a, bb, tau = fit_settling(tk[after] - ts, fk[after], fb0, 2 * period)
-        fits.append((fb0, a, bb, tau))
-    kv = [(a - fb0) / (sgn * STEP_MV / 1000) for (fb0, a, bb, tau), sgn in zip(fits, (1, -1))]
-    frac = [-bb / (a - fb0) for fb0, a, bb, tau in fits]
-    out["kvco_step"] = float(np.mean(kv))
-    out["pole_fraction"] = float(np.mean(frac))
-    out["pole_tau"] = float(np.mean([f[3] for f in fits]))
-    # the well's capacitance: the step's charge over whole cycles, less the steady current
-    q = []
-    for ts, sgn in ((t1, 1), (t2, -1)):
-        e0 = r[r < ts - 2 * period][-8:]
-        e1 = r[r > ts + 12 * period][:1]
-        if len(e0) < 8 or len(e1) < 1:
-            raise BenchError("well path: too few cycles around a step for the charge")
-        base_win = (d["t"] >= e0[0]) & (d["t"] <= e0[-1])
-        i_base = np.trapezoid(d["iw"][base_win], d["t"][base_win]) / (e0[-1] - e0[0])
-        win = (d["t"] >= e0[-1]) & (d["t"] <= e1[0])
-        qq = np.trapezoid(d["iw"][win] - i_base, d["t"][win])
-        q.append(sgn * qq / (STEP_MV / 1000))
-    # a cross-check only: the ring's well current swings by hundreds of uA a cycle, so a charge
-    # of a few tens of fC is read to 10 or 20 %; the loop takes the AC figure (bias deck)
-    out["cwell_step"] = float(np.mean(q))
-    # the band change at t3: f(t) = A + B exp(-t/tau); the error just after it is -B/A
-    after = (tk > t3 + period) & (tk < t4)
-    a, bb, tau = fit_settling(tk[after] - t3, fk[after], 0.0, 2 * period)
-    out["band2"] = band2
-    out["band_step_pct"] = -bb / a * 100
-    out["band_tau"] = tau
+        a, bb, tau = fit_settling(tk[after] - ts, fk[after], f_prev, 2 * period)
+        if 2 * period < tau < 0.5 * (te - ts) and abs(a - fm) < 0.3 * abs(fm - f_prev) and \
+                abs(bb) <= abs(a - f_prev):
+            fits.append((-bb / (a - f_prev), tau, abs(a - f_prev)))
+        taps[key] = fm
+        f_prev, v_prev = fm, pre_v[key]
+    if not (all(k < 0 for k in kv) or all(k > 0 for k in kv)):
+        raise BenchError("well path: the three well steps give gains of both signs "
+                         f"({', '.join(f'{k / 1e6:.0f}' for k in kv)} MHz/V): the swing loop's "
+                         "ringing hides the well's gain")
+    taps["mid"] = 0.5 * (taps["mid"] + f_set)
+    out["taps"] = taps
+    out["f_mid"] = taps["mid"]
+    out["kvco_step"] = (taps["high"] - taps["low"]) / (pre_v["high"] - pre_v["low"])
+    out["pole_fits"] = len(fits)
+    if fits:
+        wts = [x[2] for x in fits]
+        out["pole_fraction"] = float(np.average([x[0] for x in fits], weights=wts))
+        out["pole_tau"] = float(np.average([x[1] for x in fits], weights=wts))
+    else:
+        out["pole_fraction"], out["pole_tau"] = 0.0, 0.0
     return out
 
 
@@ -767,14 +860,15 @@ def write_band_file(path, table, meas):
 
 
 def table_lock_point(entry, vmid, target):
-    """The well voltage at which a band of the table runs at target, and df/dWELL there."""
+    """The well voltage at which a band of the table runs at target, and df/dWELL there; (None,
+    None) where its tuning curve never reaches the target."""
     fm, ka, k2 = entry
     # fm (1 - ka x + k2 x^2) = target
     if abs(k2) > 1e-12:
         roots = np.roots([fm * k2, -fm * ka, fm - target])
         roots = roots[np.isreal(roots)].real
         if len(roots) == 0:
-            raise BenchError("a band's tuning curve never reaches the target")
+            return None, None
         x = float(roots[np.argmin(np.abs(roots))])
     else:
         x = (1 - target / fm) / ka
@@ -849,31 +943,41 @@ def main():
     print(f"c2_pf = {b['c2'] * 1e12:.3f}")
 
     # the well's path at the top band (the band of N = 16 at the typical corner): the ring's
-    # start-up and the swing loop's settling set how long every tuning run waits
+    # start-up and the swing loop's settling; beside it the bias from EN and the well's op/AC
     top = 2 ** NBITS - 1
-    w = measure_well_path(c, b, top, WELLPATH_GUESS)
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        job_w = pool.submit(measure_well_path, c, b, top,
+                            WELLPATH_GUESS.get(c["corner"], WELLPATH_GUESS["tt"]))
+        job_b = pool.submit(run_bias, c, b)
+        job_c = pool.submit(measure_well, c, b)
+        w, wl = job_w.result(), job_c.result()
+        job_b.result()
     print(f"wellpath_band = {top}")
     print(f"wellpath_f_mhz = {w['f_mid'] / 1e6:.3f}")
     print(f"ring_settle_ns = {w['t_start'] * 1e9:.2f}")
     print(f"ring_settle_fine_ns = {w['t_start_fine'] * 1e9:.2f}")
-    print(f"cwell_step_pf = {w['cwell_step'] * 1e12:.3f}")
     print(f"kvco_step_mhz_per_v = {w['kvco_step'] / 1e6:.1f}")
-    print(f"well_pole_fraction = {w['pole_fraction']:.3f}")
-    print(f"well_pole_mhz = {1 / (2 * math.pi * w['pole_tau']) / 1e6:.2f}")
-    print(f"band_change_step_pct = {w['band_step_pct']:.3f}")
-    print(f"band_change_tau_ns = {w['band_tau'] * 1e9:.2f}")
+    print(f"well_pole_fits = {w['pole_fits']}")
+    if w["pole_fits"]:
+        print(f"well_pole_fraction = {w['pole_fraction']:.3f}")
+        print(f"well_pole_mhz = {1 / (2 * math.pi * w['pole_tau']) / 1e6:.2f}")
+    else:
+        print("note: no well step settled as a single time constant (the swing loop rings): the "
+              "loop model has no pole in the well's path at this corner")
+    for k, v in w["state"].items():
+        print(f"swing_state_{k}_v = {v:.4f}")
     poles = []
     if abs(w["pole_fraction"]) >= 0.02:
         poles.append((1 / (2 * math.pi * w["pole_tau"]), min(max(w["pole_fraction"], -1.0), 1.0)))
-    t_start = w["t_start_fine"] + 2.0 / w["f_set"]
-    # after a tap step: at least 1.5 time constants of the swing loop, at most T_TAP_MAX, and the
-    # rest of its settling taken out by its fraction and time constant (plateau_freqs)
+    # the tuning decks start from the top band's settled swing loop; after a tap step at least 1.5
+    # time constants of the swing loop, at most T_TAP_MAX, and the rest of its settling taken out
+    # by its fraction and time constant (plateau_freqs); after a band switch BAND_SWITCH_S
+    t_start = max(WARM_START_S, w["t_start"])
     slow = (w["pole_fraction"], w["pole_tau"]) if abs(w["pole_fraction"]) >= 0.05 else (0.0, 0.0)
     t_tap = min(3 * slow[1], max(1.5 * slow[1], T_TAP_MAX))
-    t_band = 4 * w["band_tau"]
+    t_band = BAND_SWITCH_S
 
-    bias_settle, bias_end = measure_bias(c, b, w)
-    wl = measure_well(c, b)
+    bias_settle, bias_end = measure_bias(c, w)
     w["cwell"], w["i_leak"] = wl["cwell"], wl["leak"]
     print(f"cwell_pf = {w['cwell'] * 1e12:.3f}")
     print(f"well_leak_na = {w['i_leak'] * 1e9:.3f}")
@@ -887,24 +991,35 @@ def main():
     else:
         print(f"bias_settle_us = {bias_settle * 1e6:.3f}")
 
-    # the band table: three taps at the end bands and the middle one, the middle tap alone at the
-    # quarter bands; guesses from the top band's frequency, as a square root of the unit count
-    meas = {top: {"mid": w["f_mid"]}}
+    # the band table: three taps at the end bands (the top one from the well-path deck) and the
+    # middle one, the middle tap alone at the quarter bands, each behind a three-tap band in the
+    # same deck; guesses from the top band's frequency, as a square root of the unit count
+    meas = {top: dict(w["taps"])}
 
     def guess(bd):
         return 1.1 * w["f_mid"] * ((n0 + bd) / (n0 + top)) ** 0.5
 
-    three, one = ("low", "mid", "high"), ("mid",)
-    # one band a run: a band switch waits for the swing loop longer than a start-up does
+    three, one = ("mid", "low", "high", "mid2"), ("mid",)
     q1, q2, q3 = (top + 1) // 4 - 1, (top + 1) // 2 - 1, 3 * (top + 1) // 4 - 1
-    plans = [[(top, guess(top), three)], [(q2, guess(q2), three)], [(0, guess(0), three)],
-             [(q3, guess(q3), one)], [(q1, guess(q1), one)]]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        res = list(pool.map(lambda pl: measure_bands(c, b, pl, t_start, t_tap, t_band, slow),
-                            plans))
-    for r in res:
+    plans = [[(q2, guess(q2), three), (q3, guess(q3), one)],
+             [(0, guess(0), three), (q1, guess(q1), one)]]
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        res = list(pool.map(lambda pl: measure_bands(c, b, pl, t_start, t_tap, t_band, slow,
+                                                     w["state"]), plans))
+    switch = []
+    for r, sw in res:
         meas.update(r)
+        switch += sw
+    for bd, step, tau in switch:
+        print(f"band_switch_b{bd}_pct = {step:.3f}")
+        print(f"band_switch_b{bd}_tau_ns = {tau * 1e9:.2f}")
+    # the model's band trials: the larger step, and its time constant
+    if not switch:
+        raise BenchError("tuning: no band switch was read")
+    _, w["band_step_pct"], w["band_tau"] = max(switch, key=lambda x: abs(x[1]))
     for bd in sorted(meas):
+        if "drift_pct" in meas[bd]:
+            print(f"drift_b{bd}_pct = {meas[bd].pop('drift_pct'):.3f}")
         for k in sorted(meas[bd]):
             print(f"f_b{bd}_{k}_mhz = {meas[bd][k] / 1e6:.3f}")
     kappa0 = abs(w["kvco_step"]) / w["f_mid"]
@@ -917,34 +1032,60 @@ def main():
     band_file = os.path.join(c["dir"], "bands.txt")
     write_band_file(band_file, table, meas)
     args = sv_plusargs(b, w, band_file, bias_settle)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with open(os.path.join(c["dir"], "sv_args.txt"), "w") as f:
+        f.write("\n".join(args) + "\n")
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
         res = list(pool.map(lambda n: sv_run(c, vvp, n, args, "run"), RATIOS))
     sv = dict(zip(RATIOS, res))
 
-    worst_pm, bws, locks = None, [], []
+    worst_pm, bws, locks, no_loop, no_lock = None, [], [], [], []
     for n in RATIOS:
         f = sv[n]
         bd, code = int(f["sv_band"]), int(f["sv_icp"])
         print(f"band_n{n} = {bd}")
+        if "sv_lock_time_us" in f:
+            print(f"lock_time_n{n}_us = {f['sv_lock_time_us']:.3f}")
+            locks.append(f["sv_lock_time_us"])
+        else:
+            no_lock.append(n)
+            print(f"note: the model did not lock at N = {n} within {SV_LIMIT_NS / 1000:.0f} us "
+                  f"(or LOCK did not stay high {SV_HOLD_NS / 1000:.0f} us)")
         if f.get("sv_search_fail", 0):
-            print(f"note: the search found no band for N = {n}: no loop figures at this ratio")
+            no_loop.append(n)
+            top_f = max(table[k][0] for k in range(2 ** NBITS))
+            print(f"note: the search found no band for N = {n} ({n * F_REF / 1e6:.0f} MHz; the "
+                  f"fastest band runs {top_f / 1e6:.1f} MHz at the middle preset): no loop "
+                  "figures at this ratio")
             continue
         v_lock, slope = table_lock_point(table[bd], b["pre"]["mid"], n * F_REF)
+        if v_lock is None:
+            no_loop.append(n)
+            print(f"note: N = {n}: the tuning curve of band {bd} never reaches "
+                  f"{n * F_REF / 1e6:.0f} MHz: no loop figures at this ratio")
+            continue
+        print(f"lock_well_n{n}_v = {v_lock:.4f}")
         if not (b["pre"]["low"] - LOCK_REACH <= v_lock <= b["pre"]["high"] + LOCK_REACH):
-            print(f"note: N = {n}: lock point {v_lock:.3f} V, more than {LOCK_REACH * 1e3:.0f} mV "
-                  "outside the taps where the tuning curve was measured: no loop figures")
+            no_loop.append(n)
+            print(f"note: N = {n}: band {bd} reaches {n * F_REF / 1e6:.0f} MHz only at "
+                  f"{v_lock:.3f} V, more than {LOCK_REACH * 1e3:.0f} mV outside the taps where "
+                  "its tuning curve was measured: no loop figures at this ratio")
             continue
         icp = icp_of_code(b, code)
         lp = loop.Loop(icp=icp, kvco=slope, r=b["r"], c1=b["c1"], c2=b["c2"], n=n,
                        cwell=w["cwell"], poles=tuple(poles))
-        fc = loop.crossover(lp)
-        pm = loop.phase_margin_deg(lp, fc)
-        bw = loop.bandwidth_3db(lp)
+        try:
+            fc = loop.crossover(lp)
+            pm = loop.phase_margin_deg(lp, fc)
+            bw = loop.bandwidth_3db(lp)
+        except ValueError as err:
+            raise BenchError(f"loop model at N = {n}: {err}") from err
+        if not all(math.isfinite(x) for x in (fc, pm, bw, slope, icp)):
+            raise BenchError(f"loop model at N = {n}: a figure is not finite (fc {fc}, PM {pm}, "
+                             f"bandwidth {bw}, Kvco {slope}, Icp {icp})")
         print(f"pick_measured_n{n} = {int(len(meas.get(bd, {})) == 3)}")
         print(f"icp_code_n{n} = {code}")
         print(f"trim_dcount_n{n} = {int(f['sv_dcount'])}")
         print(f"trim_saturated_n{n} = {int(f['sv_trim_sat'])}")
-        print(f"lock_well_n{n}_v = {v_lock:.4f}")
         print(f"model_lock_well_n{n}_v = {f['sv_well_v']:.4f}")
         print(f"kappa_n{n}_per_v = {abs(slope) / (n * F_REF):.4f}")
         print(f"gain_n{n} = {icp * abs(slope) / n:.1f}")
@@ -953,20 +1094,20 @@ def main():
         print(f"bw_n{n}_mhz = {bw / 1e6:.4f}")
         print(f"model_errors_n{n} = {int(f['sv_errors'])}")
         print(f"model_well_excursions_n{n} = {int(f['sv_well_excursions'])}")
-        if "sv_lock_time_us" in f:
-            print(f"lock_time_n{n}_us = {f['sv_lock_time_us']:.3f}")
-            locks.append(f["sv_lock_time_us"])
-        else:
-            print(f"note: the model did not lock at N = {n} within {SV_LIMIT_NS / 1000:.0f} us "
-                  f"(or LOCK did not stay high {SV_HOLD_NS / 1000:.0f} us)")
         worst_pm = pm if worst_pm is None else min(worst_pm, pm)
         bws.append(bw)
-    if len(bws) == len(RATIOS):
+    if not no_loop:
         print(f"bandwidth_min_mhz = {min(bws) / 1e6:.4f}")
         print(f"bandwidth_max_mhz = {max(bws) / 1e6:.4f}")
         print(f"phase_margin_min_deg = {worst_pm:.3f}")
-    if len(locks) == len(RATIOS) and bias_settle is not None:
+    else:
+        print(f"note: no bandwidth_min_mhz, bandwidth_max_mhz or phase_margin_min_deg at this "
+              f"corner: N = {', '.join(map(str, no_loop))} has no loop figures (above)")
+    if not no_lock and bias_settle is not None:
         print(f"lock_time_us = {max(locks):.3f}")
+    elif no_lock:
+        print(f"note: no lock_time_us at this corner: the model did not lock at N = "
+              f"{', '.join(map(str, no_lock))}")
     with open(os.path.join(c["dir"], "runs.txt"), "w") as f:
         f.writelines(f"{name} {sec:.1f} s\n" for name, sec in RUNS)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -34,14 +34,14 @@
 //                 +pfd_offset_ps ps    FB later than REF at the detector, pins aligned (the input
 //                                      buffers' mismatch, DR26); negative: REF later [0]
 //   lock window   +win_ps        ps    INWIN threshold on the time UP and DN differ [500]
-//   pump          +icp_lsb_ua    uA    pump current a code (Icp = icp * lsb) [2.0]
+//   pump          +icp_lsb_ua    uA    pump current a code (Icp = icp * lsb; VREF / (120 R)) [3.85]
 //                 +cp_mismatch_pct %   up current above down current, in % of Icp [0]
 //                 +well_leak_na  nA    current into WELL, junction leakage (positive raises WELL) [0]
 //   presets       +pre_mid_mv    mV    middle tap under VRING [60]
 //                 +pre_dv_mv     mV    from the low to the high tap, centred on the middle [120]
 //                 +pre_tau_ns    ns    time constant with which a preset pulls WELL and C1 [50]
-//   filter        +r_ohm         ohm   R [3300]
-//                 +c1_pf         pF    C1 [203]
+//   filter        +r_ohm         ohm   R [2600]
+//                 +c1_pf         pF    C1 [228]
 //                 +c2_pf         pF    C2 [C1 / 20]
 //   run           +model_step_ps ps    largest time step [500]
 //                 +model_quiet         no message on a failed assertion (they are still counted)
@@ -72,9 +72,9 @@ module pll_analog_model (
   real f0_mhz = 270.0, fstep_pct = 2.6, kappa_d = 0.6, kappa2_d = 0.0, f_scale = 1.0;
   real cwell_pf = 0.95, ring_phase0 = 0.37, div2_fmax_mhz = 5000.0;
   real pfd_reset_ps = 300.0, pfd_offset_ps = 0.0, win_ps = 500.0;
-  real icp_lsb_ua = 2.0, cp_mismatch_pct = 0.0, well_leak_na = 0.0;
+  real icp_lsb_ua = 3.85, cp_mismatch_pct = 0.0, well_leak_na = 0.0;
   real pre_mid_mv = 60.0, pre_dv_mv = 120.0, pre_tau_ns = 50.0;
-  real r_ohm = 3300.0, c1_pf = 203.0, c2_pf = -1.0, model_step_ps = 500.0;
+  real r_ohm = 2600.0, c1_pf = 228.0, c2_pf = -1.0, model_step_ps = 500.0;
   bit  quiet = 0;
   real f_mid [0:63];
   real kap [0:63];

@@ -21,10 +21,15 @@
 //     rounding of W / N corrected exactly. R * ILSB is a tracking product (the pump's unit current
 //     is VREF across a copy of R, DR5) and dV a ratio of the preset ladder, so K1 holds at every
 //     corner. A measured dcount >= 40 (quantisation <= 5 %: each count is within one half PS
-//     period, the difference within two) needs an expected 42: TRIM_NW >= 2 * 42 / (kappa_min * dV),
-//     1459 for kappa_min = 0.48 per volt (the lowest |Kvco|/f the ring bench gave at tt) and
-//     dV = 0.12 V, that is 3.66 us a count at N = 8 and 1.84 us at N = 16. With the presets 0.15 V
-//     apart it would be 1167 (and TRIM_K1_MILLI 1928).
+//     period, the difference within two) needs an expected 42: TRIM_NW >= 2 * 42 / (kappa * dV).
+//     With kappa = 0.32 per volt (the least |Kvco|/f of the ring, at the band nearest 800 MHz) and
+//     dV = 0.12 V that is 2188, but the trim's two windows then take 10.9 us at N = 8 and the
+//     model's lock time there is 21.5 us, over the 20 us of the lock row (model bench, tt 27 C):
+//     with N * W fixed the longest windows fall at N = 8, where kappa is highest (0.66 per volt at
+//     tt against 0.43 at N = 16). TRIM_NW = 1664 keeps the lock at N = 8 at 19.5 us and gives
+//     dcount 41 at N = 16 at tt 27 C (the count difference is >= 40 down to kappa 0.40), 32 at
+//     kappa 0.32: 4.2 us a count at N = 8, 2.1 us at N = 16. A faster counted clock or windows that
+//     do not grow as 1/N would close both.
 //   - Lock: FB counted over W_LOL reference cycles (W_LOL edges in lock, DR7).
 //
 // Wait times and windows are REF cycles (20 ns); the defaults are the product's. A transistor loop
@@ -35,8 +40,8 @@ module pll_ctrl #(
   parameter int T_SETTLE      = 15,    // band trial settle, 0.3 us
   parameter int SEARCH_NW     = 128,   // search window N * W: W = 16 at N = 8, 8 at N = 16
   parameter int T_PRESET      = 15,    // settle after a preset change (trim, and back to the middle), 0.3 us
-  parameter int TRIM_NW       = 1459,  // trim window N * W: see above
-  parameter int TRIM_K1_MILLI = 1542,  // K1 * 1000 = pi * 1.35 MHz * 0.12 V / (50 MHz * 3.3 kohm * 2 uA) * 1000
+  parameter int TRIM_NW       = 1664,  // trim window N * W: see above
+  parameter int TRIM_K1_MILLI = 890,   // K1 * 1000 = pi * 1.18 MHz * 0.12 V / (50 MHz * 10 mV) * 1000 (R * ILSB = VREF / 120)
   parameter int W_LOL         = 64,    // FB count window in lock
   parameter int LOCK_CYCLES   = 32,    // INWIN high this many consecutive cycles: LOCK
   parameter int INWIN_LOW     = 4,     // INWIN low this many consecutive cycles in lock: LOL (DR19)

@@ -86,13 +86,13 @@ C {lab_pin.sym} 180 400 0 0 {name=lp42 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 220 430 0 0 {name=lp43 sig_type=std_logic lab=CS_base}
 C {lab_pin.sym} 220 400 0 0 {name=lp44 sig_type=std_logic lab=VSS}
 T {input pair of segment base, matched to MPAbase} 140 450 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 400 0 0 {name=MDAbase L=0.15 W=2.0 nf=1 mult=20 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 400 0 0 {name=MDAbase L=0.15 W=1.0 nf=1 mult=20 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 370 0 0 {name=lp45 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 600 400 0 0 {name=lp46 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 640 430 0 0 {name=lp47 sig_type=std_logic lab=DA_base}
 C {lab_pin.sym} 640 400 0 0 {name=lp48 sig_type=std_logic lab=VSS}
-T {drain switch of segment base: W=2.0 per unit, about 25 mV at 40 uA and the output's low level; counted in the pair's margin (DR27)} 560 450 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 400 0 0 {name=MDBbase L=0.15 W=2.0 nf=1 mult=20 model=nfet_01v8 spiceprefix=X}
+T {drain switch of segment base: W=1.0 per unit (W=2 was about a sixth of the node: the ring 16 to 20 % faster, failure notes), about 50 mV at 40 uA and the output's low level; counted in the pair's margin (DR27)} 560 450 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 400 0 0 {name=MDBbase L=0.15 W=1.0 nf=1 mult=20 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 370 0 0 {name=lp49 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1020 400 0 0 {name=lp50 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1060 430 0 0 {name=lp51 sig_type=std_logic lab=DB_base}
@@ -164,13 +164,13 @@ C {lab_pin.sym} 600 920 0 0 {name=lp94 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 640 950 0 0 {name=lp95 sig_type=std_logic lab=CS_b0}
 C {lab_pin.sym} 640 920 0 0 {name=lp96 sig_type=std_logic lab=VSS}
 T {input pair of segment b0, matched to MPAb0} 560 970 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 920 0 0 {name=MDAb0 L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 920 0 0 {name=MDAb0 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 890 0 0 {name=lp97 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1020 920 0 0 {name=lp98 sig_type=std_logic lab=B0}
 C {lab_pin.sym} 1060 950 0 0 {name=lp99 sig_type=std_logic lab=DA_b0}
 C {lab_pin.sym} 1060 920 0 0 {name=lp100 sig_type=std_logic lab=VSS}
-T {drain switch of segment b0: W=2.0 per unit, about 25 mV at 40 uA and the output's low level; counted in the pair's margin (DR27)} 980 970 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 920 0 0 {name=MDBb0 L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {drain switch of segment b0: W=1.0 per unit (W=2 was about a sixth of the node: the ring 16 to 20 % faster, failure notes), about 50 mV at 40 uA and the output's low level; counted in the pair's margin (DR27)} 980 970 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 920 0 0 {name=MDBb0 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 890 0 0 {name=lp101 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1440 920 0 0 {name=lp102 sig_type=std_logic lab=B0}
 C {lab_pin.sym} 1480 950 0 0 {name=lp103 sig_type=std_logic lab=DB_b0}
@@ -242,13 +242,13 @@ C {lab_pin.sym} 1020 1440 0 0 {name=lp146 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1060 1470 0 0 {name=lp147 sig_type=std_logic lab=CS_b1}
 C {lab_pin.sym} 1060 1440 0 0 {name=lp148 sig_type=std_logic lab=VSS}
 T {input pair of segment b1, matched to MPAb1} 980 1490 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 1440 0 0 {name=MDAb1 L=0.15 W=2.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 1440 0 0 {name=MDAb1 L=0.15 W=1.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 1410 0 0 {name=lp149 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1440 1440 0 0 {name=lp150 sig_type=std_logic lab=B1}
 C {lab_pin.sym} 1480 1470 0 0 {name=lp151 sig_type=std_logic lab=DA_b1}
 C {lab_pin.sym} 1480 1440 0 0 {name=lp152 sig_type=std_logic lab=VSS}
-T {drain switch of segment b1: W=2.0 per unit, about 25 mV at 40 uA and the output's low level; counted in the pair's margin (DR27)} 1400 1490 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 1440 0 0 {name=MDBb1 L=0.15 W=2.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+T {drain switch of segment b1: W=1.0 per unit (W=2 was about a sixth of the node: the ring 16 to 20 % faster, failure notes), about 50 mV at 40 uA and the output's low level; counted in the pair's margin (DR27)} 1400 1490 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 1440 0 0 {name=MDBb1 L=0.15 W=1.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 1410 0 0 {name=lp153 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1860 1440 0 0 {name=lp154 sig_type=std_logic lab=B1}
 C {lab_pin.sym} 1900 1470 0 0 {name=lp155 sig_type=std_logic lab=DB_b1}
@@ -320,13 +320,13 @@ C {lab_pin.sym} 1440 1960 0 0 {name=lp198 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1480 1990 0 0 {name=lp199 sig_type=std_logic lab=CS_b2}
 C {lab_pin.sym} 1480 1960 0 0 {name=lp200 sig_type=std_logic lab=VSS}
 T {input pair of segment b2, matched to MPAb2} 1400 2010 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 1960 0 0 {name=MDAb2 L=0.15 W=2.0 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 1960 0 0 {name=MDAb2 L=0.15 W=1.0 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 1930 0 0 {name=lp201 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1860 1960 0 0 {name=lp202 sig_type=std_logic lab=B2}
 C {lab_pin.sym} 1900 1990 0 0 {name=lp203 sig_type=std_logic lab=DA_b2}
 C {lab_pin.sym} 1900 1960 0 0 {name=lp204 sig_type=std_logic lab=VSS}
-T {drain switch of segment b2: W=2.0 per unit, about 25 mV at 40 uA and the output's low level; counted in the pair's margin (DR27)} 1820 2010 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 1960 0 0 {name=MDBb2 L=0.15 W=2.0 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+T {drain switch of segment b2: W=1.0 per unit (W=2 was about a sixth of the node: the ring 16 to 20 % faster, failure notes), about 50 mV at 40 uA and the output's low level; counted in the pair's margin (DR27)} 1820 2010 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 1960 0 0 {name=MDBb2 L=0.15 W=1.0 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 1930 0 0 {name=lp205 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 2280 1960 0 0 {name=lp206 sig_type=std_logic lab=B2}
 C {lab_pin.sym} 2320 1990 0 0 {name=lp207 sig_type=std_logic lab=DB_b2}
@@ -398,13 +398,13 @@ C {lab_pin.sym} 1860 2480 0 0 {name=lp250 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1900 2510 0 0 {name=lp251 sig_type=std_logic lab=CS_b3}
 C {lab_pin.sym} 1900 2480 0 0 {name=lp252 sig_type=std_logic lab=VSS}
 T {input pair of segment b3, matched to MPAb3} 1820 2530 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 2480 0 0 {name=MDAb3 L=0.15 W=2.0 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 2480 0 0 {name=MDAb3 L=0.15 W=1.0 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 2450 0 0 {name=lp253 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 2280 2480 0 0 {name=lp254 sig_type=std_logic lab=B3}
 C {lab_pin.sym} 2320 2510 0 0 {name=lp255 sig_type=std_logic lab=DA_b3}
 C {lab_pin.sym} 2320 2480 0 0 {name=lp256 sig_type=std_logic lab=VSS}
-T {drain switch of segment b3: W=2.0 per unit, about 25 mV at 40 uA and the output's low level; counted in the pair's margin (DR27)} 2240 2530 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 2740 0 0 {name=MDBb3 L=0.15 W=2.0 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+T {drain switch of segment b3: W=1.0 per unit (W=2 was about a sixth of the node: the ring 16 to 20 % faster, failure notes), about 50 mV at 40 uA and the output's low level; counted in the pair's margin (DR27)} 2240 2530 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2740 0 0 {name=MDBb3 L=0.15 W=1.0 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 2710 0 0 {name=lp257 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 180 2740 0 0 {name=lp258 sig_type=std_logic lab=B3}
 C {lab_pin.sym} 220 2770 0 0 {name=lp259 sig_type=std_logic lab=DB_b3}
@@ -476,13 +476,13 @@ C {lab_pin.sym} 2280 3000 0 0 {name=lp302 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 2320 3030 0 0 {name=lp303 sig_type=std_logic lab=CS_b4}
 C {lab_pin.sym} 2320 3000 0 0 {name=lp304 sig_type=std_logic lab=VSS}
 T {input pair of segment b4, matched to MPAb4} 2240 3050 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 3260 0 0 {name=MDAb4 L=0.15 W=2.0 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 3260 0 0 {name=MDAb4 L=0.15 W=1.0 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 3230 0 0 {name=lp305 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 180 3260 0 0 {name=lp306 sig_type=std_logic lab=B4}
 C {lab_pin.sym} 220 3290 0 0 {name=lp307 sig_type=std_logic lab=DA_b4}
 C {lab_pin.sym} 220 3260 0 0 {name=lp308 sig_type=std_logic lab=VSS}
-T {drain switch of segment b4: W=2.0 per unit, about 25 mV at 40 uA and the output's low level; counted in the pair's margin (DR27)} 140 3310 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 3260 0 0 {name=MDBb4 L=0.15 W=2.0 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
+T {drain switch of segment b4: W=1.0 per unit (W=2 was about a sixth of the node: the ring 16 to 20 % faster, failure notes), about 50 mV at 40 uA and the output's low level; counted in the pair's margin (DR27)} 140 3310 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 3260 0 0 {name=MDBb4 L=0.15 W=1.0 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 3230 0 0 {name=lp309 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 600 3260 0 0 {name=lp310 sig_type=std_logic lab=B4}
 C {lab_pin.sym} 640 3290 0 0 {name=lp311 sig_type=std_logic lab=DB_b4}
@@ -554,13 +554,13 @@ C {lab_pin.sym} 180 3780 0 0 {name=lp354 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 220 3810 0 0 {name=lp355 sig_type=std_logic lab=CS_b5}
 C {lab_pin.sym} 220 3780 0 0 {name=lp356 sig_type=std_logic lab=VSS}
 T {input pair of segment b5, matched to MPAb5} 140 3830 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 3780 0 0 {name=MDAb5 L=0.15 W=2.0 nf=1 mult=32 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 3780 0 0 {name=MDAb5 L=0.15 W=1.0 nf=1 mult=32 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 3750 0 0 {name=lp357 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 600 3780 0 0 {name=lp358 sig_type=std_logic lab=B5}
 C {lab_pin.sym} 640 3810 0 0 {name=lp359 sig_type=std_logic lab=DA_b5}
 C {lab_pin.sym} 640 3780 0 0 {name=lp360 sig_type=std_logic lab=VSS}
-T {drain switch of segment b5: W=2.0 per unit, about 25 mV at 40 uA and the output's low level; counted in the pair's margin (DR27)} 560 3830 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 3780 0 0 {name=MDBb5 L=0.15 W=2.0 nf=1 mult=32 model=nfet_01v8 spiceprefix=X}
+T {drain switch of segment b5: W=1.0 per unit (W=2 was about a sixth of the node: the ring 16 to 20 % faster, failure notes), about 50 mV at 40 uA and the output's low level; counted in the pair's margin (DR27)} 560 3830 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 3780 0 0 {name=MDBb5 L=0.15 W=1.0 nf=1 mult=32 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 3750 0 0 {name=lp361 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1020 3780 0 0 {name=lp362 sig_type=std_logic lab=B5}
 C {lab_pin.sym} 1060 3810 0 0 {name=lp363 sig_type=std_logic lab=DB_b5}

@@ -202,12 +202,12 @@ C {lab_pin.sym} 2280 1180 0 0 {name=lp116 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 2320 1210 0 0 {name=lp117 sig_type=std_logic lab=VREPL}
 C {lab_pin.sym} 2320 1180 0 0 {name=lp118 sig_type=std_logic lab=WELL}
 T {replica of one unit: bias half of the load, gate at VBP} 2240 1230 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1440 0 0 {name=MRDS L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1440 0 0 {name=MRDS L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1410 0 0 {name=lp119 sig_type=std_logic lab=VREPL}
 C {lab_pin.sym} 180 1440 0 0 {name=lp120 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 1470 0 0 {name=lp121 sig_type=std_logic lab=RDR}
 C {lab_pin.sym} 220 1440 0 0 {name=lp122 sig_type=std_logic lab=VSS}
-T {replica of one drain switch, on} 140 1490 0 0 0.18 0.18 {}
+T {replica of one drain switch (W=1, as in the ring), on} 140 1490 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 1440 0 0 {name=MRP L=0.15 W=1.0 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 1410 0 0 {name=lp123 sig_type=std_logic lab=RDR}
 C {lab_pin.sym} 600 1440 0 0 {name=lp124 sig_type=std_logic lab=VRING}

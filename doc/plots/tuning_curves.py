@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Tuning curves of the ring: frequency against WELL, one curve per band (six band bits: bands 0..63).
 
-Reads the `f_bK_wJ_mhz = number` lines of a ring-bench log and writes docs/tuning_tt.png.
+Reads the `f_bK_wJ_mhz = number` lines of a ring-bench log and writes doc/tuning_tt.png.
 
-    python3 docs/plots/tuning_curves.py [LOG] [-o PNG]
+    python3 doc/plots/tuning_curves.py [LOG] [-o PNG]
 
 LOG defaults to build/signoff/ringpll.sim.ring/spec/ring/tt_temp_27/run.log. The well voltage of point J
 is the bench's: VRING - 0.20, -0.11, -0.06 (the middle preset), -0.015 and +0.15 V with VRING = 1.40 V.
@@ -29,7 +29,7 @@ def read_points(text):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("log", nargs="?", default=DEFAULT_LOG)
-    ap.add_argument("-o", "--out", default="docs/tuning_tt.png")
+    ap.add_argument("-o", "--out", default="doc/tuning_tt.png")
     args = ap.parse_args()
     log = Path(args.log)
     if not log.is_file():

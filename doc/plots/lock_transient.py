@@ -3,7 +3,7 @@
 
 Usage: lock_transient.py RUN_FOLDER [OUT.png]
 RUN_FOLDER is a loop bench run (it holds lock.csv, written by benches/loop.py); the plot's title
-names it. Default output: docs/lock_tt.png.
+names it. Default output: doc/lock_tt.png.
 """
 import os
 import sys
