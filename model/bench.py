@@ -35,8 +35,9 @@ every N has its figures: where no band reaches N fref, e.g. N = 16 at ss, a note
 rows have no figure) and lock_time_us (worst over N; printed only when every N locked and the bias
 arrived). Other lines are the measurements and the per-N figures; `note:` lines say what was not
 computed. Exits non-zero, with its reason, when a simulation or a measurement fails (a ring that
-stops, a swing loop that does not settle, steps that disagree). About 150 s of CPU at tt 27 C, two
-simulations at a time ($MODEL_BENCH_JOBS sets how many).
+stops, a swing loop that does not settle, steps that disagree). 115 to 196 s of CPU a point over
+the nine (128 s at tt 27 C; the ff ring's faster top band sets smaller steps), two simulations at a
+time ($MODEL_BENCH_JOBS sets how many).
 """
 from concurrent.futures import ThreadPoolExecutor
 import math
@@ -517,7 +518,7 @@ def measure_bands(c, b, plan, t_start, t_tap, t_band, slow, state):
     or slower than its plateaus hold (at most three tries). A band at three taps is read at the
     middle tap before and after them (mid, low, high, mid2): the two middle readings give the
     drift of a swing loop not yet settled, which is taken out linearly in time (more than
-    DRIFT_MAX fails the bench)."""
+    DRIFT_MAX: run again with the first plateau twice as late; still more fails the bench)."""
     plan = [list(x) for x in plan]
     for attempt in range(3):
         name = f"tune_b{'_'.join(str(x[0]) for x in plan)}_{attempt}"
@@ -533,8 +534,15 @@ def measure_bands(c, b, plan, t_start, t_tap, t_band, slow, state):
             elif not GUESS_WINDOW[0] * x[1] <= max(got) <= GUESS_WINDOW[1] * x[1]:
                 x[1] = max(got)
                 again = True
-        if not again:
+        if again:
+            continue
+        # a swing loop still settling from the warm start (ss -40 C: band 31 +2 %): once more
+        # with the first plateau twice as late
+        drifted = any("mid2" in x[2] and abs(f[(x[0], "mid2")] / f[(x[0], "mid")] - 1) > DRIFT_MAX
+                      for x in plan)
+        if not drifted or attempt == 2:
             break
+        t_start = 2 * t_start
     else:
         raise BenchError(f"tuning: bands {[x[0] for x in plan]} gave no steady frequency in "
                          f"three tries (last guesses {[round(x[1] / 1e6) for x in plan]} MHz)")
@@ -565,7 +573,8 @@ def measure_bands(c, b, plan, t_start, t_tap, t_band, slow, state):
         period = 1.0 / out[bd]["mid"]
         after = (tk > ts + period) & (tk < te)
         a, bb, tau = fit_settling(tk[after] - ts, fk[after], 0.0, 2 * period)
-        sw.append((bd, -bb / a * 100, tau))
+        # kept where it is a fit of a settling: tau under half the plateau's length
+        sw.append((bd, -bb / a * 100, tau, tau < 0.5 * (te - ts)))
     return out, sw
 
 
@@ -974,7 +983,7 @@ def main():
     # by its fraction and time constant (plateau_freqs); after a band switch BAND_SWITCH_S
     t_start = max(WARM_START_S, w["t_start"])
     slow = (w["pole_fraction"], w["pole_tau"]) if abs(w["pole_fraction"]) >= 0.05 else (0.0, 0.0)
-    t_tap = min(3 * slow[1], max(1.5 * slow[1], T_TAP_MAX))
+    t_tap = min(3 * slow[1], max(1.5 * slow[1], T_TAP_MAX)) if slow[1] > 0 else T_TAP_MAX
     t_band = BAND_SWITCH_S
 
     bias_settle, bias_end = measure_bias(c, w)
@@ -1010,13 +1019,16 @@ def main():
     for r, sw in res:
         meas.update(r)
         switch += sw
-    for bd, step, tau in switch:
+    for bd, step, tau, ok in switch:
         print(f"band_switch_b{bd}_pct = {step:.3f}")
         print(f"band_switch_b{bd}_tau_ns = {tau * 1e9:.2f}")
-    # the model's band trials: the larger step, and its time constant
-    if not switch:
-        raise BenchError("tuning: no band switch was read")
-    _, w["band_step_pct"], w["band_tau"] = max(switch, key=lambda x: abs(x[1]))
+        print(f"band_switch_b{bd}_settled = {int(ok)}")
+    # the model's band trials: the larger step that settled within its plateau, and its time
+    # constant (a fit whose time constant runs past the plateau read no settling)
+    good = [x for x in switch if x[3]]
+    if not good:
+        raise BenchError("tuning: no band switch settled within its plateau")
+    _, w["band_step_pct"], w["band_tau"], _ = max(good, key=lambda x: abs(x[1]))
     for bd in sorted(meas):
         if "drift_pct" in meas[bd]:
             print(f"drift_b{bd}_pct = {meas[bd].pop('drift_pct'):.3f}")
@@ -1052,16 +1064,18 @@ def main():
                   f"(or LOCK did not stay high {SV_HOLD_NS / 1000:.0f} us)")
         if f.get("sv_search_fail", 0):
             no_loop.append(n)
-            top_f = max(table[k][0] for k in range(2 ** NBITS))
+            f_lo = min(table[k][0] for k in range(2 ** NBITS))
+            f_hi = max(table[k][0] for k in range(2 ** NBITS))
             print(f"note: the search found no band for N = {n} ({n * F_REF / 1e6:.0f} MHz; the "
-                  f"fastest band runs {top_f / 1e6:.1f} MHz at the middle preset): no loop "
-                  "figures at this ratio")
+                  f"bands run {f_lo / 1e6:.1f} to {f_hi / 1e6:.1f} MHz at the middle preset): no "
+                  "loop figures at this ratio")
             continue
         v_lock, slope = table_lock_point(table[bd], b["pre"]["mid"], n * F_REF)
         if v_lock is None:
             no_loop.append(n)
-            print(f"note: N = {n}: the tuning curve of band {bd} never reaches "
-                  f"{n * F_REF / 1e6:.0f} MHz: no loop figures at this ratio")
+            print(f"note: N = {n}: band {bd} ({table[bd][0] / 1e6:.1f} MHz at the middle "
+                  f"preset) never reaches {n * F_REF / 1e6:.0f} MHz on its tuning curve: no loop "
+                  "figures at this ratio")
             continue
         print(f"lock_well_n{n}_v = {v_lock:.4f}")
         if not (b["pre"]["low"] - LOCK_REACH <= v_lock <= b["pre"]["high"] + LOCK_REACH):
@@ -1103,11 +1117,15 @@ def main():
     else:
         print(f"note: no bandwidth_min_mhz, bandwidth_max_mhz or phase_margin_min_deg at this "
               f"corner: N = {', '.join(map(str, no_loop))} has no loop figures (above)")
-    if not no_lock and bias_settle is not None:
+    if not no_lock and not no_loop and bias_settle is not None:
         print(f"lock_time_us = {max(locks):.3f}")
     elif no_lock:
         print(f"note: no lock_time_us at this corner: the model did not lock at N = "
               f"{', '.join(map(str, no_lock))}")
+    elif no_loop:
+        # the model's ring outside the measured taps is an extrapolation of the table's curve
+        print(f"note: no lock_time_us at this corner: at N = {', '.join(map(str, no_loop))} the "
+              "model locked on a tuning curve extrapolated past the measured taps")
     with open(os.path.join(c["dir"], "runs.txt"), "w") as f:
         f.writelines(f"{name} {sec:.1f} s\n" for name, sec in RUNS)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -67,7 +67,7 @@ module pll_ctrl #(
   output logic       cp_en,
   output logic [1:0] pre,       // 00 middle (reset), 01 low, 10 high, 11 none (loop closed)
   output logic [5:0] band,
-  output logic [5:0] icp,       // Icp = icp * 2 uA
+  output logic [5:0] icp,       // Icp = icp * about 3.85 uA (Icp R = icp * VREF/120)
   output logic [2:0] nhalf,     // N/2 - 4
   output logic       lock,
   output logic       lol

@@ -48,8 +48,9 @@ TESTS = [
     ("lock_consec", "lock_consec", []),
     ("nocal_slow", "nocal_slow", ["+f_scale=0.3"]),
     ("nocal_dead", "nocal_dead", ["+f_scale=0"]),
-    # 5 uA into WELL: a static error of 1.2 ns, outside the lock window: never locks
-    ("nolock", "nolock", ["+well_leak_na=5000"]),
+    # 7 uA into WELL: a static error of about 1.45 ns at Icp R = 10 mV a code, outside the lock
+    # window: never locks
+    ("nolock", "nolock", ["+well_leak_na=7000"]),
     ("regs", "regs", []),
     ("reset", "reset", []),
 ]
@@ -100,7 +101,7 @@ def cosim():
     with open(os.path.join(d, "cosim_demo.log"), "w") as f:
         f.write(res.stdout + res.stderr)
     fig = {k: float(v) for k, v in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", res.stdout, re.M)}
-    want = {"band_final": 30, "icp_final": 31, "pre_final": 3}
+    want = {"band_final": 30, "icp_final": 18, "pre_final": 3}
     fails = 0
     lines = []
     for k, v in want.items():

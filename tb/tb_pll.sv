@@ -12,8 +12,8 @@
 // the cycle), or is held high where a test is on the count rule alone.
 module tb_pll;
   localparam real TREF = 20.0;          // ns
-  localparam real FC   = 1.35e6;        // loop crossover the trim aims at (architecture, section 4)
-  localparam real RF   = 3300.0;        // filter R, ohm (the model's default)
+  localparam real FC   = 1.18e6;        // loop crossover the trim aims at (model/filter_design.py: 2 MHz bandwidth)
+  localparam real RF   = 2600.0;        // filter R, ohm (the model's default)
 
   string  test, tnum;
   integer nfail = 0;
@@ -348,7 +348,7 @@ module tb_pll;
 
     end else if (test == "nolock") begin
       // ------------------------------------------------ calibration passes, the loop never locks
-      // (the model's WELL leaks 5 uA: a static edge error of 1.2 ns, outside the window): three
+      // (the model's WELL leaks 7 uA: a static edge error of about 1.45 ns, outside the window): three
       // acquisitions, then FAIL, never a hang
       reset_dut();
       t_rel = $realtime;

@@ -7,12 +7,14 @@ current for the power figure.
 import glob
 import os
 import re
+import tomllib
 
 import pytest
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
-CELLS = ["ldo", "replica_bias", "delay_cell", "buf_d2s", "div2_tspc", "div_count", "pfd", "cp",
-         "loop_filter"]
+# every leaf the sign-off simulates: the [library] cells of the configuration
+with open(os.path.join(os.path.dirname(__file__), "..", "signoff", "ringpll.toml"), "rb") as _f:
+    CELLS = tomllib.load(_f)["library"]["cells"]
 LEVELS = ["ring", "vco", "pll_analog"]
 
 
