@@ -313,3 +313,847 @@ and 247 s (ss -40 C) on one core, while other work shared the machine.
   well tunes weakly (ring failure notes). Fix: the filter and pump resized from the measured κ
   (design review DR3): R = 3.3 kΩ, C1 ≈ 203 pF, C2 = C1/20 ≈ 10.2 pF (≥ 10x the well's 0.9 to 1.0 pF,
   DR4), pump steps of 2 µA.
+
+# Second revision (ring with the swing loop, logic, model): failure notes
+
+Notes of the second revision, block by block: what failed, its cause, its fix. Each figure names
+the run that made it (scratch runs are named by their folder; they are not kept in the project).
+
+## Ring, second revision: six bits, segmented pair, swing loop
+
+
+Runs below: scratch decks under /work/scratch/ring (one band, one well point, ring + replica_bias on an
+ideal 1.40 V rail, the kit's models through the same header that signoff writes), named "scratch
+CORNER TEMP band b well W"; and the ring bench (`signoff sim signoff/ringpll.toml ring --corner C`).
+
+### Stage (a): segmented pair, six bits, band plan
+
+#### A1. Frequency spread of 6x: VSW now from the loads, at Vsg/R (design change)
+- What failed: range_low, range_high and band_overlap at the nine points (first loop: 93 to 647 MHz
+  f_low, 714 to 1969 MHz f_high).
+- Cause (measured): with the swing held at 0.7 VSW by an ideal loop (scratch exp2, 20 units, tail
+  current searched until swing = 0.7 VSW), VSW from the NMOS pair replica (0.75 to 0.87 V) still left
+  the unit's frequency 634 to 1435 MHz at the well's top over the nine points (2.3x): the loads'
+  |Vtp| falls about 0.5 V from ss -40 C to ff 125 C while VSW moves 0.13 V, so the load overdrive,
+  and the speed, follow |Vtp|. VSW from an lvt load diode at a fixed 10 uA: 657 to 1239 MHz (1.9x).
+  VSW = Vsg of an lvt load diode run at VSW/R (R a res_high_po string): 720 to 1084 MHz (1.5x; the
+  rest is process, R and C), because the load's current then scales with VSW and f with 1/(R C).
+- Fix (done): replica_bias makes VSW = Vsg of a unit load (lvt, L=0.5 W=1, body at VRING) whose
+  current an amplifier sets to VSW/R, R = 68 kOhm of res_high_po (the same string gives VSET and
+  the detectors' replica levels). This departs from the plan's "VSW from an NMOS replica of the
+  pair" (DR1): the pair's margin is now checked at the swing peaks instead (pair_vds_margin_min_v).
+  VSW at the nine points: 0.61 (ff 125 C) to 1.03 V (ss -40 C); tt 27 C 0.85 V.
+- First start-up failure on the way: a PMOS-input amplifier could not leave the zero-current state
+  (its inputs sat at 1.1 to 1.4 V, no headroom under 1.8 V); a start-up device now pulls the diode
+  node down while the amplifier's output is low, and the amplifiers' inputs are lvt.
+
+#### A2. Band range with per-segment pairs comes from the off segments' capacitance
+- Observed (scratch tt 27 C): with each segment's pair switched at its drain and tail, band 16 (36 of
+  83 units on) ran at 450 MHz against about 1 GHz for a lone 20-unit ring: the off segments' load
+  drains, drain-switch junctions and wiring stay on the nodes and set the band range; a fixed
+  capacitance that did not shrink with the band would have given only about 1.2x over 64 bands.
+- Consequence: the six-bit ratio (band 63 at the bottom / band 0 at the top) is 3.1x at tt 27 C with
+  n0 = 20; n0 = 24 gave 2.9x; n0 = 20 keeps the band step under 4 % (3.8 % at tt 27 C).
+
+#### A3. Ring current at 800 MHz above 3.0 mA (project row, DR12; open)
+- What failed: at tt 27 C the band nearest 800 MHz is band 63 at 4.2 mA (ring bench, tt 27 C); the top
+  band at the span's bottom draws 4.7 mA (within the regulator's 6 mA).
+- Cause: each unit carries about 17 fF of node capacitance (lvt load gate and junctions, the drain
+  switch, the next pair's gate) and the swing loop sets about 16 uA a unit to hold 0.58 V of swing;
+  800 MHz needs nearly all units at tt and more than all at ss. Tried: loads at L=0.35 (scratch v1-v3:
+  band 32 at 936 MHz, 3.8 mA, but the tails left saturation and the loop lost control; returned to
+  L=0.5 for flicker noise and the tail's headroom).
+- Still to try: a lower VSET fraction (the current scales with the swing at the same speed), narrower
+  drain switches, a smaller load unit with its own wire-load estimate.
+
+### Stage (b): the swing loop and VSET
+
+The loop (in replica_bias): NMOS peak followers (body at their source) and lvt PMOS valley followers on
+OUTP/OUTN, each against the same followers fed with the string's taps TH and TL = TH - VSET at K
+times the current (n Ut ln K of PTAT offset, DR29); two degenerated comparators summed on an
+integrating node VINT (0.5 pF) that steers a copy of the replica's unit current into the ring's
+tail diode: tail unit = (2 .. 12)/4 of the replica's unit current I_u, a mirror ratio (DR31).
+VSET = VRING - VSR = 0.70 VSW (string tap), the replica's own static target (its unit, load gate at VBP,
+held at VSET at I_u by the replica amplifier).
+
+#### Attempt 1 (swing row): detector replica levels fixed, comparators undegenerated
+- Changed: first closed loop (scratch, L=0.35 loads, VSW string 56 kOhm, K = 4).
+- Figure: scratch tt 27 C band 63 well 1.20: swing +37 % over VSET; band 32 well 1.375: +22 %;
+  band 0 well 1.55: +5.6 % (nine points not run).
+- Why short: the ring's peak fell 0.1 to 0.2 V under TH while its valley sat 0.2 V under TL; each
+  comparator (a plain pair, linear over about +-0.1 V) saturated in the opposite sense and their
+  outputs cancelled, so the loop held a swing 20 to 37 % large; also the peak comparator's PMOS output
+  could not reach VINT's level (no compliance).
+
+#### Attempt 2: degenerated comparators (30 kOhm, linear over +-0.3 V) and a folded output
+- Figure: scratch tt 27 C (L=0.5 loads, 80 kOhm string, K = 4): band 63 well 1.20 +16 %, band 32 well
+  1.375 +12 %, band 0 well 1.55 +7.5 %; detector error -6 to -9.5 % of VSET.
+- Why short: the comparators' gains differ (PMOS and NMOS pairs) and their low transconductance
+  turns a mirror's Vds mismatch into 10 to 40 mV of input offset that moves with the ring's common
+  level; the NMOS peak followers' body effect moved with the falling peak (0.13 V between band 0 and
+  band 63, about 4 % of VSET); and at band 63 the loop sat at its lowest ratio (1x I_u).
+
+#### Attempt 3: peak followers with their body at their source, ratio range 0.5x to 3x, K = 5
+- Figure: scratch tt 27 C: band 0 well 1.55 +0.4 %, band 32 well 1.29 +3.6 %, band 63 well 1.20
+  +6.3 % (K = 6: -6.9 to -0.9 %); n0 = 20, 68 kOhm string: ss -40 C band 63 well 1.20 +15.4 %,
+  ss 125 C +4.6 %, ff -40 C band 0 well 1.55 +2.3 %, ff 27 C -14.6 %, tt 125 C -21.7 %,
+  ff 125 C -42 % (detector error +38 % of VSET).
+- Ring bench, tt 27 C (first full version of the bench, scratch run): swing_error_max_pct = 21.8,
+  from the first point of each group of four bands (the loop restarted with the ring, not settled
+  in 12 periods); 3 to 9 % at the other points.
+- Why short: (1) at the hot points the valley followers (lvt PMOS) and the replica followers run
+  out of weak inversion in different ways, so the PTAT offset that centres tt 27 C is 20 to 40 % of
+  VSET wrong at 125 C; (2) the detectors' error depends on the waveform's shape (flat-topped low
+  bands against near-sinusoidal high bands), 6 % of VSET from band 0 to band 63 at tt 27 C.
+
+### Bench failures on the way (benches/ring.sp)
+- Run time: one transient per band and well point (the old bench's pattern) would need 320 runs,
+  each with the loop settling from a restart: about 25 CPU-minutes a point. Fix: one transient per
+  group of four bands, the well stepping through its five points and the band bits B0, B1 stepping
+  while the ring and the loop keep running; each group starts from the previous group's settled VINT,
+  SMAX and SMIN (.ic). Scratch run tt 27 C: 311 s (first version, holds of 5 tc; over the 4-minute
+  aim by about 30 %).
+- First points of each group unsettled: a 12-period first hold left the loop 10 to 20 % off (swing
+  of band 0 at the well's bottom 0.456 V against VSET 0.584 V, scratch tt 27 C); fix: the detector
+  hold nodes are started from their settled values as well.
+- Margins read 10 (no sample): an elementwise comparison used as a mask is not a 0/1 vector in
+  ngspice's control language. Fix: the margins are read at the instants of the differential peaks
+  (meas max_at / min_at, then find ... at=).
+- kappa from the two points 20 mV apart came out 0.01 to 0.74 per volt with no trend: one-cycle
+  frequencies two periods after a 20 mV step carry the loop's settling. Fix: the chord between
+  VRING-0.11 and VRING-0.015 V (95 mV).
+- The next group's expected frequency read the .param n0 from the control language (undefined) and
+  then mixed MHz with Hz (tc of milliseconds): the runs of 2026-12-21 at ss and the first at tt were
+  void. Fix: n0 as a control variable, the figure in Hz.
+- Lowest bands at the well's top read as "did not oscillate" at ss -40 and 27 C: their period is up
+  to 1.7 tc, so two crossings did not fit in the window. Fix: a 6 tc hold and a window from 3.9 tc
+  before its end at the well's top.
+- Two `signoff sim ... ring` runs at once share build/signoff/ringpll.sim.ring: the second is refused
+  (and a later run empties the folder of an earlier one). Use --out for a second corner.
+
+
+## Ring, second revision: speed, bench, further swing attempts
+
+
+Runs below: scratch decks under /work/scratch/ring2 (the ring bench or a short deck, the kit's models through
+the same header that signoff writes, the cells netlisted from the schematics), named "scratch BENCH CORNER TEMP";
+and `signoff sim signoff/ringpll.toml ring --corner C --out DIR` runs, named by their folder.
+
+### Bench failures (benches/ring.sp)
+
+#### B1. "Timestep too small" at a band-bit source stopped whole groups of bands
+- What failed: the top group (bands 60..63) at every tt temperature, and at tt -40 C every group from
+  band 44 up (14 points), with "Timestep too small; timestep = 3e-23: trouble with node vb5#branch"
+  (ring bench, signoff tt runs of the first designer).
+- Cause: the step collapsed to about one rounding unit of the time (3e-23 s at 1e-7 s) at a corner of the
+  piecewise-linear well and band-bit sources (the mechanism is in B3). It depends on tc only: the
+  same group ran to its end with tc 0.3 % different (scratch group-15 deck, tt 27 C), and a failed group
+  made the next ones fail at the same instant because the next tc was not updated (the failed group
+  printed no top-band frequency). Not a circuit fault.
+- Fix: a transient that stops before its end is run again with tc 0.37 % longer (up to three times);
+  the run prints a note naming the group. Scratch ring bench at tt -40, ss -40, ff 125 C: 1, 1 and
+  3 groups needed one retry each, every point ran, summary figures printed.
+
+#### B2. The swing loop is read before it settles: zig-zag band steps, kappa 0.02 to 0.1 per volt
+- What failed: band_step_max_pct 9.8 % (ss -40 C), 7.2 % (tt -40 C), 5.1 % (ff 125 C); kappa at the band
+  nearest 800 MHz 0.11 (ss -40 C) and 0.022 per volt (tt -40 C) (scratch ring bench with the fix of B1,
+  first designer's schedule). At ss -40 C every odd band (well swept downwards) ran 6 to 9 % faster than
+  the even band above it, with a swing 7 % smaller (0.775 V against 0.835 V).
+- Cause (measured, scratch step deck: band 32, well stepped 50 mV): the swing loop settles with a time
+  constant of about 10 to 15 ns (40 to 60 ns from a cold start), while a hold of 5 tc is 6 ns at the top
+  bands. Bands swept downwards were read on the tail of the 0.165 V step from the well's top, bands
+  swept upwards on the small steps; kappa of an odd band mixed both. Not the circuit's static behaviour.
+- Fix: every band sweeps the well upwards (the band bits switch while the well returns to its bottom),
+  so the band step, overlap and kappa compare points with the same history; each group starts from the
+  loop's state in the previous group's top band at the well's bottom; a 60-period pre-run of band 0
+  starts the first group (its first point read 20 % off before); and the band nearest 800 MHz at the
+  middle preset is read again in a run of its own, 60, 40 and 40 periods at VRING-0.11, -0.015 and
+  -0.06 V (f_800_band_mhz, i_ring_800_ma, kappa_800_per_v; band_800 from the sweep). The middle well
+  point is now the middle preset, VRING - 0.06 V (was -0.035 V). KLU as the solver (8 % less time, same
+  figures). Holds 8 tc (a group's first point), 7 (bottom), 6 (top), 4 (between): 101 tc a group.
+- Still short: the sweep's points at the top bands are read before the loop has settled, so the swing
+  row and the band step carry a bench part (B4). The settled run fixes kappa: with 35/25/25 periods it
+  read 0.01 to 0.45 per volt (final runs, e.g. 0.01 at ss -40 C); with 60/40/40 it reads 0.521 at ss -40 C
+  against 0.493 from a scratch probe held 100/70/70 ns (scratch bench run /work/scratch/ring2/v5_ss_-40).
+- Run time: 5.1 CPU-minutes a point (303.6 s user, ss -40 C, scratch run v5_ss_-40, machine at load 9 on
+  8 cores), over the 4 minutes asked; 5.9 with the longer holds (122 tc a group) that read the swing
+  better. Not cut further: shorter holds read the loop further from its settled state.
+
+#### B3. The same stop in the settled run, and its cause
+- What failed: `signoff sim ... ring --corner ff --out /work/scratch/ring2/so_ff` (folder now
+  /work/scratch/ring2/v2logs/so_ff), ff -40 C: the settled
+  run of band 41 stopped at 87.504 ns = 70.00 tk, exactly on the corner of its well step, "trouble with
+  node vb5#branch" (a constant source), so the summary was not printed; the sweep needed 2 to 5 retries
+  a point (each about 20 s).
+- Cause: the maximum step was tc/50 and every source corner sits on a multiple of tc/4, so the stepping
+  reached a corner a rounding error short of it and the next step (3e-23 s) failed.
+- Fix: 50.3717 steps per tc (tk), a ratio that keeps the steps off the corners; the retries stay, and
+  the settled run has its own. Since then no retry in 19 runs (the two nine-point runs and v5_ss_-40).
+
+#### B4. ss -40 C: the band step reads 9 % from a zig-zag of the bench, not of the ring
+- Observed: ss -40 C band steps alternate +4..+9 % / -2..-3 % with the band's parity (bands 4g+1, 4g+3
+  faster, their swing 8 to 10 % of VSET smaller), band_step_max_pct 8.97 (nine-point run below); not at
+  tt 27 C (0.4 to 0.9 % at the top bands).
+- Cause: the loop's slow settling at ss -40 C (the bench reads at 5 to 10 tc): settled, bands 60 and 61
+  differ by +0.7 % at the middle preset (scratch probe, ss -40 C: 693.7 and 698.5 MHz) with the same swing
+  (+16.5 %).
+- Not fixed (longer holds cost run time; a faster loop is the real fix, DR30).
+
+### Swing row: further attempts
+
+#### Attempt 4: detector followers four times wider and biased at a quarter of the current (K = 5 kept)
+- What changed (replica_bias): peak followers nfet W=2 -> 8 (MDNOUTP/N, MDNR1/2), valley followers lvt pfet
+  W=2 -> 8 (MDPOUTP/N, MDPR1/2); their bias sources L=2 -> 8 (MDNI, MDNIR) and L=1 -> 4 (MDPI, MDPIR), so
+  0.6 uA a detector and 3.1 uA a replica: both in weak inversion at every corner, so that the ratio K
+  gives the PTAT offset n Ut ln K that it was meant to.
+- Figures (scratch step deck, band 32, well VRING-0.06, swing held by the loop, 145 to 295 ns): the
+  detectors' own error at ff 125 C went from pk +0.027 / valley -0.111 V to +0.003 / -0.003 V; settled
+  swing ff 125 C 0.278 -> 0.376 V (VSET 0.413: -33 % -> -9 %); ss -40 C 0.810 -> 0.789 V (VSET 0.702:
+  +15 % -> +12 %). Ring bench, quick version (bands 0..3), ff 125 C: detector error at band 0 +32..+46 %
+  -> +1.3..+4.2 % of VSET.
+- Why short: (1) at ff 125 C the low bands cannot reach VSET at all: the loop rails at its largest ratio
+  (VINT at 0.4 V and falling, scratch step deck band 0) with the tails out of saturation (-0.06 to
+  -0.11 V at the swing peaks), so the swing stays 20 to 40 % low and the ring runs fast (band 0 at the
+  well's top 428 MHz, over the 400 MHz of range_low); a larger ratio (14/4 in place of 10/4) raised it
+  only to -17 % with the tails further out; (2) at -40 C the detectors still read 3 to 4 % of VSET low
+  each (pk -0.024, valley +0.028 V at ss -40 C): the conduction-angle shortfall grows with the swing
+  (n Ut ln sqrt(2 pi A / n Ut)) and a fixed K cannot follow both the amplitude and the temperature.
+
+#### Attempt 5: replica follower ratio K = 10 (was 5)
+- What changed: MDNIR and MDPIR mult 5 -> 10 (on top of attempt 4 and VSET = 0.6 VSW), for the
+  detectors' shortfall at -40 C.
+- Figures (scratch probe, settled): ss -40 C band 0 swing error +2.4 / +0.8 / +3.7 % at VRING-0.20 / -0.06
+  / +0.15 V (was +9 / +15 / +11 %); band 63 +14 / +3.8 / +2.3 % (was +16 / +16 / +20 %), and 5.6 % faster at
+  the middle preset (749 MHz) for 7 % less current; but ff 125 C band 63 -40 / -23 / -20 % (was -5 / -1 /
+  0 %), its f at the well's bottom down from 992 to 809 MHz, and band 0 -47 / -45 / -45 %.
+- Why short: a fixed ratio sets one PTAT offset; the shortfall it must cancel grows with the swing and
+  falls with temperature differently, so K = 10 centres -40 C and over-corrects 125 C by as much as
+  K = 5 under-corrects -40 C. Not installed (K = 5 kept).
+
+### Speed at the slow corner (range_high at ss, the lock band below band 60)
+
+#### S1. ss -40 C against ff 125 C: every knob tried moved both ends together
+Probe runs (scratch deck `step/probe.sp`: one band, the loop running, well held 100 ns at VRING-0.20,
+70 ns at -0.06 and 70 ns at +0.15 V, each read over its last 12 ns, i.e. settled), and the quick ring
+bench (bands 0..3 and 60..63 only). "wd" is attempt 4 (detectors); f63 = band 63 at the well's bottom,
+f63m = band 63 at the middle preset, f0 = band 0 at the well's top (f_low).
+
+| variant | ss -40 C f63 / f63m MHz | ff 125 C f0 MHz | note |
+|---|---|---|---|
+| first designer's cells (ring bench, old schedule) | 707 / (678) | 425 | ff 125 C swing at band 0 -33..-49 % |
+| wd (attempt 4) | 686 / 650 | 428.5 | ring 3.98 mA at f63m |
+| wd, string 68 -> 54 kOhm (all 1.27x faster) | - | 511 (quick bench) | band 0 swing at ff 125 C -41..-71 % |
+| wd, pair W=2 a unit (was 1) | 641 (quick bench) | 363 (quick bench) | off segments' pair gates slow every band |
+| wd, pair W=2, tails and tail switches W=4 | 561 / 521 | 387 (quick bench) | tail margin at ff 125 C -0.007 V |
+| same, string 60 kOhm | 612 / 572 | - | |
+| wd, tails and tail switches W=4 | 644 / 603 | 447 | |
+| wd, VSET = 0.6 VSW (string taps) | 753 / 709 | 425.8 | ring 3.64 mA at f63m; tail margin at f63 >= 0 at ss -40 C |
+| wd, VSET = 0.5 VSW | 770 / 753 | 423 | swing error +20..+32 % at ss -40 C |
+
+- Cause: over the nine points the ring's speed spreads about 1.9x at a given band (ss -40 C against
+  ff 125 C), against a six-bit range f63/f0 of 2.9 to 4 within a point; covering 400 to 800 MHz needs
+  f63(ss -40 C) / f0(ff 125 C) >= 2.0 (2.2 with the lock band below band 60), and the best set reaches
+  753 / 425.8 = 1.77. Most of the spread is the swing loop's: at ff 125 C the low bands cannot reach
+  VSET (the loop rails at its largest ratio with the tails out of saturation, so the swing stays 20 to
+  40 % low and the ring runs fast), while at ss -40 C the swing sits 12 to 20 % above VSET (detectors
+  reading 3 to 4 % low a side at -40 C; the other 5 % or so of VSET is not the detectors' and is
+  probably the comparators' offset, not measured), so the ring runs slow. A faster
+  unit (lower string resistance) moves both ends up; a larger fixed capacitance (wider pair) moves
+  both down.
+- Kept: VSET = 0.6 VSW (the only change that sped the slow end and left the fast end's f_low alone:
+  at ss -40 C the loop holds the swing, so a smaller target runs faster at less current, while at
+  ff 125 C band 0 runs railed either way), with attempt 4: the intermediate nine-point table below.
+- Still to try: make the low bands reach VSET at ff 125 C (a tail with more headroom at the low bands,
+  a larger ratio range once the tails stay saturated), and a detector offset that follows the swing's
+  amplitude as well as the temperature (a fixed K cannot: attempt 5), and measure the comparators'
+  offset, so that ss runs at VSET; then the range can be centred.
+
+#### S2. Drain switches W=1 a unit (was 2): the slow end reaches 800 MHz, the fast end's f_low is lost
+- What changed (delay_cell, and the replica's drain switch MRDS): MDA*, MDB* W=2 -> 1 (their drop about
+  50 mV at 40 uA, inside the pair's margin).
+- Figures: scratch probe, ss 125 C: band 63 at the middle preset 661 -> 770 MHz (+16 %) at 3.11 mA (was 3.24),
+  band 0 at the well's top 245 -> 294 MHz; ff 125 C band 0 at the top 426 -> 499 MHz. Scratch ring bench
+  (folders /work/scratch/ring2/n_ds1/C_temp_-40, bench with 122 tc a group): tt -40 C f_low 279, f_high 1061,
+  band_800 38 (810 MHz, 3.10 mA, kappa 0.39); ss -40 C f_low 220, f_high 948, band_800 52 (802 MHz, 3.26 mA,
+  kappa 0.23); ff -40 C f_low 372, f_high 1260, band_800 24 (812 MHz, 2.93 mA).
+- Cause of the gain: the drain switch's junction, overlap and on-channel (with the pair's drain behind
+  it) were about a sixth of each node's capacitance, on and off segments alike.
+- Kept, for the order of priorities (speed at ss first): the lock band at ss -40 C is now band 52 with
+  eleven bands above it, the ring current at 800 MHz falls 15 to 20 %, f_low stays under 400 MHz at ff
+  -40 C (the loop's ff corner); but f_low at ff 27 and ff 125 C rises above 400 MHz (range_low), since
+  the whole ring is faster. See the final table.
+
+### Ring current at 800 MHz (ring_current, DR12)
+- Figures: intermediate set 2.98 to 4.03 mA (over 3.0 at 8 of 9 points); final set (S2) 2.21 to 3.34 mA,
+  over 3.0 mA at tt -40 C (3.07), tt 27 C (3.05) and at ss (3.14 to 3.34): see the final table.
+- Cause: 800 MHz needs band 59 to 63 at tt and ss (nearly every unit on), and each unit carries about
+  17 fF a node at about 16 uA for its swing; the ring is 0.6 to 1.0 mA over at tt and ss. VSET 0.6 VSW
+  took 9 % off at the same band (3.64 against 3.98 mA, ss -40 C band 63, scratch probe); the rest needs
+  a unit with less capacitance or the band at 800 MHz lower in the plan (both also set the range).
+
+
+## Pump over the whole span, input buffers and the lock window
+
+
+Runs named "scratch" are benches/cp.sp and benches/lock_window.sp as they stand now, run by plain
+ngspice 45 with the kit's corner files (the same header that `signoff sim` writes: ss = 1.71 V, res
+and cap high; ff = 1.89 V, res and cap low; tt = 1.80 V), on the netlists of `make netlists`.
+
+### Pump
+
+**Source alone fell at the top of the span at ss (first design; DR10, DR17).** benches/cp.sp of
+commit 6ff507e at ss 1.71 V 125 C: DN alone (the lvt source into WELL) 62.4 uA at 1.20 V,
+54.4 uA at 1.50 V, 47.9 uA at 1.55 V (27 % down); with both on, 59.7 uA at 1.55 V (5.5 %) and
+52.8 uA at 1.60 V. Cause, from a DC probe of the old pump (ss 125 C, both on): the replica OTA
+matched the replica source at the dummy's voltage, not at the pump source's own node. At 1.55 V the
+follower held the dummy 19 mV under WELL (its lvt mirror runs out of headroom) and the source's node
+PS sat 26 mV above WELL through its switch, so the pump source had 0.134 V of Vsd against the
+replica's 0.147 V, in triode, where 13 mV is 5 %. With DN alone the follower must also source the
+whole sink current into the dummy, the dummy sags by tenths of a volt, and the replica then matches at
+the wrong voltage altogether. Fix: the replica OTA's inputs are the replica source's drain PR and the
+pump source's node PS (the 19 kOhm RX moved from XR-DUMMY to PR-PS, no current at balance). The
+replica source then sits at the pump source's own Vsd in every state (UP alone, DN alone, both), so
+the source tracks the sink wherever it is, saturated or not, and the dummy's error no longer reaches
+WELL's current. Same devices, same sizes; no new device.
+Result (scratch DC decks, icp = 36, WELL 1.15 to 1.60 V): DN alone within 0.53 % of its mid-span
+value to 1.55 V at ss 125 C (4.6 % at 1.60 V); at all nine points (tt, ss, ff x -40, 27, 125 C) the
+worst side deviation to 1.55 V was 0.93 % (ss -40 C) and the worst both-on mismatch 1.47 % (ss -40 C).
+At icp = 63: 1.3 % side deviation and 1.75 % mismatch to 1.55 V at ss 125 C and ss -40 C.
+
+**The mismatch row stopped at 1.50 V and ignored each side alone (DR17).** Fix in benches/cp.sp:
+the span VRING - 0.20 to VRING + 0.15 V in 5 mV steps for VRING = 1.40, 1.372 and 1.428 V
+(WELL 1.172 to 1.578 V), each point with UP alone, DN alone and both on. cp.mismatch_max_pct is the
+worst of |inet| and |iup - idn| over the mean; cp.side_dev_max_pct the worst |I/I(middle) - 1| of
+either side alone. Both rows at -40, 27 and 125 C.
+
+**Operating point through ngspice's fallbacks (task 2).** The first design's bench at tt -40 C needed
+"Transient op" in its second DC sweep (UP and DN both on; gmin and source stepping failed), and at
+ff -40 C dynamic gmin failed and true gmin stepping was needed. A structural check of the pump,
+detector, filter and bench netlists (every node against R, V, I, B sources and MOS drains and
+sources) found no node without a DC path; the only node left between two off devices in a DC state is
+the inner node of the preset decoder's NAND (GM_s1) when no preset is on, which gmin holds. After the
+replica fix the transient fallback no longer appears (new bench at tt -40 C and ss 125 C: 0 "Transient
+op"); at tt -40 C 23 DC points still needed true gmin stepping after dynamic gmin failed. Not closed:
+the floating node named in the sign-off note was not found as a structural one.
+
+### Input buffers and detector + pump charge (DR22, DR26)
+
+REF and FB each come from a 50 ps ramp through 200 ohm into an inbuf (kit inv_1 then inv_2 sizes,
+pfet_01v8_hvt as in the kit cells), and the lock window loads UP, UPB, DN, DNB as in the loop.
+Scratch runs of benches/cp.sp (icp = 36):
+- ss 125 C: q_0ps = -1.23 fC a cycle (was -0.94 fC with ideal edges and no lock window), reset pulse
+  (UP's width at zero offset) 647 ps, DN 615 ps; gain at +-10 ps 109 %, at +-200 ps 106 %; Icp 63.3 uA,
+  R 3938 ohm, Icp*R 0.2494 V.
+- tt -40 C: q_0ps = -0.64 fC, reset 448 ps; Icp*R 0.2488 V.
+(the other seven points: see the log below)
+
+### Lock window (DR18, DR25)
+
+**First RC timer read 0.7 ns at tt, and 0.28 to 0.68 ns over the corners.** res_high_po 0.35 x 10 um
+with a 5 x 5 um MIM capacitor gave a threshold of about 0.7 ns at tt; a 8 um resistor with a 4 x 4 um
+MIM gave 0.275 to 0.325 ns at ff -40 C (the +-0.3 ns cycle flagged) and 0.625 to 0.675 ns at
+ss -40 C. Causes: (1) R and the MIM capacitor move together over the corners (res high with cap high
+at ss): RC +33 % at ss, -23 % at ff; (2) the detector inverter's trip point with an hvt PMOS falls at
+ss -40 C, and the hvt NAND gates are slow there. Fixes: the timing capacitor is the gate of an
+nfet_01v8 3/2 um (within 1 % over the corners in an AC check: 62.7 / 62.0 / 63.3 fF for 4/2 um at
+tt / ss 125 C / ff -40 C, against 53.0 / 61.3 / 45.5 fF for a 5 x 5 um MIM); the timed path uses
+standard-Vt PMOS, and the trip inverter is n 0.42 / p 2.0 um (trip near 0.55 VDD).
+Result (scratch runs of benches/lock_window.sp, R = 0.35 x 8.5 um): errors = 0 at all nine points;
+threshold (50 ps steps, midway between the last offset read high and the first read low):
+tt 27 C 0.475 / 0.425 ns (REF leads / FB leads), tt -40 C 0.525 / 0.425, tt 125 C 0.425 / 0.425,
+ss 125 C 0.525 / 0.475, ss 27 C 0.575 / 0.475, ss -40 C 0.625 / 0.525, ff -40 C 0.425 / 0.375,
+ff 27 C 0.375 / 0.375, ff 125 C 0.375 / 0.375. Open: 0.375 to 0.625 ns is +-25 %, not the plan's
++-20 % (ff 27 and 125 C low, ss -40 C high); the resistor's own +-15 % over the corners is what is
+left. Still to try: a trip point from a replica (an inverter biased at its own trip point), or a
+resistor current from the pump's VREF/R bias with the charge compared to a VREF fraction.
+
+**Timestep too small in the first lock-window deck (tt, 20 ps step limit).** The transient stopped at
+130 ns at the FB source's corner with a 200 ohm source resistance. Fix: no 20 ps limit (50 ps print
+step); the deck prints no figure when the transient stops early.
+
+
+## Pump at 10 mV of Icp R a code
+
+
+Runs named "scratch" are benches/cp.sp (the version named) run by plain ngspice 45 with the kit's
+corner files (the header that `signoff sim` writes: ss = 1.71 V, res and cap high; ff = 1.89 V, res and
+cap low; tt = 1.80 V) on the netlist of xschem/cp.sch and the project's other leaves (build/netlist of
+23:33, loop_filter already at R = 1.41 x 10.1 um, C1 = 180 units, C2 = 9 units). Folders
+/work/scratch/pump2/<tag>_<corner><temp>.
+
+### Pump
+**Steering switches doubled with the current: +23 fC a cycle of static charge (tt).** First cut: every
+current-carrying device twice as wide (source and sink units 8/2 lvt and 4/4, bias and replica units,
+follower pair 32/1 and load 96/1, OTA2 4/1, CR 2 pF, CD 16 pF, RX 9.7 kOhm) and the steering switches
+and gate-load dummies 16 units instead of 8. Scratch runs at tt 27 C (tran max step 25 and 50 ps):
+q_0ps = +23.5 / +19.5 fC, gain at +-200 ps 147 %. Cause: the detector's output drivers (pfd, 2/3.2 and
+2/4 um) were sized for 8 switch units; at twice the gate load UP/UPB and DN/DNB cross later and slower,
+and the steering nodes NS and PS dip further (NS to 0.66 V against 0.80 V) while both switches of a side
+are half off, and the charge of that dip comes back from WELL. Check, 0 to 105 ns at tt: the same pump
+with the pfd's output inverters doubled (scratch v1) gives q_m200 = 29.3 fC (expected 28.8 + q_0), and
+the pump with the switches left at 8 units (scratch v3) 27.5 fC. Fix: switches and gate-load dummies
+stay at 8 units (the load the detector was sized for); the PMOS switch now drops about 50 mV at
+icp = 36 instead of 25, and the replica, which matches the source at PS past its switch, carries it.
+
+**The source alone fell 15 % at icp = 63 with 8 lvt switches (ss).** With the switches at 8 units of lvt
+2/0.35 (scratch b, this note's fix above) the rows, now taken at icp = 36 and at icp = 63, gave at
+ss 125 C: side deviation 3.4 % at icp = 36 and 15.0 % at icp = 63 (DN alone, WELL at VRING + 0.15 V),
+mismatch 2.8 / 15.3 %; ss -40 C: 1.6 / 13.2 %. Cause: 210 to 250 uA through 8 x 2/0.35 lvt drops
+about 80 mV at the span's top, where VDD - WELL is only 0.13 V at ss (WELL 1.578 V for VRING + 2 %);
+the replica cannot restore the current once OTA2's output (VBP, floor about 0.9 V) runs out. Fix: the
+source-side switches (MPSW, MPSD, and the replica's MPRS) become standard-Vt pfet_01v8 at 2/0.15, 16 units
+(MPRS 2): 1.8x the conductance for each um of lvt 2/0.35 and 0.43x its gate area, so the switch drops
+about half of what the former one did at half the current, while DN and DNB see 4.8 um2 of gate, less than
+the 5.6 um2 the detector's drivers were sized for. The gate-load dummies on UP and UPB go to 8 x 2/0.15
+(UP then carries 4.8 um2 as well). Scratch c (this fix): icp = 63 side deviation 1.37 % (ss 125 C) and
+0.83 % (ss -40 C), mismatch 0.97 / 1.34 %; tt 27 C 0.15 % / 0.73 %.
+
+**Static charge at zero offset -4.6 fC (tt) after the switch change.** With the NMOS switches left at
+8 x 2/0.15 at twice the current and the gate-load dummies at 8 x 2/0.15 (UP and DN each 4.8 um2 of gate),
+scratch trE at tt 27 C gave q_0ps = -4.64 fC (-33 ps at 140 uA), reset pulse UP 490 ps / DN 480 ps.
+Cause: the NMOS switch conducts only while UP is above NS + Vt; at twice the current density NS sits
+lower, so the sink's window grows against the source's. Fix, from three scratch runs (trE, trH, trH2, tt):
+NMOS switches 16 x 2/0.15 (the former density, NS where it was) and the gate-load dummies kept at
+8 x 2/0.15, so UP carries 7.2 um2 against DN's 4.8 um2 and its slower edges trim the sink's window:
+no dummies -6.97 fC; 8 x 2/0.15 -1.56 fC (-11 ps), reset 478 / 480 ps, gain at +-10 ps 125 %.
+
+### Bench
+**"Timestep too small" at an FB edge (104.925 ns) in the first rewrite.** The preset PWL sources were moved
+to 0.1 and 3.1 us to shorten the preset transient; they run through the detector's transient too, so
+pump C's preset decoder and ladder switched during it, and ngspice stopped at the next edge (tt, ss 125 C,
+with 10 ps and 20 ps steps). Fix: the preset steps start at 0.4 us, after the 290 ns detector transient.
+Larger maximum steps in the detector transient (25, 40, 50 ps) ran 1.4 to 2x faster but moved q_0ps by
+several fC and made q(-10 ps) < q(0): kept at 10 ps. KLU: 10 % faster, the same figures (trK).
+
+**Presets: the low preset settled in 1.44 us at tt into 240 pF (was 1.29 us into 213 pF); about 1.9 us
+expected at ss.** Fix: ladder units 5.73 x 6 um (0.41 kOhm, 23 units 9.5 kOhm, 0.15 mA while a preset is
+on, was 0.10 mA) and the C1TOP switches 8 x 4/0.15 (were 4): the low preset settles within 1 mV in
+0.94 us at tt 27 C, 1.22 us at ss 125 C, 1.24 us at ss -40 C (scratch d_cp2, f); ratios 0.9137 / 0.9569 / 1
+at tt (21/23 and 22/23 are 0.9130 and 0.9565).
+
+**Bench run time.** The bench keeps one deck; pump C (presets) is merged into pump A (CP_EN, PRE0, PRE1 from
+sources, WELL held through 1 mOhm that a 1 TOhm alter frees for the presets), the taps' values come from DC
+operating points, the preset transient is 6.4 us (was 12), the detector transient 290 ns (its idle 45 ns
+cut to 10). Added: the sweeps at icp = 63 (12.5 mV steps), Icp at codes 1, 32, 63. Scratch CPU at tt 27 C
+142 s (d_cp2; 164 s in a second run on the loaded machine), ss 125 C and ss -40 C 195 s. Not reached:
+1.5 CPU-minutes. Tried: maximum step 20 ps in the detector transient stops at an FB edge ("timestep too
+small"); 25 to 50 ps move q_0ps by 2 to 4 fC; `option bypass=1` saves 20 % but moves q_0ps by 0.4 fC;
+KLU is no faster (153 s). What would reach it: the detector transient at one temperature a corner
+(about 1.3 CPU-minutes a point on average), or a second deck for it without pump A (about a third less).
+
+**Under `signoff sim` the DC sweeps fall back to gmin stepping at every point: about 1 CPU-minute a
+71-point sweep.** The first nine-point run through signoff (folders /work/scratch/pump2/so/tt) had spent
+7.9 CPU-minutes a point after 7 of its 18 sweeps. Cause: signoff runs ngspice with its own .spiceinit
+(`set ngbehavior=hsa`, numdgt 10, norefvalue); in that mode every DC point of the pump failed its
+direct Newton solution and went through dynamic gmin stepping (the previous bench, old pump and old
+deck, does the same: 56 gmin steppings in its first 75 s, scratch dcO); scratch runs without that init
+(the former log's and this note's first runs) needed it only at the first points of each sweep, which is
+where the former "2.6 to 3.6 CPU-minutes a point" came from. `option itl2=200`, `rshunt` 1e12 or 1e9,
+`gmin`, `abstol`, `reltol`, and B sources replaced by V sources did not change it; part B removed did
+not either (pump A alone). Fix in the bench: the well sweep is a transient per VRING and code, three states
+of 80 us each, held 10 us at the span's bottom and ramped 0.35 V in 70 us, read every 1 us (5 mV), with the
+filter on an ammeter so the pump's own current is i(VWA) + i(Vfl). Check against the DC sweep (scratch,
+tt 27 C, icp = 36, VRING 1.40 V): UP alone within 0.004 uA of DC at 1.20 / 1.375 / 1.47 / 1.55 V; a ramp of
+100 mV/us read DN alone 1.04 uA (0.7 %) low at the top (the replica loop's lag), 5 mV/us within 0.06 uA
+there; a 2 us hold read it 0.16 uA high at the bottom, hence 10 us. Scratch runs from here on use
+signoff's .spiceinit (SPICE_USERINIT_DIR).
+
+**The well sweep as a slow ramp does not hold at ss -40 C; back to DC, in 25 mV steps.** The ramped
+transient (above) matched DC at tt, but at ss -40 C the source alone settles with a time constant of about
+10 us after each state change (DN alone: the sink pulls its 130 uA from the dummy, whose follower then
+runs near its 148 uA tail, the dummy 0.17 to 0.2 V under WELL): after 10 us it read 153 uA against 130.6 uA
+at DC (WELL 1.20 V), at 5 mV/us 123.5 uA against 131.7 uA at 1.55 V, and at 0.5 mV/us with a 60 us hold
+still 131.2 / 130.0 against 130.6 / 131.7 uA, while both-on read 2.97 uA of net current at the bottom at
+tt (DC 0.65 uA). Not a DC error of the pump: the operating points (scratch opss, ss -40 C, hsa init)
+give 130.64 uA at 1.20 V and 131.73 uA at 1.55 V. Fix: DC sweeps again, at both codes, in 25 mV steps (15
+points a sweep, both ends of the span and its middle on the grid), about 4 CPU-minutes of DC a point
+under signoff's settings. Open: the hsa-mode fallback to gmin stepping costs every DC bench
+of the project the same (the former cp bench about 9 CPU-minutes of DC a point under signoff).
+
+
+## Control logic and d_cosim
+
+
+### Log
+- start: read the specification, architecture (2, 4, 5), design review, tool notes, the
+  logic's description and the second review's cases.
+- design choice: the search and the trim count PS (f/4) on both of its edges (two gated ripple
+  counters, one per edge, summed: the half-period resolution of an f/2 count without an f/2 clock in
+  the logic). The trim window is W = ceil(NW/N) REF cycles, so that N enters only through the window
+  (Delta count ~ |Kvco|/N, as an FB count) and icp = K1*N*W/Delta count, rounded by a 6-step SAR.
+- budget finding (no simulation yet, hand figures): Delta count >= 40 at kappa 0.48/V, 0.12 V between
+  the presets, needs N*W >= 1389 REF cycles, i.e. 3.5 us a count at N = 8 and 1.7 us at N = 16, so the
+  trim takes about 8.0 us at N = 8 against the plan's 3.5 us. The plan's figure holds only at 800 MHz
+  with an f/2 count.
+- first closed run (scratch smoke bench, model defaults, N = 16): locked at 13.79 us (release at
+  12.27 us); lock windows counted 63 and 65 now and then.
+  Failure: FB count off by one in lock. Cause: the FB counter's synchroniser ran on FB's falling
+  edge, which in lock falls at REF's falling edge, where the window moves. Fix: synchronise on the
+  counted edge, retime the gate by a third flop on the other edge (rtl/pll_count.sv); counts exact.
+- tool: Icarus 13's $isunknown on a concatenation ({pre, cp_en, icp}) reported unknown for known
+  values; testing each signal alone is right.
+- bench tb/run.py, first full run (all 19 tests, 26 s wall, 34 CPU-s): lock time from RST_N at
+  N = 8/10/12/14/16 = 18.77/15.87/15.35/14.47/13.77 us (model defaults, kappa 0.6); trim count
+  difference 52/53/53/52/52; Icp*Kvco/N within -2.0..+2.4 % of 2 pi fc / R.
+  Failure: at kappa = 0.48 the trim counted 39 (< 40) at N = 16 (cold16_k048). Cause: the window
+  gave an expected 40.1, and each count is quantised to one half PS period. Fix: TRIM_NW 1389 -> 1459
+  (expected 42 at kappa 0.48, so the measured one never falls under 40); cost 0.36 us at N = 8.
+  Failure: lock time at N = 8 is 18.8 us against the plan's 17 us (within the 20 us limit). Cause:
+  a count difference >= 40 at kappa 0.48 and presets 0.12 V apart takes 3.66 us a count at
+  400 MHz (PS at 100 MHz, both edges); the plan's 3.5 us for the whole trim holds only at 800 MHz
+  with an f/2 count. Not fixed in the logic: presets 0.15 V apart save 1.1 us at N = 8 (TRIM_NW
+  1167), a bias wait of 1.0 us (the logic's description) 0.5 us.
+  Failure: test nolock with a 1 fs lock window still locked (UP and DN rising in the same time step
+  in the model); changed to a 5 uA well leak (static error 1.2 ns): FAIL after three acquisitions
+  at 53.9 us, as designed.
+  Failure: a park waited for an FB lock window still open (up to 1.3 us); fix: a park closes the
+  window at once.
+- d_cosim: `make -C rtl cosim` builds build/cosim/pll_ctrl_cosim.so through `ngspice vlnggen`
+  (8.6 s). Failure: ngspice took `-Wno-fatal` and `--top-module` as its own options (log file
+  "-fatal"). Fix: pass file names only (the top is the one uninstantiated module; the sources are
+  lint-clean). vlnggen names the library after a .v file; with .sv only it is ".so", renamed.
+  Failure: in the demo deck the dac_bridge outputs sat at 0.9 V (out_undef) for a logic 1. Cause:
+  the analog nodes were the digital nodes' names in capitals, and SPICE names ignore case, so each
+  analog output was the digital node itself. Fix: analog nodes named with a suffix (_a).
+  Demo (scratch cosim_demo.sp, ideal stand-in oscillator 500 MHz + 10 MHz a band, +-40 MHz at the
+  presets, INWIN high): band 30 found (800 MHz), icp 31 (hand figure 31), release at 7.29 us, LOCK
+  at 7.91 us with the cosim's short waits; 2.2 s of ngspice.
+- d_cosim's own output delay defaults to 1 ns (its `delay` parameter, like the bridges'): the demo
+  deck and the loop lines set delay=10p (en_ldo then moves 46 ps after REF crosses VDD/2: 1 ps
+  adc_bridge, 10 ps d_cosim, 25 ps to the dac_bridge's half swing).
+- final run of the bench (python3 tb/run.py, 2026 run on this machine): failures = 0; 19 Icarus
+  tests, Verilator lint, the d_cosim build and deck; about 23 s wall, 45 CPU-s.
+  Lock time from RST_N (model defaults): N = 8: 18.77 us, 10: 15.87, 12: 15.35, 14: 14.47,
+  16: 13.77 us; kappa 0.48: 18.53 (N = 8) and 13.81 (N = 16); kappa 0.9: 18.73 and 13.77; slow set
+  (bands 0.8x, LDO 2 us, bias 1.4 us, 5 % pump mismatch, 100 nA leak) 18.83 us at N = 8.
+  Trim count difference 42 (kappa 0.48) to 79 (kappa 0.9); Icp*Kvco/N -2.0 to +2.6 % of 2 pi fc/R.
+  DR8: LOL 8 FB cycles after REF stopped, relock 10.42 us after it returned. DR19: LOL 7 cycles
+  after FB went 1 % off; no LOL over 10,000 cycles of +-0.3 ns wander. DR7: 10,000 windows with FB
+  swept +-1 ns, no LOL. No band reaching the target: FAIL at 7.6 us (search flag); dead ring: FAIL
+  at 12.0 us; a loop that never locks: FAIL after three acquisitions at 53.9 us.
+
+## Loop model and model bench
+
+
+Running log of the loop model (model/loop.py), the filter design (model/filter_design.py) and the
+command bench `model` (model/bench.py). Figures name the run that made them.
+
+### Log
+- model/loop.py: loop equations (type-2, third order; Tref/2 delay; C2 + Cwell; poles in the well's
+  path with a fraction each), crossover, phase margin, -3 dB bandwidth, phase-step response by exact
+  ZOH discretisation, step metrics (overshoot peak, time to peak, 10 %-settling) that read a per-cycle
+  record as a continuous one. tests/test_loop_model.py: 13 cases pass (65.38 deg at the optimum of
+  C2 = C1/20; bandwidth 1.478 fc at fz = fc/4.58; second-order step response against the closed form
+  within 0.005 of the step; sampled vs continuous metrics within 3 %).
+- model/filter_design.py: R from the pump's code range, fc/fz scanned for the worst phase margin over
+  R +-20 %, C +-11.5 %, gain 0.855..1.155; C1 in groups of 20 MIM units. With kappa 0.45/0.57/0.9,
+  Cwell 1 pF, a 100 MHz replica pole, bandwidth 2 MHz: R 3460 ohm, C1 152.3 pF (120 units),
+  fc/fz 3.99, worst PM 56.15 deg, bandwidth 1.68 to 2.37 MHz (scratch run, no simulation).
+- model/bench.py: measures at the corner: blocks deck (VRING, LDO settle, preset taps, Icp at codes
+  8/16/32/63, R, C1, C2, preset time constant), bias deck (replica from EN, vco-loaded), 1-tap table
+  runs (bands 0, 63, 31), the well-path deck (start-up, +-25 mV well step: Cwell from the charge, the
+  well's pole and its fraction, leakage; a band change: its step and time constant), then rounds of
+  the RTL's own search and trim in the SV model (Icarus), each round's picks measured at three taps
+  (up to 3 bands a run, band bits switched while the ring runs).
+- Test runs use a scratch stand-in of the first loop's 5-bit vco behind the new 6-bit port list
+  (B0 ignored), because spice/ring.spice and vco.spice in the work tree went to 6 bits while the
+  redesigned cells are still in progress.
+- Run tt 27 C (stand-in, scratch b1): VRING 1.4028 V, LDO settle 1.10 us, taps 1.2815/1.3422/1.4028 V,
+  preset tau 314 ns, Icp 16.80/33.56/67.01/131.56 uA at codes 8/16/32/63, R 3299.5 ohm, C1 202.4 pF,
+  C2 10.12 pF, Cwell 0.908 pF, ring settle 15.5 ns (1 %) / 25.3 ns (0.2 %), well leak 18 nA.
+  RTL trim: dcount 50..72, icp 31..45; PM 57.7..58.5 deg, bandwidth 2.28..2.46 MHz; model lock
+  13.2..18.9 us (not printed as the row: the bias does not come up, below). 96 s of ngspice CPU.
+
+### Failures
+- The replica bias does not come up from its EN (tt 27 C, first-loop replica_bias, scratch
+  b1/bias.sp and rb2.sp): with the vco as its load, VBN stays at 0.016 V and VBP slews down at about
+  40 mV/us from VRING for 3 us; alone, VBN swings between 0 and 0.85 V for 30 us. Every earlier
+  bench started it with EN high at the operating point, where the solver finds the biased state.
+  Cause: no start-up path and a slow VBP node (to be confirmed by the replica's designer). Fix: a
+  start-up circuit and a settle of VBN/VBP within the sequencer's 1.5 us, tested from EN. Until the
+  bias settles within the bias deck's 3 us the model bench prints no lock_time_us.
+- A current source into a node that nothing else touches (IREF with the regulator taken out) made
+  ngspice 45 crash with a segmentation fault while reading the deck, with an empty log. Fix: remove
+  the source with the block.
+- Band picks of the search are marginal where two neighbouring bands sit nearly as far from
+  N fref (count resolution 1.5 %, band step 3 to 4 %): a table interpolated from a few bands picks
+  one band off. Fix: the bench runs the RTL's search in the model on the measured table, measures
+  its picks at three taps and runs it again (three rounds); a last pick not measured itself stands
+  on the table between measured neighbours and is printed as pick_measured_nN = 0.
+
+### Runs on the redesigned ring (STAGE A cells, netlisted from the work tree into scratch netlist6)
+Scratch emulation of signoff's command bench (header, cells, environment as signoff writes them):
+/work/scratch/model/fake_signoff.py CORNER TEMP netlist6 RUNDIR python3 model/bench.py.
+- tt 27 C (r_tt_27): VRING 1.4028 V, LDO 1.10 us, Cwell 2.04 pF (AC; 2.10 pF from the step's
+  charge), leak -0.58 nA, ring settle 37/59 ns (1 %/0.2 %), well pole fraction -0.005 (none),
+  band change -0.25 % / 24 ns, bias (VBN arrival) 1.41 us; kappa 0.727/0.475/0.435 per volt at bands
+  0/31/63. RTL picks bands 8/20/32/46/63, icp 43/49/58/61/63 (saturated at N = 16, dcount 35);
+  PM 56.8 to 57.5 deg, bandwidth 2.29 to 2.45 MHz; model lock 13.4 to 18.4 us, lock_time_us 18.37.
+  128 s of ngspice CPU.
+- ss 125 C (r_ss_125): the top band runs 672 MHz at the middle tap: N = 14 has its lock point 100 mV
+  under the low tap and N = 16 no band (search_fail): no row figures. Well pole fraction 0.33 at
+  13.8 MHz (the swing loop lags), bias arrival 2.15 us (over the sequencer's 1.5 us). PM at
+  N = 8/10/12: 53.3/52.7/53.1 deg (the pole costs 1.7 deg; without it 55.0 at N = 8: the as-built
+  filter puts fc/fz at 7.4 at ss, R and C1 both high). 125 s.
+- ff -40 C (r_ff_-40b, with the tap-step correction): well pole fraction -0.60 at 6.0 MHz (a lead:
+  the swing loop raises the high-frequency gain 1.6x), PM 65.3 deg, bandwidth 1.97 to 2.26 MHz,
+  kappa 0.661/0.409/0.354; 200 s (the swing loop's 26 ns time constant lengthens every plateau).
+- Every model run counts 1 to 2 assertion failures: C2 = 10.1 pF is under 10 Cwell (DR4).
+
+### Failures (continued)
+- The well current of the running ring swings by about 330 uA p-p a cycle (tt, band 63), so its
+  mean over 8 cycles read from the transient scatters by +-1 uA and a 25 mV step's charge (50 fC)
+  by 10 to 20 %: the first well leakage read 801 nA. Fix: leakage and Cwell from op and a 1 MHz AC
+  analysis with the ring at its balanced point (the ring bench's method); the step's charge is
+  printed as cwell_step_pf only as a cross-check (2.10 against 2.04 pF at tt).
+- A vco left at its balanced point inside a transient (for the op/AC figures) started to oscillate
+  and the bias deck took 461 s instead of 2 s. Fix: the op/AC figures in a deck of their own with
+  no transient.
+- With the swing loop in the replica, VBP follows the ring's swing, which an unkicked ring does not
+  have (VBP 0.32 V against 0.55 V running at tt): the bias deck times only VBN's first arrival at
+  its running value (an upper bound: the swing loop's integrator winds up at its full rate with no
+  swing) and adds the kicked ring's start-up. A kicked start from EN would cost about 2 min a run.
+- After a well or tap step the redesigned ring's frequency settles with the swing loop (tau 7 ns at
+  tt, 12 ns at ss, 26 ns at ff -40 C): 5 cycles of settle read kappa up to 20 % off. Fix: the
+  plateau waits min(3 tau, max(1.5 tau, 40 ns)) and the rest is taken out with the measured fraction
+  and tau (plateau_freqs); at ff -40 C this moves kappa by 5 % against a 3-tau wait.
+
+## Loop model and model bench, second pass
+
+
+Running log of the second loop modeller. Runs are `signoff sim signoff/ringpll.toml model --corner C
+[--at temp=T] --out /work/scratch/model2/DIR` (named by DIR) on the cells of the work tree at the time
+(ring of S2, VSET 0.6 VSW; filter R 2.6 kOhm, C1 228 pF, C2 11.4 pF; pump about 4 uA a code).
+
+### Failures met
+
+#### M1. The ring stopped in the bench's decks: "bands [63] gave no steady frequency"
+- What failed: /work/scratch/lead/model_tt27 (tt 27 C): kvco_step_mhz_per_v = nan, well_pole_fraction
+  = nan, cwell_step_pf = 64.4, then the tuning decks gave no frequency in three tries.
+- Cause (its wellpath.txt): the ring started from the kick, ran 15 ns and stopped (CLK flat from 20 to
+  95 ns), then restarted when the 25 mV well step came. The bench set only VINT at the kick; the swing
+  loop's detector holds (SMAX, SMIN) started at their balanced-ring values, read a swing far above the
+  target, the loop cut the tails and the ring died. The empty windows made the nan figures; nothing
+  checked that the ring ran through a window.
+- Fix: the kick sets SMAX 0.5 V and SMIN 1.1 V with VINT 1.1 V (the ring bench's cold start, detectors
+  reading no swing) where the replica has those nodes; every window is checked for a stop (no period
+  over twice the median, none missing at its end), which fails the bench with its reason.
+
+#### M2. The swing loop rings for 130 ns after a cold start
+- Observed (scratch probe, tt 27 C, band 63, middle tap): from the kick the frequency swings 931 to
+  964 MHz with a period of about 60 to 70 ns, within 1 % at 68 ns and 0.2 % at 125 ns (953.3 MHz
+  settled); from a warm start (VINT, SMAX, SMIN of the settled ring) band 31 is within 0.1 % in 50 ns
+  and band 0 within 0.3 % in 60 ns (its VINT still drifting).
+- Fix: the well-path deck starts 130 ns before its first step (doubled, up to two times, if the top
+  band is not within 1 % 12 cycles before it); the tuning decks start from the top band's settled
+  swing-loop state and read each three-tap band at the middle tap before and after its low and high
+  taps: the drift between the two middle readings is taken out linearly in time (0.3 % at tt 27 C),
+  and more than 1 % fails the bench.
+
+#### M3. 40 steps a cycle read the ring 1 % slow
+- Observed (scratch, tt 27 C, tuning deck of bands 31 and 47): 40 trap steps a cycle in place of 50
+  read every plateau 1.0 % lower (751.6 against 759.2 MHz), the tap difference the same (0.2 %). 27 %
+  less CPU, but the band table would move against the ring bench's (50 steps). Kept 50.
+
+#### M4. Band change of one band: no figure
+- The 63 to 62 band change in the well-path deck is 0.3 to 0.8 % and its fitted time constant ran to
+  the grid's end (400 ns) in a 20 ns hold. Fix: the band change is read where the bands switch by 16
+  inside the tuning decks (31 to 47, 0 to 15), the larger step handed to the model.
+
+#### M5. The gain trim cannot meet both dcount >= 40 at kappa 0.32 and lock <= 20 us at N = 8
+- With N * W = TRIM_NW for every ratio, dcount >= 40 (expected 42) at kappa 0.32 and dV 0.121 V needs
+  TRIM_NW >= 2066 (2188 with the margin); the model's lock time at N = 8 is then 20.9 (21.5) us,
+  tt 27 C (SV model on the bench's r1 table and figures, K1 0.890). The windows are longest at N = 8,
+  where kappa is highest (0.66 per volt at tt against 0.43 at N = 16).
+- Taken: TRIM_NW 1664 (lock 19.45 us at N = 8, dcount 41 at N = 16 at tt 27 C; expected dcount
+  32 at kappa 0.32). Not closed: needs an RTL change not yet made (a trim window that does not
+  grow as 1/N, e.g. W = ceil(TRIM_NW / max(N, 12)), or a faster counted clock).
+
+#### M6. -40 C and ss 27 C: the swing loop still rings after the start; the step fits ran away
+- What failed: /work/scratch/model2/old/n9_tt (tt -40 C) and old/n9_ss (ss -40 C, ss 27 C): "the three
+  well steps give gains that disagree" (2136, 973, -246 MHz/V at tt -40 C).
+- Cause (their wellpath.txt): at -40 C the swing loop rings for more than 200 ns after a cold start
+  (tt -40 C, band 63: 1076 to 961 MHz at 45 to 70 ns, still +-1.3 % at 130 ns with a period of
+  about 55 ns), and each plateau's settled value was taken from a fit A + B exp(-t/tau) whose tau
+  ran to its grid's end, so A extrapolated far off.
+- Fix: each tap's frequency is its plateau's mean over the last 70 % (tt -40 C: 1005.6 / 974.3 /
+  956.3 MHz at the low, middle and high taps, kappa 0.42 per volt); the fit is kept for the slow part
+  only where it is one (tau between 2 periods and half the hold, A within 30 % of the step from the
+  mean), weighted over the steps kept; where none is kept the loop model has no pole in the well's
+  path and a note says so (ss -40 C). The gains must still agree in sign.
+
+#### M7. A band-switch fit with no settling handed the model a 18 % step lasting 550 ns
+- What failed: old/n9_ss ss 125 C: band_switch_b47 -17.9 % with tau 552 ns; the model applied it to
+  every band trial, read the rings 18 % fast during the search, and picked bands too low (N = 8: band
+  3, its lock point 110 mV under the middle tap): no loop figures at any ratio.
+- Fix: a band switch's figures are kept only where tau is under half its plateau; the larger kept
+  step goes to the model; none kept fails the bench.
+
+#### M8. ss -40 C: band 31 drifted 2 % from the warm start
+- What failed: /work/scratch/model2/f9_ss (ss_temp_-40): "band 31 drifted +2.05 % at the middle tap
+  over its plateaus (more than 1 %)": the swing loop settles slower at -40 C than the top band's
+  1 % settling from cold (the tuning decks' start) suggests.
+- Fix: a deck whose middle-tap drift exceeds 1 % runs once more with its first plateau twice as late
+  (f9_ss_m40: tune_b31_47_1); still more fails the bench.
+
+#### M9. A lock time from a lock point outside the measured taps
+- tt 125 C (f9_tt, tt_temp_125): band 0 reaches 400 MHz only at VRING + 0.06 V, 60 mV above the high
+  tap; the model locked there on the table's quadratic extrapolated (lock_time_n8 20.85 us) and the
+  row printed 20.846 us although N = 8 had no loop figures. Fix: lock_time_us is printed only where
+  every N has its lock point within the measured taps (+-30 mV), else a note (f9_tt_125).
+
+#### Not the bench's: the ring's range after S2 (drain switches W=1)
+- ff 27 C (old/n9_ff, ff_temp_27): band 0 runs 512.9 MHz at the middle preset, so no band reaches
+  400 MHz (N = 8): the search fails, no loop figures at N = 8, no rows at that point (range_low).
+- ss 125 C (old/n9_ss): band 63 runs 779.4 MHz at the middle preset (794.6 at the low tap); its tuning
+  curve, a quadratic through the three taps, peaks at 796 MHz: N = 16 does not lock in the model.
+
+### Log
+- r1 (tt 27 C, old trim constants TRIM_NW 1459, K1 1542, bench with M1 and M2 fixed): ran to its end;
+  bandwidth 3.44 to 3.57 MHz, PM 52.1 deg (the trim assumed Icp R = 6.6 mV a code, the pump gives
+  10.4: gain 1.7x), lock 17.5 us; 177.5 s CPU.
+- Trim constants: TRIM_K1_MILLI = pi * 1.18 MHz * 0.12 V / (50 MHz * 10 mV) * 1000 = 890. SV model on
+  r1's table: N = 8 lock 17.9 us (NW 1459), 20.9 us (2070), 21.5 us (2188).
+- r2 (tt 27 C, K1 890, TRIM_NW 1600): bandwidth 1.910 to 2.131 MHz, PM 57.6 deg, lock 19.17 us
+  (N = 8), dcount 63/54/47/41/39 at N = 8..16, icp 23..37; kappa 0.687/0.423/0.476 per volt at bands
+  0/31/63; 159.4 s CPU.
+- SV model on r2's figures: TRIM_NW 1664: lock 19.45 us at N = 8, dcount 41 at N = 16; 1700: 19.63 us,
+  42.
+- tb/run.py with K1 890, TRIM_NW 1600 and the model's new defaults (R 2600, C1 228, 3.85 uA a code):
+  failures = 12: dr7_gain x 10 (the bench's FC 1.35 MHz and RF 3.3 kOhm), cosim_icp_final 18 (want 31),
+  nolock (5 uA of leak now gives 1.04 ns of static error, the loop passes the window for 32 cycles,
+  locks briefly and the retries restart: never FAIL). With FC 1.18e6, RF 2600, icp_final 18 and
+  +well_leak_na=7000 in a scratch copy of tb/: failures = 0.
+- r3 (tt 27 C, K1 890, TRIM_NW 1664, the bench as left: band change read in the tuning decks, start
+  130 ns): bandwidth 1.870 to 2.046 MHz, PM 58.30 deg (58.3 to 58.7 over N), lock 18.91 us (N = 8),
+  dcount 66/57/50/45/44, icp 22/26/30/33/34; well pole fraction 0.43 at 39 MHz; 161.9 s CPU (the
+  machine at load 10; the same decks simulate 8 % fewer points than r2's).
+  Between r2 and r3 kappa at band 31 read 0.423 and 0.451 per volt (the swing loop's ringing and the
+  drift correction): the trim takes the table's kappa on both sides (its count and the lock point),
+  so the bandwidth moves less than that (2.131 and 2.046 MHz at N = 16).
+- Fault filter_shunt_c1_half (scratch copy /work/scratch/model2/fault/proj, patch applied, make
+  netlists there, `python3 model/check_pm.py --run build/check_pm`): C2 113.9 pF, PM 24.7 to 25.5 deg,
+  bandwidth 1.10 to 1.18 MHz; check_pm exits 1 ("phase margin 24.655 deg at tt 27 C, under 55 deg").
+  Clean (r3): exits 0 (58.303 deg).
+- tb/run.py (scratch copy with the three expectation changes, K1 890, TRIM_NW 1664, Icarus tests):
+  failures = 0; lock 18.89 us (N = 8) .. 14.61 (N = 16), cold8_slow 19.77 us, cold8_k048 19.63 us;
+  dcount 47 at kappa 0.48 (N = 16).
+
+#### M10. No pole found, no wait after a tap step
+- What failed: old/f9_ss_m40 (ss -40 C, with the retry of M8): band 31 still drifted +2.0 % after the
+  first plateau was moved twice (to 460 ns: settled at 616.9 MHz from 130 ns on). The drift came
+  after the tap steps: the well-path deck kept no fit at ss -40 C (pole_fits 0), so the wait after a
+  tap step was min(3 tau, ...) with tau = 0: five cycles. The high tap read 586 MHz rising to 614.
+- Fix: with no slow part found the wait after a tap step is T_TAP_MAX (40 ns) (f9_ss_m40b).
+
+### Nine points (f9_*: K1 890, TRIM_NW 1664, the bench as left; one simulation at a time a corner)
+See the table below; runs /work/scratch/model2/f9_tt (tt -40, 27), f9_tt_125 (tt 125, after M9),
+f9_ss (ss 27, 125), f9_ss_m40b (ss -40, after M10), f9_ff (ff -40, 27, 125).
+
+| point | run (under /work/scratch/model2) | bandwidth_min_mhz | bandwidth_max_mhz | phase_margin_min_deg | lock_time_us | CPU s | why a row has no figure; per-N figures |
+|---|---|---|---|---|---|---|---|
+| tt -40 | f9_tt/spec/model/tt_temp_-40 | 1.7644 | 1.9888 | 62.302 | 18.906 | 193.9 | dcount 33 at N = 14, 35 at N = 16 |
+| tt 27 | f9_tt/spec/model/tt_temp_27 | 1.8711 | 2.0238 | 58.572 | 18.846 | 128.0 | |
+| tt 125 | f9_tt_125/spec/model/tt_temp_125.0 | - | - | - | - | 162.1 | N = 8: band 0 (428 MHz) reaches 400 MHz only 60 mV above the high tap; N = 10..16: PM 54.2/54.1/54.1/52.4, BW 2.20..2.56; well pole 0.80 at 11.7 MHz |
+| ss -40 | f9_ss_m40b/spec/model/ss_temp_-40.0 | 1.2011 | 2.1440 | 58.025 | - | 150.3 | the bias deck's VBN never came up in 3 us from EN (ends at -0.002 V); no pole kept; kappa 0.72/0.25/0.40 at bands 0/31/63, dcount 25 at N = 12 |
+| ss 27 | f9_ss/spec/model/ss_temp_27 | 1.8161 | 2.0225 | 59.467 | 18.986 | 115.4 | |
+| ss 125 | f9_ss/spec/model/ss_temp_125 | - | - | - | - | 133.4 | N = 16: band 62 (776.2 MHz) never reaches 800 MHz, band 63 779.4 MHz; N = 8..14: PM 56.2/56.5/56.5/55.4, BW 1.99..2.18, lock 19.99 us at N = 8 |
+| ff -40 | f9_ff/spec/model/ff_temp_-40 | - | - | - | - | 174.5 | N = 8: the bands run 435 to 1184 MHz; N = 10..16: PM 58.1, BW 1.90..1.95 |
+| ff 27 | f9_ff/spec/model/ff_temp_27 | - | - | - | - | 176.5 | N = 8: 513 to 1183 MHz; N = 10..16: PM 55.75..55.82, BW 2.00..2.09 |
+| ff 125 | f9_ff/spec/model/ff_temp_125 | - | - | - | - | 196.1 | N = 8, 10: 556 to 1083 MHz; N = 12..16: PM 53.4..53.6, BW 1.93..2.05; well pole 0.78 at 9.8 MHz |
+
+(f9_tt/spec/model/tt_temp_125 and f9_ss/spec/model/ss_temp_-40 are superseded by f9_tt_125 and
+f9_ss_m40b: M9 and M8/M10.)
+- Fault check with the final bench (fault copy, `check_pm.py --run build/check_pm`): 24.929 deg, exit 1;
+  clean f9_tt (tt 27 C): 58.572 deg, exit 0.
+- tb/run.py, final constants: in the work tree failures = 11 (Icarus tests; dr7_gain x 10, nolock);
+  in the scratch copy with FC 1.18e6, RF 2600, icp_final 18, +well_leak_na=7000: failures = 0 with
+  lint and the d_cosim demo (icp 18, LOCK).
+
+## Spur and duty benches
+
+
+### Failure notes (what failed, its cause, its fix)
+
+**Pump deck crashed ngspice (segmentation fault, empty log).** The first spur deck for detector,
+pump and filter kept the loop bench's supply lines, IREF included: a 10 uA current source into a
+node that nothing else touches in that deck. With the detector's `.nodeset` lines, ngspice 45 died
+in the operating point with no message. Cause: a current source into a floating node (singular
+matrix). Fix: that deck has only VDD, VREF and the ideal VRING.
+
+**Charge per cycle wrong with a coarser time step.** To save time, the balance run (WELL held, FB
+at offsets) was tried with a 50 ps and a 200 ps step limit, with trtol = 1 and 2, and with dense
+breakpoints around the edges: the charge per cycle moved by 0.1 to 1 fC against a 10 ps run (the
+10 ps and 5 ps runs agree within 0.04 fC, tt 27 C). Cause: the pump's and detector's internal
+edges are not all at breakpoints, and the step control misses them. Fix: 10 ps steps; the cost is
+cut instead by starting the first REF edge at 10 ns (not 45 ns: the second cycle is within 0.006 fC
+of settled) and one cycle an offset after a warm-up cycle.
+
+**Buffer's first duty readings 24 % and creeping for 60 ns.** The ring's start-up kick (`.ic` on
+A1/A1N) also moves OUTP and OUTN in the initial operating point, and the buffer's AC coupling
+(72 fF, 400 kOhm) then starts 0.7 V away from its settled charge; the duty read 24 % at 2 ns, 46 % at
+30 ns, 49.3 % only after 60 ns (tt, no mismatch, band 14). Fix: the duty run also holds OUTP and OUTN
+at the oscillating ring's mean level (from the band's trial) in its initial operating point, so the
+coupling starts charged as when settled. Checked on sample 1 at tt: 47.47 % after 40 ns against
+47.49 % after 185 ns of a run without it.
+
+**`.if` cannot choose between two instance lines (ngspice 45).** A plain deck with `.param
+nbits=5` and `.if (nbits == 6)` around a six-bit and a five-bit vco instance failed with "Too many
+parameters for subcircuit vco": the instances are checked against the subcircuit before `.if` is
+read (shown on a two-line test deck). Fix: the buffer bench is a command bench
+(`benches/buffer.py`) that writes its deck from NBITS, so the six-bit switch stays one line.
+
+**signoff sim of `buffer` broke mid-run when spice/vco.spice went to six bits.** 23 of 30 samples
+failed with "Too few parameters for subcircuit vco" (run of 23:08, tt): the ring's redesign changed
+spice/vco.spice while the run was going. Not a fault of the bench; the five-bit results below come
+from a copy of the committed tree (HEAD 4b1d2c0 with its five-bit ring) under /work/scratch.
+
+### Six-bit ring (STAGE A READY), benches switched: NBITS = 6 in both (one line each)
+
+**Other blocks changed under the benches (2026-12-21, 23:31 to about 23:50).** pfd got an EN pin (CP_EN
+in pll_analog), REF and FB now pass through `inbuf`, a `lock_window` reads UP/DN, the pump became
+Icp R = VREF/120 a code (loop.py: ICPR_CODE), and the filter R = 2.6 kOhm, C1 = 228 pF, C2 = 11.4 pF
+(tt). The spur bench now instantiates the detector side as pll_analog does (inbuf on REF and FB,
+pfd with EN, lock_window), reads FC, ICPR_CODE and PRESET_MID_DROP from benches/loop.py (plain
+arithmetic allowed), and reads R, C1, C2 from the filter's netlist at the corner (AC of a spare copy).
+
+**Detector-and-pump run stopped with "Timestep too small" at its very last time point** (tt 27 C,
+balance_near run, time = 70 ns = tstop, on a pump body node). Cause: the stop time sat on the
+reference-edge grid. Fix: each such run ends 2.5 ns before the next REF edge, after the last window.
+
+
+## Loop bench and release
+
+
+**The release left the detector latched.** With the divider held (FB high) while CP_EN is low, the
+detector's REF flip-flop sets on the first reference edge and stays set (no FB edge resets it), so
+at the release the pump would see UP for a whole reference period (about 1.5 pC into the filter, a
+phase kick of several ns). Cause: the detector had no clear input. Fix: the pfd's first reset
+inverter is a NAND with EN (CP_EN): EN low holds RB low and both flip-flops cleared; div_count's EN
+low pulls its terminal-count decode high so it loads on every edge and FB stays high; the first FB
+edge after CP_EN rises comes K edges of the /2 later (the divider starts on the reference edge that
+the logic releases on, DR16).
+
+**The first full loop run with the six-bit ring was cut by the bench's own time limit.** The run of
+23:33 (tt, band 61, 8 us cycle limit) was stopped after 58 minutes with no figure. Cause: the six-bit
+ring with its swing loop costs about 0.86 CPU-seconds a simulated ns on the loaded machine (30 ns
+trial: 1526 accepted time points, 4.6 Newton iterations a point, 2.4 ms a matrix load), 2.5 times
+the first ring. Fix: the run stops on LOCK (the logic through d_cosim) plus 42 cycles, the step runs
+60 cycles, the cycle limit is 200 cycles, reltol 2e-3 (a sixth fewer iterations); the bench's
+time-out is 90 minutes.
+
+**The loop released 6 % off its target and slipped cycles for a microsecond.** Diagnostic run
+(scratch diag, tt, 1.6 us): the band trial had read band 61 at 801 MHz at the middle preset, but at
+the release the ring ran 751 MHz there; the pump drove WELL to VRING - 0.27 V (below the span) and
+the phase slipped for over 1 us. Cause: the trial measured ten periods from the 8th edge of a 45 ns
+run, before the swing loop's integrator and the regulator (tau about 150 ns with the running ring's
+load) had settled: the frequency fell 792 to 782.5 MHz over 600 ns (band 61, tt). Fix: trials of
+170 ns from the swing loop's running levels (.ic of VINT and its detectors), twenty periods from the
+100th edge.
+
+**At ss no band reaches 800 MHz.** The ring's top band runs 664 to 710 MHz at the middle preset and
+698 to 762 MHz at the bottom of the well span at ss (ring bench nine-point table). A loop run there
+would end at the cycle limit after about an hour. Fix in the bench: when the top band is short of
+800 MHz at the middle preset, it is measured at the span's bottom, and the bench stops with that
+figure if 800 MHz is out of reach (the row lock stays pending with it). The ring itself is open.
+

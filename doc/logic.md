@@ -1,9 +1,22 @@
-# The control logic: its description (to be built)
+# The control logic: its description
 
-The SystemVerilog logic is not built yet; it is on the pending list (`signoff/pending`, keys
-`logic_*`). This page is its description as the project will build it: the plan's start-up and
-modes (architecture, section 5) with the rules that the design review and the second review of the
-plan added. Each rule names the case that it answers and the test that must show it.
+The SystemVerilog logic is built: `rtl/pll_ctrl.sv` (sequencer, band search, gain trim, lock and
+loss of lock, registers), `rtl/pll_count.sv` (the PS and FB counters in their own clock domains,
+the REF watchdog) and `rtl/pll_ctrl_cosim.sv` (the one-vector wrapper that the transistor loop runs
+through d_cosim). Its bench is `tb/` (`python3 tb/run.py`, the sign-off's bench `logic`, row
+`logic_bench`), around the real-number model `model/pll_analog_model.sv`. This page is its
+description: the plan's start-up and modes (architecture, section 5) with the rules that the design
+review and the second review of the plan added. Each rule names the case that it answers and the
+test that shows it. Where the built logic differs from the first description, the text below says
+so. Its flow (OpenROAD) is not built yet.
+
+As built, the band search and the gain trim count PS (the output divided by 4 in transistors) on
+both of its edges, not FB; the trim's window is W = ceil(TRIM_NW / N) reference cycles, so that
+icp = K1 N W / (count difference) keeps Icp |Kvco| / N constant (DR7). With the six-bit ring's
+|Kvco|/f of 0.32 to 0.52 per volt, a count difference of 40 at every corner would need
+TRIM_NW >= 2066 and a lock time of 20.9 us or more at N = 8; TRIM_NW is 1664 (count difference
+41 at tt, 32 expected at 0.32 per volt) and the conflict is open (doc/failures.md, "Loop model and
+model bench, second pass").
 
 ## Clocks and domains
 
@@ -34,12 +47,13 @@ plan added. Each rule names the case that it answers and the test that must show
 
 ## Lock and loss of lock
 
-- **Lock window (second review, case 2).** The lock window is ±0.5 ns of edge error. `pll_analog`
-  detects it from the detector's UP and DN pulses: a pulse still high 0.5 ns after it began means
-  the edge error is outside the window. It returns that as a named signal, `INWIN` (REF domain, one
-  bit a reference cycle), beside FB. LOCK rises after 32 consecutive reference cycles with `INWIN`
-  high. The real-number model carries the same detector (same width), so `lock_time` is judged on
-  the detector that the transistors have, not on a count.
+- **Lock window (second review, case 2).** The lock window is ±0.5 ns of edge error. The
+  transistor leaf `lock_window` in `pll_analog` times only the part of a reference cycle in which UP
+  and DN differ (UP and not DN, DN and not UP) against an RC of kit parts, so the reset pulse that
+  both carry in lock never counts (DR25); it returns `INWIN` (REF domain, one bit a reference cycle,
+  held for the logic's read at REF rising). LOCK rises after 32 consecutive reference cycles with
+  `INWIN` high. The real-number model carries the same detector (same width), so `lock_time` is
+  judged on the detector that the transistors have, not on a count.
 - **Loss of lock (second review, case 1).** LOL rises on either of:
   1. two consecutive FB-count windows whose count differs from W by two or more (large errors;
      DR7: a W-cycle window counts W FB edges in lock); or
@@ -56,14 +70,24 @@ plan added. Each rule names the case that it answers and the test that must show
 outside 8 to 16 is refused: the register keeps its value and the status bit says so. A new ratio,
 band or pump override written while running restarts the sequence.
 
-## Tests this description owes (pending until the logic exists)
+## Its tests (logic bench, `python3 tb/run.py`)
 
-- Logic bench: FB locked for 10,000 windows with its phase swept ±1 ns around REF: no LOL (DR7).
-- Logic bench and model: a locked loop whose ring drifts 1% low with WELL at the end of its span:
-  LOL within 8 reference cycles of the first slip, LOCK low, a new search (second review, case 1).
-- Model: `lock_time` read from the `INWIN` detector; a run with the ring still 0.5% off after release
-  must not raise LOCK before the edge error is inside ±0.5 ns (second review, case 2).
-- Flow: the FB domain constrained at the highest trial frequency; gate simulation at that rate with
-  routed delays (second review, case 3).
-- REF stopped for 1 µs in the logic bench and the model: LOL within 8 FB cycles, relock within 20 µs
-  of REF's return (DR8).
+Each test below is in `tb/tb_pll.sv`; the figures are from the logic bench's run in the sign-off
+named in the README's results.
+
+- `dr7`: FB held locked for 10,000 windows with its phase swept ±1 ns around REF: no LOL; Icp·Kvco/N
+  at N = 8 and 16 within 5 % of its target (DR7).
+- `dr19_slip`: FB 1 % off: LOL within 200 cycles (second review, case 1; DR19); `dr19_wander`:
+  ±0.3 ns of edge wander over 10,000 locked cycles: no LOL.
+- `lock_consec`: INWIN high 31 of every 32 cycles for 1,000 cycles: LOCK stays low; then INWIN high
+  for good: LOCK after 32 consecutive cycles plus its synchroniser (second review, case 2; DR18). The
+  fault `lock_count_not_cleared` (a lock counter that is not cleared by a cycle outside the window)
+  must fail it.
+- `dr8`: REF stopped for 1 µs: LOL within 8 FB cycles, relock within 20 µs of REF's return.
+- `cold8` to `cold16` and their variants: cold start at every ratio, band search and gain trim
+  included, on the real-number model; `nocal_slow`, `nocal_dead`: no band reaches the target, or the
+  ring is dead: flagged FAIL, never a hang; `nolock`: a loop that never locks ends in FAIL after
+  three acquisitions; `regs`: refused odd and out-of-range ratios, restart on a write while running;
+  `reset`: no unknown output after reset (Icarus).
+- Not yet: the flow's FB-domain constraint and the gate simulation at that rate (second review,
+  case 3; the flow is a later issue's).
