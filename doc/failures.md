@@ -530,6 +530,30 @@ and `signoff sim signoff/ringpll.toml ring --corner C --out DIR` runs, named by 
   falls with temperature differently, so K = 10 centres -40 C and over-corrects 125 C by as much as
   K = 5 under-corrects -40 C. Not installed (K = 5 kept).
 
+#### The swing row after five attempts: analysis (architecture, section 3, "The swing")
+The row stays pending with its best figure (20.8 % at ff 27 C; 20.8 to 41.1 % over the nine points
+in the ring bench runs of the final cells). Three parts of the error are each near or above the
+10 % limit on their own, and no change tried moves one without another:
+- The detector's conduction-angle shortfall. A follower that conducts only near the crest reads
+  low by about n Ut ln(sqrt(2 pi A / (n Ut))) a side (DR29), which depends on the swing A, the
+  waveform's shape (it changes from band to band as the off segments load the nodes) and the
+  temperature. The replica followers at K times the current cancel n Ut ln K, one PTAT term: K = 5
+  leaves -40 C reading low, K = 10 over-corrects 125 C (attempts 3 to 5). The detectors' error reads
+  13 to 21 % of VSET in the ring bench.
+- The actuator's range at the fast hot corner. At ff 125 C the low bands need more tail current than
+  the mirror's largest ratio (3 times the replica's unit) gives before the tail leaves saturation
+  (the tail's margin at the swing peaks is -0.015 to -0.097 V over the nine points): the swing
+  stays under VSET there whatever the detector reads.
+- The comparators' offsets (attempt 2: 10 to 40 mV from the mirrors' Vds mismatch, against a VSET
+  of 0.36 to 0.61 V) and the swing loop's ringing after each band or well change (it settles in
+  60 to 250 ns, longer than a bench can afford for every point).
+Lowering VSET from 0.7 to 0.6 VSW gave the tail more headroom, but the row stayed above 20 % at
+every point in the two nine-point runs of the 0.6 VSW cells (the tables above), since the
+detector's share does not shrink with it. Not tried, for want of time: a detector whose shortfall
+cancels in a differential measure (a replica detector driven by a matched waveform at the ring's
+frequency rather than by a DC level), and more headroom for the tail (a ring rail above 1.40 V is
+not open: the specification fixes it).
+
 ### Speed at the slow corner (range_high at ss, the lock band below band 60)
 
 #### S1. ss -40 C against ff 125 C: every knob tried moved both ends together
