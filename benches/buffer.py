@@ -11,24 +11,14 @@ loop, which rings: with the replica bias of 2026-12-21 23:59 (tt, sample 10, ban
 output common mode swings +-25 mV with a period of about 50 ns and settles by about 200 ns, and the
 duty follows it (46.9 % at 80 ns, 49.0 % at 100 ns, 48.3 % from 200 to 300 ns), while the frequency
 moves only +-0.2 %. The buffer's AC coupling (72 fF, 400 kOhm) settles within that. So the duty is
-read after T_SETTLE = 200 ns, and frequencies for the band choice after T_SETTLE_F = 80 ns.
+read after T_SETTLE = 200 ns.
 
   1. op: the self-bias points of the buffer's two AC-coupled first stages; they differ by the
      sample's mismatch (buf_bias_offset_mv), which shows that the samples differ.
-  2. the top band, run to T_SETTLE and 12 periods more (run `top`): its settled frequency, and its
-     early frequency between the ring's 3rd and 6th rising crossings, whose ratio to the settled
-     one (rho, trial_ratio: 1.01 to 1.09 at tt) is the swing loop's start-up error for the short
-     trials below. If the top band is
-     under 800 MHz, it is the band nearest 800 MHz and its duty is read in the same run.
-  3. otherwise, unless the top band is within 1 % over 800 MHz (then the band under it is the
-     first guess): the sequencer's binary search under it on short trials (run `search`, 10 ns at
-     25 ps, the early frequency over rho; a band too slow for 6 crossings counts as under
-     800 MHz) for a first guess only, since the swing loop's start-up error depends on the band
-     (at ff the trials alone chose bands at 690 to 735 MHz); then long runs of single bands (runs
-     `bandB_f`, read after T_SETTLE_F): the band where the line through the two
-     bands run last (ln f against the band) crosses 800 MHz, kept inside the bracket, until a band
-     under and the band over 800 MHz are both settled or MAX_LONG runs are spent; the band whose
-     settled frequency is nearest 800 MHz, and its duty from a run to T_SETTLE (`bandB_duty`).
+  2. one run of the band that runs nearest 800 MHz at this corner (BAND_800, typed in from the ring
+     bench's nine-point run), to T_SETTLE and 12 periods more: the frequency it ran at and the duty.
+     Earlier versions searched the band in every sample on settled runs; that cost 150 to 185 CPU-s
+     a sample, 250 CPU-minutes for the row's 90.
   The duty: the summed high times of CLK at VDD/2 over 10 whole periods after T_SETTLE, over their
   length, at 50 trap steps a cycle. The duty over the first and the last 5 periods and the mean
   voltage across the P side's feedback resistor (zero when settled) show what is still settling.
@@ -50,12 +40,7 @@ NBITS = 6              # band bits B0..B(NBITS-1) of spice/vco.spice: the one li
 F_TARGET = 800e6
 T_SETTLE = 200e-9      # duty runs: time before the measured periods (swing loop, the ring's
                        # common mode and the AC coupling settled: see the module's notes)
-T_SETTLE_F = 80e-9     # frequency-only runs of the band refinement (frequency within 0.2 %)
 T_STEP = 25e-12        # 50 trap steps a cycle at 800 MHz
-F_SLOWEST = 0.7 * F_TARGET   # run length: 12.5 periods after T_SETTLE of a band this slow
-TRIAL = 10e-9          # short trial of the band search: the 3rd to the 6th rising crossing
-MAX_LONG = 3           # frequency runs of the refinement after the top band's (each about 18 CPU-s)
-NEAR_TOP = 1.01        # a top band under 1.01 x 800 MHz: the refinement starts at the band under it
 
 
 def env(name):
@@ -154,103 +139,16 @@ end
 """
 
 
-def top_control():
+def duty_control(f_guess):
     return f""".control
 set num_threads=1
 option method=trap
 op
 let offm = (v(xvco.xbuf.ap) - v(xvco.xbuf.an))*1000
 echo "buf_bias_offset_mv = $&offm"
-{long_run(F_SLOWEST)}.endc
+{long_run(f_guess)}.endc
 .end
 """
-
-
-def search_control(rho):
-    """The sequencer's binary search over 0..TOP (TOP is known to be at or over 800 MHz) on short
-    trials, each trial's early frequency divided by rho: a first guess for refine()."""
-    return f""".control
-set num_threads=1
-option method=trap
-* Persistent figures live in shell variables: each analysis makes a new plot.
-set lo = 0
-set hi = {TOP}
-let nmid = floor({TOP}/2)
-set btry = "$&nmid"
-set more = 1
-while $more = 1
-  alterparam bb = $btry
-  reset
-  tran {T_STEP:.4g} {TRIAL:.4g} 0 {T_STEP:.4g}
-  let tper = -1
-  meas tran tper trig v(dif) val=0 rise=3 targ v(dif) val=0 rise=6
-  let ftry = 0
-  if tper > 0
-    let ftry = 3/tper/{rho:.6g}
-  end
-  set ftry = "$&ftry"
-  echo "trial band $btry: $ftry Hz (early frequency over rho)"
-  if $ftry >= {F_TARGET:.6g}
-    set hi = $btry
-  else
-    let nlo = $btry + 1
-    set lo = "$&nlo"
-  end
-  if $lo < $hi
-    let nmid = floor(($lo + $hi)/2)
-    set btry = "$&nmid"
-  else
-    set more = 0
-  end
-  destroy all
-end
-echo "guess = $hi"
-.endc
-.end
-"""
-
-
-def long_control(t_settle):
-    return f""".control
-set num_threads=1
-option method=trap
-{long_run(F_TARGET, t_settle)}.endc
-.end
-"""
-
-
-def refine(guess, settled_f):
-    """The band nearest F_TARGET on settled frequencies, from a guess; TOP is known to be at or
-    over F_TARGET. Each step runs the band where the line through the two bands run last (ln f
-    against the band) crosses F_TARGET, kept inside the bracket, until a band under and the band
-    above it are both settled, or MAX_LONG long runs are spent; then the nearest settled band."""
-    import math
-    b_hi, b_lo = TOP, None
-    b = min(max(guess, 0), TOP)
-    for _ in range(MAX_LONG):
-        f = settled_f(b)
-        if f >= F_TARGET:
-            b_hi = min(b_hi, b)
-        else:
-            b_lo = b if b_lo is None else max(b_lo, b)
-        if b_hi == 0 or (b_lo is not None and b_hi - b_lo <= 1):
-            break
-        lower = 0 if b_lo is None else b_lo + 1
-        upper = b_hi - 1
-        order = settled_f.known()
-        pa, pb = order[-1], (order[-2] if len(order) > 1 else TOP)
-        fa, fb = settled_f(pa), settled_f(pb)
-        if pa != pb and fa > 0 and fb > 0 and fa != fb:
-            nxt = round(pa + (math.log(F_TARGET) - math.log(fa)) * (pb - pa) / (math.log(fb) - math.log(fa)))
-        else:
-            nxt = (lower + upper) // 2
-        nxt = min(max(nxt, lower), upper)
-        if nxt in settled_f.known():
-            nxt = (lower + upper) // 2
-            if nxt in settled_f.known():
-                break
-        b = nxt
-    return min(settled_f.known(), key=lambda k: abs(settled_f(k) - F_TARGET))
 
 
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|"
@@ -281,47 +179,26 @@ def run(name, text):
     return figures, log
 
 
+# The band that runs nearest 800 MHz at the middle of the well span at each corner of the row
+# (tt 27 C, ss 125 C, ff -40 C), typed in from the ring bench's nine-point run of the final cells
+# (doc/failures.md, ring, "Nine-point table, final set": band_800). Each sample runs that band once
+# and prints the frequency it ran at (f_clk_mhz): the row's 800 MHz within a band step, mismatch
+# moving it by about 1 %. A search a sample cost 150 to 185 CPU-s against 30 to 50 for one run,
+# and the duty does not move with one band step (the 30 tt samples of this bench's run of
+# 2026-12-22 with a search in each: bands 32 to 46, duty 47.83 to 50.35 %).
+BAND_800 = {"tt": 36, "ss": 63, "ff": 24}
+
+
 def main():
-    top, log = run("top", circuit("top band") + top_control())
-    missing = [k for k in ("buf_bias_offset_mv", "f_early_hz", "f_settled_hz", "duty_pct")
-               if k not in top]
-    if missing:
-        sys.exit(f"buffer: top band not measured: {missing} (see {log})")
-    rho = top["f_early_hz"] / top["f_settled_hz"]
-    print(f"buf_bias_offset_mv = {top['buf_bias_offset_mv']:.4f}")
-    print(f"f_top_mhz = {top['f_settled_hz'] / 1e6:.3f}")
-    print(f"trial_ratio = {rho:.4f}")
-    n_trials, runs = 0, {TOP: (top, log)}
-    if top["f_settled_hz"] < F_TARGET:
-        band = TOP
-    else:
-        if top["f_settled_hz"] < NEAR_TOP * F_TARGET:
-            guess = TOP - 1
-        else:
-            trials, tlog = run("search", circuit("band search") + search_control(rho))
-            if "guess" not in trials:
-                sys.exit(f"buffer: the band search gave no guess (see {tlog})")
-            n_trials = len(re.findall(r"^trial band", open(tlog).read(), re.M))
-            guess = int(trials["guess"])
-
-        class Settled:
-            def __call__(self, b):
-                if b not in runs:
-                    text = circuit(f"band {b}").replace(f".param bb={TOP}", f".param bb={b}")
-                    runs[b] = run(f"band{b}_f", text + long_control(T_SETTLE_F))
-                    if "f_settled_hz" not in runs[b][0]:
-                        sys.exit(f"buffer: band {b} gave no settled frequency (see {runs[b][1]})")
-                return runs[b][0]["f_settled_hz"]
-
-            def known(self):
-                return list(runs)
-
-        band = refine(guess, Settled())
-    fin, log = runs[band]
-    if band != TOP:
-        # the duty of the chosen band after the full settling time
-        text = circuit(f"band {band}").replace(f".param bb={TOP}", f".param bb={band}")
-        fin, log = run(f"band{band}_duty", text + long_control(T_SETTLE))
+    if CORNER not in BAND_800:
+        sys.exit(f"buffer: no band for corner {CORNER}")
+    band = BAND_800[CORNER]
+    text = circuit(f"band {band}").replace(f".param bb={TOP}", f".param bb={band}")
+    fin, log = run(f"band{band}_duty", text + duty_control(0.95 * F_TARGET))
+    if "buf_bias_offset_mv" not in fin:
+        sys.exit(f"buffer: the buffer's bias offset was not measured (see {log})")
+    print(f"buf_bias_offset_mv = {fin['buf_bias_offset_mv']:.4f}")
+    n_trials, runs = 0, {band: (fin, log)}
     fin = dict(fin, band=band)
     need = ["band", "duty_pct", "duty_first5_pct", "duty_last5_pct", "f_settled_hz", "buf_bias_error_mv"]
     missing = [k for k in need if k not in fin]
@@ -329,7 +206,7 @@ def main():
         sys.exit(f"buffer: not measured: {missing} (see {log})")
     print(f"band = {int(fin['band'])}")
     print(f"band_trials = {n_trials}")
-    print(f"band_long_runs = {len(runs) + (band != TOP)}")
+    print(f"band_long_runs = {len(runs)}")
     print(f"f_clk_mhz = {fin['f_settled_hz'] / 1e6:.3f}")
     print(f"duty_pct = {fin['duty_pct']:.4f}")
     print(f"duty_first5_pct = {fin['duty_first5_pct']:.4f}")
