@@ -182,10 +182,12 @@ def run(name, text):
 # The band that runs nearest 800 MHz at the middle of the well span at each corner of the row
 # (tt 27 C, ss 125 C, ff -40 C), typed in from the ring bench's nine-point run of the final cells
 # (doc/failures.md, ring, "Nine-point table, final set": band_800). Each sample runs that band once
-# and prints the frequency it ran at (f_clk_mhz): the row's 800 MHz within a band step, mismatch
-# moving it by about 1 %. A search a sample cost 150 to 185 CPU-s against 30 to 50 for one run,
-# and the duty does not move with one band step (the 30 tt samples of this bench's run of
-# 2026-12-22 with a search in each: bands 32 to 46, duty 47.83 to 50.35 %).
+# and prints the frequency it ran at (f_clk_mhz). Without mismatch that is 800 MHz within a band
+# step; the samples' mismatch moves it: 736 to 847 MHz at tt, 694 to 832 at ss, 744 to 869 at ff in
+# the sign-off run of 2026-12-22 (README). A search in each sample cost 150 to 185 CPU-s against
+# 53 to 55 for one run, and moved the duty little (the 30 tt samples of this bench's run of
+# 2026-12-22 with a search in each: bands 32 to 46, duty 47.83 to 50.35 %; with one band: 47.86
+# to 50.39 %).
 BAND_800 = {"tt": 36, "ss": 63, "ff": 24}
 
 

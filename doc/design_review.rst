@@ -24,13 +24,13 @@ drawn yet). Figures from design runs name their run. "Pending" rows are on ``sig
        ``ring_pair_saturation``, ``ring_load_overdrive``
      - lvt loads; VSW is now the Vsg of an lvt load unit at VSW/R (not an NMOS pair replica: the
        frequency spread over the nine points fell from 2.3x to 1.5x); the pair's margin is checked
-       at the swing peaks instead. @RING_DR1@
-     - @RING_DR1_STATUS@
+       at the swing peaks instead. VSW 0.60 to 1.02 V over the nine points; load overdrive at the well's top 0.39 to 0.53 V; the pair's vds - vdsat at the swing peaks 0.18 V or more (drain switch included); f_high 797 MHz at ss 125 C, f_low 446 and 499 MHz at ff 27 and 125 C
+     - partly met: pair and overdrive rows met; range rows pending
    * - DR2 band plan and the dividers at over-speed
      - nine-point ring table (six bits, n0 = 20); div bench ``f_div2_max_mhz``,
        ``f_count_max_mhz``; the model's band search on the measured table
-     - @RING_DR2@
-     - @RING_DR2_STATUS@
+     - six bits, n0 = 20: every point covers 800 MHz but ss 125 C (797 MHz) and 400 MHz but ff 27 and 125 C; band step 3.4 to 4.3 % at seven points (6.0 % at tt -40 C and 7.5 % at ss -40 C, read before the swing loop settles); the dividers as in the first loop (div bench); the model's search on the measured table
+     - open (range_low, range_high, band_overlap pending)
    * - DR3 Kvco several times the plan's
      - ring bench ``kappa_800_per_v`` and ``kappa_b*_per_v`` at every point; loop bench
        ``kappa_per_v``
@@ -47,12 +47,12 @@ drawn yet). Figures from design runs name their run. "Pending" rows are on ``sig
    * - DR5 phase-margin budget
      - model bench: the loop gain with the well, Tref/2 and the swing loop's measured pole at every
        corner, temperature and ratio; cp bench ``icp_r_v``
-     - @DR5@
-     - @DR5_STATUS@
+     - phase margin 58.0 to 62.3 deg where the model prints it (tt -40 and 27 C, ss -40 and 27 C); where only some ratios compute, 52.4 deg at tt 125 C and 53.4 deg at ff 125 C (the swing loop's measured pole costs about 5 deg); Icp R 0.374 to 0.375 V at code 36 at every point (pump bench)
+     - Icp R tracking met; phase margin pending at tt 125 C and ff
    * - DR6 gain-trim resolution
      - logic bench (``cold*`` tests: trim count difference ``dcount_n*``); model bench ``dcount``
-     - @DR6@
-     - @DR6_STATUS@
+     - count difference 41 at tt 27 C; about 32 expected at the least |Kvco|/f (0.32 per volt), under 40; 47 to 79 in the logic bench's model runs at kappa 0.48 to 0.9
+     - open (trim_count_difference pending)
    * - DR7 counts of FB, not of the VCO
      - logic bench ``dr7``: FB locked 10,000 windows with its phase swept +-1 ns; Icp Kvco / N at
        N = 8 and 16
@@ -65,21 +65,21 @@ drawn yet). Figures from design runs name their run. "Pending" rows are on ``sig
    * - DR9 reset state
      - reset state middle preset, pump off (logic ``reset`` test); the transistor loop from VDD = 0
        (``make dr9``)
-     - @DR9@
-     - @DR9_STATUS@
+     - reset state met in the logic (``reset``: middle preset, pump off); the loop from VDD = 0 with the d_cosim build's shortened waits released before VRING was up and held WELL at VRING - 0.75 V (doc/failures.md, "Loop bench and release")
+     - open (dr9_power_up pending)
    * - DR10 the pump at the top of the span; well leakage
      - cp bench over 1.20 to 1.55 V at nine points (rows ``cp_mismatch``, ``cp_side_dev``); the loop
        at ss with the lock point at VRING - 0.1 V (``make dr10``)
-     - @DR10@
-     - @DR10_STATUS@
+     - cp_mismatch 0.50 to 1.45 % and cp_side_dev 0.08 to 1.40 % over 1.20 to 1.55 V at the nine points; the loop at ss with the lock point at VRING - 0.1 V not run (no band locks there at ss 125 C)
+     - pump met; the low-lock-point run pending
    * - DR11 regulator dropout
      - ldo bench at every corner with 6 mA (rows ``ldo_regulation``, ``ldo_dropout``)
-     - @DR11@
-     - @DR11_STATUS@
+     - @CI_LDO@
+     - @CI_LDO_STATUS@
    * - DR12 ring current
      - loop bench power split by block; ring bench ``i_ring_800_ma`` (row ``ring_current``)
-     - @DR12@
-     - @DR12_STATUS@
+     - @CI_POWER@; ring current at the band nearest 800 MHz 2.22 to 3.33 mA (over 3.0 at tt -40/27 C and at ss)
+     - power met; ring_current pending
    * - DR13 replica bias and swing reference in the jitter budget
      - .noise of VBN and VBP into the noise budget
      - not built (the noise budget is the next issue's)
@@ -87,30 +87,30 @@ drawn yet). Figures from design runs name their run. "Pending" rows are on ``sig
    * - DR14 the ring never reaches its set swing
      - the swing loop (replica bias); ring bench: swing of every band at five well points, VSET,
        margins at the swing peaks; three recorded attempts (doc/failures.md)
-     - @DR14@
-     - @DR14_STATUS@
+     - the swing loop holds the swing within 20.8 to 41.0 % of VSET (ring bench, nine points) after five recorded attempts; the analysis is in doc/failures.md
+     - pending (row swing), out of reach in this revision
    * - DR15 a fixed pair couples the low bands
      - the pair split into the band's segments, each switched at drain and tail; ring bench band 0
        and top band at the nine points
-     - @DR15@
-     - @DR15_STATUS@
+     - band 0 oscillates at every point (f_low 219 to 499 MHz); its swing is inside the same 20.8 to 41.0 % as the top band's
+     - met (the low bands oscillate); swing: see DR14
    * - DR16 the lock run ends on the loop's slow tail
      - filter resized (fz 268 kHz at tt, fc/fz 4.4); band step from the nine-point table; release
        with the divider held and the detector cleared until CP_EN (div_count and pfd EN); the loop
        bench stops on LOCK plus 42 cycles under a 200-cycle limit and prints
        ``release_phase_error_ns``
-     - @DR16@
-     - @DR16_STATUS@
+     - @CI_LOOP@
+     - @CI_LOOP_STATUS@
    * - DR17 the pump's top 50 mV
      - cp bench: each side alone and both, 1.20 to 1.55 V, at every corner and temperature (rows
        ``cp_mismatch``, ``cp_side_dev``)
-     - @DR17@
-     - @DR17_STATUS@
+     - each side alone within 1.40 % of its mid-span value, mismatch 1.45 % at most, 1.20 to 1.55 V, nine points (pump bench runs of 2026-12-22)
+     - met
    * - DR18 the lock window has no circuit
      - ``lock_window`` leaf; its bench driven by the real detector at 0, +-0.3, +-0.5, +-0.7 ns at
        nine points (row ``lock_window_errors``); the logic and the model on INWIN
-     - @DR18@
-     - @DR18_STATUS@
+     - errors 0 at the nine points; threshold 0.325 to 0.625 ns (-35 to +25 %, the plan asks +-20 %); the logic's lock_consec test; the fault lock_window_short_timer fails the row
+     - met (row); the threshold's spread pending (lock_window_spread)
    * - DR19 a slow slip keeps LOCK high
      - logic bench ``dr19_slip`` (FB 1 % off) and ``dr19_wander`` (+-0.3 ns over 10,000 cycles)
      - LOL 7 cycles after FB went 1 % off; no LOL over 10,000 cycles of wander
@@ -122,17 +122,17 @@ drawn yet). Figures from design runs name their run. "Pending" rows are on ``sig
      - pending (``logic_flow``, ``case_fb_counter_speed``)
    * - DR21 CI outgrows a small machine
      - ``make test`` prints the CPU-minutes of the whole ``signoff run``
-     - @DR21@
-     - @DR21_STATUS@
+     - @CI_CPU@
+     - printed; over the budget (ci_cpu_budget pending)
    * - DR22 ideal edges at the reference
      - ``inbuf`` on REF and FB in pll_analog; benches feed REF through 200 ohm with a real edge; cp
        bench static charge and reset pulse with the buffers
-     - @DR22@
+     - static charge at zero offset -3.20 to +3.27 fC (-25 to +21 ps), reset pulse 358 to 667 ps, with the buffers and a 200 ohm source (pump bench runs of 2026-12-22)
      - met
    * - DR23 a clamping load cannot reach 800 MHz
      - ring bench ``load_ov_top_v`` and the top band at the span's bottom
-     - load overdrive 0.36 to 0.53 V kept for speed (ring bench runs of 2026-12-22); @DR23@
-     - @DR23_STATUS@
+     - load overdrive 0.36 to 0.53 V kept for speed (ring bench runs of 2026-12-22); the top band at the span's bottom: 947 MHz at ss -40 C, 1015 MHz at tt 27 C
+     - met at ss -40 C and tt 27 C
    * - DR24 the clamp's formula misses the swing row
      - the swing is regulated by the swing loop instead (DR14)
      - see DR14
@@ -140,17 +140,17 @@ drawn yet). Figures from design runs name their run. "Pending" rows are on ``sig
    * - DR25 INWIN would measure the reset pulse
      - the lock window times UP.DNB and DN.UPB only; its bench at ss 125 C and ff -40 C among the
        nine points
-     - @DR25@
-     - @DR25_STATUS@
+     - the reset pulse never counts: 0 ns reads in the window at every point, +-0.7 ns out
+     - met
    * - DR26 a buffer on REF alone shifts the lock point
      - equal ``inbuf`` cells on REF and FB with equal loads; loop bench phase error at the pins
-     - @DR26@
-     - @DR26_STATUS@
+     - @CI_DR26@
+     - @CI_DR26_STATUS@
    * - DR27 an off segment switched at its tail stays on the nodes
      - each segment switched at its drain and its tail; the drain switch's drop counted in
        ``pair_vds_margin_min_v``
-     - @DR27@
-     - @DR27_STATUS@
+     - off segments leave the nodes through their drain switches (W 1 a unit); pair margin 0.18 V or more with the switch's drop
+     - met
    * - DR28 two targets for one swing
      - VBP stays at VRING - VSW; VSET is the replica's own static target; the ring bench prints VSW,
        VSET and reads VSET as the set swing
@@ -159,13 +159,13 @@ drawn yet). Figures from design runs name their run. "Pending" rows are on ``sig
    * - DR29 a peak detector reads low by its conduction angle
      - replica followers at K = 5 times the current (a PTAT offset n Ut ln K); ring bench
        ``det_err`` at the bands nearest 400 MHz and 2 GHz
-     - @DR29@
-     - @DR29_STATUS@
+     - the detectors' largest error 13.1 to 21.3 % of VSET over the nine points (ring bench det_err_max_pct)
+     - open (3 % asked); part of the swing row
    * - DR30 a frozen trim neither holds the swing nor keeps the lock point
      - a continuous loop (no frozen trim); model bench: the swing loop's pole and share of the
        well's gain at each corner
-     - @DR30@
-     - @DR30_STATUS@
+     - the swing loop's share of the well's gain and its pole are measured at each point by the model bench (tt 27 C: negligible; ff 125 C: 0.8 at 10 to 12 MHz) and enter the loop equations
+     - built; its cost in phase margin at ff 125 C is open (phase_margin)
    * - DR31 the actuator's gain must stay flat
      - the ring's tails take 0.5 to 3 times the replica's unit current through a mirror ratio
      - built; the loop's step response at the end bands was not run separately
@@ -177,8 +177,8 @@ drawn yet). Figures from design runs name their run. "Pending" rows are on ``sig
    * - Case 2 (second review): the lock window had no width and no signal
      - ``lock_window`` leaf and bench; ``INWIN`` in pll_analog; the logic's ``lock_consec`` test;
        the model's detector
-     - @CASE2@
-     - @CASE2_STATUS@
+     - ``lock_window`` built (errors 0 at nine points); INWIN in pll_analog; the logic's ``lock_consec`` test; the model's detector of the same width
+     - met
    * - Case 3 (second review): the FB counter had no speed requirement
      - the flow's constraint and gate simulation
      - not built (the flow is a later issue's)

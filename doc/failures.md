@@ -531,8 +531,8 @@ and `signoff sim signoff/ringpll.toml ring --corner C --out DIR` runs, named by 
   K = 5 under-corrects -40 C. Not installed (K = 5 kept).
 
 #### The swing row after five attempts: analysis (architecture, section 3, "The swing")
-The row stays pending with its best figure (20.8 % at ff 27 C; 20.8 to 41.1 % over the nine points
-in the ring bench runs of the final cells). Three parts of the error are each near or above the
+The row stays pending with its best figure (20.8 % at ff 27 C; 20.8 to 41.0 % over the nine points
+in the sign-off run named in the README). Three parts of the error are each near or above the
 10 % limit on their own, and no change tried moves one without another:
 - The detector's conduction-angle shortfall. A follower that conducts only near the crest reads
   low by about n Ut ln(sqrt(2 pi A / (n Ut))) a side (DR29), which depends on the swing A, the
