@@ -1181,3 +1181,19 @@ would end at the cycle limit after about an hour. Fix in the bench: when the top
 800 MHz at the middle preset, it is measured at the span's bottom, and the bench stops with that
 figure if 800 MHz is out of reach (the row lock stays pending with it). The ring itself is open.
 
+
+**The loop from VDD = 0 held WELL 0.75 V under VRING (make dr9, tt).** The power-up run (VDD ramped
+0 to 1.8 V in 0.5 us, RST_N at 0.7 us, the logic driving the regulator and bias enables) released
+the pump at 1.22 us, while VRING was still at about 1.1 V (within 2 % at 1.70 us); the loop drove
+WELL down as the ring, on a low rail, ran slow, and WELL stayed at 0.65 V (VRING - 0.75 V) to the end
+of the run at 4 us with no LOCK. Causes: the d_cosim build's waits are shortened for the loop bench
+(regulator 0.2 us, bias 0.2 us against the product's 2.5 and 1.5 us), so the release came before the
+regulator had settled; and far below the well span the ring's gain no longer pulls the loop back.
+Fix: open. The run with the product's waits is not made; a clamp of WELL to the span (or a release
+that waits for VRING's own good signal) is the proposed fix.
+
+**The counter miscounts at ss after the enable was added (div bench, sign-off run).** At ss the
+chain at 800 MHz gave FB 88.9 MHz for 100 at K = 4 and 47.06 MHz for 50 at K = 8 (div_errors 2),
+where the first loop's counter read 0; tt and ff read 0. Suspected cause, not yet analysed: the
+terminal-count decode zd now pulls down through a series enable device (EN low holds the divider
+at its load for the release), which slows zd's fall at ss. Open (row div_count_errors pending).
