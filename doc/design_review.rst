@@ -74,11 +74,11 @@ drawn yet). Figures from design runs name their run. "Pending" rows are on ``sig
      - pump met; the low-lock-point run pending
    * - DR11 regulator dropout
      - ldo bench at every corner with 6 mA (rows ``ldo_regulation``, ``ldo_dropout``)
-     - @CI_LDO@
-     - @CI_LDO_STATUS@
+     - VRING within 0.65 % from 0.2 to 6 mA at every corner, 0.31 V of headroom at ss with 6 mA, phase margin 80 degrees or more (ldo bench)
+     - met
    * - DR12 ring current
      - loop bench power split by block; ring bench ``i_ring_800_ma`` (row ``ring_current``)
-     - @CI_POWER@; ring current at the band nearest 800 MHz 2.22 to 3.33 mA (over 3.0 at tt -40/27 C and at ss)
+     - 7.95 mW at tt and 800 MHz (loop bench, over the 40 cycles before the step); ring current at the band nearest 800 MHz 2.22 to 3.33 mA (over 3.0 at tt -40/27 C and at ss)
      - power met; ring_current pending
    * - DR13 replica bias and swing reference in the jitter budget
      - .noise of VBN and VBP into the noise budget
@@ -99,8 +99,8 @@ drawn yet). Figures from design runs name their run. "Pending" rows are on ``sig
        with the divider held and the detector cleared until CP_EN (div_count and pfd EN); the loop
        bench stops on LOCK plus 42 cycles under a 200-cycle limit and prints
        ``release_phase_error_ns``
-     - @CI_LOOP@
-     - @CI_LOOP_STATUS@
+     - tt: the release starts the divider on a reference edge with FB 3.23 ns late; LOCK at 1.82 us; 33.7 ps over the last 40 cycles. ss: LOCK at 2.94 us, but the run ended at the lock limit (4.0 us) before its figures (a bench fault; doc/failures.md)
+     - met at tt; ss open (bench fault)
    * - DR17 the pump's top 50 mV
      - cp bench: each side alone and both, 1.20 to 1.55 V, at every corner and temperature (rows
        ``cp_mismatch``, ``cp_side_dev``)
@@ -122,7 +122,7 @@ drawn yet). Figures from design runs name their run. "Pending" rows are on ``sig
      - pending (``logic_flow``, ``case_fb_counter_speed``)
    * - DR21 CI outgrows a small machine
      - ``make test`` prints the CPU-minutes of the whole ``signoff run``
-     - @CI_CPU@
+     - printed by CI after the sign-off; the loop bench alone takes about 60 CPU-minutes a corner
      - printed; over the budget (ci_cpu_budget pending)
    * - DR22 ideal edges at the reference
      - ``inbuf`` on REF and FB in pll_analog; benches feed REF through 200 ohm with a real edge; cp
@@ -144,8 +144,8 @@ drawn yet). Figures from design runs name their run. "Pending" rows are on ``sig
      - met
    * - DR26 a buffer on REF alone shifts the lock point
      - equal ``inbuf`` cells on REF and FB with equal loads; loop bench phase error at the pins
-     - @CI_DR26@
-     - @CI_DR26_STATUS@
+     - mean edge error at the pins -22.1 ps at tt over the last 40 cycles (the pump's static charge with the equal buffers); the ss run gave no figure
+     - open (20 ps asked; ss not measured)
    * - DR27 an off segment switched at its tail stays on the nodes
      - each segment switched at its drain and its tail; the drain switch's drop counted in
        ``pair_vds_margin_min_v``

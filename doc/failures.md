@@ -1197,3 +1197,11 @@ chain at 800 MHz gave FB 88.9 MHz for 100 at K = 4 and 47.06 MHz for 50 at K = 8
 where the first loop's counter read 0; tt and ff read 0. Suspected cause, not yet analysed: the
 terminal-count decode zd now pulls down through a series enable device (EN low holds the divider
 at its load for the release), which slows zd's fall at ss. Open (row div_count_errors pending).
+
+**The loop bench stopped before its step at ss (sign-off run).** At ss LOCK rose at 2.94 us, and
+the bench ended with "the run stopped at 4.002e-06 s of 4.987e-06 s": the transient's stop time was
+the lock run's cycle limit (200 reference cycles, 4.0 us), and ngspice's `resume` cannot run past
+it, so the 42 locked cycles and the 60-cycle phase step after a LOCK later than 1.96 us never ran.
+Cause: a bench fault (the limit is a stop condition, not the analysis's end). Fix (open): the
+transient's stop time is the limit plus both counts, and the limit a `stop when time >` condition
+beside LOCK's.
