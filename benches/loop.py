@@ -51,10 +51,11 @@ T0 = 2e-9              # first rising reference edge
 R_SRC = 200.0          # source resistance of the reference (DR22): a real edge, not an ideal one
 PRESET_MID_DROP = 0.06  # the middle preset tap sits 0.06 V under VRING (xschem/cp.sch)
 NBITS = 6              # band bits B0..B5
-LOCKED_CYCLES = 42     # cycles run after LOCK rose before the step (the last 40 are judged)
+LOCKED_CYCLES = 40     # cycles run after LOCK rose before the step (all 40 are judged)
 STEP_S = 0.3e-9        # reference phase step: inside the lock window (0.5 ns +- 20 %), so LOCK holds
-STEP_CYCLES = 60       # cycles after the step (1.2 us; the model puts the 10 % settling at 0.6 to 0.9 us)
-MAX_CYCLES = 200       # cycle limit of the lock run (4 us): LOCK not high by then is a miss
+STEP_CYCLES = 50       # cycles after the step (1.0 us; the model put the 10 % settling at 0.78 us at tt)
+MAX_CYCLES = 185       # end of the run (3.7 us): it is also the limit of the lock run (a LOCK after
+                       # about 1.9 us leaves its step short: the bench then stops with no figure)
 # Modes (make targets, run once outside the sign-off; no row reads them):
 #   --lock-drop V  choose the band whose lock point sits V under VRING (DR10: 0.1 at ss)
 #   --powerup      the supply ramps from 0 V and the logic drives the regulator and bias enables

@@ -97,7 +97,7 @@ drawn yet). Figures from design runs name their run. "Pending" rows are on ``sig
    * - DR16 the lock run ends on the loop's slow tail
      - filter resized (fz 268 kHz at tt, fc/fz 4.4); band step from the nine-point table; release
        with the divider held and the detector cleared until CP_EN (div_count and pfd EN); the loop
-       bench stops on LOCK plus 42 cycles under a 200-cycle limit and prints
+       bench stops on LOCK plus 40 cycles, then runs a 50-cycle phase step, all within 185 cycles, and prints
        ``release_phase_error_ns``
      - tt: the release starts the divider on a reference edge with FB 3.23 ns late; LOCK at 1.82 us; 33.7 ps over the last 40 cycles. ss: LOCK at 2.94 us, but the run ended at the lock limit (4.0 us) before its figures (a bench fault; doc/failures.md)
      - met at tt; ss open (bench fault)

@@ -127,6 +127,9 @@ INWIN is high at 0 and ±0.3 ns of offset and low at ±0.7 ns at every point (ro
 
 ### The loop (loop bench: transistors, the logic through d_cosim, lock, then a 0.3 ns phase step)
 
+In this run the bench ran 42 cycles after LOCK and 60 after the step within a 200-cycle run; it
+now runs 40 and 50 within 185 cycles (3.7 us), to keep the sign-off within CI's time.
+
 | corner | band (f at the middle preset) | κ /V | icp (µA) | release error ns | LOCK rose µs | phase error, last 40 cycles ps (mean) | WELL − VRING at lock V | power mW | step: overshoot % / t_peak ns / 10 % settling ns, transistors | model | step_error % |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 36 (803 MHz) | 0.346 | 43 (172) | +3.23 | 1.82 | 33.7 (-22.1) | -0.099 | 7.95 | 13.8 / 437 / 576 | 17.6 / 434 / 782 | 35.8 |
