@@ -99,8 +99,8 @@ drawn yet). Figures from design runs name their run. "Pending" rows are on ``sig
        with the divider held and the detector cleared until CP_EN (div_count and pfd EN); the loop
        bench stops on LOCK plus 40 cycles, then runs a 50-cycle phase step, all within 185 cycles, and prints
        ``release_phase_error_ns``
-     - tt: the release starts the divider on a reference edge with FB 3.23 ns late; LOCK at 1.82 us; 33.7 ps over the last 40 cycles. ss: LOCK at 2.94 us, but the run ended at the lock limit (4.0 us) before its figures (a bench fault; doc/failures.md)
-     - met at tt; ss open (bench fault)
+     - tt: the release starts the divider on a reference edge with FB 3.23 ns late; LOCK at 1.82 us; 33.7 ps over the last 40 cycles. ff: FB 3.00 ns late at the release, LOCK at 1.78 us, 19.0 ps. ss: LOCK at 2.94 us, but the run ended at the lock limit (4.0 us) before its figures (a bench fault; doc/failures.md)
+     - met at tt and ff; ss open (bench fault)
    * - DR17 the pump's top 50 mV
      - cp bench: each side alone and both, 1.20 to 1.55 V, at every corner and temperature (rows
        ``cp_mismatch``, ``cp_side_dev``)

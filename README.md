@@ -43,7 +43,7 @@ commit 22e9305 (2026-12-22, 8 cores), that is `signoff run signoff/ringpll.toml`
 netlists with their estimated wire loads (nothing is drawn yet). Its report is
 `build/signoff/ringpll/report.json`, its table `build/signoff/ringpll/spec/table.md` and each run's
 log under `build/signoff/ringpll/spec/BENCH/POINT/`. Its verdict and its CPU time were not yet
-printed when this page was written (its ff loop run and the faults check were still running);
+printed when this page was written (the faults check was still running);
 every figure below is from its finished runs. The loop bench alone took about 60 CPU-minutes a
 corner, so the whole run is well over the budget of 200 CPU-minutes (on the pending list). Rows
 not met are on `signoff/pending`.
@@ -63,9 +63,9 @@ not met are on `signoff/pending`.
 | spur | ≤ −30 dBc (stretch −35) | −73.2 to −81.9 dBc | nine points | **met**, stretch met |
 | duty_cycle | 47 to 53 % | 47.72 to 51.05 % | 30 samples at tt, ss, ff | **met** |
 | lock_typical | ≤ 100 ps | 33.7 ps | tt | **met** |
-| lock | ≤ 100 ps | 33.7 ps tt; ss no figure; ff not finished when this page was written | every corner | **no figure at ss** (a bench fault: the run ended at the lock limit before its step) |
+| lock | ≤ 100 ps | 33.7 ps tt; 19.0 ps ff; ss no figure | every corner | met at tt and ff; **no figure at ss** (a bench fault: the run ended at the lock limit before its step) |
 | power | ≤ 14 mW | 7.95 mW | tt, 800 MHz | **met** |
-| model_agreement | ≤ 20 % | 35.8 % tt; ss no figure; ff not finished when this page was written | every corner | **missed** at tt |
+| model_agreement | ≤ 20 % | 35.8 % tt; 45.6 % ff; ss no figure | every corner | **missed** at tt and ff |
 | logic_bench | 0 | 0 failures (20 tests, lint, d_cosim deck) | RTL | **met** |
 | flow_* | | not built | | pending (the logic's flow) |
 
@@ -136,7 +136,12 @@ now runs 40 and 50 within 185 cycles (3.7 us), to keep the sign-off within CI's 
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 36 (803 MHz) | 0.346 | 43 (172) | +3.23 | 1.82 | 33.7 (-22.1) | -0.099 | 7.95 | 13.8 / 437 / 576 | 17.6 / 434 / 782 | 35.8 |
 | ss | 63 (778 MHz) | 0.452 | 34 (114) | – | 2.94 | – (–) | – | – | – / – / – | – / – / – | – |
-| ff | 23 (794 MHz) | 0.349 | 43 (205) | – | – | – (–) | – | – | – / – / – | – / – / – | – |
+| ff | 23 (794 MHz) | 0.349 | 43 (205) | +3.00 | 1.78 | 19.0 (+13.7) | -0.108 | 8.40 | 15.6 / 352 / 528 | 20.3 / 428 / 768 | 45.6 |
+
+The model's 10 %-settling time is 36 to 46 % longer than the transistors' (782 against 576 ns at
+tt, 768 against 528 ns at ff) and its overshoot larger, with the time to peak close at tt: the
+model's loop is slower to settle than the transistor loop; not yet explained (pending). In the ss
+run LOCK rose at 2.94 us and the bench stopped at its limit before its figures.
 
 ### The model (model bench: the blocks measured at each point, the RTL's band search and gain trim in the real-number model, the loop equations)
 
@@ -195,13 +200,13 @@ loop, the real-number model and the loop equations. What is not built yet, and e
 met, is on `signoff/pending` (CI prints it). In short:
 
 - **Met:** spur (with 43 dB to spare) and duty at every corner; the logic bench; the pump over the
-  whole span at every corner and temperature (DR17); the lock window (DR18, DR25); lock_typical (33.7 ps) and power (7.95 mW) at tt; the logic in the transistor loop releases and raises LOCK (1.82 µs at tt).
+  whole span at every corner and temperature (DR17); the lock window (DR18, DR25); lock_typical (33.7 ps) and power (7.95 mW) at tt, lock at tt and ff (19.0 ps); the logic in the transistor loop releases and raises LOCK (1.82 µs at tt).
 - **Built, not met:** the ring's range at ff 27/125 °C and ss 125 °C, its overlap at ff 125 °C
   and its swing everywhere (the swing loop holds the swing within 21 to 41 % of its target, after
   five recorded attempts); the ring's current at 800 MHz (3.05 to 3.33 mA at tt −40/27 °C and at
   ss, against 3.0) and its tails' saturation at the swing peaks; the model's rows where the ring's
   range leaves a ratio without a band, and at tt 125 °C and ff 125 °C the phase margin (52 to 54°
-  where computed); the loop at ss (LOCK at 2.94 µs, but the bench's run ended before its figures: a bench fault) and model_agreement (35.8 % at tt); the power-up run (DR9); the sign-off's CPU time (DR21).
+  where computed); the loop at ss (LOCK at 2.94 µs, but the bench's run ended before its figures: a bench fault) and model_agreement (35.8 % at tt, 45.6 % at ff); the power-up run (DR9); the sign-off's CPU time (DR21).
 - **Changed from the plan on measurement:** VSW comes from an lvt load unit run at VSW/R, not from an
   NMOS pair replica (the frequency's spread over the nine points fell from 2.3x to 1.5x); VSET is
   0.6 VSW; the ring's |Kvco|/f at 800 MHz is 0.32 to 0.52 per volt and the well carries 1.9 to 2.2
