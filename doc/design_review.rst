@@ -122,7 +122,7 @@ drawn yet). Figures from design runs name their run. "Pending" rows are on ``sig
      - pending (``logic_flow``, ``case_fb_counter_speed``)
    * - DR21 CI outgrows a small machine
      - ``make test`` prints the CPU-minutes of the whole ``signoff run``
-     - printed by CI after the sign-off; the loop bench alone takes about 60 CPU-minutes a corner
+     - 493.1 CPU-minutes in the sign-off run of 22e9305 (printed by CI); the loop bench alone about 60 CPU-minutes a corner
      - printed; over the budget (ci_cpu_budget pending)
    * - DR22 ideal edges at the reference
      - ``inbuf`` on REF and FB in pll_analog; benches feed REF through 200 ohm with a real edge; cp

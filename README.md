@@ -42,11 +42,11 @@ Every figure in this section is from one run unless it says otherwise: `.ci/run`
 commit 22e9305 (2026-12-22, 8 cores), that is `signoff run signoff/ringpll.toml` on the schematic
 netlists with their estimated wire loads (nothing is drawn yet). Its report is
 `build/signoff/ringpll/report.json`, its table `build/signoff/ringpll/spec/table.md` and each run's
-log under `build/signoff/ringpll/spec/BENCH/POINT/`. Its verdict and its CPU time were not yet
-printed when this page was written (the faults check was still running);
-every figure below is from its finished runs. The loop bench alone took about 60 CPU-minutes a
-corner, so the whole run is well over the budget of 200 CPU-minutes (on the pending list). Rows
-not met are on `signoff/pending`.
+log under `build/signoff/ringpll/spec/BENCH/POINT/`. Its verdict was SIGNOFF FAIL: two rows
+that it missed were not yet on that commit's pending list (div_count_errors at ss and
+model_agreement); both are listed now, with every other row it missed. The faults check passed
+(3 of 3 caught). The whole `signoff run` took 493.1 CPU-minutes, over the budget of 200 (on the
+pending list). Rows not met are on `signoff/pending`.
 
 ### Rows of the specification
 
