@@ -54,6 +54,7 @@ ring-run: netlists
 #   dr10       the loop at ss with the lock point at VRING - 0.1 V (design review DR10)
 #   crossings  each block's shortest bench at the crossing corners of signoff/crossings.toml
 dr9: netlists cosim
+	$(MAKE) -C rtl cosim-product
 	signoff sim signoff/ringpll.toml loop_powerup --corner tt --out build/signoff/dr9
 
 dr10: netlists cosim

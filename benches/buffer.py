@@ -30,10 +30,10 @@ the one line that sets the number of band bits.
 Prints figures as `name = number`; exits non-zero if a simulation or the duty measure fails.
 """
 import os
-import re
-import resource
-import subprocess
 import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+import ngrun  # noqa: E402
 
 ROOT = os.getcwd()
 NBITS = 6              # band bits B0..B(NBITS-1) of spice/vco.spice: the one line to change
@@ -43,18 +43,12 @@ T_SETTLE = 200e-9      # duty runs: time before the measured periods (swing loop
 T_STEP = 25e-12        # 50 trap steps a cycle at 800 MHz
 
 
-def env(name):
-    value = os.environ.get(name)
-    if value is None:
-        sys.exit(f"buffer: ${name} is not set (run through signoff)")
-    return value
-
-
-HEADER = env("SIGNOFF_HEADER")
-NETLIST = env("SIGNOFF_NETLIST")
-RUNDIR = env("SIGNOFF_DIR")
-CORNER = env("SIGNOFF_CORNER")
-VHALF = float(env("SIGNOFF_VDD")) / 2     # CLK's threshold
+try:
+    HEADER, NETLIST, RUNDIR, CORNER, VDD = (ngrun.env(f"SIGNOFF_{k}") for k in
+                                            ("HEADER", "NETLIST", "DIR", "CORNER", "VDD"))
+except ngrun.NgspiceError as e:
+    sys.exit(f"buffer: {e}")
+VHALF = float(VDD) / 2     # CLK's threshold
 SEED = os.environ.get("SIGNOFF_SEED", "")
 TOP = 2 ** NBITS - 1
 
@@ -66,6 +60,8 @@ def circuit(title):
     return f"""* buffer bench, {title}: corner {CORNER}, mismatch sample {SEED or 'none'}
 .include {HEADER}
 .include {NETLIST}
+* KLU as the solver, as in the ring bench (same figures, less time)
+.options klu
 .include {ROOT}/spice/ring.spice
 .include {ROOT}/spice/vco.spice
 .param bb={TOP}
@@ -151,32 +147,14 @@ echo "buf_bias_offset_mv = $&offm"
 """
 
 
-ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|"
-                    r"Timestep too small|no such vector|no such command|Unable to open|cannot open|"
-                    r"^Undefined parameter|^Too (few|many) parameters|interrupted due to error|"
-                    r"no such variable",
-                    re.I | re.M)
-# a failed measure is not an error here: a band trial too slow for 6 crossings fails its tper
-FAILED_MEASURE = re.compile(r"^\s*(error: measure\s+tper\b|\.?meas(ure)?\s+\w+\s+tper\b.*failed!).*$",
-                            re.I | re.M)
-
-
 def run(name, text):
-    path = os.path.join(RUNDIR, name + ".sp")
-    log = os.path.join(RUNDIR, name + ".log")
-    with open(path, "w") as f:
-        f.write(text)
-    res = subprocess.run(["ngspice", "-b", path], cwd=RUNDIR, capture_output=True, text=True)
-    out = res.stdout + res.stderr
-    with open(log, "w") as f:
-        f.write(out)
-    bad = ERRORS.search(FAILED_MEASURE.sub("", out))
-    if res.returncode != 0 or bad:
-        sys.exit(f"buffer: ngspice failed on {name}: {bad.group(0) if bad else res.returncode} (see {log})")
-    figures = {}
-    for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$", res.stdout, re.M):
-        figures[m.group(1).lower()] = float(m.group(2))
-    return figures, log
+    """Write and run one deck (benches/lib/ngrun.py); return ({figure: value}, its log). A band
+    trial too slow for 6 crossings fails its tper: that figure is missing."""
+    try:
+        _, figures = ngrun.run_deck(RUNDIR, name, text, may_fail="tper")
+    except ngrun.NgspiceError as e:
+        sys.exit(f"buffer: {e}")
+    return {k.lower(): v for k, v in figures.items()}, os.path.join(RUNDIR, name + ".log")
 
 
 # The band that runs nearest 800 MHz at the middle of the well span at each corner of the row
@@ -215,9 +193,7 @@ def main():
     print(f"duty_last5_pct = {fin['duty_last5_pct']:.4f}")
     print(f"duty_settling_pct = {fin['duty_last5_pct'] - fin['duty_first5_pct']:.4f}")
     print(f"buf_bias_error_mv = {fin['buf_bias_error_mv']:.3f}")
-    # CPU time of this run, ngspice included (the run-time budget is in CPU time: architecture, 9)
-    use = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in use):.1f}")
+    print(f"cpu_s = {ngrun.cpu_s():.1f}")
 
 
 if __name__ == "__main__":

@@ -29,7 +29,6 @@ Prints figures as `name = number`; exits non-zero if a simulation or a measureme
 import math
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -38,6 +37,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "lib"))
 sys.path.insert(0, os.path.join(HERE, "..", "model"))
 import edges  # noqa: E402
+import ngrun  # noqa: E402
 
 ROOT = os.getcwd()
 N = 16                 # ratio of the lock run: 800 MHz from 50 MHz
@@ -54,8 +54,8 @@ NBITS = 6              # band bits B0..B5
 LOCKED_CYCLES = 40     # cycles run after LOCK rose before the step (all 40 are judged)
 STEP_S = 0.3e-9        # reference phase step: inside the lock window (0.5 ns +- 20 %), so LOCK holds
 STEP_CYCLES = 50       # cycles after the step (1.0 us; the model put the 10 % settling at 0.78 us at tt)
-MAX_CYCLES = 185       # end of the run (3.7 us): it is also the limit of the lock run (a LOCK after
-                       # about 1.9 us leaves its step short: the bench then stops with no figure)
+MAX_CYCLES = 185       # the lock run's limit (3.7 us): LOCK must rise by then, or the row misses. The
+                       # run itself may go on past it by LOCKED_CYCLES and STEP_CYCLES (to 5.5 us)
 # Modes (make targets, run once outside the sign-off; no row reads them):
 #   --lock-drop V  choose the band whose lock point sits V under VRING (DR10: 0.1 at ss)
 #   --powerup      the supply ramps from 0 V and the logic drives the regulator and bias enables
@@ -65,22 +65,18 @@ LOCK_DROP = float(sys.argv[sys.argv.index("--lock-drop") + 1]) if "--lock-drop" 
 POWERUP = "--powerup" in sys.argv
 T_VDD_RAMP = 0.5e-6    # --powerup: VDD from 0 to its corner value
 T_RST_PU = 0.7e-6      # --powerup: RST_N rises after the supply
+MAX_CYCLES_PU = 400    # --powerup: the lock limit (8 us) with the product's waits (regulator 2.5 us,
+                       # bias 1.5 us, preset 0.3 us after RST_N)
 BLOCKS_VDD = ["ldo", "buf", "div2", "cnt", "pfd", "cp", "rb", "ring"]
 BLOCKS_VRING = ["ring", "rb", "buf", "cp"]
 
 
-def env(name):
-    value = os.environ.get(name)
-    if value is None:
-        sys.exit(f"loop: ${name} is not set (run through signoff)")
-    return value
-
-
-HEADER = env("SIGNOFF_HEADER")
-NETLIST = env("SIGNOFF_NETLIST")
-RUNDIR = env("SIGNOFF_DIR")
-VDD = float(env("SIGNOFF_VDD"))
-CORNER = env("SIGNOFF_CORNER")
+try:
+    HEADER, NETLIST, RUNDIR, VDD, CORNER = (ngrun.env(f"SIGNOFF_{k}") for k in
+                                            ("HEADER", "NETLIST", "DIR", "VDD", "CORNER"))
+    VDD = float(VDD)
+except ngrun.NgspiceError as e:
+    sys.exit(f"loop: {e}")
 
 
 def levels():
@@ -92,24 +88,12 @@ def bits(value, n):
 
 
 def run_ngspice(name, text):
-    """Write and run one deck; return {figure: value} from its `name = number` lines."""
-    deck = os.path.join(RUNDIR, name + ".sp")
-    log = os.path.join(RUNDIR, name + ".log")
-    with open(deck, "w") as f:
-        f.write(text)
-    res = subprocess.run(["ngspice", "-b", deck], cwd=RUNDIR, capture_output=True, text=True)
-    with open(log, "w") as f:
-        f.write(res.stdout + res.stderr)
-    bad = re.search(r"timestep too small|simulation\(s\) aborted|no such vector|cannot open",
-                    res.stdout + res.stderr, re.I)
-    if res.returncode != 0 or bad:
-        sys.exit(f"loop: ngspice failed on {name} (see {log})")
-    figures = {}
-    # `name = number` lines; a meas line goes on with its window (from= to=) after the number
-    for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)",
-                         res.stdout, re.M):
-        figures[m.group(1)] = float(m.group(2))
-    return figures
+    """Write and run one deck (benches/lib/ngrun.py); return {figure: value}. A band trial's
+    period measure fails on a band too slow for its count: band_frequency finds it missing."""
+    try:
+        return ngrun.run_deck(RUNDIR, name, text, may_fail=r"\w+")[1]
+    except ngrun.NgspiceError as e:
+        sys.exit(f"loop: {e}")
 
 
 def common_sources(ramp=False):
@@ -129,16 +113,22 @@ def band_pins():
     return " ".join(f"b{i}" for i in range(NBITS))
 
 
-def band_deck(name, band, drop):
-    """Regulator and oscillator at one band, WELL held at VRING - drop; prints the period."""
-    return f"""* loop bench, {name}: band {band}, WELL = VRING - {drop} V, corner {CORNER}
+def block_deck_head(title, band):
+    """The first lines of a block run (band trial, parameters): title, models and cells, the
+    supplies and references, the enable and the band."""
+    return f"""* loop bench, {title}, corner {CORNER}
 .include {HEADER}
 .include {NETLIST}
 {levels()}
 {common_sources()}
 ven en 0 {{vdd}}
 {band_sources(band)}
-xldo vdd 0 vref iref en vring nbias ldo
+"""
+
+
+def band_deck(name, band, drop):
+    """Regulator and oscillator at one band, WELL held at VRING - drop; prints the period."""
+    return block_deck_head(f"{name}: band {band}, WELL = VRING - {drop} V", band) + f"""xldo vdd 0 vref iref en vring nbias ldo
 * WELL held at the preset tap
 bwell well 0 v = v(vring) - {drop}
 xvco vdd vdd vdd 0 vring vring vring well nbias en {band_pins()} clk vco
@@ -197,14 +187,7 @@ def params_deck(band, icp, well_v):
     the lock point, the pump's EN on and the preset off)."""
     c = bits(icp, 6)
     icp_src = "\n".join(f"vicp{i} icp{i} 0 {VDD * v}" for i, v in enumerate(c))
-    return f"""* loop bench, model parameters at corner {CORNER}: band {band}, icp {icp}, WELL {well_v:.4f} V
-.include {HEADER}
-.include {NETLIST}
-{levels()}
-{common_sources()}
-ven en 0 {{vdd}}
-{band_sources(band)}
-vring vring 0 1.40
+    return block_deck_head(f"model parameters: band {band}, icp {icp}, WELL {well_v:.4f} V", band) + f"""vring vring 0 1.40
 * the filter alone, driven from WELL against VRING
 vf wf 0 dc 1.40 ac 1
 xlf wf c1f vring loop_filter
@@ -261,7 +244,10 @@ echo "i_dn_a = $&idn"
 """
 
 
-COSIM = os.path.join(ROOT, "build", "cosim", "pll_ctrl_cosim.so")
+# the loop run's logic has shortened waits (rtl/pll_ctrl_cosim.sv); the power-up run has the
+# product's (rtl/Makefile, cosim-product)
+COSIM = os.path.join(ROOT, "build", "cosim",
+                     "pll_ctrl_cosim_product.so" if POWERUP else "pll_ctrl_cosim.so")
 # d_cosim vectors (rtl/pll_ctrl_cosim.sv), most significant bit first
 DIN = ["rst_n", "ref", "fb", "ps", "inwin", "we", "a2", "a1", "a0",
        "d7", "d6", "d5", "d4", "d3", "d2", "d1", "d0"]
@@ -308,7 +294,8 @@ def logic_lines(band, icp, nhalf, powerup=False):
     # the enables reach the analog only in the power-up run; otherwise they are read and unused
     dout_a = " ".join(f"{x}_q" if x in ("en_ldo", "en_bias") and not powerup else x for x in DOUT)
     t_rst = T_RST_PU if powerup else T_RST
-    return f"""* ---- control logic: rtl/ Verilated (rtl/pll_ctrl_cosim.sv, waits shortened for this run) ----
+    waits = "the product's waits" if powerup else "waits shortened for this run"
+    return f"""* ---- control logic: rtl/ Verilated (rtl/pll_ctrl_cosim.sv, {waits}) ----
 .model pll_ctrl d_cosim simulation="{COSIM}" delay=10p
 .model adcb adc_bridge(in_low={VDD / 2} in_high={VDD / 2} rise_delay=1p fall_delay=1p)
 .model dacb dac_bridge(out_low=0 out_high={VDD} out_undef={VDD / 2} input_load=1f t_rise=50p t_fall=50p)
@@ -324,14 +311,18 @@ adac [{dout_d}]
 
 
 def control_lock_and_step():
-    """The lock run until LOCK rises (under the cycle limit), LOCKED_CYCLES more, then the phase
-    step at a quarter period after a reference edge (REF steady) and STEP_CYCLES after it."""
-    return f"""* the lock run: until LOCK rises, under the cycle limit
+    """The lock run until LOCK rises (under the cycle limit MAX_CYCLES), LOCKED_CYCLES more, then
+    the phase step at a quarter period after a reference edge (REF steady) and STEP_CYCLES after
+    it. The analysis is long enough for a LOCK at the limit; each stage stops on its own count."""
+    t_limit = T0 + MAX_CYCLES * T_REF
+    t_run = T0 + (MAX_CYCLES + LOCKED_CYCLES + 1 + STEP_CYCLES) * T_REF
+    return f"""* the lock run: until LOCK rises, or the cycle limit
 stop when v(lock) > {VDD / 2}
-tran {T_STEP} {T0 + MAX_CYCLES * T_REF:.6e} 0 {T_STEP}
+stop when time > {t_limit:.6e}
+tran {T_STEP} {t_run:.6e} 0 {T_STEP}
 let tlock = time[length(time)-1]
 echo "t_lock_s = $&tlock"
-if tlock < {T0 + MAX_CYCLES * T_REF - 1e-9:.6e}
+if tlock < {t_limit - 1e-9:.6e}
 * then LOCKED_CYCLES more, to a quarter period after a reference edge (REF steady), and the step
   let kq = floor((tlock - {T0})/{T_REF}) + {LOCKED_CYCLES} + 0.25
   let tq = {T0} + kq*{T_REF}
@@ -362,7 +353,7 @@ def loop_deck(band, icp, nhalf):
     if POWERUP:
         enables = "* power-up run (DR9): the logic drives the regulator and bias enables from its reset state"
         control = f"""stop when v(lock) > {VDD / 2}
-tran {T_STEP} {T0 + MAX_CYCLES * T_REF:.6e} 0 {T_STEP}
+tran {T_STEP} {T0 + MAX_CYCLES_PU * T_REF:.6e} 0 {T_STEP}
 let tlock = time[length(time)-1]
 echo "t_lock_s = $&tlock"
 """
@@ -391,8 +382,10 @@ cload clk_out 0 100f
 .ic v(xpll.xvco.xring.a1)=1.3 v(xpll.xvco.xring.a1n)=0.7 {SWING_IC.format(p="xpll.xvco.xrb")}
 * keep only what the figures and the plot read: the run is long. reltol 2e-3 (ngspice's default
 * 1e-3) saved a sixth of the Newton iterations in a 30 ns trial of this deck (tt), and moved ten
-* periods of the band trial at band 61 by 0.1 ps
-.options reltol=2e-3
+* periods of the band trial at band 61 by 0.1 ps. KLU (in place of Sparse 1.3) cut the first
+* 250 ns at ss from 134 to 109 s of transient analysis, with the same ring period and well voltage
+* to 5 significant digits
+.options reltol=2e-3 klu
 .save {" ".join(saves)}
 .control
 set num_threads=1
@@ -469,7 +462,8 @@ def main():
         return float(m.group(1))
 
     t_lock = logged("t_lock_s")
-    t_limit = T0 + MAX_CYCLES * T_REF
+    max_cycles = MAX_CYCLES_PU if POWERUP else MAX_CYCLES
+    t_limit = T0 + max_cycles * T_REF
     locked = t_lock < t_limit - 1e-9
     if POWERUP:
         # DR9: once VRING is up (within 2 % of 1.40 V), WELL stays inside the span and never falls
@@ -486,7 +480,7 @@ def main():
         if locked:
             print(f"lock_rose_us = {t_lock * 1e6:.3f}")
         else:
-            print(f"note: LOCK did not rise within {MAX_CYCLES} reference cycles")
+            print(f"note: LOCK did not rise within {max_cycles} reference cycles")
         return
     if locked:
         t_step, t_end = logged("t_step_s"), logged("t_end_s")

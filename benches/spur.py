@@ -56,12 +56,12 @@ Prints figures as `name = number`; exits non-zero if a simulation or a measureme
 import ast
 import math
 import os
-import re
-import resource
-import subprocess
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+import ngrun  # noqa: E402
 
 ROOT = os.getcwd()
 NBITS = 6              # band bits B0..B(NBITS-1) of spice/vco.spice: the one line to change
@@ -88,18 +88,12 @@ RIPPLE_CYCLES = 6      # reference cycles of the ripple run, the last two read: 
 HARMONICS = 5
 
 
-def env(name):
-    value = os.environ.get(name)
-    if value is None:
-        sys.exit(f"spur: ${name} is not set (run through signoff)")
-    return value
-
-
-HEADER = env("SIGNOFF_HEADER")
-NETLIST = env("SIGNOFF_NETLIST")
-RUNDIR = env("SIGNOFF_DIR")
-VDD = float(env("SIGNOFF_VDD"))
-CORNER = env("SIGNOFF_CORNER")
+try:
+    HEADER, NETLIST, RUNDIR, VDD, CORNER = (ngrun.env(f"SIGNOFF_{k}") for k in
+                                            ("HEADER", "NETLIST", "DIR", "VDD", "CORNER"))
+    VDD = float(VDD)
+except ngrun.NgspiceError as e:
+    sys.exit(f"spur: {e}")
 
 
 def loop_design():
@@ -132,44 +126,17 @@ def loop_design():
 DESIGN = loop_design()
 PRESET_MID_DROP = DESIGN["PRESET_MID_DROP"]
 
-# a failed measure is not an error here: the band trials expect some (a slow band)
-FAILED_MEASURE = re.compile(r"^\s*(error: measure\s+\S+|\.?meas(ure)?\s+\w+\s+\S+.*failed!).*$", re.I | re.M)
-ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|"
-                    r"Timestep too small|no such vector|no such command|Unable to open|cannot open|"
-                    r"^Undefined parameter|^Too (few|many) parameters|interrupted due to error",
-                    re.I | re.M)
-
-
 def run_ngspice(name, text, t_needed=None):
-    """Write and run one deck; return {figure: value} from its `name = number` lines. With
-    t_needed, a "Timestep too small" at or after t_needed is no error: the transient ran past
+    """Write and run one deck (benches/lib/ngrun.py); return {figure: value}, names in lower case.
+    Any measure may fail here (the band trials expect some, on a slow band): its figure is missing.
+    With t_needed, a "Timestep too small" at or after t_needed is no error: the transient ran past
     every window read (ngspice 45 sometimes gives it on the detector-and-pump runs' very last
     point, 1.25e-23 s, and then reports the run aborted after the control section has run)."""
-    deck = os.path.join(RUNDIR, name + ".sp")
-    log = os.path.join(RUNDIR, name + ".log")
-    with open(deck, "w") as f:
-        f.write(text)
-    res = subprocess.run(["ngspice", "-b", deck], cwd=RUNDIR, capture_output=True, text=True)
-    out = res.stdout + res.stderr
-    with open(log, "w") as f:
-        f.write(out)
-    scan = FAILED_MEASURE.sub("", out)
-    late = re.search(r"Timestep too small; time = ([-+0-9.eE]+)", scan)
-    code = res.returncode
-    if t_needed is not None and late and float(late.group(1)) >= t_needed * (1 - 1e-9):
-        code = 0
-        scan = re.sub(r"(?m)^.*(Timestep too small|simulation\(s\) aborted|incomplete or empty netlist).*$",
-                      "", scan)
-        print(f"spur: {name}: ngspice stopped at its last point ({late.group(1)} s); every window "
-              "read lies before it", file=sys.stderr)
-    bad = ERRORS.search(scan)
-    if code != 0 or bad:
-        sys.exit(f"spur: ngspice failed on {name}: {bad.group(0) if bad else code} (see {log})")
-    figures = {}
-    for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)",
-                         res.stdout, re.M):
-        figures[m.group(1).lower()] = float(m.group(2))
-    return figures
+    try:
+        _, figures = ngrun.run_deck(RUNDIR, name, text, may_fail=r"\S+", t_needed=t_needed)
+    except ngrun.NgspiceError as e:
+        sys.exit(f"spur: {e}")
+    return {k.lower(): v for k, v in figures.items()}
 
 
 def bits(value, n):
@@ -222,6 +189,8 @@ echo "vring_v = $&vring_avg"
     return f"""* spur bench, {title}: band {band}, WELL = VRING - {drop:.4f} V, corner {CORNER}
 .include {HEADER}
 .include {NETLIST}
+* KLU as the solver, as in the ring bench (same figures, less time)
+.options klu
 .include {ROOT}/spice/ring.spice
 .include {ROOT}/spice/vco.spice
 {supplies()}
@@ -609,9 +578,7 @@ def main():
     print(f"beta_max_rad = {max(abs(kvco) * amp[k - 1] / (k * FREF) for k in range(1, HARMONICS + 1)):.3e}")
     print(f"spur_dbc = {max(spurs):.2f}")
     print(f"spur_worst_harmonic = {int(np.argmax(spurs)) + 1}")
-    # CPU time of this run, ngspice included (the run-time budget is in CPU time: architecture, 9)
-    use = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in use):.1f}")
+    print(f"cpu_s = {ngrun.cpu_s():.1f}")
 
 
 if __name__ == "__main__":

@@ -46,7 +46,6 @@ import re
 import resource
 import subprocess
 import sys
-import time
 
 import numpy as np
 
@@ -54,6 +53,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(HERE, "..", "benches", "lib"))
 import edges  # noqa: E402
+import ngrun  # noqa: E402
 import loop  # noqa: E402
 
 # at most this many simulations at a time (ngspice or vvp)
@@ -90,15 +90,11 @@ WARM_START_S = 60e-9    # a tuning deck's first plateau from the top band's sett
 BAND_SWITCH_S = 40e-9   # a band switch of many bands inside a tuning deck
 
 
-class BenchError(Exception):
-    pass
-
-
-def env(name):
-    value = os.environ.get(name)
-    if value is None:
-        raise BenchError(f"${name} is not set (run through signoff)")
-    return value
+# a failed run or a missing figure: the bench stops with its message (ngspice's runs, the signoff
+# environment and their errors: benches/lib/ngrun.py)
+BenchError = ngrun.NgspiceError
+env = ngrun.env
+RUNS = ngrun.RUNS
 
 
 ROOT = os.getcwd()
@@ -150,30 +146,28 @@ def bits(value, n):
     return [(value >> k) & 1 for k in range(n)]
 
 
-RUNS = []
+def vco_fixture(b, bsrc, pwl):
+    """The oscillator on an ideal ring rail at the regulator's DC level, its bands from the
+    sources bsrc and WELL from the PWL points pwl; NBIAS from the regulator's own reference (its
+    VRING is not used)."""
+    bnodes = " ".join(f"b{i}" for i in range(NBITS))
+    return f"""vdd vdd 0 {{vdd}}
+vref vref 0 {{vref}}
+iref vdd iref {{iref}}
+ven en 0 {{vdd}}
+xldo vdd 0 vref iref en vrl nbias ldo
+rl vrl 0 930
+vvr vring 0 {b['vring']:.6f}
+{bsrc}
+vwell well 0 pwl({pwl})
+xvco vdd vdd vdd 0 vring vring vring well nbias en {bnodes} clk vco
+cload clk 0 100f"""
 
 
 def run_ngspice(rundir, name, text):
-    """Write and run one deck; return (its stdout, {figure: value})."""
-    t0 = time.time()
-    deck = os.path.join(rundir, name + ".sp")
-    log = os.path.join(rundir, name + ".log")
-    with open(deck, "w") as f:
-        f.write(text)
-    res = subprocess.run(["ngspice", "-b", deck], cwd=rundir, capture_output=True, text=True)
-    out = res.stdout + res.stderr
-    with open(log, "w") as f:
-        f.write(out)
-    RUNS.append((name, time.time() - t0))
-    bad = re.search(r"timestep too small|simulation\(s\) aborted|no such vector|cannot open|"
-                    r"^error|fatal", out, re.I | re.M)
-    if res.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed on {name} (see {log})")
-    figures = {}
-    for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)",
-                         res.stdout, re.M):
-        figures[m.group(1)] = float(m.group(2))
-    return res.stdout, figures
+    """Write and run one deck (benches/lib/ngrun.py); return (its stdout, {figure: value}). No
+    measure may fail in this bench."""
+    return ngrun.run_deck(rundir, name, text)
 
 
 def need(fig, names, deck):
@@ -451,25 +445,12 @@ def tune_deck(c, b, plan, name, t_start, t_tap, t_band, state):
         bsrc.append(f"vb{i} b{i} 0 pwl(" + " ".join(f"{tt:.6e} {c['vdd'] * v:.4f}"
                                                     for tt, v in bp) + ")")
     bsrc = "\n".join(bsrc)
-    bnodes = " ".join(f"b{i}" for i in range(NBITS))
     what = "; ".join(f"band {bd} at {' '.join(tp)}" for bd, _, tp in plan)
     text = f"""* model bench, {name}: {what}; corner {c['corner']}
 .include {c['header']}
 .include {c['netlist']}
 {levels()}
-vdd vdd 0 {{vdd}}
-vref vref 0 {{vref}}
-iref vdd iref {{iref}}
-ven en 0 {{vdd}}
-* NBIAS from the regulator's own reference (its VRING is not used: the ring's rail is ideal, at the
-* regulator's DC level)
-xldo vdd 0 vref iref en vrl nbias ldo
-rl vrl 0 930
-vvr vring 0 {b['vring']:.6f}
-{bsrc}
-vwell well 0 pwl({pwl})
-xvco vdd vdd vdd 0 vring vring vring well nbias en {bnodes} clk vco
-cload clk 0 100f
+{vco_fixture(b, bsrc, pwl)}
 {kick(c['netlist'], state)}
 .save v(clk)
 .control
@@ -619,23 +600,12 @@ def step_deck(c, b, band, f0, name, t_first):
            (t4, pre["mid"])]
     pwl = " ".join(f"{tt:.6e} {vv:.6f}" for tt, vv in pts)
     bsrc = "\n".join(f"vb{i} b{i} 0 {c['vdd'] * v:.4f}" for i, v in enumerate(bits(band, NBITS)))
-    bnodes = " ".join(f"b{i}" for i in range(NBITS))
     nodes = " ".join(f"v(xvco.xrb.{k})" for k in swing_nodes(c["netlist"]))
     text = f"""* model bench, {name}: band {band}, start-up, WELL to the low, high and middle taps, corner {c['corner']}
 .include {c['header']}
 .include {c['netlist']}
 {levels()}
-vdd vdd 0 {{vdd}}
-vref vref 0 {{vref}}
-iref vdd iref {{iref}}
-ven en 0 {{vdd}}
-xldo vdd 0 vref iref en vrl nbias ldo
-rl vrl 0 930
-vvr vring 0 {b['vring']:.6f}
-{bsrc}
-vwell well 0 pwl({pwl})
-xvco vdd vdd vdd 0 vring vring vring well nbias en {bnodes} clk vco
-cload clk 0 100f
+{vco_fixture(b, bsrc, pwl)}
 {kick(c['netlist'])}
 .save v(clk) v(xvco.vbn) v(xvco.vbp) {nodes}
 .control

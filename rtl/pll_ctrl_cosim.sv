@@ -17,8 +17,8 @@
 // regulator 2.5 -> 0.2 us and bias 1.5 -> 0.2 us (the loop deck starts with VRING and the bias
 // settled, or holds RST_N low until they are), band trial settle, preset settle and park
 // 0.3 -> 0.1 us. The count windows (search, trim, lock), the lock rule and the loss-of-lock rules
-// are the product's: they set the accuracy and the behaviour, not only the time. Each can be set
-// again at build time (verilator -G, rtl/Makefile COSIM_G).
+// are the product's: they set the accuracy and the behaviour, not only the time. The power-up run
+// (DR9) uses a copy with the product's waits, which rtl/Makefile's cosim-product writes and builds.
 module pll_ctrl_cosim #(
   parameter int T_LDO    = 10,
   parameter int T_BIAS   = 10,
