@@ -13,7 +13,9 @@ so this bench measures at its own corner what it needs:
      the pump's Icp R is ICPR_CODE a code at every corner (its unit current is VREF across a copy of
      R, DR5);
   4. the model's parameters: the filter's R, C1 and C2 (small-signal, at this corner), the well's
-     capacitance at the lock point, and the pump's current at the chosen code;
+     capacitance at the lock point, the pump's current at the chosen code, and the detector and
+     pump's gain near lock (the charge a cycle with FB 10 ps either side of REF, WELL held at the
+     lock point: benches/lib/detector.py);
   5. the loop: every block in transistors. The control logic (the Verilated RTL through d_cosim)
      runs the start-up with band and pump current written to its override registers, releases the
      preset and the pump on a reference edge (the divider starts there, DR16) and raises LOCK on
@@ -22,7 +24,8 @@ so this bench measures at its own corner what it needs:
      reference cycles before the step; then the reference phase steps by STEP_S and the run goes
      on for STEP_CYCLES cycles;
   6. the step response (peak of the output phase's overshoot, its time, the 10 % settling time)
-     against model/loop.py on the same step with the parameters of 4: step_error_pct.
+     against model/loop.py on the same step with the parameters of 4 (the pump's charge at each
+     reference edge with the detector's measured gain, pulse_step_response): step_error_pct.
 
 Prints figures as `name = number`; exits non-zero if a simulation or a measurement fails.
 """
@@ -38,6 +41,7 @@ sys.path.insert(0, os.path.join(HERE, "lib"))
 sys.path.insert(0, os.path.join(HERE, "..", "model"))
 import edges  # noqa: E402
 import ngrun  # noqa: E402
+import detector  # noqa: E402
 
 ROOT = os.getcwd()
 N = 16                 # ratio of the lock run: 800 MHz from 50 MHz
@@ -53,6 +57,7 @@ PRESET_MID_DROP = 0.06  # the middle preset tap sits 0.06 V under VRING (xschem/
 NBITS = 6              # band bits B0..B5
 LOCKED_CYCLES = 40     # cycles run after LOCK rose before the step (all 40 are judged)
 STEP_S = 0.3e-9        # reference phase step: inside the lock window (0.5 ns +- 20 %), so LOCK holds
+DET_OFFSETS_PS = [-10, 10]   # FB edge offsets of the detector's gain run, ps (one cycle each)
 STEP_CYCLES = 50       # cycles after the step (1.0 us; the model put the 10 % settling at 0.78 us at tt)
 MAX_CYCLES = 185       # the lock run's limit (3.7 us): LOCK must rise by then, or the row misses. The
                        # run itself may go on past it by LOCKED_CYCLES and STEP_CYCLES (to 5.5 us)
@@ -87,13 +92,16 @@ def bits(value, n):
     return [(value >> k) & 1 for k in range(n)]
 
 
-def run_ngspice(name, text):
+def run_ngspice(name, text, t_needed=None):
     """Write and run one deck (benches/lib/ngrun.py); return {figure: value}. A band trial's
     period measure fails on a band too slow for its count: band_frequency finds it missing."""
     try:
-        return ngrun.run_deck(RUNDIR, name, text, may_fail=r"\w+")[1]
+        return ngrun.run_deck(RUNDIR, name, text, may_fail=r"\w+", t_needed=t_needed)[1]
     except ngrun.NgspiceError as e:
         sys.exit(f"loop: {e}")
+
+
+BENCH = detector.Bench("loop", HEADER, NETLIST, CORNER, RUNDIR, run_ngspice)
 
 
 def common_sources(ramp=False):
@@ -447,6 +455,15 @@ def main():
     print(f"c2_pf = {c2 * 1e12:.3f}")
     print(f"c_well_pf = {p['c_well_f'] * 1e12:.3f}")
     print(f"icp_ua = {icp_a * 1e6:.2f}")
+    # the detector and pump's gain near lock, the model's pump gain: the charge a cycle into WELL
+    # held at the lock point with FB 10 ps before and after REF (benches/lib/detector.py). It is
+    # larger than the pump's static current (short pulses; the cp bench's detector-and-pump charge)
+    q_det, _ = detector.balance(BENCH, icp, 1.40, well_lock, DET_OFFSETS_PS, "detector")
+    k_det = -(q_det[1] - q_det[0]) / ((DET_OFFSETS_PS[1] - DET_OFFSETS_PS[0]) * 1e-12)
+    if k_det <= 0:
+        sys.exit(f"loop: a later FB edge should take charge from WELL (gain {k_det:.3g} A)")
+    print(f"detector_gain_ua = {k_det * 1e6:.2f}")
+    print(f"detector_gain_ratio = {k_det / icp_a:.3f}")
 
     # 5. the loop
     run_ngspice("loop", loop_deck(band, icp, N // 2 - 4))
@@ -540,11 +557,19 @@ def main():
         t_tr = r[after] - r[after][0]
         e_tr = -(e[after] - base) / STEP_S
         m_tr = loop_model.step_metrics(t_tr, e_tr)
-        lp = loop_model.Loop(icp=icp_a, kvco=abs(kvco), r=r_f, c1=c1, c2=c2, n=N,
+        # the model (model/loop.py): the pump's charge at each reference edge, with the
+        # detector's measured gain, over as many cycles as the transistors' record
+        lp = loop_model.Loop(icp=k_det, kvco=abs(kvco), r=r_f, c1=c1, c2=c2, n=N,
                              cwell=p["c_well_f"])
-        tm, em = loop_model.step_response(lp, t_end=t_tr[-1])
-        tk, ek = loop_model.sampled(tm, em)
+        tk, ek = loop_model.pulse_step_response(lp, n_cycles=len(t_tr))
         m_mod = loop_model.step_metrics(tk, ek)
+        # for the record: the continuous model (Tref/2) with the pump's static current, as the
+        # model's frequency-domain rows are computed
+        lp_c = loop_model.Loop(icp=icp_a, kvco=abs(kvco), r=r_f, c1=c1, c2=c2, n=N,
+                               cwell=p["c_well_f"])
+        tm, em = loop_model.step_response(lp_c, t_end=t_tr[-1])
+        m_c = loop_model.step_metrics(*loop_model.sampled(tm, em))
+        print(f"continuous_static_icp_step_error_pct = {loop_model.step_error_pct(m_c, m_tr):.1f}")
         print(f"step_peak_pct = {m_tr['peak'] * 100:.1f}")
         print(f"step_t_peak_ns = {m_tr['t_peak'] * 1e9:.1f}")
         print(f"step_t_settle_ns = {m_tr['t_settle'] * 1e9:.1f}")

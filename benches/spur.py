@@ -62,11 +62,11 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
 import ngrun  # noqa: E402
+from detector import FREF, T_EDGE, Bench, balance, pump_deck, read_columns  # noqa: E402
 
 ROOT = os.getcwd()
 NBITS = 6              # band bits B0..B(NBITS-1) of spice/vco.spice: the one line to change
-N = 16                 # ratio: 800 MHz from 50 MHz
-FREF = 50e6
+N = 16                 # ratio: 800 MHz from 50 MHz (FREF and T_EDGE: benches/lib/detector.py)
 F_TARGET = N * FREF
 GAIN_STEP = 0.03       # WELL held this far either side of a point to measure the gain, V
 T_SETTLE_VCO = 60e-9   # oscillator runs: the swing loop's start-up (+3.6 % at 10 ns, -1 % at 30 ns)
@@ -80,8 +80,6 @@ KAPPA_MIN = 0.3        # least |Kvco|/f expected (ring status, STAGE A: 0.37 to 
                        # sets the second gain point beyond the lock point
 F_SLOWEST = 0.7 * F_TARGET   # run length: SETTLED_PERIODS after T_SETTLE_VCO of a band this slow
 T_TRIAL = 10e-9        # short trial of the band search: the 3rd to the 6th rising crossing
-T_EDGE = 10e-9         # first REF edge; the first cycle is a warm-up (the pump's bias nodes
-                       # start from the operating point), within 0.01 fC of settled from the second
 BAL_OFFSETS_PS = [-10, 10]   # FB offsets of the balance run, ps, one cycle each after the warm-up
 RIPPLE_CYCLES = 6      # reference cycles of the ripple run, the last two read: A_1 within 0.1 dB
                        # of a 10-cycle run (tt 27 C, 2026-12-21)
@@ -137,6 +135,9 @@ def run_ngspice(name, text, t_needed=None):
     except ngrun.NgspiceError as e:
         sys.exit(f"spur: {e}")
     return {k.lower(): v for k, v in figures.items()}
+
+
+BENCH = Bench("spur", HEADER, NETLIST, CORNER, RUNDIR, run_ngspice)
 
 
 def bits(value, n):
@@ -317,127 +318,6 @@ def choose_band(drop):
 
 # ---- 4, 5: detector, pump and filter ----
 
-def pulse_pwl(edges, high="{vdd}", tr=50e-12):
-    """A 50 % clock as a plain PWL source: rising edges at the given times (mid-ramp)."""
-    pts = ["0 0"]
-    half = 0.5 / FREF
-    for t in edges:
-        pts.append(f"{(t - tr / 2) * 1e9:.4f}n 0")
-        pts.append(f"{(t + tr / 2) * 1e9:.4f}n {high}")
-        pts.append(f"{(t + half - tr / 2) * 1e9:.4f}n {high}")
-        pts.append(f"{(t + half + tr / 2) * 1e9:.4f}n 0")
-    text = "PWL("
-    for k in range(0, len(pts), 8):
-        text += "\n+ " + "  ".join(pts[k:k + 8])
-    return text + " )"
-
-
-def pump_stop(cycles):
-    """End of a detector-and-pump run of this many cycles: 2.5 ns before the next REF edge, after
-    the last window read (each ends 3 ns before a REF edge)."""
-    return T_EDGE + cycles / FREF - 2.5e-9
-
-
-def pump_deck(title, icp, vring, vlock, fb_offsets_ps, held, cwell_pf):
-    """Detector, pump and filter; REF from T_EDGE, each FB edge at its offset (one a cycle).
-    held: WELL held at vlock by vwh (the charge into WELL is i(vwh)); otherwise WELL is
-    released, starting at vlock with C1TOP, loaded by the well's capacitance."""
-    n = len(fb_offsets_ps)
-    t_stop = pump_stop(n)
-    ref_edges = [T_EDGE + k / FREF for k in range(n)]
-    fb_edges = [T_EDGE + k / FREF + fb_offsets_ps[k] * 1e-12 for k in range(n)]
-    c = bits(icp, 6)
-    csrc = "\n".join(f"vicp{i} icp{i} 0 {{vdd}}" if v else f"vicp{i} icp{i} 0 0"
-                     for i, v in enumerate(c))
-    if held:
-        well = f"vwh well 0 {vlock:.6f}"
-        ic = ""
-    else:
-        well = f"cwell well vring {cwell_pf:.4f}p"
-        ic = f".ic v(well)={vlock:.6f} v(c1top)={vlock:.6f}"
-    return f"""* spur bench, {title}: detector, pump and filter, icp {icp}, corner {CORNER}
-.include {HEADER}
-.include {NETLIST}
-vdd vdd 0 {{vdd}}
-vref vref 0 {{vref}}
-* the ring's rail: ideal, at the regulator's output measured at this corner
-vvr vring 0 {vring:.6f}
-vcp_en cp_en 0 {{vdd}}
-* preset none (11): the loop closed
-vpre pre 0 {{vdd}}
-{csrc}
-vrefclk ref 0 {pulse_pwl(ref_edges)}
-vfbclk fb 0 {pulse_pwl(fb_edges)}
-* REF and FB each through an equal input buffer with an equal load, the lock window on UP and DN
-* and the buffered REF, as in spice/pll_analog.spice; the detector enabled (its EN is CP_EN there)
-xinr vdd 0 ref refi refs inbuf
-xinf vdd 0 fb fbi fbs inbuf
-xpfd vdd 0 refi fbi up upb dn dnb cp_en pfd
-xlw vdd 0 up upb dn dnb refs inwin lock_window
-* the detector's reset state for the operating point (both flip-flops cleared, clock low), as
-* the loop's reset gives it (cp bench)
-.nodeset v(xpfd.a1)={{vdd}} v(xpfd.a2)={{vdd}} v(xpfd.a3)={{vdd}} v(xpfd.a4)=0 v(xpfd.qa_i)=0 v(xpfd.qab_i)={{vdd}}
-.nodeset v(xpfd.b1)={{vdd}} v(xpfd.b2)={{vdd}} v(xpfd.b3)={{vdd}} v(xpfd.b4)=0 v(xpfd.qb_i)=0 v(xpfd.qbb_i)={{vdd}}
-xcp vdd 0 vring vref up upb dn dnb cp_en pre pre icp0 icp1 icp2 icp3 icp4 icp5 well c1top cp
-xlf well c1top vring loop_filter
-{well}
-{ic}
-* the filter's parts at this corner, from two spare copies at 1 MHz: R and C1 from C1TOP with
-* WELL grounded, C2 from WELL with C1TOP grounded
-xlfa 0 fa 0 loop_filter
-vfa fa 0 dc 0 ac 1
-xlfb fb2 0 0 loop_filter
-vfb2 fb2 0 dc 0 ac 1
-.control
-set num_threads=1
-option method=trap
-ac lin 1 1e6 1e6
-let r_f = 1/real(-i(vfa))
-let c1_f = imag(-i(vfa))/(2*pi*1e6)*1e12
-let c2_f = imag(-i(vfb2))/(2*pi*1e6)*1e12
-echo "r_filter_ohm = $&r_f"
-echo "c1_pf = $&c1_f"
-echo "c2_pf = $&c2_f"
-destroy all
-tran 10p {t_stop:.6e}
-let tlast = time[length(time)-1]
-echo "t_end_s = $&tlast"
-{"wrdata held.txt i(vwh)" if held else "wrdata ripple.txt v(well) v(c1top)"}
-.endc
-.end
-"""
-
-
-def read_columns(path, k):
-    raw = np.loadtxt(path)
-    return raw[:, 0], [raw[:, 2 * j + 1] for j in range(k)]
-
-
-def integrate(t, y, t0, t1):
-    """Trapezoidal integral of y over [t0, t1] (the transient's own points, ends interpolated)."""
-    tt = np.concatenate(([t0], t[(t > t0) & (t < t1)], [t1]))
-    yy = np.interp(tt, t, y)
-    return float(np.sum(0.5 * (yy[1:] + yy[:-1]) * np.diff(tt)))
-
-
-def balance(icp, vring, vlock, offsets_ps, tag):
-    """Net charge into WELL (C) in one cycle at each offset, after a warm-up cycle at the first."""
-    seq = [offsets_ps[0]] + list(offsets_ps)
-    fig = run_ngspice(tag, pump_deck("balance", icp, vring, vlock, seq, True, 0),
-                      T_EDGE + len(seq) / FREF - 3e-9)
-    t_stop = T_EDGE + len(seq) / FREF - 3e-9
-    if fig.get("t_end_s", 0) < t_stop * (1 - 1e-6):
-        sys.exit(f"spur: {tag}: the transient stopped at {fig.get('t_end_s', 0):.4g} s")
-    os.replace(os.path.join(RUNDIR, "held.txt"), os.path.join(RUNDIR, tag + ".txt"))
-    t, (q,) = read_columns(os.path.join(RUNDIR, tag + ".txt"), 1)
-    charges = []
-    for j in range(len(offsets_ps)):
-        # cycle j + 1, from 3 ns before its REF edge
-        t0 = T_EDGE + (j + 1) / FREF - 3e-9
-        charges.append(integrate(t, q, t0, t0 + 1 / FREF))
-    return charges, fig
-
-
 def main():
     # 1. band at the middle preset
     band, fa, rho, n_trials, n_long = choose_band(PRESET_MID_DROP)
@@ -507,7 +387,7 @@ def main():
     # is close to linear in the offset (cp bench); the zero is found by the secant through two
     # offsets, and again through two offsets 5 ps either side of it if it lay outside the first pair.
     offs = list(BAL_OFFSETS_PS)
-    q, bfig = balance(icp, vring, vlock, offs, "balance")
+    q, bfig = balance(BENCH, icp, vring, vlock, offs, "balance")
     for o, qq in zip(offs, q):
         tag = f"m{-o}" if o < 0 else f"p{o}"
         print(f"q_{tag}ps_fc = {qq * 1e15:.4f}")
@@ -518,7 +398,7 @@ def main():
     q0 = q[0] - slope * offs[0] * 1e-12
     if not offs[0] <= t_bal <= offs[1]:
         offs = [round(t_bal - 5, 2), round(t_bal + 5, 2)]
-        q, _ = balance(icp, vring, vlock, offs, "balance_near")
+        q, _ = balance(BENCH, icp, vring, vlock, offs, "balance_near")
         if q[1] == q[0]:
             sys.exit("spur: the pump's charge does not change with the offset")
         t_bal = offs[0] - q[0] * (offs[1] - offs[0]) / (q[1] - q[0])
@@ -534,7 +414,7 @@ def main():
     print(f"static_phase_offset_ps = {t_bal:.3f}")
 
     # 5. ripple: WELL released at the lock point, FB at the balancing offset
-    fig = run_ngspice("ripple", pump_deck("ripple", icp, vring, vlock, [t_bal] * RIPPLE_CYCLES,
+    fig = run_ngspice("ripple", pump_deck(BENCH, "ripple", icp, vring, vlock, [t_bal] * RIPPLE_CYCLES,
                                           False, cwell), T_EDGE + RIPPLE_CYCLES / FREF - 3e-9)
     t_stop = T_EDGE + RIPPLE_CYCLES / FREF - 3e-9
     if fig.get("t_end_s", 0) < t_stop * (1 - 1e-6):

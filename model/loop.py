@@ -249,6 +249,30 @@ def step_response(p, t_end=None, steps_per_delay=50, dt=None):
     return t, e
 
 
+def pulse_step_response(p, n_cycles=60):
+    """The phase error after a unit reference phase step, once a reference cycle: (t, e), e(0) = 1.
+
+    The charge pump as it acts: at each reference edge the detector's pulse, as long as the edge
+    error, puts the charge Icp * Tref * e_k / (2 pi) into the filter (a pulse of a few hundred ps,
+    far shorter than the filter's R C2t), and for the rest of the cycle the filter, the well's path
+    and the oscillator run free:
+
+        x_k+ = x_k + B Icp Tref e_k / (2 pi),   x_(k+1) = exp(A Tref) x_k+,   e_k = 1 - theta_fb,k
+
+    Here p.icp is the detector and pump's gain near lock, the charge a second of edge error (the
+    loop bench measures it), and there is no Tref/2: the pulse comes at the edge that it measures.
+    The continuous model's exp(-s Tref/2) is kept for the frequency-domain rows, where it errs on
+    the safe side."""
+    a, b = state_space(p)
+    ead = _expm(a * T_REF)
+    x = np.zeros(len(b))
+    e = np.empty(n_cycles)
+    for k in range(n_cycles):
+        e[k] = 1.0 - x[-1]
+        x = ead @ (x + b * p.icp * T_REF * e[k] / (2 * math.pi))
+    return np.arange(n_cycles) * T_REF, e
+
+
 def step_metrics(t, e, step=1.0):
     """Peak, time to peak and 10 %-settling of a phase-step error record (see the module's text).
 
