@@ -55,12 +55,13 @@ T0 = 2e-9              # first rising reference edge
 R_SRC = 200.0          # source resistance of the reference (DR22): a real edge, not an ideal one
 PRESET_MID_DROP = 0.06  # the middle preset tap sits 0.06 V under VRING (xschem/cp.sch)
 NBITS = 6              # band bits B0..B5
-LOCKED_CYCLES = 40     # cycles run after LOCK rose before the step (all 40 are judged)
+LOCKED_CYCLES = 60     # cycles run after LOCK rose before the step; the last 40 are judged (at ss
+                       # LOCK rises on the loop's slow tail at 144 ps of error, 62 ps 20 cycles on)
 STEP_S = 0.3e-9        # reference phase step: inside the lock window (0.5 ns +- 20 %), so LOCK holds
 DET_OFFSETS_PS = [-10, 10]   # FB edge offsets of the detector's gain run, ps (one cycle each)
 STEP_CYCLES = 50       # cycles after the step (1.0 us; the model put the 10 % settling at 0.78 us at tt)
 MAX_CYCLES = 185       # the lock run's limit (3.7 us): LOCK must rise by then, or the row misses. The
-                       # run itself may go on past it by LOCKED_CYCLES and STEP_CYCLES (to 5.5 us)
+                       # run itself may go on past it by LOCKED_CYCLES and STEP_CYCLES (to 5.9 us)
 # Modes (make targets, run once outside the sign-off; no row reads them):
 #   --lock-drop V  choose the band whose lock point sits V under VRING (DR10: 0.1 at ss)
 #   --powerup      the supply ramps from 0 V and the logic drives the regulator and bias enables
@@ -552,33 +553,45 @@ def main():
     e = edges.phase_errors(r, f)
     if locked:
         import loop as loop_model  # model/loop.py
-        base = float(np.mean(e[(r < t_step) & (r > t_step - 40 * T_REF)]))
+        # the error the loop would have had without the step: the last 5 cycles before it (a
+        # longer mean would carry what is left of the acquisition's slow tail into the record)
+        base = float(np.mean(e[(r < t_step) & (r > t_step - 5 * T_REF)]))
         after = r > t_step
         t_tr = r[after] - r[after][0]
         e_tr = -(e[after] - base) / STEP_S
-        m_tr = loop_model.step_metrics(t_tr, e_tr)
-        # the model (model/loop.py): the pump's charge at each reference edge, with the
-        # detector's measured gain, over as many cycles as the transistors' record
-        lp = loop_model.Loop(icp=k_det, kvco=abs(kvco), r=r_f, c1=c1, c2=c2, n=N,
-                             cwell=p["c_well_f"])
-        tk, ek = loop_model.pulse_step_response(lp, n_cycles=len(t_tr))
-        m_mod = loop_model.step_metrics(tk, ek)
-        # for the record: the continuous model (Tref/2) with the pump's static current, as the
-        # model's frequency-domain rows are computed
-        lp_c = loop_model.Loop(icp=icp_a, kvco=abs(kvco), r=r_f, c1=c1, c2=c2, n=N,
-                               cwell=p["c_well_f"])
-        tm, em = loop_model.step_response(lp_c, t_end=t_tr[-1])
-        m_c = loop_model.step_metrics(*loop_model.sampled(tm, em))
-        print(f"continuous_static_icp_step_error_pct = {loop_model.step_error_pct(m_c, m_tr):.1f}")
-        print(f"step_peak_pct = {m_tr['peak'] * 100:.1f}")
-        print(f"step_t_peak_ns = {m_tr['t_peak'] * 1e9:.1f}")
-        print(f"step_t_settle_ns = {m_tr['t_settle'] * 1e9:.1f}")
-        print(f"model_step_peak_pct = {m_mod['peak'] * 100:.1f}")
-        print(f"model_step_t_peak_ns = {m_mod['t_peak'] * 1e9:.1f}")
-        print(f"model_step_t_settle_ns = {m_mod['t_settle'] * 1e9:.1f}")
-        print(f"model_pm_deg = {loop_model.phase_margin_deg(lp):.1f}")
-        print(f"model_fc_mhz = {loop_model.crossover(lp) / 1e6:.3f}")
-        print(f"step_error_pct = {loop_model.step_error_pct(m_mod, m_tr):.1f}")
+        # what is left of the acquisition's tail: the error's change over the 40 judged cycles
+        first5 = e[(r < t_step) & (r > t_step - 40 * T_REF)][:5]
+        print(f"pre_step_drift_ps = {(base - float(np.mean(first5))) * 1e12:.1f}")
+        try:
+            m_tr = loop_model.step_metrics(t_tr, e_tr)
+        except ValueError as err:
+            # no step figures from this record: step_error_pct is not printed, so the row
+            # model_agreement fails here with this reason; the lock and power rows stand
+            print(f"note: the transistors' step record gives no figures: {err}")
+            m_tr = None
+        if m_tr is not None:
+            # the model (model/loop.py): the pump's charge at each reference edge, with the
+            # detector's measured gain, over as many cycles as the transistors' record
+            lp = loop_model.Loop(icp=k_det, kvco=abs(kvco), r=r_f, c1=c1, c2=c2, n=N,
+                                 cwell=p["c_well_f"])
+            tk, ek = loop_model.pulse_step_response(lp, n_cycles=len(t_tr))
+            m_mod = loop_model.step_metrics(tk, ek)
+            # for the record: the continuous model (Tref/2) with the pump's static current, as the
+            # model's frequency-domain rows are computed
+            lp_c = loop_model.Loop(icp=icp_a, kvco=abs(kvco), r=r_f, c1=c1, c2=c2, n=N,
+                                   cwell=p["c_well_f"])
+            tm, em = loop_model.step_response(lp_c, t_end=t_tr[-1])
+            m_c = loop_model.step_metrics(*loop_model.sampled(tm, em))
+            print(f"continuous_static_icp_step_error_pct = {loop_model.step_error_pct(m_c, m_tr):.1f}")
+            print(f"step_peak_pct = {m_tr['peak'] * 100:.1f}")
+            print(f"step_t_peak_ns = {m_tr['t_peak'] * 1e9:.1f}")
+            print(f"step_t_settle_ns = {m_tr['t_settle'] * 1e9:.1f}")
+            print(f"model_step_peak_pct = {m_mod['peak'] * 100:.1f}")
+            print(f"model_step_t_peak_ns = {m_mod['t_peak'] * 1e9:.1f}")
+            print(f"model_step_t_settle_ns = {m_mod['t_settle'] * 1e9:.1f}")
+            print(f"model_pm_deg = {loop_model.phase_margin_deg(lp):.1f}")
+            print(f"model_fc_mhz = {loop_model.crossover(lp) / 1e6:.3f}")
+            print(f"step_error_pct = {loop_model.step_error_pct(m_mod, m_tr):.1f}")
         lol = edges.rising_edges(d["t"], d["lol"], VDD / 2)
         print(f"lol_edges = {len(lol)}")
 

@@ -145,3 +145,21 @@ def test_a_missing_overshoot_is_an_error_not_a_figure():
     t = np.linspace(0, 1e-6, 100)
     with pytest.raises(ValueError):
         loop.step_metrics(t, np.exp(-t / 1e-7))
+
+
+def test_pulse_model_tends_to_the_continuous_one_without_delay():
+    """The pump's charge at each reference edge (pulse_step_response) reads as the continuous loop
+    without the Tref/2 delay when the crossover is far below the reference: at fc = Fref/400 the
+    two step responses, read once a reference cycle, differ by under 1 % of the step."""
+    p = ideal(kvco=-4.6e8).with_fc(loop.F_REF / 400)
+    tk, ek = loop.pulse_step_response(p, n_cycles=1200)
+    tm, em = loop.step_response(p, t_end=tk[-1])
+    _, ec = loop.sampled(tm, em)
+    n = min(len(ek), len(ec))
+    assert np.max(np.abs(ek[:n] - ec[:n])) < 0.01
+
+
+def test_pulse_model_first_sample_is_the_whole_step():
+    tk, ek = loop.pulse_step_response(ideal(), n_cycles=10)
+    assert ek[0] == 1.0 and tk[1] == pytest.approx(loop.T_REF)
+    assert ek[1] < 1.0

@@ -1155,7 +1155,7 @@ at the release the pump would see UP for a whole reference period (about 1.5 pC 
 phase kick of several ns). Cause: the detector had no clear input. Fix: the pfd's first reset
 inverter is a NAND with EN (CP_EN): EN low holds RB low and both flip-flops cleared; div_count's EN
 low pulls its terminal-count decode high so it loads on every edge and FB stays high; the first FB
-edge after CP_EN rises comes K edges of the /2 later (the divider starts on the reference edge that
+edge comes on the (K + 1)th rising edge of the /2 after CP_EN rises (the first edge reloads the count) (the divider starts on the reference edge that
 the logic releases on, DR16).
 
 **The first full loop run with the six-bit ring was cut by the bench's own time limit.** The run of
@@ -1192,16 +1192,76 @@ regulator had settled; and far below the well span the ring's gain no longer pul
 Fix: open. The run with the product's waits is not made; a clamp of WELL to the span (or a release
 that waits for VRING's own good signal) is the proposed fix.
 
-**The counter miscounts at ss after the enable was added (div bench, sign-off run).** At ss the
-chain at 800 MHz gave FB 88.9 MHz for 100 at K = 4 and 47.06 MHz for 50 at K = 8 (div_errors 2),
-where the first loop's counter read 0; tt and ff read 0. Suspected cause, not yet analysed: the
-terminal-count decode zd now pulls down through a series enable device (EN low holds the divider
-at its load for the release), which slows zd's fall at ss. Open (row div_count_errors pending).
+**The counter miscounted at ss after the enable was added (div bench, sign-off run).** At ss 1.71 V
+125 C the chain at 800 MHz gave FB 88.89 MHz for 100 at K = 4 and 47.06 MHz for 50 at K = 8
+(div_errors 2; rerun of the sign-off deck, div bench at ss, same figures); tt and ff read 0.
+Cause: not the decode's speed. The counter's DC solution at ss is the state S = 1 with Z high and FB
+low, which counting never reaches (Z is high only in state 0). From it Z stays high for a second edge
+(zd = (S == 1) is still true), the counter loads L twice, and the first FB period is K + 1 /2
+periods (scratch K = 4 run at ss: FB rises at 2.26, 14.76, 24.76 ns, periods 12.5 then 10.0 ns).
+The chain measures FB from its first rise, so the power-up period went into the figure. The first
+loop's counter happened to solve to S = 3, Z low at ss (periods 10.0 ns); adding EN changed the DC
+solution, not the timing. The decode has ample time: zd settles 0.36 ns (rise) and 0.31 ns (fall)
+after the counter's clock at ss, 2.15 ns before the next edge of the 2.5 ns /2 period (the first
+loop's counter, without EN: 0.35 and 0.25 ns), and the counter alone divides up to 789.7 MHz at ss
+(f_count_max_mhz, twice the 400 MHz it runs at).
+Fix: Z is an input of the decode, zd = (S == 1) and not Z (one more PMOS in the series stack, one
+NMOS on the EN footer, so EN low still holds zd high). In counting Z is low whenever S = 1, so the
+count is unchanged; from S = 1 with Z high the next edge clears Z, and from every start state each FB
+rise is followed by a full count of K. With a forced start S = 1, Z high, FB low (scratch, ss) the
+old decode gives a first period of 14.5 ns and the new one 12.0 ns (the first rise comes at the
+first, partial, /2 edge), then 10.0 ns. zd now rises 0.39 ns and falls 0.25 ns after the clock at
+ss; f_count_max_mhz is unchanged (789.7 at ss); the counter's current rose from 0.0401 to 0.0416 mA
+at ss. EN is unchanged: held, FB stays high; the first FB rise after EN rises comes on the
+(K + 1)th rising /2 edge (the first edge reloads L), then periods of K (scratch, K = 4 at ss, tt,
+ff and K = 8 at ss; the same as before the fix). The div bench with the fix: div_errors 0 at ss,
+tt and ff.
 
 **The loop bench stopped before its step at ss (sign-off run).** At ss LOCK rose at 2.94 us, and
 the bench ended with "the run stopped at 4.002e-06 s of 4.987e-06 s": the transient's stop time was
 the lock run's cycle limit (200 reference cycles, 4.0 us), and ngspice's `resume` cannot run past
 it, so the 42 locked cycles and the 60-cycle phase step after a LOCK later than 1.96 us never ran.
-Cause: a bench fault (the limit is a stop condition, not the analysis's end). Fix (open): the
-transient's stop time is the limit plus both counts, and the limit a `stop when time >` condition
-beside LOCK's.
+Cause: a bench fault (the limit is a stop condition, not the analysis's end). Fix: the transient's
+stop time is the limit (185 cycles) plus the 40 locked cycles and the 50-cycle step, and the limit
+is a `stop when time >` condition beside LOCK's; a LOCK at the limit still gets its step. The ss
+run with the fix is in the README's loop table.
+
+**The model's step response settled 36 to 46 % slower than the transistors' (row model_agreement).**
+Sign-off run of 22e9305: at tt 10 %-settling 576 ns in the transistors against 782 ns in the model,
+overshoot 13.8 % against 17.6 %; at ff 528 against 768 ns, time to peak 352 against 428 ns.
+Causes, two: (1) the model took the pump's static current (UP or DN alone on, WELL held) as the
+detector's gain, but near lock the detector and pump deliver more charge per ps of edge error than
+that current: 1.19x at tt, 1.35x at ff (the loop bench's new detector run, below; the spur bench's
+balance runs of the same run read 1.17x at tt 27 C, 1.36x at ff -40 C, 1.13x at ss 125 C, and the
+pump bench's detector-and-pump charge 111 to 122 %), so the transistor loop's crossover is 19 to
+35 % above the model's; (2) the model's exp(-s Tref/2) sampling delay, right for the phase margin's
+worst case, puts a delay into the step that the charge pump does not have: its pulse comes at the
+edge it measures. Fix: the loop bench measures the detector and pump's gain near lock itself (the
+charge a cycle into WELL held at the lock point, FB 10 ps before and after REF, the spur bench's
+balance deck, now shared in benches/lib/detector.py), and the model's step is the pump's charge at
+each reference edge with that gain (model/loop.py, pulse_step_response). Re-read of the same
+sign-off waveforms with the fix (scratch lt/tt and lt/ff, the trials, parameters and detector runs
+made again under signoff's ngspice settings): step_error_pct 13.5 % at tt (model 15.0 % / 378 ns /
+644 ns against 13.8 / 437 / 576) and 9.0 % at ff (16.2 / 331 / 575 against 15.6 / 352 / 528); the
+continuous model with the static current gives 35.8 and 45.6 % on the same records.
+
+**The transistors' step record carried the acquisition's tail.** At tt the loop had not settled
+when the step came: its error drifted from -11 to -33 ps over the 40 cycles before the step (WELL
+rising 3 mV), and the bench took the mean of those 40 cycles as the error without the step, so the
+drift went into the record as a step response (about +0.05 of the step 50 cycles on, a shorter
+10 %-settling). At ss it was worse (loop run of 2026-12-22 with the stop fixed, KLU): LOCK rose at
+2.94 us with the error still at 144 ps on the loop's slow tail (the release there is 0.14 V from the
+lock point, at the bottom of the well span), the 40 cycles after LOCK read 144 ps (row lock
+missed), and the drift of -117 ps over those cycles gave a record that never came within 10 % of the
+step. Fix: the error without the step is the mean of the last 5 cycles before it, and the step
+comes 60 cycles after LOCK (the last 40 judged; at ss the error 20 cycles after LOCK is 62 ps);
+a record that gives no step figures prints a note and no step_error_pct (the row model_agreement
+fails there) instead of stopping the bench, so the lock and power rows stand. Re-read with the
+5-cycle base (same waveforms, step still at 40 cycles): 13.6 % at tt (17.4 / 437 / 666 against the
+model's 15.0 / 378 / 644) and 6.0 % at ff (16.4 / 352 / 549 against 16.2 / 331 / 575).
+
+Also open: the model's frequency-domain rows
+(model bench) still use the pump's static current and Tref/2: at tt and ff the loop bench's model
+with the detector's gain gives a phase margin within 1 deg of the static one (58.2 against 59.3 deg
+at tt), but the bandwidths read low by the detector's excess gain (up to 1.35x at ff): the model bench's
+pump gain from the same detector run is not built yet.
