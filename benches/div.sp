@@ -96,13 +96,15 @@ foreach k 4 5 6 7 8
   end
   reset
   let tpf = 2*$k/800e6
-  * the counter may start in state 7: its first FB edge can take ten clock periods (25 ns)
-  let tstop = 30n + 2.3*tpf
+  * the counter may start in state 7: its first FB edge can take ten clock periods (25 ns); at ss
+  * -40 C the operating point can leave it half-way (FB 0.82 V), and that first edge comes as the
+  * state resolves, not from a count: FB is timed from its second rise to its fourth
+  let tstop = 30n + 3.3*tpf
   tran 25p $&tstop 0 25p
   let r2 = -1
   let r4 = -1
-  meas tran r2 when v(fbn)=0.5 rise=1
-  meas tran r4 when v(fbn)=0.5 rise=3
+  meas tran r2 when v(fbn)=0.5 rise=2
+  meas tran r4 when v(fbn)=0.5 rise=4
   let fexp = 800/(2*$k)
   if r2 > 0 and r4 > r2
     let fbm = 2/(r4-r2)/1e6
