@@ -1265,3 +1265,77 @@ Also open: the model's frequency-domain rows
 with the detector's gain gives a phase margin within 1 deg of the static one (58.2 against 59.3 deg
 at tt), but the bandwidths read low by the detector's excess gain (up to 1.35x at ff): the model bench's
 pump gain from the same detector run is not built yet.
+
+## Crossing runs (ss cold, ff at the low supply hot, passives against devices)
+
+Each block's shortest bench at the four crossing corners of signoff/crossings.toml (make crossings,
+runs of 2026-12-22; the table is in the README). Two rows missed there that hold at the
+specification's corners; both are mended. The ring's rows missed there are those already missed at
+the specification's corners (on the pending list).
+
+**the pump's source side fell 5.0 % at the span's top at ss with low resistors (row cp_side_dev)**
+What failed: cp bench, crossing corner ss_rc_low (ss, 1.71 V, 125 C, resistors and capacitors low),
+run build/signoff/crossings_ss_rc_low: side_dev_max_pct = 5.007 (limit 5), the source side alone (DN)
+at icp = 63 with VRING = 1.428 V: 281.0 uA at mid-span, 267.0 uA at WELL = 1.578 V; cp_mismatch
+4.06 % there. At the specification's ss 125 C point (resistors high) the same figure was 1.40 %.
+Cause: the unit current is VREF over a copy of the filter's res_high_po, so low resistors raise Icp
+at code 63 to 279.5 uA (210.9 uA at ss 125 C with high resistors). The source-to-WELL switch MPSW,
+pfet_01v8 16 x 2/0.15, then drops 42 mV at a 1.578 V well and leaves the lvt source 90 mV of Vsd, in
+triode; its current rests on OTA2 holding the replica's drain PR at PS, and OTA2's offset moves from
++1.6 mV at mid-span to -2.8 mV at the top (scratch op, /work/scratch/cp3/dc/op_old.log).
+Fix: MPSW and MPSD (its dummy-side twin, so PS does not move when the source is steered) 16 -> 32 x
+2/0.15, and the replica's always-on switch MPRS 2 -> 4 x 2/0.15 (4 of 32 units, the same current
+density as before, so XR stays near WELL and the replica sink's drain NR near the pump sink's NS).
+The switch drops 22 mV at the top and leaves the source 110 mV; OTA2's offset there is -0.6 mV
+(/work/scratch/cp3/dc/op_new.log). The sink side needs nothing: at the span's bottom (WELL 1.172 V,
+VRING 1.372 V) its deviation is 0.032 % at icp = 63 on this corner, and its drain NS sits at 0.81 V.
+Figures after the fix (cp bench, `signoff sim`, run folders under build/signoff/):
+
+| point (run folder) | cp_side_dev % | cp_mismatch % | q_0ps fC | before: side_dev / mismatch / q_0ps |
+|---|---|---|---|---|
+| ss_rc_low 125 C (cp3_ss_rc_low) | 1.656 | 1.189 | -4.68 | 5.007 / 4.061 / -5.24 (crossings_ss_rc_low) |
+| tt 27 C (cp3_tt27) | 0.145 | 0.690 | -0.16 | 0.150 / 0.705 / -1.55 (sign-off run) |
+| ff -40 C (cp3_ff_m40) | 0.092 | 0.495 | +0.50 | 0.094 / 0.505 / -1.12 (sign-off run) |
+| ss 125 C (cp3_ss125) | 0.551 | 0.946 | -2.56 | 1.405 / 0.943 / -2.61 (sign-off run) |
+
+The doubled gate on DN and DNB (9.6 um2 against 4.8) shortens the DN pulse at the pump's pin by 22 to
+31 ps at half supply (reset_dn_ps 480 -> 452 ps at tt) and raises the detector-and-pump supply by 5 uA;
+the charge at zero offset moved toward zero at tt and ff, so the gate-load dummy on UP was kept.
+
+Further points run (06:57 to 07:01, same netlist): crossing corners ff_lowv_hot 125 C (build/signoff/
+cp3_ff_lowv_hot) side_dev 2.327 % (was 3.850, crossings_ff_lowv_hot), mismatch 1.485 % (2.640), q_0ps
++1.17 fC (+0.76); ss_cold -40 C (build/signoff/cp3_ss_cold) and the specification's ss -40 C
+(build/signoff/cp3_ss_m40; the same corner, every printed figure equal) side_dev 0.854 % (0.826),
+mismatch 1.288 % (1.310), q_0ps -1.13 fC (-1.98). The one figure that rose: at ss -40 C, code 36,
+VRING 1.428 V, the source alone rises toward the span's top by 0.854 % (0.785 before); a scratch DC of
+that sweep (/work/scratch/cp3/dc/sw36_old.log, sw36_new.log) gives +0.77 % and +0.84 % at WELL
+1.578 V: a rise, not a fall, from the replica loop, and 4.1 points inside the row.
+Not run with the mend: the specification's tt -40/125, ss 27 and ff 27/125 C points and the crossing
+corner ff_rc_high (whose cp had not been run). No loop, model or spur run with the new pump.
+
+## For the lead
+- Merge the failure above into doc/failures.md. The pending key `crossing_cp_side_dev` that the
+  crossing helper proposed (cross C1) is not needed: the row holds at ss_rc_low (1.656 %).
+- The pump's netlist changed (build/netlist/cp.spice: XMPSW, XMPSD m = 32, XMPRS m = 4); benches that
+  include cp (loop, model, spur, the loop's power-up) pick it up at their next run. The detector's
+  gain near zero offset moved little (gain_10ps 121.8 -> 122.1 % at tt, 145.6 -> 143.7 % at ff -40 C)
+  and the charge at zero offset moved toward zero at tt and ff, so the loop model's figures should
+  barely move; the sign-off run will show it.
+- README's crossing-run figures for cp at ss_rc_low and ff_lowv_hot, if recorded: the new ones above.
+- idd_pfd_pump_ua rises about 5 uA at every point (the doubled gate on DN and DNB); idd_pump_ua (the
+  pending line cp_supply_current) is unchanged.
+- Seen, not changed (known, doc/failures.md on the DN-only sweep): with DN alone at code 63 the dummy
+  sits 0.32 to 0.35 V under WELL at ss_rc_low (the follower's tail, 5 + 63 units, against the 63-unit
+  sink it must feed), the same before and after the mend; it does not enter the rows, which take the
+  source's current into WELL.
+
+**The div bench counted a start-up edge at ss -40 C (row div_count_errors).** Crossing run ss_cold
+(build/signoff/crossings_ss_cold_div): div_errors 1, FB 48.30 MHz for 50 at N/2 = 8, every other
+ratio exact. Cause: a fault of the bench, not of the counter: the chain starts from its DC operating
+point with EN high, and at ss -40 C that point leaves the counter's Z latch balanced (Z 1.39 V, FB
+0.82 V); FB crosses half supply at 2.23 ns as the latch resolves on the first clock edge, and the
+bench timed its two periods from that crossing (41.41 ns); every later period is 20.0 ns. In the loop
+EN holds the counter until the release, so the loop never starts from such a state. Fix: the bench
+times FB from its second rise to its fourth, one FB period longer (div bench with the fix, runs
+build/signoff/chk_div_sscold and chk_div_ss: div_errors 0 at ss_cold and at ss 125 C).
+
