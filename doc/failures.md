@@ -1273,7 +1273,7 @@ runs of 2026-12-22; the table is in the README). Two rows missed there that hold
 specification's corners; both are mended. The ring's rows missed there are those already missed at
 the specification's corners (on the pending list).
 
-**the pump's source side fell 5.0 % at the span's top at ss with low resistors (row cp_side_dev)**
+**The pump's source side fell 5.0 % at the span's top at ss with low resistors (row cp_side_dev)**
 What failed: cp bench, crossing corner ss_rc_low (ss, 1.71 V, 125 C, resistors and capacitors low),
 run build/signoff/crossings_ss_rc_low: side_dev_max_pct = 5.007 (limit 5), the source side alone (DN)
 at icp = 63 with VRING = 1.428 V: 281.0 uA at mid-span, 267.0 uA at WELL = 1.578 V; cp_mismatch
@@ -1311,7 +1311,7 @@ VRING 1.428 V, the source alone rises toward the span's top by 0.854 % (0.785 be
 that sweep (/work/scratch/cp3/dc/sw36_old.log, sw36_new.log) gives +0.77 % and +0.84 % at WELL
 1.578 V: a rise, not a fall, from the replica loop, and 4.1 points inside the row.
 Not run with the mend: the specification's tt -40/125, ss 27 and ff 27/125 C points and the crossing
-corner ff_rc_high (whose cp had not been run). No loop, model or spur run with the new pump.
+corner ff_rc_high (its run before the mend: 0.09 % and 0.41 %). No loop, model or spur run with the new pump.
 
 ## For the lead
 - Merge the failure above into doc/failures.md. The pending key `crossing_cp_side_dev` that the
