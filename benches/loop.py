@@ -391,10 +391,10 @@ cload clk_out 0 100f
 .ic v(xpll.xvco.xring.a1)=1.3 v(xpll.xvco.xring.a1n)=0.7 {SWING_IC.format(p="xpll.xvco.xrb")}
 * keep only what the figures and the plot read: the run is long. reltol 2e-3 (ngspice's default
 * 1e-3) saved a sixth of the Newton iterations in a 30 ns trial of this deck (tt), and moved ten
-* periods of the band trial at band 61 by 0.1 ps. KLU (in place of Sparse 1.3) cut the first
-* 250 ns at ss from 134 to 109 s of transient analysis, with the same ring period and well voltage
-* to 5 significant digits
-.options reltol=2e-3 klu
+* periods of the band trial at band 61 by 0.1 ps. The solver is ngspice's Sparse, not KLU: KLU
+* cut the first 250 ns at ss from 134 to 109 s, but at ff -40 C this deck with KLU stopped at
+* 42 ns on a step too small at the counter (doc/failures.md, loop bench), where Sparse runs on
+.options reltol=2e-3
 .save {" ".join(saves)}
 .control
 set num_threads=1
@@ -553,15 +553,32 @@ def main():
     e = edges.phase_errors(r, f)
     if locked:
         import loop as loop_model  # model/loop.py
-        # the error the loop would have had without the step: the last 5 cycles before it (a
-        # longer mean would carry what is left of the acquisition's slow tail into the record)
-        base = float(np.mean(e[(r < t_step) & (r > t_step - 5 * T_REF)]))
+        # the model (model/loop.py): the pump's charge at each reference edge, with the detector's
+        # measured gain
+        lp = loop_model.Loop(icp=k_det, kvco=abs(kvco), r=r_f, c1=c1, c2=c2, n=N,
+                             cwell=p["c_well_f"])
         after = r > t_step
+        k_rel = np.round((r - r[after][0]) / T_REF)
+        # the error the loop would have had without the step. A loop that locked on its slow tail
+        # (at ss LOCK rises while the charge still moves from C2 into C1) carries that tail across
+        # the step: over the 40 judged cycles the error is fitted as a + c z^k, z the loop's slow
+        # mode in the model (pulse_slow_pole), and the fit, carried on past the step, is taken
+        # from the record. The constant of the last 5 cycles is kept for the record.
+        z_tail = loop_model.pulse_slow_pole(lp)
+        pre40 = (r < t_step) & (r > t_step - 40 * T_REF)
+        fit = np.column_stack([np.ones(int(pre40.sum())), z_tail ** k_rel[pre40]])
+        (a_tail, c_tail), *_ = np.linalg.lstsq(fit, e[pre40], rcond=None)
+        tail = a_tail + c_tail * z_tail ** k_rel[after]
+        base = float(np.mean(e[(r < t_step) & (r > t_step - 5 * T_REF)]))
         t_tr = r[after] - r[after][0]
-        e_tr = -(e[after] - base) / STEP_S
+        e_tr = -(e[after] - tail) / STEP_S
+        e_const = -(e[after] - base) / STEP_S
         # what is left of the acquisition's tail: the error's change over the 40 judged cycles
-        first5 = e[(r < t_step) & (r > t_step - 40 * T_REF)][:5]
+        first5 = e[pre40][:5]
         print(f"pre_step_drift_ps = {(base - float(np.mean(first5))) * 1e12:.1f}")
+        print(f"tail_pole_per_cycle = {z_tail:.5f}")
+        print(f"tail_at_step_ps = {c_tail * 1e12:.1f}")
+        print(f"tail_fit_rms_ps = {float(np.sqrt(np.mean((fit @ [a_tail, c_tail] - e[pre40]) ** 2))) * 1e12:.2f}")
         try:
             m_tr = loop_model.step_metrics(t_tr, e_tr)
         except ValueError as err:
@@ -570,10 +587,7 @@ def main():
             print(f"note: the transistors' step record gives no figures: {err}")
             m_tr = None
         if m_tr is not None:
-            # the model (model/loop.py): the pump's charge at each reference edge, with the
-            # detector's measured gain, over as many cycles as the transistors' record
-            lp = loop_model.Loop(icp=k_det, kvco=abs(kvco), r=r_f, c1=c1, c2=c2, n=N,
-                                 cwell=p["c_well_f"])
+            # the model over as many cycles as the transistors' record
             tk, ek = loop_model.pulse_step_response(lp, n_cycles=len(t_tr))
             m_mod = loop_model.step_metrics(tk, ek)
             # for the record: the continuous model (Tref/2) with the pump's static current, as the
@@ -591,6 +605,11 @@ def main():
             print(f"model_step_t_settle_ns = {m_mod['t_settle'] * 1e9:.1f}")
             print(f"model_pm_deg = {loop_model.phase_margin_deg(lp):.1f}")
             print(f"model_fc_mhz = {loop_model.crossover(lp) / 1e6:.3f}")
+            try:
+                m_const = loop_model.step_metrics(t_tr, e_const)
+                print(f"step_error_const_base_pct = {loop_model.step_error_pct(m_mod, m_const):.1f}")
+            except ValueError as err:
+                print(f"note: the record less the last 5 cycles' constant gives no figures: {err}")
             print(f"step_error_pct = {loop_model.step_error_pct(m_mod, m_tr):.1f}")
         lol = edges.rising_edges(d["t"], d["lol"], VDD / 2)
         print(f"lol_edges = {len(lol)}")

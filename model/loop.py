@@ -273,6 +273,26 @@ def pulse_step_response(p, n_cycles=60):
     return np.arange(n_cycles) * T_REF, e
 
 
+def pulse_slow_pole(p):
+    """The slowest mode of the loop as the pulse model runs it free (no step): the per-cycle map
+
+        x_(k+1) = exp(A Tref) (I - B Icp Tref c / (2 pi)) x_k,   c x = theta_fb,
+
+    has the loop's closed-loop poles as its eigenvalues; the largest real one, z, is the tail that
+    the filter's zero leaves (the charge still moving from C2t into C1, tau about R C1). A loop that
+    locked on that tail carries it into whatever follows: its error decays as a + c z^k."""
+    a, b = state_space(p)
+    ead = _expm(a * T_REF)
+    c = np.zeros(len(b))
+    c[-1] = 1.0
+    m = ead @ (np.eye(len(b)) - np.outer(b, c) * p.icp * T_REF / (2 * math.pi))
+    z = np.linalg.eigvals(m)
+    real = [float(v.real) for v in z if abs(v.imag) < 1e-9 and 0 < v.real < 1]
+    if not real:
+        raise ValueError("the loop has no real, stable slow mode")
+    return max(real)
+
+
 def step_metrics(t, e, step=1.0):
     """Peak, time to peak and 10 %-settling of a phase-step error record (see the module's text).
 

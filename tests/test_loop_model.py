@@ -163,3 +163,14 @@ def test_pulse_model_first_sample_is_the_whole_step():
     tk, ek = loop.pulse_step_response(ideal(), n_cycles=10)
     assert ek[0] == 1.0 and tk[1] == pytest.approx(loop.T_REF)
     assert ek[1] < 1.0
+
+
+def test_pulse_slow_pole_is_the_tail_of_the_step_response():
+    """The step response's late tail decays by the slow pole each cycle, and that pole lies between
+    the filter's zero and the crossover (a closed-loop real pole that the zero pulls towards it)."""
+    p = ideal()
+    z = loop.pulse_slow_pole(p)
+    tk, ek = loop.pulse_step_response(p, n_cycles=300)
+    assert ek[-1] / ek[-2] == pytest.approx(z, rel=1e-3)
+    assert math.exp(-loop.T_REF * 2 * math.pi * loop.crossover(p)) < z \
+        < math.exp(-loop.T_REF * 2 * math.pi * p.fz)
