@@ -64,14 +64,14 @@ drawn yet). Figures from design runs name their run. "Pending" rows are on ``sig
      - met (logic bench; the transistor loop was not run with REF stopped)
    * - DR9 reset state
      - reset state middle preset, pump off (logic ``reset`` test); the transistor loop from VDD = 0
-       (``make dr9``)
-     - reset state met in the logic (``reset``: middle preset, pump off); the loop from VDD = 0 with the d_cosim build's shortened waits released before VRING was up and held WELL at VRING - 0.75 V (doc/failures.md, "Loop bench and release")
-     - open (dr9_power_up pending)
+       with the product's waits (``make dr9``)
+     - reset state met in the logic; from VDD = 0 (2026-12-22, tt) the ring had not started when the logic released the pump at 4.82 us (it first oscillates about 2.3 us after the bias's EN without a kick, and the swing loop winds to its largest ratio meanwhile), and the loop held WELL at VRING - 0.76 V with no LOCK by 8 us (doc/failures.md, "Loop bench and release")
+     - open (dr9_power_up pending): a start-up kick or a bias-good check
    * - DR10 the pump at the top of the span; well leakage
      - cp bench over 1.20 to 1.55 V at nine points (rows ``cp_mismatch``, ``cp_side_dev``); the loop
        at ss with the lock point at VRING - 0.1 V (``make dr10``)
-     - cp_mismatch 0.50 to 1.45 % and cp_side_dev 0.08 to 1.40 % over 1.20 to 1.55 V at the nine points; the loop at ss with the lock point at VRING - 0.1 V not run (no band locks there at ss 125 C)
-     - pump met; the low-lock-point run pending
+     - cp_mismatch 0.49 to 1.46 % and cp_side_dev 0.08 to 0.85 % over 1.20 to 1.55 V at the nine points (sign-off run of c9f2bea); ``make dr10`` (2026-12-22): at ss 125 C no band reaches 800 MHz above VRING - 0.19 V, so the bench chose band 63 as the ss loop does, and the loop locked at WELL = VRING - 0.20 V, the span's bottom (LOCK 2.94 us); the lock point at VRING - 0.1 V is out of the ring's reach at ss (range_high)
+     - pump met; the run made; the low lock point out of reach with the ring's range (range_high pending)
    * - DR11 regulator dropout
      - ldo bench at every corner with 6 mA (rows ``ldo_regulation``, ``ldo_dropout``)
      - VRING within 0.65 % from 0.2 to 6 mA at every corner, 0.31 V of headroom at ss with 6 mA, phase margin 80 degrees or more (ldo bench)
@@ -97,19 +97,19 @@ drawn yet). Figures from design runs name their run. "Pending" rows are on ``sig
    * - DR16 the lock run ends on the loop's slow tail
      - filter resized (fz 268 kHz at tt, fc/fz 4.4); band step from the nine-point table; release
        with the divider held and the detector cleared until CP_EN (div_count and pfd EN); the loop
-       bench stops on LOCK plus 40 cycles, then runs a 50-cycle phase step, all within 185 cycles, and prints
+       bench runs 60 cycles after LOCK (the last 40 judged), then a 50-cycle phase step, LOCK due within 185 cycles, and prints
        ``release_phase_error_ns``
-     - tt: the release starts the divider on a reference edge with FB 3.23 ns late; LOCK at 1.82 us; 33.7 ps over the last 40 cycles. ff: FB 3.00 ns late at the release, LOCK at 1.78 us, 19.0 ps. ss: LOCK at 2.94 us, but the run ended at the lock limit (4.0 us) before its figures (a bench fault; doc/failures.md)
-     - met at tt and ff; ss open (bench fault)
+     - sign-off run of c9f2bea: the release starts the divider on a reference edge with FB 3.23 ns (tt), 2.50 ns (ss) and 3.01 ns (ff) late; LOCK at 1.82, 3.00 and 1.78 us; 25.3, 57.0 and 24.6 ps over the 40 cycles ending 60 cycles after LOCK. At ss the loop locks on its slow tail at the span's bottom (the error drifts -49.9 ps over the judged cycles); the step record has that tail fitted out (doc/failures.md, "Loop bench and release")
+     - met at tt, ss and ff
    * - DR17 the pump's top 50 mV
      - cp bench: each side alone and both, 1.20 to 1.55 V, at every corner and temperature (rows
-       ``cp_mismatch``, ``cp_side_dev``)
-     - each side alone within 1.40 % of its mid-span value, mismatch 1.45 % at most, 1.20 to 1.55 V, nine points (pump bench runs of 2026-12-22)
+       ``cp_mismatch``, ``cp_side_dev``); the same bench at the four crossing corners
+     - each side alone within 0.85 % of its mid-span value, mismatch 1.46 % at most, 1.20 to 1.55 V, nine points (sign-off run of c9f2bea); at the crossing corner ss with low resistors the source side lost 5.01 % at the span's top (280 uA at code 63), mended with source switches twice as wide: 1.66 % there (doc/failures.md, "Crossing runs")
      - met
    * - DR18 the lock window has no circuit
      - ``lock_window`` leaf; its bench driven by the real detector at 0, +-0.3, +-0.5, +-0.7 ns at
        nine points (row ``lock_window_errors``); the logic and the model on INWIN
-     - errors 0 at the nine points; threshold 0.325 to 0.625 ns (-35 to +25 %, the plan asks +-20 %); the logic's lock_consec test; the fault lock_window_short_timer fails the row
+     - errors 0 at the nine points; threshold 0.375 to 0.575 ns (-25 to +15 %, the plan asks +-20 %; sign-off run of c9f2bea); the logic's lock_consec test; the fault lock_window_short_timer fails the row
      - met (row); the threshold's spread pending (lock_window_spread)
    * - DR19 a slow slip keeps LOCK high
      - logic bench ``dr19_slip`` (FB 1 % off) and ``dr19_wander`` (+-0.3 ns over 10,000 cycles)
@@ -122,12 +122,12 @@ drawn yet). Figures from design runs name their run. "Pending" rows are on ``sig
      - pending (``logic_flow``, ``case_fb_counter_speed``)
    * - DR21 CI outgrows a small machine
      - ``make test`` prints the CPU-minutes of the whole ``signoff run``
-     - 493.1 CPU-minutes in the sign-off run of 22e9305 (printed by CI); the loop bench alone about 60 CPU-minutes a corner
+     - 443.3 CPU-minutes in the sign-off run of c9f2bea (printed by CI), 95 minutes on 8 cores; the loop bench alone about 60 CPU-minutes a corner (Sparse; KLU failed at ff)
      - printed; over the budget (ci_cpu_budget pending)
    * - DR22 ideal edges at the reference
      - ``inbuf`` on REF and FB in pll_analog; benches feed REF through 200 ohm with a real edge; cp
        bench static charge and reset pulse with the buffers
-     - static charge at zero offset -3.20 to +3.27 fC (-25 to +21 ps), reset pulse 358 to 667 ps, with the buffers and a 200 ohm source (pump bench runs of 2026-12-22)
+     - static charge at zero offset -2.56 to +5.43 fC (-21 to +34 ps, the larger at ff 125 C), reset pulse 358 to 667 ps, with the buffers and a 200 ohm source (sign-off run of c9f2bea)
      - met
    * - DR23 a clamping load cannot reach 800 MHz
      - ring bench ``load_ov_top_v`` and the top band at the span's bottom
@@ -144,8 +144,8 @@ drawn yet). Figures from design runs name their run. "Pending" rows are on ``sig
      - met
    * - DR26 a buffer on REF alone shifts the lock point
      - equal ``inbuf`` cells on REF and FB with equal loads; loop bench phase error at the pins
-     - mean edge error at the pins -22.1 ps at tt over the last 40 cycles (the pump's static charge with the equal buffers); the ss run gave no figure
-     - open (20 ps asked; ss not measured)
+     - mean edge error at the pins over the judged 40 cycles: -19.2 ps at tt, +23.2 ps at ss, +19.4 ps at ff (sign-off run of c9f2bea); at ss part of it is the loop's slow tail (the error still drifting)
+     - open (20 ps asked: met at tt and ff, 23.2 ps at ss)
    * - DR27 an off segment switched at its tail stays on the nodes
      - each segment switched at its drain and its tail; the drain switch's drop counted in
        ``pair_vds_margin_min_v``

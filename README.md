@@ -39,14 +39,14 @@ budget, the layout, the logic's flow and the datasheet are still to come (see "S
 ## Results
 
 Every figure in this section is from one run unless it says otherwise: `.ci/run` on a clean clone of
-commit 22e9305 (2026-12-22, 8 cores), that is `signoff run signoff/ringpll.toml` on the schematic
-netlists with their estimated wire loads (nothing is drawn yet). Its report is
+commit c9f2bea (2026-12-22, 8 cores, empty HOME), that is `signoff run signoff/ringpll.toml` on the
+schematic netlists with their estimated wire loads (nothing is drawn yet). Its report is
 `build/signoff/ringpll/report.json`, its table `build/signoff/ringpll/spec/table.md` and each run's
-log under `build/signoff/ringpll/spec/BENCH/POINT/`. Its verdict was SIGNOFF FAIL: two rows
-that it missed were not yet on that commit's pending list (div_count_errors at ss and
-model_agreement); both are listed now, with every other row it missed. The faults check passed
-(3 of 3 caught). The whole `signoff run` took 493.1 CPU-minutes, over the budget of 200 (on the
-pending list). Rows not met are on `signoff/pending`.
+log under `build/signoff/ringpll/spec/BENCH/POINT/`. Its verdict was SIGNOFF OPEN (exit 0): every
+row that it missed is on `signoff/pending`. pytest 35 passed; the faults check passed (3 of 3
+caught). The whole `signoff run` took 443.3 CPU-minutes, over the budget of 200 (on the pending
+list), and 95 minutes on 8 cores. The commits after c9f2bea change only documents, the pending
+list's reasons and the lock plot (made from this run's tt loop folder).
 
 ### Rows of the specification
 
@@ -60,12 +60,12 @@ pending list). Rows not met are on `signoff/pending`.
 | bandwidth_min, bandwidth_max | 1 to 4 MHz | 1.20 to 2.14 MHz where printed | tt −40/27, ss −40/27 °C | **no figure** at tt 125, ss 125 °C and ff (the ring's range) |
 | phase_margin | ≥ 55° | 58.0 to 62.3° where printed | as above | **no figure** at tt 125, ss 125 °C and ff |
 | lock_time | ≤ 20 µs | 18.85 to 18.99 µs where printed | tt −40/27, ss 27 °C | **no figure** at tt 125 °C, ss −40/125 °C and ff |
-| spur | ≤ −30 dBc (stretch −35) | −73.2 to −81.9 dBc | nine points | **met**, stretch met |
+| spur | ≤ −30 dBc (stretch −35) | −73.9 to −94.0 dBc | nine points | **met**, stretch met |
 | duty_cycle | 47 to 53 % | 47.72 to 51.05 % | 30 samples at tt, ss, ff | **met** |
-| lock_typical | ≤ 100 ps | 33.7 ps | tt | **met** |
-| lock | ≤ 100 ps | 33.7 ps tt; 19.0 ps ff; ss no figure | every corner | met at tt and ff; **no figure at ss** (a bench fault: the run ended at the lock limit before its step) |
-| power | ≤ 14 mW | 7.95 mW | tt, 800 MHz | **met** |
-| model_agreement | ≤ 20 % | 35.8 % tt; 45.6 % ff; ss no figure | every corner | **missed** at tt and ff |
+| lock_typical | ≤ 100 ps | 25.3 ps | tt | **met** |
+| lock | ≤ 100 ps | 25.3 ps tt; 57.0 ps ss; 24.6 ps ff | every corner | **met** |
+| power | ≤ 14 mW | 7.96 mW | tt, 800 MHz | **met** |
+| model_agreement | ≤ 20 % | 20.3 % tt; 14.4 % ss; 10.8 % ff | every corner | **missed** at tt (the overshoot: 18.8 % against the model's 15.0 %) |
 | logic_bench | 0 | 0 failures (20 tests, lint, d_cosim deck) | RTL | **met** |
 | flow_* | | not built | | pending (the logic's flow) |
 
@@ -98,50 +98,63 @@ swing is short everywhere; the analysis and the five attempts are in `doc/failur
 
 | corner | °C | mismatch % | each side vs mid-span % | Icp at code 1 / 32 / 63 µA | Icp·R at 36 / 63 V | static charge fC (ps) | reset pulse ps | low preset settles µs |
 |---|---|---|---|---|---|---|---|---|
-| tt | −40 | 0.58 | 0.16 | 4.14 / 131.2 / 258.1 | 0.374 / 0.655 | -1.51 (-10) | 457 | 0.96 |
-| tt | 27 | 0.70 | 0.15 | 4.04 / 127.7 / 251.3 | 0.374 / 0.654 | -1.55 (-11) | 478 | 0.94 |
-| tt | 125 | 1.02 | 0.11 | 3.93 / 121.1 / 238.2 | 0.375 / 0.655 | +0.31 (+2) | 508 | 0.96 |
-| ss | −40 | 1.31 | 0.83 | 3.67 / 116.1 / 228.3 | 0.374 / 0.653 | -1.98 (-15) | 615 | 1.24 |
-| ss | 27 | 0.88 | 0.96 | 3.58 / 113.1 / 222.4 | 0.374 / 0.654 | -3.19 (-25) | 637 | 1.20 |
-| ss | 125 | 0.94 | 1.40 | 3.43 / 107.2 / 210.9 | 0.374 / 0.655 | -2.61 (-22) | 667 | 1.22 |
-| ff | −40 | 0.50 | 0.09 | 4.82 / 152.6 / 300.2 | 0.375 / 0.655 | -1.12 (-7) | 358 | 0.72 |
-| ff | 27 | 0.70 | 0.10 | 4.71 / 148.5 / 292.1 | 0.374 / 0.655 | +0.10 (+1) | 376 | 0.71 |
-| ff | 125 | 1.45 | 0.08 | 4.88 / 140.9 / 276.9 | 0.375 / 0.655 | +3.27 (+21) | 402 | 0.73 |
-Rows cp_mismatch (both sides against each other, and UP alone against DN alone, at codes 36 and 63, VRING 1.40 V ± 2 %) and cp_side_dev (each side alone against its own mid-span value) met at every point. The pump, detector and presets draw 0.34 to 0.48 mA from VDD at code 36, over the plan's 0.25 mA (pending `cp_supply_current`).
+| tt | −40 | 0.55 | 0.15 | 4.14 / 131.2 / 258.1 | 0.374 / 0.655 | -0.35 (-2) | 457 | 0.96 |
+| tt | 27 | 0.69 | 0.15 | 4.04 / 127.7 / 251.3 | 0.374 / 0.654 | -0.16 (-1) | 478 | 0.94 |
+| tt | 125 | 1.02 | 0.12 | 3.93 / 121.1 / 238.2 | 0.375 / 0.655 | +1.36 (+10) | 508 | 0.96 |
+| ss | −40 | 1.29 | 0.85 | 3.67 / 116.0 / 228.3 | 0.374 / 0.653 | -1.13 (-9) | 615 | 1.24 |
+| ss | 27 | 0.88 | 0.32 | 3.58 / 113.1 / 222.4 | 0.374 / 0.654 | -2.32 (-18) | 637 | 1.20 |
+| ss | 125 | 0.95 | 0.55 | 3.43 / 107.2 / 210.9 | 0.374 / 0.655 | -2.56 (-21) | 667 | 1.22 |
+| ff | −40 | 0.49 | 0.09 | 4.82 / 152.6 / 300.2 | 0.375 / 0.655 | +0.50 (+3) | 358 | 0.72 |
+| ff | 27 | 0.68 | 0.09 | 4.71 / 148.5 / 292.1 | 0.374 / 0.655 | +2.02 (+12) | 376 | 0.71 |
+| ff | 125 | 1.46 | 0.08 | 4.88 / 140.9 / 276.8 | 0.375 / 0.655 | +5.43 (+34) | 402 | 0.73 |
+
+Rows cp_mismatch (both sides against each other, and UP alone against DN alone, at codes 36 and 63,
+VRING 1.40 V ± 2 %) and cp_side_dev (each side alone against its own mid-span value) met at every
+point, with the source switches twice as wide as in the run of 22e9305 (the crossing runs, below).
+The pump draws 0.34 to 0.48 mA from VDD at code 36 (0.38 to 0.52 mA with the detector clocked),
+over the plan's 0.25 mA (pending `cp_supply_current`).
 
 ### The lock-window detector (lock_window bench: the real detector and input buffers)
 
 | corner | °C | errors | threshold, REF leads / FB leads, ns |
 |---|---|---|---|
-| tt | −40 | 0 | 0.525 / 0.425 |
-| tt | 27 | 0 | 0.475 / 0.425 |
-| tt | 125 | 0 | 0.475 / 0.375 |
-| ss | −40 | 0 | 0.625 / 0.525 |
-| ss | 27 | 0 | 0.575 / 0.475 |
-| ss | 125 | 0 | 0.525 / 0.425 |
-| ff | −40 | 0 | 0.425 / 0.375 |
-| ff | 27 | 0 | 0.425 / 0.325 |
-| ff | 125 | 0 | 0.425 / 0.325 |
+| tt | −40 | 0 | 0.475 / 0.475 |
+| tt | 27 | 0 | 0.425 / 0.475 |
+| tt | 125 | 0 | 0.425 / 0.425 |
+| ss | −40 | 0 | 0.575 / 0.575 |
+| ss | 27 | 0 | 0.525 / 0.575 |
+| ss | 125 | 0 | 0.475 / 0.525 |
+| ff | −40 | 0 | 0.375 / 0.425 |
+| ff | 27 | 0 | 0.375 / 0.375 |
+| ff | 125 | 0 | 0.375 / 0.425 |
 
 INWIN is high at 0 and ±0.3 ns of offset and low at ±0.7 ns at every point (row
-`lock_window_errors` met); the threshold, located in 50 ps steps, spreads −35 to +25 % about
+`lock_window_errors` met); the threshold, located in 50 ps steps, spreads −25 to +15 % about
 0.5 ns against the plan's ±20 % (pending `lock_window_spread`).
 
 ### The loop (loop bench: transistors, the logic through d_cosim, lock, then a 0.3 ns phase step)
 
-In this run the bench ran 42 cycles after LOCK and 60 after the step within a 200-cycle run; it
-now runs 40 and 50 within 185 cycles (3.7 us), to keep the sign-off within CI's time.
+The bench runs 60 cycles after LOCK (the last 40 judged) and 50 after the step; LOCK must rise
+within 185 cycles (3.7 µs). The step record is read against the error the loop would have had
+without the step: the acquisition's slow tail fitted over the 40 judged cycles (a + c z^k, z the
+model's slow mode) and carried past the step. The model is the pump's charge at each reference edge
+with the detector and pump's gain measured near lock (`detector gain`, in times the pump's static
+current).
 
-| corner | band (f at the middle preset) | κ /V | icp (µA) | release error ns | LOCK rose µs | phase error, last 40 cycles ps (mean) | WELL − VRING at lock V | power mW | step: overshoot % / t_peak ns / 10 % settling ns, transistors | model | step_error % |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 36 (803 MHz) | 0.346 | 43 (172) | +3.23 | 1.82 | 33.7 (-22.1) | -0.099 | 7.95 | 13.8 / 437 / 576 | 17.6 / 434 / 782 | 35.8 |
-| ss | 63 (778 MHz) | 0.452 | 34 (114) | – | 2.94 | – (–) | – | – | – / – / – | – / – / – | – |
-| ff | 23 (794 MHz) | 0.349 | 43 (205) | +3.00 | 1.78 | 19.0 (+13.7) | -0.108 | 8.40 | 15.6 / 352 / 528 | 20.3 / 428 / 768 | 45.6 |
+| corner | band (f at the middle preset) | κ /V | icp (µA) | detector gain | release error ns | LOCK rose µs | phase error, last 40 cycles ps (mean) | WELL − VRING at lock V | power mW | tail at the step ps | step: overshoot % / t_peak ns / 10 % settling ns, transistors | model | step_error % |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 36 (803 MHz) | 0.346 | 43 (172) | 1.190 | +3.23 | 1.82 | 25.3 (-19.2) | -0.098 | 7.96 | 2.9 | 18.8 / 451 / 753 | 15.0 / 377 / 641 | 20.3 |
+| ss | 63 (778 MHz) | 0.452 | 34 (114) | 1.150 | +2.50 | 3.00 | 57.0 (+23.2) | -0.200 | 7.78 | 24.2 | 13.6 / 439 / 651 | 14.3 / 376 / 608 | 14.4 |
+| ff | 23 (794 MHz) | 0.349 | 43 (205) | 1.354 | +3.01 | 1.78 | 24.6 (+19.4) | -0.108 | 8.41 | 0.8 | 18.2 / 360 / 595 | 16.2 / 330 / 574 | 10.8 |
 
-The model's 10 %-settling time is 36 to 46 % longer than the transistors' (782 against 576 ns at
-tt, 768 against 528 ns at ff) and its overshoot larger, with the time to peak close at tt: the
-model's loop is slower to settle than the transistor loop; not yet explained (pending). In the ss
-run LOCK rose at 2.94 us and the bench stopped at its limit before its figures.
+The lock row is met at every corner. At ss the band nearest 800 MHz is the top one, so the loop
+locks at the bottom of the well span, 0.14 V below the release preset, and LOCK rises on the loop's
+slow tail; with the tail fitted out of the step record the model agrees within 14.4 % there (the
+5-cycle constant of the earlier bench gave 171.6 % on the same record). At tt the transistors' step
+overshoots 18.8 % against the model's 15.0 % and peaks later (451 against 377 ns): step_error
+20.3 %, missed (pending, with the three recorded attempts in `doc/failures.md`). The same records
+read against the continuous model with the pump's static current give 6.4, 20.5 and 29.0 %; no
+single pump gain fits all three corners. Lock plot: `doc/lock_tt.png` (this run's tt folder).
 
 ### The model (model bench: the blocks measured at each point, the RTL's band search and gain trim in the real-number model, the loop equations)
 
@@ -162,19 +175,59 @@ The logic bench (model defaults) locks from RST_N in 18.89 µs at N = 8 and 14.6
 ### Spur and duty
 
 Spur (spur bench; detector, pump and filter in transistors with the ring's measured gain, each
-harmonic of the well's ripple as narrow-band FM): worst −73.2 dBc (ss −40 °C); static phase offset
-−22.3 to +0.3 ps; ripple 1.8 to 3.0 mV peak to peak. Duty (buffer bench, 30 fixed-seed mismatch
+harmonic of the well's ripple as narrow-band FM): worst −73.9 dBc (tt 125 °C), −94.0 dBc at
+best (ff −40 °C); static phase offset −13.3 to +11.7 ps; ripple 2.1 to 3.1 mV peak to peak. Duty (buffer bench, 30 fixed-seed mismatch
 samples at each corner, untrimmed, at the band nearest 800 MHz without mismatch): 47.86 to 50.39 %
 (tt), 47.72 to 50.52 % (ss), 48.71 to 51.05 % (ff); the samples' mismatch moves the frequency to 694
 to 869 MHz and the buffer's two input stages' bias by −28 to +41 mV.
 
 ### Runs outside the sign-off
 
-- The loop from VDD = 0 (`make dr9`, tt, 2026-12-22): with the d_cosim build's shortened waits the
-  logic released the pump at 1.22 µs, before VRING was up (1.70 µs), and the loop held WELL at
-  VRING − 0.75 V to the end of the 4 µs run; DR9 is open (pending `dr9_power_up`).
-- The loop at ss with its lock point at VRING − 0.1 V (`make dr10`) and the crossing runs (`make
-  crossings`) were not run in this revision (pending).
+- The loop from VDD = 0 (`make dr9`, tt, run of 2026-12-22 in `build/signoff/dr9`, the logic with
+  the product's waits): VRING was up at 1.62 µs and the logic released the pump at 4.82 µs, but the
+  ring had not started: it drew no current from VRING before the release, FB ran 8 to 20 MHz after
+  it, and the loop drove WELL to VRING − 0.76 V and held it there to the end at 8 µs, with no LOCK.
+  A scratch run of the oscillator alone from EN (tt, no initial kick) shows why: VBN comes up 0.5 to
+  0.9 µs after EN, the ring then rests at its balanced operating point and first oscillates about
+  2.3 µs after EN, and the swing loop, seeing no swing, winds its integrator to its largest ratio
+  meanwhile. The benches start the ring with a kick (.ic), so none of them saw this. DR9 is open
+  (pending `dr9_power_up`): a start-up kick in the ring or a bias-good check before the release.
+- The loop at ss with its lock point at VRING − 0.1 V (`make dr10`, run of 2026-12-22 in
+  `build/signoff/dr10`): the bench chose band 63, the same as the ss loop run, since at ss 125 °C no
+  band reaches 800 MHz higher in the well span (band 63 runs 791.5 MHz at VRING − 0.1 V); the loop
+  locked with WELL at 1.2008 V, VRING − 0.20 V, the bottom of the span, LOCK at 2.94 µs. The lock
+  point at VRING − 0.1 V is out of the ring's reach at ss (row range_high); the pump's rows cover
+  the span's bottom (cp_side_dev 0.55 % at ss 125 °C). That run was made with the bench of commit
+  1f8d39c, whose step figures stopped it (the fault fixed since); its lock figures were printed.
+
+### Crossing runs
+
+Each block's shortest bench once at four corners beside the specification's three (issue 6,
+part 9): slow devices cold, fast devices at the low supply and hot, and the passives against the
+devices (slow devices with resistors and capacitors low, fast devices with them high), from
+`signoff/crossings.toml` by `make crossings`. Runs of 2026-12-22 on the schematics, logs under
+`build/signoff/crossings_<corner>/` (`div` under `crossings_<corner>_div/`). Every bench ran to
+its end and every band of the ring oscillated. Missed rows in bold: † also missed at the
+specification's corners (on `signoff/pending`), ‡ new at a crossing corner and mended since.
+
+| corner | ldo | cp | lock_window | ring | div |
+|---|---|---|---|---|---|
+| ss_cold: ss, 1.71 V, −40 °C, R and C high | regulation 0.66 %, dropout 0.107 V, Iq 100.4 µA, PM 70.9°, settles 1.39 µs | mismatch 1.31 %, side 0.83 % | errors 0 (threshold 0.625 / 0.525 ns) | f_low 219, f_high 947 MHz, overlap 24.6 %, **swing 29.9 %†**, **I@800 3.24 mA†**, **tail −0.034 V†**, pair 0.218 V, load ov 0.394 V | **errors 1‡** (a start-up edge timed by the bench), ratio change 1, duty 48.36 % |
+| ff_lowv_hot: ff, 1.71 V, 125 °C, R and C low | regulation 1.10 %, dropout 0.070 V, Iq 104.7 µA, PM 56.8°, settles 1.01 µs | mismatch 2.64 %, side 3.85 % | errors 0 (0.425 / 0.325 ns) | **f_low 474†**, f_high 1027 MHz, overlap 5.10 %, **swing 32.9 %†**, I@800 2.32 mA, **tail −0.046 V†**, pair 0.241 V, load ov 0.534 V | errors 0, ratio change 1, duty 49.84 % |
+| ss_rc_low: ss, 1.71 V, 125 °C, R and C low | regulation 0.57 %, dropout 0.088 V, Iq 103.6 µA, PM 52.0°, settles 1.07 µs | mismatch 4.06 %, **side 5.01 %‡** | errors 0 (0.425 / 0.375 ns) | **f_low 407†**, f_high 993 MHz, overlap 10.0 %, **swing 75.4 %†**, **I@800 3.63 mA†**, **tail −0.163 V†**, pair 0.151 V, load ov 0.621 V | errors 0, ratio change 1, duty 50.03 % |
+| ff_rc_high: ff, 1.89 V, −40 °C, R and C high | regulation 0.46 %, dropout 0.081 V, Iq 101.4 µA, PM 73.3°, settles 1.31 µs | mismatch 0.41 %, side 0.09 % | errors 0 (0.525 / 0.475 ns) | f_low 307, f_high 1014 MHz, overlap 20.6 %, **swing 24.9 %†**, I@800 2.64 mA, tail +0.034 V, pair 0.329 V, load ov 0.364 V | errors 0, ratio change 1, duty 50.15 % |
+
+The two new misses were mended (doc/failures.md, "Crossing runs"). The pump's source side lost
+5.01 % at the span's top at ss with low resistors (its unit current is VREF over a copy of the
+filter's resistor, so it rises to 280 µA at code 63 and the source kept 90 mV); its switches are now
+twice as wide: 1.66 % there (run build/signoff/cp3_ss_rc_low), 2.33 % at ff_lowv_hot (cp3_ff_lowv_hot),
+and 0.15, 0.09, 0.55 and 0.85 % at tt 27 °C, ff −40 °C, ss 125 °C and ss −40 °C (cp3_tt27, cp3_ff_m40,
+cp3_ss125, cp3_ss_m40). The div bench timed a first FB edge that the counter's balanced start-up state
+made at ss −40 °C; it now times FB from its second rise to its fourth: 0 errors at ss_cold and ss
+(chk_div_sscold, chk_div_ss). The ring's misses are those of the specification's corners, worst with
+slow devices and low resistors: VSW is the Vsg of a load unit at VSW/R, so low R raises VSW to 0.91 V
+and the swing loop's largest ratio cannot bring band 0 to its larger VSET. Near their limits there:
+band overlap 5.10 % and the regulator's phase margin 52.0°. The crossing corners run outside CI.
 
 ### The project's own rows (the plan's block budgets and the design review's tests), every corner
 
@@ -200,13 +253,18 @@ loop, the real-number model and the loop equations. What is not built yet, and e
 met, is on `signoff/pending` (CI prints it). In short:
 
 - **Met:** spur (with 43 dB to spare) and duty at every corner; the logic bench; the pump over the
-  whole span at every corner and temperature (DR17); the lock window (DR18, DR25); lock_typical (33.7 ps) and power (7.95 mW) at tt, lock at tt and ff (19.0 ps); the logic in the transistor loop releases and raises LOCK (1.82 µs at tt).
+  whole span at every corner and temperature (DR17); the lock window (DR18, DR25); lock_typical
+  (25.3 ps) and power (7.96 mW) at tt, and lock at tt, ss and ff (57.0 ps at worst, ss); the logic
+  in the transistor loop releases and raises LOCK (1.78 to 3.00 µs); model_agreement at ss and ff
+  (14.4 and 10.8 %).
 - **Built, not met:** the ring's range at ff 27/125 °C and ss 125 °C, its overlap at ff 125 °C
   and its swing everywhere (the swing loop holds the swing within 21 to 41 % of its target, after
   five recorded attempts); the ring's current at 800 MHz (3.05 to 3.33 mA at tt −40/27 °C and at
   ss, against 3.0) and its tails' saturation at the swing peaks; the model's rows where the ring's
   range leaves a ratio without a band, and at tt 125 °C and ff 125 °C the phase margin (52 to 54°
-  where computed); the loop at ss (LOCK at 2.94 µs, but the bench's run ended before its figures: a bench fault) and model_agreement (35.8 % at tt, 45.6 % at ff); the power-up run (DR9); the sign-off's CPU time (DR21).
+  where computed); model_agreement at tt (20.3 %, three recorded attempts); the power-up run (DR9:
+  the ring does not start by itself in time, and the loop holds WELL 0.76 V under VRING); the
+  sign-off's CPU time (443.3 CPU-minutes against 200, DR21).
 - **Changed from the plan on measurement:** VSW comes from an lvt load unit run at VSW/R, not from an
   NMOS pair replica (the frequency's spread over the nine points fell from 2.3x to 1.5x); VSET is
   0.6 VSW; the ring's |Kvco|/f at 800 MHz is 0.32 to 0.52 per volt and the well carries 1.9 to 2.2

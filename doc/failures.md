@@ -1189,8 +1189,16 @@ WELL down as the ring, on a low rail, ran slow, and WELL stayed at 0.65 V (VRING
 of the run at 4 us with no LOCK. Causes: the d_cosim build's waits are shortened for the loop bench
 (regulator 0.2 us, bias 0.2 us against the product's 2.5 and 1.5 us), so the release came before the
 regulator had settled; and far below the well span the ring's gain no longer pulls the loop back.
-Fix: open. The run with the product's waits is not made; a clamp of WELL to the span (or a release
-that waits for VRING's own good signal) is the proposed fix.
+The run with the product's waits (make dr9, tt, 2026-12-22, build/signoff/dr9; rtl cosim-product)
+failed the same way for another cause: VRING was up at 1.62 us and the release came at 4.82 us, but
+the ring drew no current from VRING until then and FB ran 8 to 20 MHz after it; WELL went to
+VRING - 0.76 V and stayed to 8 us, no LOCK. Cause (scratch run lead/en: oscillator and regulator,
+VDD steady, EN at 0.1 us, no .ic): VBN comes up 0.5 to 0.9 us after EN; the ring then rests at its
+balanced operating point (a differential ring has one) and first oscillates about 2.3 us after EN;
+meanwhile the swing loop sees no swing and winds its integrator VINT to 0.28 V, its largest ratio
+(ring current 3.9 mA at 3 us and falling back slowly). Every bench kicks the ring with an .ic, so
+none saw it. Fix: open; a start-up kick in the ring (a small imbalance held while EN is low) or a
+bias-good check (the ring's own swing detected) before the sequencer's release, and a well clamp.
 
 **The counter miscounted at ss after the enable was added (div bench, sign-off run).** At ss 1.71 V
 125 C the chain at 800 MHz gave FB 88.89 MHz for 100 at K = 4 and 47.06 MHz for 50 at K = 8
@@ -1260,6 +1268,40 @@ fails there) instead of stopping the bench, so the lock and power rows stand. Re
 5-cycle base (same waveforms, step still at 40 cycles): 13.6 % at tt (17.4 / 437 / 666 against the
 model's 15.0 / 378 / 644) and 6.0 % at ff (16.4 / 352 / 549 against 16.2 / 331 / 575).
 
+**The loop stopped at 42 ns at ff with KLU (sign-off runs of b83c56d, CI and a rerun here).** At ff
+-40 C the loop deck's transient ended on "Timestep too small" at 42.0 ns, the trouble at a flip-flop
+node of the counter (xcnt.f1_s3), after an operating point that needed true gmin stepping (singular
+at the ring's VBN); the bench failed, and with it the row lock at ff. The same deck under the
+sign-off's ngspice settings failed the same way at the same time point (scratch ff3); with ngspice's
+Sparse in place of KLU (ff5) the operating point came by source stepping and the transient ran past
+it, and without the kit's compatibility mode (ngbehavior hsa) both solvers ran past it. Cause: KLU's
+factorisation of a near-singular start at this corner; not pursued further. Fix: the loop deck uses
+Sparse (about a fifth more time in the loop); the buffer and spur decks, which passed at every
+point with KLU, keep it.
+
+**model_agreement: the step record with the acquisition's tail fitted out (attempt 3 of the row).**
+The recorded attempts: (1) the model's step as the pump's charge at each edge with the detector's
+measured gain (above); (2) the error without the step as the mean of the last 5 cycles before it
+and the step 60 cycles after LOCK (above); (3) this one. In the sign-off run of b83c56d the ss loop
+locked on its slow tail as before (LOCK 3.00 us, error drifting -49.8 ps over the 40 judged cycles)
+and the 5-cycle constant left that drift in the record: step_error 170.9 % (transistors' overshoot
+9.2 %, 10 %-settling 224 ns, against the model's 14.3 % and 608 ns). The drift is the loop's slowest
+mode, the charge still moving from C2 into C1: over the 40 judged cycles the error fits a + c z^k
+with z the model's slow pole (model/loop.py, pulse_slow_pole; 0.970 a cycle at ss) to 0.32 ps rms,
+and that fit, carried on past the step, is the error without the step. Re-read of the same records
+(the bench's own analysis with ngspice replaced by its logs, scratch mock): ss 14.5 % (13.6 % /
+439 ns / 651 ns against the model's 14.3 / 376 / 608), met; tt 24.1 % (19.8 / 410 / 745 against
+15.0 / 377 / 641; the 5-cycle constant gave 21.3 %), missed. The tt miss is the overshoot: the
+transistor loop rings more than the model with the detector's gain near lock (1.19x the static
+current), and less than it would with a later peak; the continuous model with the static current
+gives 10.9 % at tt and 20.7 % at ss on the same records, and a pulse model with the detector's
+charge measured at 13 offsets from -300 to +300 ps (its gain 1.0 to 1.1x far from lock, 1.2 to
+2.0x within 20 ps; scratch det) gives 27.1 % at tt and 9.5 % at ss. No model of the three fits
+both corners within 20 %. In the sign-off run of c9f2bea (the bench as committed, Sparse, so the
+tt trajectory differs a little from the KLU run): tt 20.3 % (18.8 / 451 / 753 against 15.0 / 377 /
+641), ss 14.4 %, ff 10.8 %. The row stays pending at tt with these figures, and the model's pump
+charge over the whole step is the open question.
+
 Also open: the model's frequency-domain rows
 (model bench) still use the pump's static current and Tref/2: at tt and ff the loop bench's model
 with the detector's gain gives a phase margin within 1 deg of the static one (58.2 against 59.3 deg
@@ -1312,22 +1354,6 @@ that sweep (/work/scratch/cp3/dc/sw36_old.log, sw36_new.log) gives +0.77 % and +
 1.578 V: a rise, not a fall, from the replica loop, and 4.1 points inside the row.
 Not run with the mend: the specification's tt -40/125, ss 27 and ff 27/125 C points and the crossing
 corner ff_rc_high (its run before the mend: 0.09 % and 0.41 %). No loop, model or spur run with the new pump.
-
-## For the lead
-- Merge the failure above into doc/failures.md. The pending key `crossing_cp_side_dev` that the
-  crossing helper proposed (cross C1) is not needed: the row holds at ss_rc_low (1.656 %).
-- The pump's netlist changed (build/netlist/cp.spice: XMPSW, XMPSD m = 32, XMPRS m = 4); benches that
-  include cp (loop, model, spur, the loop's power-up) pick it up at their next run. The detector's
-  gain near zero offset moved little (gain_10ps 121.8 -> 122.1 % at tt, 145.6 -> 143.7 % at ff -40 C)
-  and the charge at zero offset moved toward zero at tt and ff, so the loop model's figures should
-  barely move; the sign-off run will show it.
-- README's crossing-run figures for cp at ss_rc_low and ff_lowv_hot, if recorded: the new ones above.
-- idd_pfd_pump_ua rises about 5 uA at every point (the doubled gate on DN and DNB); idd_pump_ua (the
-  pending line cp_supply_current) is unchanged.
-- Seen, not changed (known, doc/failures.md on the DN-only sweep): with DN alone at code 63 the dummy
-  sits 0.32 to 0.35 V under WELL at ss_rc_low (the follower's tail, 5 + 63 units, against the 63-unit
-  sink it must feed), the same before and after the mend; it does not enter the rows, which take the
-  source's current into WELL.
 
 **The div bench counted a start-up edge at ss -40 C (row div_count_errors).** Crossing run ss_cold
 (build/signoff/crossings_ss_cold_div): div_errors 1, FB 48.30 MHz for 50 at N/2 = 8, every other
