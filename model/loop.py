@@ -263,14 +263,20 @@ def pulse_step_response(p, n_cycles=60):
     loop bench measures it), and there is no Tref/2: the pulse comes at the edge that it measures.
     The continuous model's exp(-s Tref/2) is kept for the frequency-domain rows, where it errs on
     the safe side."""
-    a, b = state_space(p)
-    ead = _expm(a * T_REF)
-    x = np.zeros(len(b))
+    ead, kick = _pulse_map(p)
+    x = np.zeros(len(kick))
     e = np.empty(n_cycles)
     for k in range(n_cycles):
         e[k] = 1.0 - x[-1]
-        x = ead @ (x + b * p.icp * T_REF * e[k] / (2 * math.pi))
+        x = ead @ (x + kick * e[k])
     return np.arange(n_cycles) * T_REF, e
+
+
+def _pulse_map(p):
+    """The pulse model's two parts (pulse_step_response): the free run over one reference cycle,
+    exp(A Tref), and the filter's state change for one radian of edge error, B Icp Tref / (2 pi)."""
+    a, b = state_space(p)
+    return _expm(a * T_REF), b * p.icp * T_REF / (2 * math.pi)
 
 
 def pulse_slow_pole(p):
@@ -281,12 +287,10 @@ def pulse_slow_pole(p):
     has the loop's closed-loop poles as its eigenvalues; the largest real one, z, is the tail that
     the filter's zero leaves (the charge still moving from C2t into C1, tau about R C1). A loop that
     locked on that tail carries it into whatever follows: its error decays as a + c z^k."""
-    a, b = state_space(p)
-    ead = _expm(a * T_REF)
-    c = np.zeros(len(b))
+    ead, kick = _pulse_map(p)
+    c = np.zeros(len(kick))
     c[-1] = 1.0
-    m = ead @ (np.eye(len(b)) - np.outer(b, c) * p.icp * T_REF / (2 * math.pi))
-    z = np.linalg.eigvals(m)
+    z = np.linalg.eigvals(ead @ (np.eye(len(kick)) - np.outer(kick, c)))
     real = [float(v.real) for v in z if abs(v.imag) < 1e-9 and 0 < v.real < 1]
     if not real:
         raise ValueError("the loop has no real, stable slow mode")
