@@ -122,7 +122,7 @@ drawn yet). Figures from design runs name their run. "Pending" rows are on ``sig
      - pending (``logic_flow``, ``case_fb_counter_speed``)
    * - DR21 CI outgrows a small machine
      - ``make test`` prints the CPU-minutes of the whole ``signoff run``
-     - 443.3 CPU-minutes in the sign-off run of c9f2bea (printed by CI), 95 minutes on 8 cores; the loop bench alone about 60 CPU-minutes a corner (Sparse; KLU failed at ff)
+     - 443.3 CPU-minutes in the sign-off run of c9f2bea and 463.7 in that of 59e4f23 (printed by CI), 95 minutes on 8 cores; the loop bench alone about 60 CPU-minutes a corner (Sparse; KLU failed at ff)
      - printed; over the budget (ci_cpu_budget pending)
    * - DR22 ideal edges at the reference
      - ``inbuf`` on REF and FB in pll_analog; benches feed REF through 200 ohm with a real edge; cp

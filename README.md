@@ -45,8 +45,11 @@ schematic netlists with their estimated wire loads (nothing is drawn yet). Its r
 log under `build/signoff/ringpll/spec/BENCH/POINT/`. Its verdict was SIGNOFF OPEN (exit 0): every
 row that it missed is on `signoff/pending`. pytest 35 passed; the faults check passed (3 of 3
 caught). The whole `signoff run` took 443.3 CPU-minutes, over the budget of 200 (on the pending
-list), and 95 minutes on 8 cores. The commits after c9f2bea change only documents, the pending
-list's reasons and the lock plot (made from this run's tt loop folder).
+list), and 95 minutes on 8 cores. A second `.ci/run` on a clean clone of 59e4f23 (the loop model's
+pulse map factored, the pending list completed) gave the same verdict, the same failed items and
+the same loop figures (lock, step_error_pct at tt, ss and ff), in 463.7 CPU-minutes, with `make`
+running beside it; `make` on its own clean clone with an empty HOME exited 0 and drew its plot. The
+lock plot is made from the first run's tt loop folder.
 
 ### Rows of the specification
 
