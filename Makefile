@@ -11,10 +11,22 @@ NETDIR  := build/netlist
 CELLS   := ldo replica_bias delay_cell buf_d2s div2_tspc div_count pfd cp loop_filter inbuf lock_window
 NETLISTS := $(CELLS:%=$(NETDIR)/%.spice)
 
-.PHONY: all netlists cosim logic test lock-run lock-plot ring-run dr9 dr10 crossings clean
+.PHONY: all netlists layout cosim logic test lock-run lock-plot ring-run dr9 dr10 crossings clean
 all: netlists cosim lock-run lock-plot
 
 netlists: $(NETLISTS)
+
+# The drawn blocks: one Magic Tcl script a block (layout/ring.tcl, layout/replica_bias.tcl), run in
+# batch with the kit's Magic setup; each writes build/layout/BLOCK.gds (never committed).
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := ring replica_bias
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && HOME=$(XHOME) PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(CURDIR)/layout/$*.tcl > $*.magic.log 2>&1 || { tail -n 30 $*.magic.log; exit 1; }
+	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; tail -n 30 build/layout/$*.magic.log; exit 1; }
 
 # The control logic Verilated for ngspice's d_cosim (the transistor loop runs it), and its bench.
 cosim:
