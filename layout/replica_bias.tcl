@@ -1,0 +1,363 @@
+# replica_bias: the replica bias and swing loop drawn with the kit's device generators (sky130
+# Magic PDK, sky130::*_draw through magic::gencell_makecell), placed and wired by hand.
+#
+# Run by `make layout` from build/layout/ (Magic in batch with the kit's magicrc); writes
+# replica_bias.gds in the current directory and quits.
+#
+# Floor plan (x to the right, y up; um):
+#   - one row of devices, their guard rings' lower edges on y = YROW. Every device is one kit
+#     generator cell in its own guard ring (p-tap ring for an nfet or resistor, n-tap ring in its
+#     own n-well for a pfet), which is also its body contact. Matched devices sit side by side,
+#     interleaved (ABBA) where one is split into halves;
+#   - under the row a channel of horizontal metal3 tracks, one a net; every terminal drops to its
+#     net's track on its own metal2 strap (source and drain from the middle of their contact
+#     strips, the gate from its lower contact by a metal1 jog to the guard ring's right side, the
+#     body from the guard ring's left side);
+#   - under the channel the MIM capacitors, each a column of kit units whose plates the generator
+#     ties together; a metal4 strap from each plate rises to its track.
+#   - the followers whose body is their source (peak detector and its replica) sit in two deep
+#     n-wells (the kit's deep n-well with its n-well ring, tied to VDD).
+#   - the resistors are arrays of equal kit segments in one guard ring, in series by metal1 straps
+#     at their ends (the schematic says which), every tap at a lower end.
+# Ports are labelled on their tracks (metal3) in the top cell.
+
+set PDKTCL 1
+load replica_bias -force
+snap internal
+
+# ---------------------------------------------------------------- helpers (um in, internal out)
+proc u {x} { return [expr {int(round($x / 0.005))}] }
+proc bx {x1 y1 x2 y2} {
+    box values [u [expr {min($x1,$x2)}]] [u [expr {min($y1,$y2)}]] [u [expr {max($x1,$x2)}]] [u [expr {max($y1,$y2)}]]
+}
+proc rect {layer x1 y1 x2 y2} { bx $x1 $y1 $x2 $y2; paint $layer }
+# via1 on a vertical metal1 strip: met1 extended along y, met2 along y
+proc via1v {x y} {
+    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+    rect metal1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+    rect metal2 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+}
+# via1 at the end of a horizontal metal1 jog: met1 extended along x
+proc via1h {x y} {
+    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+    rect metal1 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
+    rect metal2 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+}
+proc via2 {x y} { bx [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]; sky130::via2_draw }
+proc via3 {x y} { bx [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]; sky130::via3_draw }
+proc mcon {x y} { bx [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]; sky130::mcon_draw }
+
+# a generator cell made with its own origin at (0,0), placed with its origin at (x, y)
+proc makecell {dev args} {
+    load replica_bias
+    box values 0 0 0 0
+    return [magic::gencell_makecell sky130::$dev {*}$args]
+}
+proc fbbox {cell} {
+    set f [cellname list property $cell FIXED_BBOX]
+    return [list [expr {[lindex $f 0]*0.005}] [expr {[lindex $f 1]*0.005}] \
+                 [expr {[lindex $f 2]*0.005}] [expr {[lindex $f 3]*0.005}]]
+}
+proc place {cell name x y} {
+    load replica_bias
+    set f [fbbox $cell]
+    bx [expr {$x + [lindex $f 0]}] [expr {$y + [lindex $f 1]}] [expr {$x + [lindex $f 0]}] [expr {$y + [lindex $f 1]}]
+    getcell $cell
+    identify $name
+}
+
+# every terminal asks for its net's track: (net x ytop layer) into TAPS
+set TAPS {}
+proc tap {net x y {layer metal2}} { global TAPS; lappend TAPS [list $net $x $y $layer] }
+
+set YROW 6.0      ;# lower edge of every guard ring in the row
+set GAP 1.8       ;# between guard rings: n-well to n-well 1.27 with each well's 0.165 overhang
+set X 0.0         ;# running x of the row
+
+# ---------------------------------------------------------------- one transistor
+# m: {name model w l body s g d}; placed with its guard ring's lower-left at (x0, YROW + dy)
+proc mos_at {m x0 {dy 0}} {
+    global YROW
+    lassign $m name model w l body s g d
+    set cell [makecell sky130_fd_pr__$model w $w l $l nf 1 viagl 100]
+    set f [fbbox $cell]
+    set hw [lindex $f 2]; set hh [lindex $f 3]
+    set ox [expr {$x0 + $hw + 0.1}]
+    set oy [expr {$YROW + $dy + $hh + 0.1}]
+    place $cell $name $ox $oy
+    # source (left strip) and drain (right strip): via1 in the strip's middle, metal2 down
+    set xs [expr {$ox - $l/2.0 - 0.145}]
+    set xd [expr {$ox + $l/2.0 + 0.145}]
+    via1v $xs $oy; tap $s $xs $oy
+    via1v $xd $oy; tap $d $xd $oy
+    # gate: from the lower poly contact's metal1 down past the guard ring, then right to the ring's side
+    if {[string match nfet* $model]} { set gp [expr {$w/2.0 + 0.275}] } else { set gp [expr {$w/2.0 + 0.32}] }
+    set yg [expr {$oy - $gp}]
+    set yj [expr {$oy - $hh - 0.7}]
+    set xg [expr {$ox + $hw}]
+    rect metal1 [expr {$ox-0.085}] $yj [expr {$ox+0.085}] $yg
+    rect metal1 [expr {$ox-0.085}] [expr {$yj-0.13}] $xg [expr {$yj+0.13}]
+    via1h $xg $yj; tap $g $xg $yj
+    # the upper poly contact's metal1 is left unused: widened upward to metal1's least area
+    rect metal1 [expr {$ox-0.15}] [expr {$oy+$gp-0.085}] [expr {$ox+0.15}] [expr {$oy+$gp+0.35}]
+    # body: the guard ring's left side (its metal1), near its lower end
+    set xb [expr {$ox - $hw}]
+    set yb [expr {$oy - $hh + 0.45}]
+    via1v $xb $yb; tap $body $xb $yb
+    return [expr {$ox + $hw + 0.1}]
+}
+proc mos {m} {
+    global X GAP
+    set X [expr {[mos_at $m $X] + $GAP}]
+}
+
+# ---------------------------------------------------------------- deep n-well group
+# followers whose body is their source: their p-wells isolated by the kit's deep n-well, whose
+# n-well ring is tied to VDD; 4.5 um to any other n-well.
+proc dnw {name devs} {
+    global X YROW
+    set X [expr {$X + 3.6}]
+    set x0 [expr {$X + 1.8}]
+    set x $x0
+    foreach m $devs { set x [expr {[mos_at $m $x 0.9] + 1.4}] }
+    set x1 [expr {$x - 1.4}]
+    # the deep n-well: 1.7 um around the guard rings (the ring's inner n-well edge is 1.03 inside)
+    set top 0
+    foreach m $devs {
+        lassign $m nm model w l
+        set top [expr {max($top, $w)}]
+    }
+    set dl [expr {$x0 - 1.7}]; set dr [expr {$x1 + 1.7}]
+    set db [expr {$YROW + 0.9 - 1.7}]
+    set dt [expr {$YROW + 0.9 + $top + 2.0 + 1.7}]
+    load replica_bias
+    bx $dl $db $dr $dt
+    sky130::deep_nwell_draw
+    # tie the ring (its li runs 0.03 um outside the deep n-well's edge) to VDD
+    set yt [expr {$db - 0.03}]
+    set xt [expr {$dl + 1.0}]
+    mcon $xt $yt
+    via1h $xt $yt; tap VDD $xt $yt
+    set X [expr {$dr + 0.4 + 4.6}]
+}
+
+# ---------------------------------------------------------------- resistor arrays
+# equal segments side by side in one guard ring (body VSS); chains: {first last} pairs joined in
+# series by metal1 straps at alternate ends (top first); taps: {segment net} at the segment's lower end
+proc resarray {name model l nx chains taps} {
+    global X YROW
+    set cell [makecell sky130_fd_pr__$model l $l nx $nx viagl 100]
+    set f [fbbox $cell]
+    set hw [lindex $f 2]; set hh [lindex $f 3]
+    set ox [expr {$X + $hw + 0.2}]
+    set oy [expr {$YROW + $hh + 0.2}]
+    place $cell $name $ox $oy
+    set pitch 0.83
+    set ye [expr {$l/2.0 + 0.9975}]
+    foreach ch $chains {
+        lassign $ch a b
+        for {set k $a} {$k < $b} {incr k} {
+            set x1 [expr {$ox + ($k - ($nx-1)/2.0)*$pitch}]
+            set x2 [expr {$x1 + $pitch}]
+            if {($k - $a) % 2 == 0} { set y [expr {$oy + $ye}] } else { set y [expr {$oy - $ye}] }
+            rect metal1 [expr {$x1-0.125}] [expr {$y-0.15}] [expr {$x2+0.125}] [expr {$y+0.15}]
+        }
+    }
+    foreach t $taps {
+        lassign $t k net
+        set x [expr {$ox + ($k - ($nx-1)/2.0)*$pitch}]
+        set y [expr {$oy - $ye}]
+        via1v $x $y; tap $net $x $y
+    }
+    set xb [expr {$ox - $hw}]
+    set yb [expr {$oy - $hh + 0.45}]
+    via1v $xb $yb; tap VSS $xb $yb
+    set X [expr {$ox + $hw + 0.2 + 1.6}]
+}
+
+# ================================================================ the row
+# bias: EN inverter, NBIAS mirror and its enable switch, the pfet diode P1
+mos {MIEP pfet_01v8 1 0.15 VDD VDD EN ENB}
+mos {MIEN nfet_01v8 0.5 0.15 VSS VSS EN ENB}
+mos {MNS nfet_01v8 4 0.15 VSS VSS EN NBS}
+mos {MB1 nfet_01v8 8 2 VSS NBS NBIAS P1}
+mos {MPB pfet_01v8 8 1 VDD VDD P1 P1}
+mos {MPEN pfet_01v8 1 0.15 VDD VDD EN P1}
+# VSW reference: load diode, its sinks (matched pair side by side), start-up
+mos {MVD pfet_01v8_lvt 1 0.5 VRING VRING VX VX}
+mos {MVN1 nfet_01v8 2 2 VSS VSS VG VX}
+mos {MVN2 nfet_01v8 2 2 VSS VSS VG VW}
+mos {MVSU nfet_01v8 0.42 1 VSS VSS SUG VX}
+mos {MVSP pfet_01v8 0.42 4 VDD VDD VG SUG}
+mos {MVSN nfet_01v8 1 0.15 VSS VSS VG SUG}
+# VSW amplifier: tail, input pair in halves ABBA, mirror load, hold switch
+mos {MQT pfet_01v8 4 1 VDD VDD P1 QT}
+mos {MQ1a pfet_01v8_lvt 2 1 VDD QT VW QA}
+mos {MQ2a pfet_01v8_lvt 2 1 VDD QT VX VG}
+mos {MQ2b pfet_01v8_lvt 2 1 VDD QT VX VG}
+mos {MQ1b pfet_01v8_lvt 2 1 VDD QT VW QA}
+mos {MQ3 nfet_01v8 2 1 VSS VSS QA QA}
+mos {MQ4 nfet_01v8 2 1 VSS VSS QA VG}
+mos {MVGE nfet_01v8 1 0.15 VSS VSS ENB VG}
+# the resistor string: ten segments of 6.8 um; VRING, TH, VSR, TL, VW at lower ends
+resarray RSTR res_high_po_0p35 6.8 10 {{0 9}} {{0 VRING} {2 TH} {6 VSR} {8 TL} {9 VW}}
+# replica of one unit segment: load switch, diode and bias halves (on WELL), drain switch,
+# pair unit (its two fingers), tail switch
+mos {MRS pfet_01v8 2 0.15 VRING VRING VSS RSR}
+mos {MRD pfet_01v8_lvt 1 0.5 WELL RSR VREPL VREPL}
+mos {MRB pfet_01v8_lvt 1 0.5 WELL RSR VBP VREPL}
+mos {MRDS nfet_01v8 1 0.15 VSS RDR VDD VREPL}
+mos {MRPa nfet_01v8 0.5 0.15 VSS RCS VRING RDR}
+mos {MRPb nfet_01v8 0.5 0.15 VSS RCS VRING RDR}
+mos {MRTS nfet_01v8 2 0.15 VSS RTS EN RCS}
+# replica amplifier: tail, input pair in halves ABBA, mirror load, hold switch
+mos {MPT pfet_01v8 8 1 VDD VDD P1 TAIL}
+mos {MA1a pfet_01v8_lvt 4 0.5 VDD TAIL VREPL OA1}
+mos {MA2a pfet_01v8_lvt 4 0.5 VDD TAIL VSF VBNR}
+mos {MA2b pfet_01v8_lvt 4 0.5 VDD TAIL VSF VBNR}
+mos {MA1b pfet_01v8_lvt 4 0.5 VDD TAIL VREPL OA1}
+mos {MA3 nfet_01v8 4 0.5 VSS VSS OA1 OA1}
+mos {MA4 nfet_01v8 4 0.5 VSS VSS OA1 VBNR}
+mos {MNEN nfet_01v8 1 0.15 VSS VSS ENB VBNR}
+# the VBNR mirrors (W=2 L=0.5 units): ratio tail (10), base copy (2) and the replica's tail in the middle
+foreach i {1 2 3 4 5} { mos [list MRRT$i nfet_01v8 2 0.5 VSS VSS VBNR RRS] }
+mos {MNUa nfet_01v8 2 0.5 VSS VSS VBNR PU}
+mos {MRT nfet_01v8 2 0.5 VSS VSS VBNR RTS}
+mos {MNUb nfet_01v8 2 0.5 VSS VSS VBNR PU}
+foreach i {6 7 8 9 10} { mos [list MRRT$i nfet_01v8 2 0.5 VSS VSS VBNR RRS] }
+# ratio pair, the pfet mirrors into VBN, the ring's tail diode (4 units) and its hold switch
+mos {MRRA nfet_01v8 8 0.5 VSS RRS VINT VDD}
+mos {MRRB nfet_01v8 8 0.5 VSS RRS TH PE}
+mos {MPU1 pfet_01v8 8 0.5 VDD VDD PU PU}
+mos {MPU2 pfet_01v8 8 0.5 VDD VDD PU VBN}
+mos {MPE2 pfet_01v8 8 0.5 VDD VDD PE VBN}
+mos {MPE1 pfet_01v8 8 0.5 VDD VDD PE PE}
+foreach i {1 2 3 4} { mos [list MND$i nfet_01v8 2 0.5 VSS VSS VBN VBN] }
+mos {MNEN2 nfet_01v8 2 0.15 VSS VSS ENB VBN}
+# peak detector: followers on OUTP, OUTN (body SMAX) and their replica (body RMAX), each pair in
+# its own deep n-well; sinks 1 : 5 interleaved
+dnw DNWS {{MDNOUTP nfet_01v8 8 0.15 SMAX SMAX OUTP VDD} {MDNOUTN nfet_01v8 8 0.15 SMAX SMAX OUTN VDD}}
+dnw DNWR {{MDNR1 nfet_01v8 8 0.15 RMAX RMAX TH VDD} {MDNR2 nfet_01v8 8 0.15 RMAX RMAX TH VDD}}
+mos {MDNIR1 nfet_01v8 0.5 8 VSS NBS NBIAS RMAX}
+mos {MDNIR2 nfet_01v8 0.5 8 VSS NBS NBIAS RMAX}
+mos {MDNI nfet_01v8 0.5 8 VSS NBS NBIAS SMAX}
+mos {MDNIR3 nfet_01v8 0.5 8 VSS NBS NBIAS RMAX}
+mos {MDNIR4 nfet_01v8 0.5 8 VSS NBS NBIAS RMAX}
+mos {MDNIR5 nfet_01v8 0.5 8 VSS NBS NBIAS RMAX}
+# valley detector: lvt followers, body at source (SMIN, RMIN) in their own wells; sources 1 : 5
+mos {MDPOUTP pfet_01v8_lvt 8 0.35 SMIN SMIN OUTP VSS}
+mos {MDPOUTN pfet_01v8_lvt 8 0.35 SMIN SMIN OUTN VSS}
+mos {MDPR1 pfet_01v8_lvt 8 0.35 RMIN RMIN TL VSS}
+mos {MDPR2 pfet_01v8_lvt 8 0.35 RMIN RMIN TL VSS}
+mos {MDPIR1 pfet_01v8 0.5 4 VDD VDD P1 RMIN}
+mos {MDPIR2 pfet_01v8 0.5 4 VDD VDD P1 RMIN}
+mos {MDPI pfet_01v8 0.5 4 VDD VDD P1 SMIN}
+mos {MDPIR3 pfet_01v8 0.5 4 VDD VDD P1 RMIN}
+mos {MDPIR4 pfet_01v8 0.5 4 VDD VDD P1 RMIN}
+mos {MDPIR5 pfet_01v8 0.5 4 VDD VDD P1 RMIN}
+# comparators: tails, degeneration (RDA, RDB: two segments of 15 um each), pairs, loads, fold
+mos {META1 pfet_01v8 2 1 VDD VDD P1 EA1S}
+mos {META2 pfet_01v8 2 1 VDD VDD P1 EA2S}
+mos {METB1 nfet_01v8 2 2 VSS NBS NBIAS EB1S}
+mos {METB2 nfet_01v8 2 2 VSS NBS NBIAS EB2S}
+resarray RDEG res_high_po_0p35 15 4 {{0 1} {2 3}} {{0 EA1S} {1 EA2S} {2 EB1S} {3 EB2S}}
+mos {MEA1 pfet_01v8_lvt 4 0.5 VDD EA1S SMAX EA1}
+mos {MEA2 pfet_01v8_lvt 4 0.5 VDD EA2S RMAX EA2}
+mos {MEA3 nfet_01v8 2 1 VSS VSS EA1 EA1}
+mos {MEA4 nfet_01v8 2 1 VSS VSS EA1 VINT}
+mos {MEA6 nfet_01v8 2 1 VSS VSS EA2 PF}
+mos {MEA5 nfet_01v8 2 1 VSS VSS EA2 EA2}
+mos {MEP1 pfet_01v8 4 1 VDD VDD PF PF}
+mos {MEP2 pfet_01v8 4 1 VDD VDD PF VINT}
+mos {MEB1 nfet_01v8 4 0.5 VSS EB1S SMIN VINT}
+mos {MEB2 nfet_01v8 4 0.5 VSS EB2S RMIN EB2}
+mos {MEB3 pfet_01v8 4 1 VDD VDD EB2 EB2}
+mos {MEB4 pfet_01v8 4 1 VDD VDD EB2 VINT}
+# the two filter resistors, xhigh_po, each ten segments of 25 um in series: RF (VX to VBP),
+# RFS (VSR to VSF)
+resarray RFILT res_xhigh_po_0p35 25 20 {{0 9} {10 19}} {{0 VX} {9 VBP} {10 VSR} {19 VSF}}
+set XROW $X
+
+# ================================================================ the channel
+set NETS {VDD VSS VRING WELL NBIAS EN OUTP OUTN VBN VBP ENB NBS P1 VX VG VW SUG TH VSR TL QT QA
+          VSF RSR VREPL RDR RCS RTS VBNR TAIL OA1 PU RRS VINT PE SMAX RMAX SMIN RMIN EA1S EB1S
+          EA2S EB2S EA1 EA2 PF EB2}
+set PITCH 0.8
+set YC0 [expr {$YROW - 3.6}]
+set k 0
+foreach n $NETS { set TY($n) [expr {$YC0 - $k*$PITCH}]; incr k }
+set YCB [expr {$YC0 - ($k-1)*$PITCH}]
+
+# ================================================================ the capacitors, under the channel
+# each a column of ny kit units (plates tied by the generator); {name w l ny top bottom}
+set YCAP [expr {$YCB - 3.0}]
+set XC 2.0
+proc cap {name w l ny top bot} {
+    global XC YCAP
+    set cell [makecell sky130_fd_pr__cap_mim_m3_1 w $w l $l nx 1 ny $ny]
+    set f [fbbox $cell]
+    set pitch [expr {$l + 1.6}]
+    set ytop [expr {($ny-1)/2.0*$pitch}]
+    set ox [expr {$XC + $w/2.0 + 0.93}]
+    set oy [expr {$YCAP - $ytop - $l/2.0 - 0.2}]
+    # place: FIXED_BBOX is the last unit's box, at row ny-1
+    set fx0 [lindex $f 0]; set fy0 [lindex $f 1]
+    load replica_bias
+    bx [expr {$ox + $fx0}] [expr {$oy + $fy0}] [expr {$ox + $fx0}] [expr {$oy + $fy0}]
+    getcell $cell
+    identify $name
+    set yt [expr {$oy + $ytop}]
+    # top plate: metal4 from the upper unit's plate; bottom plate: from its via3 strip at the right
+    tap $top [expr {$ox - 0.73}] $yt metal4
+    tap $bot [expr {$ox + $w/2.0 + 0.67}] [expr {$yt + $l/2.0 - 0.3}] metal4
+    set XC [expr {$ox + $w/2.0 + 0.93 + 2.5}]
+}
+cap CF1 23.33 23.33 3 VBP VRING
+cap CF2 23.33 23.33 3 VBP VRING
+cap CF3 23.33 23.33 3 VBP VRING
+cap CFS1 20 20 2 VSF VRING
+cap CFS2 20 20 2 VSF VRING
+cap CBR 22 22 1 VBNR VSS
+cap CVG 16 16 1 VG VSS
+cap CINT 16 16 1 VINT VSS
+cap CSMAX 8 8 1 SMAX VSS
+cap CRMAX 8 8 1 RMAX VSS
+cap CSMIN 8 8 1 SMIN VSS
+cap CRMIN 8 8 1 RMIN VSS
+
+# ================================================================ straps and tracks
+load replica_bias
+foreach n $NETS { set XMIN($n) 1e9; set XMAX($n) -1e9 }
+foreach t $TAPS {
+    lassign $t net x y layer
+    if {![info exists TY($net)]} { error "net $net has no track" }
+    set yt $TY($net)
+    if {$layer eq "metal2"} {
+        rect metal2 [expr {$x-0.13}] $yt [expr {$x+0.13}] $y
+        via2 $x $yt
+    } else {
+        rect metal4 [expr {$x-0.3}] $yt [expr {$x+0.3}] $y
+        via3 $x $yt
+    }
+    set XMIN($net) [expr {min($XMIN($net), $x)}]
+    set XMAX($net) [expr {max($XMAX($net), $x)}]
+}
+foreach n $NETS {
+    if {$XMIN($n) > $XMAX($n)} { error "net $n has no terminal" }
+    rect metal3 [expr {$XMIN($n)-0.3}] [expr {$TY($n)-0.17}] [expr {$XMAX($n)+0.3}] [expr {$TY($n)+0.17}]
+}
+
+# ================================================================ ports, on their tracks
+set i 0
+foreach p {VDD VSS VRING WELL NBIAS EN OUTP OUTN VBN VBP} {
+    incr i
+    set x [expr {$XMIN($p) - 0.22}]
+    bx [expr {$x-0.06}] [expr {$TY($p)-0.06}] [expr {$x+0.06}] [expr {$TY($p)+0.06}]
+    label $p center metal3
+    port make $i
+}
+
+puts "replica_bias: row [format %.1f $XROW] um, caps to [format %.1f $XC] um, [llength $TAPS] straps"
+select top cell
+gds write replica_bias.gds
+quit -noprompt
