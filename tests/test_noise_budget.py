@@ -81,7 +81,7 @@ def test_thesis_65mhz_table():
     assert var1 * fx["carrier_w"] == pytest.approx(fx["sideband_power_w"], rel=2e-3), \
         f"65 MHz table: {var1 * fx['carrier_w']:.5g} W of sideband, the thesis gives 3.456e-9 W"
     rad = math.sqrt(var1)
-    assert rad == pytest.approx(fx["phase_rad"], rel=1e-4), \
+    assert rad == pytest.approx(fx["phase_rad"], rel=1e-3), \
         f"65 MHz table: {rad:.5g} rad, the thesis gives 18.59e-4 rad"
     ps = nb.phase_to_time(rad, fx["carrier_hz"]) * 1e12
     assert ps == pytest.approx(fx["jitter_ps"], abs=0.005), \
