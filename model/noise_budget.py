@@ -60,6 +60,8 @@ pump, the reference) through N T:
   reference (optional)    S_out = S_phi,ref N^2 |T|^2
 
 Each source's jitter is sigma_t of its S_out alone; the total adds the variances (uncorrelated).
+budget() integrates on its own grid, POINTS_PER_DECADE over the band, with the transfers exact there
+and the measured PSDs (on m's grid) taken as power laws between their points.
 
 budget(m, loop_h, f_lo, f_hi) takes m (SI units, every PSD single-sided on m["f_grid_hz"]):
   f0_hz, f_grid_hz, ring_nodes [{gamma_rms, gamma_dc, q_max_c, s_i_white, s_i_flicker_1hz}],
@@ -288,12 +290,9 @@ def budget(m, loop_h, f_lo=F_LO, f_hi=F_HI):
     fine = np.geomspace(f_lo, f_hi, npts)
     on_fine = _out_s_phi(fine, m, t, well)
     on_grid = _out_s_phi(g, m, t, well)
-    by_source, total_var = {}, 0.0
-    for name, s in on_fine.items():
-        var = integrate_psd(fine, s, f_lo, f_hi)
-        by_source[name] = phase_to_time(math.sqrt(var), f0) * 1e12
-        total_var += var
-    sigma_phi = math.sqrt(total_var)
+    var = {name: integrate_psd(fine, s, f_lo, f_hi) for name, s in on_fine.items()}
+    by_source = {name: phase_to_time(math.sqrt(v), f0) * 1e12 for name, v in var.items()}
+    sigma_phi = math.sqrt(sum(var.values()))     # uncorrelated sources: variances add
     sigma_t = phase_to_time(sigma_phi, f0)
     total_grid = sum(on_grid.values())
     return {"jitter_ps": sigma_t * 1e12,

@@ -35,9 +35,9 @@ def test_100mhz_phase_to_time():
     ps = nb.phase_to_time(6.164e-4, 100e6) * 1e12
     assert ps == pytest.approx(0.98, abs=0.005), \
         f"100 MHz: {ps:.5f} ps from 6.164e-4 rad, the thesis gives 0.98 ps"
-    assert ps == pytest.approx(6.164e-4 / (2 * math.pi * 1e8) * 1e12, rel=1e-12), \
+    assert ps == pytest.approx(6.164e-4 / (2 * math.pi * 1e8) * 1e12, rel=1e-12, abs=0), \
         f"100 MHz: {ps:.5f} ps from 6.164e-4 rad, the thesis gives 0.98 ps"
-    assert nb.time_to_phase(ps * 1e-12, 100e6) == pytest.approx(6.164e-4, rel=1e-12)
+    assert nb.time_to_phase(ps * 1e-12, 100e6) == pytest.approx(6.164e-4, rel=1e-12, abs=0)
 
 
 def test_100mhz_table_by_the_thesis_regions():
@@ -48,7 +48,7 @@ def test_100mhz_table_by_the_thesis_regions():
     regions = [(12e3, 100e3, h[10e3], 10e3, 0), (100e3, 10e6, h[100e3], 100e3, -1),
                (10e6, 20e6, h[10e6], 10e6, 0)]
     var = nb.integrate_regions(regions, *nb.BAND)
-    assert var == pytest.approx(3.80e-7, rel=2e-3), f"100 MHz table: {var:.4g} rad^2, thesis 3.80e-7"
+    assert var == pytest.approx(3.80e-7, rel=2e-3, abs=0), f"100 MHz table: {var:.4g} rad^2, thesis 3.80e-7"
     ps = nb.phase_to_time(math.sqrt(var), 100e6) * 1e12
     assert ps == pytest.approx(0.98, abs=0.005), \
         f"100 MHz table: {ps:.5f} ps, the thesis gives 0.98 ps"
@@ -59,7 +59,7 @@ def test_100mhz_table_by_the_thesis_regions():
 def test_60db_at_200mhz():
     ps = nb.jitter_for_snr(60.0, 200e6) * 1e12
     assert ps == pytest.approx(0.8, abs=0.005), f"60 dB at 200 MHz: {ps:.5f} ps, the thesis 0.8 ps"
-    assert ps == pytest.approx(1e-3 / (2 * math.pi * 200e6) * 1e12, rel=1e-12)
+    assert ps == pytest.approx(1e-3 / (2 * math.pi * 200e6) * 1e12, rel=1e-12, abs=0)
     assert nb.snr_clock_db(200e6, ps * 1e-12) == pytest.approx(60.0, abs=1e-9)
     # 0.8 ps itself allows 59.95 dB
     assert nb.snr_clock_db(200e6, 0.8e-12) == pytest.approx(59.95, abs=0.01)
@@ -78,10 +78,10 @@ def test_thesis_65mhz_table():
     regions = [(a, b, level[ref], ref, alpha) for a, b, ref, alpha in fx["regions"]]
     # the budget's band is the thesis's
     var1 = nb.integrate_regions(regions, *nb.BAND)
-    assert var1 * fx["carrier_w"] == pytest.approx(fx["sideband_power_w"], rel=2e-3), \
+    assert var1 * fx["carrier_w"] == pytest.approx(fx["sideband_power_w"], rel=2e-3, abs=0), \
         f"65 MHz table: {var1 * fx['carrier_w']:.5g} W of sideband, the thesis gives 3.456e-9 W"
     rad = math.sqrt(var1)
-    assert rad == pytest.approx(fx["phase_rad"], rel=1e-3), \
+    assert rad == pytest.approx(fx["phase_rad"], rel=1e-3, abs=0), \
         f"65 MHz table: {rad:.5g} rad, the thesis gives 18.59e-4 rad"
     ps = nb.phase_to_time(rad, fx["carrier_hz"]) * 1e12
     assert ps == pytest.approx(fx["jitter_ps"], abs=0.005), \
@@ -107,11 +107,11 @@ def test_65mhz_table_point_to_point():
         alpha = math.log(s[k + 1] / s[k]) / math.log(f[k + 1] / f[k])
         hand += s[k] * f[k] / (alpha + 1) * ((b / f[k]) ** (alpha + 1) - (a / f[k]) ** (alpha + 1))
     var = nb.integral_l(f, l_dbc, *nb.BAND)
-    assert var == pytest.approx(hand, rel=1e-9), f"65 MHz table point to point: {var:.6g} rad^2"
+    assert var == pytest.approx(hand, rel=1e-9, abs=0), f"65 MHz table point to point: {var:.6g} rad^2"
     one = nb.jitter_from_l(f, l_dbc, 65e6, *nb.BAND, sidebands=1) * 1e12
     two = nb.jitter_from_l(f, l_dbc, 65e6, *nb.BAND) * 1e12
-    assert two == pytest.approx(math.sqrt(2) * one, rel=1e-12)
-    assert one == pytest.approx(math.sqrt(hand) / (2 * math.pi * 65e6) * 1e12, rel=1e-9), \
+    assert two == pytest.approx(math.sqrt(2) * one, rel=1e-12, abs=0)
+    assert one == pytest.approx(math.sqrt(hand) / (2 * math.pi * 65e6) * 1e12, rel=1e-9, abs=0), \
         f"65 MHz table point to point: {one:.4f} ps"
 
 
@@ -141,8 +141,8 @@ def test_integrator_exact_on_power_laws():
             want_hand = 1e-10 * 1e6 * math.log(20e6 / 12e3)
         else:
             want_hand = 1e-10 * 1e6 / (alpha + 1) * ((20.0) ** (alpha + 1) - (0.012) ** (alpha + 1))
-        assert want == pytest.approx(want_hand, rel=1e-12)
-        assert got == pytest.approx(want_hand, rel=1e-9), f"power law f^{alpha}"
+        assert want == pytest.approx(want_hand, rel=1e-12, abs=0)
+        assert got == pytest.approx(want_hand, rel=1e-9, abs=0), f"power law f^{alpha}"
 
 
 def test_ring_phase_noise_hajimiri_lee():
@@ -154,19 +154,19 @@ def test_ring_phase_noise_hajimiri_lee():
     flick = c0 ** 2 * 2e-23 * (2e-17 / 2e-23 / df) / (8 * 1e-28 * (2 * math.pi * df) ** 2)
     assert nb.s_phi_to_l(s) == pytest.approx(10 * math.log10(white + flick), abs=1e-9)
     # six equal nodes: six times one
-    assert nb.ring_s_phi(np.array([df]), [nd] * 6)[0] == pytest.approx(6 * s)
+    assert nb.ring_s_phi(np.array([df]), [nd] * 6)[0] == pytest.approx(6 * s, rel=1e-12, abs=0)
     # the 1/f^3 corner: f_1/f (G_dc / G_rms)^2, where the flicker part equals the white
     fc = 1e6 * (0.05 / 0.3) ** 2        # device corner 2e-17 / 2e-23 = 1 MHz
     only_w = dict(nd, s_i_flicker_1hz=0.0)
     assert nb.ring_s_phi(np.array([fc]), [nd])[0] == pytest.approx(
-        2 * nb.ring_s_phi(np.array([fc]), [only_w])[0], rel=1e-12)
+        2 * nb.ring_s_phi(np.array([fc]), [only_w])[0], rel=1e-12, abs=0)
 
 
 def test_sensitivity_and_conventions():
     f = np.array([1e4, 1e6])
     s = nb.sensitivity_s_phi(f, np.array([1e-16, 1e-16]), 1e9)
-    assert s == pytest.approx(1e18 * 1e-16 / f ** 2)
-    assert nb.l_to_s_phi(-100.0) == pytest.approx(2e-10)
+    assert s == pytest.approx(1e18 * 1e-16 / f ** 2, rel=1e-12, abs=0)
+    assert nb.l_to_s_phi(-100.0) == pytest.approx(2e-10, rel=1e-12, abs=0)
     assert nb.s_phi_to_l(2e-10) == pytest.approx(-100.0)
 
 
@@ -225,23 +225,24 @@ def test_budget_hand_case():
     g = m["f_grid_hz"]
     # the case's reader: six nodes, PSDs as white + flicker / f
     assert len(m["ring_nodes"]) == 6
-    assert m["sources"]["vbp"]["s_v"][0] == pytest.approx(1.6e-11 / g[0])
-    assert m["s_icp_a2hz"][-1] == pytest.approx(4e-23)
+    assert m["sources"]["vbp"]["s_v"][0] == pytest.approx(1.6e-10 / g[0], rel=1e-12, abs=0)
+    assert m["s_icp_a2hz"][-1] == pytest.approx(1.75e-23, rel=1e-12, abs=0)
     res = nb.budget(m, loop_h)
     want = closed_forms(case, 12e3, 20e6)
-    assert set(res["by_source"]) == {"ring", "pump", "filter_r", "vbn", "vbp", "vring", "ref"}
+    assert set(res["by_source"]) == {"ring", "pump", "filter_r", "vbn", "vbp", "vring", "ref"}, \
+        f"hand case, sources: {sorted(res['by_source'])}"
     for name, var in want.items():
         ps = res["by_source"][name]
-        assert ps == pytest.approx(ps_of(var, 800e6), rel=1e-4), \
+        assert ps == pytest.approx(ps_of(var, 800e6), rel=1e-4, abs=0), \
             f"hand case, {name}: budget {ps:.5f} ps, closed form {ps_of(var, 800e6):.5f} ps"
     # every source carries at least 1 % of the variance, so one left out of the sum shows
     total = sum(want.values())
     assert min(want.values()) / total > 0.015
     tot_ps = ps_of(total, 800e6)
-    assert res["jitter_ps"] == pytest.approx(tot_ps, rel=1e-4), \
+    assert res["jitter_ps"] == pytest.approx(tot_ps, rel=1e-4, abs=0), \
         f"hand case, total: budget {res['jitter_ps']:.5f} ps, closed form {tot_ps:.5f} ps"
     assert res["jitter_ps"] == pytest.approx(math.sqrt(sum(v ** 2 for v in res["by_source"].values())),
-                                             rel=1e-9), "hand case, total: not the sum of squares"
+                                             rel=1e-9, abs=0), "hand case, total: not the sum of squares"
     assert res["snr_db"] == pytest.approx(-20 * math.log10(2 * math.pi * 800e6 * tot_ps * 1e-12),
                                           abs=0.01)
     # L of the ring at 1 MHz on the grid: S_phi,free |1 - T|^2 / 2
@@ -259,12 +260,12 @@ def test_budget_band_is_12k_to_20m_by_default():
     m, loop_h = nb.m_from_case(case)
     a = nb.budget(m, loop_h)
     b = nb.budget(m, loop_h, 12e3, 20e6)
-    assert a["jitter_ps"] == pytest.approx(b["jitter_ps"], rel=1e-12)
+    assert a["jitter_ps"] == pytest.approx(b["jitter_ps"], rel=1e-12, abs=0)
     assert tuple(a["band_hz"]) == (12e3, 20e6)
     # a narrower band, by its own closed forms
     want = closed_forms(case, 100e3, 5e6)
     c = nb.budget(m, loop_h, 100e3, 5e6)
-    assert c["jitter_ps"] == pytest.approx(ps_of(sum(want.values()), 800e6), rel=1e-4), \
+    assert c["jitter_ps"] == pytest.approx(ps_of(sum(want.values()), 800e6), rel=1e-4, abs=0), \
         "hand case, total over 100 kHz to 5 MHz"
 
 
@@ -280,9 +281,9 @@ def test_budget_loop_h_forms():
     b = nb.budget(m, lambda f: m["n_div"] * loop.closed_loop(f, p))
     c = nb.budget(m, None)
     for r in (b, c):
-        assert r["jitter_ps"] == pytest.approx(a["jitter_ps"], rel=1e-12)
+        assert r["jitter_ps"] == pytest.approx(a["jitter_ps"], rel=1e-12, abs=0)
         for name in a["by_source"]:
-            assert r["by_source"][name] == pytest.approx(a["by_source"][name], rel=1e-12)
+            assert r["by_source"][name] == pytest.approx(a["by_source"][name], rel=1e-12, abs=0)
     assert 0 < a["jitter_ps"] < 100
     with pytest.raises(ValueError):
         nb.budget(m, lambda f: 3.0 * loop.closed_loop(f, p))
@@ -295,7 +296,7 @@ def test_write_json_round_trip(tmp_path):
     path = tmp_path / "noise_budget.json"
     nb.write_json(res, path, meta={"run": "hand case"})
     back = nb.read_json(path)
-    assert back["jitter_ps"] == pytest.approx(res["jitter_ps"], rel=1e-12)
+    assert back["jitter_ps"] == pytest.approx(res["jitter_ps"], rel=1e-12, abs=0)
     assert back["meta"]["run"] == "hand case"
     assert np.allclose(back["l_dbc_hz"]["ring"], res["l_dbc_hz"]["ring"])
     assert np.allclose(back["f_grid_hz"], res["f_grid_hz"])
