@@ -48,7 +48,8 @@ def test_100mhz_table_by_the_thesis_regions():
     regions = [(12e3, 100e3, h[10e3], 10e3, 0), (100e3, 10e6, h[100e3], 100e3, -1),
                (10e6, 20e6, h[10e6], 10e6, 0)]
     var = nb.integrate_regions(regions, *nb.BAND)
-    assert var == pytest.approx(3.80e-7, rel=2e-3, abs=0), f"100 MHz table: {var:.4g} rad^2, thesis 3.80e-7"
+    assert var == pytest.approx(3.80e-7, rel=2e-3, abs=0), \
+        f"100 MHz table: {var:.4g} rad^2, thesis 3.80e-7"
     ps = nb.phase_to_time(math.sqrt(var), 100e6) * 1e12
     assert ps == pytest.approx(0.98, abs=0.005), \
         f"100 MHz table: {ps:.5f} ps, the thesis gives 0.98 ps"
@@ -249,7 +250,8 @@ def test_budget_hand_case():
     k = int(np.argmin(np.abs(g - 1e6)))
     f1 = g[k]
     rn = case["ring_nodes"][0]
-    s_free = 6 * (rn["gamma_rms"] ** 2 * rn["s_i_white"] + rn["gamma_dc"] ** 2 * rn["s_i_flicker_1hz"] / f1) \
+    s_free = 6 * (rn["gamma_rms"] ** 2 * rn["s_i_white"]
+                  + rn["gamma_dc"] ** 2 * rn["s_i_flicker_1hz"] / f1) \
         / (rn["q_max_c"] ** 2 * (2 * math.pi * f1) ** 2)
     hp = (f1 / 2e6) ** 2 / (1 + (f1 / 2e6) ** 2)
     assert res["l_dbc_hz"]["ring"][k] == pytest.approx(10 * math.log10(s_free * hp / 2), abs=1e-6)
