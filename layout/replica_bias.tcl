@@ -31,21 +31,41 @@ proc bx {x1 y1 x2 y2} {
     box values [u [expr {min($x1,$x2)}]] [u [expr {min($y1,$y2)}]] [u [expr {max($x1,$x2)}]] [u [expr {max($y1,$y2)}]]
 }
 proc rect {layer x1 y1 x2 y2} { bx $x1 $y1 $x2 $y2; paint $layer }
-# via1 on a vertical metal1 strip: met1 extended along y, met2 along y
+# contacts: centre snapped to the grid first, sizes in whole grid units (0.005 um), so that no
+# contact loses a unit to rounding (a 0.255 um via1 gets no cut)
+proc ibox {layer cx cy hx1 hy1 hx2 hy2} {
+    box values [expr {$cx-$hx1}] [expr {$cy-$hy1}] [expr {$cx+$hx2}] [expr {$cy+$hy2}]
+    paint $layer
+}
+# via1 on a vertical metal1 strip: met1 and met2 extended along y
 proc via1v {x y} {
-    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-    rect metal1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
-    rect metal2 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+    set cx [u $x]; set cy [u $y]
+    ibox via1 $cx $cy 26 26 26 26
+    ibox metal1 $cx $cy 26 32 26 32
+    ibox metal2 $cx $cy 26 32 26 32
 }
-# via1 at the end of a horizontal metal1 jog: met1 extended along x
+# via1 at the end of a horizontal metal1 jog: met1 extended along x, met2 along y
 proc via1h {x y} {
-    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-    rect metal1 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
-    rect metal2 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+    set cx [u $x]; set cy [u $y]
+    ibox via1 $cx $cy 26 26 26 26
+    ibox metal1 $cx $cy 32 26 32 26
+    ibox metal2 $cx $cy 26 32 26 32
 }
-proc via2 {x y} { bx [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]; sky130::via2_draw }
-proc via3 {x y} { bx [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]; sky130::via3_draw }
-proc mcon {x y} { bx [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]; sky130::mcon_draw }
+proc via2 {x y} {
+    set cx [u $x]; set cy [u $y]
+    box values [expr {$cx-28}] [expr {$cy-28}] [expr {$cx+28}] [expr {$cy+28}]
+    sky130::via2_draw
+}
+proc via3 {x y} {
+    set cx [u $x]; set cy [u $y]
+    box values [expr {$cx-32}] [expr {$cy-32}] [expr {$cx+32}] [expr {$cy+32}]
+    sky130::via3_draw
+}
+proc mcon {x y} {
+    set cx [u $x]; set cy [u $y]
+    box values [expr {$cx-17}] [expr {$cy-17}] [expr {$cx+17}] [expr {$cy+17}]
+    sky130::mcon_draw
+}
 
 # a generator cell made with its own origin at (0,0), placed with its origin at (x, y)
 proc makecell {dev args} {
@@ -175,6 +195,28 @@ proc resarray {name model l nx chains taps} {
     set X [expr {$ox + $hw + 0.2 + 1.6}]
 }
 
+# one segment in its own guard ring, its two ends tapped: the lower end straight down, the upper
+# end by a metal1 jog to a strap 0.45 um to the right of the body (the kit's resistor counts one
+# contact end a device, so the schematic's devices are drawn one for one where the ends matter)
+proc resone {name model l top bot} {
+    global X YROW
+    set cell [makecell sky130_fd_pr__$model l $l nx 1 viagl 100]
+    set f [fbbox $cell]
+    set hw [lindex $f 2]; set hh [lindex $f 3]
+    set ox [expr {$X + $hw + 0.2}]
+    set oy [expr {$YROW + $hh + 0.2}]
+    place $cell $name $ox $oy
+    set ye [expr {$l/2.0 + 0.9975}]
+    via1v $ox [expr {$oy - $ye}]; tap $bot $ox [expr {$oy - $ye}]
+    set xt [expr {$ox + 0.45}]
+    rect metal1 [expr {$ox-0.125}] [expr {$oy+$ye-0.13}] $xt [expr {$oy+$ye+0.13}]
+    via1h $xt [expr {$oy + $ye}]; tap $top $xt [expr {$oy + $ye}]
+    set xb [expr {$ox - $hw}]
+    set yb [expr {$oy - $hh + 0.45}]
+    via1v $xb $yb; tap VSS $xb $yb
+    set X [expr {$ox + $hw + 0.2 + 1.6}]
+}
+
 # ================================================================ the row
 # bias: EN inverter, NBIAS mirror and its enable switch, the pfet diode P1
 mos {MIEP pfet_01v8 1 0.15 VDD VDD EN ENB}
@@ -199,8 +241,12 @@ mos {MQ1b pfet_01v8_lvt 2 1 VDD QT VW QA}
 mos {MQ3 nfet_01v8 2 1 VSS VSS QA QA}
 mos {MQ4 nfet_01v8 2 1 VSS VSS QA VG}
 mos {MVGE nfet_01v8 1 0.15 VSS VSS ENB VG}
-# the resistor string: ten segments of 6.8 um; VRING, TH, VSR, TL, VW at lower ends
-resarray RSTR res_high_po_0p35 6.8 10 {{0 9}} {{0 VRING} {2 TH} {6 VSR} {8 TL} {9 VW}}
+# the resistor string, its four devices side by side (one contact end each, as in the schematic:
+# drawn as ten 6.8 um segments it had 4.5 % more resistance and VSW fell 30 mV)
+resone RS0 res_high_po_0p35 13.6 VRING TH
+resone RS1 res_high_po_0p35 27.2 TH VSR
+resone RS2 res_high_po_0p35 13.6 VSR TL
+resone RS3 res_high_po_0p35 13.6 TL VW
 # replica of one unit segment: load switch, diode and bias halves (on WELL), drain switch,
 # pair unit (its two fingers), tail switch
 mos {MRS pfet_01v8 2 0.15 VRING VRING VSS RSR}
@@ -255,12 +301,13 @@ mos {MDPI pfet_01v8 0.5 4 VDD VDD P1 SMIN}
 mos {MDPIR3 pfet_01v8 0.5 4 VDD VDD P1 RMIN}
 mos {MDPIR4 pfet_01v8 0.5 4 VDD VDD P1 RMIN}
 mos {MDPIR5 pfet_01v8 0.5 4 VDD VDD P1 RMIN}
-# comparators: tails, degeneration (RDA, RDB: two segments of 15 um each), pairs, loads, fold
+# comparators: tails, degeneration (RDA, RDB side by side), pairs, loads, fold
 mos {META1 pfet_01v8 2 1 VDD VDD P1 EA1S}
 mos {META2 pfet_01v8 2 1 VDD VDD P1 EA2S}
 mos {METB1 nfet_01v8 2 2 VSS NBS NBIAS EB1S}
 mos {METB2 nfet_01v8 2 2 VSS NBS NBIAS EB2S}
-resarray RDEG res_high_po_0p35 15 4 {{0 1} {2 3}} {{0 EA1S} {1 EA2S} {2 EB1S} {3 EB2S}}
+resone RDA res_high_po_0p35 30 EA1S EA2S
+resone RDB res_high_po_0p35 30 EB1S EB2S
 mos {MEA1 pfet_01v8_lvt 4 0.5 VDD EA1S SMAX EA1}
 mos {MEA2 pfet_01v8_lvt 4 0.5 VDD EA2S RMAX EA2}
 mos {MEA3 nfet_01v8 2 1 VSS VSS EA1 EA1}
