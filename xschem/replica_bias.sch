@@ -137,7 +137,7 @@ C {lab_pin.sym} 2320 630 0 0 {name=lp75 sig_type=std_logic lab=QT}
 C {lab_pin.sym} 2280 660 0 0 {name=lp76 sig_type=std_logic lab=VW}
 C {lab_pin.sym} 2320 690 0 0 {name=lp77 sig_type=std_logic lab=QA}
 C {lab_pin.sym} 2320 660 0 0 {name=lp78 sig_type=std_logic lab=VDD}
-T {VSW amplifier input: the string's bottom VW} 2240 710 0 0 0.18 0.18 {}
+T {VSW amplifier input: the string's bottom VW; drawn as two W=2 halves, interleaved with MQ2's (ABBA)} 2240 710 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 920 0 0 {name=MQ2 L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 890 0 0 {name=lp79 sig_type=std_logic lab=QT}
 C {lab_pin.sym} 180 920 0 0 {name=lp80 sig_type=std_logic lab=VX}
@@ -170,20 +170,20 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2300 920 0 0 {name=RF L=250 mult=1 model=
 C {lab_pin.sym} 2300 890 0 0 {name=lp97 sig_type=std_logic lab=VX}
 C {lab_pin.sym} 2300 950 0 0 {name=lp98 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 2280 920 0 0 {name=lp99 sig_type=std_logic lab=VSS}
-T {swing-reference filter, xhigh_po, about 1.8 MOhm (DR13)} 2240 970 0 0 0.18 0.18 {}
+T {swing-reference filter, xhigh_po, about 1.8 MOhm (DR13); drawn as ten 25 um kit segments in series (nine more contact ends, under 1 %)} 2240 970 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1180 0 0 {name=CF model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 1150 0 0 {name=lp100 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 200 1210 0 0 {name=lp101 sig_type=std_logic lab=VRING}
-T {about 10 pF to VRING: with RF a pole near 9 kHz (DR13)} 140 1230 0 0 0.18 0.18 {}
+T {about 10 pF to VRING: with RF a pole near 9 kHz (DR13); drawn as nine 23.33 um units, three kit columns of three (same area)} 140 1230 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 620 1180 0 0 {name=RFS L=250 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
 C {lab_pin.sym} 620 1150 0 0 {name=lp102 sig_type=std_logic lab=VSR}
 C {lab_pin.sym} 620 1210 0 0 {name=lp103 sig_type=std_logic lab=VSF}
 C {lab_pin.sym} 600 1180 0 0 {name=lp104 sig_type=std_logic lab=VSS}
-T {VSET filter, about 1.8 MOhm} 560 1230 0 0 0.18 0.18 {}
+T {VSET filter, about 1.8 MOhm; drawn as ten 25 um kit segments in series, as RF} 560 1230 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1180 0 0 {name=CFS model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1040 1150 0 0 {name=lp105 sig_type=std_logic lab=VSF}
 C {lab_pin.sym} 1040 1210 0 0 {name=lp106 sig_type=std_logic lab=VRING}
-T {about 3.3 pF to VRING: VSF = VRING - VSET, filtered} 980 1230 0 0 0.18 0.18 {}
+T {about 3.3 pF to VRING: VSF = VRING - VSET, filtered; drawn as four 20 um units, two kit columns of two (same area)} 980 1230 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 1180 0 0 {name=MRS L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 1150 0 0 {name=lp107 sig_type=std_logic lab=VRING}
 C {lab_pin.sym} 1440 1180 0 0 {name=lp108 sig_type=std_logic lab=VSS}
@@ -213,7 +213,7 @@ C {lab_pin.sym} 640 1410 0 0 {name=lp123 sig_type=std_logic lab=RDR}
 C {lab_pin.sym} 600 1440 0 0 {name=lp124 sig_type=std_logic lab=VRING}
 C {lab_pin.sym} 640 1470 0 0 {name=lp125 sig_type=std_logic lab=RCS}
 C {lab_pin.sym} 640 1440 0 0 {name=lp126 sig_type=std_logic lab=VSS}
-T {replica of one unit of the pair, gate at VRING: all the unit current on this side} 560 1490 0 0 0.18 0.18 {}
+T {replica of one unit of the pair, gate at VRING: all the unit current on this side; drawn as its two W=0.5 fingers side by side} 560 1490 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 1440 0 0 {name=MRTS L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 1410 0 0 {name=lp127 sig_type=std_logic lab=RCS}
 C {lab_pin.sym} 1020 1440 0 0 {name=lp128 sig_type=std_logic lab=EN}
@@ -237,7 +237,7 @@ C {lab_pin.sym} 2320 1410 0 0 {name=lp139 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 2280 1440 0 0 {name=lp140 sig_type=std_logic lab=VREPL}
 C {lab_pin.sym} 2320 1470 0 0 {name=lp141 sig_type=std_logic lab=OA1}
 C {lab_pin.sym} 2320 1440 0 0 {name=lp142 sig_type=std_logic lab=VDD}
-T {replica amplifier input (+): the replica node} 2240 1490 0 0 0.18 0.18 {}
+T {replica amplifier input (+): the replica node; drawn as two W=4 halves, interleaved with MA2's (ABBA)} 2240 1490 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1700 0 0 {name=MA2 L=0.5 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 1670 0 0 {name=lp143 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 180 1700 0 0 {name=lp144 sig_type=std_logic lab=VSF}
