@@ -1365,3 +1365,31 @@ EN holds the counter until the release, so the loop never starts from such a sta
 times FB from its second rise to its fourth, one FB period longer (div bench with the fix, runs
 build/signoff/chk_div_sscold and chk_div_ss: div_errors 0 at ss_cold and at ss 125 C).
 
+
+## Replica bias layout
+
+The block drawn in Magic (layout/replica_bias.tcl, kit generator devices in one row over a channel
+of metal3 tracks), judged by `signoff run signoff/replica_bias.toml`; runs in build/h2/ and
+build/signoff/replica_bias/.
+
+**N-well spacing, 29 KLayout and 34 Magic errors (nwell.2a).** The pfets stood 1.4 um apart, guard
+ring to guard ring. Cause: each generator pfet draws its own n-well 0.165 um outside its n-tap ring,
+so neighbouring wells were 1.07 um apart, under 1.27. Fix: 1.8 um between guard rings.
+
+**Metal1 under its least area, 21 KLayout and 63 Magic errors (m1.6).** Cause: the generator gives
+every transistor a poly contact above and below the channel; the wiring uses the lower one, and the
+upper one's metal1 is smaller than 0.083 um2 on the short devices. Fix: the unused upper contact's
+metal1 is widened upward (0.30 x 0.435 um).
+
+**VSW 30 mV low on the extracted block (tt 27 C: VSET 0.4907 V against the schematic's 0.5036 V).**
+The resistor string was drawn as ten equal 6.8 um segments (two for RS0, four for RS1, two each for
+RS2 and RS3), every tap at a lower end. Cause: the kit's high_po model puts one contact end of about
+590 Ohm in every device; six more devices than the schematic's four added 3.5 kOhm, 4.5 % of the
+78 kOhm string, and VSW = Vsg(VSW/R) fell 3.5 %. Fix: the string and the comparators' degeneration
+drawn one kit device for each schematic device, the upper end tapped by a metal1 jog beside the
+body; VSET then 0.5003 V against 0.5036 V (-0.7 %). The filter resistors stay in ten 25 um segments
+(nine more ends on 1.4 MOhm: under 1 %).
+
+**An open at RS0's upper end (LVS).** Cause: the new tap's centre fell half a grid unit off the
+0.005 um grid, its via1 rounded to 0.255 um and Magic wrote no cut for it. Fix: every contact's
+centre is snapped to the grid first and its sizes counted in whole grid units.
