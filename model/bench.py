@@ -29,8 +29,14 @@ from this bench's own runs:
      enable being set at reset, to LOCK's last rise, LOCK then high for 5 us);
   6. for each N, model/loop.py with that icp, |Kvco| at the lock point on the table, R, C1, C2,
      Cwell, the Tref/2 delay and the well path's pole: crossover, phase margin, bandwidth.
+  7. at N = 16 (800 MHz), its band and lock point and the trim's icp: the noise runs of
+     model/noise_meas.py (impulse sensitivity from charge kicks, device noise at the cycle's bias
+     points, the pump in lock, VBN, VBP and VRING with the ring's sensitivities to each), then
+     the budget of model/noise_budget.py through that N's loop: jitter_ps, jitter_<source>_ps,
+     snr_clock_db, and noise_budget.json in the run folder.
 
-Rows: bandwidth_min_mhz, bandwidth_max_mhz, phase_margin_min_deg (worst over N; printed only when
+Rows: jitter_ps (N = 16; none where no band reaches 800 MHz at its lock point on a measured
+tuning curve, a note says so), bandwidth_min_mhz, bandwidth_max_mhz, phase_margin_min_deg (worst over N; printed only when
 every N has its figures: where no band reaches N fref, e.g. N = 16 at ss, a note says so and the
 rows have no figure) and lock_time_us (worst over N; printed only when every N locked and the bias
 arrived). Other lines are the measurements and the per-N figures; `note:` lines say what was not
@@ -55,6 +61,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "benches", "lib"))
 import edges  # noqa: E402
 import ngrun  # noqa: E402
 import loop  # noqa: E402
+import noise_meas  # noqa: E402
 
 # at most this many simulations at a time (ngspice or vvp)
 JOBS = max(1, int(os.environ.get("MODEL_BENCH_JOBS", "2")))
@@ -902,6 +909,64 @@ def sv_run(c, vvp, n, args, tag):
     return fig
 
 
+# ---- the noise budget at 800 MHz ----
+
+NOISE_N = 16            # the ratio of the jitter row: 800 MHz from 50 MHz
+
+
+def noise_rows(c, b, w, at, poles):
+    """The noise runs (model/noise_meas.py) at N = NOISE_N's band and lock point with the trim's
+    icp, then the budget (model/noise_budget.py) with the loop of model/loop.py there: jitter_ps,
+    jitter_<source>_ps and snr_clock_db, and noise_budget.json in the run folder. No figure where
+    N = NOISE_N has no loop figures (no band reaches it on its measured tuning curve)."""
+    if at is None:
+        print(f"note: no band reaches {NOISE_N * F_REF / 1e6:.0f} MHz at its lock point on a "
+              "measured tuning curve at this point (N = 16 has no loop figures, above): no "
+              "jitter_ps, no noise runs")
+        return
+    try:
+        import noise_budget
+    except ImportError:
+        print("note: model/noise_budget.py is not in the project: no jitter_ps")
+        return
+    p = {"vring": b["vring"], "v_lock": at["v_lock"], "band": at["band"],
+         "f0": NOISE_N * F_REF, "kvco": at["slope"], "state": w["state"], "icp_code": at["code"],
+         "icp_a": at["icp"], "r": b["r"], "c1": b["c1"], "c2": b["c2"], "n": NOISE_N,
+         "cwell": w["cwell"], "poles": tuple(poles), "temp_k": float(c["temp"]) + 273.15,
+         "swing_tau": w["pole_tau"] if w["pole_fits"] else None}
+    use0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        m, figs, notes = noise_meas.measure(c, p, pool)
+    use1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for name, value in figs:
+        print(f"{name} = {value:.6g}")
+    for text in notes:
+        print(f"note: {text}")
+    lp = at["loop"]
+    res = noise_budget.budget(m, lambda f: loop.closed_loop(f, lp))
+    if not math.isfinite(res["jitter_ps"]):
+        raise BenchError(f"noise budget: jitter is not finite ({res['jitter_ps']})")
+    print(f"noise_band = {at['band']}")
+    print(f"noise_lock_well_v = {at['v_lock']:.4f}")
+    print(f"jitter_ps = {res['jitter_ps']:.3f}")
+    for name in sorted(res["by_source"]):
+        print(f"jitter_{name}_ps = {res['by_source'][name]:.3f}")
+    print(f"snr_clock_db = {res['snr_db']:.2f}")
+    print(f"noise_cpu_s = {(use1.ru_utime + use1.ru_stime) - (use0.ru_utime + use0.ru_stime):.1f}")
+    print("note: every jitter figure is an estimate: the ring's impulse sensitivity from charge "
+          "kicks, device noise from .noise at the cycle's bias points, the bias's and rail's "
+          "noise through the ring's sensitivities measured by steps, the pump's in its on state "
+          "times its on-time fraction, through the loop of model/loop.py")
+    meta = {"corner": c["corner"], "temp_c": float(c["temp"]), "n": NOISE_N,
+            "band": at["band"], "lock_well_v": at["v_lock"], "icp_a": at["icp"],
+            "figures": dict(figs)}
+    path = os.path.join(c["dir"], "noise_budget.json")
+    if hasattr(noise_budget, "write_json"):
+        noise_budget.write_json(res, path, meta)
+    else:
+        raise BenchError("model/noise_budget.py has no write_json")
+
+
 # ---- the run ----
 
 def main():
@@ -1021,6 +1086,7 @@ def main():
     sv = dict(zip(RATIOS, res))
 
     worst_pm, bws, locks, no_loop, no_lock = None, [], [], [], []
+    at_noise = None     # the lock point of N = NOISE_N, for the noise budget
     for n in RATIOS:
         f = sv[n]
         bd, code = int(f["sv_band"]), int(f["sv_icp"])
@@ -1080,6 +1146,9 @@ def main():
         print(f"model_well_excursions_n{n} = {int(f['sv_well_excursions'])}")
         worst_pm = pm if worst_pm is None else min(worst_pm, pm)
         bws.append(bw)
+        if n == NOISE_N:
+            at_noise = {"band": bd, "v_lock": v_lock, "slope": slope, "code": code, "icp": icp,
+                        "loop": lp}
     if not no_loop:
         print(f"bandwidth_min_mhz = {min(bws) / 1e6:.4f}")
         print(f"bandwidth_max_mhz = {max(bws) / 1e6:.4f}")
@@ -1096,6 +1165,7 @@ def main():
         # the model's ring outside the measured taps is an extrapolation of the table's curve
         print(f"note: no lock_time_us at this corner: at N = {', '.join(map(str, no_loop))} the "
               "model locked on a tuning curve extrapolated past the measured taps")
+    noise_rows(c, b, w, at_noise, poles)
     with open(os.path.join(c["dir"], "runs.txt"), "w") as f:
         f.writelines(f"{name} {sec:.1f} s\n" for name, sec in RUNS)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
