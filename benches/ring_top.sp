@@ -1,0 +1,44 @@
+* ring_top: the drawn ring's highest frequency (row range_high): every band bit on, the well at its bottom
+* (VRING - 0.20 V, VRING = 1.40 V ideal), biased by replica_bias with its swing loop settled, loaded as in
+* the loop by the buffer itself (buf_d2s instantiated as spice/vco.spice does, its CLK driving 100 fF: the
+* divider and CLK_OUT). One transient: 90 ns from a kick on x1's outputs; the swing loop settles with a time
+* constant of 10 to 15 ns (ring bench), so the frequency is read over eight whole
+* cycles from 76 ns, five or more time constants after the start. 50 trap steps a period at 1.6 GHz.
+.param vring=1.40
+VDD VDD 0 {vdd}
+VR VRING 0 {vring}
+VW WELL 0 {vring-0.20}
+* bench bias: the 10 uA reference diode that the regulator cell makes in the product
+IREF VDD NB {iref}
+XNB NB NB 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
+VEN EN 0 {vdd}
+VB0 B0 0 {vdd}
+VB1 B1 0 {vdd}
+VB2 B2 0 {vdd}
+VB3 B3 0 {vdd}
+VB4 B4 0 {vdd}
+VB5 B5 0 {vdd}
+XREP VDD 0 VRING WELL NB EN OUTP OUTN VBN VBP replica_bias
+XRING VDD 0 VRING WELL VBN VBP B0 B1 B2 B3 B4 B5 OUTP OUTN ring
+XBUF VDD 0 VRING OUTP OUTN CLK buf_d2s
+CCLK CLK 0 100f
+.options klu
+* kick: x1's outputs apart; the swing loop from the ring bench's starting state
+.ic v(xring.a1)=1.3 v(xring.a1n)=0.7 v(xrep.vint)=1.1 v(xrep.smax)=0.5 v(xrep.smin)=1.1
+.nodeset v(xrep.vint)=1.1
+.control
+set num_threads=1
+option noinit
+save v(outp) v(outn)
+tran 12.5p 90n 0 12.5p
+* eight whole cycles from the first rising crossing after 76 ns (eight fit in the 14 ns left above 571 MHz)
+meas tran t1 when v(outp)=v(outn) rise=1 td=76n
+meas tran t9 when v(outp)=v(outn) rise=9 td=76n
+meas tran vmx max v(outp) from=$&t1 to=$&t9
+meas tran vmn min v(outp) from=$&t1 to=$&t9
+let fq = 8/(t9 - t1)/1e6
+let sw = vmx - vmn
+echo "f_high_mhz = $&fq"
+echo "swing_high_v = $&sw"
+.endc
+.end
