@@ -4,21 +4,26 @@
 # Run by `make layout` from build/layout/ (Magic in batch with the kit's magicrc); writes
 # replica_bias.gds in the current directory and quits.
 #
-# Floor plan (x to the right, y up; um):
-#   - one row of devices, their guard rings' lower edges on y = YROW. Every device is one kit
-#     generator cell in its own guard ring (p-tap ring for an nfet or resistor, n-tap ring in its
-#     own n-well for a pfet), which is also its body contact. Matched devices sit side by side,
-#     interleaved (ABBA) where one is split into halves;
-#   - under the row a channel of horizontal metal3 tracks, one a net; every terminal drops to its
-#     net's track on its own metal2 strap (source and drain from the middle of their contact
-#     strips, the gate from its lower contact by a metal1 jog to the guard ring's right side, the
-#     body from the guard ring's left side);
-#   - under the channel the MIM capacitors, each a column of kit units whose plates the generator
-#     ties together; a metal4 strap from each plate rises to its track.
+# Floor plan (x to the right, y up; um), from the top:
+#   - row A: devices with their guard rings' lower edges on one line; under it channel A, a metal3
+#     track for each net of row A; under that channel B, a track for each net of row B and of the
+#     capacitors; row B hangs under channel B, its terminals rising to it; the capacitors under row B.
+#     A net in both channels is tied by a metal4 strap right of the rows.
+#   - every device is one kit generator cell in its own guard ring (p-tap ring for an nfet or a
+#     resistor, n-tap ring in its own n-well for a pfet), which is also its body contact (the replica's
+#     lvt loads: their n-wells on WELL). Matched devices sit side by side, interleaved (ABBA) where
+#     one is split into halves, ratioed mirrors with the odd one in the middle;
+#   - every terminal reaches its net's track on its own metal2 strap (source and drain from the middle
+#     of their contact strips, the gate from its poly contact on the channel's side by a metal1 jog to
+#     the guard ring's right side, the body from the guard ring's left side);
+#   - the capacitors: each a column of kit units whose plates the generator ties together; a metal4
+#     strap from each plate rises to its track in channel B;
 #   - the followers whose body is their source (peak detector and its replica) sit in two deep
-#     n-wells (the kit's deep n-well with its n-well ring, tied to VDD).
-#   - the resistors are arrays of equal kit segments in one guard ring, in series by metal1 straps
-#     at their ends (the schematic says which), every tap at a lower end.
+#     n-wells (the kit's deep n-well with its n-well ring, tied to VDD);
+#   - the resistors: the string and the degeneration one kit device for each schematic device (the
+#     kit's model has a contact end in every device), the upper end tapped by a metal1 jog; the two
+#     filter resistors ten equal segments in one guard ring, in series by metal1 straps at their
+#     ends (the schematic says so), tapped at their lower ends.
 # Ports are labelled on their tracks (metal3) in the top cell.
 
 set PDKTCL 1
@@ -88,41 +93,42 @@ proc place {cell name x y} {
 
 # every terminal asks for its net's track: (net x ytop layer) into TAPS
 set TAPS {}
-proc tap {net x y {layer metal2}} { global TAPS; lappend TAPS [list $net $x $y $layer] }
+proc tap {net x y {layer metal2}} { global TAPS CH; lappend TAPS [list $net $x $y $layer $CH] }
 
-set YROW 6.0      ;# lower edge of every guard ring in the row
+set CH A         ;# the channel that the row being placed drops to
+set SIDE 1       ;# 1: row A, above its channel (terminals go down); -1: row B, below (terminals go up)
 set GAP 1.8       ;# between guard rings: n-well to n-well 1.27 with each well's 0.165 overhang
 set X 0.0         ;# running x of the row
 
 # ---------------------------------------------------------------- one transistor
 # m: {name model w l body s g d}; placed with its guard ring's lower-left at (x0, YROW + dy)
 proc mos_at {m x0 {dy 0}} {
-    global YROW
+    global YROW SIDE
     lassign $m name model w l body s g d
     set cell [makecell sky130_fd_pr__$model w $w l $l nf 1 viagl 100]
     set f [fbbox $cell]
     set hw [lindex $f 2]; set hh [lindex $f 3]
     set ox [expr {$x0 + $hw + 0.1}]
-    set oy [expr {$YROW + $dy + $hh + 0.1}]
+    set oy [expr {$YROW + $SIDE*($dy + $hh + 0.1)}]
     place $cell $name $ox $oy
-    # source (left strip) and drain (right strip): via1 in the strip's middle, metal2 down
+    # source (left strip) and drain (right strip): via1 in the strip's middle, metal2 to the channel
     set xs [expr {$ox - $l/2.0 - 0.145}]
     set xd [expr {$ox + $l/2.0 + 0.145}]
     via1v $xs $oy; tap $s $xs $oy
     via1v $xd $oy; tap $d $xd $oy
-    # gate: from the lower poly contact's metal1 down past the guard ring, then right to the ring's side
+    # gate: from the poly contact on the channel's side, past the guard ring, then to the ring's right side
     if {[string match nfet* $model]} { set gp [expr {$w/2.0 + 0.275}] } else { set gp [expr {$w/2.0 + 0.32}] }
-    set yg [expr {$oy - $gp}]
-    set yj [expr {$oy - $hh - 0.7}]
+    set yg [expr {$oy - $SIDE*$gp}]
+    set yj [expr {$oy - $SIDE*($hh + 0.7)}]
     set xg [expr {$ox + $hw}]
     rect metal1 [expr {$ox-0.085}] $yj [expr {$ox+0.085}] $yg
     rect metal1 [expr {$ox-0.085}] [expr {$yj-0.13}] $xg [expr {$yj+0.13}]
     via1h $xg $yj; tap $g $xg $yj
-    # the upper poly contact's metal1 is left unused: widened upward to metal1's least area
-    rect metal1 [expr {$ox-0.15}] [expr {$oy+$gp-0.085}] [expr {$ox+0.15}] [expr {$oy+$gp+0.35}]
-    # body: the guard ring's left side (its metal1), near its lower end
+    # the other poly contact's metal1 is left unused: widened away from the channel to metal1's least area
+    rect metal1 [expr {$ox-0.15}] [expr {$oy+$SIDE*($gp-0.085)}] [expr {$ox+0.15}] [expr {$oy+$SIDE*($gp+0.35)}]
+    # body: the guard ring's left side (its metal1), near its end on the channel's side
     set xb [expr {$ox - $hw}]
-    set yb [expr {$oy - $hh + 0.45}]
+    set yb [expr {$oy - $SIDE*($hh - 0.45)}]
     via1v $xb $yb; tap $body $xb $yb
     return [expr {$ox + $hw + 0.1}]
 }
@@ -217,128 +223,135 @@ proc resone {name model l top bot} {
     set X [expr {$ox + $hw + 0.2 + 1.6}]
 }
 
-# ================================================================ the row
+# ================================================================ the rows, as lists of commands
+# Row A (above its channel): bias, VSW reference and amplifier, the resistors, the replica and its
+# amplifier, the peak detector's followers in their deep n-wells. Row B (below its own channel,
+# terminals up): the VBNR mirrors and the ratio pair, the mirrors into VBN, the detectors' sinks and
+# sources, the valley followers and the comparators.
+set ROWA {}
+set ROWB {}
 # bias: EN inverter, NBIAS mirror and its enable switch, the pfet diode P1
-mos {MIEP pfet_01v8 1 0.15 VDD VDD EN ENB}
-mos {MIEN nfet_01v8 0.5 0.15 VSS VSS EN ENB}
-mos {MNS nfet_01v8 4 0.15 VSS VSS EN NBS}
-mos {MB1 nfet_01v8 8 2 VSS NBS NBIAS P1}
-mos {MPB pfet_01v8 8 1 VDD VDD P1 P1}
-mos {MPEN pfet_01v8 1 0.15 VDD VDD EN P1}
+lappend ROWA {mos {MIEP pfet_01v8 1 0.15 VDD VDD EN ENB}}
+lappend ROWA {mos {MIEN nfet_01v8 0.5 0.15 VSS VSS EN ENB}}
+lappend ROWA {mos {MNS nfet_01v8 4 0.15 VSS VSS EN NBS}}
+lappend ROWA {mos {MB1 nfet_01v8 8 2 VSS NBS NBIAS P1}}
+lappend ROWA {mos {MPB pfet_01v8 8 1 VDD VDD P1 P1}}
+lappend ROWA {mos {MPEN pfet_01v8 1 0.15 VDD VDD EN P1}}
 # VSW reference: load diode, its sinks (matched pair side by side), start-up
-mos {MVD pfet_01v8_lvt 1 0.5 VRING VRING VX VX}
-mos {MVN1 nfet_01v8 2 2 VSS VSS VG VX}
-mos {MVN2 nfet_01v8 2 2 VSS VSS VG VW}
-mos {MVSU nfet_01v8 0.42 1 VSS VSS SUG VX}
-mos {MVSP pfet_01v8 0.42 4 VDD VDD VG SUG}
-mos {MVSN nfet_01v8 1 0.15 VSS VSS VG SUG}
+lappend ROWA {mos {MVD pfet_01v8_lvt 1 0.5 VRING VRING VX VX}}
+lappend ROWA {mos {MVN1 nfet_01v8 2 2 VSS VSS VG VX}}
+lappend ROWA {mos {MVN2 nfet_01v8 2 2 VSS VSS VG VW}}
+lappend ROWA {mos {MVSU nfet_01v8 0.42 1 VSS VSS SUG VX}}
+lappend ROWA {mos {MVSP pfet_01v8 0.42 4 VDD VDD VG SUG}}
+lappend ROWA {mos {MVSN nfet_01v8 1 0.15 VSS VSS VG SUG}}
 # VSW amplifier: tail, input pair in halves ABBA, mirror load, hold switch
-mos {MQT pfet_01v8 4 1 VDD VDD P1 QT}
-mos {MQ1a pfet_01v8_lvt 2 1 VDD QT VW QA}
-mos {MQ2a pfet_01v8_lvt 2 1 VDD QT VX VG}
-mos {MQ2b pfet_01v8_lvt 2 1 VDD QT VX VG}
-mos {MQ1b pfet_01v8_lvt 2 1 VDD QT VW QA}
-mos {MQ3 nfet_01v8 2 1 VSS VSS QA QA}
-mos {MQ4 nfet_01v8 2 1 VSS VSS QA VG}
-mos {MVGE nfet_01v8 1 0.15 VSS VSS ENB VG}
+lappend ROWA {mos {MQT pfet_01v8 4 1 VDD VDD P1 QT}}
+lappend ROWA {mos {MQ1a pfet_01v8_lvt 2 1 VDD QT VW QA}}
+lappend ROWA {mos {MQ2a pfet_01v8_lvt 2 1 VDD QT VX VG}}
+lappend ROWA {mos {MQ2b pfet_01v8_lvt 2 1 VDD QT VX VG}}
+lappend ROWA {mos {MQ1b pfet_01v8_lvt 2 1 VDD QT VW QA}}
+lappend ROWA {mos {MQ3 nfet_01v8 2 1 VSS VSS QA QA}}
+lappend ROWA {mos {MQ4 nfet_01v8 2 1 VSS VSS QA VG}}
+lappend ROWA {mos {MVGE nfet_01v8 1 0.15 VSS VSS ENB VG}}
 # the resistor string, its four devices side by side (one contact end each, as in the schematic:
 # drawn as ten 6.8 um segments it had 4.5 % more resistance and VSW fell 30 mV)
-resone RS0 res_high_po_0p35 13.6 VRING TH
-resone RS1 res_high_po_0p35 27.2 TH VSR
-resone RS2 res_high_po_0p35 13.6 VSR TL
-resone RS3 res_high_po_0p35 13.6 TL VW
+lappend ROWA {resone RS0 res_high_po_0p35 13.6 VRING TH}
+lappend ROWA {resone RS1 res_high_po_0p35 27.2 TH VSR}
+lappend ROWA {resone RS2 res_high_po_0p35 13.6 VSR TL}
+lappend ROWA {resone RS3 res_high_po_0p35 13.6 TL VW}
 # replica of one unit segment: load switch, diode and bias halves (on WELL), drain switch,
 # pair unit (its two fingers), tail switch
-mos {MRS pfet_01v8 2 0.15 VRING VRING VSS RSR}
-mos {MRD pfet_01v8_lvt 1 0.5 WELL RSR VREPL VREPL}
-mos {MRB pfet_01v8_lvt 1 0.5 WELL RSR VBP VREPL}
-mos {MRDS nfet_01v8 1 0.15 VSS RDR VDD VREPL}
-mos {MRPa nfet_01v8 0.5 0.15 VSS RCS VRING RDR}
-mos {MRPb nfet_01v8 0.5 0.15 VSS RCS VRING RDR}
-mos {MRTS nfet_01v8 2 0.15 VSS RTS EN RCS}
+lappend ROWA {mos {MRS pfet_01v8 2 0.15 VRING VRING VSS RSR}}
+lappend ROWA {mos {MRD pfet_01v8_lvt 1 0.5 WELL RSR VREPL VREPL}}
+lappend ROWA {mos {MRB pfet_01v8_lvt 1 0.5 WELL RSR VBP VREPL}}
+lappend ROWA {mos {MRDS nfet_01v8 1 0.15 VSS RDR VDD VREPL}}
+lappend ROWA {mos {MRPa nfet_01v8 0.5 0.15 VSS RCS VRING RDR}}
+lappend ROWA {mos {MRPb nfet_01v8 0.5 0.15 VSS RCS VRING RDR}}
+lappend ROWA {mos {MRTS nfet_01v8 2 0.15 VSS RTS EN RCS}}
 # replica amplifier: tail, input pair in halves ABBA, mirror load, hold switch
-mos {MPT pfet_01v8 8 1 VDD VDD P1 TAIL}
-mos {MA1a pfet_01v8_lvt 4 0.5 VDD TAIL VREPL OA1}
-mos {MA2a pfet_01v8_lvt 4 0.5 VDD TAIL VSF VBNR}
-mos {MA2b pfet_01v8_lvt 4 0.5 VDD TAIL VSF VBNR}
-mos {MA1b pfet_01v8_lvt 4 0.5 VDD TAIL VREPL OA1}
-mos {MA3 nfet_01v8 4 0.5 VSS VSS OA1 OA1}
-mos {MA4 nfet_01v8 4 0.5 VSS VSS OA1 VBNR}
-mos {MNEN nfet_01v8 1 0.15 VSS VSS ENB VBNR}
-# the VBNR mirrors (W=2 L=0.5 units): ratio tail (10), base copy (2) and the replica's tail in the middle
-foreach i {1 2 3 4 5} { mos [list MRRT$i nfet_01v8 2 0.5 VSS VSS VBNR RRS] }
-mos {MNUa nfet_01v8 2 0.5 VSS VSS VBNR PU}
-mos {MRT nfet_01v8 2 0.5 VSS VSS VBNR RTS}
-mos {MNUb nfet_01v8 2 0.5 VSS VSS VBNR PU}
-foreach i {6 7 8 9 10} { mos [list MRRT$i nfet_01v8 2 0.5 VSS VSS VBNR RRS] }
-# ratio pair, the pfet mirrors into VBN, the ring's tail diode (4 units) and its hold switch
-mos {MRRA nfet_01v8 8 0.5 VSS RRS VINT VDD}
-mos {MRRB nfet_01v8 8 0.5 VSS RRS TH PE}
-mos {MPU1 pfet_01v8 8 0.5 VDD VDD PU PU}
-mos {MPU2 pfet_01v8 8 0.5 VDD VDD PU VBN}
-mos {MPE2 pfet_01v8 8 0.5 VDD VDD PE VBN}
-mos {MPE1 pfet_01v8 8 0.5 VDD VDD PE PE}
-foreach i {1 2 3 4} { mos [list MND$i nfet_01v8 2 0.5 VSS VSS VBN VBN] }
-mos {MNEN2 nfet_01v8 2 0.15 VSS VSS ENB VBN}
+lappend ROWA {mos {MPT pfet_01v8 8 1 VDD VDD P1 TAIL}}
+lappend ROWA {mos {MA1a pfet_01v8_lvt 4 0.5 VDD TAIL VREPL OA1}}
+lappend ROWA {mos {MA2a pfet_01v8_lvt 4 0.5 VDD TAIL VSF VBNR}}
+lappend ROWA {mos {MA2b pfet_01v8_lvt 4 0.5 VDD TAIL VSF VBNR}}
+lappend ROWA {mos {MA1b pfet_01v8_lvt 4 0.5 VDD TAIL VREPL OA1}}
+lappend ROWA {mos {MA3 nfet_01v8 4 0.5 VSS VSS OA1 OA1}}
+lappend ROWA {mos {MA4 nfet_01v8 4 0.5 VSS VSS OA1 VBNR}}
+lappend ROWA {mos {MNEN nfet_01v8 1 0.15 VSS VSS ENB VBNR}}
 # peak detector: followers on OUTP, OUTN (body SMAX) and their replica (body RMAX), each pair in
-# its own deep n-well; sinks 1 : 5 interleaved
-dnw DNWS {{MDNOUTP nfet_01v8 8 0.15 SMAX SMAX OUTP VDD} {MDNOUTN nfet_01v8 8 0.15 SMAX SMAX OUTN VDD}}
-dnw DNWR {{MDNR1 nfet_01v8 8 0.15 RMAX RMAX TH VDD} {MDNR2 nfet_01v8 8 0.15 RMAX RMAX TH VDD}}
-mos {MDNIR1 nfet_01v8 0.5 8 VSS NBS NBIAS RMAX}
-mos {MDNIR2 nfet_01v8 0.5 8 VSS NBS NBIAS RMAX}
-mos {MDNI nfet_01v8 0.5 8 VSS NBS NBIAS SMAX}
-mos {MDNIR3 nfet_01v8 0.5 8 VSS NBS NBIAS RMAX}
-mos {MDNIR4 nfet_01v8 0.5 8 VSS NBS NBIAS RMAX}
-mos {MDNIR5 nfet_01v8 0.5 8 VSS NBS NBIAS RMAX}
-# valley detector: lvt followers, body at source (SMIN, RMIN) in their own wells; sources 1 : 5
-mos {MDPOUTP pfet_01v8_lvt 8 0.35 SMIN SMIN OUTP VSS}
-mos {MDPOUTN pfet_01v8_lvt 8 0.35 SMIN SMIN OUTN VSS}
-mos {MDPR1 pfet_01v8_lvt 8 0.35 RMIN RMIN TL VSS}
-mos {MDPR2 pfet_01v8_lvt 8 0.35 RMIN RMIN TL VSS}
-mos {MDPIR1 pfet_01v8 0.5 4 VDD VDD P1 RMIN}
-mos {MDPIR2 pfet_01v8 0.5 4 VDD VDD P1 RMIN}
-mos {MDPI pfet_01v8 0.5 4 VDD VDD P1 SMIN}
-mos {MDPIR3 pfet_01v8 0.5 4 VDD VDD P1 RMIN}
-mos {MDPIR4 pfet_01v8 0.5 4 VDD VDD P1 RMIN}
-mos {MDPIR5 pfet_01v8 0.5 4 VDD VDD P1 RMIN}
-# comparators: tails, degeneration (RDA, RDB side by side), pairs, loads, fold
-mos {META1 pfet_01v8 2 1 VDD VDD P1 EA1S}
-mos {META2 pfet_01v8 2 1 VDD VDD P1 EA2S}
-mos {METB1 nfet_01v8 2 2 VSS NBS NBIAS EB1S}
-mos {METB2 nfet_01v8 2 2 VSS NBS NBIAS EB2S}
-resone RDA res_high_po_0p35 30 EA1S EA2S
-resone RDB res_high_po_0p35 30 EB1S EB2S
-mos {MEA1 pfet_01v8_lvt 4 0.5 VDD EA1S SMAX EA1}
-mos {MEA2 pfet_01v8_lvt 4 0.5 VDD EA2S RMAX EA2}
-mos {MEA3 nfet_01v8 2 1 VSS VSS EA1 EA1}
-mos {MEA4 nfet_01v8 2 1 VSS VSS EA1 VINT}
-mos {MEA6 nfet_01v8 2 1 VSS VSS EA2 PF}
-mos {MEA5 nfet_01v8 2 1 VSS VSS EA2 EA2}
-mos {MEP1 pfet_01v8 4 1 VDD VDD PF PF}
-mos {MEP2 pfet_01v8 4 1 VDD VDD PF VINT}
-mos {MEB1 nfet_01v8 4 0.5 VSS EB1S SMIN VINT}
-mos {MEB2 nfet_01v8 4 0.5 VSS EB2S RMIN EB2}
-mos {MEB3 pfet_01v8 4 1 VDD VDD EB2 EB2}
-mos {MEB4 pfet_01v8 4 1 VDD VDD EB2 VINT}
+# its own deep n-well (their sinks are in row B); the comparators' degeneration RDA, RDB side by side
+lappend ROWA {dnw DNWS {{MDNOUTP nfet_01v8 8 0.15 SMAX SMAX OUTP VDD} {MDNOUTN nfet_01v8 8 0.15 SMAX SMAX OUTN VDD}}}
+lappend ROWA {dnw DNWR {{MDNR1 nfet_01v8 8 0.15 RMAX RMAX TH VDD} {MDNR2 nfet_01v8 8 0.15 RMAX RMAX TH VDD}}}
+lappend ROWA {resone RDA res_high_po_0p35 30 EA1S EA2S}
+lappend ROWA {resone RDB res_high_po_0p35 30 EB1S EB2S}
 # the two filter resistors, xhigh_po, each ten segments of 25 um in series: RF (VX to VBP),
 # RFS (VSR to VSF)
-resarray RFILT res_xhigh_po_0p35 25 20 {{0 9} {10 19}} {{0 VX} {9 VBP} {10 VSR} {19 VSF}}
-set XROW $X
+lappend ROWA {resarray RFILT res_xhigh_po_0p35 25 20 {{0 9} {10 19}} {{0 VX} {9 VBP} {10 VSR} {19 VSF}}}
+# the VBNR mirrors (W=2 L=0.5 units): ratio tail (10), base copy (2) and the replica's tail in the middle
+foreach i {1 2 3 4 5} { lappend ROWB [list mos [list MRRT$i nfet_01v8 2 0.5 VSS VSS VBNR RRS]] }
+lappend ROWB {mos {MNUa nfet_01v8 2 0.5 VSS VSS VBNR PU}}
+lappend ROWB {mos {MRT nfet_01v8 2 0.5 VSS VSS VBNR RTS}}
+lappend ROWB {mos {MNUb nfet_01v8 2 0.5 VSS VSS VBNR PU}}
+foreach i {6 7 8 9 10} { lappend ROWB [list mos [list MRRT$i nfet_01v8 2 0.5 VSS VSS VBNR RRS]] }
+# ratio pair, the pfet mirrors into VBN, the ring's tail diode (4 units) and its hold switch
+lappend ROWB {mos {MRRA nfet_01v8 8 0.5 VSS RRS VINT VDD}}
+lappend ROWB {mos {MRRB nfet_01v8 8 0.5 VSS RRS TH PE}}
+lappend ROWB {mos {MPU1 pfet_01v8 8 0.5 VDD VDD PU PU}}
+lappend ROWB {mos {MPU2 pfet_01v8 8 0.5 VDD VDD PU VBN}}
+lappend ROWB {mos {MPE2 pfet_01v8 8 0.5 VDD VDD PE VBN}}
+lappend ROWB {mos {MPE1 pfet_01v8 8 0.5 VDD VDD PE PE}}
+foreach i {1 2 3 4} { lappend ROWB [list mos [list MND$i nfet_01v8 2 0.5 VSS VSS VBN VBN]] }
+lappend ROWB {mos {MNEN2 nfet_01v8 2 0.15 VSS VSS ENB VBN}}
+lappend ROWB {mos {MDNIR1 nfet_01v8 0.5 8 VSS NBS NBIAS RMAX}}
+lappend ROWB {mos {MDNIR2 nfet_01v8 0.5 8 VSS NBS NBIAS RMAX}}
+lappend ROWB {mos {MDNI nfet_01v8 0.5 8 VSS NBS NBIAS SMAX}}
+lappend ROWB {mos {MDNIR3 nfet_01v8 0.5 8 VSS NBS NBIAS RMAX}}
+lappend ROWB {mos {MDNIR4 nfet_01v8 0.5 8 VSS NBS NBIAS RMAX}}
+lappend ROWB {mos {MDNIR5 nfet_01v8 0.5 8 VSS NBS NBIAS RMAX}}
+# valley detector: lvt followers, body at source (SMIN, RMIN) in their own wells; sources 1 : 5
+lappend ROWB {mos {MDPOUTP pfet_01v8_lvt 8 0.35 SMIN SMIN OUTP VSS}}
+lappend ROWB {mos {MDPOUTN pfet_01v8_lvt 8 0.35 SMIN SMIN OUTN VSS}}
+lappend ROWB {mos {MDPR1 pfet_01v8_lvt 8 0.35 RMIN RMIN TL VSS}}
+lappend ROWB {mos {MDPR2 pfet_01v8_lvt 8 0.35 RMIN RMIN TL VSS}}
+lappend ROWB {mos {MDPIR1 pfet_01v8 0.5 4 VDD VDD P1 RMIN}}
+lappend ROWB {mos {MDPIR2 pfet_01v8 0.5 4 VDD VDD P1 RMIN}}
+lappend ROWB {mos {MDPI pfet_01v8 0.5 4 VDD VDD P1 SMIN}}
+lappend ROWB {mos {MDPIR3 pfet_01v8 0.5 4 VDD VDD P1 RMIN}}
+lappend ROWB {mos {MDPIR4 pfet_01v8 0.5 4 VDD VDD P1 RMIN}}
+lappend ROWB {mos {MDPIR5 pfet_01v8 0.5 4 VDD VDD P1 RMIN}}
+# peak detector's sinks, 1 : 5 interleaved; comparators: tails, pairs, loads, fold (degeneration in row A)
+lappend ROWB {mos {META1 pfet_01v8 2 1 VDD VDD P1 EA1S}}
+lappend ROWB {mos {META2 pfet_01v8 2 1 VDD VDD P1 EA2S}}
+lappend ROWB {mos {METB1 nfet_01v8 2 2 VSS NBS NBIAS EB1S}}
+lappend ROWB {mos {METB2 nfet_01v8 2 2 VSS NBS NBIAS EB2S}}
+lappend ROWB {mos {MEA1 pfet_01v8_lvt 4 0.5 VDD EA1S SMAX EA1}}
+lappend ROWB {mos {MEA2 pfet_01v8_lvt 4 0.5 VDD EA2S RMAX EA2}}
+lappend ROWB {mos {MEA3 nfet_01v8 2 1 VSS VSS EA1 EA1}}
+lappend ROWB {mos {MEA4 nfet_01v8 2 1 VSS VSS EA1 VINT}}
+lappend ROWB {mos {MEA6 nfet_01v8 2 1 VSS VSS EA2 PF}}
+lappend ROWB {mos {MEA5 nfet_01v8 2 1 VSS VSS EA2 EA2}}
+lappend ROWB {mos {MEP1 pfet_01v8 4 1 VDD VDD PF PF}}
+lappend ROWB {mos {MEP2 pfet_01v8 4 1 VDD VDD PF VINT}}
+lappend ROWB {mos {MEB1 nfet_01v8 4 0.5 VSS EB1S SMIN VINT}}
+lappend ROWB {mos {MEB2 nfet_01v8 4 0.5 VSS EB2S RMIN EB2}}
+lappend ROWB {mos {MEB3 pfet_01v8 4 1 VDD VDD EB2 EB2}}
+lappend ROWB {mos {MEB4 pfet_01v8 4 1 VDD VDD EB2 VINT}}
 
-# ================================================================ the channel
-set NETS {VDD VSS VRING WELL NBIAS EN OUTP OUTN VBN VBP ENB NBS P1 VX VG VW SUG TH VSR TL QT QA
-          VSF RSR VREPL RDR RCS RTS VBNR TAIL OA1 PU RRS VINT PE SMAX RMAX SMIN RMIN EA1S EB1S
-          EA2S EB2S EA1 EA2 PF EB2}
-set PITCH 0.8
-set YC0 [expr {$YROW - 3.6}]
-set k 0
-foreach n $NETS { set TY($n) [expr {$YC0 - $k*$PITCH}]; incr k }
-set YCB [expr {$YC0 - ($k-1)*$PITCH}]
-
-# ================================================================ the capacitors, under the channel
-# each a column of ny kit units (plates tied by the generator); {name w l ny top bottom}
-set YCAP [expr {$YCB - 3.0}]
-set XC 2.0
+# ================================================================ the capacitors (under row B)
+# each a column of ny kit units (plates tied by the generator); {cap name w l ny top bottom}
+set CAPS {
+    {cap CF1 23.33 23.33 3 VBP VRING}
+    {cap CF2 23.33 23.33 3 VBP VRING}
+    {cap CF3 23.33 23.33 3 VBP VRING}
+    {cap CFS1 20 20 2 VSF VRING}
+    {cap CFS2 20 20 2 VSF VRING}
+    {cap CBR 22 22 1 VBNR VSS}
+    {cap CVG 16 16 1 VG VSS}
+    {cap CINT 16 16 1 VINT VSS}
+    {cap CSMAX 8 8 1 SMAX VSS}
+    {cap CRMAX 8 8 1 RMAX VSS}
+    {cap CSMIN 8 8 1 SMIN VSS}
+    {cap CRMIN 8 8 1 RMIN VSS}
+}
 proc cap {name w l ny top bot} {
     global XC YCAP
     set cell [makecell sky130_fd_pr__cap_mim_m3_1 w $w l $l nx 1 ny $ny]
@@ -359,26 +372,56 @@ proc cap {name w l ny top bot} {
     tap $bot [expr {$ox + $w/2.0 + 0.67}] [expr {$yt + $l/2.0 - 0.3}] metal4
     set XC [expr {$ox + $w/2.0 + 0.93 + 2.5}]
 }
-cap CF1 23.33 23.33 3 VBP VRING
-cap CF2 23.33 23.33 3 VBP VRING
-cap CF3 23.33 23.33 3 VBP VRING
-cap CFS1 20 20 2 VSF VRING
-cap CFS2 20 20 2 VSF VRING
-cap CBR 22 22 1 VBNR VSS
-cap CVG 16 16 1 VG VSS
-cap CINT 16 16 1 VINT VSS
-cap CSMAX 8 8 1 SMAX VSS
-cap CRMAX 8 8 1 RMAX VSS
-cap CSMIN 8 8 1 SMIN VSS
-cap CRMIN 8 8 1 RMIN VSS
+
+# ================================================================ the two channels
+# the nets that each row (and the capacitors, in channel B) brings: one metal3 track each
+set NETS {VDD VSS VRING WELL NBIAS EN OUTP OUTN VBN VBP ENB NBS P1 VX VG VW SUG TH VSR TL QT QA
+          VSF RSR VREPL RDR RCS RTS VBNR TAIL OA1 PU RRS VINT PE SMAX RMAX SMIN RMIN EA1S EB1S
+          EA2S EB2S EA1 EA2 PF EB2}
+proc cmdnets {c} {
+    switch [lindex $c 0] {
+        mos { return [lrange [lindex $c 1] 4 7] }
+        resone { return [list [lindex $c 4] [lindex $c 5] VSS] }
+        resarray { set n {VSS}; foreach t [lindex $c 6] { lappend n [lindex $t 1] }; return $n }
+        dnw { set n {VDD}; foreach m [lindex $c 2] { lappend n {*}[lrange $m 4 7] }; return $n }
+        cap { return [lrange $c 5 6] }
+    }
+    error "unknown command $c"
+}
+foreach c $ROWA { foreach n [cmdnets $c] { set INA($n) 1 } }
+foreach c [concat $ROWB $CAPS] { foreach n [cmdnets $c] { set INB($n) 1 } }
+set NA {}; set NB {}
+foreach n $NETS {
+    if {[info exists INA($n)]} { lappend NA $n }
+    if {[info exists INB($n)]} { lappend NB $n }
+}
+set PITCH 0.8
+set YROWA 6.0
+set k 0
+foreach n $NA { set TY(A,$n) [expr {$YROWA - 3.6 - $k*$PITCH}]; incr k }
+set YB0 [expr {$YROWA - 3.6 - $k*$PITCH - 0.8}]
+set k 0
+foreach n $NB { set TY(B,$n) [expr {$YB0 - $k*$PITCH}]; incr k }
+set YROWB [expr {$YB0 - ($k-1)*$PITCH - 3.6}]
+set YCAP [expr {$YROWB - 13.0}]
+
+# ================================================================ placing
+set SIDE 1; set CH A; set YROW $YROWA; set X 0.0
+foreach c $ROWA { eval $c }
+set XROWA $X
+set SIDE -1; set CH B; set YROW $YROWB; set X 0.0
+foreach c $ROWB { eval $c }
+set XROWB $X
+set XC 2.0
+foreach c $CAPS { eval $c }
 
 # ================================================================ straps and tracks
 load replica_bias
-foreach n $NETS { set XMIN($n) 1e9; set XMAX($n) -1e9 }
+foreach c {A B} { foreach n $NETS { set XMIN($c,$n) 1e9; set XMAX($c,$n) -1e9 } }
 foreach t $TAPS {
-    lassign $t net x y layer
-    if {![info exists TY($net)]} { error "net $net has no track" }
-    set yt $TY($net)
+    lassign $t net x y layer ch
+    if {![info exists TY($ch,$net)]} { error "net $net has no track in channel $ch" }
+    set yt $TY($ch,$net)
     if {$layer eq "metal2"} {
         rect metal2 [expr {$x-0.13}] $yt [expr {$x+0.13}] $y
         via2 $x $yt
@@ -386,25 +429,40 @@ foreach t $TAPS {
         rect metal4 [expr {$x-0.3}] $yt [expr {$x+0.3}] $y
         via3 $x $yt
     }
-    set XMIN($net) [expr {min($XMIN($net), $x)}]
-    set XMAX($net) [expr {max($XMAX($net), $x)}]
+    set XMIN($ch,$net) [expr {min($XMIN($ch,$net), $x)}]
+    set XMAX($ch,$net) [expr {max($XMAX($ch,$net), $x)}]
 }
+# a net in both channels: a metal4 tie from its track in A to its track in B, right of both rows
+set XT [expr {max($XROWA, $XROWB, $XC) + 1.0}]
 foreach n $NETS {
-    if {$XMIN($n) > $XMAX($n)} { error "net $n has no terminal" }
-    rect metal3 [expr {$XMIN($n)-0.3}] [expr {$TY($n)-0.17}] [expr {$XMAX($n)+0.3}] [expr {$TY($n)+0.17}]
+    if {[info exists INA($n)] && [info exists INB($n)]} {
+        rect metal4 [expr {$XT-0.3}] $TY(B,$n) [expr {$XT+0.3}] $TY(A,$n)
+        via3 $XT $TY(A,$n)
+        via3 $XT $TY(B,$n)
+        foreach c {A B} { set XMAX($c,$n) $XT }
+        set XT [expr {$XT + 1.0}]
+    }
+}
+foreach c {A B} {
+    foreach n $NETS {
+        if {![info exists TY($c,$n)]} continue
+        if {$XMIN($c,$n) > $XMAX($c,$n)} { error "net $n has no terminal in channel $c" }
+        rect metal3 [expr {$XMIN($c,$n)-0.3}] [expr {$TY($c,$n)-0.17}] [expr {$XMAX($c,$n)+0.3}] [expr {$TY($c,$n)+0.17}]
+    }
 }
 
 # ================================================================ ports, on their tracks
 set i 0
 foreach p {VDD VSS VRING WELL NBIAS EN OUTP OUTN VBN VBP} {
     incr i
-    set x [expr {$XMIN($p) - 0.22}]
-    bx [expr {$x-0.06}] [expr {$TY($p)-0.06}] [expr {$x+0.06}] [expr {$TY($p)+0.06}]
+    if {[info exists TY(A,$p)]} { set c A } else { set c B }
+    set x [expr {$XMIN($c,$p) - 0.22}]
+    bx [expr {$x-0.06}] [expr {$TY($c,$p)-0.06}] [expr {$x+0.06}] [expr {$TY($c,$p)+0.06}]
     label $p center metal3
     port make $i
 }
 
-puts "replica_bias: row [format %.1f $XROW] um, caps to [format %.1f $XC] um, [llength $TAPS] straps"
+puts "replica_bias: row A [format %.1f $XROWA] um, row B [format %.1f $XROWB] um, caps to [format %.1f $XC] um, ties to [format %.1f $XT] um; [llength $NA] + [llength $NB] tracks, [llength $TAPS] straps"
 select top cell
 gds write replica_bias.gds
 quit -noprompt
