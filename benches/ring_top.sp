@@ -1,9 +1,10 @@
 * ring_top: the drawn ring's highest frequency (row range_high): every band bit on, the well at its bottom
 * (VRING - 0.20 V, VRING = 1.40 V ideal), biased by replica_bias with its swing loop settled, loaded as in
 * the loop by the buffer itself (buf_d2s instantiated as spice/vco.spice does, its CLK driving 100 fF: the
-* divider and CLK_OUT). One transient: 90 ns from a kick on x1's outputs; the swing loop settles with a time
+* divider and CLK_OUT). One transient: 80 ns from a kick on x1's outputs; the swing loop settles with a time
 * constant of 10 to 15 ns (ring bench), so the frequency is read over eight whole
-* cycles from 76 ns, five or more time constants after the start. 50 trap steps a period at 1.6 GHz.
+* cycles from 66 ns, four or more time constants after the start. 50 trap steps a period at 1 GHz
+* (the extracted ring runs at 0.6 to 0.8 of the bare schematic's 1.0 to 1.2 GHz).
 .param vring=1.40
 VDD VDD 0 {vdd}
 VR VRING 0 {vring}
@@ -30,10 +31,10 @@ CCLK CLK 0 100f
 set num_threads=1
 option noinit
 save v(outp) v(outn)
-tran 12.5p 90n 0 12.5p
-* eight whole cycles from the first rising crossing after 76 ns (eight fit in the 14 ns left above 571 MHz)
-meas tran t1 when v(outp)=v(outn) rise=1 td=76n
-meas tran t9 when v(outp)=v(outn) rise=9 td=76n
+tran 20p 80n 0 20p
+* eight whole cycles from the first rising crossing after 66 ns (eight fit in the 14 ns left above 571 MHz)
+meas tran t1 when v(outp)=v(outn) rise=1 td=66n
+meas tran t9 when v(outp)=v(outn) rise=9 td=66n
 meas tran vmx max v(outp) from=$&t1 to=$&t9
 meas tran vmn min v(outp) from=$&t1 to=$&t9
 let fq = 8/(t9 - t1)/1e6

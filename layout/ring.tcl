@@ -142,7 +142,7 @@ proc dev {type w l nf x y side even odd gate} {
 }
 
 # ---------------- vertical plan ----------------
-# channels: tracks top to bottom (first and last track 100 from the channel's edges, 110 apart)
+# channels: tracks top to bottom (first and last track 100 from the channel's edges, 110 or 220 apart)
 # rows: half-height hw + 100 (the generators' n-well reaches there on the pfets)
 set chan(cw) {WN - WP}
 set chan(c0) {B5 B4 B3 B2 B1 B0 VDD}
@@ -157,6 +157,10 @@ set chan(c8) {G TS}
 set chan(c9) {VBN VSS}
 set rowh(R1) 200; set rowh(R2) 150; set rowh(R3) 300; set rowh(R4) 200; set rowh(R5) 200
 set rowh(R6) 200; set rowh(R7) 150; set rowh(R8) 300; set rowh(R9) 300
+# the stage outputs' and inputs' channels at twice the pitch: less coupling between the two sides
+# and to the wells' and ground's tracks (the wiring is most of what the extraction adds to a node)
+foreach ch {cw c0 c1 c2 c3 c6 c8 c9} { set cpitch($ch) 110 }
+foreach ch {c4 c5 c7} { set cpitch($ch) 220 }
 set order {cw c0 R1 c1 R2 c2 R3 c3 R4 c4 R5 c5 R6 c6 R7 c7 R8 c8 R9 c9}
 set y 0
 foreach item $order {
@@ -165,10 +169,10 @@ foreach item $order {
         set top $y
         set j 0
         foreach t $chan($item) {
-            set ty($item,$t) [expr {$top - 100 - $j*110}]
+            set ty($item,$t) [expr {$top - 100 - $j*$cpitch($item)}]
             incr j
         }
-        set h [expr {200 + ($n-1)*110}]
+        set h [expr {200 + ($n-1)*$cpitch($item)}]
         # the load switches' well (VRING) and the loads' well (WELL) are 1.27 um apart or more
         if {$item eq "c3"} { set h 360 }
         set y [expr {$y - $h}]
