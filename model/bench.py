@@ -35,15 +35,17 @@ from this bench's own runs:
      the budget of model/noise_budget.py through that N's loop: jitter_ps, jitter_<source>_ps,
      snr_clock_db, and noise_budget.json in the run folder.
 
-Rows: jitter_ps (N = 16; none where no band reaches 800 MHz at its lock point on a measured
-tuning curve, a note says so), bandwidth_min_mhz, bandwidth_max_mhz, phase_margin_min_deg (worst over N; printed only when
-every N has its figures: where no band reaches N fref, e.g. N = 16 at ss, a note says so and the
-rows have no figure) and lock_time_us (worst over N; printed only when every N locked and the bias
+Rows: jitter_ps (N = 16; none where N = 16 has no loop figures, a note says so),
+bandwidth_min_mhz, bandwidth_max_mhz, phase_margin_min_deg (worst over N; printed only when every
+N has its figures: where no band reaches N fref, e.g. N = 16 at ss, a note says so and the rows
+have no figure) and lock_time_us (worst over N; printed only when every N locked and the bias
 arrived). Other lines are the measurements and the per-N figures; `note:` lines say what was not
 computed. Exits non-zero, with its reason, when a simulation or a measurement fails (a ring that
-stops, a swing loop that does not settle, steps that disagree). 115 to 196 s of CPU a point over
-the nine (128 s at tt 27 C; the ff ring's faster top band sets smaller steps), two simulations at a
-time ($MODEL_BENCH_JOBS sets how many).
+stops, a swing loop that does not settle, steps that disagree, a noise run that fails). 115 to 196
+s of CPU a point over the nine before the noise runs (128 s at tt 27 C; the ff ring's faster top
+band sets smaller steps); the noise runs add about 140 s (136 s at tt 27 C, a signoff sim of
+ec123c2: the ISF transient 81 s, the sensitivity steps 50 s), two simulations at a time
+($MODEL_BENCH_JOBS sets how many).
 """
 from concurrent.futures import ThreadPoolExecutor
 import math

@@ -8,15 +8,16 @@ and the kit's device noise (architecture, section 7; design review DR3 and DR13)
 
   1. impulse sensitivity (one transient, 200 steps a cycle): the regulator's NBIAS, VRING ideal at
      its DC level, the replica bias and swing loop, the ring at the band of N = 16 with WELL at its
-     lock point and the buffer, started from the swing loop's settled state (the well-path deck's);
-     after T_SETTLE, N_KICKS charge kicks of q = KICK_FRACTION q_max into node A1 (stage 1's
-     positive output), one every KICK_SPACING cycles (3 + 0.618: the phases fall as a golden-ratio
-     sequence, spread over the cycle whatever the period's small error), then one of twice the
-     charge (linearity). Each kick's phase shift from the zero crossings of the three
+     lock point and the buffer, started from the swing loop's state settled at this band (the
+     sensitivity deck's, item 4, before its first step); after SETTLE_CYCLES, N_KICKS charge
+     kicks of q = KICK_FRACTION q_max into node A1 (stage 1's positive output), one every
+     KICK_SPACING cycles (3 + 0.618: the phases fall as a golden-ratio sequence, spread over the
+     cycle whatever the period's small error), then one of twice the charge (linearity). Each kick's phase shift from the zero crossings of the three
      differential outputs (rising and falling, six series): in a window from the kick's end plus
      SKIP_CYCLES to the next kick, against the window before it, one least-squares fit
-         t_s,n = a_s + T n + D [after the kick]        (one intercept a_s a series)
-     so D is the delay of every crossing, T the local unkicked period, and
+         t_s,n = a_s + T n + k n^2 + D [after the kick]     (one intercept a_s a series)
+     so D is the delay of every crossing, T the local unkicked period (k: the swing loop's
+     remaining drift), and
          dphi = -2 pi D / T,   Gamma(x) = dphi q_max / q_kick,   x = 2 pi (t_kick - t_A1,rise) / T
      (Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators": a charge dq
      at a node shifts the phase by Gamma(x) dq / q_max). Gamma is fitted by a Fourier series of
@@ -25,10 +26,13 @@ and the kit's device noise (architecture, section 7; design review DR3 and DR13)
      the node's single-ended swing in the running ring. Only Gamma / q_max enters the budget, so
      C_A1's definition cancels. By the ring's symmetry the six nodes share one ISF, shifted by a
      sixth of a cycle a stage; OUTP and OUTN carry 15 fF more (the buffer) and the swing loop's
-     detectors, A1 to A2N none of that: the ISF is A1's, given to all six nodes.
+     detectors, A1 to A2N none of that: the ISF is A1's, given to all six nodes. A kick into one
+     side is half differential and half common-mode charge; the common-mode half gives the ISF a
+     mean (gamma_dc) that a purely differential view would not.
   2. device noise: one delay cell at the same band, bias and well, its inputs and outputs held by
      sources at the values A1's stage has at N_BIAS phases of the running ring (read from the
-     transient before the first kick), .noise of the current into A1 (through a 1 ohm CCVS):
+     sensitivity deck's settled ring before its first step), .noise of the current into A1
+     (through a 1 ohm CCVS):
      S_i(x) = S_w(x) + S_fl(x) / f fitted on 1 kHz to 100 MHz. The noise-modulating function is
      folded into the ISF (the budget takes either way): with the cycle means S_w_bar, S_fl_bar,
          gamma_rms = sqrt(mean(Gamma(x)^2 S_w(x)) / S_w_bar),
@@ -57,7 +61,10 @@ and the kit's device noise (architecture, section 7; design review DR3 and DR13)
      well_pole, p["swing_tau"]), else the time to 63 % of each step's own change.
      The budget takes one k a source: s_v carries the shape, s_v = S_v |K(f) / k|^2 with k the
      larger of |k_early|, |k_settled|. The swing loop's own detectors and comparators (noise into
-     VINT) are not measured: the "swing" sensitivity is printed without a source.
+     VINT) are not measured: the "swing" sensitivity (df per volt of the swing the detectors
+     read) is printed without a source. The sensitivity deck runs first (50 steps a cycle, its
+     swing loop settled for SENS_SETTLE_S from the top band's state); the ISF transient and the
+     .noise decks then run from its settled ring.
 """
 import math
 import os
@@ -87,11 +94,12 @@ KICK_WIDTH = 0.02                      # the pulse's flat top, cycles
 KICK_EDGE = 0.004                      # its rise and fall, cycles
 SKIP_CYCLES = 1.0                      # crossings this soon after a kick's end are not read
 N_HARM = 5                             # harmonics of the ISF's Fourier fit
+PHASE_GAP_MAX = 2 * math.pi / 5       # the largest gap between the kicks' phases
 LINEAR_MAX = 0.25                      # the double kick within this of twice (a fraction of max |Gamma|)
 # 2. device noise at the cycle's bias points
 N_BIAS = 8
 # 3. the pump: the reset pulse of the detector where the model bench's netlist lacks it (the pump
-# bench's reset_ps, the longest over -40, 27, 125 C at the corner, sign-off run of 59e4f23)
+# bench's reset_ps in the README's pump table, the longest over -40, 27 and 125 C at the corner)
 RESET_PULSE_S = {"tt": 508e-12, "ss": 667e-12, "ff": 402e-12}
 F_REF = 50e6
 # 4. sensitivities
@@ -213,7 +221,9 @@ def isf_deck(c, p, q_kick):
     t_set, kicks, src, t_end = isf_plan(p, q_kick)
     tstep = 1.0 / (p["f0"] * STEPS_ISF)
     vec = " ".join(f"v({n})" for n in SAVE_ISF)
-    text = f"""{head(c, f'impulse sensitivity, {N_KICKS} kicks of {q_kick * 1e15:.4f} fC into A1 and one of twice that')}
+    title = (f"impulse sensitivity, {N_KICKS} kicks of {q_kick * 1e15:.4f} fC into A1 and one of "
+             "twice that")
+    text = f"""{head(c, title)}
 {fixture(c, p)}
 ikick 0 xring.a1 {src}
 {kick_ic(p)}
@@ -399,6 +409,11 @@ def read_isf(c, p, t_set, kicks, q_kick):
     x1 = np.array([r[0] for r in res if r[2] == 1])
     g1 = np.array([r[1] for r in res if r[2] == 1]) * q_max / q_kick
     xd, gd = [(r[0], r[1] * q_max / (2 * q_kick)) for r in res if r[2] == 2][0]
+    xs = np.sort(x1)
+    gap = float(np.max(np.diff(np.concatenate((xs, [xs[0] + 2 * math.pi])))))
+    if gap > PHASE_GAP_MAX:
+        raise BenchError(f"noise, impulse sensitivity: the kicks leave {gap:.2f} rad of the cycle "
+                         "unread (the ring's period far from the guess): no ISF")
     # Fourier fit of Gamma
     cols = [np.ones_like(x1)]
     for h in range(1, N_HARM + 1):
@@ -725,6 +740,11 @@ def measure(c, p, pool):
                  (f"noise_k_{nm}_settled_mhz_per_v", sens[nm]["k_settled"] / 1e6),
                  (f"noise_k_{nm}_tau_ns", sens[nm]["tau"] * 1e9)]
     figs.append(("noise_kvco_mhz_per_v", p["kvco"] / 1e6))
-    notes.append("the swing loop's detectors and comparators (noise into VINT) are not in the "
-                 "budget: the swing sensitivity is printed without a source")
+    notes.append("the swing loop's detectors and comparators (their noise into VINT) are not in "
+                 "the budget: the ring moves "
+                 f"{abs(sens['swing']['k_settled']) / 1e6:.1f} MHz per volt of the swing they read "
+                 f"(settled; {abs(sens['swing']['k_early']) / 1e6:.1f} early), against the well's "
+                 f"{abs(p['kvco']) / 1e6:.0f}, so that path is expected small; not measured")
+    notes.append("VREF (the chip's bandgap) is an ideal source in the benches: its noise is in "
+                 "neither the vring line nor the pump's")
     return m, figs, notes
