@@ -9,7 +9,13 @@ cp bench: pump currents against a held well over the whole span at icp = 36 and 
 * at icp = 36 (100100) and at icp = 63 (the largest current, where the source's switch drops most).
 * Two pumps: A (forced UP and DN, held or free WELL: the DC rows, the codes and the presets) and B (behind
 * the detector: the charge a cycle). The 290 ns detector transient keeps 10 ps steps, which hold the
-* charge figures (25 to 50 ps moved q_0ps by fC).
+* charge figures (25 to 50 ps moved q_0ps by fC; steps chosen by the truncation error up to 50 ps moved
+* q_m50ps by 2 fC and gain_10ps_pct by 31 points).
+* Run time (architecture, run-time budget): 208 CPU-s at tt 27 C and 375 at ff -40 C (2026-12-22, on a
+* machine shared with other runs; 341 at tt 27 C before the DC part ran with the detector side unpowered,
+* the figures the same). Of the 208, the 290 ns transient takes about 105 (29,300 steps of 10 ps, three
+* Newton iterations each, nearly all of it the devices' load of both pumps, the detector and the lock
+* window) and the DC sweeps about 90. KLU in place of Sparse made the transient slower here.
 
 .param vring=1.40
 VDDA vdda 0 {vdd}
@@ -91,6 +97,13 @@ Vcr cr 0 1.30
 .control
 set num_threads=1
 option method=trap
+* The DC analyses up to the preset taps read pump A, its filter and the filter's resistor only; pump B
+* and the detector share no node with them but the ideal VRING and VREF. Powered, that side (detector,
+* lock window, input buffers) fails Newton at every DC point and drags each into gmin stepping with it;
+* so VDDB is 0 V until the preset taps, whose VRING current is read with it powered. Same figures (every
+* DC and detector figure printed the same to its last digit at tt 27 C and ff -40 C), the DC part about
+* twice as fast.
+alter vddb dc=0
 op
 let r_ohm = (v(wr) - v(cr))/10e-6
 let idd_pump = -i(vdda)*1e6
@@ -104,9 +117,10 @@ set vddv = $&vddv
 * DC over the well span VRING - 0.20 to VRING + 0.15 V for VRING = 1.40, 1.372 and 1.428 V, at icp = 36
 * and 63, in 25 mV steps (15 points, the ends of the span and its middle VRING - 0.025 V, index 7, on the
 * grid). 5 mV steps gave both rows within 0.03 % of these at tt 27 C, ss 125 C and ss -40 C. Not finer: in
-* signoff's simulator settings (ngbehavior=hsa) every DC point falls back to gmin stepping, about 1 CPU-s a
-* point at 27 and 125 C and 3 at -40 C; 5 mV steps at both codes had spent 7.9 CPU-minutes on 7 of their 18
-* sweeps. Each point in three states:
+* signoff's simulator settings (ngbehavior=hsa) every DC point fell back to gmin stepping while the detector
+* side was powered, about 1 CPU-s a point at 27 and 125 C and 3 at -40 C (5 mV steps at both codes had
+* spent 7.9 CPU-minutes on 7 of their 18 sweeps); with VDDB at 0 only pump A's own points with one side
+* steered to the dummy still fall back, about 0.3 CPU-s a point at 27 C. Each point in three states:
 *   UP alone: the sink's current from WELL (iup), the source steered to the dummy;
 *   DN alone: the source's current into WELL (idn), the sink steered to the dummy;
 *   UP and DN together: the net current into WELL (inet = idn - iup), as in the reset overlap and in lock.
@@ -453,7 +467,8 @@ alter vca2 dc=$vddv
 let idd_pump = $s_idd
 echo "idd_pump_ua = $&idd_pump"
 * preset taps: the DC state of each preset with the pump off (CP_EN = 0) and WELL free (RWA 1 TOhm),
-* WELL and C1TOP on the filter
+* WELL and C1TOP on the filter; pump B and the detector powered again (VRING's current is read here)
+alter vddb dc=$vddv
 alter vena dc=0
 alter rwa resistance=1e12
 alter vdp0 dc=0
@@ -498,7 +513,8 @@ echo "ivring_preset_ua = $&ivr_pre_ua"
 * pump A stays off with the middle preset through the detector's transient (its PWLs start at 0.4 us)
 alter vdp1 dc=0
 
-* transient: detector + pump B, 0 to 290 ns
+* transient: detector + pump B, 0 to 290 ns; only the vectors read are kept (memory and time)
+save i(vwb) v(upb_) v(dnb_) v(vddb) i(vddb) v(c1a)
 tran 10p 290n
 let ib = i(vwb)
 * a transient that stopped early prints no charge figures (the rows do not read them)
@@ -553,7 +569,9 @@ echo "idd_pfd_pump_ua = $&idd_pfd_pump"
 * presets into the filter, pump A off and WELL free: the middle (the operating point), low at 0.4 us,
 * high at 3.4 us (the detector's edges of the first 290 ns run again); the time for C1TOP (the slow node)
 * to come within 1 mV of that preset's DC value (the sequencer's settling budget). A crossing not found
-* leaves t_low or t_high at 1 s, which prints as a settling time of about 1e6 us.
+* leaves t_low or t_high at 1 s, which prints as a settling time of about 1e6 us. (With the detector side
+* unpowered here as well, the 20 ns steps fall elsewhere and pre_low_settle_us moved by 2 ns at ff -40 C,
+* for a few CPU-s: it stays powered.)
 tran 20n 6.4u 0 50n
 let t_low = 1
 let t_high = 1
