@@ -43,8 +43,8 @@ arrived). Other lines are the measurements and the per-N figures; `note:` lines 
 computed. Exits non-zero, with its reason, when a simulation or a measurement fails (a ring that
 stops, a swing loop that does not settle, steps that disagree, a noise run that fails). 115 to 196
 s of CPU a point over the nine before the noise runs (128 s at tt 27 C; the ff ring's faster top
-band sets smaller steps); the noise runs add about 140 s (136 s at tt 27 C, a signoff sim of
-ec123c2: the ISF transient 81 s, the sensitivity steps 50 s), two simulations at a time
+band sets smaller steps); the noise runs add about 130 s (125 s at tt 27 C, a signoff sim of
+9e1a47f: the ISF transient 72 s, the sensitivity steps 48 s), two simulations at a time
 ($MODEL_BENCH_JOBS sets how many).
 """
 from concurrent.futures import ThreadPoolExecutor

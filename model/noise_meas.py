@@ -686,7 +686,8 @@ def measure(c, p, pool):
     else:
         t_on = RESET_PULSE_S.get(c["corner"], max(RESET_PULSE_S.values()))
         notes.append(f"the pump's on-time in lock is the pump bench's reset pulse at {c['corner']} "
-                     f"({t_on * 1e12:.0f} ps, sign-off run): the model bench's cells have no detector")
+                     f"({t_on * 1e12:.0f} ps, the README's pump table, the longest over "
+                     "temperature): the model bench's cells have no detector (pfd, inbuf)")
     duty = t_on * F_REF
     s_icp = on_grid(f_on, s_on) * duty + on_grid(f_off, s_off) * (1 - duty)
 
