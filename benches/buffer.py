@@ -13,8 +13,10 @@ duty follows it (46.9 % at 80 ns, 49.0 % at 100 ns, 48.3 % from 200 to 300 ns), 
 moves only +-0.2 %. The buffer's AC coupling (72 fF, 400 kOhm) settles within that. So the duty is
 read after T_SETTLE = 200 ns.
 
-  1. op: the self-bias points of the buffer's two AC-coupled first stages; they differ by the
-     sample's mismatch (buf_bias_offset_mv), which shows that the samples differ.
+  1. the transient's operating point (its time 0): the self-bias points of the buffer's two
+     AC-coupled first stages; they differ by the sample's mismatch (buf_bias_offset_mv), which
+     shows that the samples differ. The coupling capacitors hold them apart from the ring's kick,
+     so this is the value a separate op gave (the same to every printed digit; one op less).
   2. one run of the band that runs nearest 800 MHz at this corner (BAND_800, typed in from the ring
      bench's nine-point run), to T_SETTLE and 12 periods more: the frequency it ran at and the duty.
      Earlier versions searched the band in every sample on settled runs; that cost 150 to 185 CPU-s
@@ -22,6 +24,18 @@ read after T_SETTLE = 200 ns.
   The duty: the summed high times of CLK at VDD/2 over 10 whole periods after T_SETTLE, over their
   length, at 50 trap steps a cycle. The duty over the first and the last 5 periods and the mean
   voltage across the P side's feedback resistor (zero when settled) show what is still settling.
+
+Run time (architecture, run-time budget: 30 s a mismatch sample): 33 to 43 CPU-s a sample at tt
+(2026-12-22, on a machine shared with other runs), nearly all of it the transient: 8,730 steps of
+25 ps (200 ns and 12.5 periods), 4.3 Newton iterations a step, three quarters of the time the
+devices' load (2,076 equations); Sparse in place of KLU, or saving every vector, costs the same. Not
+taken, since each moves the duty: a shorter T_SETTLE (tt sample 1, duty over 10 periods from
+120/140/160/180/200/240/280 ns: 49.618/49.572/49.539/49.554/49.562/49.556/49.555 %); steps chosen
+by the truncation error before T_SETTLE (the ring ran at 792 MHz, not 803); and starting the
+replica bias's slow nodes (VINT, the swing holds, VG, VSF, VBNR, VBP, VBN) at their 240-280 ns
+means, which settled the ring elsewhere (813.5 MHz, duty 49.505 %, flat from 180 to 280 ns,
+against 803.4 MHz and 49.556 %): some of the bias's state outlasts this run (not looked into
+further), so the duty read here belongs to the start the bench defines (the kick).
 
 A ngspice limitation: `.if` cannot choose between two instance lines of a subcircuit (the instance
 is checked against the subcircuit before `.if` is read), so the deck is written here and NBITS is
@@ -92,6 +106,8 @@ def long_run(f_guess, t_settle=T_SETTLE):
     after t_settle (12.5 periods at 0.97 f_guess are run)."""
     t_stop = t_settle + 12.5 / (0.97 * f_guess)
     return f"""tran {T_STEP:.4g} {t_stop:.6g} 0 {T_STEP:.4g}
+let offm = (v(xvco.xbuf.ap)[0] - v(xvco.xbuf.an)[0])*1000
+echo "buf_bias_offset_mv = $&offm"
 set vhalf = {VHALF:.6g}
 let tm = {t_settle:.6g}
 let tper = -1
@@ -139,9 +155,8 @@ def duty_control(f_guess):
     return f""".control
 set num_threads=1
 option method=trap
-op
-let offm = (v(xvco.xbuf.ap) - v(xvco.xbuf.an))*1000
-echo "buf_bias_offset_mv = $&offm"
+* only the vectors read are kept (memory)
+save v(clk) v(dif) v(apbp) v(xvco.xbuf.ap) v(xvco.xbuf.an)
 {long_run(f_guess)}.endc
 .end
 """
