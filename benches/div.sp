@@ -7,6 +7,10 @@ div bench: buf_d2s -> div2_tspc -> div_count at 800 MHz and each ratio, the divi
 * while the chain runs, and the chain's sine is off (ain = 0) while they run.
 * Figures: duty_pct, cin_inp_ff, fb_mhz_n4..n8, div_errors, i_buf_ma, i_div2_ma, i_count_ma,
 * ratio_change_ok, f_div2_max_mhz, f_count_max_mhz (and f_count_max_mhz_n4..n7 at that frequency).
+* Run time (architecture, run-time budget): about 200 CPU-s at tt (2026-12-22, on a machine shared with
+* other runs; 214 before each transient kept only the vectors it reads), in 39 transients: the seven of
+* the chain and the ratio change about 25,000 steps, the div2 search 19 runs of 16 periods, the counter's
+* 8 of 38 periods and 4 more at the other ratios; every step loads the whole deck, the idle instances too.
 
 .param f0=800e6 vcm=1.10 vpk=0.275 ain=1
 .param nb0=0 nb1=0 nb2=0 nbn0=0 nbn1=0 nbn2=0 tsw=1
@@ -50,6 +54,7 @@ BFBSN fbsn 0 V=v(fbs)/v(vdds)
 .control
 set num_threads=1
 option noinit
+* Each transient keeps only the vectors it reads (the save after each reset): memory and time.
 * Figures that must outlive a plot live in shell variables; every measure is preset to -1 in its own
 * plot and checked before use, since a failed meas keeps an old value.
 set nerr = 0
@@ -95,6 +100,7 @@ foreach k 4 5 6 7 8
     alterparam nbn2 = 1
   end
   reset
+  save v(fbn) v(clkn) i(vddb) i(vddd) i(vddc)
   let tpf = 2*$k/800e6
   * the counter may start in state 7: its first FB edge can take ten clock periods (25 ns); at ss
   * -40 C the operating point can leave it half-way (FB 0.82 V), and that first edge comes as the
@@ -164,6 +170,7 @@ foreach off 10n 1n
   let tsw = $r8_4 + $off
   alterparam tsw = $&tsw
   reset
+  save v(fbn)
   let tstop = tsw + 43n
   tran 25p $&tstop 0 25p
   * rising FB edges from 30 ns before the switch: at least one long period precedes it
@@ -229,6 +236,7 @@ set pass = 1
 while $pass < 3
   alterparam fs2 = $fx
   reset
+  save v(q2n)
   let ts = 1/$fx/50
   let te = 16/$fx
   tran $&ts $&te 0 $&ts
@@ -283,6 +291,7 @@ set pass = 1
 while $pass < 3
   alterparam fsc = $fx
   reset
+  save v(fbsn)
   let ts = 1/$fx/50
   let te = 38/$fx
   tran $&ts $&te 0 $&ts
@@ -354,6 +363,7 @@ while $allok = 0
     end
     alterparam fsc = $fgood
     reset
+    save v(fbsn)
     let ts = 1/$fgood/50
     let te = (6+4*$k)/$fgood
     tran $&ts $&te 0 $&ts
