@@ -11,8 +11,8 @@ cp bench: pump currents against a held well over the whole span at icp = 36 and 
 * the detector: the charge a cycle). The 290 ns detector transient keeps 10 ps steps, which hold the
 * charge figures (25 to 50 ps moved q_0ps by fC; steps chosen by the truncation error up to 50 ps moved
 * q_m50ps by 2 fC and gain_10ps_pct by 31 points).
-* Run time (architecture, run-time budget): 208 CPU-s at tt 27 C and 375 at ff -40 C (2026-12-22, on a
-* machine shared with other runs; 341 at tt 27 C before the DC part ran with the detector side unpowered,
+* Run time (architecture, run-time budget): 208 CPU-s at tt 27 C and 330 at ff -40 C (2026-12-22, on a
+* machine shared with other runs; 341 and 666 before the DC part ran with the detector side unpowered,
 * the figures the same). Of the 208, the 290 ns transient takes about 105 (29,300 steps of 10 ps, three
 * Newton iterations each, nearly all of it the devices' load of both pumps, the detector and the lock
 * window) and the DC sweeps about 90. KLU in place of Sparse made the transient slower here.
