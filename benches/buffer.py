@@ -33,7 +33,7 @@ taken, since each moves the duty: a shorter T_SETTLE (tt sample 1, duty over 10 
 120/140/160/180/200/240/280 ns: 49.618/49.572/49.539/49.554/49.562/49.556/49.555 %); steps chosen
 by the truncation error before T_SETTLE (the ring ran at 792 MHz, not 803); and starting the
 replica bias's slow nodes (VINT, the swing holds, VG, VSF, VBNR, VBP, VBN) at their 240-280 ns
-means, which settled the ring elsewhere (813.5 MHz, duty 49.505 %, flat from 180 to 280 ns,
+means, which settled the ring elsewhere (813.5 MHz, duty 49.50 to 49.51 % from 140 to 200 ns,
 against 803.4 MHz and 49.556 %): some of the bias's state outlasts this run (not looked into
 further), so the duty read here belongs to the start the bench defines (the kick).
 
