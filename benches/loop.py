@@ -6,8 +6,9 @@ Run by signoff once for each corner, in $SIGNOFF_DIR, with $SIGNOFF_HEADER (mode
 temperature, {vdd} {vref} {iref}) and $SIGNOFF_NETLIST (the leaf cells). Benches share no results,
 so this bench measures at its own corner what it needs:
 
-  1. band: the regulator and oscillator with WELL held at the middle preset tap; binary search for
-     the band whose frequency there is nearest 800 MHz (the lock point within VRING +- 0.1 V, DR10);
+  1. band: the regulator and oscillator with WELL held at the middle preset tap; the sequencer's
+     choice of the band whose frequency there is nearest 800 MHz (the lock point within VRING +- 0.1
+     V, DR10), the binary search's band found with fewer full trials (choose_band);
   2. gain: |Kvco| of that band from the well held 30 mV either side of the preset;
   3. pump current: icp = round(2 pi N fc / (|Kvco| ICPR_CODE)) for the design crossover FC, since
      the pump's Icp R is ICPR_CODE a code at every corner (its unit current is VREF across a copy of
@@ -93,11 +94,32 @@ def bits(value, n):
     return [(value >> k) & 1 for k in range(n)]
 
 
-def run_ngspice(name, text, t_needed=None):
+# The solver of the band trials: KLU first, and ngspice's Sparse 1.3 where a KLU run fails, with a
+# note in the bench's output.
+KLU = {"trial": "klu"}
+SPARSE = "sparse"
+
+
+def run_ngspice(name, deck, t_needed=None):
     """Write and run one deck (benches/lib/ngrun.py); return {figure: value}. A band trial's
-    period measure fails on a band too slow for its count: band_frequency finds it missing."""
+    period measure fails on a band too slow for its count: band_frequency finds it missing.
+    deck: the deck's text (run as it is), or (kind, deck(solver)) for a deck run with KLU and, if
+    that run fails, again with Sparse (its log kept as NAME.klu.log)."""
     try:
-        return ngrun.run_deck(RUNDIR, name, text, may_fail=r"\w+", t_needed=t_needed)[1]
+        if isinstance(deck, str):
+            return ngrun.run_deck(RUNDIR, name, deck, may_fail=r"\w+", t_needed=t_needed)[1]
+        kind, text = deck
+        try:
+            return ngrun.run_deck(RUNDIR, name, text(KLU[kind]), may_fail=r"\w+",
+                                  t_needed=t_needed)[1]
+        except ngrun.NgspiceError as e:
+            log, log_klu = (os.path.join(RUNDIR, name + x) for x in (".log", ".klu.log"))
+            if os.path.exists(log):
+                os.replace(log, log_klu)
+            print(f"note: {name}: the run with KLU failed, run again with Sparse: "
+                  f"{str(e).replace(log, log_klu)}")
+            sys.stdout.flush()
+        return ngrun.run_deck(RUNDIR, name, text(SPARSE), may_fail=r"\w+", t_needed=t_needed)[1]
     except ngrun.NgspiceError as e:
         sys.exit(f"loop: {e}")
 
@@ -135,8 +157,15 @@ ven en 0 {{vdd}}
 """
 
 
-def band_deck(name, band, drop):
+# Band trials: the full trial runs 170 ns and reads twenty periods from the 100th rise; the coarse
+# trial, which only steers the search, runs 72 ns and reads twenty from the 25th (against the full
+# trial's: 0.2 % slow at tt band 36, 0.6 % at ss band 63, 0.4 % at ff -40 C band 23)
+TRIAL = {False: (170e-9, 100), True: (72e-9, 25)}
+
+
+def band_deck(name, band, drop, solver, coarse=False):
     """Regulator and oscillator at one band, WELL held at VRING - drop; prints the period."""
+    t_stop, rise = TRIAL[coarse]
     return block_deck_head(f"{name}: band {band}, WELL = VRING - {drop} V", band) + f"""xldo vdd 0 vref iref en vring nbias ldo
 * WELL held at the preset tap
 bwell well 0 v = v(vring) - {drop}
@@ -147,46 +176,79 @@ cload clk 0 100f
 * load in about 150 ns (tau): twenty periods from the 100th read within about 0.5 % of the settled
 * frequency (band 61, tt: 787 MHz against 782.5 MHz after 600 ns)
 .ic v(xvco.xring.a1)=1.3 v(xvco.xring.a1n)=0.7 {SWING_IC.format(p="xvco.xrb")}
+* KLU, or Sparse where a KLU run failed: the same period to six digits (band 36 at tt, band 23 at
+* ff -40 C)
+.options {solver}
 .control
 set num_threads=1
-tran 20p 170n 0 20p
+tran 20p {t_stop * 1e9:.0f}n 0 20p
 let tper = -1
-meas tran tper trig v(clk) val={VDD / 2} rise=100 targ v(clk) val={VDD / 2} rise=120
+meas tran tper trig v(clk) val={VDD / 2} rise={rise} targ v(clk) val={VDD / 2} rise={rise + 20}
 echo "period20 = $&tper"
 .endc
 .end
 """
 
 
-def band_frequency(cache, band, drop=PRESET_MID_DROP, name="band search"):
-    """Frequency of a band with WELL at VRING - drop; 0 where it does not give 120 edges in 170 ns
-    (under about 710 MHz: the search reads such a band as below 800 MHz, which it is)."""
-    key = (band, round(drop, 4))
+def band_frequency(cache, band, drop=PRESET_MID_DROP, name="band search", coarse=False):
+    """Frequency of a band with WELL at VRING - drop; 0 where it does not give the trial's count of
+    edges (full trial: 120 in 170 ns, under about 710 MHz; coarse: 45 in 72 ns, under about
+    690 MHz): the search reads such a band as below 800 MHz, which it is."""
+    key = (band, round(drop, 4), coarse)
     if key not in cache:
-        fig = run_ngspice(f"band{band}_{int(round(drop * 1000))}mv", band_deck(name, band, drop))
+        deck = f"{'coarse' if coarse else 'band'}{band}_{int(round(drop * 1000))}mv"
+        fig = run_ngspice(deck, ("trial", lambda solver: band_deck(name, band, drop, solver, coarse)))
         t = fig.get("period20", -1)
         cache[key] = 20.0 / t if t > 0 else 0.0
     return cache[key]
 
 
 def choose_band(cache, drop):
-    """Binary search, as the sequencer does: the lowest band at or above 800 MHz with WELL at
-    VRING - drop (the middle preset unless --lock-drop), then whichever of it and the band under
-    it is nearer 800 MHz."""
-    lo, hi = 0, 2 ** NBITS - 1
-    if band_frequency(cache, hi, drop) < F_TARGET:
-        return hi
-    while lo < hi:
-        mid = (lo + hi) // 2
-        if band_frequency(cache, mid, drop) >= F_TARGET:
-            hi = mid
+    """The sequencer's choice: the lowest band at or above 800 MHz with WELL at VRING - drop (the
+    middle preset unless --lock-drop), then whichever of it and the band under it is nearer 800 MHz;
+    the top band if it is short of 800 MHz. Found on a ring whose frequency rises with the band, as
+    a binary search finds it, in fewer full trials: coarse trials steer an interpolation search to
+    a candidate, then full trials walk from it to the lowest band at or above 800 MHz and read the
+    band under it. Every figure and decision after the search is from full trials."""
+    top = 2 ** NBITS - 1
+
+    def coarse(b):
+        return band_frequency(cache, b, drop, coarse=True)
+
+    def full(b):
+        return band_frequency(cache, b, drop)
+
+    # 1. the candidate: the lowest band at or above 800 MHz in coarse trials. lo is under the
+    # target (-1: not tried), hi at or above it; an interpolation step that does not halve the
+    # bracket is followed by a halving one
+    lo, f_lo, hi, f_hi = -1, 0.0, top, coarse(top)
+    halve = f_hi < F_TARGET
+    while f_hi >= F_TARGET and hi - lo > 1:
+        if f_lo > 0 and not halve:
+            g = lo + (F_TARGET - f_lo) / (f_hi - f_lo) * (hi - lo)
+            b = min(max(math.ceil(g), lo + 1), hi - 1)
         else:
-            lo = mid + 1
-    if lo > 0:
-        below = band_frequency(cache, lo - 1, drop)
-        if below > 0 and abs(below - F_TARGET) < abs(band_frequency(cache, lo, drop) - F_TARGET):
-            return lo - 1
-    return lo
+            b = (lo + hi + 1) // 2
+        width = hi - lo
+        f_b = coarse(b)
+        if f_b >= F_TARGET:
+            hi, f_hi = b, f_b
+        else:
+            lo, f_lo = b, f_b
+        halve = not halve and 2 * (hi - lo) > width
+    # 2. full trials from the candidate
+    b = hi
+    while b < top and full(b) < F_TARGET:
+        b += 1
+    if full(b) < F_TARGET:
+        return top
+    while b > 0 and full(b - 1) >= F_TARGET:
+        b -= 1
+    if b > 0:
+        below = full(b - 1)
+        if below > 0 and abs(below - F_TARGET) < abs(full(b) - F_TARGET):
+            return b - 1
+    return b
 
 
 def params_deck(band, icp, well_v):
