@@ -1,9 +1,11 @@
 * ring_top: the drawn ring's highest frequency (row range_high): every band bit on, the well at its bottom
 * (VRING - 0.20 V, VRING = 1.40 V ideal), biased by replica_bias with its swing loop settled, loaded as in
 * the loop by the buffer itself (buf_d2s instantiated as spice/vco.spice does, its CLK driving 100 fF: the
-* divider and CLK_OUT). One transient: 80 ns from a kick on x1's outputs; the swing loop settles with a time
-* constant of 10 to 15 ns (ring bench), so the frequency is read over eight whole
-* cycles from 66 ns, four or more time constants after the start. 50 trap steps a period at 1 GHz
+* divider and CLK_OUT). One transient: 100 ns from a kick on x1's outputs. The swing loop rings as it settles: on
+* the schematic at tt 27 C the swing over five cycles read 0.68, 0.48, 0.43, 0.48 and 0.61 V from 20, 40,
+* 50, 60 and 80 ns, then 0.57 to 0.59 V from 100 to 140 ns, with the frequency 1015 to 1045 MHz and
+* within 0.2 % of 1042 MHz from 80 ns on (scratch run of this deck to 160 ns); so it is read over five
+* whole cycles from 88 ns. 50 trap steps a period at 1 GHz
 * (the extracted ring runs at 0.6 to 0.8 of the bare schematic's 1.0 to 1.2 GHz).
 .param vring=1.40
 VDD VDD 0 {vdd}
@@ -31,13 +33,14 @@ CCLK CLK 0 100f
 set num_threads=1
 option noinit
 save v(outp) v(outn)
-tran 20p 80n 0 20p
-* eight whole cycles from the first rising crossing after 66 ns (eight fit in the 14 ns left above 571 MHz)
-meas tran t1 when v(outp)=v(outn) rise=1 td=66n
-meas tran t9 when v(outp)=v(outn) rise=9 td=66n
+tran 20p 100n 0 20p
+* five whole cycles from the first rising crossing after 88 ns (five fit in the 12 ns left above 450 MHz;
+* eight from 66 ns of an 80 ns run missed the slow corner, ss 27 and 125 C, at 593 to 623 MHz)
+meas tran t1 when v(outp)=v(outn) rise=1 td=88n
+meas tran t9 when v(outp)=v(outn) rise=6 td=88n
 meas tran vmx max v(outp) from=$&t1 to=$&t9
 meas tran vmn min v(outp) from=$&t1 to=$&t9
-let fq = 8/(t9 - t1)/1e6
+let fq = 5/(t9 - t1)/1e6
 let sw = vmx - vmn
 echo "f_high_mhz = $&fq"
 echo "swing_high_v = $&sw"
