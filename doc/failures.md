@@ -1393,3 +1393,32 @@ body; VSET then 0.5003 V against 0.5036 V (-0.7 %). The filter resistors stay in
 **An open at RS0's upper end (LVS).** Cause: the new tap's centre fell half a grid unit off the
 0.005 um grid, its via1 rounded to 0.255 um and Magic wrote no cut for it. Fix: every contact's
 centre is snapped to the grid first and its sizes counted in whole grid units.
+
+## Ring layout
+
+**Via pads of two rows on one track, 0.02 to 0.07 um apart (DRC: 138 m1.2, 108 m2.2, 6 via.2 in
+KLayout's deck, the same in Magic's).** The load switches (0.48 um finger pitch) and the diode loads
+(0.79 um) both brought their SR strips to the one SR track between them, each strip with its own via1;
+the tail switch and the tail (TS) and the pair and the tail switch (CS) met the same way. Cause: two
+finger pitches on one track put pads of the same net closer than the spacing rules allow. Fix
+(layout/ring.tcl): a metal1 bar along such a track, the upper row's strips carry the vias and the lower
+row's end on the bar. A bar 0.23 um tall left the pads 0.045 um below it, and the notches between a pad
+and the next strip (0.055 to 0.075 um) were 42 more m1.2 errors: the bar is as tall as the pads (0.32 um).
+
+**The wrap's metal3 tracks 0.22 um apart (m3.2, 0.3 um).** Cause: the wrap channel used the metal2
+track pitch (0.55 um) for 0.33 um metal3. Fix: its two tracks 1.1 um apart.
+
+**The extracted ring runs at 0.69 of the bare schematic, and range_high is missed.** ring_top at tt
+27 C, read where the swing loop has settled (from 88 ns): 720 MHz extracted (signoff run of c33c0ea with
+the ring leaf's scratch netlist, build/h3/signoff_run2) against 1042 MHz on the schematic without the
+wire-load capacitors (scratch run of the same deck to 160 ns, build/h3/sim_sch_nocap_tt). Over the nine
+points, read from 60 or 66 ns before the loop had settled (within 1.5 % at tt 27 C): ss 593 to 623,
+tt 664 to 722, ff 801 to 903 MHz (build/signoff/ring and build/h3/sim_ext_ss, layout of d6d671f).
+Cause: every stage node carries about 215 fF of extracted capacitance (a1: 42 fF to a1n, 39 fF to VSS,
+33 fF to WELL, the rest to the segment nets and the band bits), against the 20 fF a side that the
+schematic carried. The cells stand side by side so that all loads share one n-well, and each is 200 um
+long, since the pair's 2m fingers of 0.5 um a side set a column's width; a stage node runs a cell's
+length twice (the outputs' track and the next cell's inputs' track), beside the other side's tracks.
+Doubling the pitch of those tracks took a1 from 237 to 215 fF. Not fixed: a cell about half as long
+(each device a row of its own, so the widest row is one side's pair) or the cells stacked with the well
+joined over them, and the row's bench with the swing loop read settled at every point.
