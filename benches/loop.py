@@ -28,6 +28,16 @@ so this bench measures at its own corner what it needs:
      against model/loop.py on the same step with the parameters of 4 (the pump's charge at each
      reference edge with the detector's measured gain, pulse_step_response): step_error_pct.
 
+Run time (architecture, section 9: the transistor loop within 30 CPU-minutes a corner): the loop
+run is 2.2 us after LOCK (LOCKED_CYCLES and STEP_CYCLES) after a LOCK at 1.8 to 3.0 us, 4.0 to
+5.2 us in all, at a step of at most 25 ps (50 a cycle at 800 MHz). With KLU and trtol 7 it costs
+about 0.35 CPU-seconds a simulated ns at tt (Sparse with the trtol of 1 that XSPICE sets: 0.58, a
+quiet machine); the band search, the parameters and the detector about 4 CPU-minutes. At tt the
+whole bench took 28 CPU-minutes (scratch run y_tt of 2026-12-22, against 59 in the sign-off run
+of c9f2bea). At ff -40 C the loop runs on Sparse with trtol 1, the sign-off run's deck (KLU fails
+there, run_ngspice; trtol 7 saves nothing there, trtol_lines), at about 0.72 CPU-seconds a ns (first
+250 ns): there only the band search is faster.
+
 Prints figures as `name = number`; exits non-zero if a simulation or a measurement fails.
 """
 import math
@@ -94,9 +104,15 @@ def bits(value, n):
     return [(value >> k) & 1 for k in range(n)]
 
 
-# The solver of the band trials: KLU first, and ngspice's Sparse 1.3 where a KLU run fails, with a
-# note in the bench's output.
-KLU = {"trial": "klu"}
+# The solvers of the band trials and the loop: KLU first, and ngspice's Sparse 1.3 where a KLU run
+# fails, with a note in the bench's output. At ff -40 C KLU's operating point of the loop (true gmin
+# stepping, singular at the ring's VBN) led to a step too small at the counter at 14 to 42 ns
+# (doc/failures.md, loop bench), where Sparse, by source stepping, runs on: there the loop runs on
+# Sparse, as in the sign-off run of c9f2bea, after about a minute lost. KLU with source stepping
+# alone (gminsteps=0) ran at ff, but no faster than Sparse (over 60 minutes for the loop run), and it
+# moved the counter's start state at tt, and with it the run's figures (at tt, same band and LOCK
+# time: the model's step error 9.7 % against 19.6 %, phase error 33.3 against 27.5 ps)
+KLU = {"trial": "klu", "loop": "klu"}
 SPARSE = "sparse"
 
 
@@ -413,7 +429,22 @@ end
 """
 
 
-def loop_deck(band, icp, nhalf):
+def trtol_lines(solver):
+    """The loop's trtol. ngspice lowers it from 7 to 1 for any XSPICE device (here the logic and
+    its bridges), and at tt the truncation-error control then took 51 steps a ns, one in eight
+    rejected (first 200 ns). With trtol 7, as the band trials run, the maximum step (25 ps, 50 a
+    cycle at 800 MHz, tool notes) sets every step at tt: 40 a ns, none rejected, a quarter less CPU
+    time; WELL, VRING and the supply current over 100 to 200 ns the same to five digits (a band
+    trial at trtol 1 reads its period 0.03 % shorter). At ff -40 C trtol 7 saved nothing (Sparse,
+    first 250 ns: 6.6 Newton iterations a step against 4.3, 191 s against 180 s), so the Sparse
+    run, which is the one at ff, keeps ngspice's trtol of 1: it is the loop deck of the sign-off
+    run of c9f2bea."""
+    if solver == SPARSE:
+        return ""
+    return "* trtol 7 with KLU (trtol_lines in benches/loop.py)\nset xtrtol=7\n"
+
+
+def loop_deck(band, icp, nhalf, solver):
     """The whole loop; the control block stops on the run's own counts (see the module's text)."""
     saves = ["v(ref)", "v(fb)", "v(cp_en)", "v(lock)", "v(lol)", "v(xpll.well)", "v(xpll.vring)",
              "i(vdd)"]
@@ -453,14 +484,13 @@ cload clk_out 0 100f
 .ic v(xpll.xvco.xring.a1)=1.3 v(xpll.xvco.xring.a1n)=0.7 {SWING_IC.format(p="xpll.xvco.xrb")}
 * keep only what the figures and the plot read: the run is long. reltol 2e-3 (ngspice's default
 * 1e-3) saved a sixth of the Newton iterations in a 30 ns trial of this deck (tt), and moved ten
-* periods of the band trial at band 61 by 0.1 ps. The solver is ngspice's Sparse, not KLU: KLU
-* cut the first 250 ns at ss from 134 to 109 s, but at ff -40 C this deck with KLU stopped at
-* 42 ns on a step too small at the counter (doc/failures.md, loop bench), where Sparse runs on
-.options reltol=2e-3
+* periods of the band trial at band 61 by 0.1 ps. The solver: KLU, or Sparse where the KLU run
+* failed (at ff -40 C; the bench prints a note)
+.options reltol=2e-3 {solver}
 .save {" ".join(saves)}
 .control
 set num_threads=1
-{control}let tlast = time[length(time)-1]
+{trtol_lines(solver)}{control}let tlast = time[length(time)-1]
 echo "t_last_s = $&tlast"
 wrdata lock.txt v(ref) v(fb) v(cp_en) v(lock) v(lol) v(xpll.well) v(xpll.vring) i(vdd) {" ".join(f"i(v.xpll.vi_{x})" for x in BLOCKS_VDD)} {" ".join(f"i(v.xpll.vr_{x})" for x in BLOCKS_VRING)}
 .endc
@@ -529,7 +559,7 @@ def main():
     print(f"detector_gain_ratio = {k_det / icp_a:.3f}")
 
     # 5. the loop
-    run_ngspice("loop", loop_deck(band, icp, N // 2 - 4))
+    run_ngspice("loop", ("loop", lambda solver: loop_deck(band, icp, N // 2 - 4, solver)))
     names = ["ref", "fb", "cp_en", "lock", "lol", "well", "vring", "ivdd"] + [f"ivdd_{x}" for x in BLOCKS_VDD] \
         + [f"ivring_{x}" for x in BLOCKS_VRING]
     d = edges.read_wrdata(os.path.join(RUNDIR, "lock.txt"), names)
