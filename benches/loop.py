@@ -32,9 +32,9 @@ Run time (architecture, section 9: the transistor loop within 30 CPU-minutes a c
 run is 2.2 us after LOCK (LOCKED_CYCLES and STEP_CYCLES) after a LOCK at 1.8 to 3.0 us, 4.0 to
 5.2 us in all, at a step of at most 25 ps (50 a cycle at 800 MHz). With KLU and trtol 7 it costs
 about 0.35 CPU-seconds a simulated ns at tt (Sparse with the trtol of 1 that XSPICE sets: 0.58, a
-quiet machine); the band search, the parameters and the detector about 4 CPU-minutes. At tt the
-whole bench took 28 CPU-minutes (scratch run y_tt of 2026-12-22, against 59 in the sign-off run
-of c9f2bea). At ff -40 C the loop runs on Sparse with trtol 1, the sign-off run's deck (KLU fails
+quiet machine); the band search, the parameters and the detector 2.5 to 4 CPU-minutes. The whole
+bench took 28 CPU-minutes at tt and 32 at ss (LOCK at 3.0 us; scratch runs y_tt and b_ss of
+2026-12-22, machine at load 4 of 8 cores), against 59 and 64 in the sign-off run of c9f2bea. At ff -40 C the loop runs on Sparse with trtol 1, the sign-off run's deck (KLU fails
 there, run_ngspice; trtol 7 saves nothing there, trtol_lines), at about 0.72 CPU-seconds a ns (first
 250 ns): there only the band search is faster.
 
