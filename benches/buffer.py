@@ -76,7 +76,6 @@ def circuit(title):
 .include {NETLIST}
 * KLU as the solver, as in the ring bench (same figures, less time)
 .options klu
-.include {ROOT}/spice/ring.spice
 .include {ROOT}/spice/vco.spice
 .param bb={TOP}
 VDD VDD 0 {{vdd}}

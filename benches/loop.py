@@ -97,7 +97,7 @@ except ngrun.NgspiceError as e:
 
 
 def levels():
-    return "\n".join(f".include {ROOT}/spice/{f}.spice" for f in ("ring", "vco", "pll_analog"))
+    return "\n".join(f".include {ROOT}/spice/{f}.spice" for f in ("vco", "pll_analog"))
 
 
 def bits(value, n):
@@ -187,7 +187,7 @@ def band_deck(name, band, drop, solver, coarse=False):
 bwell well 0 v = v(vring) - {drop}
 xvco vdd vdd vdd 0 vring vring vring well nbias en {band_pins()} clk vco
 cload clk 0 100f
-* kick: start the ring away from its balanced point (spice/ring.spice), and the swing loop's
+* kick: start the ring away from its balanced point (xschem/ring.sch), and the swing loop's
 * integrator and detectors near their running levels. The regulator settles with the running ring's
 * load in about 150 ns (tau): twenty periods from the 100th read within about 0.5 % of the settled
 * frequency (band 61, tt: 787 MHz against 782.5 MHz after 600 ns)
@@ -479,7 +479,7 @@ rsrc refsrc ref {R_SRC}
 xpll vdd 0 vref iref ref en_ldo en_bias cp_en pre0 pre1 {band_pins()}
 + icp0 icp1 icp2 icp3 icp4 icp5 n0 n1 n2 clk_out fb ps inwin pll_analog
 cload clk_out 0 100f
-* kick: start the ring away from its balanced point (spice/ring.spice), the swing loop near its
+* kick: start the ring away from its balanced point (xschem/ring.sch), the swing loop near its
 * running levels
 .ic v(xpll.xvco.xring.a1)=1.3 v(xpll.xvco.xring.a1n)=0.7 {SWING_IC.format(p="xpll.xvco.xrb")}
 * keep only what the figures and the plot read: the run is long. reltol 2e-3 (ngspice's default

@@ -192,7 +192,6 @@ echo "vring_v = $&vring_avg"
 .include {NETLIST}
 * KLU as the solver, as in the ring bench (same figures, less time)
 .options klu
-.include {ROOT}/spice/ring.spice
 .include {ROOT}/spice/vco.spice
 {supplies()}
 ven en 0 {{vdd}}
@@ -205,7 +204,7 @@ xvco vdd vdd vdd 0 vring vring vring well nbias en {bnodes} clk vco
 cload clk 0 100f
 * the ring's differential output, whose period is the frequency's
 bdiff dif 0 v = v(xvco.outp) - v(xvco.outn)
-* kick: start the ring away from its balanced point (spice/ring.spice)
+* kick: start the ring away from its balanced point (xschem/ring.sch)
 .ic v(xvco.xring.a1)=1.3 v(xvco.xring.a1n)=0.7
 .control
 set num_threads=1

@@ -3,7 +3,7 @@
 
 Run by signoff once for each corner and temperature, in $SIGNOFF_DIR, with $SIGNOFF_HEADER (models,
 corner, temperature, {vdd} {vref} {iref}) and $SIGNOFF_NETLIST (the leaf cells, extracted where
-drawn), plus the hand-written levels spice/ring.spice and spice/vco.spice. Every figure below comes
+drawn), plus the hand-written level spice/vco.spice. Every figure below comes
 from this bench's own runs:
 
   1. blocks (one deck): VRING of the regulator at DC and its settling from EN; the pump's preset
@@ -110,7 +110,7 @@ ROOT = os.getcwd()
 
 
 def levels():
-    return "\n".join(f".include {ROOT}/spice/{f}.spice" for f in ("ring", "vco"))
+    return "\n".join(f".include {ROOT}/spice/{f}.spice" for f in ("vco",))
 
 
 SWING_STATE = ("vint", "smax", "smin")   # the swing loop's integrator and its detectors' holds

@@ -2,7 +2,7 @@
 this corner and temperature, at the band and lock point of N = 16 (800 MHz).
 
 Every run is a plain ngspice deck written here (the header from $SIGNOFF_HEADER, the cells from
-$SIGNOFF_NETLIST, the hand-written ring level spice/ring.spice), run in $SIGNOFF_DIR by
+$SIGNOFF_NETLIST, the ring leaf among them), run in $SIGNOFF_DIR by
 benches/lib/ngrun.py, one thread, trap. The figures are estimates from simulated sensitivities
 and the kit's device noise (architecture, section 7; design review DR3 and DR13):
 
@@ -128,8 +128,7 @@ def band_sources(c, band):
 def head(c, title):
     return f"""* model bench, noise: {title}; corner {c['corner']} {c['temp']} C
 .include {c['header']}
-.include {c['netlist']}
-.include {ROOT}/spice/ring.spice"""
+.include {c['netlist']}"""
 
 
 def fixture(c, p, vring="", well="", dvbn="0", dvbp="0", ddet="0"):
@@ -155,6 +154,8 @@ vdn outn dn {ddet}
 vsbn vbn vbnr {dvbn}
 vsbp vbp vbpr {dvbp}
 xring vdd 0 vring well vbn vbp {bn} outp outn ring
+cbufp outp 0 15f
+cbufn outn 0 15f
 xbuf vdd 0 vring outp outn clk buf_d2s
 cload clk 0 100f"""
 

@@ -1,4 +1,5 @@
-* vco: the ring, its replica bias with the swing loop, and the differential-to-CMOS buffer.
+* vco: the ring (the leaf xschem/ring.sch), its replica bias with the swing loop, and the
+* differential-to-CMOS buffer.
 * Supplies are split by block so that the loop bench can read each one's current.
 *   VDD_RING VDD_RB VDD_BUF        1.8 V for the ring's band logic, the replica and swing loop, the buffer
 *   VRING_RING VRING_RB VRING_BUF  the regulated 1.40 V rail, one pin each
@@ -12,4 +13,9 @@
 xrb   VDD_RB VSS VRING_RB WELL NBIAS EN outp outn vbn vbp replica_bias
 xring VDD_RING VSS VRING_RING WELL vbn vbp B0 B1 B2 B3 B4 B5 outp outn ring
 xbuf  VDD_BUF VSS VRING_BUF outp outn CLK buf_d2s
+* estimated load of the wiring from the ring's outputs to the buffer and its AC-coupling capacitors,
+* 15 fF a side (the ring's own wiring is in its leaf: estimated in delay_cell until the extracted ring
+* is back in the loop)
+cbufp outp VSS 15f
+cbufn outn VSS 15f
 .ends vco

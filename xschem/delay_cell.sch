@@ -578,4 +578,11 @@ C {lab_pin.sym} 1860 3780 0 0 {name=lp370 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1900 3810 0 0 {name=lp371 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1900 3780 0 0 {name=lp372 sig_type=std_logic lab=VSS}
 T {tail of segment b5: W=2.0 L=0.5 a unit, the swing loop's diode copied 32 times; wide for a low vdsat at the crossings, where CS is lowest} 1820 3830 0 0 0.18 0.18 {}
-T {wire load: none drawn here. The ring is drawn (layout/ring.tcl); its extracted netlist carries the wiring that the 20 fF a side of estimate stood for until then.} 2240 3830 0 0 0.18 0.18 {}
+C {capa.sym} 2300 3780 0 0 {name=CWOUTP m=1 value=20f footprint=1206 device=capacitor lvs_ignore=open}
+C {lab_pin.sym} 2300 3750 0 0 {name=lp373 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 2300 3810 0 0 {name=lp374 sig_type=std_logic lab=VSS}
+T {wire-load estimate: 20f on OUTP (routing to the next stage and the buffer tap), for the schematic runs of the loop until the extracted ring is back in it; lvs_ignore=open: left out of the LVS netlist (make netlists, build/netlist_lvs), where the drawn ring brings its own wiring} 2240 3830 0 0 0.18 0.18 {}
+C {capa.sym} 200 4040 0 0 {name=CWOUTN m=1 value=20f footprint=1206 device=capacitor lvs_ignore=open}
+C {lab_pin.sym} 200 4010 0 0 {name=lp375 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 200 4070 0 0 {name=lp376 sig_type=std_logic lab=VSS}
+T {wire-load estimate: 20f on OUTN, as on OUTP; lvs_ignore=open} 140 4090 0 0 0.18 0.18 {}
