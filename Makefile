@@ -8,13 +8,22 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 # xschem needs a writable ~/.xschem; CI runs with an empty HOME.
 XHOME   := $(CURDIR)/build/xschem_home
 NETDIR  := build/netlist
-CELLS   := ldo replica_bias delay_cell buf_d2s div2_tspc div_count pfd cp loop_filter inbuf lock_window
+CELLS   := ldo replica_bias ring buf_d2s div2_tspc div_count pfd cp loop_filter inbuf lock_window
 NETLISTS := $(CELLS:%=$(NETDIR)/%.spice)
+# The drawn blocks' netlists for LVS (signoff/ring.toml, signoff/replica_bias.toml): xschem with its
+# lvs_ignore set, which leaves out the wire-load estimates marked lvs_ignore=open (the layout brings
+# the real wiring); the buffer is simulated beside the ring there.
+LVSDIR  := build/netlist_lvs
+LVSCELLS := ring replica_bias buf_d2s
+LVSNETLISTS := $(LVSCELLS:%=$(LVSDIR)/%.spice)
 
 .PHONY: all netlists layout cosim logic test lock-run lock-plot ring-run dr9 dr10 crossings clean
 all: netlists cosim lock-run lock-plot
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(LVSNETLISTS)
+
+# the ring's leaf holds three delay_cell instances: its netlist carries that subcircuit
+$(NETDIR)/ring.spice $(LVSDIR)/ring.spice: xschem/delay_cell.sch xschem/delay_cell.sym
 
 # The drawn blocks: one Magic Tcl script a block (layout/ring.tcl, layout/replica_bias.tcl), run in
 # batch with the kit's Magic setup; each writes build/layout/BLOCK.gds (never committed).
@@ -40,6 +49,12 @@ $(NETDIR)/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(NETDIR) $(XHOME)/.xschem
 	cd xschem && HOME=$(XHOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/$(NETDIR) $*.sch
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+
+$(LVSDIR)/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(LVSDIR) $(XHOME)/.xschem
+	cd xschem && HOME=$(XHOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_ignore 1' -o $(CURDIR)/$(LVSDIR) $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
 
 clean:
@@ -79,16 +94,25 @@ crossings: netlists
 	    --at temp=$${c##*:} --out build/signoff/crossings_$${c%%:*} || true; \
 	done
 
-# The project's own tests, then the sign-off. Its last line is the verdict: only SIGNOFF PASS is
-# signed off; SIGNOFF OPEN means all that failed is on signoff/pending.
-# CI prints the CPU time of the whole `signoff run` beside its verdict (design review DR21: the budget
-# is 200 CPU-minutes, since CI may get 2 cores): bash's `times` gives the user and system time of the
-# shell's finished children, that is of signoff and every simulation it waited for (written to a
-# file first: `times` in a command substitution would report the subshell's own children).
-test: netlists cosim
+# The project's own tests, then the sign-off of each configuration: the drawn ring and replica bias
+# alone (signoff/ring.toml, signoff/replica_bias.toml: DRC, LVS, extraction and their rows), then the
+# whole IP (signoff/ringpll.toml). Each run's last line is its verdict: only SIGNOFF PASS is signed
+# off; SIGNOFF OPEN means all that failed is on signoff/pending. The recipe fails if any run fails.
+# CI prints the CPU time of the whole IP's `signoff run` beside its verdict (design review DR21: the
+# budget is 200 CPU-minutes, since CI may get 2 cores), and of all three: bash's `times` gives the user
+# and system time of the shell's finished children, that is of signoff and every simulation it waited
+# for (written to a file first: `times` in a command substitution would report the subshell's own
+# children).
+CPUMIN := awk '{n = 0; for (i = 1; i <= 2; i++) {split($$i, a, /[ms]/); n += a[1]*60 + a[2]} printf "%.1f", n/60}'
+test: netlists layout cosim
 	python3 -m pytest -q tests
-	@rc=0; signoff run signoff/ringpll.toml || rc=$$?; \
-	 mkdir -p build; times > build/signoff_times.txt; t=$$(tail -n 1 build/signoff_times.txt); \
-	 m=$$(echo "$$t" | awk '{n = 0; for (i = 1; i <= 2; i++) {split($$i, a, /[ms]/); n += a[1]*60 + a[2]} printf "%.1f", n/60}'); \
-	 echo "signoff run CPU time: $$m CPU-minutes (user + system: $$t; budget 200)"; \
+	@rc=0; mkdir -p build; \
+	 signoff run signoff/ring.toml || rc=1; \
+	 signoff run signoff/replica_bias.toml || rc=1; \
+	 times > build/signoff_times.txt; m0=$$(tail -n 1 build/signoff_times.txt | $(CPUMIN)); \
+	 signoff run signoff/ringpll.toml || rc=1; \
+	 times > build/signoff_times.txt; t=$$(tail -n 1 build/signoff_times.txt); m1=$$(echo "$$t" | $(CPUMIN)); \
+	 echo "signoff run CPU time (ring and replica_bias): $$m0 CPU-minutes"; \
+	 echo "signoff run CPU time (ringpll): $$(echo "$$m1 $$m0" | awk '{printf "%.1f", $$1 - $$2}') CPU-minutes (budget 200)"; \
+	 echo "signoff CPU time, all three runs: $$m1 CPU-minutes (user + system: $$t)"; \
 	 exit $$rc

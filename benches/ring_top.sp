@@ -1,7 +1,9 @@
 * ring_top: the drawn ring's highest frequency (row range_high): every band bit on, the well at its bottom
 * (VRING - 0.20 V, VRING = 1.40 V ideal), biased by replica_bias with its swing loop settled, loaded as in
-* the loop by the buffer itself (buf_d2s instantiated as spice/vco.spice does, its CLK driving 100 fF: the
-* divider and CLK_OUT). One transient: 100 ns from a kick on x1's outputs. The swing loop rings as it settles: on
+* the loop: 21 fF a side, the buffer's input (6 fF: buf_d2s's AC-coupled input at 0.8 to 1.5 GHz, an AC
+* run of its schematic at tt, 1.1 V common mode) and the 15 fF wiring estimate of spice/vco.spice. A
+* capacitor, not the buffer itself, so that every cell of this bench is drawn and the row is judged on
+* the extracted ring and replica bias. One transient: 100 ns from a kick on x1's outputs. The swing loop rings as it settles: on
 * the schematic at tt 27 C the swing over five cycles read 0.68, 0.48, 0.43, 0.48 and 0.61 V from 20, 40,
 * 50, 60 and 80 ns, then 0.57 to 0.59 V from 100 to 140 ns, with the frequency 1015 to 1045 MHz and
 * within 0.2 % of 1042 MHz from 80 ns on (scratch run of this deck to 160 ns); so it is read over five
@@ -23,8 +25,8 @@ VB4 B4 0 {vdd}
 VB5 B5 0 {vdd}
 XREP VDD 0 VRING WELL NB EN OUTP OUTN VBN VBP replica_bias
 XRING VDD 0 VRING WELL VBN VBP B0 B1 B2 B3 B4 B5 OUTP OUTN ring
-XBUF VDD 0 VRING OUTP OUTN CLK buf_d2s
-CCLK CLK 0 100f
+CLDP OUTP 0 21f
+CLDN OUTN 0 21f
 .options klu
 * kick: x1's outputs apart; the swing loop from the ring bench's starting state
 .ic v(xring.a1)=1.3 v(xring.a1n)=0.7 v(xrep.vint)=1.1 v(xrep.smax)=0.5 v(xrep.smin)=1.1
