@@ -17,7 +17,7 @@ LVSDIR  := build/netlist_lvs
 LVSCELLS := ring replica_bias buf_d2s
 LVSNETLISTS := $(LVSCELLS:%=$(LVSDIR)/%.spice)
 
-.PHONY: all netlists layout cosim logic test lock-run lock-plot ring-run dr9 dr10 crossings clean
+.PHONY: all netlists layout cosim logic test lock-run lock-plot noise-plot ring-run dr9 dr10 crossings clean
 all: netlists cosim lock-run lock-plot
 
 netlists: $(NETLISTS) $(LVSNETLISTS)
@@ -71,6 +71,11 @@ lock-run: netlists cosim
 
 lock-plot:
 	python3 doc/plots/lock_transient.py $(LOOP_RUN) doc/lock_tt.png
+
+# The phase noise by source at 800 MHz, from the model bench's tt 27 C folder of the last sign-off run
+NOISE_RUN := build/signoff/ringpll/spec/model/tt_temp_27
+noise-plot:
+	python3 doc/plots/phase_noise.py $(NOISE_RUN) doc/phase_noise_800.png
 
 ring-run: netlists
 	signoff sim signoff/ringpll.toml ring --corner tt

@@ -13,8 +13,11 @@ current comes from VREF across copies of the filter resistor, a series-RC filter
 VRING, a TSPC ÷2 and a ÷4..÷8 counter close the loop at N = 8 to 16 with a bandwidth near 2 MHz.
 The SystemVerilog control logic runs the start-up (regulator, bias, band search, gain trim,
 release), lock and loss of lock and the registers; it acts in the transistor loop through d_cosim.
-Every analog block is a transistor circuit on the kit's 1.8 V devices (sky130_fd_pr); the noise
-budget, the layout, the logic's flow and the datasheet are still to come (see "Status").
+Every analog block is a transistor circuit on the kit's 1.8 V devices (sky130_fd_pr). A noise budget
+turns the ring's impulse sensitivity and the blocks' simulated noise into integrated jitter. The ring
+and its replica bias are drawn in Magic and pass DRC and LVS, but the loop still runs their
+schematics: the extracted ring does not reach 800 MHz yet. The logic's flow and the datasheet are
+still to come (see "Status").
 
 ```
  REF 50M ─►┌───────┐   ┌─────┐ UP,DN ┌──────────┐ Icp ┌──────────────────────┐
@@ -292,9 +295,13 @@ all the set-up and the work:
   phase step (`signoff sim signoff/ringpll.toml loop --corner tt`, about 40 to 60 minutes on one
   core) and makes its plot (`doc/lock_tt.png`; `doc/tuning_tt.png` comes from the ring bench's tt
   run, `make ring-run`).
-- `make test`: the project's own tests (pytest: the edge-timing measure, the loop equations, that
-  every leaf and level is transistors) and then `signoff run signoff/ringpll.toml`, the sign-off,
-  followed by the CPU-minutes that the whole run took.
+- `make test`: netlists, the drawn blocks' GDS (`make layout`: Magic runs `layout/ring.tcl` and
+  `layout/replica_bias.tcl` in batch into `build/layout/`), the project's own tests (pytest: the
+  edge-timing measure, the loop equations, the noise budget's cases, that every leaf and level is
+  transistors), then three sign-offs: `signoff run signoff/ring.toml` and `signoff run
+  signoff/replica_bias.toml` (each drawn block alone: DRC, LVS, extraction and its own row on the
+  extracted netlist), and `signoff run signoff/ringpll.toml` (the whole IP), followed by the
+  CPU-minutes that the runs took.
 
 `.ci/run` installs what these use (`requirements.txt` through pip; make, Icarus and Verilator
 through apt where missing), checks the tools, prints the pending list and calls `make test`.
@@ -312,14 +319,15 @@ alone).
 
 | folder | what |
 |---|---|
-| `xschem/` | the leaf cells, one schematic and symbol each: `ldo`, `replica_bias` (with the swing loop), `delay_cell`, `buf_d2s`, `div2_tspc`, `div_count`, `inbuf`, `pfd`, `lock_window`, `cp`, `loop_filter`; sizes explained beside the devices, estimated wire loads as marked capacitors |
-| `spice/` | hand-written levels above the leaves: `ring` (three `delay_cell`s), `vco` (ring, replica bias, buffer), `pll_analog` (the whole analog core, supply pins split by block) |
-| `benches/` | plain ngspice decks `ring`, `cp`, `ldo`, `div`, `lock_window`; command benches `loop.py` (the transistor loop with the logic through d_cosim, lock and phase step), `spur.py`, `buffer.py` (duty under mismatch) |
+| `xschem/` | the leaf cells, one schematic and symbol each: `ldo`, `replica_bias` (with the swing loop), `ring` (three `delay_cell` stages, the cell's schematic beside it), `buf_d2s`, `div2_tspc`, `div_count`, `inbuf`, `pfd`, `lock_window`, `cp`, `loop_filter`; sizes explained beside the devices, estimated wire loads as marked capacitors (the delay cell's marked `lvs_ignore=open`, left out of the LVS netlist) |
+| `layout/` | one Magic Tcl script a drawn block: `ring.tcl`, `replica_bias.tcl` (the kit's device generators placed in rows and wired in the script); `make layout` writes `build/layout/*.gds` |
+| `spice/` | hand-written levels above the leaves: `vco` (ring, replica bias, buffer), `pll_analog` (the whole analog core, supply pins split by block) |
+| `benches/` | plain ngspice decks `ring`, `cp`, `ldo`, `div`, `lock_window`, `ring_top` (the drawn ring's top band) and `replica` (the drawn replica bias's static hold); command benches `loop.py` (the transistor loop with the logic through d_cosim, lock and phase step), `spur.py`, `buffer.py` (duty under mismatch) |
 | `rtl/` | the control logic in SystemVerilog (`pll_ctrl`, `pll_count`) and its d_cosim wrapper |
 | `tb/` | the logic's self-checking bench around the real-number model (`python3 tb/run.py`) |
-| `model/` | the real-number model (`pll_analog_model.sv`), the loop equations (`loop.py`), the filter design (`filter_design.py`), the model bench (`bench.py`) and the phase-margin check of a fault (`check_pm.py`) |
-| `signoff/` | `ringpll.limits.toml`, `ring.limits.toml`, `replica_bias.limits.toml` (locked copies), `ringpll.toml` (cells, benches, the project's rows and faults), `crossings.toml` (the crossing corners, for `signoff sim`), `pending` |
-| `tests/` | pytest cases of the project's own; `tests/faults/` the fault patches, each a deliberate test bug |
+| `model/` | the real-number model (`pll_analog_model.sv`), the loop equations (`loop.py`), the noise budget (`noise_budget.py`) and its measurements (`noise_meas.py`), the filter design (`filter_design.py`), the model bench (`bench.py`) and the phase-margin check of a fault (`check_pm.py`) |
+| `signoff/` | `ringpll.limits.toml`, `ring.limits.toml`, `replica_bias.limits.toml` (locked copies), `ringpll.toml` (cells, benches, the project's rows and faults), `ring.toml` and `replica_bias.toml` (the drawn blocks alone), `crossings.toml` (the crossing corners, for `signoff sim`), `pending` |
+| `tests/` | pytest cases of the project's own; `tests/cases/` inputs the project writes, `tests/fixtures/` figures typed in from a cited document (the thesis's 65 MHz phase-noise table); `tests/faults/` the fault patches, each a deliberate test bug |
 | `doc/` | `design_review.rst` (every finding with its test and result), `failures.md` (design failures: what, cause, fix), `logic.md` (the control logic's description), plots and their scripts (`doc/plots/`) |
 
 ### pll_analog ports

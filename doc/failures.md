@@ -1422,3 +1422,37 @@ length twice (the outputs' track and the next cell's inputs' track), beside the 
 Doubling the pitch of those tracks took a1 from 237 to 215 fF. Not fixed: a cell about half as long
 (each device a row of its own, so the widest row is one side's pair) or the cells stacked with the well
 joined over them, and the row's bench with the swing loop read settled at every point.
+
+## Noise budget
+
+- **The thesis's sideband convention.** What failed: integrating the thesis's 65 MHz phase-noise
+  table (appendix A) with the budget's own integrator gave 6.44 ps, not the thesis's 4.55 ps. Cause:
+  the thesis (section 2.5.1) takes the power of one sideband as the phase variance; the budget takes
+  S_phi = 2 L (both sidebands), the usual convention for integrated jitter. Fix: the budget keeps
+  both sidebands; its pytest case reproduces 4.55 ps with one sideband and checks the factor sqrt(2)
+  between the two (tests/test_noise_budget.py).
+- **Sensitivities read while the swing loop still rang.** What failed: the first sensitivity deck
+  stepped VBN 40 ns after a warm start from band 63's swing-loop state and read k_vbn settled
+  +1.9 GHz/V and k_vring +1.5 GHz/V, which gave 34 ps. Cause: the swing loop was still ringing from
+  the start. Fix: the deck settles 160 ns at 50 steps a cycle first, and the impulse-sensitivity
+  transient starts from that settled state (model/noise_meas.py).
+- **The regulator's noise dominates.** At tt 27 C (signoff sim of 9e1a47f) the budget gives 9.90 ps,
+  of which VRING's noise (54 nV/rtHz at 1 MHz, about 1 uV/rtHz at 1 kHz, through +528 MHz/V with the
+  well following the rail) is 8.67 ps, against the plan's 3 ps for the regulator and VREF. Not fixed
+  yet (vring_noise on the pending list): a filtered reference for the regulator, a larger
+  error-amplifier pair for its flicker noise, or a ring less sensitive to its rail.
+
+## Loop bench run time
+
+- **XSPICE lowers trtol.** What failed: the loop deck took 51 steps a ns at tt with one step in eight
+  rejected. Cause: ngspice sets trtol to 1 whenever XSPICE devices are present (d_cosim and its
+  bridges). Fix: `set xtrtol=7` with KLU; the 25 ps maximum step keeps 50 steps a cycle and no step is
+  rejected: 26 % less CPU at tt (207b9ad). At ff -40 C trtol 7 cost more Newton iterations than it
+  saved, and the Sparse fallback there keeps trtol 1.
+- **KLU at ff -40 C still fails** at the counter (13.6 ns, "timestep too small"); the bench falls back
+  to the sign-off run's Sparse deck and prints a note, so ff still takes about 60 CPU-minutes.
+- **`.options bypass=1` rejected:** 27 % less device-load time, but a band trial's period moved 0.9 %.
+- **The step record's spread.** With the same band and LOCK time, the tt step error read 9.7, 19.6 and
+  20.3 % in three runs that differ only in the counter's start state or the solver: the release is an
+  edge race (0.13 ns of ring phase moved the first FB edge by one ÷2 period), so model_agreement at
+  tt moves by about 10 points with the start alone.
