@@ -179,6 +179,11 @@ def pwl(points):
 # ---- 0. the node's capacitance (AC at the balanced point) ----
 
 def cnode_deck(c, p):
+    """The node's capacitance from its admittance at 10 GHz, five or more times the top band at every
+    corner: there the other stages' feedback has faded and Im(Y)/w is the node's own capacitance. At
+    1 GHz, near the ring's own frequency, the closed ring's gain turned it negative at ss (-128 fF at
+    ss 27 C, sign-off run of 9540f9a); at 10 GHz it reads 379 fF there and 420 fF at tt 27 C
+    (517 fF at 1 GHz)."""
     title = "the capacitance of node A1 at the ring's balanced point"
     return f"""{head(c, title)}
 {fixture(c, p)}
@@ -188,9 +193,9 @@ set num_threads=1
 op
 let vset = v(vring) - v(xrb.vsf)
 echo "vset_v = $&vset"
-ac lin 1 1e9 1e9
+ac lin 1 1e10 1e10
 let ya = 1/v(xring.a1)
-let cna = imag(ya)/(2*pi*1e9)*1e15
+let cna = imag(ya)/(2*pi*1e10)*1e15
 echo "cnode_a1_ff = $&cna"
 .endc
 .end
@@ -571,6 +576,9 @@ def bias_noise_deck(c, p, bias):
 {fixture(c, p)}
 * the swing loop's integrator held at its value in the running ring (its own noise not included)
 vint xrb.vint 0 {bias['xrb.vint']:.6f}
+* the operating point started from the running ring's VBN and VBP (at ff 27 C the op failed in
+* gmin stepping without them: the filter resistor's model overflowed, sign-off run of 9540f9a)
+.nodeset v(vbn)={bias['vbn']:.4f} v(vbp)={bias['vbp']:.4f}
 {NOISE_IN}
 .control
 set num_threads=1
