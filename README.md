@@ -187,6 +187,70 @@ samples at each corner, untrimmed, at the band nearest 800 MHz without mismatch)
 (tt), 47.72 to 50.52 % (ss), 48.71 to 51.05 % (ff); the samples' mismatch moves the frequency to 694
 to 869 MHz and the buffer's two input stages' bias by −28 to +41 mV.
 
+### The noise budget (model bench: the noise runs at N = 16, `model/noise_budget.py`)
+
+Integrated jitter from 12 kHz to 20 MHz at 800 MHz, an estimate from simulated sensitivities and the
+kit's device noise (the ring's impulse sensitivity from 24 charge kicks in one transient at 200 steps
+a cycle, its device noise from `.noise` at eight bias points of the cycle, the pump in lock, VBN and
+VBP from the replica bias, VRING from the regulator, each through the ring's measured sensitivity and
+the loop's closed-loop shaping), ps rms. These figures are from `signoff sim signoff/ringpll.toml
+model` at commit 20223f6 (folder `build/lead/model_all`, schematic netlists): the sign-off run named
+above stopped the noise runs at ss −40 °C, ss 27 °C (the node's capacitance read at 1 GHz, near the
+ring's own frequency, came out negative) and ff 27 °C (an operating point), fixed in 20223f6; at its
+other five points with a figure it gave the same totals within 0.03 ps.
+
+| point | total | ring | pump | filter R | VBN | VBP | VRING | clock SNR at 800 MHz |
+|---|---|---|---|---|---|---|---|---|
+| tt −40 °C | **21.87** | 3.35 | 1.76 | 0.38 | 15.51 | 2.73 | 14.69 | 19.2 dB |
+| tt 27 °C | 9.89 | 3.54 | 2.02 | 0.53 | 2.01 | 1.33 | 8.67 | 26.1 dB |
+| tt 125 °C | 9.83 | 4.79 | 2.40 | 0.76 | 7.03 | 2.65 | 3.30 | 26.1 dB |
+| ss −40 °C | **31.37** | 3.18 | 1.57 | 0.37 | 26.27 | 5.93 | 15.69 | 16.0 dB |
+| ss 27 °C | 6.89 | 3.27 | 2.34 | 0.56 | 0.51 | 2.26 | 5.06 | 29.2 dB |
+| ss 125 °C | no figure | | | | | | | no band reaches 800 MHz |
+| ff −40 °C | **12.93** | 3.58 | 1.61 | 0.42 | 1.28 | 1.23 | 12.18 | 23.7 dB |
+| ff 27 °C | 11.54 | 4.79 | 1.78 | 0.53 | 4.52 | 0.87 | 9.25 | 24.7 dB |
+| ff 125 °C | **12.57** | 7.39 | 1.94 | 0.62 | 9.21 | 1.85 | 3.29 | 24.0 dB |
+
+The row jitter (≤ 12 ps) is met at four of the nine points and the stretch goal (9 ps) at one (ss
+27 °C). The regulator's noise on VRING is the largest line at 27 °C and below, against the plan's 3 ps
+(the pending row vring_noise); VBN's line grows at −40 °C, where the ring's settled sensitivity to VBN
+reads with the opposite sign to its early one (+1023 against −1538 MHz/V at tt −40 °C), so the swing
+loop's settling there is the first thing to look at. Not in the budget yet: the swing loop's
+detectors, VREF's own noise, the buffer and dividers (pending row noise_budget_sources). The budget
+takes both sidebands (σφ² = 2∫L df); the thesis's 65 MHz and 100 MHz cases count one sideband, which
+the pytest cases reproduce explicitly. The phase noise by source at tt 27 °C is in
+`doc/phase_noise_800.png` (`make noise-plot`).
+
+### The drawn ring and replica bias (their own sign-offs, extracted)
+
+From the same `.ci/run`: `signoff run signoff/ring.toml` (SIGNOFF OPEN: range_high missed, on the
+pending list) and `signoff run signoff/replica_bias.toml` (SIGNOFF PASS). Both layouts are written by
+their Magic Tcl scripts (`make layout`), pass the kit's KLayout DRC deck and Magic's full rules with
+zero errors, and match their schematics in LVS (Magic's extraction and Netgen); the figures below are
+simulated on the extracted netlists (capacitance only).
+
+| block | size | area | wiring | row | figure |
+|---|---|---|---|---|---|
+| ring (`layout/ring.tcl`, `doc/layout_ring.png`) | 634.5 × 47.8 µm | 30,354 µm² | 4,504 fF | range_high ≥ 800 MHz | **missed**: 574 to 874 MHz |
+| replica_bias (`layout/replica_bias.tcl`, `doc/layout_replica_bias.png`) | 315.6 × 185.3 µm | 58,483 µm² | 2,743 fF | swing_hold ≤ 3 % | **met**: 0.23 to 0.45 % |
+
+The extracted ring's top band with the well at its bottom (ring_top bench; ring and replica bias
+extracted, 21 fF a side of buffer load), MHz:
+
+| corner | −40 °C | 27 °C | 125 °C |
+|---|---|---|---|
+| tt | 703.9 | 688.2 | 655.4 |
+| ss | 580.7 | 583.6 | 573.6 |
+| ff | 826.6 | 873.8 | 793.3 |
+
+The drawn ring runs at 0.69 of its bare schematic at tt 27 °C (720 MHz against 1042 MHz in a design run
+of the ring alone, `doc/failures.md`, "Ring layout"): each stage node carries about 215 fF of wiring,
+since a cell is 200 µm long (the pair's fingers set the column width) and every stage node runs a
+cell's length twice; the replica bias's detector wiring adds about 60 fF a side on OUTP and OUTN.
+Until the cells are shortened or the ring resized, the whole IP's sign-off below still simulates the
+ring and the replica bias from their schematics, the ring with its 20 fF wire-load estimates: none of
+the `ringpll` figures is extracted.
+
 ### Runs outside the sign-off
 
 - The loop from VDD = 0 (`make dr9`, tt, run of 2026-12-22 in `build/signoff/dr9`, the logic with
