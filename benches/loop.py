@@ -128,12 +128,15 @@ def run_ngspice(name, deck, t_needed=None):
         try:
             return ngrun.run_deck(RUNDIR, name, text(KLU[kind]), may_fail=r"\w+",
                                   t_needed=t_needed)[1]
-        except ngrun.NgspiceError as e:
+        except ngrun.NgspiceError:
             log, log_klu = (os.path.join(RUNDIR, name + x) for x in (".log", ".klu.log"))
             if os.path.exists(log):
                 os.replace(log, log_klu)
-            print(f"note: {name}: the run with KLU failed, run again with Sparse: "
-                  f"{str(e).replace(log, log_klu)}")
+            # The note names the kept log but repeats none of ngspice's message: signoff reads a
+            # printed ngspice message as a failed run and drops the corner's figures (the CI run of
+            # 9540f9a lost the ff loop so, although its Sparse run gave every figure).
+            print(f"note: {name}: KLU stopped short of the end at this corner (its log: "
+                  f"{os.path.basename(log_klu)}); the same deck run again with Sparse")
             sys.stdout.flush()
         return ngrun.run_deck(RUNDIR, name, text(SPARSE), may_fail=r"\w+", t_needed=t_needed)[1]
     except ngrun.NgspiceError as e:

@@ -7,8 +7,9 @@ cases of the second review of the plan. Each row names the test or run that answ
 result and its status. No limit of the specification was eased.
 
 Unless a row says otherwise, its figures come from the sign-off run named in the README's section
-"Results" (``.ci/run`` on a clean clone, schematic netlists with estimated wire loads; nothing is
-drawn yet). Figures from design runs name their run. "Pending" rows are on ``signoff/pending``.
+"Results" (``.ci/run`` on a clean clone, schematic netlists with estimated wire loads; the ring and
+the replica bias are drawn and judged extracted in their own configurations, not yet in the loop).
+Figures from design runs name their run. "Pending" rows are on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -37,7 +38,9 @@ drawn yet). Figures from design runs name their run. "Pending" rows are on ``sig
      - |Kvco|/f at the band nearest 800 MHz is 0.32 to 0.52 per volt over the nine points (ring
        bench runs of 2026-12-22, see the README); the filter and pump were resized from it
        (R 2.6 kOhm, C1 228 pF, C2 11.4 pF; Icp R 10 mV a code)
-     - met (filter resized); the noise budget's resistor term waits for the noise budget
+     - met (filter resized); the noise budget's resistor term (4kTR through the filter's divider,
+       the well path and the loop, with the measured Kvco) is 0.37 to 0.76 ps over the nine points
+       (signoff sim of the model bench at 20223f6), against the plan's 4 ps
    * - DR4 the well's own capacitance
      - ring bench ``well_cap_pf_*``; model bench ``cwell``; the model adds it
      - 1.9 to 2.2 pF with the six-bit ring. C2 = 11.4 pF is 5.2x, not 10x: the phase margin is kept
@@ -81,9 +84,18 @@ drawn yet). Figures from design runs name their run. "Pending" rows are on ``sig
      - 7.95 mW at tt and 800 MHz (loop bench, over the 40 cycles before the step); ring current at the band nearest 800 MHz 2.22 to 3.33 mA (over 3.0 at tt -40/27 C and at ss)
      - power met; ring_current pending
    * - DR13 replica bias and swing reference in the jitter budget
-     - .noise of VBN and VBP into the noise budget
-     - not built (the noise budget is the next issue's)
-     - pending (``noise_budget``)
+     - model bench noise runs (``model/noise_meas.py``): ``.noise`` of VBN and VBP with the swing
+       loop's integrator at its running value, df/dVBN and df/dVBP from steps on the running ring
+       (early and settled, joined by the swing loop's time constant), into ``model/noise_budget.py``
+       as lines of their own
+     - signoff sim of the model bench at 20223f6, nine points: VBN 0.5 to 26.3 ps, VBP 0.9 to 5.9 ps;
+       at tt 27 C df/dVBP -1.41 GHz/V (4.1 times the well's), df/dVBN -579 MHz/V early and -113
+       settled (the swing loop takes out most of VBN's noise below about 27 MHz): 2.0 and 1.3 ps.
+       At -40 C VBN's line is 15.5 ps (tt) and 26.3 ps (ss), where the settled sensitivity reads
+       with the opposite sign to the early one. The swing loop's detectors are not in the budget
+       yet
+     - built; the jitter row is missed at -40 C and ff 125 C (pending ``jitter``,
+       ``noise_budget_sources``)
    * - DR14 the ring never reaches its set swing
      - the swing loop (replica bias); ring bench: swing of every band at five well points, VSET,
        margins at the swing peaks; three recorded attempts (doc/failures.md)
@@ -122,7 +134,10 @@ drawn yet). Figures from design runs name their run. "Pending" rows are on ``sig
      - pending (``logic_flow``, ``case_fb_counter_speed``)
    * - DR21 CI outgrows a small machine
      - ``make test`` prints the CPU-minutes of the whole ``signoff run``
-     - 443.3 CPU-minutes in the sign-off run of c9f2bea and 463.7 in that of 59e4f23 (printed by CI), 95 minutes on 8 cores; the loop bench alone about 60 CPU-minutes a corner (Sparse; KLU failed at ff)
+     - 347.3 CPU-minutes for ringpll in the CI run of 9540f9a, 37.8 more for the two drawn blocks
+       (printed by CI; 443.3 in the run of c9f2bea), about 110 minutes on 8 cores; the loop bench 28
+       (tt) and 32 (ss) CPU-minutes with KLU and trtol 7, about 60 at ff where KLU stops and Sparse
+       runs; the pump bench about 40 % less than before
      - printed; over the budget (ci_cpu_budget pending)
    * - DR22 ideal edges at the reference
      - ``inbuf`` on REF and FB in pll_analog; benches feed REF through 200 ohm with a real edge; cp

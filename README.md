@@ -42,17 +42,20 @@ still to come (see "Status").
 ## Results
 
 Every figure in this section is from one run unless it says otherwise: `.ci/run` on a clean clone of
-commit c9f2bea (2026-12-22, 8 cores, empty HOME), that is `signoff run signoff/ringpll.toml` on the
-schematic netlists with their estimated wire loads (nothing is drawn yet). Its report is
-`build/signoff/ringpll/report.json`, its table `build/signoff/ringpll/spec/table.md` and each run's
-log under `build/signoff/ringpll/spec/BENCH/POINT/`. Its verdict was SIGNOFF OPEN (exit 0): every
-row that it missed is on `signoff/pending`. pytest 35 passed; the faults check passed (3 of 3
-caught). The whole `signoff run` took 443.3 CPU-minutes, over the budget of 200 (on the pending
-list), and 95 minutes on 8 cores. A second `.ci/run` on a clean clone of 59e4f23 (the loop model's
-pulse map factored, the pending list completed) gave the same verdict, the same failed items and
-the same loop figures (lock, step_error_pct at tt, ss and ff), in 463.7 CPU-minutes, with `make`
-running beside it; `make` on its own clean clone with an empty HOME exited 0 and drew its plot. The
-lock plot is made from the first run's tt loop folder.
+commit 9540f9a (2026-12-22, 8 cores, empty HOME), that is `signoff run` of `signoff/ring.toml` and
+`signoff/replica_bias.toml` (the drawn blocks alone, extracted) and of `signoff/ringpll.toml` (the
+whole IP on the schematic netlists, the ring with its estimated wire loads: none of its figures is
+extracted). Its reports are `build/signoff/NAME/report.json`, its tables
+`build/signoff/NAME/spec/table.md` and each run's log under `build/signoff/NAME/spec/BENCH/POINT/`.
+pytest 47 passed. ring: SIGNOFF OPEN (range_high on the pending list); replica_bias: SIGNOFF PASS.
+ringpll: SIGNOFF FAIL, only because the row lock had no figure at ff (below); every other row that it missed is on `signoff/pending`; the faults check passed (6 of 6 caught, the noise budget's three among them). The runs took 347.3 CPU-minutes for ringpll (budget 200, on the pending list) and 37.8 for the two drawn blocks, 385.1 in all, and about 110 minutes on 8 cores. The ring, pump, lock-window, regulator and divider benches gave the same
+figures as the sign-off run of c9f2bea (the ring leaf replaced spice/ring.spice with the same
+circuit; three pump figures moved in their last digit), as did spur and duty; so the tables below
+that name no other run hold for both. Two things of that run were mended after it: the ff loop's
+figures (printed, the lock row met) were dropped by signoff, since the bench's note on its KLU
+fallback repeated ngspice's message (the note no longer does); and the model bench's noise runs
+stopped at ss −40, ss 27 and ff 27 °C (fixed in 20223f6; the jitter figures below come from a run of
+that commit). `make` on its own clean clone with an empty HOME exited 0 and drew its plot.
 
 ### Rows of the specification
 
@@ -62,16 +65,16 @@ lock plot is made from the first run's tt loop folder.
 | range_high | ≥ 800 MHz | 797 to 1265 MHz | nine points | **missed** at ss 125 °C (797) |
 | band_overlap | ≥ 5 % | 3.9 to 24.6 % | nine points | **missed** at ff 125 °C (3.9) |
 | swing | ≤ 10 % | 20.8 to 41.0 % | nine points | **missed** everywhere (five recorded attempts; doc/failures.md) |
-| jitter | ≤ 12 ps | not built | | pending (the noise budget) |
+| jitter | ≤ 12 ps (stretch 9) | 6.89 to 31.37 ps (noise budget, estimate) | eight points; ss 125 °C no band reaches 800 MHz | **missed** at tt, ss, ff −40 °C and ff 125 °C; met at the other four; stretch met at ss 27 °C only |
 | bandwidth_min, bandwidth_max | 1 to 4 MHz | 1.20 to 2.14 MHz where printed | tt −40/27, ss −40/27 °C | **no figure** at tt 125, ss 125 °C and ff (the ring's range) |
 | phase_margin | ≥ 55° | 58.0 to 62.3° where printed | as above | **no figure** at tt 125, ss 125 °C and ff |
 | lock_time | ≤ 20 µs | 18.85 to 18.99 µs where printed | tt −40/27, ss 27 °C | **no figure** at tt 125 °C, ss −40/125 °C and ff |
 | spur | ≤ −30 dBc (stretch −35) | −73.9 to −94.0 dBc | nine points | **met**, stretch met |
 | duty_cycle | 47 to 53 % | 47.72 to 51.05 % | 30 samples at tt, ss, ff | **met** |
-| lock_typical | ≤ 100 ps | 25.3 ps | tt | **met** |
-| lock | ≤ 100 ps | 25.3 ps tt; 57.0 ps ss; 24.6 ps ff | every corner | **met** |
-| power | ≤ 14 mW | 7.96 mW | tt, 800 MHz | **met** |
-| model_agreement | ≤ 20 % | 20.3 % tt; 14.4 % ss; 10.8 % ff | every corner | **missed** at tt (the overshoot: 18.8 % against the model's 15.0 %) |
+| lock_typical | ≤ 100 ps | 26.2 ps | tt | **met** |
+| lock | ≤ 100 ps | 26.2 ps tt; 60.8 ps ss; 21.6 ps ff | every corner | **met** (the ff figure printed, dropped by signoff in that run: see above) |
+| power | ≤ 14 mW | 7.97 mW | tt, 800 MHz | **met** |
+| model_agreement | ≤ 20 % | 10.1 % tt; 16.0 % ss; 10.1 % ff | every corner | **met** (ff as for lock; the figure moves by about 10 points with the release's start state: doc/failures.md, loop bench run time) |
 | logic_bench | 0 | 0 failures (20 tests, lint, d_cosim deck) | RTL | **met** |
 | flow_* | | not built | | pending (the logic's flow) |
 
@@ -149,18 +152,19 @@ current).
 
 | corner | band (f at the middle preset) | κ /V | icp (µA) | detector gain | release error ns | LOCK rose µs | phase error, last 40 cycles ps (mean) | WELL − VRING at lock V | power mW | tail at the step ps | step: overshoot % / t_peak ns / 10 % settling ns, transistors | model | step_error % |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 36 (803 MHz) | 0.346 | 43 (172) | 1.190 | +3.23 | 1.82 | 25.3 (-19.2) | -0.098 | 7.96 | 2.9 | 18.8 / 451 / 753 | 15.0 / 377 / 641 | 20.3 |
-| ss | 63 (778 MHz) | 0.452 | 34 (114) | 1.150 | +2.50 | 3.00 | 57.0 (+23.2) | -0.200 | 7.78 | 24.2 | 13.6 / 439 / 651 | 14.3 / 376 / 608 | 14.4 |
-| ff | 23 (794 MHz) | 0.349 | 43 (205) | 1.354 | +3.01 | 1.78 | 24.6 (+19.4) | -0.108 | 8.41 | 0.8 | 18.2 / 360 / 595 | 16.2 / 330 / 574 | 10.8 |
+| tt | 36 (803 MHz) | 0.346 | 43 (172) | 1.190 | +0.86 | 1.94 | 26.2 (+10.3) | -0.100 | 7.97 | 5.7 | 16.7 / 399 / 610 | 15.0 / 377 / 641 | 10.1 |
+| ss | 63 (778 MHz) | 0.452 | 34 (114) | 1.150 | +2.58 | 3.02 | 60.8 (+24.5) | -0.200 | 7.78 | 26.2 | 16.1 / 422 / 724 | 14.3 / 376 / 608 | 16.0 |
+| ff | 23 (794 MHz) | 0.349 | 43 (205) | 1.354 | +3.01 | 1.78 | 21.6 (+18.4) | -0.108 | 8.41 | 0.4 | 18.0 / 364 / 582 | 16.2 / 330 / 574 | 10.1 |
 
-The lock row is met at every corner. At ss the band nearest 800 MHz is the top one, so the loop
-locks at the bottom of the well span, 0.14 V below the release preset, and LOCK rises on the loop's
-slow tail; with the tail fitted out of the step record the model agrees within 14.4 % there (the
-5-cycle constant of the earlier bench gave 171.6 % on the same record). At tt the transistors' step
-overshoots 18.8 % against the model's 15.0 % and peaks later (451 against 377 ns): step_error
-20.3 %, missed (pending, with the three recorded attempts in `doc/failures.md`). The same records
-read against the continuous model with the pump's static current give 6.4, 20.5 and 29.0 %; no
-single pump gain fits all three corners. Lock plot: `doc/lock_tt.png` (this run's tt folder).
+The lock row is met at every corner (at ff on the printed figures: see above). At ss the band nearest
+800 MHz is the top one, so the loop locks at the bottom of the well span, 0.14 V below the release
+preset, and LOCK rises on the loop's slow tail. With the tail fitted out of the step record, the
+model agrees within 10.1 % (tt), 16.0 % (ss) and 10.1 % (ff). At tt the figure read 20.3 % in the
+sign-off run of c9f2bea and 19.6 % in a design run of 207b9ad on the same band and LOCK time: the
+release is an edge race (0.86 ns of release error here against 3.23 ns then), and the step record
+moves by about 10 points with it. The loop bench now runs KLU with trtol 7 (the band trials and the
+loop), falling back to the Sparse deck of the earlier sign-off where KLU stops short, as at ff.
+Lock plot: `doc/lock_tt.png` (`make` on a clean clone of 9540f9a, its tt loop run, the same figures as the sign-off run's tt).
 
 ### The model (model bench: the blocks measured at each point, the RTL's band search and gain trim in the real-number model, the loop equations)
 
@@ -318,31 +322,34 @@ the loop bench with all of them.
 
 ## Status
 
-This is the second revision: the ring with its swing loop, the control logic in the transistor
-loop, the real-number model and the loop equations. What is not built yet, and every figure not
-met, is on `signoff/pending` (CI prints it). In short:
+This is the third revision: the ring as one leaf, the ring and the replica bias drawn in Magic and
+judged extracted in their own configurations, and the noise budget. What is not built yet, and every
+figure not met, is on `signoff/pending` (CI prints it). In short:
 
 - **Met:** spur (with 43 dB to spare) and duty at every corner; the logic bench; the pump over the
   whole span at every corner and temperature (DR17); the lock window (DR18, DR25); lock_typical
-  (25.3 ps) and power (7.96 mW) at tt, and lock at tt, ss and ff (57.0 ps at worst, ss); the logic
-  in the transistor loop releases and raises LOCK (1.78 to 3.00 µs); model_agreement at ss and ff
-  (14.4 and 10.8 %).
-- **Built, not met:** the ring's range at ff 27/125 °C and ss 125 °C, its overlap at ff 125 °C
-  and its swing everywhere (the swing loop holds the swing within 21 to 41 % of its target, after
-  five recorded attempts); the ring's current at 800 MHz (3.05 to 3.33 mA at tt −40/27 °C and at
-  ss, against 3.0) and its tails' saturation at the swing peaks; the model's rows where the ring's
-  range leaves a ratio without a band, and at tt 125 °C and ff 125 °C the phase margin (52 to 54°
-  where computed); model_agreement at tt (20.3 %, three recorded attempts); the power-up run (DR9:
-  the ring does not start by itself in time, and the loop holds WELL 0.76 V under VRING); the
-  sign-off's CPU time (443.3 CPU-minutes against 200, DR21).
+  (26.2 ps) and power (7.97 mW) at tt, lock at tt, ss and ff (60.8 ps at worst, ss);
+  model_agreement at every corner (10.1 to 16.0 %); the drawn replica bias (DRC, LVS, swing_hold
+  0.45 % at worst, extracted); the drawn ring's DRC and LVS; jitter at tt 27/125, ss 27 and ff 27 °C
+  (6.89 to 11.54 ps, an estimate).
+- **Built, not met:** the drawn ring's top band (574 to 874 MHz extracted, against 800: about 215 fF
+  of wiring a stage node); jitter at the −40 °C points and ff 125 °C (12.6 to 31.4 ps: the
+  regulator's noise on VRING and VBN's line), no figure at ss 125 °C; the ring's range at ff
+  27/125 °C and ss 125 °C on its schematic, its overlap at ff 125 °C and its swing everywhere (21 to
+  41 % of its target after five recorded attempts); the ring's current at 800 MHz (3.05 to 3.33 mA
+  at tt −40/27 °C and at ss, against 3.0) and its tails' saturation; the model's rows where the
+  ring's range leaves a ratio without a band; the power-up run (DR9); the sign-off's CPU time
+  (347.3 CPU-minutes against 200, DR21).
 - **Changed from the plan on measurement:** VSW comes from an lvt load unit run at VSW/R, not from an
   NMOS pair replica (the frequency's spread over the nine points fell from 2.3x to 1.5x); VSET is
   0.6 VSW; the ring's |Kvco|/f at 800 MHz is 0.32 to 0.52 per volt and the well carries 1.9 to 2.2
   pF, so the filter is R = 2.6 kΩ, C1 = 228 pF, C2 = C1/20 = 11.4 pF (worst phase margin 55.9° over
   the R, C and trim corners in `model/filter_design.py`), and the pump gives Icp·R = icp × VREF/120
   (about 3.85 µA a code); the band search and the trim count PS (the output ÷4) on both edges.
-- **Not built:** the noise budget and its faults, the drawn ring and replica bias, the logic's
-  flow, the datasheet.
+- **Not built:** the extracted ring and replica bias back in the loop (the ring must first reach
+  800 MHz drawn: a shorter cell or a resized ring, then bands, filter and pump reset from its gain),
+  the noise budget's lines for the swing loop's detectors, VREF and the dividers, the logic's flow,
+  the datasheet.
 
 The schematics of the first revision were first placed by scratch scripts outside the project and
 some have been edited as text since; the `.sch` files are the sources (`make netlists` netlists
