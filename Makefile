@@ -103,21 +103,20 @@ crossings: netlists
 # alone (signoff/ring.toml, signoff/replica_bias.toml: DRC, LVS, extraction and their rows), then the
 # whole IP (signoff/ringpll.toml). Each run's last line is its verdict: only SIGNOFF PASS is signed
 # off; SIGNOFF OPEN means all that failed is on signoff/pending. The recipe fails if any run fails.
-# CI prints the CPU time of the whole IP's `signoff run` beside its verdict (design review DR21: the
-# budget is 200 CPU-minutes, since CI may get 2 cores), and of all three: bash's `times` gives the user
-# and system time of the shell's finished children, that is of signoff and every simulation it waited
-# for (written to a file first: `times` in a command substitution would report the subshell's own
-# children).
+# The budget is 200 CPU-minutes for the three runs together, since CI may get 2 cores (DR38). After
+# each run its CPU time is printed, from bash's `times` (user and system time of the shell's finished
+# children, written to a file first: in a command substitution it would report a subshell's), and
+# split by bench from the cpu_s figure in every run's log (benches/lib/cpu_report.py).
 CPUMIN := awk '{n = 0; for (i = 1; i <= 2; i++) {split($$i, a, /[ms]/); n += a[1]*60 + a[2]} printf "%.1f", n/60}'
+CONFIGS := ring replica_bias ringpll
 test: netlists layout cosim
 	python3 -m pytest -q tests
-	@rc=0; mkdir -p build; \
-	 signoff run signoff/ring.toml || rc=1; \
-	 signoff run signoff/replica_bias.toml || rc=1; \
-	 times > build/signoff_times.txt; m0=$$(tail -n 1 build/signoff_times.txt | $(CPUMIN)); \
-	 signoff run signoff/ringpll.toml || rc=1; \
-	 times > build/signoff_times.txt; t=$$(tail -n 1 build/signoff_times.txt); m1=$$(echo "$$t" | $(CPUMIN)); \
-	 echo "signoff run CPU time (ring and replica_bias): $$m0 CPU-minutes"; \
-	 echo "signoff run CPU time (ringpll): $$(echo "$$m1 $$m0" | awk '{printf "%.1f", $$1 - $$2}') CPU-minutes (budget 200)"; \
-	 echo "signoff CPU time, all three runs: $$m1 CPU-minutes (user + system: $$t)"; \
+	@rc=0; mkdir -p build; m0=0; \
+	 for c in $(CONFIGS); do \
+	   signoff run signoff/$$c.toml || rc=1; \
+	   times > build/signoff_times.txt; m1=$$(tail -n 1 build/signoff_times.txt | $(CPUMIN)); \
+	   python3 benches/lib/cpu_report.py build/signoff/$$c $$(echo "$$m1 $$m0" | awk '{printf "%.1f", $$1 - $$2}'); \
+	   m0=$$m1; \
+	 done; \
+	 echo "signoff CPU time, all three runs: $$m0 CPU-minutes (budget 200)"; \
 	 exit $$rc

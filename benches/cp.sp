@@ -583,5 +583,6 @@ let settle_low_us = (t_low - 0.4e-6)*1e6
 let settle_high_us = (t_high - 3.4e-6)*1e6
 echo "pre_low_settle_us = $&settle_low_us"
 echo "pre_high_settle_us = $&settle_high_us"
+shell python3 $SPICE_USERINIT_DIR/../../../../benches/lib/cpu_s.py
 .endc
 .end

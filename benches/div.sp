@@ -399,5 +399,6 @@ if $fgood > 0
 else
   echo "f_count_max: no frequency divided correctly at every ratio"
 end
+shell python3 $SPICE_USERINIT_DIR/../../../../benches/lib/cpu_s.py
 .endc
 .end

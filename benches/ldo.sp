@@ -248,5 +248,6 @@ if dropout_vdd_v > 0
 else
   echo "ldo bench: VRING never fell 2 % in the VDD sweep"
 end
+shell python3 $SPICE_USERINIT_DIR/../../../../benches/lib/cpu_s.py
 .endc
 .end

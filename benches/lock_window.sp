@@ -203,5 +203,6 @@ if thr_neg < thr_min
 end
 echo "thr_max_ns = $&thr_max"
 echo "thr_min_ns = $&thr_min"
+shell python3 $SPICE_USERINIT_DIR/../../../../benches/lib/cpu_s.py
 .endc
 .end

@@ -723,3 +723,4 @@ def main():
 
 if __name__ == "__main__":
     main()
+    print(f"cpu_s = {ngrun.cpu_s():.1f}")

@@ -57,5 +57,6 @@ let d7 = drop[7]
 echo "drop_7_v = $&d7"
 let emax = vecmax(err)
 echo "swing_hold_error_pct = $&emax"
+shell python3 $SPICE_USERINIT_DIR/../../../../benches/lib/cpu_s.py
 .endc
 .end

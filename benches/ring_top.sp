@@ -46,5 +46,6 @@ let fq = 5/(t9 - t1)/1e6
 let sw = vmx - vmn
 echo "f_high_mhz = $&fq"
 echo "swing_high_v = $&sw"
+shell python3 $SPICE_USERINIT_DIR/../../../../benches/lib/cpu_s.py
 .endc
 .end

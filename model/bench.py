@@ -1173,6 +1173,7 @@ def main():
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice_runs = {len(RUNS)}")
     print(f"cpu_children_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+    print(f"cpu_s = {ngrun.cpu_s():.1f}")
 
 
 if __name__ == "__main__":

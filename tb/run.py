@@ -15,6 +15,7 @@ Output goes to $SIGNOFF_DIR when signoff runs it, else to build/tb/.
 """
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -168,6 +169,8 @@ def main():
             failures += int(m.group(1))
         print(f"{name}: {secs:.1f} s")
     print(f"failures = {failures}")
+    use = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in use):.1f}")
 
 
 if __name__ == "__main__":
