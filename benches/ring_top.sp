@@ -1,7 +1,8 @@
 * ring_top: the drawn ring's highest frequency (row range_high): every band bit on, the well at its bottom
 * (VRING - 0.20 V, VRING = 1.40 V ideal), biased by replica_bias with its swing loop settled, loaded as in
 * the loop: 21 fF a side, the buffer's input (6 fF: buf_d2s's AC-coupled input at 0.8 to 1.5 GHz, an AC
-* run of its schematic at tt, 1.1 V common mode) and the 15 fF wiring estimate of spice/vco.spice. A
+* run of its schematic at tt, 1.1 V common mode) and 15 fF for the route to the buffer, which the
+* present drawing does not carry (the layout's budget counts it in OUTP and OUTN's own wiring). A
 * capacitor, not the buffer itself, so that every cell of this bench is drawn and the row is judged on
 * the extracted ring and replica bias. One transient: 100 ns from a kick on x1's outputs. The swing loop rings as it settles: on
 * the schematic at tt 27 C the swing over five cycles read 0.68, 0.48, 0.43, 0.48 and 0.61 V from 20, 40,

@@ -13,9 +13,6 @@
 xrb   VDD_RB VSS VRING_RB WELL NBIAS EN outp outn vbn vbp replica_bias
 xring VDD_RING VSS VRING_RING WELL vbn vbp B0 B1 B2 B3 B4 B5 outp outn ring
 xbuf  VDD_BUF VSS VRING_BUF outp outn CLK buf_d2s
-* estimated load of the wiring from the ring's outputs to the buffer and its AC-coupling capacitors,
-* 15 fF a side (the ring's own wiring is in its leaf: estimated in delay_cell until the extracted ring
-* is back in the loop)
-cbufp outp VSS 15f
-cbufn outn VSS 15f
+* no wire load here: the wiring to the buffer and the swing detectors is part of the 100 fF a stage
+* node that the delay cell carries as its estimate until the extracted ring is back in the loop
 .ends vco

@@ -70,7 +70,7 @@ C {lab_pin.sym} 2280 140 0 0 {name=lp32 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 2320 170 0 0 {name=lp33 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 2320 140 0 0 {name=lp34 sig_type=std_logic lab=VDD}
 T {pulls P1 to VDD when EN=0: every PMOS source is off} 2240 190 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 400 0 0 {name=MVD L=0.5 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 400 0 0 {name=MVD L=0.35 W=0.7 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 370 0 0 {name=lp35 sig_type=std_logic lab=VRING}
 C {lab_pin.sym} 180 400 0 0 {name=lp36 sig_type=std_logic lab=VX}
 C {lab_pin.sym} 220 430 0 0 {name=lp37 sig_type=std_logic lab=VX}
@@ -190,25 +190,25 @@ C {lab_pin.sym} 1440 1180 0 0 {name=lp108 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1480 1210 0 0 {name=lp109 sig_type=std_logic lab=RSR}
 C {lab_pin.sym} 1480 1180 0 0 {name=lp110 sig_type=std_logic lab=VRING}
 T {replica of one unit: load switch, always on} 1400 1230 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 1180 0 0 {name=MRD L=0.5 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 1180 0 0 {name=MRD L=0.35 W=0.7 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1900 1150 0 0 {name=lp111 sig_type=std_logic lab=RSR}
 C {lab_pin.sym} 1860 1180 0 0 {name=lp112 sig_type=std_logic lab=VREPL}
 C {lab_pin.sym} 1900 1210 0 0 {name=lp113 sig_type=std_logic lab=VREPL}
 C {lab_pin.sym} 1900 1180 0 0 {name=lp114 sig_type=std_logic lab=WELL}
 T {replica of one unit: diode half of the load} 1820 1230 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 1180 0 0 {name=MRB L=0.5 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 1180 0 0 {name=MRB L=0.35 W=0.7 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2320 1150 0 0 {name=lp115 sig_type=std_logic lab=RSR}
 C {lab_pin.sym} 2280 1180 0 0 {name=lp116 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 2320 1210 0 0 {name=lp117 sig_type=std_logic lab=VREPL}
 C {lab_pin.sym} 2320 1180 0 0 {name=lp118 sig_type=std_logic lab=WELL}
 T {replica of one unit: bias half of the load, gate at VBP} 2240 1230 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1440 0 0 {name=MRDS L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1440 0 0 {name=MRDS L=0.15 W=0.7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1410 0 0 {name=lp119 sig_type=std_logic lab=VREPL}
 C {lab_pin.sym} 180 1440 0 0 {name=lp120 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 1470 0 0 {name=lp121 sig_type=std_logic lab=RDR}
 C {lab_pin.sym} 220 1440 0 0 {name=lp122 sig_type=std_logic lab=VSS}
 T {replica of one drain switch (W=1, as in the ring), on} 140 1490 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1440 0 0 {name=MRP L=0.15 W=1.0 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1440 0 0 {name=MRP L=0.15 W=0.84 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 1410 0 0 {name=lp123 sig_type=std_logic lab=RDR}
 C {lab_pin.sym} 600 1440 0 0 {name=lp124 sig_type=std_logic lab=VRING}
 C {lab_pin.sym} 640 1470 0 0 {name=lp125 sig_type=std_logic lab=RCS}

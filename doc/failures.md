@@ -616,6 +616,83 @@ f63m = band 63 at the middle preset, f0 = band 0 at the well's top (f_low).
   a unit with less capacitance or the band at 800 MHz lower in the plan (both also set the range).
 
 
+## Ring, third revision: off segments, the layout's wire budget, a faster unit
+
+Runs below: `signoff sim signoff/ringpll.toml ring --corner C --at temp=T --out build/signoff/NAME`,
+named by their folder, and scratch decks (one band at one well point, the ring and the replica bias
+with its swing loop from the ring bench's starting state, 160 periods read over the last three; the
+header that signoff writes; cells netlisted from variants of the schematics), named "scratch NAME".
+Neither is kept in the project.
+
+### R1. An off segment's bias halves conducted across the outputs (DR32)
+- What failed: band 0 at ff 125 C ran 499 MHz at the well's top with its swing 41 % under VSET and the
+  tails out of saturation (the README's nine-point table).
+- Cause: an off segment opened its loads' source SR but left the bias halves' gate at VBP, so they
+  conducted from the high output into SR and the diode halves passed that current into the low output.
+- Fix (done): every band segment's bias halves take their gate from GB_bk, which an nfet connects to
+  VBP while the bit is high and a pfet pulls to VRING while it is low. Ring bench on those cells with
+  the 20 fF estimates (gs_ff125, gs_tt27): ff 125 C f_low 398.7 MHz, swing error 17.8 %, tail margin
+  +0.083 V; tt 27 C f_low 279.2 MHz, f_high 1012 MHz, tail margin +0.102 V.
+- Left: at ff 125 C band 0 still draws 22 % less current than band 1 for 5 % fewer units and overlaps
+  it by 1.7 % (gs_ff125); the loads' |Vtp| there is 0.067 V (vtp_v), so an off segment's diode halves
+  may still conduct at Vgs = 0 through the open SR. Not measured further.
+
+### R2. At the layout's 100 fF a stage node the top band missed 840 MHz at ss 125 C (DR34)
+- What failed: with the wire-load estimates at the drawn ring's budget (100 fF a stage node, OUTP and
+  OUTN included) band 63 at the well's bottom ran 750.5 MHz at ss 125 C (scratch A).
+- Cause: the unit's own capacitance, mostly the diode half's gate and the drain junctions on the node.
+- Variants (scratch runs; ss 125 C band 63 at the well's bottom, ff 125 C band 0 at its top):
+
+| variant | ss 125 C MHz (mA) | ff 125 C MHz |
+|---|---|---|
+| A: gate switches, 100 fF | 750.5 (3.60) | 340.7 |
+| H: A, drain switches W=0.7 (and the replica's MRDS) | 781.8 (3.57) | |
+| G: A, loads L=0.4 W=0.8 (and the replica's MVD, MRD, MRB) | 807.4 (3.21) | 371.5 |
+| C: A, loads L=0.35 W=0.7 (replica alike) | 829.8 (3.00) | 398.9 (70 periods) |
+| B: C with the replica's VSW diode MVD left at L=0.5 W=1 | 971.3 (3.72, 70 periods) | 524.2 (70 periods) |
+| K16: C and H, n0 = 16 | 862.7 (2.83) | 360.8 |
+| K18: K16 with n0 = 18 | 865.7 (2.90) | 389.3 |
+| P: K16 with the pair W=0.84 (two 0.42 um fingers, and the replica's MRP) | 898.2 (2.87) | 377.4 |
+
+- The shorter load narrows the range over the corners (f63 at ss 125 C over f0 at ff 125 C: 2.20 for A,
+  2.17 for G, 2.08 for C), since its |Vtp| falls more at the fast hot corner, so the faster unit needs a
+  smaller base. The bench reads differently from the scratch runs: K16 gave f_high 839.3 MHz at
+  ss 125 C (k16_ss125) and P band 0 at the well's top 389.7 MHz at ff 125 C (p_ff125, stopped after
+  three groups).
+- Fix (done): loads L=0.35 W=0.7, drain switches W=0.7, pair W=0.84, n0 = 15, and the replica's copies
+  of the unit alike; the nine-point table is in the ring bench runs r15_*.
+- Cost: the load's flicker noise at the same current is 3.2 dB higher at 1 kHz (28.0 against
+  19.4 pA/rtHz at 12 uA, a diode-connected unit at tt 27 C, scratch noise deck); the band step at the
+  lowest bands is above the plan's 4 % (1/15 more units at band 0).
+
+### R3. The ring bench reads the first band of each group, and band 0, before the loop settles (open)
+- What failed: with the K16 cells at ff 27 C (k16_ff27) band 0 read 372.2, 347.1, 345.1, 355.5 and
+  350.1 MHz over the well span (not monotonic) and band 1 418 MHz at the middle preset, a step of 21 %
+  for one unit in 17, so overlap_min_pct read -5.1 %; bands 4, 8, 12 and 16, each a group's first band,
+  read 4 to 7 % under the trend with 15 % less current. A scratch run of the same cells, settled, put
+  band 0 at the well's top at 372.7 MHz. With the final cells the same pattern gives the band steps of
+  6.6 to 8.1 % at band 1 (r15_ss125, r15_ff125).
+- Cause: every group starts from an operating point with only VINT and the detectors' holds carried
+  over from the previous group, so the ring's swing builds up from the kick and the swing loop, which
+  settles in 60 to 250 ns, is read 8 tc later; band 0 comes after the 60-period pre-run alone.
+- Not fixed: a longer first hold or a lead-in band a group costs 10 to 35 % more run time, and the
+  bench had to get shorter; carrying the whole state from group to group (ngspice's snsave and
+  snload) was not tried. The swing loop's damping (replica bias) shortens the error.
+
+### R4. The ring bench's run time (open)
+- What failed: 776 to 899 CPU-seconds a point on this machine (cpu_s of gs_tt27, gs_ff125, k16_ss125,
+  k16_ff27, r15_ss125, r15_ff125), against about 5 CPU-minutes a point in the last sign-off and the
+  15 CPU-minutes over nine points asked for.
+- Cause (scratch profile: group 15 of gs_tt27's deck alone, tt 27 C, `rusage all`): one group is
+  5294 time points, 19948 Newton iterations and 44.9 s of transient, 34.5 s of it loading the
+  devices (40.2 s with the cells before the gate switches, which add 36 devices). The sixteen groups
+  are about 80 % of the run, the settled run about 7 %, the pre-run about 3 %, the operating points
+  and AC runs under 2 %. The step is 50.37 a tc (the tool notes ask for 50 a cycle), no step was
+  rejected and no group was run again.
+- Not cut: what no row reads (the saved vectors, the measures, the operating points) is under 2 % of
+  the run; every larger cut (holds, steps a period, the pre-run, the settled run) moves the figures,
+  since the points are read while the swing loop is still settling (R3).
+
 ## Pump over the whole span, input buffers and the lock window
 
 
