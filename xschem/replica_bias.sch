@@ -13,7 +13,9 @@ T {Swing loop: peak (NMOS) and valley (lvt PMOS) followers on the ring's outputs
 T {TH = VRING - 0.20 VSW and TL = VRING - 0.80 VSW (TH - TL = VSET); the replica followers run at K times the current, which adds} 0 -80 0 0 0.25 0.25 {}
 T {n Ut ln K, a PTAT offset for the detectors' conduction angle (DR29). The two differences are summed on an integrating node VINT,} 0 -60 0 0 0.25 0.25 {}
 T {which steers copies of the replica's unit current I_u into the ring's tail diode (4 tail units): each ring tail unit carries 0.5 to 3 I_u, a mirror ratio (DR31).} 0 -40 0 0 0.25 0.25 {}
-T {EN = 1 on (1.8 V logic); EN = 0 turns the mirrors off and holds VBN and VBNR low. NBIAS: gate of the 10 uA diode (W=2 L=2).} 0 -20 0 0 0.25 0.25 {}
+T {VBP is driven by an NMOS follower (MF) after its filter. The filter takes VXH = VX + Vgs of a matched replica (MFR), so VBP = VX, and a band change puts its gate charge on the follower, not on the filter (DR40).} 0 -20 0 0 0.25 0.25 {}
+T {The swing loop is damped by a zero in its integrator (RINT) and small detector holds, not by a lower crossover (DR35, DR42); the replica loop has its own zero (RBR).} 0 0 0 0 0.25 0.25 {}
+T {EN = 1 on (1.8 V logic); EN = 0 turns the mirrors off, holds VBN and VBNR low and VBP at VRING. NBIAS: gate of the 10 uA diode (W=2 L=2).} 0 20 0 0 0.25 0.25 {}
 C {iopin.sym} -200 140 0 0 {name=p1 lab=VDD}
 C {lab_pin.sym} -200 140 0 0 {name=lp1 sig_type=std_logic lab=VDD}
 C {iopin.sym} -200 160 0 0 {name=p2 lab=VSS}
@@ -167,14 +169,14 @@ C {lab_pin.sym} 1900 950 0 0 {name=lp95 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1900 920 0 0 {name=lp96 sig_type=std_logic lab=VSS}
 T {holds VG low when EN=0} 1820 970 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2300 920 0 0 {name=RF L=250 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 2300 890 0 0 {name=lp97 sig_type=std_logic lab=VX}
-C {lab_pin.sym} 2300 950 0 0 {name=lp98 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 2300 890 0 0 {name=lp97 sig_type=std_logic lab=VXH}
+C {lab_pin.sym} 2300 950 0 0 {name=lp98 sig_type=std_logic lab=VBPH}
 C {lab_pin.sym} 2280 920 0 0 {name=lp99 sig_type=std_logic lab=VSS}
-T {swing-reference filter, xhigh_po, about 1.8 MOhm (DR13); drawn as ten 25 um kit segments in series (nine more contact ends, under 1 %)} 2240 970 0 0 0.18 0.18 {}
+T {swing-reference filter on the level-shifted VXH, xhigh_po, about 1.8 MOhm (DR13); drawn as ten 25 um kit segments in series (nine more contact ends, under 1 %)} 2240 970 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1180 0 0 {name=CF model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 1150 0 0 {name=lp100 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 200 1150 0 0 {name=lp100 sig_type=std_logic lab=VBPH}
 C {lab_pin.sym} 200 1210 0 0 {name=lp101 sig_type=std_logic lab=VRING}
-T {about 10 pF to VRING: with RF a pole near 9 kHz (DR13); drawn as nine 23.33 um units, three kit columns of three (same area)} 140 1230 0 0 0.18 0.18 {}
+T {about 10 pF to VRING: with RF a pole near 9 kHz (DR13); VBPH now carries only MF's gate, no ring gate; drawn as nine 23.33 um units, three kit columns of three (same area)} 140 1230 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 620 1180 0 0 {name=RFS L=250 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
 C {lab_pin.sym} 620 1150 0 0 {name=lp102 sig_type=std_logic lab=VSR}
 C {lab_pin.sym} 620 1210 0 0 {name=lp103 sig_type=std_logic lab=VSF}
@@ -257,9 +259,9 @@ C {lab_pin.sym} 1060 1730 0 0 {name=lp153 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 1700 0 0 {name=lp154 sig_type=std_logic lab=VSS}
 T {mirror load, output VBNR} 980 1750 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 1700 0 0 {name=CBR model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1460 1670 0 0 {name=lp155 sig_type=std_logic lab=VBNR}
+C {lab_pin.sym} 1460 1670 0 0 {name=lp155 sig_type=std_logic lab=VBNRC}
 C {lab_pin.sym} 1460 1730 0 0 {name=lp156 sig_type=std_logic lab=VSS}
-T {replica loop compensation, about 1 pF} 1400 1750 0 0 0.18 0.18 {}
+T {replica loop compensation, about 1 pF, in series with RBR} 1400 1750 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 1700 0 0 {name=MNEN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 1670 0 0 {name=lp157 sig_type=std_logic lab=VBNR}
 C {lab_pin.sym} 1860 1700 0 0 {name=lp158 sig_type=std_logic lab=ENB}
@@ -362,11 +364,11 @@ C {lab_pin.sym} 1020 2480 0 0 {name=lp222 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 1060 2510 0 0 {name=lp223 sig_type=std_logic lab=NBS}
 C {lab_pin.sym} 1060 2480 0 0 {name=lp224 sig_type=std_logic lab=VSS}
 T {replica sink, 5 x 0.6 uA: n Ut ln 5 more Vgs, the PTAT offset (DR29)} 980 2530 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 2480 0 0 {name=CSMAX model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 2480 0 0 {name=CSMAX model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1460 2450 0 0 {name=lp225 sig_type=std_logic lab=SMAX}
 C {lab_pin.sym} 1460 2510 0 0 {name=lp226 sig_type=std_logic lab=VSS}
-T {peak hold, about 0.13 pF} 1400 2530 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 2480 0 0 {name=CRMAX model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+T {peak hold, about 0.03 pF: the 0.6 uA sink slews it fast enough to follow the ring through a band change} 1400 2530 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 2480 0 0 {name=CRMAX model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1880 2450 0 0 {name=lp227 sig_type=std_logic lab=RMAX}
 C {lab_pin.sym} 1880 2510 0 0 {name=lp228 sig_type=std_logic lab=VSS}
 T {matched to CSMAX} 1820 2530 0 0 0.18 0.18 {}
@@ -406,11 +408,11 @@ C {lab_pin.sym} 1860 2740 0 0 {name=lp250 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 1900 2770 0 0 {name=lp251 sig_type=std_logic lab=RMIN}
 C {lab_pin.sym} 1900 2740 0 0 {name=lp252 sig_type=std_logic lab=VDD}
 T {replica source, 5 x 0.6 uA (PTAT offset)} 1820 2790 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 2740 0 0 {name=CSMIN model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 2740 0 0 {name=CSMIN model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2300 2710 0 0 {name=lp253 sig_type=std_logic lab=SMIN}
 C {lab_pin.sym} 2300 2770 0 0 {name=lp254 sig_type=std_logic lab=VSS}
-T {valley hold, about 0.13 pF} 2240 2790 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 3000 0 0 {name=CRMIN model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+T {valley hold, about 0.03 pF: the 0.6 uA sink slews it fast enough to follow the ring through a band change} 2240 2790 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 3000 0 0 {name=CRMIN model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 2970 0 0 {name=lp255 sig_type=std_logic lab=RMIN}
 C {lab_pin.sym} 200 3030 0 0 {name=lp256 sig_type=std_logic lab=VSS}
 T {matched to CSMIN} 140 3050 0 0 0.18 0.18 {}
@@ -520,7 +522,68 @@ C {lab_pin.sym} 180 3780 0 0 {name=lp324 sig_type=std_logic lab=EB2}
 C {lab_pin.sym} 220 3810 0 0 {name=lp325 sig_type=std_logic lab=VINT}
 C {lab_pin.sym} 220 3780 0 0 {name=lp326 sig_type=std_logic lab=VDD}
 T {mirror load} 140 3830 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 3780 0 0 {name=CINT model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {lab_pin.sym} 620 3750 0 0 {name=lp327 sig_type=std_logic lab=VINT}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 3780 0 0 {name=CINT model=cap_mim_m3_1 W=14.1 L=14.1 MF=1 spiceprefix=X}
+C {lab_pin.sym} 620 3750 0 0 {name=lp327 sig_type=std_logic lab=VINTC}
 C {lab_pin.sym} 620 3810 0 0 {name=lp328 sig_type=std_logic lab=VSS}
-T {integrating capacitor, about 0.5 pF: crossover above 20 MHz (DR30)} 560 3830 0 0 0.18 0.18 {}
+T {integrating capacitor, about 0.4 pF, with RINT in series (DR35, DR42)} 560 3830 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 4300 0 0 {name=RBR L=1 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 200 4270 0 0 {name=lp401 sig_type=std_logic lab=VBNR}
+C {lab_pin.sym} 200 4330 0 0 {name=lp402 sig_type=std_logic lab=VBNRC}
+C {lab_pin.sym} 180 4300 0 0 {name=lp403 sig_type=std_logic lab=VSS}
+T {about 1.6 kOhm in series with CBR: a zero near 100 MHz that damps the replica loop} 140 4350 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1040 3780 0 0 {name=RINT L=10 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1040 3750 0 0 {name=lp404 sig_type=std_logic lab=VINT}
+C {lab_pin.sym} 1040 3810 0 0 {name=lp405 sig_type=std_logic lab=VINTC}
+C {lab_pin.sym} 1020 3780 0 0 {name=lp406 sig_type=std_logic lab=VSS}
+T {about 11 kOhm: a zero at about 4.5 ns with CINT, near the detectors' and the tail node's poles, so the loop is damped at a high crossover} 980 3830 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 3780 0 0 {name=MFRS L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 3750 0 0 {name=lp407 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1440 3780 0 0 {name=lp408 sig_type=std_logic lab=P1}
+C {lab_pin.sym} 1480 3810 0 0 {name=lp409 sig_type=std_logic lab=VXH}
+C {lab_pin.sym} 1480 3780 0 0 {name=lp410 sig_type=std_logic lab=VDD}
+T {level-shift replica's current, about 1.2 uA (W=1 L=1 per 5 uA, long for a high output resistance)} 1400 3830 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 3780 0 0 {name=MFRW L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 3750 0 0 {name=lp411 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1860 3780 0 0 {name=lp412 sig_type=std_logic lab=P1}
+C {lab_pin.sym} 1900 3810 0 0 {name=lp413 sig_type=std_logic lab=VW}
+C {lab_pin.sym} 1900 3780 0 0 {name=lp414 sig_type=std_logic lab=VDD}
+T {the same current into the string's bottom: MVN1 and MVN2 both carry it, so the diode still runs at the string's current} 1820 3830 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 3780 0 0 {name=MFR L=1 W=3.1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 3750 0 0 {name=lp415 sig_type=std_logic lab=VXH}
+C {lab_pin.sym} 2280 3780 0 0 {name=lp416 sig_type=std_logic lab=VXH}
+C {lab_pin.sym} 2320 3810 0 0 {name=lp417 sig_type=std_logic lab=VX}
+C {lab_pin.sym} 2320 3780 0 0 {name=lp418 sig_type=std_logic lab=VSS}
+T {level-shift replica of MF: VXH = VX + Vgs, filtered to VBPH, so VBP = VX; W=3.1 (not 2.5) matches its Vgs to MF's, since the two mirrors feeding them run off their nominal ratio} 2240 3830 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 4040 0 0 {name=MF L=1 W=10 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 4010 0 0 {name=lp419 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 180 4040 0 0 {name=lp420 sig_type=std_logic lab=VBPH}
+C {lab_pin.sym} 220 4070 0 0 {name=lp421 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 220 4040 0 0 {name=lp422 sig_type=std_logic lab=VSS}
+T {VBP follower, 40 uA, weak to moderate inversion: 1/gm about 1.2 kOhm takes a band change's gate charge (0.47 pC) off VBP in well under 0.3 us, and VBPH's filter sees none of it (DR40)} 140 4090 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 4040 0 0 {name=MFB L=4 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 4010 0 0 {name=lp423 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 600 4040 0 0 {name=lp424 sig_type=std_logic lab=NBF}
+C {lab_pin.sym} 640 4070 0 0 {name=lp425 sig_type=std_logic lab=NBS}
+C {lab_pin.sym} 640 4040 0 0 {name=lp426 sig_type=std_logic lab=VSS}
+T {follower sink, 40 uA; long and wide for low flicker, its gate filtered} 560 4090 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1040 4040 0 0 {name=RNB L=100 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1040 4010 0 0 {name=lp427 sig_type=std_logic lab=NBIAS}
+C {lab_pin.sym} 1040 4070 0 0 {name=lp428 sig_type=std_logic lab=NBF}
+C {lab_pin.sym} 1020 4040 0 0 {name=lp429 sig_type=std_logic lab=VSS}
+T {about 0.7 MOhm: with CNB keeps the bias diode's noise out of the sink} 980 4090 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 4040 0 0 {name=CNB model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1460 4010 0 0 {name=lp430 sig_type=std_logic lab=NBF}
+C {lab_pin.sym} 1460 4070 0 0 {name=lp431 sig_type=std_logic lab=VSS}
+T {about 2 pF: a pole near 100 kHz on the sink's gate} 1400 4090 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 4040 0 0 {name=CBP L=10 W=10 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 4010 0 0 {name=lp432 sig_type=std_logic lab=VRING}
+C {lab_pin.sym} 1860 4040 0 0 {name=lp433 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1900 4070 0 0 {name=lp434 sig_type=std_logic lab=VRING}
+C {lab_pin.sym} 1900 4040 0 0 {name=lp435 sig_type=std_logic lab=VRING}
+T {VBP decoupling to VRING, an inverted pfet (gate at VBP): with the ring's gates it sets the glitch of a band change and the follower's noise bandwidth} 1820 4090 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 4040 0 0 {name=MFEN L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 4010 0 0 {name=lp436 sig_type=std_logic lab=VRING}
+C {lab_pin.sym} 2280 4040 0 0 {name=lp437 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 2320 4070 0 0 {name=lp438 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 2320 4040 0 0 {name=lp439 sig_type=std_logic lab=VRING}
+T {pulls VBP to VRING when EN=0 (follower off, loads off)} 2240 4090 0 0 0.18 0.18 {}

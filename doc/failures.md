@@ -1394,6 +1394,63 @@ body; VSET then 0.5003 V against 0.5036 V (-0.7 %). The filter resistors stay in
 0.005 um grid, its via1 rounded to 0.255 um and Magic wrote no cut for it. Fix: every contact's
 centre is snapped to the grid first and its sizes counted in whole grid units.
 
+## Replica bias: VBP driven, the swing loop damped
+
+Runs below: scratch decks under build/scratch/ of the replica worktree (the kit's models through the
+same header that signoff writes; not kept in the project), named by their folder, and `signoff sim
+signoff/ringpll.toml BENCH --corner C --at temp=T --out build/signoff/BENCH_C_T` runs, named by
+that folder.
+
+**VBP on its filter node takes a band change's charge (DR40).** A 0.47 pC pulse into VBP of the
+replica alone (the ring's gates as capacitors) moved it 40.0 mV, still 39.4 mV 0.3 us later and
+25.7 mV 10 us later (fol_net_base_tran_tt_27); the vbp_step bench on the present replica read band 32
+at 742.8 MHz 0.3 us after B5 and 762.3 MHz 20 us after, 11.6 quarter band steps apart (b_basev_tt_27,
+tt 27 C). Cause: the filter's 1.8 MOhm and 10 pF are VBP's only drive. Fix: a follower after the
+filter.
+
+**A five-transistor follower was too noisy.** Attempts with a lvt pair (W=20 to 40, L=1 to 4) on an
+nfet mirror, 20 to 40 uA: 20 to 30 nV/rtHz on VBP at 1 MHz against the filtered reference's 1 nV,
+and a systematic offset of 3 to 13 mV (fol_net_f2 to f8, tt 27 C and the corners). Cause: the mirror
+contributes as much thermal noise as the pair (per-device .noise at 1 MHz, fol_net_f3_op_tt_27), the
+pair runs in moderate inversion (gm 129 uS at 10 uA) and the mirror's Vgs, not VBP, sets its drain.
+With a second-order loop shaping (1 MHz, damping 0.9) and 1 GHz/V on VBP that is 3.2 ps against
+the reference's 0.3 ps, and 22 or 44 pF of decoupling only brought it to 2.9 and 2.4 ps (fol_net_f9,
+f11), since the noise from 100 kHz to a few MHz is what the loop passes. Fix: an NMOS source follower (MF, 40 uA) whose offset is cancelled by a matched replica
+(MFR) in the reference path, VXH = VX + Vgs, filtered to VBPH.
+
+**The source follower's first sizes put VSW off by 6 to 26 mV.** Cause: MF ran at twice MFR's current
+density (the sink's mirror ratio), then the two mirrors (P1's pfet copy into MFR, NBIAS's nfet copy
+under MF) sat off their nominal ratios and the W=1 L=1 injection sources differed by their Vds
+(fol_net_s2 to s5). Fix: injection sources L=4, MFR W=3.1 (not 2.5): VSW 0.8530, 1.0240 and 0.6059 V
+at tt 27, ss -40 and ff 125 C against the diode's 0.8506, 1.0210 and 0.6061 V (fol_net_s6_op_*). The
+sink's share of the noise came from the bias diode: its gate is filtered (RNB, CNB).
+
+**The swing loop rang: its detectors' pole sat under its crossover (DR35).** With VINT forced by a
+10 mV step, band 48 (ol_b48_tt_27, ol_b48_tt_-40): VBN followed in 3.3 and 3.0 ns, the detectors'
+current into VINT in 12 and 10 ns, 61.5 and 75 uS per volt of VINT. With 0.5 pF on VINT that is an
+18 MHz integrator over a 13 to 16 MHz pole: about 41 degrees, a ring of 65 to 70 ns at tt band 48.
+A band change 32 to 48 overshot by 46 to 52 % (VBN) at tt 27 and -40 C (base_b32_48_*).
+- Attempt 1: a zero, 22 kOhm in series with 0.33 pF (z1_b32_48_*): the 20 mV well step settled with
+  13 % overshoot in frequency at tt -40 C, the band change 32 to 48 still 55 % in swing. The valley
+  hold rose at 4.3 mV/ns (0.6 uA into 0.13 pF) behind the ring's valley at 13 mV/ns.
+- Attempt 2: holds 0.13 to about 0.04 pF (h1, h2): the band change 29 to 35 %; on the swing_step
+  bench at ss -40 C (b_h2_ss_-40) the well step 15.6 % and the band step (32 to 36) 11 %.
+- Attempt 3: the integrator's R and C (b_v1 to b_v4, b_z3, ss -40 C): 6 to 20 % whatever R and C,
+  with a 5.8 ns ring left after the well step. Cause: the replica loop, excited by the well through
+  the replica's body, rang at ss -40 C with a damping of about 0.06, on the present cells as well
+  (rep_net_base_ss_-40). Fix: a zero in the replica loop, about 1.6 kOhm in series with CBR; VBNR
+  then settles in 3 ns (rep_net_r1_ss_-40).
+- With it, holds of about 0.03 pF, 0.4 pF and 12 kOhm on VINT and the follower's decoupling at about
+  7 pF (22 pF left a slow tail from the follower's recovery), ss -40 C: overshoot 2.4 to 2.8 %,
+  ringing 1.7 to 3.1 %, the well step's pole 35.8 to 37.2 MHz with 10 to 12 kOhm (b_w5r10, b_w5r12).
+
+**Bench: the swing read from a cycle's mean square had a pattern of 0.8 %.** Cause: meas avg divides
+by the sampled span, not the cycle's. Fix: the square integrated over the cycle (near zero at its
+crossings) and divided by the cycle's length. Two more: the first cycle after a step began before it
+(a pole of 8 MHz at tt 27 C, b_r1_tt_27), so the pole is read from the largest distance in the first
+10 ns; and the well window's last cycle ran into the band change (ringing 41 %), so each window ends
+2 ns before the next event.
+
 ## Ring layout
 
 **Via pads of two rows on one track, 0.02 to 0.07 um apart (DRC: 138 m1.2, 108 m2.2, 6 via.2 in
