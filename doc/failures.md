@@ -1444,6 +1444,27 @@ A band change 32 to 48 overshot by 46 to 52 % (VBN) at tt 27 and -40 C (base_b32
   7 pF (22 pF left a slow tail from the follower's recovery), ss -40 C: overshoot 2.4 to 2.8 %,
   ringing 1.7 to 3.1 %, the well step's pole 35.8 to 37.2 MHz with 10 to 12 kOhm (b_w5r10, b_w5r12).
 
+**The swing_step rows at the nine points (open).** On the present cells with 11 kOhm (signoff sim
+swing_step, folders build/signoff/present/swing_step_C_T): overshoot 0.4 to 6.3 %, ringing 0.3 to
+3.2 % (missed at ss -40 C), the well step's pole 42.7 to 48.0 MHz at -40 C, 55.9 and 97.4 MHz at ff
+and tt 125 C, but 18.4 MHz at ss 125 C and 28.6 to 33.1 MHz at 27 C (missed). After the merge of the segment gate
+switches (819184e), with 10 kOhm (build/signoff/swing_step_C_T): overshoot 4.1 to 31.2 %, missed at
+tt and ss -40 and 27 C and tt 125 C; ringing 1.1 to 4.7 %, missed at -40 C and ff 27 C; the pole
+24.6 and 30.5 MHz at tt and ss 27 C (missed), 39.2 to 60.9 MHz elsewhere.
+- Cause of the slow warm points: the detectors' pole (C n Ut / I, with I fixed by the reference) grows
+  with temperature while the loop's gain falls (61.5 against 75 uS per volt of VINT at tt 27 and
+  -40 C, ol runs), so a zero placed for -40 C leaves 27 and 125 C overdamped. At ss 125 C the
+  frequency's settled part is 16 % of the step and creeps with about 8.6 ns (dbg_ss125).
+- Cause of the overshoot with the gate switches: B2 turning on (24 gates) lifts VBP by 7.5 mV for
+  about 15 ns at ss -40 C, and the swing dips 31 % of its first deviation when VBP returns; the well
+  step, with no switching, also went from 2.1 to 12.9 % there (dbg_m_ss40). Tried at ss -40 C on
+  the merged cells: the follower at 80 uA (b_ma, b_mb): 25.1 and 23.3 % (band), 14.6 and 14.4 %
+  (well); 14 kOhm (b_mc): 33.6 %; 0.6 pF (b_md): 21.6 and 6.2 %, ringing 4.0 %, a lower crossover.
+- Not done: a detector bias that grows with temperature, so that the detectors' pole and the loop's
+  gain hold still over -40 to 125 C; and the gate switches' charge taken from VRING rather than VBP
+  (make-before-break or a local reservoir in the delay cell), so that VBP does not move at a band
+  change.
+
 **Bench: the swing read from a cycle's mean square had a pattern of 0.8 %.** Cause: meas avg divides
 by the sampled span, not the cycle's. Fix: the square integrated over the cycle (near zero at its
 crossings) and divided by the cycle's length. Two more: the first cycle after a step began before it
