@@ -225,15 +225,41 @@ alterparam nb2 = 1
 alterparam nbn0 = 0
 alterparam nbn1 = 0
 alterparam nbn2 = 1
-* div2: from 400 MHz up by 50%, then from the last good frequency by 4%, to the first miscount.
+* div2: the first miscount on a ladder from 400 MHz up by 50 % (to 20 GHz), then on 4 % steps
+* from the last good rung. Each ladder is bisected, since a divider that miscounts at one frequency
+* miscounts above it: the rungs found are those of a search rung by rung, in fewer runs.
 * Correct = four Q periods take 8 clock periods within 0.5%.
 alterparam a2 = 1
 set fgood = 0
-set step = 1.5
+* the rungs of the coarse ladder, 400e6 Hz x 1.5 each, up to 20 GHz
 let fx = 400e6
 set fx = "$&fx"
-set pass = 1
-while $pass < 3
+set nrung = 1
+while $fx < 20e9
+  let fx = $fx*1.5
+  set fx = "$&fx"
+  if $fx > 20e9
+    break
+  end
+  let n = $nrung + 1
+  set nrung = "$&n"
+end
+set lo = -1
+set hi = $nrung
+set gap = $nrung
+let g = $nrung + 1
+set gap = "$&g"
+while $gap > 1
+  let m = floor(($lo + $hi)/2)
+  set mid = "$&m"
+  let fx = 400e6
+  set fx = "$&fx"
+  let kk = 0
+  while kk < $mid
+    let fx = $fx*1.5
+    set fx = "$&fx"
+    let kk = kk + 1
+  end
   alterparam fs2 = $fx
   reset
   save v(q2n)
@@ -254,21 +280,72 @@ while $pass < 3
   destroy all
   echo "sweep $fx Hz: ok $okv"
   if $okv = 1
+    set lo = $mid
     set fgood = $fx
-    let fx = $fx*$step
-    set fx = "$&fx"
-    if $fx > 20e9
-      set pass = 3
-    end
   else
-    if $pass = 1
-      set pass = 2
-      set step = 1.04
-      let fx = $fgood*1.04
-      set fx = "$&fx"
-    else
-      set pass = 3
+    set hi = $mid
+    set fbad = $fx
+  end
+  let g = $hi - $lo
+  set gap = "$&g"
+end
+* the fine ladder, 4 % steps above the last good rung and under the first bad one
+if $lo >= 0 and $hi < $nrung
+  set fbase = $fgood
+  let fx = $fbase
+  set fx = "$&fx"
+  set nfine = 0
+  while $nfine < 100
+    let fx = $fx*1.04
+    set fx = "$&fx"
+    if $fx >= $fbad
+      break
     end
+    let n = $nfine + 1
+    set nfine = "$&n"
+  end
+  set lo = 0
+  let h = $nfine + 1
+  set hi = "$&h"
+  set gap = $hi
+  while $gap > 1
+    let m = floor(($lo + $hi)/2)
+    set mid = "$&m"
+    let fx = $fbase
+    set fx = "$&fx"
+    let kk = 0
+    while kk < $mid
+      let fx = $fx*1.04
+      set fx = "$&fx"
+      let kk = kk + 1
+    end
+    alterparam fs2 = $fx
+    reset
+    save v(q2n)
+    let ts = 1/$fx/50
+    let te = 16/$fx
+    tran $&ts $&te 0 $&ts
+    let q5 = -1
+    let q15 = -1
+    meas tran q5 when v(q2n)=0.5 rise=2
+    meas tran q15 when v(q2n)=0.5 rise=6
+    let okf = 0
+    if q5 > 0 and q15 > q5
+      if abs((q15-q5)/4*$fx/2 - 1) < 0.005
+        let okf = 1
+      end
+    end
+    set okv = "$&okf"
+    destroy all
+    echo "sweep $fx Hz: ok $okv"
+    if $okv = 1
+      set lo = $mid
+      set fgood = $fx
+    else
+      set hi = $mid
+    end
+    let g = $hi - $lo
+    set gap = "$&g"
   end
 end
 alterparam a2 = 0
@@ -284,11 +361,35 @@ end
 * until every ratio divides. Correct = FB edges 2 to 4 are 2K clock periods apart (the first edge comes from the power-up state) within 0.5%.
 alterparam ac1 = 1
 set fgood = 0
-set step = 1.5
+* the rungs of the coarse ladder, 200e6 Hz x 1.5 each, up to 20 GHz
 let fx = 200e6
 set fx = "$&fx"
-set pass = 1
-while $pass < 3
+set nrung = 1
+while $fx < 20e9
+  let fx = $fx*1.5
+  set fx = "$&fx"
+  if $fx > 20e9
+    break
+  end
+  let n = $nrung + 1
+  set nrung = "$&n"
+end
+set lo = -1
+set hi = $nrung
+set gap = $nrung
+let g = $nrung + 1
+set gap = "$&g"
+while $gap > 1
+  let m = floor(($lo + $hi)/2)
+  set mid = "$&m"
+  let fx = 200e6
+  set fx = "$&fx"
+  let kk = 0
+  while kk < $mid
+    let fx = $fx*1.5
+    set fx = "$&fx"
+    let kk = kk + 1
+  end
   alterparam fsc = $fx
   reset
   save v(fbsn)
@@ -309,21 +410,72 @@ while $pass < 3
   destroy all
   echo "sweep $fx Hz: ok $okv"
   if $okv = 1
+    set lo = $mid
     set fgood = $fx
-    let fx = $fx*$step
-    set fx = "$&fx"
-    if $fx > 20e9
-      set pass = 3
-    end
   else
-    if $pass = 1
-      set pass = 2
-      set step = 1.04
-      let fx = $fgood*1.04
-      set fx = "$&fx"
-    else
-      set pass = 3
+    set hi = $mid
+    set fbad = $fx
+  end
+  let g = $hi - $lo
+  set gap = "$&g"
+end
+* the fine ladder, 4 % steps above the last good rung and under the first bad one
+if $lo >= 0 and $hi < $nrung
+  set fbase = $fgood
+  let fx = $fbase
+  set fx = "$&fx"
+  set nfine = 0
+  while $nfine < 100
+    let fx = $fx*1.04
+    set fx = "$&fx"
+    if $fx >= $fbad
+      break
     end
+    let n = $nfine + 1
+    set nfine = "$&n"
+  end
+  set lo = 0
+  let h = $nfine + 1
+  set hi = "$&h"
+  set gap = $hi
+  while $gap > 1
+    let m = floor(($lo + $hi)/2)
+    set mid = "$&m"
+    let fx = $fbase
+    set fx = "$&fx"
+    let kk = 0
+    while kk < $mid
+      let fx = $fx*1.04
+      set fx = "$&fx"
+      let kk = kk + 1
+    end
+    alterparam fsc = $fx
+    reset
+    save v(fbsn)
+    let ts = 1/$fx/50
+    let te = 38/$fx
+    tran $&ts $&te 0 $&ts
+    let s2 = -1
+    let s7 = -1
+    meas tran s2 when v(fbsn)=0.5 rise=2
+    meas tran s7 when v(fbsn)=0.5 rise=4
+    let okf = 0
+    if s2 > 0 and s7 > s2
+      if abs((s7-s2)/2*$fx/8 - 1) < 0.005
+        let okf = 1
+      end
+    end
+    set okv = "$&okf"
+    destroy all
+    echo "sweep $fx Hz: ok $okv"
+    if $okv = 1
+      set lo = $mid
+      set fgood = $fx
+    else
+      set hi = $mid
+    end
+    let g = $hi - $lo
+    set gap = "$&g"
   end
 end
 * the other ratios at fgood
