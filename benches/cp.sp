@@ -18,6 +18,10 @@ cp bench: pump currents against a held well over the whole span at icp = 36 and 
 * window) and the DC sweeps about 90. KLU in place of Sparse made the transient slower here.
 
 .param vring=1.40
+* Under signoff's simulator settings most DC points of pump A fail their direct Newton solution and
+* end in gmin stepping anyway: each point goes there after 20 iterations (itl2), and each operating
+* point at once (noopiter), in place of 50 and 100 iterations first.
+.options noopiter itl2=20
 VDDA vdda 0 {vdd}
 VDDB vddb 0 {vdd}
 VREF vref 0 {vref}
