@@ -11,11 +11,14 @@ cp bench: pump currents against a held well over the whole span at icp = 36 and 
 * the detector: the charge a cycle). The 290 ns detector transient keeps 10 ps steps, which hold the
 * charge figures (25 to 50 ps moved q_0ps by fC; steps chosen by the truncation error up to 50 ps moved
 * q_m50ps by 2 fC and gain_10ps_pct by 31 points).
-* Run time (architecture, run-time budget): 208 CPU-s at tt 27 C and 330 at ff -40 C (2026-12-22, on a
-* machine shared with other runs; 341 and 666 before the DC part ran with the detector side unpowered,
-* the figures the same). Of the 208, the 290 ns transient takes about 105 (29,300 steps of 10 ps, three
-* Newton iterations each, nearly all of it the devices' load of both pumps, the detector and the lock
-* window) and the DC sweeps about 90. KLU in place of Sparse made the transient slower here.
+* Run time (architecture, run-time budget): 521 CPU-s at tt 27 C with the machine at a load of about
+* eight, against 671 before DC points went straight to gmin stepping (signoff sim cp --corner tt --at
+* temp=27, build/signoff/new2_cp_tt and base_cp_tt); 208 CPU-s at tt 27 C on a quieter machine
+* (2026-12-22). Of those 208, the 290 ns transient took about 105 (29,300 steps of 10 ps, three Newton
+* iterations each, nearly all of it the devices' load of both pumps, the detector and the lock window)
+* and the DC sweeps about 90. KLU in place of Sparse made the transient slower here. One cycle an
+* offset in place of two moved q_m50ps_fc by 0.10 fC and q_0ps_fc by 0.03 fC at tt 27 C (the offset
+* before it still reaches the cycle read; build/signoff/new_cp_tt), so both cycles stay.
 
 .param vring=1.40
 * Under signoff's simulator settings most DC points of pump A fail their direct Newton solution and

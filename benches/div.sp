@@ -7,10 +7,14 @@ div bench: buf_d2s -> div2_tspc -> div_count at 800 MHz and each ratio, the divi
 * while the chain runs, and the chain's sine is off (ain = 0) while they run.
 * Figures: duty_pct, cin_inp_ff, fb_mhz_n4..n8, div_errors, i_buf_ma, i_div2_ma, i_count_ma,
 * ratio_change_ok, f_div2_max_mhz, f_count_max_mhz (and f_count_max_mhz_n4..n7 at that frequency).
-* Run time (architecture, run-time budget): about 200 CPU-s at tt (2026-12-22, on a machine shared with
-* other runs; 214 before each transient kept only the vectors it reads), in 39 transients: the seven of
-* the chain and the ratio change about 25,000 steps, the div2 search 19 runs of 16 periods, the counter's
-* 8 of 38 periods and 4 more at the other ratios; every step loads the whole deck, the idle instances too.
+* Run time (architecture, run-time budget): 475 CPU-s at tt with the machine at a load of about eight,
+* against 598 when the speed sweeps walked each ladder rung by rung (signoff sim div --corner tt --at
+* temp=27, build/signoff/new_div_tt and base_div_tt; the same figures), in 27 transients: the seven of
+* the chain and the ratio change about 26,000 steps, the div2 search 8 runs of 16 periods, the
+* counter's 7 of 38 periods and 4 more at the other ratios. Every step loads the whole deck, the idle
+* instances too: of its 342 devices the chain uses 183, the div2 sweep 13 and the counter's 146. They
+* cannot be left out with .if: any .if in a deck under the kit's header stops ngspice at the kit's
+* models with undefined parameters (rrdl, cp1f), a one-resistor deck at tt as well.
 
 .param f0=800e6 vcm=1.10 vpk=0.275 ain=1
 .param nb0=0 nb1=0 nb2=0 nbn0=0 nbn1=0 nbn2=0 tsw=1

@@ -7,7 +7,10 @@ lock_window bench: INWIN against the edge error, driven by the real detector and
 * Figures: inwin_<offset> (1 high, 0 low; the second cycle of each offset) and errors (over both
 * cycles of each: 0 and +-0.3 read low, +-0.7 read high).
 * The threshold itself (offsets from 0.35 to 0.65 ns in 50 ps steps, 16 cycles more) is not swept
-* here, since no row reads it.
+* here, since no row reads it. Run time: 34.8 CPU-s at tt 27 C with the machine at a load of about
+* eight, against 121.8 with those cycles (signoff sim lock_window --corner tt --at temp=27,
+* build/signoff/new_lw_tt and base_lw_tt). The 50 ps step limit stays: 0.5 ns moved the threshold
+* read at tt 27 C from 0.425 to 0.325 ns (the former deck, build/scratch/lw/a05.sp).
 .param vring=1.40
 VDDP vddp 0 {vdd}
 VDDL vddl 0 {vdd}

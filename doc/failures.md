@@ -1456,3 +1456,44 @@ joined over them, and the row's bench with the swing loop read settled at every 
   20.3 % in three runs that differ only in the counter's start state or the solver: the release is an
   edge race (0.13 ns of ring phase moved the first FB edge by one ÷2 period), so model_agreement at
   tt moves by about 10 points with the start alone.
+
+## Block bench run times
+
+Runs named here are `signoff sim signoff/ringpll.toml BENCH --corner tt --at temp=27` with
+`--out build/signoff/NAME`, on a machine running about eight simulations on its eight cores, so their
+CPU times are two to three times those of a quiet machine; each pair was compared at the same load.
+
+- **Lock window: 121.8 CPU-s a point, rerun at every point by its fault.** Cause: 30 cycles at the
+  50 ps step limit, of which 16 (the threshold's sweep from 0.35 to 0.65 ns, and +-0.5 ns) feed no
+  row. Fix: only the cycles the row counts, 261 ns in place of 601: 34.8 CPU-s (new_lw_tt against
+  base_lw_tt), errors and every inwin figure the same. The cycles before 180 ns, which hold the
+  +-0.3 ns cases that the fault lock_window_short_timer trips, are unchanged. Rejected: a 0.5 ns
+  step limit, which moved the threshold from 0.425 to 0.325 ns. The threshold's spread
+  (lock_window_spread) now needs a run of its own.
+- **Pump bench: most DC points fall into gmin stepping.** Under signoff's settings (ngbehavior hsa)
+  the direct Newton solution of a DC point of pump A failed at 26 of 45 points of three sweeps, with
+  KLU as well, and 400 iterations in place of 50 cost more than they saved. The reason was not
+  found: the off side's floating nodes are not it alone, since pump A alone failed as well (the notes
+  above). Fix: `.options noopiter itl2=20`, which sends a point to gmin stepping after 20 iterations
+  and skips the 100 of the operating point's direct attempt: 521.2 CPU-s against 670.7 (new2_cp_tt
+  against base_cp_tt), both rows the same; six other figures moved in the fifth or sixth digit, as
+  much as the solver's own tolerance (q_m200ps_fc 30.9924 to 30.9917 fC). Rejected: one cycle an
+  offset in the detector transient (170 ns in place of 290), which moved q_m50ps_fc by 0.10 fC and
+  q_0ps_fc by 0.03 fC (new_cp_tt).
+- **Divider bench: 27 speed-sweep runs.** Cause: each ladder (50 % rungs, then 4 % rungs) was walked
+  from its bottom. Fix: each ladder is bisected between its last good and first bad rung: 15 runs,
+  the same rungs and figures, 474.9 CPU-s against 598.4 (new_div_tt against base_div_tt). Not fixed:
+  every step still loads the idle instances (the div2 sweep uses 13 of the deck's 342 devices); `.if`
+  cannot leave them out, since any `.if` under the kit's header stops ngspice at the kit's models with
+  undefined parameters (rrdl, cp1f). Separate decks for the speed sweeps would.
+- **Duty samples: 110.9 CPU-s a sample at tt (base_buf_tt, sample 1), not cut.** Nearly all of it is
+  the transient's 8,717 steps of 25 ps to 200 ns and 10 periods more; the duty at 200 ns is still
+  0.007 points from its value at 280 ns (the bench's notes), so a shorter settling moves it, and the
+  step is the tool notes' 50 a cycle. What would cut it is a swing loop that settles in tens of ns
+  (DR35) or a start nearer its running state that gives the same duty.
+- **Spur bench: 541.7 CPU-s at tt (base_spur_tt), not cut.** The band search ran five long runs
+  (bands 63, 29, 41, 37, 36, about 50 s of wall time each) after six short trials, since the trials' early
+  frequency over the settled one is 0.991 at band 63 and 1.089 at band 29, so the top band's ratio
+  sends the first guess seven bands low; a secant or a quadratic through the long runs still needs
+  both neighbours of 800 MHz. The ripple run (about 125 s of wall time, 10 ps steps for 130 ns) and the balance
+  run are benches/lib/detector.py's, shared with the loop bench.
