@@ -11,9 +11,9 @@ cp bench: pump currents against a held well over the whole span at icp = 36 and 
 * the detector: the charge a cycle). The 290 ns detector transient keeps 10 ps steps, which hold the
 * charge figures (25 to 50 ps moved q_0ps by fC; steps chosen by the truncation error up to 50 ps moved
 * q_m50ps by 2 fC and gain_10ps_pct by 31 points).
-* Run time (architecture, run-time budget): 521 CPU-s at tt 27 C with the machine at a load of about
-* eight, against 671 before DC points went straight to gmin stepping (signoff sim cp --corner tt --at
-* temp=27, build/signoff/new2_cp_tt and base_cp_tt); 208 CPU-s at tt 27 C on a quieter machine
+* Run time (architecture, run-time budget): 509 CPU-s at tt 27 C with the machine at a load of about
+* eight, against 671 before the sweeps went straight to gmin stepping (signoff sim cp --corner tt --at
+* temp=27, build/signoff/new3_cp_tt and base_cp_tt); 208 CPU-s at tt 27 C on a quieter machine
 * (2026-12-22). Of those 208, the 290 ns transient took about 105 (29,300 steps of 10 ps, three Newton
 * iterations each, nearly all of it the devices' load of both pumps, the detector and the lock window)
 * and the DC sweeps about 90. KLU in place of Sparse made the transient slower here. One cycle an
@@ -21,10 +21,6 @@ cp bench: pump currents against a held well over the whole span at icp = 36 and 
 * before it still reaches the cycle read; build/signoff/new_cp_tt), so both cycles stay.
 
 .param vring=1.40
-* Under signoff's simulator settings most DC points of pump A fail their direct Newton solution and
-* end in gmin stepping anyway: each point goes there after 20 iterations (itl2), and each operating
-* point at once (noopiter), in place of 50 and 100 iterations first.
-.options noopiter itl2=20
 VDDA vdda 0 {vdd}
 VDDB vddb 0 {vdd}
 VREF vref 0 {vref}
@@ -134,6 +130,12 @@ set vddv = $&vddv
 * mismatch at a point: max(|inet|, |iup - idn|) / mean(iup, idn) (row cp_mismatch);
 * side deviation: |iup / iup(middle) - 1| and |idn / idn(middle) - 1| (row cp_side_dev).
 * Both rows take the worst of the two codes.
+* Under signoff's simulator settings most points of these sweeps fail their direct Newton solution
+* and end in gmin stepping anyway: each goes there after 20 iterations (itl2) without the operating
+* point's own direct attempt (noopiter), in place of 50 and 100 iterations first. The settings hold
+* for the sweeps alone, so the operating points and transients after them solve as before.
+option noopiter
+option itl2=20
 * icp = 36: dc1 .. dc9
 alter vvr dc=1.40
 alter vmup dc=1
@@ -202,6 +204,8 @@ dc vwa 1.228 1.578 0.025
 alter vmup dc=1
 alter vmdn dc=1
 dc vwa 1.228 1.578 0.025
+option noopiter=0
+option itl2=50
 let mm_max = 0
 let devu_max = 0
 let devd_max = 0

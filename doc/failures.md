@@ -1472,28 +1472,38 @@ CPU times are two to three times those of a quiet machine; each pair was compare
   (lock_window_spread) now needs a run of its own.
 - **Pump bench: most DC points fall into gmin stepping.** Under signoff's settings (ngbehavior hsa)
   the direct Newton solution of a DC point of pump A failed at 26 of 45 points of three sweeps, with
-  KLU as well, and 400 iterations in place of 50 cost more than they saved. The reason was not
-  found: the off side's floating nodes are not it alone, since pump A alone failed as well (the notes
-  above). Fix: `.options noopiter itl2=20`, which sends a point to gmin stepping after 20 iterations
-  and skips the 100 of the operating point's direct attempt: 521.2 CPU-s against 670.7 (new2_cp_tt
-  against base_cp_tt), both rows the same; six other figures moved in the fifth or sixth digit, as
-  much as the solver's own tolerance (q_m200ps_fc 30.9924 to 30.9917 fC). Rejected: one cycle an
-  offset in the detector transient (170 ns in place of 290), which moved q_m50ps_fc by 0.10 fC and
-  q_0ps_fc by 0.03 fC (new_cp_tt).
+  KLU as well, and 400 iterations in place of 50 cost more than they saved. Fix: `option noopiter`
+  and `option itl2=20` for the 18 sweeps alone, which send a point to gmin stepping after 20
+  iterations and skip the 100 of the operating point's direct attempt: 509.0 CPU-s against 670.7
+  at tt 27 C (new3_cp_tt against base_cp_tt) and 750.2 against 1039.5 at ff -40 C (new3_cp_ffm40
+  against base_cp_ffm40). Every figure after the sweeps is the same; of the DC figures, four at
+  tt and thirteen at ff -40 C moved in their sixth or seventh digit, as far as the solver's own
+  tolerance reaches, side_dev_max_pct among them at ff -40 C (0.0916561 to 0.0916559 %). Set for
+  the whole deck, the settings had also moved q_m200ps_fc from 30.9924 to 30.9917 fC (new2_cp_tt).
+  The cost is the off detector side, not pump A: three sweeps of pump A alone took 4.6 CPU-s
+  against 44.5 with the unpowered side beside it (scratch decks from base_cp_tt's netlist, the same
+  figures to the sixth digit), and the detector transient without pump A 164.4 against 296.2, the
+  charge figures the same to every digit. Only separate decks (the DC rows, the detector's charge)
+  would take that; `.if` cannot (next note).
+  Rejected: one cycle an offset in the detector transient (170 ns in place of 290), which moved
+  q_m50ps_fc by 0.10 fC and q_0ps_fc by 0.03 fC (new_cp_tt).
 - **Divider bench: 27 speed-sweep runs.** Cause: each ladder (50 % rungs, then 4 % rungs) was walked
   from its bottom. Fix: each ladder is bisected between its last good and first bad rung: 15 runs,
-  the same rungs and figures, 474.9 CPU-s against 598.4 (new_div_tt against base_div_tt). Not fixed:
-  every step still loads the idle instances (the div2 sweep uses 13 of the deck's 342 devices); `.if`
-  cannot leave them out, since any `.if` under the kit's header stops ngspice at the kit's models with
-  undefined parameters (rrdl, cp1f). Separate decks for the speed sweeps would.
+  the same rungs and figures, 474.9 CPU-s against 598.4 (new_div_tt against base_div_tt); at ff,
+  14 runs against 31, 624.6 CPU-s against 838.9, the same figures (new_div_ff, base_div_ff). Not
+  fixed: every step still loads the idle instances (the div2 sweep uses 13 of the deck's 342
+  devices). The speed sweeps without the chain's instances took 68.2 CPU-s against 238.3, the same
+  figures (scratch decks), so separate decks for the chain and the sweeps would halve the bench.
+  `.if` cannot leave them out: any `.if` under the kit's header stops ngspice at the kit's models
+  with undefined parameters (rrdl, cp1f), a one-resistor deck at tt as well.
 - **Duty samples: 110.9 CPU-s a sample at tt (base_buf_tt, sample 1), not cut.** Nearly all of it is
   the transient's 8,717 steps of 25 ps to 200 ns and 10 periods more; the duty at 200 ns is still
   0.007 points from its value at 280 ns (the bench's notes), so a shorter settling moves it, and the
   step is the tool notes' 50 a cycle. What would cut it is a swing loop that settles in tens of ns
   (DR35) or a start nearer its running state that gives the same duty.
 - **Spur bench: 541.7 CPU-s at tt (base_spur_tt), not cut.** The band search ran five long runs
-  (bands 63, 29, 41, 37, 36, about 50 s of wall time each) after six short trials, since the trials' early
-  frequency over the settled one is 0.991 at band 63 and 1.089 at band 29, so the top band's ratio
-  sends the first guess seven bands low; a secant or a quadratic through the long runs still needs
-  both neighbours of 800 MHz. The ripple run (about 125 s of wall time, 10 ps steps for 130 ns) and the balance
-  run are benches/lib/detector.py's, shared with the loop bench.
+  (bands 63, 29, 41, 37, 36, about 50 s of wall time each) after six short trials, since the trials'
+  early frequency over the settled one is 0.991 at band 63 and 1.089 at band 29, so the top band's
+  ratio sends the first guess seven bands low; a secant or a quadratic through the long runs still
+  needs both neighbours of 800 MHz. The ripple run (about 125 s of wall time, 10 ps steps for
+  130 ns) and the balance run are benches/lib/detector.py's, shared with the loop bench.
