@@ -250,7 +250,6 @@ while $fx < 20e9
 end
 set lo = -1
 set hi = $nrung
-set gap = $nrung
 let g = $nrung + 1
 set gap = "$&g"
 while $gap > 1
@@ -380,7 +379,6 @@ while $fx < 20e9
 end
 set lo = -1
 set hi = $nrung
-set gap = $nrung
 let g = $nrung + 1
 set gap = "$&g"
 while $gap > 1
