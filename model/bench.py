@@ -10,11 +10,13 @@ from this bench's own runs:
      taps (pump off) and the time constant with which a preset pulls C1; the pump's Icp at codes
      8, 16, 32, 63 with WELL at the middle tap; the filter's R, C1 and C2 from the netlist's own
      devices at this corner;
-  2. the well's path (one deck, the top band, from a cold kick): the ring's start-up to 1 % and
-     0.2 %, the swing loop's settled state (VINT and its detectors' holds), WELL from the middle tap
-     to the low, the high and the middle tap again: f at the three taps (each plateau's settled
-     value) and the slow part of the well's gain (the swing loop: its fraction and time constant,
-     from the frequency's settling after each step, DR5);
+  2. the well's path (the top band, from a cold kick): the ring's start-up to 1 % and 0.2 %, the
+     swing loop's settled state (VINT and its detectors' holds), saved there (ngspice's snsave),
+     then three branches from it (snload): WELL held at the middle tap, and stepped to the low and
+     to the high tap. Each step's response, its branch's frequency less the held branch's, is
+     fitted over its whole settling, damped or ringing (noise_meas.fit_step): f at the three taps
+     and the slow part of the well's gain (the swing loop, DR5: the one pole with the same early
+     part and the same phase near DC, its fraction and time constant);
   3. the well (op and AC, the ring at its balanced point): the well's capacitance and leakage at
      the middle tap (DR4); the bias (a transient from the replica's EN): VBN's first arrival at its
      value in the running ring; both beside the well-path deck;
@@ -31,7 +33,8 @@ from this bench's own runs:
      Cwell, the Tref/2 delay and the well path's pole: crossover, phase margin, bandwidth.
   7. at N = 16 (800 MHz), its band and lock point and the trim's icp: the noise runs of
      model/noise_meas.py (impulse sensitivity from charge kicks, device noise at the cycle's bias
-     points, the pump in lock, VBN, VBP and VRING with the ring's sensitivities to each), then
+     points, the pump in lock, VBN, VBP and VRING with the ring's sensitivities to each, stepped
+     from one saved state against an unstepped branch), then
      the budget of model/noise_budget.py through that N's loop: jitter_ps, jitter_<source>_ps,
      snr_clock_db, and noise_budget.json in the run folder.
 
@@ -41,11 +44,13 @@ N has its figures: where no band reaches N fref, e.g. N = 16 at ss, a note says 
 have no figure) and lock_time_us (worst over N; printed only when every N locked and the bias
 arrived). Other lines are the measurements and the per-N figures; `note:` lines say what was not
 computed. Exits non-zero, with its reason, when a simulation or a measurement fails (a ring that
-stops, a swing loop that does not settle, steps that disagree, a noise run that fails). 115 to 196
-s of CPU a point over the nine before the noise runs (128 s at tt 27 C; the ff ring's faster top
-band sets smaller steps); the noise runs add about 130 s (125 s at tt 27 C, a signoff sim of
-9e1a47f: the ISF transient 72 s, the sensitivity steps 48 s), two simulations at a time
-($MODEL_BENCH_JOBS sets how many).
+stops, a swing loop that does not settle, steps that disagree, a noise run that fails). Two
+simulations at a time ($MODEL_BENCH_JOBS sets how many). Every step, here and in the noise runs,
+is held until its fit has settled: a swing loop that rings holds them longer (tt 27 C, the ring of
+f0d39e9 on a machine running about eight simulations on its eight cores: 1355 s of CPU, of which
+the well path's branches 330 s held 140 ns, the tuning decks 324 s, the sensitivities' settling
+and branches 411 s held 140 ns, the ISF transient 294 s; the sequential steps of f0d39e9 took
+864 s there; build/signoff/before_tt27 and new4_tt27, doc/failures.md, model bench).
 """
 from concurrent.futures import ThreadPoolExecutor
 import math
@@ -79,9 +84,11 @@ STEPS_PER_CYCLE = 50
 # Cycles are counted at the guessed frequency; a run is kept if the ring ran at 0.45 to 1.15 times
 # the guess (at least 43 steps a cycle, at least 3 periods read on each plateau), else run again
 # at the measured frequency.
-STEP_START_CYCLES = 36  # from the kick to the well step of the well-path deck, and at least
+STEP_START_CYCLES = 36  # from the kick to the settled state of the well-path deck, and at least
 STEP_START_S = 130e-9   # this long (from a cold kick the swing loop rings with a period of about
-                        # 60 ns and settles to 0.2 % in 130 ns at tt 27 C, band 63); doubled if short
+                        # 60 ns and settles to 0.2 % in 130 ns at tt 27 C, band 63); run on to
+START_RUNS = 3          # twice as long, up to START_RUNS times, while not within 1 % 12 cycles
+                        # before the end
 SETTLE_CYCLES = 5       # after each well step, before the period is read
 MEASURE_CYCLES = 7      # periods read on each plateau
 GUESS_WINDOW = (0.45, 1.15)
@@ -90,8 +97,8 @@ LOCK_REACH = 0.03       # how far outside the measured taps a lock point may lie
 # the top band's frequency guessed for the well-path deck's time step, by corner (a guess off by
 # more than -55 %/+15 % costs a second run; the ring bench's tables: about 0.7, 0.95 and 1.2 GHz)
 WELLPATH_GUESS = {"ss": 0.8e9, "tt": 1.0e9, "ff": 1.25e9}
-STEP_HOLD_CYCLES = 24   # cycles held after each well step there, and at least
-STEP_HOLD_S = 35e-9     # this long (3 to 6 time constants of the swing loop)
+STEP_HOLD_CYCLES = 24   # cycles held after each well step there, and at least this long (run on
+STEP_HOLD_S = 35e-9     # while a step's fit has not settled, noise_meas.run_steps)
 WARM_START_S = 60e-9    # a tuning deck's first plateau from the top band's settled swing loop, and
                         # at least the top band's 1 % settling from cold (tt 27 C: band 31 within
                         # 0.1 % in 50 ns, band 0 within 0.3 % in 60 ns; the rest is the drift that
@@ -479,11 +486,10 @@ DRIFT_MAX = 0.01        # the largest drift of a band's middle tap over its plat
 
 def plateau_freqs(c, name, plateaus, slow):
     """The settled frequency of each plateau, and the middle of its window. After a tap step the
-    swing loop moves the frequency on by f(t) = A - a (A - A_prev) exp(-t/tau) (the well-path
-    deck's slow part: fraction a, tau); a window that opens before that has died away reads
-    f_bar = A - a (A - A_prev) m, with m the mean of exp(-t/tau) over the window's cycles, so
-    A = (f_bar - a m A_prev) / (1 - a m). A plateau whose ring stopped fails the bench."""
-    a, tau = slow
+    swing loop moves the frequency on by f(t) = A - r(t) (A - A_prev), r the part of the well
+    path's own step still to come (slow(t), well_response); a window that opens before
+    r has died away reads f_bar = A - m (A - A_prev), with m the mean of r over the window's
+    cycles, so A = (f_bar - m A_prev) / (1 - m). A plateau whose ring stopped fails the bench."""
     d = edges.read_wrdata(os.path.join(c["dir"], name + ".txt"), ["clk"])
     r = edges.rising_edges(d["t"], d["clk"], c["vdd"] / 2)
     out, when = {}, {}
@@ -493,10 +499,9 @@ def plateau_freqs(c, name, plateaus, slow):
             out[key] = None
             continue
         f_bar = (len(e) - 1) / (e[-1] - e[0])
-        if t_step is not None and tau > 0 and out.get(prev):
-            mid = 0.5 * (e[1:] + e[:-1]) - t_step
-            m = float(np.mean(np.exp(-mid / tau)))
-            f_bar = (f_bar - a * m * out[prev]) / (1 - a * m)
+        if t_step is not None and slow is not None and out.get(prev):
+            m = float(np.mean(slow(0.5 * (e[1:] + e[:-1]) - t_step)))
+            f_bar = (f_bar - m * out[prev]) / (1 - m)
         out[key] = f_bar
         when[key] = 0.5 * (e[0] + e[-1])
     return out, when, r
@@ -595,37 +600,21 @@ def quad(v, f):
 
 # ---- 3. the well's path: start-up, well step, Cwell, pole ----
 
-def step_deck(c, b, band, f0, name, t_first):
-    """The vco at one band: kicked cold at 0 at the middle tap; WELL to the low tap at t1, to the
-    high tap at t2, back to the middle at t3 until t4."""
-    period = 1.0 / f0
-    tstep = period / STEPS_PER_CYCLE
-    hold = max(STEP_HOLD_CYCLES * period, STEP_HOLD_S)
-    t1 = max(STEP_START_CYCLES * period, t_first)
-    t2, t3, t4 = t1 + hold, t1 + 2 * hold, t1 + 3 * hold
-    pre = b["pre"]
-    pts = [(0, pre["mid"]), (t1, pre["mid"]), (t1 + 100e-12, pre["low"]), (t2, pre["low"]),
-           (t2 + 100e-12, pre["high"]), (t3, pre["high"]), (t3 + 100e-12, pre["mid"]),
-           (t4, pre["mid"])]
-    pwl = " ".join(f"{tt:.6e} {vv:.6f}" for tt, vv in pts)
+def wellpath_netlist(c, b, band, t_step, t_stop):
+    """The vco at one band, kicked cold at 0 at the middle tap; WELL's source has the corners of
+    a step at t_step but no step (each branch from the settled state alters it)."""
+    pwl = noise_meas.step_pwl(b["pre"]["mid"], 0.0, t_step, t_stop)
     bsrc = "\n".join(f"vb{i} b{i} 0 {c['vdd'] * v:.4f}" for i, v in enumerate(bits(band, NBITS)))
     nodes = " ".join(f"v(xvco.xrb.{k})" for k in swing_nodes(c["netlist"]))
-    text = f"""* model bench, {name}: band {band}, start-up, WELL to the low, high and middle taps, corner {c['corner']}
+    return f"""* model bench, wellpath: band {band} from a cold start, WELL stepped from its settled state, corner {c['corner']}
 .include {c['header']}
 .include {c['netlist']}
 {levels()}
 {vco_fixture(b, bsrc, pwl)}
 {kick(c['netlist'])}
 .save v(clk) v(xvco.vbn) v(xvco.vbp) {nodes}
-.control
-set num_threads=1
-option method=trap
-tran {tstep:.4e} {t4:.6e} 0 {tstep:.4e}
-wrdata {name}.txt v(clk) v(xvco.vbn) v(xvco.vbp) {nodes}
-.endc
-.end
+.options method=trap
 """
-    return text, (t1, t2, t3, t4)
 
 
 def fit_settling(t, f, f_before, min_tau):
@@ -642,86 +631,130 @@ def fit_settling(t, f, f_before, min_tau):
     return a, bb, tau
 
 
-def measure_well_path(c, b, band, f0):
+def measure_well_path(c, b, band, f0, pool):
     """The top band from a cold start: its settling (1 % and 0.2 %), the swing loop's settled state
-    (the warm start of the tuning decks), f at the three taps (each plateau's settled value from a
-    fit of its settling), the well path's slow part (the swing loop: fraction and time constant,
-    weighted over the three steps) and a band change (its step and time constant)."""
+    (the warm start of the tuning decks), then from that state (saved) three branches: WELL held at
+    the middle tap and stepped to the low and to the high tap. Each step's response is the
+    stepped branch's frequency less the held one's, fitted over its whole settling
+    (noise_meas.fit_step): its settled value gives the tap's frequency, its early part and its
+    first moment the slow part of the well's gain (the swing loop: fraction and time constant of
+    one pole with the same phase near DC, weighted over the two steps)."""
+    d = c["dir"]
     name = "wellpath"
     nodes = swing_nodes(c["netlist"])
-    t_first = STEP_START_S
+    save = " ".join(["v(clk)", "v(xvco.vbn)", "v(xvco.vbp)"] + [f"v(xvco.xrb.{k})" for k in nodes])
+    cir = os.path.join(d, name + ".cir")
     for attempt in range(3):
-        text, (t1, t2, t3, t4) = step_deck(c, b, band, f0, name, t_first)
-        run_ngspice(c["dir"], name, text)
-        d = edges.read_wrdata(os.path.join(c["dir"], name + ".txt"), ["clk", "vbn", "vbp"] + nodes)
-        r = edges.rising_edges(d["t"], d["clk"], c["vdd"] / 2)
-        if len(r) < 20:
-            raise BenchError("well path: the ring did not start")
-        fk = 1.0 / np.diff(r)
-        tk = r[1:]
-        f_end = float(np.mean(fk[(tk > t1 - 8 / f0) & (tk < t1)]))
-        # the start-up may overshoot: 1.3 times the guess still gives 38 steps a cycle there
+        period = 1.0 / f0
+        tstep = period / STEPS_PER_CYCLE
+        hold = max(STEP_HOLD_CYCLES * period, STEP_HOLD_S)
+        t1 = max(STEP_START_CYCLES * period, STEP_START_S)
+        t_stop = 2 ** START_RUNS * t1 + 4 * tstep + noise_meas.HOLD_MAX * hold
+        netlist = wellpath_netlist(c, b, band, t1 + 4 * tstep, t_stop)
+        pool.submit(noise_meas.settle_run, d, name, netlist, tstep, t1, t_stop, save).result()
+        runs, t_snap = [name], t1
+        while True:
+            rec = [edges.read_wrdata(os.path.join(d, x + ".txt"), ["clk", "vbn", "vbp"] + nodes)
+                   for x in runs]
+            dd = {k: np.concatenate([x[k][x["t"] > (rec[j - 1]["t"][-1] if j else -1.0)]
+                                     for j, x in enumerate(rec)]) for k in rec[0]}
+            r = edges.rising_edges(dd["t"], dd["clk"], c["vdd"] / 2)
+            if len(r) < 20:
+                raise BenchError("well path: the ring did not start")
+            fk = 1.0 / np.diff(r)
+            tk = r[1:]
+            f_end = float(np.mean(fk[(tk > t_snap - 8 / f0) & (tk < t_snap)]))
+            # the start-up may overshoot: 1.3 times the guess still gives 38 steps a cycle there
+            if not (np.max(fk) <= 1.3 * f0 and 0.45 * f0 <= f_end <= 1.15 * f0):
+                break
+            check_running(r, 0.5 * t1, t_snap, "well path")
+            pre = tk < t_snap
+            f_set = float(np.mean(fk[pre][-8:]))
+            off = np.nonzero(np.abs(fk[pre] - f_set) >= 0.01 * f_set)[0]
+            t_start = float(tk[pre][off[-1]]) if len(off) else float(tk[pre][0])
+            if t_start <= t_snap - 12 * period or len(runs) == START_RUNS:
+                break
+            # the swing loop still rings: the start runs on from its saved state
+            more = f"{name}_{len(runs)}"
+            pool.submit(noise_meas.branch_run, d, more, cir, [(more, runs[-1] + ".snap", [])],
+                        2 * t_snap, save).result()
+            runs.append(more)
+            t_snap = 2 * t_snap
         if not (np.max(fk) <= 1.3 * f0 and 0.45 * f0 <= f_end <= 1.15 * f0):
             f0 = 1.1 * f_end
             continue
-        check_running(r, 0.5 * t1, t4, "well path")
-        period = 1.0 / f0
-        pre = tk < t1
-        f_set = float(np.mean(fk[pre][-8:]))
-        off = np.nonzero(np.abs(fk[pre] - f_set) >= 0.01 * f_set)[0]
-        t_start = float(tk[pre][off[-1]]) if len(off) else float(tk[pre][0])
-        if t_start <= t1 - 12 * period:
-            break
-        # the swing loop still rings: a longer start
-        t_first = 2 * t_first
+        if t_start > t_snap - 12 * period:
+            raise BenchError("well path: the top band did not settle to 1 % in "
+                             f"{t_snap * 1e9:.0f} ns from its cold start")
+        break
     else:
-        raise BenchError("well path: the top band did not settle to 1 % before the first well "
-                         f"step in three tries (last start {t_first * 1e9:.0f} ns)")
-    out = {"f_set": f_set, "t_start": t_start}
+        raise BenchError("well path: the top band's frequency stayed outside its time step's "
+                         "range in three tries")
+    out = {"f_set": f_set, "t_start": t_start, "t_snap": t_snap}
     off = np.nonzero(np.abs(fk[pre] - f_set) >= 0.002 * f_set)[0]
     out["t_start_fine"] = float(tk[pre][off[-1]]) if len(off) else float(tk[pre][0])
-    late = (d["t"] > tk[pre][-8]) & (d["t"] < t1)
-    out["vbn"] = float(np.mean(d["vbn"][late]))
-    out["vbp"] = float(np.mean(d["vbp"][late]))
-    out["state"] = {k: float(np.mean(d[k][late])) for k in nodes}
-    # the tap steps: each plateau's frequency is its mean over its last 70 % (the swing loop may
-    # still ring there: at -40 C by +-1 % with a period of about 55 ns); the slow part of the gain
-    # from a fit of f(t) = A + B exp(-t/tau) after each step, kept where it is a fit of a settling
-    # (tau between 2 periods and half the hold, A within 30 % of the step from the plateau's mean)
+    late = (dd["t"] > tk[pre][-8]) & (dd["t"] < t_snap)
+    out["vbn"] = float(np.mean(dd["vbn"][late]))
+    out["vbp"] = float(np.mean(dd["vbp"][late]))
+    out["state"] = {k: float(np.mean(dd[k][late])) for k in nodes}
+
+    # the steps from the settled state, against the held branch
     pre_v = b["pre"]
-    f_prev, v_prev = f_set, pre_v["mid"]
-    kv, fits, taps = [], [], {}
-    for ts, te, key in ((t1, t2, "low"), (t2, t3, "high"), (t3, t4, "mid")):
-        late = r[r > ts + 0.3 * (te - ts)]
-        late = late[late <= te]
-        if len(late) < 6:
-            raise BenchError(f"well path: too few cycles on the {key} tap's plateau")
-        fm = (len(late) - 1) / (late[-1] - late[0])
-        dv = pre_v[key] - v_prev
-        kv.append((fm - f_prev) / dv)
-        after = (tk > ts + period) & (tk < te)
-        a, bb, tau = fit_settling(tk[after] - ts, fk[after], f_prev, 2 * period)
-        if 2 * period < tau < 0.5 * (te - ts) and abs(a - fm) < 0.3 * abs(fm - f_prev) and \
-                abs(bb) <= abs(a - f_prev):
-            fits.append((-bb / (a - f_prev), tau, abs(a - f_prev)))
-        taps[key] = fm
-        f_prev, v_prev = fm, pre_v[key]
+    t_step = t_snap + 4 * tstep
+    branches = [(f"{name}_{key}", [noise_meas.alter_pwl("vwell", pre_v["mid"],
+                                                        pre_v[key] - pre_v["mid"], t_step,
+                                                        t_stop)])
+                for key in ("mid", "low", "high")]
+    fits, out["hold"], held = noise_meas.run_steps(
+        c, pool, cir, os.path.join(d, runs[-1] + ".snap"), branches, t_step, hold,
+        t_step + noise_meas.HOLD_MAX * hold, period, "well path")
+    tm, fm, _ = noise_meas.cycle_freqs(*noise_meas.read_branch(c, held[f"{name}_mid"]),
+                                       c["vdd"] / 2)
+    taps = {"mid": float(np.mean(fm[tm > t_step]))}
+    kv, poles = [], []
+    out["steps"] = {}
+    for key in ("low", "high"):
+        f = fits[f"{name}_{key}"]
+        dv = pre_v[key] - pre_v["mid"]
+        taps[key] = taps["mid"] + f.settled
+        kv.append(f.settled / dv)
+        out["steps"][key] = f
+        if f.is_settled and f.tau_eq > 0:
+            poles.append((f.fraction, f.tau_eq, abs(f.settled)))
     if not (all(k < 0 for k in kv) or all(k > 0 for k in kv)):
-        raise BenchError("well path: the three well steps give gains of both signs "
-                         f"({', '.join(f'{k / 1e6:.0f}' for k in kv)} MHz/V): the swing loop's "
-                         "ringing hides the well's gain")
-    taps["mid"] = 0.5 * (taps["mid"] + f_set)
+        raise BenchError("well path: the two well steps give gains of both signs "
+                         f"({', '.join(f'{k / 1e6:.0f}' for k in kv)} MHz/V)")
     out["taps"] = taps
     out["f_mid"] = taps["mid"]
     out["kvco_step"] = (taps["high"] - taps["low"]) / (pre_v["high"] - pre_v["low"])
-    out["pole_fits"] = len(fits)
-    if fits:
-        wts = [x[2] for x in fits]
-        out["pole_fraction"] = float(np.average([x[0] for x in fits], weights=wts))
-        out["pole_tau"] = float(np.average([x[1] for x in fits], weights=wts))
+    out["pole_fits"] = len(poles)
+    if poles:
+        wts = [x[2] for x in poles]
+        out["pole_fraction"] = float(np.average([x[0] for x in poles], weights=wts))
+        out["pole_tau"] = float(np.average([x[1] for x in poles], weights=wts))
     else:
         out["pole_fraction"], out["pole_tau"] = 0.0, 0.0
     return out
+
+
+TAP_LEFT = 0.02         # the part of a tap step's slow response still to come when a plateau opens
+
+
+def well_response(w):
+    """The part of a well step still to come, r(t) (its slow fraction at the step, 0 once settled;
+    the mean of the two steps' fits), and the wait after a tap step: until |r| stays under TAP_LEFT,
+    at most T_TAP_MAX (the plateau's reading corrects the rest, plateau_freqs). None and T_TAP_MAX
+    where the steps have no slow part to speak of."""
+    fits = [f for f in w["steps"].values() if f.settled and abs(f.fraction) >= 0.02]
+    if not fits:
+        return None, T_TAP_MAX
+
+    def slow(t):
+        t = np.asarray(t, dtype=float)
+        return np.mean([(f.settled - f(t)) / f.settled for f in fits], axis=0)
+    grid = np.linspace(0.0, T_TAP_MAX, 801)
+    over = np.nonzero(np.abs(slow(grid)) >= TAP_LEFT)[0]
+    return slow, float(grid[over[-1] + 1]) if len(over) and over[-1] + 1 < len(grid) else T_TAP_MAX
 
 
 # ---- 5. the real-number model with the project's RTL, from cold start ----
@@ -935,7 +968,8 @@ def noise_rows(c, b, w, at, poles):
          "f0": NOISE_N * F_REF, "kvco": at["slope"], "state": w["state"], "icp_code": at["code"],
          "icp_a": at["icp"], "r": b["r"], "c1": b["c1"], "c2": b["c2"], "n": NOISE_N,
          "cwell": w["cwell"], "poles": tuple(poles), "temp_k": float(c["temp"]) + 273.15,
-         "swing_tau": w["pole_tau"] if w["pole_fits"] else None}
+         "settle_s": w["t_start_fine"],
+         "hold_s": max([w["hold"]] + [1.6 * f.period for f in w["steps"].values()])}
     use0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         m, figs, notes = noise_meas.measure(c, p, pool)
@@ -992,24 +1026,35 @@ def main():
     # start-up and the swing loop's settling; beside it the bias from EN and the well's op/AC
     top = 2 ** NBITS - 1
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        job_w = pool.submit(measure_well_path, c, b, top,
-                            WELLPATH_GUESS.get(c["corner"], WELLPATH_GUESS["tt"]))
         job_b = pool.submit(run_bias, c, b)
         job_c = pool.submit(measure_well, c, b)
-        w, wl = job_w.result(), job_c.result()
+        w = measure_well_path(c, b, top, WELLPATH_GUESS.get(c["corner"], WELLPATH_GUESS["tt"]),
+                              pool)
+        wl = job_c.result()
         job_b.result()
     print(f"wellpath_band = {top}")
     print(f"wellpath_f_mhz = {w['f_mid'] / 1e6:.3f}")
     print(f"ring_settle_ns = {w['t_start'] * 1e9:.2f}")
     print(f"ring_settle_fine_ns = {w['t_start_fine'] * 1e9:.2f}")
     print(f"kvco_step_mhz_per_v = {w['kvco_step'] / 1e6:.1f}")
+    print(f"well_step_hold_ns = {w['hold'] * 1e9:.1f}")
+    for key, f in w["steps"].items():
+        print(f"well_step_{key}_form = {noise_meas.STEP_FORMS.index(f.form)}")
+        print(f"well_step_{key}_settled = {int(f.is_settled)}")
+        print(f"well_step_{key}_early_mhz = {f.early / 1e6:.3f}")
+        print(f"well_step_{key}_settled_mhz = {f.settled / 1e6:.3f}")
+        print(f"well_step_{key}_fraction = {f.fraction:.4f}")
+        print(f"well_step_{key}_tau_ns = {f.tau_eq * 1e9:.3f}")
+        if f.period:
+            print(f"well_step_{key}_ring_period_ns = {f.period * 1e9:.2f}")
+            print(f"well_step_{key}_ring_decay_ns = {f.q[-2] * 1e9:.2f}")
     print(f"well_pole_fits = {w['pole_fits']}")
     if w["pole_fits"]:
         print(f"well_pole_fraction = {w['pole_fraction']:.3f}")
         print(f"well_pole_mhz = {1 / (2 * math.pi * w['pole_tau']) / 1e6:.2f}")
     else:
-        print("note: no well step settled as a single time constant (the swing loop rings): the "
-              "loop model has no pole in the well's path at this corner")
+        print("note: neither well step settled within its holds with a lag (the swing loop's "
+              "response): the loop model has no pole in the well's path at this corner")
     for k, v in w["state"].items():
         print(f"swing_state_{k}_v = {v:.4f}")
     poles = []
@@ -1019,8 +1064,7 @@ def main():
     # time constants of the swing loop, at most T_TAP_MAX, and the rest of its settling taken out
     # by its fraction and time constant (plateau_freqs); after a band switch BAND_SWITCH_S
     t_start = max(WARM_START_S, w["t_start"])
-    slow = (w["pole_fraction"], w["pole_tau"]) if abs(w["pole_fraction"]) >= 0.05 else (0.0, 0.0)
-    t_tap = min(3 * slow[1], max(1.5 * slow[1], T_TAP_MAX)) if slow[1] > 0 else T_TAP_MAX
+    slow, t_tap = well_response(w)
     t_band = BAND_SWITCH_S
 
     bias_settle, bias_end = measure_bias(c, w)

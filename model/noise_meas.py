@@ -50,21 +50,22 @@ and the kit's device noise (architecture, section 7; design review DR3 and DR13)
   4. VBN and VBP (.noise, the replica bias and its mirrors, the ring at its balanced point as
      their load, the swing loop's integrator VINT held at its running value) and VRING (.noise,
      the regulator with VREF ideal, loaded as the blocks deck loads it). Their entry into the
-     ring from steps on the running ring (one transient, 50 steps a cycle, series sources between
-     the replica's outputs and the ring's inputs): VBN, VBP, the detectors' inputs (+e on OUTP's,
-     -e on OUTN's: a swing read 2e high) and VRING with WELL (the filter's capacitors return to
-     VRING, so WELL follows the rail above the loop's bandwidth), each STEP_V after the last.
-     The frequency after each step: k_early = (f(EARLY_CYCLES after) - f_before) / dv (before the
-     swing loop acts), k_settled = (f(the hold's last 40 %) - f_before) / dv, and
-         K(f) = (k_settled + k_early j f / f_s) / (1 + j f / f_s),   f_s = 1 / (2 pi tau)
-     with tau the swing loop's time constant from the well path's steps (the model bench's
-     well_pole, p["swing_tau"]), else the time to 63 % of each step's own change.
-     The budget takes one k a source: s_v carries the shape, s_v = S_v |K(f) / k|^2 with k the
-     larger of |k_early|, |k_settled|. The swing loop's own detectors and comparators (noise into
-     VINT) are not measured: the "swing" sensitivity (df per volt of the swing the detectors
-     read) is printed without a source. The sensitivity deck runs first (50 steps a cycle, its
-     swing loop settled for SENS_SETTLE_S from the top band's state); the ISF transient and the
-     .noise decks then run from its settled ring.
+     ring from steps of STEP_V on the running ring, each from one settled state: the ring runs
+     from the top band's swing-loop state for SENS_SETTLE_S, or the top band's own 0.2 %
+     settling from cold where longer (the well path's, p["settle_s"]), its state is saved there
+     (ngspice's snsave), and four branches run on from it (snload): one unstepped, one with VBN
+     stepped, one with VBP (series sources between the replica's outputs and the ring's inputs)
+     and one with VRING and WELL together (the filter's capacitors return to VRING, so WELL
+     follows the rail above the loop's bandwidth). Each step's response is its branch's
+     frequency less the unstepped branch's, so whatever the swing loop still rings in the saved
+     state drops out, and it is fitted over its whole settling (fit_step: one pole, two poles, a
+     decaying sine or a pole and a decaying sine; every branch runs on while a fit has not
+     settled, up to HOLD_MAX holds). The entry K(f) is the record's own transform with the fit's
+     tail: k_settled = K(0), k_early = K(inf), the response 1.5 cycles after the step. The budget
+     takes one k a source: s_v carries the shape, s_v = S_v |K(f) / k|^2 with k the larger of
+     |k_early|, |k_settled|. The swing loop's own detectors and comparators (noise into VINT) are
+     not measured. The ISF transient and the .noise decks run from the saved state's ring (its
+     swing-loop state, bias points and VINT).
 """
 import math
 import os
@@ -106,13 +107,11 @@ F_REF = 50e6
 STEPS_SENS = 50                        # steps a cycle: frequency
 STEP_V = 0.02                          # each step, V
 SENS_SETTLE_S = 160e-9                 # from the warm kick (the top band's settled swing loop) to
-                                       # the first step: the swing loop rings about +-0.2 % with a
-                                       # period of about 50 ns after a band change (spur bench) and
-                                       # is settled by 150 to 200 ns
+                                       # the saved state, at least: after a band change the swing
+                                       # loop rings about +-0.2 % with a period of about 50 ns (spur
+                                       # bench) and is settled by 150 to 200 ns
 SENS_HOLD_S = 40e-9                    # each step held this long, and at least
 SENS_HOLD_CYCLES = 32
-EARLY_CYCLES = (1.5, 4.0)              # k_early: the cycles this long after a step, before the swing
-                                       # loop has moved (its time constant 6 to 15 ns, well path)
 
 ROOT = os.getcwd()
 
@@ -247,52 +246,325 @@ wrdata noise_isf.txt {vec}
 
 SAVE_SENS = ["outp", "outn", "xring.a1", "xring.a1n", "vbn", "vbp", "xrb.vint", "xrb.smax",
              "xrb.smin"]
+SENS_SOURCES = ("vbn", "vbp", "vring")
+STEP_EDGE = 100e-12                    # every step's rise
 
 
-def sens_plan(p):
+def step_pwl(v0, dv, t_step, t_stop):
+    """A source's PWL for a step of dv at t_step (dv = 0: the same corners, no step)."""
+    pts = [(0.0, v0), (t_step, v0), (t_step + STEP_EDGE, v0 + dv), (t_stop, v0 + dv)]
+    return " ".join(f"{t:.6e} {v:.6e}" for t, v in pts)
+
+
+def alter_pwl(source, v0, dv, t_step, t_stop):
+    return f"alter @{source}[pwl] = [ {step_pwl(v0, dv, t_step, t_stop)} ]"
+
+
+def sens_plan(c, p):
+    """The settled state's time (the snapshot), the steps' time, the first hold and the
+    transient's end. The settling: SENS_SETTLE_S, or the top band's own to 0.2 % from cold where
+    that is longer (the well path's, p["settle_s"])."""
     t0 = 1.0 / p["f0"]
-    t_set = SENS_SETTLE_S
+    tstep = t0 / STEPS_SENS
+    t_snap = max(p.get("settle_s") or 0.0, SENS_SETTLE_S, SETTLE_CYCLES * t0)
     hold = max(SENS_HOLD_S, SENS_HOLD_CYCLES * t0)
-    names = ("vbn", "vbp", "swing", "vring")
-    steps = [(nm, t_set + k * hold, t_set + (k + 1) * hold) for k, nm in enumerate(names)]
-    return t_set, steps, steps[-1][2]
+    t_step = t_snap + 4 * tstep
+    # the first hold as long as the well path's steps needed (p["hold_s"]), so that a swing loop
+    # that rings is read in one run of each branch
+    return {"tstep": tstep, "t_snap": t_snap, "t_step": t_step,
+            "hold": min(max(hold, p.get("hold_s") or 0.0), HOLD_MAX * hold),
+            "t_stop": t_step + HOLD_MAX * hold}
 
 
-def sens_deck(c, p):
-    t_set, steps, t_end = sens_plan(p)
-    e = 100e-12
+def sens_branches(p, plan):
+    """Each branch's alter lines: the reference (every source's corners, no step) and one a source,
+    VRING stepped with WELL (the filter's capacitors return to VRING, so WELL follows the rail above
+    the loop's bandwidth)."""
+    ts, te = plan["t_step"], plan["t_stop"]
 
-    def ramp(t1, v0, dv):
-        return pwl([(0.0, v0), (t1, v0), (t1 + e, v0 + dv), (t_end, v0 + dv)])
-    st = {nm: t for nm, t, _ in steps}
-    vec = " ".join(f"v({n})" for n in SAVE_SENS)
-    tstep = 1.0 / (p["f0"] * STEPS_SENS)
-    title = "the ring's sensitivities: steps of VBN, VBP, the detectors' inputs, VRING with WELL"
-    text = f"""{head(c, title)}
-{fixture(c, p, vring=ramp(st['vring'], p['vring'], STEP_V),
-         well=ramp(st['vring'], p['v_lock'], STEP_V),
-         dvbn=ramp(st['vbn'], 0.0, STEP_V), dvbp=ramp(st['vbp'], 0.0, STEP_V),
-         ddet=ramp(st['swing'], 0.0, STEP_V / 2))}
+    def lines(step):
+        dv = {k: (STEP_V if k == step else 0.0) for k in SENS_SOURCES}
+        return [alter_pwl("vsbn", 0.0, dv["vbn"], ts, te),
+                alter_pwl("vsbp", 0.0, dv["vbp"], ts, te),
+                alter_pwl("vvr", p["vring"], dv["vring"], ts, te),
+                alter_pwl("vwell", p["v_lock"], dv["vring"], ts, te)]
+    return [("noise_sens_ref", lines(None))] + [(f"noise_sens_{k}", lines(k)) for k in SENS_SOURCES]
+
+
+def sens_netlist(c, p, plan):
+    ts, te = plan["t_step"], plan["t_stop"]
+    title = "the ring's sensitivities: VBN, VBP and VRING with WELL stepped from one settled state"
+    return f"""{head(c, title)}
+{fixture(c, p, vring=f"pwl({step_pwl(p['vring'], 0.0, ts, te)})",
+         well=f"pwl({step_pwl(p['v_lock'], 0.0, ts, te)})",
+         dvbn=f"pwl({step_pwl(0.0, 0.0, ts, te)})", dvbp=f"pwl({step_pwl(0.0, 0.0, ts, te)})")}
 {kick_ic(p)}
-.save v(clk) {vec}
-.control
+.save v(clk) {" ".join(f"v({n})" for n in SAVE_SENS)}
+.options method=trap
+"""
+
+
+# ---- one settled state, branches from it (ngspice's snsave and snload) ----
+
+HOLD_MAX = 4                           # a step not settled in its hold runs on, to this many holds
+# ngspice's snload leaves every device at the nominal temperature (27 C) until a model is altered
+# (at -40 C a branch ran the ring 17 % slow): a diode of its own, carrying no current, whose model
+# each branch alters to its own value
+SNAP_TEMP = """dsnap nsnap 0 dsnap
+rsnap nsnap 0 1
+.model dsnap d is=1e-14
+"""
+FIT_FROM = 1.5                         # cycles after a step before its fit begins (the ring's own
+                                       # response to the step is within the first)
+
+
+def settle_run(rundir, name, netlist, tstep, t_snap, t_stop, save):
+    """The netlist from its start to t_snap: name.txt (the vectors save) and the state there,
+    name.snap. name.cir keeps the netlist that the branches load again. The transient's end is
+    t_stop, so that every branch from the state runs on the same time step and breakpoints."""
+    netlist += SNAP_TEMP
+    with open(os.path.join(rundir, name + ".cir"), "w") as f:
+        f.write(netlist + ".end\n")
+    deck = f"""{netlist}.control
 set num_threads=1
-option method=trap
-tran {tstep:.4e} {t_end:.6e} 0 {tstep:.4e}
-wrdata noise_sens.txt v(clk) {vec}
+stop when time > {t_snap:.6e}
+tran {tstep:.4e} {t_stop:.6e} 0 {tstep:.4e}
+snsave {name}.snap
+wrdata {name}.txt {save}
 .endc
 .end
 """
-    return text, steps
+    return ngrun.run_deck(rundir, name, deck)
 
 
-def settle_tau(t, f, f_e, f_s, t0, hold):
-    """The time in which f(t) first covers 63 % of the way from f_e to f_s (the swing loop's
-    response, underdamped: a time constant's stand-in), within 2 cycles and the hold."""
-    if abs(f_s - f_e) < 1e-6 * abs(f_s):
-        return 2 * t0
-    k = np.nonzero((f - f_e) / (f_s - f_e) >= 1 - math.exp(-1))[0]
-    return float(min(max(t[k[0]] if len(k) else hold, 2 * t0), hold))
+def branch_run(rundir, name, cir, branches, t_until, save):
+    """Branches [(branch, snapshot, alter lines)] in one ngspice run: each loads its snapshot (the
+    circuit of cir), alters its sources and runs on to t_until; branch.txt holds the vectors save
+    from the snapshot on, branch.snap the state at t_until."""
+    lines = [f"* {name}: branches from a saved state", "rdummy ndummy 0 1", ".control",
+             "set num_threads=1"]
+    for branch, snap, alters in branches:
+        lines += ["remcirc", f"snload {cir} {snap}", "altermod dsnap is=1e-14"]
+        lines += list(alters) + [
+            "delete all", f"stop when time > {t_until:.6e}", "resume",
+            f"wrdata {branch}.txt {save}", f"snsave {branch}.snap"]
+    # quit: batch mode would otherwise look for analyses in the last circuit loaded
+    lines += ["quit", ".endc", ".end", ""]
+    return ngrun.run_deck(rundir, name, "\n".join(lines))
+
+
+def cycle_freqs(t, clk, threshold):
+    """Each cycle's frequency at the middle of the cycle, from CLK's rising edges."""
+    r = edges.rising_edges(t, clk, threshold)
+    return 0.5 * (r[1:] + r[:-1]), 1.0 / np.diff(r), r
+
+
+def step_difference(ref, run, t_step, t0):
+    """f(run) - f(ref) at run's cycles that start after t_step (ref between its own cycles):
+    (t - t_step, df). ref, run: (cycle middles, frequencies, edges)."""
+    tm, fm, r = run
+    keep = (r[:-1] >= t_step) & (tm <= ref[0][-1]) & (tm >= ref[0][0])
+    return tm[keep] - t_step, fm[keep] - np.interp(tm[keep], ref[0], ref[1])
+
+
+# ---- a step's settling, fitted over the whole record ----
+
+STEP_FORMS = ("one pole", "two poles", "ringing", "pole and ringing")
+SETTLED_MAX = 0.01      # the fit's remaining transient at the record's end, of the response's peak
+FIT_MAX = 0.02          # the fit's rms error over the record, of the response's peak
+
+
+def _basis(form, q, t):
+    one = np.ones_like(t)
+    if form == "one pole":
+        return np.vstack([one, np.exp(-t / q[0])]).T
+    if form == "two poles":
+        return np.vstack([one, np.exp(-t / q[0]), np.exp(-t / q[1])]).T
+    if form == "ringing":
+        env = np.exp(-t / q[0])
+        w = 2 * math.pi / q[1]
+        return np.vstack([one, env * np.cos(w * t), env * np.sin(w * t)]).T
+    env = np.exp(-t / q[1])
+    w = 2 * math.pi / q[2]
+    return np.vstack([one, np.exp(-t / q[0]), env * np.cos(w * t), env * np.sin(w * t)]).T
+
+
+def _solve(form, q, t, y):
+    m = _basis(form, q, t)
+    coef, *_ = np.linalg.lstsq(m, y, rcond=None)
+    return coef, float(np.sum((m @ coef - y) ** 2))
+
+
+def _simplex(fun, x0, scale, iters=400):
+    """Nelder and Mead's downhill simplex from x0."""
+    pts = [np.asarray(x0, dtype=float)]
+    for k in range(len(x0)):
+        x = pts[0].copy()
+        x[k] += scale
+        pts.append(x)
+    vals = [fun(x) for x in pts]
+    for _ in range(iters):
+        order = np.argsort(vals)
+        pts, vals = [pts[k] for k in order], [vals[k] for k in order]
+        if abs(vals[-1] - vals[0]) <= 1e-12 * (abs(vals[0]) + 1e-300):
+            break
+        mid = np.mean(pts[:-1], axis=0)
+        xr = mid + (mid - pts[-1])
+        fr = fun(xr)
+        if fr < vals[0]:
+            xe = mid + 2 * (mid - pts[-1])
+            fe = fun(xe)
+            pts[-1], vals[-1] = (xe, fe) if fe < fr else (xr, fr)
+        elif fr < vals[-2]:
+            pts[-1], vals[-1] = xr, fr
+        else:
+            xc = mid + 0.5 * (pts[-1] - mid)
+            fc = fun(xc)
+            if fc < vals[-1]:
+                pts[-1], vals[-1] = xc, fc
+            else:
+                pts = [pts[0]] + [pts[0] + 0.5 * (x - pts[0]) for x in pts[1:]]
+                vals = [vals[0]] + [fun(x) for x in pts[1:]]
+    k = int(np.argmin(vals))
+    return pts[k], vals[k]
+
+
+class StepFit:
+    """A step's response d(t) after a step at t = 0, from its record (t, y) and a least-squares
+    fit of A + the transient of one pole, two poles, a decaying sine, or a pole and a decaying sine
+    (the form). settled: A; the record's tail beyond its end is the fit's. K(s) = A + s times the
+    Laplace transform of d - A, from the record itself (and, before its first sample, the fit where
+    it fits to SETTLED_MAX, else the first sample held): K(0) = settled, K(inf) = early. fraction
+    and tau_eq: the one pole with the same early part and the same phase near DC (fraction
+    1 - early / settled, tau the first moment of the slow part, so that K(s) / K(0) = 1 - a s tau
+    + ...). is_settled: the fit holds the record and has either died away by its end or held one
+    and a half of its sine's periods."""
+
+    def __init__(self, form, q, coef, t, y):
+        self.form, self.q, self.coef = form, tuple(float(x) for x in q), coef
+        self.settled = float(coef[0])
+        self.t, self.y = np.asarray(t, dtype=float), np.asarray(y, dtype=float)
+        self.t_end = float(t[-1])
+        scale = max(float(np.max(np.abs(self.y))), abs(self.settled), 1e-300)
+        self.resid = float(np.sqrt(np.mean((self(t) - y) ** 2))) / scale
+        # a sine's envelope, not its value at that instant
+        if form == "ringing":
+            left = math.hypot(coef[1], coef[2]) * math.exp(-self.t_end / q[0])
+        elif form == "pole and ringing":
+            left = abs(coef[1]) * math.exp(-self.t_end / q[0]) \
+                + math.hypot(coef[2], coef[3]) * math.exp(-self.t_end / q[1])
+        else:
+            left = abs(self(np.array([self.t_end]))[0] - self.settled)
+        self.remaining = float(left) / scale
+        self.period = q[-1] if form in ("ringing", "pole and ringing") else 0.0
+        # terms that cancel each other (any far above the response) fit no settling
+        slowest = max(q[0], q[1] if form in ("two poles", "pole and ringing") else 0.0)
+        self.sane = float(np.max(np.abs(coef[1:]))) <= 10 * scale
+        self.is_settled = self.sane and self.resid <= FIT_MAX and (
+            (self.remaining <= SETTLED_MAX and slowest <= self.t_end / 3)
+            or 0 < self.period <= self.t_end / 1.5)
+        self.agree = 0.0
+        # the record's own time axis for K(s): before its first sample (the fit, where it meets
+        # that sample, else the sample held), then its samples, then the fit's tail over ten of
+        # its slowest time constants
+        t0 = float(self.t[0])
+        head_t = np.linspace(0.0, t0, 16)
+        meets = abs(float(self(np.array([t0]))[0]) - self.y[0]) <= SETTLED_MAX * scale
+        head = self(head_t) if meets else np.full(16, self.y[0])
+        tail_t = np.linspace(self.t_end, self.t_end + 10 * slowest, 400)[1:]
+        self._tt = np.concatenate((head_t[:-1], self.t, tail_t))
+        self._dd = np.concatenate((head[:-1], self.y, self(tail_t))) - self.settled
+        self.early = float(self.settled + self._dd[0])
+        self.slope0 = float(np.trapezoid(self._dd, self._tt))
+        slow = self.settled - self.early
+        self.fraction = slow / self.settled if self.settled else 0.0
+        self.tau_eq = -self.slope0 / slow if slow else 0.0
+
+    def __call__(self, t):
+        return _basis(self.form, self.q, np.asarray(t, dtype=float)) @ self.coef
+
+    def k(self, s):
+        """K(s) = A + s L{d - A}(s), the transform of the record taken exactly for d linear
+        between its points (s L tends to d(0+) - A at high s)."""
+        s = np.atleast_1d(np.asarray(s, dtype=complex))[:, None]
+        t, d = self._tt, self._dd
+        h = np.diff(t)[None, :]
+        d0, slope = d[None, :-1], (np.diff(d) / np.diff(t))[None, :]
+        x = s * h
+        small = np.abs(x) < 1e-3
+        xs = np.where(small, 1.0, x)
+        # the segment's integral of (d0 + slope u) exp(-s u) du, times s, over [0, h]
+        e = np.exp(-xs)
+        one = np.where(small, x - x * x / 2, 1 - e)
+        two = np.where(small, x * x / 2, 1 - e * (1 + xs))
+        seg = d0 * one + slope * np.where(small, h * x / 2 - h * x * x / 3,
+                                          two / np.where(s == 0, 1.0, s))
+        # with exp(-s t_i): s L{d - A} summed over the segments
+        sl = np.sum(np.exp(-s * t[None, :-1]) * seg, axis=1)
+        return self.settled + np.where(np.abs(s[:, 0]) > 0, sl, 0.0)
+
+
+def fit_step(t, d, tau_min, first_part=True):
+    """The least-squares StepFit of d(t) over the whole record, the best of the forms by Akaike's
+    criterion (each time constant and its amplitude cost two parameters). Each
+    form's time constants from a grid over the record's span, refined by a simplex; none shorter
+    than tau_min (a faster part belongs to the step's early response), no ringing period longer
+    than twice the record. Settled only where the fit of the record's first two thirds gives the
+    same settled value within SETTLED_MAX of the response's peak."""
+    t, d = np.asarray(t, dtype=float), np.asarray(d, dtype=float)
+    if len(t) < 8:
+        raise BenchError(f"a step's record has {len(t)} cycles: too few to fit its settling")
+    span = float(t[-1])
+    taus = np.geomspace(tau_min, max(30 * span, 2 * tau_min), 28)
+    # the swing loop rings slower than a few of the ring's cycles: a faster sine is a fit's wiggle
+    periods = np.geomspace(max(span / 12, 4 * tau_min), max(2 * span, 8 * tau_min), 18)
+    grids = {"one pole": [(x,) for x in taus],
+             "two poles": [(x, y) for x in taus for y in taus if y >= 2 * x],
+             "ringing": [(x, y) for x in taus[::2] for y in periods],
+             "pole and ringing": [(x, y, z) for x in taus[::3] for y in taus[::3]
+                                  for z in periods[::2]]}
+    low = {"one pole": (tau_min,), "two poles": (tau_min, tau_min),
+           "ringing": (tau_min, periods[0]), "pole and ringing": (tau_min, tau_min, periods[0])}
+    high = {"one pole": (np.inf,), "two poles": (np.inf, np.inf), "ringing": (np.inf, 2 * span),
+            "pole and ringing": (np.inf, np.inf, 2 * span)}
+    # a floor under the residual (a part in 1e5 of the record), so that a record that one pole
+    # fits to rounding is not handed to a form with more terms
+    floor = len(t) * (1e-5 * float(np.max(np.abs(d)))) ** 2
+    best = None
+    for form in STEP_FORMS:
+        q0 = min(grids[form], key=lambda q: _solve(form, q, t, d)[1])
+
+        def bounded(x, form=form):
+            q = np.clip(np.exp(x), low[form], high[form])
+            if form == "two poles":
+                # two distinct poles: a pair closer than 2x cancels into any shape
+                q = np.sort(q)
+                q[1] = max(q[1], 2 * q[0])
+            return q
+
+        def cost(x, form=form):
+            return _solve(form, bounded(x), t, d)[1]
+        x, rss = _simplex(cost, np.log(q0), 0.3)
+        q = bounded(x)
+        k = {"one pole": 3, "two poles": 5, "ringing": 5}.get(form, 7)
+        aic = len(t) * math.log(max(rss, floor, 1e-300) / len(t)) + 2 * k
+        coef, _ = _solve(form, q, t, d)
+        if form != "one pole" and np.max(np.abs(coef[1:])) > 10 * np.max(np.abs(d)):
+            continue
+        if best is None or aic < best[0]:
+            best = (aic, form, q)
+    _, form, q = best
+    coef, _ = _solve(form, q, t, d)
+    fit = StepFit(form, q, coef, t, d)
+    if first_part and fit.is_settled:
+        # the record's first two thirds must tell the same settled value: a form with terms to
+        # spare fits a record that has not settled yet, and reads its own tail as settled
+        part = t <= 2 * span / 3
+        early_fit = fit_step(t[part], d[part], tau_min, first_part=False)
+        scale = max(float(np.max(np.abs(d))), 1e-300)
+        fit.agree = abs(early_fit.settled - fit.settled) / scale
+        fit.is_settled = fit.agree <= SETTLED_MAX
+    return fit
 
 
 def crossings(t, v, rising):
@@ -303,10 +575,10 @@ def crossings(t, v, rising):
     return t[k] + frac * (t[k + 1] - t[k])
 
 
-def read_sens(c, p, steps):
-    """The sensitivities (module's text), and from the settled ring before the first step: the
-    swing loop's state (the ISF deck's start), VBN, VBP and VINT, and the bias points of A1's
-    stage at N_BIAS phases after A1's rising crossing."""
+def read_settled(c, p, plan):
+    """From the settled ring before the snapshot: its frequency, the swing loop's state (the ISF
+    deck's start), VBN, VBP and VINT, and the bias points of A1's stage at N_BIAS phases after A1's
+    rising crossing."""
     d = edges.read_wrdata(os.path.join(c["dir"], "noise_sens.txt"), ["clk"] + SAVE_SENS)
     t = d["t"]
     r = edges.rising_edges(t, d["clk"], c["vdd"] / 2)
@@ -314,17 +586,15 @@ def read_sens(c, p, steps):
         raise BenchError("noise, sensitivities: the ring did not start")
     fk, tk = 1.0 / np.diff(r), r[1:]
     t0 = 1.0 / p["f0"]
-    first = steps[0][1]
+    first = plan["t_snap"]
     gaps = np.diff(r[r > 0.5 * first])
-    if np.max(gaps) > 1.5 * np.median(gaps):
+    if np.max(gaps) > 1.5 * np.median(gaps) or first - r[-1] > 2 * t0:
         raise BenchError("noise, sensitivities: the ring stopped or skipped")
     pre = (tk > first - 8 * t0) & (tk < first)
-    f_prev = float(np.mean(fk[pre]))
-    # the settled ring before the first step
     a1r = crossings(t, d["xring.a1"] - d["xring.a1n"], True)
     a1r = a1r[(a1r > first - 5 * t0) & (a1r < first)]
     if len(a1r) < 3:
-        raise BenchError("noise, sensitivities: too few cycles before the first step")
+        raise BenchError("noise, sensitivities: too few cycles before the snapshot")
     w0, w1 = a1r[0], a1r[-1]
     win = (t >= w0) & (t <= w1)
     per = (w1 - w0) / (len(a1r) - 1)
@@ -334,30 +604,72 @@ def read_sens(c, p, steps):
         pts.append({"x": 2 * math.pi * j / N_BIAS,
                     **{k: float(np.interp(tj, t, d[k]))
                        for k in ("outp", "outn", "xring.a1", "xring.a1n")}})
-    out = {"f_before": f_prev, "points": pts,
-           "bias": {k: float(np.mean(d[k][win])) for k in ("vbn", "vbp", "xrb.vint")},
-           "state": {k: float(np.mean(d["xrb." + k][win])) for k in ("vint", "smax", "smin")},
-           "vpp": float(np.max(d["xring.a1"][win]) - np.min(d["xring.a1"][win]))}
-    for nm, ts, te in steps:
-        early = (tk > ts + EARLY_CYCLES[0] * t0) & (tk < ts + EARLY_CYCLES[1] * t0)
-        late = (tk > te - 0.4 * (te - ts)) & (tk < te)
-        sel = (tk > ts + EARLY_CYCLES[0] * t0) & (tk < te)
-        if np.count_nonzero(early) < 2 or np.count_nonzero(late) < 6:
-            raise BenchError(f"noise, sensitivities: too few cycles after the {nm} step")
-        f_e, f_s = float(np.mean(fk[early])), float(np.mean(fk[late]))
-        tau = p.get("swing_tau") or settle_tau(tk[sel] - ts, fk[sel], f_e, f_s, t0, te - ts)
-        out[nm] = {"k_early": (f_e - f_prev) / STEP_V, "k_settled": (f_s - f_prev) / STEP_V,
-                   "tau": tau}
-        f_prev = f_s
-    return out
+    return {"f_before": float(np.mean(fk[pre])), "points": pts,
+            "bias": {k: float(np.mean(d[k][win])) for k in ("vbn", "vbp", "xrb.vint")},
+            "state": {k: float(np.mean(d["xrb." + k][win])) for k in ("vint", "smax", "smin")},
+            "vpp": float(np.max(d["xring.a1"][win]) - np.min(d["xring.a1"][win]))}
+
+
+def read_branch(c, names):
+    """One branch's record over its runs (names: the first and its continuations): (t, CLK)."""
+    ts, vs = [], []
+    for name in names:
+        d = edges.read_wrdata(os.path.join(c["dir"], name + ".txt"), ["clk"])
+        keep = d["t"] > (ts[-1][-1] if ts else -1.0)
+        ts.append(d["t"][keep])
+        vs.append(d["clk"][keep])
+    return np.concatenate(ts), np.concatenate(vs)
+
+
+def run_steps(c, pool, cir, snap, branches, t_step, hold, t_stop, t0, what):
+    """The branches [(name, alter lines)] from one saved state, the first the unstepped reference,
+    each held for hold after t_step. While a step's fit has not settled, every branch runs on
+    from its own saved end, to one and a half of a ringing fit's periods or
+    by another hold, up to t_stop. Returns {name: StepFit of f(name) - f(reference)}, the longest
+    hold read and each branch's runs (read_branch)."""
+    d = c["dir"]
+    alters = dict(branches)
+    ref_name = branches[0][0]
+    runs = {name: [] for name, _ in branches}
+    todo, t_until, fits, freqs = list(alters), t_step + hold, {}, {}
+    while True:
+        jobs = []
+        for name in todo:
+            run_name = f"{name}_{len(runs[name])}" if runs[name] else name
+            start = runs[name][-1] + ".snap" if runs[name] else snap
+            # the step's sources altered again after a run's own saved end, to be safe
+            jobs.append(pool.submit(branch_run, d, run_name, cir,
+                                    [(run_name, start, alters[name])], t_until, "v(clk)"))
+            runs[name].append(run_name)
+        for j in jobs:
+            j.result()
+        for name in todo:
+            t, clk = read_branch(c, runs[name])
+            freqs[name] = cycle_freqs(t, clk, c["vdd"] / 2)
+            gaps = np.diff(freqs[name][2])
+            if len(gaps) < 8 or np.max(gaps) > 1.5 * np.median(gaps) or \
+                    t[-1] - freqs[name][2][-1] > 2 * np.median(gaps):
+                raise BenchError(f"{what}: the ring stopped or skipped in {name}")
+        for name in todo:
+            if name != ref_name:
+                tt, df = step_difference(freqs[ref_name], freqs[name], t_step, t0)
+                keep = tt >= FIT_FROM * t0
+                fits[name] = fit_step(tt[keep], df[keep], 2 * t0)
+        open_fits = [name for name, f in fits.items() if not f.is_settled]
+        if not open_fits or t_until >= t_stop * (1 - 1e-9):
+            break
+        need = [1.6 * fits[n].period for n in open_fits]
+        t_until = min(t_stop, max(t_until + hold, t_step + max(need)))
+        # every step runs on: they share the swing loop, and a fit that reads settled beside one
+        # that does not may have missed a tail slower than its record
+        todo = list(alters)
+    return fits, t_until - t_step, runs
 
 
 def shaped(s_v, k):
     """s_v |K(f)/k_ref|^2 and k_ref for a source whose entry is K(f) (see the module's text)."""
-    ke, ks, tau = k["k_early"], k["k_settled"], k["tau"]
-    x = 2j * math.pi * F_GRID * tau
-    kf = (ks + ke * x) / (1 + x)
-    kref = max(abs(ke), abs(ks))
+    kf = k["fit"].k(2j * math.pi * F_GRID) / STEP_V
+    kref = max(abs(k["k_early"]), abs(k["k_settled"]))
     return s_v * np.abs(kf / kref) ** 2, kref
 
 
@@ -648,16 +960,34 @@ def measure(c, p, pool):
     if "cnode_a1_ff" not in cfig or cfig["cnode_a1_ff"] <= 0:
         raise BenchError("noise: no capacitance of node A1 from the AC run")
     p = dict(p, cnode_f=cfig["cnode_a1_ff"] * 1e-15)
-    # the sensitivities first: their settled ring gives the ISF deck its start and the bias points
-    sens_text, steps = sens_deck(c, p)
-    run(d, "noise_sens", sens_text)
-    sens = read_sens(c, p, steps)
+    # the settled state first: its ring gives the ISF deck its start and the bias points, and
+    # every step of the sensitivities starts from it
+    plan = sens_plan(c, p)
+    save = "v(clk) " + " ".join(f"v({n})" for n in SAVE_SENS)
+    settle_run(d, "noise_sens", sens_netlist(c, p, plan), plan["tstep"], plan["t_snap"],
+               plan["t_stop"], save)
+    sens = read_settled(c, p, plan)
     q_kick = KICK_FRACTION * p["cnode_f"] * sens["vpp"]
     isf_text, t_set, kicks, _ = isf_deck(c, dict(p, state=sens["state"]), q_kick)
     j_isf = pool.submit(run, d, "noise_isf", isf_text)
     j_cell = pool.submit(run, d, "noise_cell", cell_noise_deck(c, p, sens["points"], sens["bias"]))
+    j_bias = pool.submit(run, d, "noise_bias", bias_noise_deck(c, p, sens["bias"]))
+    fits, hold, _ = run_steps(c, pool, os.path.join(d, "noise_sens.cir"),
+                              os.path.join(d, "noise_sens.snap"), sens_branches(p, plan),
+                              plan["t_step"], plan["hold"], plan["t_stop"], 1.0 / p["f0"],
+                              "noise, sensitivities")
+    for nm in SENS_SOURCES:
+        f = fits[f"noise_sens_{nm}"]
+        if not f.is_settled:
+            notes.append(f"the {nm} step had not settled in {hold * 1e9:.0f} ns (its fit, "
+                         f"{f.form}, is {f.resid * 100:.1f} % off the record and leaves "
+                         f"{f.remaining * 100:.1f} % of its peak at the end): its entry below "
+                         f"about {1e-6 / hold:.0f} MHz is the fit's extrapolation")
+        sens[nm] = {"k_early": f.early / STEP_V, "k_settled": f.settled / STEP_V,
+                    "tau": f.tau_eq, "fit": f}
+    sens["hold"] = hold
     j_cell.result()
-    _, bfig = run(d, "noise_bias", bias_noise_deck(c, p, sens["bias"]))
+    _, bfig = j_bias.result()
     j_isf.result()
     isf = read_isf(c, p, t_set, kicks, q_kick)
     if isf["lin"] > LINEAR_MAX:
@@ -745,16 +1075,20 @@ def measure(c, p, pool):
              ("noise_f_settled_mhz", sens["f_before"] / 1e6),
              ("noise_vbn_running_v", sens["bias"]["vbn"]),
              ("noise_vint_running_v", sens["bias"]["xrb.vint"])]
-    for nm in ("vbn", "vbp", "swing", "vring"):
+    figs.append(("noise_sens_hold_ns", sens["hold"] * 1e9))
+    for nm in SENS_SOURCES:
+        f = sens[nm]["fit"]
+        peak = float(np.max(np.abs(f.k(2j * math.pi * np.geomspace(1e5, 1e9, 81))))) / STEP_V
         figs += [(f"noise_k_{nm}_early_mhz_per_v", sens[nm]["k_early"] / 1e6),
                  (f"noise_k_{nm}_settled_mhz_per_v", sens[nm]["k_settled"] / 1e6),
-                 (f"noise_k_{nm}_tau_ns", sens[nm]["tau"] * 1e9)]
+                 (f"noise_k_{nm}_peak_mhz_per_v", peak / 1e6),
+                 (f"noise_k_{nm}_tau_ns", sens[nm]["tau"] * 1e9),
+                 (f"noise_k_{nm}_form", STEP_FORMS.index(f.form)),
+                 (f"noise_k_{nm}_settled_fit", int(f.is_settled)),
+                 (f"noise_k_{nm}_fit_resid_pct", f.resid * 100)]
     figs.append(("noise_kvco_mhz_per_v", p["kvco"] / 1e6))
     notes.append("the swing loop's detectors and comparators (their noise into VINT) are not in "
-                 "the budget: the ring moves "
-                 f"{abs(sens['swing']['k_settled']) / 1e6:.1f} MHz per volt of the swing they read "
-                 f"(settled; {abs(sens['swing']['k_early']) / 1e6:.1f} early), against the well's "
-                 f"{abs(p['kvco']) / 1e6:.0f}, so that path is expected small; not measured")
+                 "the budget, and the ring's sensitivity to the swing they read is not measured")
     notes.append("VREF (the chip's bandgap) is an ideal source in the benches: its noise is in "
                  "neither the vring line nor the pump's")
     return m, figs, notes

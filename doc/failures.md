@@ -1431,6 +1431,14 @@ joined over them, and the row's bench with the swing loop read settled at every 
   S_phi = 2 L (both sidebands), the usual convention for integrated jitter. Fix: the budget keeps
   both sidebands; its pytest case reproduces 4.55 ps with one sideband and checks the factor sqrt(2)
   between the two (tests/test_noise_budget.py).
+- **Sensitivities read on the ringing (DR35).** What failed: at -40 C the ring's settled
+  sensitivity to VBN read +1023 MHz/V against -1538 early at tt (README, noise budget). Cause: the
+  settled figure was the mean 24 to 40 ns after each 20 mV step, each step's baseline the previous
+  step's end, on a swing loop that rings through the whole 40 ns hold. Fix: the settled ring's
+  state is saved and four branches run from it, unstepped, VBN, VBP and VRING with WELL; each step's
+  response is its branch less the unstepped one, fitted over its whole settling (held on while it
+  has not settled, tests/test_step_fit.py), and the source's entry K(f) is that record's own
+  transform. The swing step, whose sensitivity no budget line used, is no longer run.
 - **Sensitivities read while the swing loop still rang.** What failed: the first sensitivity deck
   stepped VBN 40 ns after a warm start from band 63's swing-loop state and read k_vbn settled
   +1.9 GHz/V and k_vring +1.5 GHz/V, which gave 34 ps. Cause: the swing loop was still ringing from
@@ -1441,6 +1449,43 @@ joined over them, and the row's bench with the swing loop read settled at every 
   well following the rail) is 8.67 ps, against the plan's 3 ps for the regulator and VREF. Not fixed
   yet (vring_noise on the pending list): a filtered reference for the regulator, a larger
   error-amplifier pair for its flicker noise, or a ring less sensitive to its rail.
+
+## Model bench: steps from one settled state
+
+Runs named below: `signoff sim signoff/ringpll.toml model --corner tt --at temp=T --out
+build/signoff/before_*` at f0d39e9, and the bench of this section run by hand on the header, cells
+and `.spiceinit` that signoff wrote for those runs (folders `build/signoff/new*`, no time-out).
+
+- **The well path's plateaus read the swing loop's overshoot.** What failed: at tt 27 C the well
+  steps gave kvco_step -457.5 MHz/V and a pole of 0.196 of the well's gain at 26.67 MHz
+  (before_tt27). Cause: the swing loop answers a well step with a fast part (about 4 ns) and a
+  decaying sine of 64 to 69 ns period and 36 ns decay; the plateau's mean over the last 70 % of a
+  35 ns hold sits on its overshoot, each step starts from the previous step's unsettled plateau,
+  and the one-exponential fit took the overshoot's rise for a 6 ns pole. Fix: the state after the
+  cold start is saved (snsave) and three branches run from it (snload), WELL held, to the low and to
+  the high tap; each step is its branch less the held one, fitted over its whole settling (one
+  pole, two poles, a decaying sine, or a pole and a decaying sine), every branch run on while a fit
+  has not settled. The steps then settle at +26.19 and -26.41 MHz after 140 ns (kvco_step
+  -434.6 MHz/V), and the pole handed to the loop model (the same early part and the same phase near
+  DC) is 0.096 at 88 MHz (new4_tt27). Band 31's kappa, read with that response taken out of its
+  plateaus, moved from 0.417 to 0.347 per volt, and the trim's icp at N = 16 from 36 to 42 (the
+  transistor loop's trim picks 43 at kappa 0.346, README, loop table).
+- **A fit with terms to spare reads a record that has not settled as settled.** What failed: a pole
+  and a decaying sine fitted the first 35 ns of the tt 27 C low step to 0.4 % and read +26.75 MHz
+  settled, 2 % above the 140 ns record's +26.19. Fix: a fit counts as settled only where its slowest
+  time constant is under a third of the record, its transient has died to 1 % and the fit of the
+  record's first two thirds gives the same settled value within 1 % of the peak; every step's
+  branch runs on when one step has not settled.
+- **snload leaves the devices at 27 C.** What failed: at tt -40 C the held branch ran at 800 to
+  810 MHz right after the saved state, where the ring had run at 972 to 975 MHz
+  (bad_snapload_ttm40). Cause: ngspice 45's snload restores the state without the temperature
+  update of the devices, so every device ran at its nominal temperature (a diode at 1 mA read
+  0.655 V, its 27 C value, against 0.771 V at -40 C in a two-line test). An `altermod` of any model
+  runs the temperature update again for all devices. Fix: the saved netlist carries a diode of its
+  own that carries no current, and every branch alters its model to its own value after snload.
+- **Batch mode after the last branch.** ngspice printed "incomplete or empty netlist ... no
+  simulations run" after the last `resume` of a branch deck, which the bench reads as a failed run.
+  Fix: the branch deck's control block ends with `quit`.
 
 ## Loop bench run time
 
