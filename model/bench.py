@@ -46,11 +46,13 @@ arrived). Other lines are the measurements and the per-N figures; `note:` lines 
 computed. Exits non-zero, with its reason, when a simulation or a measurement fails (a ring that
 stops, a swing loop that does not settle, steps that disagree, a noise run that fails). Two
 simulations at a time ($MODEL_BENCH_JOBS sets how many). Every step, here and in the noise runs,
-is held until its fit has settled: a swing loop that rings holds them longer (tt 27 C, the ring of
-f0d39e9 on a machine running about eight simulations on its eight cores: 1355 s of CPU, of which
-the well path's branches 330 s held 140 ns, the tuning decks 324 s, the sensitivities' settling
-and branches 411 s held 140 ns, the ISF transient 294 s; the sequential steps of f0d39e9 took
-864 s there; build/signoff/before_tt27 and new4_tt27, doc/failures.md, model bench).
+is held until its fit has settled (at most three holds), so a swing loop that rings holds them
+longer: at tt 27 C, run one simulation at a time on
+the ring of f0d39e9 and a machine running about eight simulations on its eight cores, 1215 s of
+CPU (the well path's start 73 s and branches 230 s, held 105 ns; the tuning decks 305 s; the
+sensitivities' settling 110 s and branches 306 s, held 120 ns; the ISF transient 252 s), where the
+sequential steps of f0d39e9 took 864 s (build/signoff/new6_tt27 and before_tt27, doc/failures.md,
+model bench).
 """
 from concurrent.futures import ThreadPoolExecutor
 import math

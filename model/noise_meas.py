@@ -306,7 +306,7 @@ def sens_netlist(c, p, plan):
 
 # ---- one settled state, branches from it (ngspice's snsave and snload) ----
 
-HOLD_MAX = 4                           # a step not settled in its hold runs on, to this many holds
+HOLD_MAX = 3                           # a step not settled in its hold runs on, to this many holds
 # ngspice's snload leaves every device at the nominal temperature (27 C) until a model is altered
 # (at -40 C a branch ran the ring 17 % slow): a diode of its own, carrying no current, whose model
 # each branch alters to its own value
@@ -461,7 +461,7 @@ class StepFit:
         slowest = max(q[0], q[1] if form in ("two poles", "pole and ringing") else 0.0)
         self.sane = float(np.max(np.abs(coef[1:]))) <= 10 * scale
         self.is_settled = self.sane and self.resid <= FIT_MAX and (
-            (self.remaining <= SETTLED_MAX and slowest <= self.t_end / 3)
+            (self.remaining <= SETTLED_MAX and slowest <= self.t_end / 2.5)
             or 0 < self.period <= self.t_end / 1.5)
         self.agree = 0.0
         # the record's own time axis for K(s): before its first sample (the fit, where it meets

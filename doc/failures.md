@@ -1438,7 +1438,13 @@ joined over them, and the row's bench with the swing loop read settled at every 
   state is saved and four branches run from it, unstepped, VBN, VBP and VRING with WELL; each step's
   response is its branch less the unstepped one, fitted over its whole settling (held on while it
   has not settled, tests/test_step_fit.py), and the source's entry K(f) is that record's own
-  transform. The swing step, whose sensitivity no budget line used, is no longer run.
+  transform. The swing step, whose sensitivity no budget line used, is no longer run. At tt -40 C
+  the settled sensitivity to VBN now reads -127 MHz/V, with the sign of its early -1105, and its
+  entry peaks at 8.0 GHz/V near the swing loop's ringing (43 ns period); VBN's line is 6.31 ps
+  against 15.51 and the total 14.08 ps against 21.87 (new5_ttm40; README at 20223f6). At tt 27 C
+  the total is 11.12 ps against 9.89: VBN's entry peaks at 2.1 GHz/V (3.86 ps against 2.01) and
+  VRING's settles at +668 MHz/V against +607 (9.50 ps against 8.67; new4_tt27, before_tt27).
+  The VBN step at -40 C had not settled in 160 ns (a note says so).
 - **Sensitivities read while the swing loop still rang.** What failed: the first sensitivity deck
   stepped VBN 40 ns after a warm start from band 63's swing-loop state and read k_vbn settled
   +1.9 GHz/V and k_vring +1.5 GHz/V, which gave 34 ps. Cause: the swing loop was still ringing from
@@ -1469,7 +1475,14 @@ and `.spiceinit` that signoff wrote for those runs (folders `build/signoff/new*`
   -434.6 MHz/V), and the pole handed to the loop model (the same early part and the same phase near
   DC) is 0.096 at 88 MHz (new4_tt27). Band 31's kappa, read with that response taken out of its
   plateaus, moved from 0.417 to 0.347 per volt, and the trim's icp at N = 16 from 36 to 42 (the
-  transistor loop's trim picks 43 at kappa 0.346, README, loop table).
+  transistor loop's trim picks 43 at kappa 0.346, README, loop table). Held at most three holds
+  (105 ns), the same steps read within 0.05 % of that (new6_tt27).
+- **At -40 C the swing loop's response was read as a phase lead.** What failed: at tt -40 C the
+  well steps gave a pole of -0.498 of the gain at 10.26 MHz, a lead that put the phase margin at
+  62.302 deg (before_ttm40). Cause: as at 27 C, the plateaus read a ringing response (here 43 ns
+  period and 28 to 43 ns decay). Fix: as above; the steps from one saved state read the early
+  response 27 to 51 % above the settled one and the pole -0.392 at 63.5 MHz, and the phase margin
+  59.307 deg (new5_ttm40).
 - **A fit with terms to spare reads a record that has not settled as settled.** What failed: a pole
   and a decaying sine fitted the first 35 ns of the tt 27 C low step to 0.4 % and read +26.75 MHz
   settled, 2 % above the 140 ns record's +26.19. Fix: a fit counts as settled only where its slowest
