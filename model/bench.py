@@ -169,12 +169,7 @@ def vco_fixture(b, bsrc, pwl):
     sources bsrc and WELL from the PWL points pwl; NBIAS from the regulator's own reference (its
     VRING is not used)."""
     bnodes = " ".join(f"b{i}" for i in range(NBITS))
-    return f"""vdd vdd 0 {{vdd}}
-vref vref 0 {{vref}}
-iref vdd iref {{iref}}
-ven en 0 {{vdd}}
-xldo vdd 0 vref iref en vrl nbias ldo
-rl vrl 0 930
+    return f"""{noise_meas.supplies()}
 vvr vring 0 {b['vring']:.6f}
 {bsrc}
 vwell well 0 pwl({pwl})

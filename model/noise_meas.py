@@ -130,6 +130,17 @@ def head(c, title):
 .include {c['netlist']}"""
 
 
+def supplies():
+    """The supplies and references, and the regulator for NBIAS alone (its VRING loaded, not
+    used): the oscillator decks' common part (model/bench.py's vco_fixture too)."""
+    return """vdd vdd 0 {vdd}
+vref vref 0 {vref}
+iref vdd iref {iref}
+ven en 0 {vdd}
+xldo vdd 0 vref iref en vrl nbias ldo
+rl vrl 0 930"""
+
+
 def fixture(c, p, vring="", well="", dvbn="0", dvbp="0", ddet="0"):
     """The vco of spice/vco.spice taken apart: the replica bias's VBN and VBP reach the ring through
     series sources (vsbn, vsbp), and its detectors read the ring's outputs through series sources
@@ -138,12 +149,7 @@ def fixture(c, p, vring="", well="", dvbn="0", dvbp="0", ddet="0"):
     vring = vring or f"{p['vring']:.6f}"
     well = well or f"{p['v_lock']:.6f}"
     bn = " ".join(f"b{i}" for i in range(NBITS))
-    return f"""vdd vdd 0 {{vdd}}
-vref vref 0 {{vref}}
-iref vdd iref {{iref}}
-ven en 0 {{vdd}}
-xldo vdd 0 vref iref en vrl nbias ldo
-rl vrl 0 930
+    return f"""{supplies()}
 vvr vring 0 {vring}
 vwell well 0 {well}
 {band_sources(c, p['band'])}
