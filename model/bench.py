@@ -716,7 +716,9 @@ def measure_well_path(c, b, band, f0, pool):
         taps[key] = taps["mid"] + f.settled
         kv.append(f.settled / dv)
         out["steps"][key] = f
-        if f.is_settled and f.tau_eq > 0:
+        # an unsettled step still gives the best reading of the lag there is (its fit's tail);
+        # a step whose first moment leads gives none (a lead the loop model has no form for)
+        if f.tau_eq > 0:
             poles.append((f.fraction, f.tau_eq, abs(f.settled)))
     if not (all(k < 0 for k in kv) or all(k > 0 for k in kv)):
         raise BenchError("well path: the two well steps give gains of both signs "
@@ -1050,8 +1052,13 @@ def main():
         print(f"well_pole_fraction = {w['pole_fraction']:.3f}")
         print(f"well_pole_mhz = {1 / (2 * math.pi * w['pole_tau']) / 1e6:.2f}")
     else:
-        print("note: neither well step settled within its holds with a lag (the swing loop's "
-              "response): the loop model has no pole in the well's path at this corner")
+        print("note: neither well step lags (the first moment of its slow part is not positive): "
+              "the loop model has no pole in the well's path at this corner")
+    for key, f in w["steps"].items():
+        if not f.is_settled:
+            print(f"note: the well step to the {key} tap had not settled in "
+                  f"{w['hold'] * 1e9:.0f} ns (its fit leaves {f.remaining * 100:.1f} % of its "
+                  "peak at the end): its tap and its pole carry the fit's tail")
     for k, v in w["state"].items():
         print(f"swing_state_{k}_v = {v:.4f}")
     poles = []
