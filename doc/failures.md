@@ -1441,10 +1441,13 @@ joined over them, and the row's bench with the swing loop read settled at every 
   transform. The swing step, whose sensitivity no budget line used, is no longer run. At tt -40 C
   the settled sensitivity to VBN now reads -127 MHz/V, with the sign of its early -1105, and its
   entry peaks at 8.0 GHz/V near the swing loop's ringing (43 ns period); VBN's line is 6.31 ps
-  against 15.51 and the total 14.08 ps against 21.87 (new5_ttm40; README at 20223f6). At tt 27 C
-  the total is 11.12 ps against 9.89: VBN's entry peaks at 2.1 GHz/V (3.86 ps against 2.01) and
-  VRING's settles at +668 MHz/V against +607 (9.50 ps against 8.67; new4_tt27, before_tt27).
-  The VBN step at -40 C had not settled in 160 ns (a note says so).
+  against 15.51 and the total 14.08 ps against 21.87 (new5_ttm40, steps held 160 ns; README at
+  20223f6). Held at most 120 ns, the VBN step has not settled (16 % of its peak left, a note says
+  so; its fit reads -376 MHz/V settled) and its line reads 7.27 ps, the total 14.53 ps
+  (new7_ttm40). At tt 27 C the total is
+  11.09 ps against 9.89: VBN's entry peaks at 2.1 GHz/V (3.87 ps against 2.01) and VRING's settles
+  at +667 MHz/V against +607 (9.47 ps against 8.67; new6_tt27, before_tt27), neither step quite
+  settled in 120 ns.
 - **Sensitivities read while the swing loop still rang.** What failed: the first sensitivity deck
   stepped VBN 40 ns after a warm start from band 63's swing-loop state and read k_vbn settled
   +1.9 GHz/V and k_vring +1.5 GHz/V, which gave 34 ps. Cause: the swing loop was still ringing from
@@ -1483,6 +1486,14 @@ and `.spiceinit` that signoff wrote for those runs (folders `build/signoff/new*`
   period and 28 to 43 ns decay). Fix: as above; the steps from one saved state read the early
   response 27 to 51 % above the settled one and the pole -0.392 at 63.5 MHz, and the phase margin
   59.307 deg (new5_ttm40).
+- **At ff 125 C the steps had not settled, and the pole was dropped.** What failed: neither well
+  step had settled in 105 ns (its fit left 2 % of the peak: a rise of about 6 ns to an overshoot,
+  then a decaying sine of 94 to 98 ns period and 41 ns decay), and the bench kept poles from
+  settled steps only, so the loop model had none and read 58.61 to 58.65 deg (new8_ff125, on a
+  header written after signoff's for ff, 1.89 V, res and cap low, 125 C). Fix: an unsettled step's
+  fit still gives the pole (0.751 at 32.5 MHz there: 56.97 to 57.06 deg at N = 12 to 16 by loop.py
+  on that run's figures; 53.4 to 53.6 deg with the old reading, 0.78 at 9.8 MHz), and a note names
+  the step.
 - **A fit with terms to spare reads a record that has not settled as settled.** What failed: a pole
   and a decaying sine fitted the first 35 ns of the tt 27 C low step to 0.4 % and read +26.75 MHz
   settled, 2 % above the 140 ns record's +26.19. Fix: a fit counts as settled only where its slowest
