@@ -1431,23 +1431,22 @@ joined over them, and the row's bench with the swing loop read settled at every 
   S_phi = 2 L (both sidebands), the usual convention for integrated jitter. Fix: the budget keeps
   both sidebands; its pytest case reproduces 4.55 ps with one sideband and checks the factor sqrt(2)
   between the two (tests/test_noise_budget.py).
-- **Sensitivities read on the ringing (DR35).** What failed: at -40 C the ring's settled
-  sensitivity to VBN read +1023 MHz/V against -1538 early at tt (README, noise budget). Cause: the
-  settled figure was the mean 24 to 40 ns after each 20 mV step, each step's baseline the previous
-  step's end, on a swing loop that rings through the whole 40 ns hold. Fix: the settled ring's
-  state is saved and four branches run from it, unstepped, VBN, VBP and VRING with WELL; each step's
-  response is its branch less the unstepped one, fitted over its whole settling (held on while it
-  has not settled, tests/test_step_fit.py), and the source's entry K(f) is that record's own
-  transform. The swing step, whose sensitivity no budget line used, is no longer run. At tt -40 C
-  the settled sensitivity to VBN now reads -127 MHz/V, with the sign of its early -1105, and its
-  entry peaks at 8.0 GHz/V near the swing loop's ringing (43 ns period); VBN's line is 6.31 ps
-  against 15.51 and the total 14.08 ps against 21.87 (new5_ttm40, steps held 160 ns; README at
-  20223f6). Held at most 120 ns, the VBN step has not settled (16 % of its peak left, a note says
-  so; its fit reads -376 MHz/V settled) and its line reads 7.27 ps, the total 14.53 ps
-  (new7_ttm40). At tt 27 C the total is
-  11.09 ps against 9.89: VBN's entry peaks at 2.1 GHz/V (3.87 ps against 2.01) and VRING's settles
-  at +667 MHz/V against +607 (9.47 ps against 8.67; new6_tt27, before_tt27), neither step quite
-  settled in 120 ns.
+- **Sensitivities read on the ringing (DR35).** What failed: at -40 C the ring's settled sensitivity
+  to VBN read +1023 MHz/V against -1538 early at tt (README, noise budget). Cause: the settled
+  figure was the mean 24 to 40 ns after each 20 mV step, each step's baseline the previous step's
+  end, on a swing loop that rings through the whole 40 ns hold. Fix: the settled ring's state is
+  saved and four branches run from it, unstepped, VBN, VBP and VRING with WELL; each step's response
+  is its branch less the unstepped one, fitted over its whole settling (held on while it has not
+  settled, tests/test_step_fit.py), and the source's entry K(f) is that record's own transform. The
+  swing step, whose sensitivity no budget line used, is no longer run. At tt -40 C the settled
+  sensitivity to VBN now reads -127 MHz/V, with the sign of its early -1105, and its entry peaks at
+  8.0 GHz/V near the swing loop's ringing (43 ns period); VBN's line is 6.31 ps against 15.51 and
+  the total 14.08 ps against 21.87 (new5_ttm40, steps held 160 ns; README at 20223f6). Held at most
+  120 ns, the VBN step has not settled (16 % of its peak left, a note says so; its fit reads -376
+  MHz/V settled) and its line reads 7.27 ps, the total 14.53 ps (new7_ttm40). At tt 27 C the total
+  is 11.09 ps against 9.89: VBN's entry peaks at 2.1 GHz/V (3.87 ps against 2.01) and VRING's
+  settles at +667 MHz/V against +607 (9.47 ps against 8.67; new6_tt27, before_tt27), neither step
+  quite settled in 120 ns.
 - **Sensitivities read while the swing loop still rang.** What failed: the first sensitivity deck
   stepped VBN 40 ns after a warm start from band 63's swing-loop state and read k_vbn settled
   +1.9 GHz/V and k_vring +1.5 GHz/V, which gave 34 ps. Cause: the swing loop was still ringing from
