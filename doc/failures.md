@@ -1506,6 +1506,14 @@ and `.spiceinit` that signoff wrote for those runs (folders `build/signoff/new*`
   0.655 V, its 27 C value, against 0.771 V at -40 C in a two-line test). An `altermod` of any model
   runs the temperature update again for all devices. Fix: the saved netlist carries a diode of its
   own that carries no current, and every branch alters its model to its own value after snload.
+- **Run time (open).** The bench ran into its 15-minute time-out at tt -40 C (before_ttm40, about
+  eight simulations on the machine's eight cores). With the steps held until they settle on
+  today's ringing swing loop, it takes more CPU, not less: 1215 s at tt 27 C against 864 s
+  (new6_tt27, before_tt27), 1240 s at tt -40 C (new7_ttm40), 1202 s at ff 125 C (new8_ff125); the
+  signoff sim at tt 27 C took 1186 s and 14 minutes with two simulations at a time
+  (build/signoff/final_tt27). The well path's and the sensitivities' branches take 45 % of it, the
+  ISF transient and the tuning decks, which every row reads, the rest. A swing loop that settles
+  within its first hold (35 and 40 ns) would hold them a third as long.
 - **Batch mode after the last branch.** ngspice printed "incomplete or empty netlist ... no
   simulations run" after the last `resume` of a branch deck, which the bench reads as a failed run.
   Fix: the branch deck's control block ends with `quit`.
