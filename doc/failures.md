@@ -1470,9 +1470,9 @@ CPU times are two to three times those of a quiet machine; each pair was compare
   +-0.3 ns cases that the fault lock_window_short_timer trips, are unchanged, and the fault still
   fails the row at tt 27 C (errors = 2, +0.3 ns read low; a patched copy of this tree, folder
   fault_lw_tt). Errors 0 at ss -40 C as well (38.5 CPU-s against 101.4, new_lw_ssm40 against
-  base_lw_ssm40) and ff 27 C (32.6, new_lw_ff27). Rejected: a 0.5 ns
-  step limit, which moved the threshold from 0.425 to 0.325 ns. The threshold's spread
-  (lock_window_spread) now needs a run of its own.
+  base_lw_ssm40) and ff 27 C (32.6, new_lw_ff27). Rejected: a 0.5 ns step limit, which moved the
+  threshold from 0.425 to 0.325 ns. The threshold's spread (lock_window_spread) now needs a run of
+  its own.
 - **Pump bench: most DC points fall into gmin stepping.** Under signoff's settings (ngbehavior hsa)
   the direct Newton solution of a DC point of pump A failed at 26 of 45 points of three sweeps, with
   KLU as well, and 400 iterations in place of 50 cost more than they saved. Fix: `option noopiter`
