@@ -17,7 +17,7 @@ LVSDIR  := build/netlist_lvs
 LVSCELLS := ring replica_bias buf_d2s
 LVSNETLISTS := $(LVSCELLS:%=$(LVSDIR)/%.spice)
 
-.PHONY: all netlists layout cosim logic test lock-run lock-plot noise-plot ring-run dr9 dr10 crossings clean
+.PHONY: all netlists layout cosim logic test lock-run lock-plot noise-plot ring-run dr9 dr10 crossings pump-dynamics div-speed clean
 all: netlists cosim lock-run lock-plot
 
 netlists: $(NETLISTS) $(LVSNETLISTS)
@@ -85,12 +85,25 @@ ring-run: netlists
 #   dr9        the transistor loop from VDD = 0, the logic driving the enables (design review DR9)
 #   dr10       the loop at ss with the lock point at VRING - 0.1 V (design review DR10)
 #   crossings  each block's shortest bench at the crossing corners of signoff/crossings.toml
+#   pump-dynamics  the detector's charge a cycle, its reset pulse and the presets, at the nine points
+#   div-speed  the speed limits of the /2 and the counter, at tt, ss and ff
 dr9: netlists cosim
 	$(MAKE) -C rtl cosim-product
 	signoff sim signoff/ringpll.toml loop_powerup --corner tt --out build/signoff/dr9
 
 dr10: netlists cosim
 	signoff sim signoff/ringpll.toml loop_low_lock --corner ss --out build/signoff/dr10
+
+pump-dynamics: netlists
+	for c in tt ss ff; do for t in -40 27 125; do \
+	  signoff sim signoff/ringpll.toml pump_dynamics --corner $$c --at temp=$$t \
+	    --out build/signoff/pump_dynamics_$${c}_$$t || exit 1; \
+	done; done
+
+div-speed: netlists
+	for c in tt ss ff; do \
+	  signoff sim signoff/ringpll.toml div_speed --corner $$c --out build/signoff/div_speed_$$c || exit 1; \
+	done
 
 CROSS_AT := ss_cold:-40 ff_lowv_hot:125 ss_rc_low:125 ff_rc_high:-40
 crossings: netlists

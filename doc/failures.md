@@ -1720,3 +1720,19 @@ CPU times are two to three times those of a quiet machine; each pair was compare
   ratio sends the first guess seven bands low; a secant or a quadratic through the long runs still
   needs both neighbours of 800 MHz. The ripple run (about 125 s of wall time, 10 ps steps for
   130 ns) and the balance run are benches/lib/detector.py's, shared with the loop bench.
+- **Pump and divider benches: the idle instances cost more than the rows' own runs.** Cause: every
+  DC point and every time step loads the whole deck: the detector side slowed the pump's DC points
+  about tenfold (the note above), and the divider's idle sweep instances slowed the chain's
+  transients as well as the sweeps. Fix: the rows' decks hold only what the rows read.
+  `benches/cp.sp` is the pump and its filter alone (the sweeps, Icp, Icp*R, the codes): 22.3 CPU-s
+  against 488.0 at tt 27 C (new_cp_tt against base_cp_tt) and 53.5 against 839.2 at ff -40 C
+  (new_cp_ffm40 against base_cp_ffm40). mismatch_max_pct and side_dev_max_pct are the same to every
+  digit at both points (0.68988 and 0.145354 % at tt, 0.494735 and 0.0916559 % at ff -40 C); of the
+  other DC figures, eight at tt and two at ff -40 C moved in their seventh digit, as far as the
+  solver's tolerance reaches. `benches/div.sp` is the chain at each ratio and the ratio change:
+  71.5 CPU-s against 438.1 at tt (new_div_tt against base_div_tt), every one of its twelve figures
+  the same. The detector's charge, the reset pulse and the presets went to
+  `benches/pump_dynamics.sp` (418.4 CPU-s at tt 27 C, its 26 figures the same as base_cp_tt's,
+  new_pd_tt), and the dividers' speed limits to `benches/div_speed.sp` (82.0 CPU-s at tt, the same
+  15 rungs and both limits as base_div_tt, new_ds_tt). No row reads them: they run outside CI by
+  `make pump-dynamics` and `make div-speed`.
