@@ -1737,5 +1737,5 @@ CPU times are two to three times those of a quiet machine; each pair was compare
   15 rungs and both limits as base_div_tt, new_ds_tt). No row reads them: they run outside CI by
   `make pump-dynamics` and `make div-speed`. At the same load the pump bench took 312.0 CPU-s over
   its nine points (15.8 at ss 125 C to 71.4 at tt -40 C, build/signoff/new_cp_tt, new_cp_ffm40 and
-  new_cp_CORNER_TEMP for the other seven) and the divider bench 299.1 over its three corners (71.5 at tt, 83.6 at ss, 144.0 at ff, new_div_CORNER),
-  every row met.
+  new_cp_CORNER_TEMP for the other seven) and the divider bench 299.1 over its three corners (71.5
+  at tt, 83.6 at ss, 144.0 at ff, new_div_CORNER), every row met.
