@@ -11,9 +11,9 @@ pump dynamics: the charge a cycle of the detector and pump behind their input bu
 * are benches/cp.sp. One cycle an offset in place of two moved q_m50ps_fc by 0.10 fC and q_0ps_fc by
 * 0.03 fC at tt 27 C (the offset before it still reaches the cycle read; build/signoff/new_cp_tt), so
 * both cycles stay.
-* Run time: 418.4 CPU-s at tt 27 C with the machine at a load of about eight, every figure the same
-* as in the pump bench that held both parts (signoff sim pump_dynamics --corner tt --at temp=27,
-* build/signoff/new_pd_tt against base_cp_tt).
+* Run time: 418.4 CPU-s at tt 27 C and 532.8 at ff -40 C with the machine at a load of about eight,
+* every figure the same as in the pump bench that held both parts (signoff sim pump_dynamics,
+* build/signoff/new_pd_tt against base_cp_tt, new_pd_ffm40 against base_cp_ffm40).
 
 .param vring=1.40
 VDDA vdda 0 {vdd}

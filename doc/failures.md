@@ -1732,9 +1732,10 @@ CPU times are two to three times those of a quiet machine; each pair was compare
   solver's tolerance reaches. `benches/div.sp` is the chain at each ratio and the ratio change:
   71.5 CPU-s against 438.1 at tt (new_div_tt against base_div_tt), every one of its twelve figures
   the same. The detector's charge, the reset pulse and the presets went to
-  `benches/pump_dynamics.sp` (418.4 CPU-s at tt 27 C, its 26 figures the same as base_cp_tt's,
-  new_pd_tt), and the dividers' speed limits to `benches/div_speed.sp` (82.0 CPU-s at tt, the same
-  15 rungs and both limits as base_div_tt, new_ds_tt). No row reads them: they run outside CI by
+  `benches/pump_dynamics.sp` (418.4 CPU-s at tt 27 C and 532.8 at ff -40 C, its 26 figures the
+  same as base_cp_tt's and base_cp_ffm40's, new_pd_tt and new_pd_ffm40), and the dividers' speed
+  limits to `benches/div_speed.sp` (82.0 CPU-s at tt, the same 15 rungs and both limits as
+  base_div_tt, new_ds_tt). No row reads them: they run outside CI by
   `make pump-dynamics` and `make div-speed`. At the same load the pump bench took 312.0 CPU-s over
   its nine points (15.8 at ss 125 C to 71.4 at tt -40 C, build/signoff/new_cp_tt, new_cp_ffm40 and
   new_cp_CORNER_TEMP for the other seven) and the divider bench 299.1 over its three corners (71.5
