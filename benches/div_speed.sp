@@ -4,6 +4,9 @@ div speed: the highest clock at which div2_tspc and div_count each divide correc
 * breakpoints at its edges. No row reads these figures (make div-speed, outside CI); the chain at
 * 800 MHz is benches/div.sp.
 * Figures: f_div2_max_mhz, f_count_max_mhz (every ratio N/2 = 4 to 8 at that frequency).
+* Run time: 82.0 CPU-s at tt and 99.7 at ff with the machine at a load of about eight (signoff sim
+* div_speed, build/signoff/new_ds_tt and new_ds_ff); at tt the same rungs and limits as the divider
+* bench that held both parts (base_div_tt).
 
 .param nb0=0 nb1=0 nb2=1
 .param fs2=1e3 a2=0 fsc=1e3 ac1=0
