@@ -10,13 +10,11 @@ share no results, so this one measures what it needs itself:
      the band nearest 800 MHz there. The ring's swing loop settles with an overshoot (+3.6 % at
      10 ns, -1 % at 30 ns) and then rings slowly (+-0.2 %, about 50 ns a period, settled by about
      200 ns), so a settled frequency is the mean over SETTLED_PERIODS (50 ns) from T_SETTLE_VCO.
-     The top band is run long first and is the choice if it is under 800 MHz;
-     within 1 % over 800 MHz the refinement below starts at the band under it; otherwise the
-     sequencer's binary search runs under it on short trials, each trial's early
-     frequency divided by the top band's early-to-settled ratio (trial_ratio), for a first guess
-     only (that error depends on the band), and long runs settle the choice: the band where the
-     line through the two nearest settled points crosses 800 MHz, until a band under and the band
-     over 800 MHz are both settled, and the nearer of them;
+     The sequencer's binary search runs on short trials, each trial's early frequency divided by
+     TRIAL_RATIO, for a first guess only, and long runs settle the choice: from the guess to its
+     neighbour, then the band where the line through the two nearest settled points crosses
+     800 MHz, until a band under and the band over 800 MHz are both settled, and the nearer of
+     them. The top band is run long only where the search reaches it;
   2. gain and lock point: that band settled at the middle preset and at a second point towards
      the lock point, 30 mV or more so that it lies beyond the lock point for any |Kvco|/f over
      KAPPA_MIN; the lock point is where the line through them gives 800 MHz, and where that lies
@@ -75,11 +73,12 @@ SETTLED_PERIODS = 40   # periods read after T_SETTLE_VCO: 50 ns, about one perio
                        # loop's slow ringing (the ring's common mode, +-0.2 % in frequency, tt)
 SPAN_BOTTOM = 0.20     # the well span: VRING - SPAN_BOTTOM .. VRING + SPAN_TOP (specification)
 SPAN_TOP = 0.15
-NEAR_TOP = 1.01        # a top band under 1.01 x 800 MHz needs no short trials to start the search
 KAPPA_MIN = 0.3        # least |Kvco|/f expected (ring status, STAGE A: 0.37 to 0.75 per volt):
                        # sets the second gain point beyond the lock point
 F_SLOWEST = 0.7 * F_TARGET   # run length: SETTLED_PERIODS after T_SETTLE_VCO of a band this slow
 T_TRIAL = 10e-9        # short trial of the band search: the 3rd to the 6th rising crossing
+TRIAL_RATIO = 0.971    # a trial's early frequency over the settled one near 800 MHz: 0.970 to 0.972
+                       # at bands 35 to 38, 0.988 at band 63 (tt 27 C, build/signoff/base_spur_tt)
 BAL_OFFSETS_PS = [-10, 10]   # FB offsets of the balance run, ps, one cycle each after the warm-up
 RIPPLE_CYCLES = 6      # reference cycles of the ripple run, the last two read: A_1 within 0.1 dB
                        # of a 10-cycle run (tt 27 C, 2026-12-21)
@@ -226,9 +225,10 @@ def settled(band, drop, tag, f_guess=F_SLOWEST):
 
 
 def refine(guess, top, settled_f):
-    """The band nearest F_TARGET on settled frequencies, from a guess: the top band is known to be
-    at or over F_TARGET. Each step runs the band where the line through the two bands run last
-    (ln f against the band) crosses F_TARGET, kept inside the bracket, until a band under
+    """The band nearest F_TARGET on settled frequencies, from a guess; the top band is taken to be
+    at or over F_TARGET until it is run. The second step runs the guess's neighbour towards
+    F_TARGET, each later one the band where the line through the two bands run last (ln f
+    against the band) crosses F_TARGET, kept inside the bracket, until a band under
     and the band above it are both settled; then the nearer of the two. settled_f(b) runs or
     recalls band b; settled_f.known() lists the bands run, in order."""
     b_hi, b_lo = top, None
@@ -243,11 +243,15 @@ def refine(guess, top, settled_f):
             break
         lower = 0 if b_lo is None else b_lo + 1
         upper = b_hi - 1
-        # the secant through the two bands run last (the top band first), kept in the bracket
+        # the neighbour of the first band run, then the secant through the two bands run last,
+        # kept in the bracket
         order = settled_f.known()
-        pa, pb = order[-1], (order[-2] if len(order) > 1 else top)
-        fa, fb = settled_f(pa), settled_f(pb)
-        if pa != pb and fa > 0 and fb > 0 and fa != fb:
+        if len(order) > 1:
+            pa, pb = order[-1], order[-2]
+            fa, fb = settled_f(pa), settled_f(pb)
+        if len(order) == 1:
+            nxt = b - 1 if f >= F_TARGET else b + 1
+        elif fa > 0 and fb > 0 and fa != fb:
             nxt = round(pa + (math.log(F_TARGET) - math.log(fa)) * (pb - pa) / (math.log(fb) - math.log(fa)))
         else:
             nxt = (lower + upper) // 2
@@ -279,40 +283,30 @@ class Settled:
 
 
 def choose_band(drop):
-    """The band nearest 800 MHz with WELL at VRING - drop, on settled frequencies. The top band is
-    run long first; if it is under 800 MHz it is the choice; if it is under NEAR_TOP x 800 MHz the
-    refinement starts at the band under it. Otherwise a first guess comes from
-    the sequencer's binary search under it on short trials (each trial's early frequency divided
-    by the top band's early-to-settled ratio, which is only a rough correction: the swing loop's
-    start-up error depends on the band), and refine() settles it on long runs.
-    Returns (band, its long run, the ratio, the number of trials, the number of long runs)."""
+    """The band nearest 800 MHz with WELL at VRING - drop, on settled frequencies: a first guess
+    from the sequencer's binary search on short trials, each trial's early frequency divided by
+    TRIAL_RATIO, and refine() settles it on long runs. Returns (band, its long run, its early to
+    settled ratio, the number of trials, the number of long runs)."""
     top = 2 ** NBITS - 1
     runs = Settled(drop)
-    ftop = runs(top)
-    rho = runs.runs[top]["f_early_hz"] / ftop
-    if ftop < F_TARGET:
-        return top, runs.runs[top], rho, 0, 1
-    if ftop < NEAR_TOP * F_TARGET:
-        # within a band or two of the top: the band under it, settled, starts the refinement
-        band = refine(top - 1, top, runs)
-        return band, runs.runs[band], rho, 0, len(runs.runs)
     trials = {}
 
     def trial(band):
         if band not in trials:
             fig = run_ngspice(f"band{band}", vco_deck("band search", band, drop))
-            trials[band] = fig.get("f_early_hz", 0.0) / rho
+            trials[band] = fig.get("f_early_hz", 0.0) / TRIAL_RATIO
         return trials[band]
 
     lo, hi = 0, top
     while lo < hi:
         mid = (lo + hi) // 2
-        if mid == top or trial(mid) >= F_TARGET:
+        if trial(mid) >= F_TARGET:
             hi = mid
         else:
             lo = mid + 1
     band = refine(lo, top, runs)
-    return band, runs.runs[band], rho, len(trials), len(runs.runs)
+    fig = runs.runs[band]
+    return band, fig, fig["f_early_hz"] / fig["f_settled_hz"], len(trials), len(runs.runs)
 
 
 # ---- 4, 5: detector, pump and filter ----
