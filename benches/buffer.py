@@ -6,36 +6,44 @@ seed and the kit's mismatch models in $SIGNOFF_HEADER).
 The circuit: the ring, its replica bias with the swing loop, and buf_d2s (spice/vco.spice) on an
 ideal 1.40 V rail, WELL at the middle of its span (VRING - 0.025 V), CLK loaded as in the loop
 (100 fF of CLK_OUT and the TSPC div2, whose Q carries the counter's clock input, 5 fF). The ring
-starts from a kick (`.ic` on A1/A1N). Its frequency, swing and common mode settle with the swing
-loop, which rings: with the replica bias of 2026-12-21 23:59 (tt, sample 10, band 63) the ring's
-output common mode swings +-25 mV with a period of about 50 ns and settles by about 200 ns, and the
-duty follows it (46.9 % at 80 ns, 49.0 % at 100 ns, 48.3 % from 200 to 300 ns), while the frequency
-moves only +-0.2 %. The buffer's AC coupling (72 fF, 400 kOhm) settles within that. So the duty is
-read after T_SETTLE = 200 ns.
+starts from a kick (`.ic` on A1/A1N). The ring's swing settles by about 45 ns. The slow state is
+the buffer's AC-coupled self-bias (72 fF, 400 kOhm), which starts about 0.57 V off (the P side's
+feedback resistor at the first periods, tt sample 1) and decays with a time constant of about
+10 ns at tt and 14 ns at ss, and the duty follows it. The duty over 10 periods from each start
+time, sample 1 (the bench's deck of build/signoff/base_buf_tt, base_buf_ss and base_buf_ff with
+the window moved, run beside them in build/study):
+
+| start, ns   | 80      | 100     | 120     | 140     | 160     | 180     | 200     |
+|-------------|---------|---------|---------|---------|---------|---------|---------|
+| tt, %       | 49.2750 | 49.2884 | 49.2912 |         | 49.2912 |         | 49.2912 |
+| ss, %       | 49.2529 | 49.3054 | 49.3185 | 49.3214 | 49.3223 |         | 49.3223 |
+| ff, %       | 49.6098 | 49.6155 | 49.6155 | 49.6176 | 49.6155 | 49.6155 | 49.6147 |
+
+After the settling the duty over 10 periods still moves in its last printed digit with the
+window's start, and a shorter run does not give the figure of a 200 ns start. A 140 ns start at
+tt gave it in samples 1 and 2 (build/signoff/new_buf_tt against base_buf_tt) but read 48.6381 %
+against 48.6372 % in sample 3. A 160 ns start at ss gave it in sample 1 but read 49.5947 % against
+49.5979 % in sample 2 (build/signoff/new2_buf_ss; the 200 ns figures from the bench's own decks
+in build/study). So T_SETTLE stays at 200 ns at every corner.
 
   1. the transient's operating point (its time 0): the self-bias points of the buffer's two
      AC-coupled first stages; they differ by the sample's mismatch (buf_bias_offset_mv), which
      shows that the samples differ. The coupling capacitors hold them apart from the ring's kick,
      so this is the value a separate op gave (the same to every printed digit; one op less).
   2. one run of the band that runs nearest 800 MHz at this corner (BAND_800, typed in from the ring
-     bench's nine-point run), to T_SETTLE and 12 periods more: the frequency it ran at and the duty.
+     bench's nine-point run), to T_SETTLE and 12.5 periods more: the frequency it ran at and the duty.
      Earlier versions searched the band in every sample on settled runs; that cost 150 to 185 CPU-s
      a sample, 250 CPU-minutes for the row's 90.
   The duty: the summed high times of CLK at VDD/2 over 10 whole periods after T_SETTLE, over their
   length, at 50 trap steps a cycle. The duty over the first and the last 5 periods and the mean
   voltage across the P side's feedback resistor (zero when settled) show what is still settling.
 
-Run time (architecture, run-time budget: 30 s a mismatch sample): 33 to 43 CPU-s a sample at tt
-(2026-12-22, on a machine shared with other runs), nearly all of it the transient: 8,730 steps of
-25 ps (200 ns and 12.5 periods), 4.3 Newton iterations a step, three quarters of the time the
-devices' load (2,076 equations); Sparse in place of KLU, or saving every vector, costs the same. Not
-taken, since each moves the duty: a shorter T_SETTLE (tt sample 1, duty over 10 periods from
-120/140/160/180/200/240/280 ns: 49.618/49.572/49.539/49.554/49.562/49.556/49.555 %); steps chosen
-by the truncation error before T_SETTLE (the ring ran at 792 MHz, not 803); and starting the
-replica bias's slow nodes (VINT, the swing holds, VG, VSF, VBNR, VBP, VBN) at their 240-280 ns
-means, which settled the ring elsewhere (813.5 MHz, duty 49.50 to 49.51 % from 140 to 200 ns,
-against 803.4 MHz and 49.556 %): some of the bias's state outlasts this run (not looked into
-further), so the duty read here belongs to the start the bench defines (the kick).
+Run time (architecture, run-time budget: 30 s a mismatch sample): 110 to 114 CPU-s a sample at tt,
+101 at ss and 172 at ff (sample 1 at ss and ff; build/signoff/base_buf_tt, base_buf_ss and
+base_buf_ff, on a machine running about eight simulations on its eight cores), nearly all of it the
+transient at 25 ps steps. The operating point takes 1.7 CPU-s and the deck's load 1.8.
+Rejected earlier, since each moved the duty: steps chosen by the truncation error before T_SETTLE,
+and starting the replica bias's slow nodes at their running means.
 
 A ngspice limitation: `.if` cannot choose between two instance lines of a subcircuit (the instance
 is checked against the subcircuit before `.if` is read), so the deck is written here and NBITS is
@@ -52,8 +60,7 @@ import ngrun  # noqa: E402
 ROOT = os.getcwd()
 NBITS = 6              # band bits B0..B(NBITS-1) of spice/vco.spice: the one line to change
 F_TARGET = 800e6
-T_SETTLE = 200e-9      # duty runs: time before the measured periods (swing loop, the ring's
-                       # common mode and the AC coupling settled: see the module's notes)
+T_SETTLE = 200e-9      # duty runs: time before the measured periods (see the module's notes)
 T_STEP = 25e-12        # 50 trap steps a cycle at 800 MHz
 
 

@@ -1709,14 +1709,24 @@ CPU times are two to three times those of a quiet machine; each pair was compare
   figures (scratch decks), so separate decks for the chain and the sweeps would halve the bench.
   `.if` cannot leave them out: any `.if` under the kit's header stops ngspice at the kit's models
   with undefined parameters (rrdl, cp1f), a one-resistor deck at tt as well.
-- **Duty samples: 110.9 CPU-s a sample at tt (base_buf_tt, sample 1), not cut.** Nearly all of it is
-  the transient's 8,717 steps of 25 ps to 200 ns and 10 periods more; the duty at 200 ns is still
-  0.007 points from its value at 280 ns (the bench's notes), so a shorter settling moves it, and the
-  step is the tool notes' 50 a cycle. What would cut it is a swing loop that settles in tens of ns
-  (DR35) or a start nearer its running state that gives the same duty.
-- **Spur bench: 541.7 CPU-s at tt (base_spur_tt), not cut.** The band search ran five long runs
-  (bands 63, 29, 41, 37, 36, about 50 s of wall time each) after six short trials, since the trials'
-  early frequency over the settled one is 0.991 at band 63 and 1.089 at band 29, so the top band's
-  ratio sends the first guess seven bands low; a secant or a quadratic through the long runs still
-  needs both neighbours of 800 MHz. The ripple run (about 125 s of wall time, 10 ps steps for
-  130 ns) and the balance run are benches/lib/detector.py's, shared with the loop bench.
+- **Duty samples: 110 to 114 CPU-s a sample at tt (base_buf_tt), 101 at ss and 172 at ff
+  (base_buf_ss, base_buf_ff, sample 1), not cut.** With the damped swing loop the ring's swing
+  settles by about 45 ns, but the buffer's AC-coupled self-bias (72 fF, 400 kOhm) starts about
+  0.57 V off after the kick and decays with a time constant of about 10 ns at tt and 14 ns at ss,
+  and the duty follows it. After that the duty over 10 periods still moves in its last printed
+  digit with the window's start (ff sample 1: 49.6155 to 49.6176 % from 100 to 180 ns, 49.6147 %
+  from 200 ns), so a shorter run gives another figure. A 140 ns start at tt held samples 1 and 2
+  (new_buf_tt against base_buf_tt, 91 CPU-s against 110 to 114) and moved sample 3 from 48.6372
+  to 48.6381 %. A 160 ns start at ss held sample 1 (83.7 CPU-s against 101.0) and moved sample 2
+  from 49.5979 to 49.5947 % (new2_buf_ss). The 200 ns figures of samples 2 at ss and 3 at tt come
+  from the bench's own decks run in build/study. T_SETTLE stays at 200 ns. A start with the
+  coupling capacitors at their running charge is what would cut the run. It has not been tried.
+- **Spur bench: 553.1 CPU-s at tt (base_spur_tt), cut to 417.4 (new_spur_tt).** Cause: five long
+  runs in the band search (bands 63, 38, 35, 36, 37), since the top band's early-to-settled ratio,
+  0.988, sent the first guess two bands high, where the ratio is 0.970 to 0.972 (bands 35 to 38).
+  Fix: the trials are divided by a fixed 0.971, the top band is run only where the search reaches
+  it, and the refinement steps from the guess to its neighbour before any secant. Two long runs
+  (37, 36) pick band 36 as before, and every figure but trial_ratio, band_long_runs and cpu_s is
+  the same to every digit (spur_dbc -80.28 dBc). Still over the share: six trials (about 10 s
+  of wall time each), the two long runs and the gain run (about 80 s each), the balance run
+  (about 70 s) and the ripple run (about 100 s), the last two benches/lib/detector.py's.
