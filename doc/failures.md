@@ -1727,6 +1727,8 @@ CPU times are two to three times those of a quiet machine; each pair was compare
   Fix: the trials are divided by a fixed 0.971, the top band is run only where the search reaches
   it, and the refinement steps from the guess to its neighbour before any secant. Two long runs
   (37, 36) pick band 36 as before, and every figure but trial_ratio, band_long_runs and cpu_s is
-  the same to every digit (spur_dbc -80.28 dBc). Still over the share: six trials (about 10 s
+  the same to every digit (spur_dbc -80.28 dBc), again in a rerun of the committed bench (422.0
+  CPU-s, new2_spur_tt). At ss 125 C it ran three long runs for band 55 (448.0 CPU-s,
+  new_spur_ss125, with no run of the old search there to compare). Still over the share: six trials (about 10 s
   of wall time each), the two long runs and the gain run (about 80 s each), the balance run
   (about 70 s) and the ripple run (about 100 s), the last two benches/lib/detector.py's.
