@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Command bench `loop`: the corner's whole transistor loop, locked at 800 MHz (N = 16), then a
-reference phase step, against the loop model on the same step.
+"""Command bench `loop`: the transistor loop, locked at 800 MHz (N = 16), then a reference phase
+step, against the loop model on the same step; the whole loop at tt, the specification's two-run
+form at ss and ff.
 
 Run by signoff once for each corner, in $SIGNOFF_DIR, with $SIGNOFF_HEADER (models, corner,
 temperature, {vdd} {vref} {iref}) and $SIGNOFF_NETLIST (the leaf cells). Benches share no results,
@@ -28,15 +29,27 @@ so this bench measures at its own corner what it needs:
      against model/loop.py on the same step with the parameters of 4 (the pump's charge at each
      reference edge with the detector's measured gain, pulse_step_response): step_error_pct.
 
-Run time (architecture, section 9: the transistor loop within 30 CPU-minutes a corner): the loop
-run is 2.2 us after LOCK (LOCKED_CYCLES and STEP_CYCLES) after a LOCK at 1.8 to 3.0 us, 4.0 to
-5.2 us in all, at a step of at most 25 ps (50 a cycle at 800 MHz). With KLU and trtol 7 it costs
-about 0.35 CPU-seconds a simulated ns at tt (Sparse with the trtol of 1 that XSPICE sets: 0.58, a
-quiet machine); the band search, the parameters and the detector 2.5 to 4 CPU-minutes. The whole
-bench took 28 CPU-minutes at tt and 32 at ss (LOCK at 3.0 us; scratch runs y_tt and b_ss of
-2026-12-22, machine at load 4 of 8 cores), against 59 and 64 in the sign-off run of c9f2bea. At ff -40 C the loop runs on Sparse with trtol 1, the sign-off run's deck (KLU fails
-there, run_ngspice; trtol 7 saves nothing there, trtol_lines), at about 0.72 CPU-seconds a ns (first
-250 ns): there only the band search is faster.
+At ss and ff the two-run form of the specification stands in for 5 and 6 (TWO_RUN), and every
+figure of the loop names its run in a note. Run A, the settling run, keeps the detector, the input
+buffers, the lock window, the pump, the filter, the well's capacitance and the logic of 5, with the
+oscillator's frequency against WELL - VRING through this corner's band trials (lock_curve: the gain
+trials and further full trials until two bracket 800 MHz) and the dividers as a count of its
+cycles; it starts from the presets, and the lock row reads its last 40 cycles as in 5. Run B has
+every block in transistors, started in lock: the ring from the running state of the band trial
+nearest the lock point, WELL at the lock point, the pump and divider released with REF's first edge
+on FB's first rise and REF at the running ring's frequency / N; it checks the count (N output
+periods in every FB period) and the sign of the correction, and after START_CYCLES it takes the
+phase step of 6.
+
+Run time (architecture, section 9: the transistor loop within 30 CPU-minutes a corner; the loop's
+share of the sign-off about 50 CPU-minutes over the three corners). The whole loop is 2.2 us after
+LOCK (LOCKED_CYCLES and STEP_CYCLES) after a LOCK at 1.8 to 3.0 us, 4.0 to 5.2 us in all, at a step
+of at most 25 ps (50 a cycle at 800 MHz). With KLU and trtol 7 it costs about 0.35 CPU-seconds a
+simulated ns at tt on a quiet machine; the band search, the parameters and the detector 2.5 to 4
+CPU-minutes. The whole bench took 28 CPU-minutes at tt, 32 at ss and about 60 at ff -40 C (Sparse
+there) in the sign-off run of 9540f9a; on a machine running more simulations than it has cores the
+tt bench took 90 CPU-minutes (build/signoff/base_tt, 2026-12-23), the same figures. At ss and ff
+the two-run form replaces the whole loop (doc/failures.md, loop bench run time, for its runs).
 
 Prints figures as `name = number`; exits non-zero if a simulation or a measurement fails.
 """
@@ -53,6 +66,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "model"))
 import edges  # noqa: E402
 import ngrun  # noqa: E402
 import detector  # noqa: E402
+import loop as loop_model  # noqa: E402  (model/loop.py)
 
 ROOT = os.getcwd()
 N = 16                 # ratio of the lock run: 800 MHz from 50 MHz
@@ -70,7 +84,11 @@ LOCKED_CYCLES = 60     # cycles run after LOCK rose before the step; the last 40
                        # LOCK rises on the loop's slow tail at 144 ps of error, 62 ps 20 cycles on)
 STEP_S = 0.3e-9        # reference phase step: inside the lock window (0.5 ns +- 20 %), so LOCK holds
 DET_OFFSETS_PS = [-10, 10]   # FB edge offsets of the detector's gain run, ps (one cycle each)
-STEP_CYCLES = 50       # cycles after the step (1.0 us; the model put the 10 % settling at 0.78 us at tt)
+STEP_CYCLES = 42       # cycles after the step (0.84 us): the transistors' 10 % settling came at 582
+                       # to 724 ns (ss) in the sign-off run of 9540f9a, and every step figure of the
+                       # tt run of 50 cycles reads the same from its first 36 (doc/failures.md)
+MODEL_CYCLES = 60      # the models' step records (the continuous model with the static current
+                       # settles last, within 50 cycles at every corner so far)
 MAX_CYCLES = 185       # the lock run's limit (3.7 us): LOCK must rise by then, or the row misses. The
                        # run itself may go on past it by LOCKED_CYCLES and STEP_CYCLES (to 5.9 us)
 # Modes (make targets, run once outside the sign-off; no row reads them):
@@ -94,6 +112,11 @@ try:
     VDD = float(VDD)
 except ngrun.NgspiceError as e:
     sys.exit(f"loop: {e}")
+
+# the two-run form in place of the whole loop (specification, "Its verification, as set") at every
+# corner but tt, which keeps the whole loop from the presets; --whole-loop keeps it everywhere
+TWO_RUN = CORNER != "tt" and not POWERUP and "--lock-drop" not in sys.argv \
+    and "--whole-loop" not in sys.argv
 
 
 def levels():
@@ -204,9 +227,21 @@ tran 20p {t_stop * 1e9:.0f}n 0 20p
 let tper = -1
 meas tran tper trig v(clk) val={VDD / 2} rise={rise} targ v(clk) val={VDD / 2} rise={rise + 20}
 echo "period20 = $&tper"
+* the running state over the last 40 ns, the start of the run started in lock (two-run form)
+{state_measures(t_stop)}
 .endc
 .end
 """
+
+
+STATE_NODES = {"vring_v": "vring", "vint_v": "xvco.xrb.vint", "smax_v": "xvco.xrb.smax",
+               "smin_v": "xvco.xrb.smin", "vbn_v": "xvco.vbn", "vbp_v": "xvco.vbp"}
+TRIAL_STATE = {}       # the figures of every band trial, by band_frequency's key
+
+
+def state_measures(t_stop):
+    return "\n".join(f"meas tran {k} avg v({v}) from={(t_stop - 40e-9) * 1e9:.0f}n to={t_stop * 1e9:.0f}n"
+                     for k, v in STATE_NODES.items())
 
 
 def band_frequency(cache, band, drop=PRESET_MID_DROP, name="band search", coarse=False):
@@ -219,6 +254,7 @@ def band_frequency(cache, band, drop=PRESET_MID_DROP, name="band search", coarse
         fig = run_ngspice(deck, ("trial", lambda solver: band_deck(name, band, drop, solver, coarse)))
         t = fig.get("period20", -1)
         cache[key] = 20.0 / t if t > 0 else 0.0
+        TRIAL_STATE[key] = fig
     return cache[key]
 
 
@@ -400,12 +436,24 @@ adac [{dout_d}]
 """
 
 
-def control_lock_and_step():
+def control_lock_and_step(step_cycles=STEP_CYCLES):
     """The lock run until LOCK rises (under the cycle limit MAX_CYCLES), LOCKED_CYCLES more, then
-    the phase step at a quarter period after a reference edge (REF steady) and STEP_CYCLES after
-    it. The analysis is long enough for a LOCK at the limit; each stage stops on its own count."""
+    the phase step at a quarter period after a reference edge (REF steady) and step_cycles after
+    it (none: the run ends where the step would come). The analysis is long enough for a LOCK at
+    the limit; each stage stops on its own count."""
     t_limit = T0 + MAX_CYCLES * T_REF
-    t_run = T0 + (MAX_CYCLES + LOCKED_CYCLES + 1 + STEP_CYCLES) * T_REF
+    t_run = T0 + (MAX_CYCLES + LOCKED_CYCLES + 1 + step_cycles) * T_REF
+    if step_cycles:
+        step = f"""  alter vstep dc = 1
+  let te = tq + {step_cycles * T_REF}
+  echo "t_end_s = $&te"
+  delete all
+  stop when time > $&te
+  resume
+"""
+    else:
+        step = """  echo "t_end_s = $&tq"
+"""
     return f"""* the lock run: until LOCK rises, or the cycle limit
 stop when v(lock) > {VDD / 2}
 stop when time > {t_limit:.6e}
@@ -420,13 +468,7 @@ if tlock < {t_limit - 1e-9:.6e}
   delete all
   stop when time > $&tq
   resume
-  alter vstep dc = 1
-  let te = tq + {STEP_CYCLES * T_REF}
-  echo "t_end_s = $&te"
-  delete all
-  stop when time > $&te
-  resume
-else
+{step}else
   echo "note: LOCK did not rise within the cycle limit"
 end
 """
@@ -501,6 +543,392 @@ wrdata lock.txt v(ref) v(fb) v(cp_en) v(lock) v(lol) v(xpll.well) v(xpll.vring) 
 """
 
 
+# ---- the two-run form (specification, "Its verification, as set"; architecture, section 9) ----
+# Run A, the settling run: the detector, input buffers, lock window, pump, filter and the well's
+# capacitance in transistors and the logic through d_cosim, as in the loop run, with the oscillator
+# and the dividers behavioural (the frequency against WELL - VRING through this corner's band
+# trials, the /2 and counter as a count of its cycles). It starts from the presets, and the lock row
+# reads its last 40 cycles. Run B: every block in transistors, started in lock, then the phase step
+# (the step figures and the count and sign checks).
+SPAN_LIMITS = (-0.15, 0.25)   # drops from VRING that the lock curve may try (the span and 0.05 V)
+START_RELEASE = 150e-9  # run B: CP_EN rises at the band trials' read window (their state)
+START_CYCLES = 20       # run B: reference cycles from its first edge to the step: the release
+                        # itself moves the ring by about 0.2 % (the pump's enable, ff -40 C), which
+                        # the loop takes out in the first eight; the tail is fitted over the rest
+
+
+def lock_curve(cache, band):
+    """The oscillator's frequency against WELL - VRING at the chosen band: the gain trials and,
+    where 800 MHz lies outside them, full trials further along the well (steps of at most 50 mV)
+    until two of them bracket it. Returns the points [(WELL - VRING, f)], the drop of the lock point
+    under VRING (on the chord of the two trials around 800 MHz) and the trial nearest it."""
+    f = {d: band_frequency(cache, band, d, "gain") for d in
+         (round(LOCK_DROP - 0.03, 4), round(LOCK_DROP, 4), round(LOCK_DROP + 0.03, 4))}
+    while True:
+        drops = sorted(f)
+        if f[drops[-1]] < F_TARGET:
+            d0, d1 = drops[-2], drops[-1]
+        elif f[drops[0]] > F_TARGET:
+            d0, d1 = drops[1], drops[0]
+        else:
+            break
+        # toward 800 MHz by the local slope (f rises as the well falls), 30 % past it
+        slope = (f[d1] - f[d0]) / (d1 - d0)
+        step = (F_TARGET - f[d1]) / slope * 1.3 if slope > 0 else 0.05
+        step = math.copysign(min(max(abs(step), 0.01), 0.05), d1 - d0)
+        new = round(min(max(d1 + step, SPAN_LIMITS[0]), SPAN_LIMITS[1]), 4)
+        if new in f:
+            sys.exit(f"loop: band {band} does not reach 800 MHz within WELL = VRING - "
+                     f"{SPAN_LIMITS[1]} to VRING + {-SPAN_LIMITS[0]} V")
+        f[new] = band_frequency(cache, band, new, "lock curve")
+        if f[new] <= 0:
+            sys.exit(f"loop: band {band} stopped at WELL = VRING - {new} V")
+    drops = sorted(f)
+    for d0, d1 in zip(drops, drops[1:]):
+        if (f[d0] - F_TARGET) * (f[d1] - F_TARGET) <= 0:
+            break
+    drop = d0 + (F_TARGET - f[d0]) / (f[d1] - f[d0]) * (d1 - d0)
+    near = min(f, key=lambda d: abs(d - drop))
+    curve = sorted((-d, f[d]) for d in f)
+    return curve, drop, TRIAL_STATE[(band, near, False)]
+
+
+def settling_deck(band, icp, nhalf, curve, vring, c_well, solver):
+    """Run A: the presets, the release and the lock with a behavioural oscillator and dividers."""
+    k = nhalf + 4
+    # the curve, extended by its end slopes so that the acquisition may run past it
+    (x0, f0), (x1, f1) = curve[0], curve[1]
+    (xa, fa), (xb, fb) = curve[-2], curve[-1]
+    ends = [(x0 - 0.3, f0 - 0.3 * (f1 - f0) / (x1 - x0))] + curve + \
+        [(xb + 0.3, fb + 0.3 * (fb - fa) / (xb - xa))]
+    points = ", ".join(f"{x:.5f}, {fq * 1e-9:.7f}" for x, fq in ends)
+    saves = ["v(ref)", "v(fb)", "v(cp_en)", "v(lock)", "v(lol)", "v(well)", "v(vring)"]
+    return f"""* loop bench, settling run at corner {CORNER}: band {band}, icp {icp}, N = {2 * k}; detector, pump, filter and well in transistors, oscillator and dividers behavioural
+.include {HEADER}
+.include {NETLIST}
+vdd vdd 0 {{vdd}}
+vref vref 0 {{vref}}
+* VRING ideal, at the regulator's output in the band trial at the release preset
+vvr vring 0 {vring:.6f}
+vstep st 0 dc 0
+bref refsrc 0 v = {VDD / 2}*(1 + tanh(20*sin(2*pi*{F_REF}*(time - {T0} - {STEP_S}*v(st)))))
+rsrc refsrc ref {R_SRC}
+ven_ldo en_ldo 0 {{vdd}}
+ven_bias en_bias 0 {{vdd}}
+{logic_lines(band, icp, nhalf)}
+* PS is counted only by the band search and the gain trim, which the overrides skip
+vps ps 0 0
+* detector, input buffers, lock window, pump and filter, as in spice/pll_analog.spice
+xinr vdd 0 ref refi refs inbuf
+xinf vdd 0 fb fbi fbs inbuf
+xpfd vdd 0 refi fbi up upb dn dnb cp_en pfd
+xlw vdd 0 up upb dn dnb refs inwin lock_window
+xcp vdd 0 vring vref up upb dn dnb cp_en pre0 pre1 icp0 icp1 icp2 icp3 icp4 icp5 well c1top cp
+xlf well c1top vring loop_filter
+* the ring's well at the lock point (model parameters run)
+cwell well vring {c_well:.5e}
+* oscillator: f (GHz) against WELL - VRING through the band trials, counted in cycles on PH from
+* the release
+bosc 0 ph i = (v(cp_en) > {VDD / 2} ? 1e-3 : 0) * pwl(v(well) - v(vring), {points})
+cph ph 0 1p
+* /2 and counter: FB held high until the release, its first rise on the ({k + 1})th /2 edge after it
+* with the /2's edge at the release (the latest first edge: the largest initial error, DR16), then
+* every {2 * k} cycles; the same edge shape and source resistance as REF
+bfb fbsrc 0 v = v(ph) < {k / 2 + 2} ? {VDD} : {VDD / 2}*(1 + tanh(20*sin(2*pi*(v(ph) - {2 * k + 2})/{2 * k})))
+rfb fbsrc fb {R_SRC}
+.ic v(ph)=0 v(well)={vring - LOCK_DROP:.4f} v(c1top)={vring - LOCK_DROP:.4f}
+.options reltol=2e-3 {solver}
+.save {" ".join(saves)}
+.control
+set num_threads=1
+{trtol_lines(solver)}{control_lock_and_step(step_cycles=0)}let tlast = time[length(time)-1]
+echo "t_last_s = $&tlast"
+wrdata settle.txt {" ".join(saves)}
+.endc
+.end
+"""
+
+
+def start_deck(band, icp, nhalf, well_v, state, solver):
+    """Run B: every block in transistors, started in lock. The ring starts from the band trial's
+    running state nearest the lock point, WELL and C1TOP at the lock point, the preset off; the
+    pump and divider are released at START_RELEASE, and REF, held high until then, starts with its
+    period K /2 periods of the running ring and its first edge on FB's first rise (K - 1 /2 periods
+    after FB falls on the release). START_CYCLES later its phase steps by STEP_S."""
+    k = nhalf + 4
+    saves = ["v(ref)", "v(fb)", "v(cp_en)", "v(xpll.well)", "v(clk_out)"]
+    icp_src = "\n".join(f"vicp{i} icp{i} 0 {VDD * v}" for i, v in enumerate(bits(icp, 6)))
+    n_src = "\n".join(f"vn{i} n{i} 0 {VDD * v}" for i, v in enumerate(bits(nhalf, 3)))
+    t_run = START_RELEASE + (START_CYCLES + STEP_CYCLES + 3) * T_REF
+    swing = (f"v(xpll.xvco.xrb.vint)={state['vint_v']:.4f} v(xpll.xvco.xrb.smax)={state['smax_v']:.4f} "
+             f"v(xpll.xvco.xrb.smin)={state['smin_v']:.4f}")
+    thr = VDD / 2
+    hold = " ".join(f"v(xpll.xcnt.s{i})={VDD * v} v(xpll.xcnt.s{i}b)={VDD * (1 - v)}"
+                    for i, v in enumerate(bits(k - 1, 3)))
+    hold += f" v(xpll.xcnt.z)={VDD} v(xpll.xcnt.zb)=0 v(xpll.xcnt.fbq)={VDD} v(xpll.xcnt.fbqb)=0 v(fb)={VDD}"
+    return f"""* loop bench, run started in lock at corner {CORNER}: every block in transistors, band {band}, icp {icp}, N = {2 * k}
+.include {HEADER}
+.include {NETLIST}
+{levels()}
+{common_sources()}
+* REF held high until vgate, then with period vperiod and its rising edges at vphase (set at the
+* release); its phase steps by {STEP_S * 1e9:.2f} ns when vstep goes from 0 to 1
+vgate rg 0 dc 1
+vphase rph 0 dc 0
+vperiod rtp 0 dc {T_REF}
+vstep st 0 dc 0
+bref refsrc 0 v = time < v(rg) ? {VDD} : {VDD / 2}*(1 + tanh(20*sin(2*pi*(time - v(rph) - {STEP_S}*v(st))/v(rtp))))
+rsrc refsrc ref {R_SRC}
+ven_ldo en_ldo 0 {{vdd}}
+ven_bias en_bias 0 {{vdd}}
+* the preset off (11), the band, pump current and ratio as the logic sets them; the pump and
+* divider released at {START_RELEASE * 1e9:.0f} ns
+vpre0 pre0 0 {{vdd}}
+vpre1 pre1 0 {{vdd}}
+vcpen cp_en 0 pwl(0 0 {START_RELEASE:.4e} 0 {START_RELEASE + 50e-12:.4e} {VDD})
+{band_sources(band)}
+{icp_src}
+{n_src}
+xpll vdd 0 vref iref ref en_ldo en_bias cp_en pre0 pre1 {band_pins()}
++ icp0 icp1 icp2 icp3 icp4 icp5 n0 n1 n2 clk_out fb ps inwin pll_analog
+cload clk_out 0 100f
+* kick: the ring away from its balanced point, the swing loop at the trial's running levels, the
+* filter at the lock point
+.ic v(xpll.xvco.xring.a1)=1.3 v(xpll.xvco.xring.a1n)=0.7 {swing}
+.ic v(xpll.well)={well_v:.5f} v(xpll.c1top)={well_v:.5f}
+* the operating point from the reset state that the held divider has (CP_EN low: the count loaded,
+* Z and FB high) and the tail bias at the trial's running level. Left to itself, the operating
+* point at ff -40 C went through true gmin stepping (VBN without a conducting path while the
+* replica's mirrors carry nothing) onto a counter state that counting never reaches, FB low while
+* held, and the transient stalled at the counter (doc/failures.md, loop bench run time)
+.ic {hold}
+.nodeset v(xpll.xvco.vbn)={state['vbn_v']:.4f} v(xpll.xvco.vbp)={state['vbp_v']:.4f}
+.options reltol=2e-3 {solver}
+.save {" ".join(saves)} v(xpll.clk2)
+.control
+set num_threads=1
+stop when time > {START_RELEASE - 1e-9:.6e}
+tran {T_STEP} {t_run:.6e} 0 {T_STEP}
+* the ring's /2 period over 16 periods before the release
+meas tran t16 trig v(xpll.clk2) val={thr} td={START_RELEASE - 45e-9:.4e} rise=1 targ v(xpll.clk2) val={thr} td={START_RELEASE - 45e-9:.4e} rise=17
+let tp = t16/16*{k}
+echo "ring_ref_period_s = $&tp"
+let fbhold = v(fb)[length(time)-1]
+echo "fb_held_v = $&fbhold"
+delete all
+stop when v(fb) < {thr}
+resume
+let tf = time[length(time)-1]
+echo "fb_fall_s = $&tf"
+let tr0 = tf + {(k - 1) / k}*tp
+let tg = tr0 - 0.75*tp
+alter vperiod dc = $&tp
+alter vphase dc = $&tr0
+alter vgate dc = $&tg
+echo "t_ref_start_s = $&tr0"
+let tq = tr0 + {START_CYCLES + 0.25}*tp
+echo "t_step_s = $&tq"
+delete all
+stop when time > $&tq
+resume
+alter vstep dc = 1
+let te = tq + {STEP_CYCLES}*tp
+echo "t_end_s = $&te"
+delete all
+stop when time > $&te
+resume
+let tlast = time[length(time)-1]
+echo "t_last_s = $&tlast"
+wrdata start.txt {" ".join(saves)}
+.endc
+.end
+"""
+
+
+def models(k_det, icp_a, kvco, r_f, c1, c2, c_well):
+    """The loop model (model/loop.py) on the step: the pump's charge at each reference edge with the
+    detector's measured gain; and, for the record, the continuous model (Tref/2) with the pump's
+    static current, as the model's frequency-domain rows are computed."""
+    lp = loop_model.Loop(icp=k_det, kvco=abs(kvco), r=r_f, c1=c1, c2=c2, n=N, cwell=c_well)
+    lp_c = loop_model.Loop(icp=icp_a, kvco=abs(kvco), r=r_f, c1=c1, c2=c2, n=N, cwell=c_well)
+    return lp, lp_c
+
+
+def step_figures(r, e, t_step, lp, lp_c, fit_cycles=40):
+    """The step response against the model: r the reference edges, e the edge errors at them
+    (fb - ref), the step at t_step; the acquisition's tail fitted over the last fit_cycles before it."""
+    after = r > t_step
+    k_rel = np.round((r - r[after][0]) / T_REF)
+    # the error the loop would have had without the step. A loop that locked on its slow tail
+    # (at ss LOCK rises while the charge still moves from C2 into C1) carries that tail across
+    # the step: over the cycles before it the error is fitted as a + c z^k, z the loop's slow
+    # mode in the model (pulse_slow_pole), and the fit, carried on past the step, is taken
+    # from the record. The constant of the last 5 cycles is kept for the record.
+    z_tail = loop_model.pulse_slow_pole(lp)
+    pre40 = (r < t_step) & (r > t_step - fit_cycles * T_REF)
+    fit = np.column_stack([np.ones(int(pre40.sum())), z_tail ** k_rel[pre40]])
+    (a_tail, c_tail), *_ = np.linalg.lstsq(fit, e[pre40], rcond=None)
+    tail = a_tail + c_tail * z_tail ** k_rel[after]
+    base = float(np.mean(e[(r < t_step) & (r > t_step - 5 * T_REF)]))
+    t_tr = r[after] - r[after][0]
+    e_tr = -(e[after] - tail) / STEP_S
+    e_const = -(e[after] - base) / STEP_S
+    # what is left of the acquisition's tail: the error's change over the fitted cycles
+    first5 = e[pre40][:5]
+    print(f"pre_step_drift_ps = {(base - float(np.mean(first5))) * 1e12:.1f}")
+    print(f"tail_pole_per_cycle = {z_tail:.5f}")
+    print(f"tail_at_step_ps = {c_tail * 1e12:.1f}")
+    print(f"tail_fit_rms_ps = {float(np.sqrt(np.mean((fit @ [a_tail, c_tail] - e[pre40]) ** 2))) * 1e12:.2f}")
+    try:
+        m_tr = loop_model.step_metrics(t_tr, e_tr)
+    except ValueError as err:
+        # no step figures from this record: step_error_pct is not printed, so the row
+        # model_agreement fails here with this reason; the lock and power rows stand
+        print(f"note: the transistors' step record gives no figures: {err}")
+        m_tr = None
+    if m_tr is not None:
+        # the models over MODEL_CYCLES, longer than any of their settling times
+        tk, ek = loop_model.pulse_step_response(lp, n_cycles=MODEL_CYCLES)
+        m_mod = loop_model.step_metrics(tk, ek)
+        tm, em = loop_model.step_response(lp_c, t_end=(MODEL_CYCLES - 1) * T_REF)
+        m_c = loop_model.step_metrics(*loop_model.sampled(tm, em))
+        print(f"continuous_static_icp_step_error_pct = {loop_model.step_error_pct(m_c, m_tr):.1f}")
+        print(f"step_peak_pct = {m_tr['peak'] * 100:.1f}")
+        print(f"step_t_peak_ns = {m_tr['t_peak'] * 1e9:.1f}")
+        print(f"step_t_settle_ns = {m_tr['t_settle'] * 1e9:.1f}")
+        print(f"model_step_peak_pct = {m_mod['peak'] * 100:.1f}")
+        print(f"model_step_t_peak_ns = {m_mod['t_peak'] * 1e9:.1f}")
+        print(f"model_step_t_settle_ns = {m_mod['t_settle'] * 1e9:.1f}")
+        print(f"model_pm_deg = {loop_model.phase_margin_deg(lp):.1f}")
+        print(f"model_fc_mhz = {loop_model.crossover(lp) / 1e6:.3f}")
+        try:
+            m_const = loop_model.step_metrics(t_tr, e_const)
+            print(f"step_error_const_base_pct = {loop_model.step_error_pct(m_mod, m_const):.1f}")
+        except ValueError as err:
+            print(f"note: the record less the last 5 cycles' constant gives no figures: {err}")
+        print(f"step_error_pct = {loop_model.step_error_pct(m_mod, m_tr):.1f}")
+
+
+def logged_value(log_name, name):
+    log = open(os.path.join(RUNDIR, log_name)).read()
+    m = re.search(rf"^{name} = ([-+0-9.eE]+)", log, re.M)
+    if not m:
+        sys.exit(f"loop: {name} missing from {log_name}")
+    return float(m.group(1))
+
+
+def two_run(cache, band, icp, kvco, k_det, icp_a, r_f, c1, c2, c_well):
+    """The two-run form at this corner: run A for the lock row, run B for the count, the sign of
+    the correction and the phase step (every figure's run is named in a note)."""
+    curve, drop, state = lock_curve(cache, band)
+    vring = TRIAL_STATE[(band, round(LOCK_DROP, 4), False)]["vring_v"]
+    print(f"lock_curve_points = {len(curve)}")
+    print(f"lock_point_rel_v = {-drop:.4f}")
+
+    # run A: the settling run
+    run_ngspice("settle", ("loop", lambda solver: settling_deck(band, icp, N // 2 - 4, curve, vring,
+                                                                c_well, solver)))
+    d = edges.read_wrdata(os.path.join(RUNDIR, "settle.txt"),
+                          ["ref", "fb", "cp_en", "lock", "lol", "well", "vring"])
+    t_lock = logged_value("settle.log", "t_lock_s")
+    t_limit = T0 + MAX_CYCLES * T_REF
+    print("note: lock_rose_us, release_us, release_phase_error_ns, phase_error_max_ps, "
+          "phase_error_mean_ps, well_lock_v and lol_edges are from run A, the settling run "
+          "(settle.sp: detector, input buffers, lock window, pump, filter and the well's capacitance "
+          "in transistors, the logic through d_cosim, oscillator and dividers behavioural on this "
+          "corner's band trials)")
+    if t_lock < t_limit - 1e-9:
+        t_end = logged_value("settle.log", "t_end_s")
+        print(f"lock_rose_us = {t_lock * 1e6:.3f}")
+    else:
+        t_end = t_limit
+        print(f"note: LOCK did not rise within {MAX_CYCLES} reference cycles in run A")
+    if d["t"][-1] < t_end * (1 - 1e-6):
+        sys.exit(f"loop: run A stopped at {d['t'][-1]:.3e} s of {t_end:.3e} s")
+    t_rel = edges.rising_edges(d["t"], d["cp_en"], VDD / 2)
+    if len(t_rel) != 1:
+        sys.exit(f"loop: CP_EN rose {len(t_rel)} times in run A, once expected")
+    r_all = edges.rising_edges(d["t"], d["ref"], VDD / 2)
+    f_all = edges.rising_edges(d["t"], d["fb"], VDD / 2)
+    f_first = f_all[f_all > t_rel[0]]
+    if len(f_first) == 0:
+        sys.exit("loop: no FB edge after the release in run A")
+    e0 = f_first[0] - r_all[np.argmin(np.abs(r_all - f_first[0]))]
+    print(f"release_us = {t_rel[0] * 1e6:.3f}")
+    print(f"release_phase_error_ns = {e0 * 1e9:.3f}")
+    perr, err40 = edges.phase_error_max_ps(d["t"], d["ref"], d["fb"], VDD / 2, cycles=40)
+    print(f"phase_error_max_ps = {perr:.2f}")
+    print(f"phase_error_mean_ps = {float(np.mean(err40)) * 1e12:.2f}")
+    w = d["t"] > t_end - 40 * T_REF
+    print(f"well_lock_v = {float(np.mean(d['well'][w])):.4f}")
+    print(f"lol_edges = {len(edges.rising_edges(d['t'], d['lol'], VDD / 2))}")
+    r = r_all[r_all < t_end - 0.5 * T_REF]
+    e = edges.phase_errors(r, f_all)
+    write_lock_csv(r, e, f_all, d, f"corner {CORNER}, run A (settling), band {band}, icp code {icp} "
+                   f"({icp_a * 1e6:.0f} uA), N {N}")
+
+    # run B: transistors, started in lock, then the phase step
+    well_v = state["vring_v"] - drop
+    run_ngspice("start", ("loop", lambda solver: start_deck(band, icp, N // 2 - 4, well_v, state,
+                                                            solver)))
+    b = edges.read_wrdata(os.path.join(RUNDIR, "start.txt"), ["ref", "fb", "cp_en", "well", "clk"])
+    t_step, t_end = logged_value("start.log", "t_step_s"), logged_value("start.log", "t_end_s")
+    t_ref0 = logged_value("start.log", "t_ref_start_s")
+    t_ring = logged_value("start.log", "ring_ref_period_s")
+    if b["t"][-1] < t_end * (1 - 1e-6):
+        sys.exit(f"loop: run B stopped at {b['t'][-1]:.3e} s of {t_end:.3e} s")
+    if logged_value("start.log", "fb_held_v") < VDD / 2:
+        sys.exit("loop: FB was not held high before the release in run B")
+    print("note: the start_ figures, the step figures (step_*, model_step_*, tail_*, "
+          "pre_step_drift_ps) and step_error_pct are from run B (start.sp: every block in "
+          "transistors, started in lock at the band trials' lock point, REF at the running ring's "
+          "frequency / N with its first edge on FB's first rise)")
+    print(f"start_ref_offset_ppm = {(T_REF / t_ring - 1) * 1e6:.0f}")
+    r = edges.rising_edges(b["t"], b["ref"], VDD / 2)
+    f = edges.rising_edges(b["t"], b["fb"], VDD / 2)
+    clk = edges.rising_edges(b["t"], b["clk"], VDD / 2)
+    r = r[(r > t_ref0 - 0.5 * t_ring) & (r < t_end - t_ring)]
+    e = edges.phase_errors(r, f)
+    # the count: N output periods in every FB period from the release to the end
+    f_run = f[f > t_ref0 - 0.5 * t_ring]
+    counts = [int(np.sum((clk >= a) & (clk < z))) for a, z in zip(f_run, f_run[1:])]
+    print(f"start_cycles = {len(counts)}")
+    print(f"start_count_errors = {sum(1 for c in counts if c != N)}")
+    before = r < t_step
+    print(f"start_phase_error_max_ps = {float(np.max(np.abs(e[before]))) * 1e12:.2f}")
+    print(f"start_phase_error_last10_max_ps = {float(np.max(np.abs(e[before][-10:]))) * 1e12:.2f}")
+    # the correction's sign: REF steps later, so FB leads; the loop must slow the ring, which with
+    # a negative Kvco is a rising WELL (its mean over whole cycles: it carries the ring's ripple),
+    # and the error must shrink
+    after = np.nonzero(~before)[0]
+    e_rel = -(e[after] - float(np.mean(e[before][-3:]))) / STEP_S
+
+    def well_mean(t0, t1):
+        w = (b["t"] >= t0) & (b["t"] < t1)
+        return float(np.trapezoid(b["well"][w], b["t"][w]) / (b["t"][w][-1] - b["t"][w][0]))
+
+    well_step = well_mean(t_step + 3 * t_ring, t_step + 6 * t_ring) - well_mean(t_step - 3 * t_ring, t_step)
+    print(f"start_well_change_mv = {well_step * 1e3:.3f}")
+    print(f"start_error_after_5_cycles = {e_rel[5]:.3f}")
+    ok = e_rel[5] < e_rel[0] and math.copysign(1, well_step) == -math.copysign(1, kvco)
+    print(f"start_correction_ok = {int(ok)}")
+    lp, lp_c = models(k_det, icp_a, kvco, r_f, c1, c2, c_well)
+    step_figures(r, e, t_step, lp, lp_c, fit_cycles=START_CYCLES - 8)
+
+
+def write_lock_csv(r, e, f, d, title):
+    """A small record of the lock transient for the plot (doc/plots/lock_transient.py)."""
+    tf = f[1:]
+    fout = N / np.diff(f)
+    well_at_r = np.interp(r, d["t"], d["well"])
+    with open(os.path.join(RUNDIR, "lock.csv"), "w") as out:
+        out.write(f"# loop bench, {title}\n")
+        out.write("t_s,well_v,phase_error_s,fout_hz\n")
+        for tk, wk, ek in zip(r, well_at_r, e):
+            fk = float(np.interp(tk, tf, fout)) if len(tf) > 1 else float("nan")
+            out.write(f"{tk:.6e},{wk:.6f},{ek:.6e},{fk:.6e}\n")
+
+
 def main():
     if not os.path.exists(COSIM):
         sys.exit(f"loop: {COSIM} is missing: the logic is built by `make cosim`")
@@ -561,7 +989,10 @@ def main():
     print(f"detector_gain_ua = {k_det * 1e6:.2f}")
     print(f"detector_gain_ratio = {k_det / icp_a:.3f}")
 
-    # 5. the loop
+    # 5. the loop: whole, or in the two-run form
+    if TWO_RUN:
+        two_run(cache, band, icp, kvco, k_det, icp_a, r_f, c1, c2, p["c_well_f"])
+        return
     run_ngspice("loop", ("loop", lambda solver: loop_deck(band, icp, N // 2 - 4, solver)))
     names = ["ref", "fb", "cp_en", "lock", "lol", "well", "vring", "ivdd"] + [f"ivdd_{x}" for x in BLOCKS_VDD] \
         + [f"ivring_{x}" for x in BLOCKS_VRING]
@@ -647,65 +1078,8 @@ def main():
     r = r[r < t_end - T_REF]
     e = edges.phase_errors(r, f)
     if locked:
-        import loop as loop_model  # model/loop.py
-        # the model (model/loop.py): the pump's charge at each reference edge, with the detector's
-        # measured gain
-        lp = loop_model.Loop(icp=k_det, kvco=abs(kvco), r=r_f, c1=c1, c2=c2, n=N,
-                             cwell=p["c_well_f"])
-        after = r > t_step
-        k_rel = np.round((r - r[after][0]) / T_REF)
-        # the error the loop would have had without the step. A loop that locked on its slow tail
-        # (at ss LOCK rises while the charge still moves from C2 into C1) carries that tail across
-        # the step: over the 40 judged cycles the error is fitted as a + c z^k, z the loop's slow
-        # mode in the model (pulse_slow_pole), and the fit, carried on past the step, is taken
-        # from the record. The constant of the last 5 cycles is kept for the record.
-        z_tail = loop_model.pulse_slow_pole(lp)
-        pre40 = (r < t_step) & (r > t_step - 40 * T_REF)
-        fit = np.column_stack([np.ones(int(pre40.sum())), z_tail ** k_rel[pre40]])
-        (a_tail, c_tail), *_ = np.linalg.lstsq(fit, e[pre40], rcond=None)
-        tail = a_tail + c_tail * z_tail ** k_rel[after]
-        base = float(np.mean(e[(r < t_step) & (r > t_step - 5 * T_REF)]))
-        t_tr = r[after] - r[after][0]
-        e_tr = -(e[after] - tail) / STEP_S
-        e_const = -(e[after] - base) / STEP_S
-        # what is left of the acquisition's tail: the error's change over the 40 judged cycles
-        first5 = e[pre40][:5]
-        print(f"pre_step_drift_ps = {(base - float(np.mean(first5))) * 1e12:.1f}")
-        print(f"tail_pole_per_cycle = {z_tail:.5f}")
-        print(f"tail_at_step_ps = {c_tail * 1e12:.1f}")
-        print(f"tail_fit_rms_ps = {float(np.sqrt(np.mean((fit @ [a_tail, c_tail] - e[pre40]) ** 2))) * 1e12:.2f}")
-        try:
-            m_tr = loop_model.step_metrics(t_tr, e_tr)
-        except ValueError as err:
-            # no step figures from this record: step_error_pct is not printed, so the row
-            # model_agreement fails here with this reason; the lock and power rows stand
-            print(f"note: the transistors' step record gives no figures: {err}")
-            m_tr = None
-        if m_tr is not None:
-            # the model over as many cycles as the transistors' record
-            tk, ek = loop_model.pulse_step_response(lp, n_cycles=len(t_tr))
-            m_mod = loop_model.step_metrics(tk, ek)
-            # for the record: the continuous model (Tref/2) with the pump's static current, as the
-            # model's frequency-domain rows are computed
-            lp_c = loop_model.Loop(icp=icp_a, kvco=abs(kvco), r=r_f, c1=c1, c2=c2, n=N,
-                                   cwell=p["c_well_f"])
-            tm, em = loop_model.step_response(lp_c, t_end=t_tr[-1])
-            m_c = loop_model.step_metrics(*loop_model.sampled(tm, em))
-            print(f"continuous_static_icp_step_error_pct = {loop_model.step_error_pct(m_c, m_tr):.1f}")
-            print(f"step_peak_pct = {m_tr['peak'] * 100:.1f}")
-            print(f"step_t_peak_ns = {m_tr['t_peak'] * 1e9:.1f}")
-            print(f"step_t_settle_ns = {m_tr['t_settle'] * 1e9:.1f}")
-            print(f"model_step_peak_pct = {m_mod['peak'] * 100:.1f}")
-            print(f"model_step_t_peak_ns = {m_mod['t_peak'] * 1e9:.1f}")
-            print(f"model_step_t_settle_ns = {m_mod['t_settle'] * 1e9:.1f}")
-            print(f"model_pm_deg = {loop_model.phase_margin_deg(lp):.1f}")
-            print(f"model_fc_mhz = {loop_model.crossover(lp) / 1e6:.3f}")
-            try:
-                m_const = loop_model.step_metrics(t_tr, e_const)
-                print(f"step_error_const_base_pct = {loop_model.step_error_pct(m_mod, m_const):.1f}")
-            except ValueError as err:
-                print(f"note: the record less the last 5 cycles' constant gives no figures: {err}")
-            print(f"step_error_pct = {loop_model.step_error_pct(m_mod, m_tr):.1f}")
+        lp, lp_c = models(k_det, icp_a, kvco, r_f, c1, c2, p["c_well_f"])
+        step_figures(r, e, t_step, lp, lp_c)
         lol = edges.rising_edges(d["t"], d["lol"], VDD / 2)
         print(f"lol_edges = {len(lol)}")
 

@@ -1451,6 +1451,43 @@ joined over them, and the row's bench with the swing loop read settled at every 
   saved, and the Sparse fallback there keeps trtol 1.
 - **KLU at ff -40 C still fails** at the counter (13.6 ns, "timestep too small"); the bench falls back
   to the sign-off run's Sparse deck and prints a note, so ff still takes about 60 CPU-minutes.
+- **KLU at ff -40 C: the operating point, not the solver.** Scratch runs of the loop deck at ff
+  -40 C, band 23, icp 43 (build/signoff/scr_ff, signoff's ngspice settings). What failed: with KLU the
+  operating point needs true gmin stepping ("singular matrix: check node xpll.xvco.vbn" on the way),
+  and the transient then crawls at the counter (30 ns not reached in 15 CPU-minutes, tr30_klu). Cause:
+  two. VBN is the ring's tail diode, fed only by the replica's PMOS mirrors; in a state where those
+  mirrors carry nothing, the diode is below threshold and VBN has no conducting path, which at
+  -40 C falls under the solver's pivot, so dynamic gmin stepping fails there. True gmin stepping then
+  lands on a counter state that counting never reaches: FB low while CP_EN holds the divider, every
+  flip-flop of the counter the other way round from Sparse's solution (op_klu against op_sp). From
+  that state the transient stalls. A 1 MOhm path from VBN to VSS in a copy of the replica bias
+  (tr30_klu_r) clears the warning, but true gmin stepping then completes onto the same counter state
+  and the transient stops at 2.0 ns at xcnt.f1_m3; a .nodeset of the counter alone does not move the
+  solution either (tr30_klu_cnt: FB low, 30 ns in 737 s). Fix: the operating point is started from
+  the state that the held divider has (the count loaded, Z and FB high, as .ic) and VBN and VBP at
+  the band trial's running levels (.nodeset): the operating point then comes by source stepping to
+  Sparse's solution (FB high) and the KLU transient runs at the normal 42 steps a ns (tr30_klu_cic:
+  30 ns in 108 s of analysis, the operating point included). The run started in lock (two-run form,
+  below) has this start. A design fix in div_count, so that EN low sets Z and FB statically and not
+  only at the next clock edge, would make the held state the only DC solution; not done here.
+- **The two-run form at ss and ff (the whole loop over the loop's share).** The loop's share of the
+  sign-off is about 50 CPU-minutes over the three corners, and the whole loop took 28, 32 and about
+  60 (sign-off run of 9540f9a); tt keeps it. At ss and ff the bench runs the specification's two runs
+  (benches/loop.py, TWO_RUN). Failures met on the way:
+  - The ring's frequency still moves for microseconds after the bench's start. A 700 ns run of the
+    band trial at ss, band 63, WELL at VRING - 0.2 V (scratch scr_ss/drift) read twenty periods of
+    24.233 ns from the 100th rise, 24.323 from the 200th and 24.343 from the 500th, while VBP fell
+    from 0.614 to 0.606 V through its 18 us filter. The whole loop at ss locked with WELL at
+    VRING - 0.200 V, the band trials' chord puts the lock point at VRING - 0.125 V: most of that
+    0.14 V between release and lock is the bench's own VBP drift, not the loop. The two-run form
+    reads the ring at the trials' window (130 to 170 ns) in both runs, so that its oscillator and its
+    start in lock agree; it releases 0.06 V from the lock point at ss, not 0.14 V.
+  - The release moves the ring in the run started in lock. A first run B at ff -40 C (scratch
+    start_short) started with REF's first edge on FB's first rise (-51 ps), but the error then grew
+    to -180 ps in four cycles: the ring ran about 0.2 % faster after CP_EN rose than in the 40 ns
+    measured before it. Fix: 20 cycles from the release to the step (the loop takes the release's
+    move out in the first eight), the acquisition's tail fitted over the last 12; WELL, which
+    carries the ring's ripple (about 3 mV at ff), is averaged over whole cycles for the sign check.
 - **`.options bypass=1` rejected:** 27 % less device-load time, but a band trial's period moved 0.9 %.
 - **The step record's spread.** With the same band and LOCK time, the tt step error read 9.7, 19.6 and
   20.3 % in three runs that differ only in the counter's start state or the solver: the release is an
