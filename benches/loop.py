@@ -551,10 +551,10 @@ wrdata lock.txt v(ref) v(fb) v(cp_en) v(lock) v(lol) v(xpll.well) v(xpll.vring) 
 # reads its last 40 cycles. Run B: every block in transistors, started in lock, then the phase step
 # (the step figures and the count and sign checks).
 SPAN_LIMITS = (-0.15, 0.25)   # drops from VRING that the lock curve may try (the span and 0.05 V)
-START_RELEASE = 150e-9  # run B: CP_EN rises at the band trials' read window (their state)
-START_CYCLES = 20       # run B: reference cycles from its first edge to the step: the release
-                        # itself moves the ring by about 0.2 % (the pump's enable, ff -40 C), which
-                        # the loop takes out in the first eight; the tail is fitted over the rest
+START_RELEASE = 400e-9  # run B: CP_EN rises once the ring's start has slowed to about 0.02 % in
+                        # 120 ns (0.4 % from 120 to 240 ns at ss: doc/failures.md)
+START_CYCLES = 16       # run B: reference cycles from its first edge to the step; the tail is
+                        # fitted over the last ten
 
 
 def lock_curve(cache, band):
@@ -650,8 +650,8 @@ wrdata settle.txt {" ".join(saves)}
 
 
 def start_deck(band, icp, nhalf, well_v, state, solver):
-    """Run B: every block in transistors, started in lock. The ring starts from the band trial's
-    running state nearest the lock point, WELL and C1TOP at the lock point, the preset off; the
+    """Run B: every block in transistors, started in lock. The ring starts as in the band trials,
+    WELL and C1TOP at the lock point, the preset off; the
     pump and divider are released at START_RELEASE, and REF, held high until then, starts with its
     period K /2 periods of the running ring and its first edge on FB's first rise (K - 1 /2 periods
     after FB falls on the release). START_CYCLES later its phase steps by STEP_S."""
@@ -660,8 +660,6 @@ def start_deck(band, icp, nhalf, well_v, state, solver):
     icp_src = "\n".join(f"vicp{i} icp{i} 0 {VDD * v}" for i, v in enumerate(bits(icp, 6)))
     n_src = "\n".join(f"vn{i} n{i} 0 {VDD * v}" for i, v in enumerate(bits(nhalf, 3)))
     t_run = START_RELEASE + (START_CYCLES + STEP_CYCLES + 3) * T_REF
-    swing = (f"v(xpll.xvco.xrb.vint)={state['vint_v']:.4f} v(xpll.xvco.xrb.smax)={state['smax_v']:.4f} "
-             f"v(xpll.xvco.xrb.smin)={state['smin_v']:.4f}")
     thr = VDD / 2
     hold = " ".join(f"v(xpll.xcnt.s{i})={VDD * v} v(xpll.xcnt.s{i}b)={VDD * (1 - v)}"
                     for i, v in enumerate(bits(k - 1, 3)))
@@ -692,9 +690,10 @@ vcpen cp_en 0 pwl(0 0 {START_RELEASE:.4e} 0 {START_RELEASE + 50e-12:.4e} {VDD})
 xpll vdd 0 vref iref ref en_ldo en_bias cp_en pre0 pre1 {band_pins()}
 + icp0 icp1 icp2 icp3 icp4 icp5 n0 n1 n2 clk_out fb ps inwin pll_analog
 cload clk_out 0 100f
-* kick: the ring away from its balanced point, the swing loop at the trial's running levels, the
-* filter at the lock point
-.ic v(xpll.xvco.xring.a1)=1.3 v(xpll.xvco.xring.a1n)=0.7 {swing}
+* kick: the ring away from its balanced point and the swing loop near its running levels, as in
+* the band trials, so that the ring runs as in the trial until the release; the filter at the lock
+* point
+.ic v(xpll.xvco.xring.a1)=1.3 v(xpll.xvco.xring.a1n)=0.7 {SWING_IC.format(p="xpll.xvco.xrb")}
 .ic v(xpll.well)={well_v:.5f} v(xpll.c1top)={well_v:.5f}
 * the operating point from the reset state that the held divider has (CP_EN low: the count loaded,
 * Z and FB high) and the tail bias at the trial's running level. Left to itself, the operating
@@ -809,8 +808,8 @@ def step_figures(r, e, t_step, lp, lp_c, fit_cycles=40):
         print(f"step_error_pct = {loop_model.step_error_pct(m_mod, m_tr):.1f}")
 
 
-def logged_value(log_name, name):
-    log = open(os.path.join(RUNDIR, log_name)).read()
+def logged_value(log_name, name, rundir=RUNDIR):
+    log = open(os.path.join(rundir, log_name)).read()
     m = re.search(rf"^{name} = ([-+0-9.eE]+)", log, re.M)
     if not m:
         sys.exit(f"loop: {name} missing from {log_name}")
@@ -871,13 +870,18 @@ def two_run(cache, band, icp, kvco, k_det, icp_a, r_f, c1, c2, c_well):
     well_v = state["vring_v"] - drop
     run_ngspice("start", ("loop", lambda solver: start_deck(band, icp, N // 2 - 4, well_v, state,
                                                             solver)))
-    b = edges.read_wrdata(os.path.join(RUNDIR, "start.txt"), ["ref", "fb", "cp_en", "well", "clk"])
-    t_step, t_end = logged_value("start.log", "t_step_s"), logged_value("start.log", "t_end_s")
-    t_ref0 = logged_value("start.log", "t_ref_start_s")
-    t_ring = logged_value("start.log", "ring_ref_period_s")
+    lp, lp_c = models(k_det, icp_a, kvco, r_f, c1, c2, c_well)
+    start_figures(RUNDIR, kvco, lp, lp_c)
+
+
+def start_figures(rundir, kvco, lp, lp_c):
+    """Run B's figures from its record: the count, the correction's sign and the phase step."""
+    b = edges.read_wrdata(os.path.join(rundir, "start.txt"), ["ref", "fb", "cp_en", "well", "clk"])
+    t_step, t_end, t_ref0, t_ring = (logged_value("start.log", x, rundir) for x in
+                                     ("t_step_s", "t_end_s", "t_ref_start_s", "ring_ref_period_s"))
     if b["t"][-1] < t_end * (1 - 1e-6):
         sys.exit(f"loop: run B stopped at {b['t'][-1]:.3e} s of {t_end:.3e} s")
-    if logged_value("start.log", "fb_held_v") < VDD / 2:
+    if logged_value("start.log", "fb_held_v", rundir) < VDD / 2:
         sys.exit("loop: FB was not held high before the release in run B")
     print("note: the start_ figures, the step figures (step_*, model_step_*, tail_*, "
           "pre_step_drift_ps) and step_error_pct are from run B (start.sp: every block in "
@@ -912,8 +916,7 @@ def two_run(cache, band, icp, kvco, k_det, icp_a, r_f, c1, c2, c_well):
     print(f"start_error_after_5_cycles = {e_rel[5]:.3f}")
     ok = e_rel[5] < e_rel[0] and math.copysign(1, well_step) == -math.copysign(1, kvco)
     print(f"start_correction_ok = {int(ok)}")
-    lp, lp_c = models(k_det, icp_a, kvco, r_f, c1, c2, c_well)
-    step_figures(r, e, t_step, lp, lp_c, fit_cycles=START_CYCLES - 8)
+    step_figures(r, e, t_step, lp, lp_c, fit_cycles=START_CYCLES - 6)
 
 
 def write_lock_csv(r, e, f, d, title):

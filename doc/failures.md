@@ -1485,9 +1485,16 @@ joined over them, and the row's bench with the swing loop read settled at every 
   - The release moves the ring in the run started in lock. A first run B at ff -40 C (scratch
     start_short) started with REF's first edge on FB's first rise (-51 ps), but the error then grew
     to -180 ps in four cycles: the ring ran about 0.2 % faster after CP_EN rose than in the 40 ns
-    measured before it. Fix: 20 cycles from the release to the step (the loop takes the release's
-    move out in the first eight), the acquisition's tail fitted over the last 12; WELL, which
-    carries the ring's ripple (about 3 mV at ff), is averaged over whole cycles for the sign check.
+    measured before it. WELL carries the ring's ripple (about 3 mV at ff), so the sign check
+    averages it over whole cycles.
+  - Run B released at 150 ns from the trial's averaged swing-loop levels missed at ss (loop bench
+    at ss, build/signoff/two_ss): started from levels that were not the trial's own start, the ring
+    ran 0.72 % slower than the trial at the release (start_ref_offset_ppm = -7247), the error swung
+    to +124 ps nine cycles after the release and back, and after the step it came to rest near
+    +150 ps, so the record never came within 10 % of the step and step_error_pct was not printed.
+    Fix: run B starts the swing loop as the band trials do, and releases at 400 ns, where the ring's
+    start has slowed to about 0.02 % in 120 ns (scr_ss/drift above); 16 cycles to the step, the
+    tail fitted over the last ten.
 - **`.options bypass=1` rejected:** 27 % less device-load time, but a band trial's period moved 0.9 %.
 - **The step record's spread.** With the same band and LOCK time, the tt step error read 9.7, 19.6 and
   20.3 % in three runs that differ only in the counter's start state or the solver: the release is an
