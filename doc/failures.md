@@ -1492,9 +1492,16 @@ joined over them, and the row's bench with the swing loop read settled at every 
     ran 0.72 % slower than the trial at the release (start_ref_offset_ppm = -7247), the error swung
     to +124 ps nine cycles after the release and back, and after the step it came to rest near
     +150 ps, so the record never came within 10 % of the step and step_error_pct was not printed.
-    Fix: run B starts the swing loop as the band trials do, and releases at 400 ns, where the ring's
-    start has slowed to about 0.02 % in 120 ns (scr_ss/drift above); 16 cycles to the step, the
-    tail fitted over the last ten.
+    The same run B at ff -40 C (build/signoff/two_ff) missed the same way: after the release the
+    error swung from +58 ps (cycle 6) to -105 ps (cycle 13), and after the step it overshot to
+    +142 ps and was still at +59 ps 42 cycles on; the 12-cycle tail fit (31.8 ps rms) could not
+    take the release's own transient out of the record. In both runs the count was right (0 errors
+    in 70 and 62 FB periods) and the correction had the right sign (WELL up 4.7 and 3.6 mV).
+    Change made: run B starts the swing loop as the band trials do, and releases at 400 ns, where
+    the ring's start has slowed to about 0.02 % in 120 ns (scr_ss/drift above); 16 cycles to the
+    step, the tail fitted over the last ten. Open: the release itself still moves the loop (the
+    pump's enable), so run B likely needs the loop's own settling time, about 30 cycles, between
+    the release and the step; model_agreement at ss and ff has no figure until then.
 - **`.options bypass=1` rejected:** 27 % less device-load time, but a band trial's period moved 0.9 %.
 - **The step record's spread.** With the same band and LOCK time, the tt step error read 9.7, 19.6 and
   20.3 % in three runs that differ only in the counter's start state or the solver: the release is an
