@@ -1499,9 +1499,14 @@ joined over them, and the row's bench with the swing loop read settled at every 
     in 70 and 62 FB periods) and the correction had the right sign (WELL up 4.7 and 3.6 mV).
     Change made: run B starts the swing loop as the band trials do, and releases at 400 ns, where
     the ring's start has slowed to about 0.02 % in 120 ns (scr_ss/drift above); 16 cycles to the
-    step, the tail fitted over the last ten. Open: the release itself still moves the loop (the
-    pump's enable), so run B likely needs the loop's own settling time, about 30 cycles, between
-    the release and the step; model_agreement at ss and ff has no figure until then.
+    step, the tail fitted over the last ten. That run B at ss (scratch scr_b_ss, the deck of this
+    change, 27.5 CPU-minutes on the loaded machine) missed as well: the ring ran 0.84 % under
+    800 MHz at the release (REF followed it), the error rose from -49 to +172 ps nine cycles after
+    the release, and after the step it overshot to +176 ps and was still at +119 ps at the end; no
+    step figures, count and sign right. Open: the release itself moves the loop by more than the
+    step's overshoot, so run B needs the loop's own settling, about 30 cycles, between the release
+    and the step, or a release that does not disturb it; model_agreement at ss and ff has no figure
+    until then.
 - **`.options bypass=1` rejected:** 27 % less device-load time, but a band trial's period moved 0.9 %.
 - **The step record's spread.** With the same band and LOCK time, the tt step error read 9.7, 19.6 and
   20.3 % in three runs that differ only in the counter's start state or the solver: the release is an
