@@ -660,29 +660,41 @@ Neither is kept in the project.
   ss 125 C (k16_ss125) and P band 0 at the well's top 389.7 MHz at ff 125 C (p_ff125, stopped after
   three groups).
 - Fix (done): loads L=0.35 W=0.7, drain switches W=0.7, pair W=0.84, n0 = 15, and the replica's copies
-  of the unit alike; the nine-point table is in the ring bench runs r15_*.
+  of the unit alike. Nine-point runs: r15_* (the bench before R3's fix) and k1_* (after it).
 - Cost: the load's flicker noise at the same current is 3.2 dB higher at 1 kHz (28.0 against
   19.4 pA/rtHz at 12 uA, a diode-connected unit at tt 27 C, scratch noise deck); the band step at the
   lowest bands is above the plan's 4 % (1/15 more units at band 0).
+- Left (range_low, open): on the bench with R3's fix band 0 at the well's top runs 385.6 MHz at
+  ff 125 C (k1_ff125), over the 380 MHz target, and band 0 overlaps band 1 by 4.97 % at ff 27 C
+  (k1_ff27). Three attempts at the low end: n0 = 16 (K16, k16_ff27: 350.1 MHz at ff 27 C, read on the
+  old bench), the pair at W=0.84 with n0 = 16 (P, p_ff125: 389.7 MHz at ff 125 C) and n0 = 15
+  (r15_ff125: 372.6 MHz on the old bench, k1_ff125: 385.6 MHz on the fixed one). At ff 125 C the low
+  bands' swing stays 8 to 25 % under VSET (the swing loop at its largest ratio), so the ring runs
+  fast there; at VSET band 0 would run about 356 MHz (385.6 x 0.253 / 0.274 V). A smaller base cannot
+  help both ends: 1/15 more units already costs a 6.1 % step at band 0, and the overlap is the band's
+  tuning range (about 11 %) less that step.
 
-### R3. The ring bench reads the first band of each group, and band 0, before the loop settles (open)
+### R3. The ring bench read band 0 and each group's first band while the ring was still building up
 - What failed: with the K16 cells at ff 27 C (k16_ff27) band 0 read 372.2, 347.1, 345.1, 355.5 and
   350.1 MHz over the well span (not monotonic) and band 1 418 MHz at the middle preset, a step of 21 %
   for one unit in 17, so overlap_min_pct read -5.1 %; bands 4, 8, 12 and 16, each a group's first band,
   read 4 to 7 % under the trend with 15 % less current. A scratch run of the same cells, settled, put
-  band 0 at the well's top at 372.7 MHz. With the final cells the same pattern gives the band steps of
-  6.6 to 8.1 % at band 1 (r15_ss125, r15_ff125).
-- Cause: every group starts from an operating point with only VINT and the detectors' holds carried
-  over from the previous group, so the ring's swing builds up from the kick and the swing loop, which
-  settles in 60 to 250 ns, is read 8 tc later; band 0 comes after the 60-period pre-run alone.
-- Not fixed: a longer first hold or a lead-in band a group costs 10 to 35 % more run time, and the
-  bench had to get shorter; carrying the whole state from group to group (ngspice's snsave and
-  snload) was not tried. The swing loop's damping (replica bias) shortens the error.
+  band 0 at the well's top at 372.7 MHz. The final cells gave overlap_min_pct -4.8 % at ff 27 C and
+  4.6 % at tt 27 C the same way (r15_ff27, r15_tt27).
+- Cause: every transient started from the ring's balanced operating point with a kick on stage 1
+  alone, so the ring's swing built up over the first periods, the swing loop answered that, and the
+  first band read 8 tc later was still on the loop's recovery. A 150-period pre-run in place of 60
+  changed nothing (scratch gs v2: band 0 343.7 against 343.4 MHz at the middle preset).
+- Fix (done): the kick sets all three stages 60 degrees apart near their swing. Scratch runs of the
+  bench's first two groups at ff 27 C on the final cells (gs v0 with the old kick, v1 with the new):
+  band 0 at the middle preset 343.4 -> 388.5 MHz, band 4 434.5 -> 484.5 MHz, their swing within 2 % of
+  VSET (was -11 and -9 %), least overlap of bands 0 to 7 -4.8 -> 5.0 %, and 127.3 -> 119.1 CPU-s. The
+  nine-point table of the fixed bench is in the runs k1_*.
 
 ### R4. The ring bench's run time (open)
-- What failed: 776 to 899 CPU-seconds a point on this machine (cpu_s of gs_tt27, gs_ff125, k16_ss125,
-  k16_ff27, r15_ss125, r15_ff125), against about 5 CPU-minutes a point in the last sign-off and the
-  15 CPU-minutes over nine points asked for.
+- What failed: 675 to 899 CPU-seconds a point on this machine (cpu_s of the gs_*, k16_* and r15_*
+  runs), against about 5 CPU-minutes a point in the last sign-off and a budget of 15 CPU-minutes over
+  the nine points.
 - Cause (scratch profile: group 15 of gs_tt27's deck alone, tt 27 C, `rusage all`): one group is
   5294 time points, 19948 Newton iterations and 44.9 s of transient, 34.5 s of it loading the
   devices (40.2 s with the cells before the gate switches, which add 36 devices). The sixteen groups
@@ -691,7 +703,11 @@ Neither is kept in the project.
   rejected and no group was run again.
 - Not cut: what no row reads (the saved vectors, the measures, the operating points) is under 2 % of
   the run; every larger cut (holds, steps a period, the pre-run, the settled run) moves the figures,
-  since the points are read while the swing loop is still settling (R3).
+  since the points are read while the swing loop is still settling.
+- R3's kick, a fix that moves the figures and so no cut, changed the run by -27 to +16 % (k1_tt27
+  628.5, k1_ss27 792.1, k1_ss125 691.9, k1_ff27 752.3, k1_ff125 573.7 CPU-s, against 785.2, 684.5,
+  788.3, 776.4 and 788.0 for r15_* on the same cells, on a machine shared with other work); still
+  about 10 to 13 CPU-minutes a point.
 
 ## Pump over the whole span, input buffers and the lock window
 
