@@ -77,7 +77,7 @@ JOBS = max(1, int(os.environ.get("MODEL_BENCH_JOBS", "2")))
 
 # ---- the design as built (change with the blocks) ----
 NBITS = 6               # band bits B0..B(NBITS-1) of the vco (spice/vco.spice)
-N0_UNITS = 20           # base units a cell: band b runs N0_UNITS + b units (n0 of the delay cell)
+N0_UNITS = 15           # base units a cell: band b runs N0_UNITS + b units (n0 of the delay cell)
 RATIOS = (8, 10, 12, 14, 16)
 F_REF = loop.F_REF
 ICP_CODES = (8, 16, 32, 63)   # codes at which the pump is measured; Icp between them interpolated

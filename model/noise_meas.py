@@ -159,8 +159,6 @@ vdn outn dn {ddet}
 vsbn vbn vbnr {dvbn}
 vsbp vbp vbpr {dvbp}
 xring vdd 0 vring well vbn vbp {bn} outp outn ring
-cbufp outp 0 15f
-cbufn outn 0 15f
 xbuf vdd 0 vring outp outn clk buf_d2s
 cload clk 0 100f"""
 
