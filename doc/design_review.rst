@@ -1,8 +1,9 @@
 Design review: every finding, its test and its result
 =====================================================
 
-One table for every finding of the design review (DR1 to DR31: the review of the plan, the second
-revision from the first closed loop's measurements, and the reviews of its fixes) and for the three
+One table for every finding of the design review (DR1 to DR44: the review of the plan, the second
+revision from the first closed loop's measurements, the reviews of its fixes, and the third round on
+the drawn ring and the noise budget) and for the three
 cases of the second review of the plan. Each row names the test or run that answers the finding, its
 result and its status. No limit of the specification was eased.
 
@@ -185,6 +186,85 @@ Figures from design runs name their run. "Pending" rows are on ``signoff/pending
      - the ring's tails take 0.5 to 3 times the replica's unit current through a mirror ratio
      - built; the loop's step response at the end bands was not run separately
      - partly tested (model bench's well-path measure at the top band only)
+   * - DR32 an off band segment is not off
+     - each segment's VBP-gated loads switch their gate to VRING with the band bit
+       (``xschem/delay_cell.sch``); ring bench at ff 125 C, band 0 at the well's top
+     - with the switches alone (20 fF loads, signoff sim ``gs_ff125``): band 0 from 499 to
+       398.7 MHz, its swing error -9.9 %, the worst swing error from 41.0 to 17.8 %, the tail margin
+       from -0.057 to +0.083 V; on the final cells tail margin +0.033 V or more at the nine points
+       (signoff sim ``k1_*``)
+     - met (ring_tail_saturation met); the swing row stays open
+   * - DR33 the drawn ring strings its cells out
+     - the ring redrawn compact; ``signoff/ring.toml`` with the extracted stage nodes
+     - not drawn again in this revision: the drawn ring predates DR32 and DR34, so its LVS fails
+     - pending (the issue "The ring drawn compact", ``ring:lvs``, ``ring:spec:range_high``)
+   * - DR34 a compact layout alone does not reach 800 MHz at ss
+     - the delay cell's wire loads at the layout's budget (100 fF a stage node, OUTP and OUTN no
+       more); a lighter unit (loads L 0.35 W 0.7, drain switches W 0.7, pair W 0.84, n0 = 15); ring
+       bench at the nine points
+     - least f_high 868.3 MHz (ss 125 C), greatest f_low 385.6 MHz (ff 125 C), ring current at
+       800 MHz 1.57 to 2.59 mA (signoff sim ``k1_*``); the shorter load's flicker current 2.0 to
+       3.2 dB above the old one's from 1 MHz to 1 kHz (scratch ``.noise`` at 12 uA, tt 27 C)
+     - met on the schematic at f_high; f_low 5.6 MHz over the plan's 380 at ff 125 C; the drawn
+       ring is the next issue's
+   * - DR35 the swing loop rings; sensitivities read on the ringing
+     - zeros in the swing loop's and the replica loop's integrators, 0.03 pF detector holds
+       (``xschem/replica_bias.sch``); bench ``swing_step`` (rows ``swing_step_overshoot``,
+       ``swing_step_ringing``); the model bench's sensitivities from one saved state against an
+       unstepped branch, fitted over the whole settling (``tests/test_step_fit.py``)
+     - overshoot 4.1 to 31.2 %, ringing 1.1 to 4.7 % over the nine points (swing_step design runs);
+       the old loop overshot 46 to 52 % on a band change; at tt -40 C the settled VBN sensitivity now
+       has the sign of its early one (-376 against -1105 MHz/V, model bench design run ``new7_ttm40``)
+     - partly met: the fit is built; overshoot and ringing pending at five and four points
+   * - DR36 the regulator judged against a capacitor the chip does not have
+     - the ldo bench loaded as the chip loads VRING
+     - not built in this revision
+     - open (the issue "The ring drawn compact", part 4)
+   * - DR37 the jitter budget leaves out the reference path, folds flicker wrongly
+     - the reference line, per-device noise-modulating functions, the tail added coherently
+     - not built in this revision
+     - open (the issue "The jitter budget made whole")
+   * - DR38 CI will not fit on two cores
+     - CI prints each configuration's and each bench's CPU-minutes (``benches/lib/cpu_report.py``
+       from every run's own ``cpu_s``); the two-run form of the loop at ss and ff
+     - see the README's results for the figures of the sign-off run; the pump bench cut to its
+       rows' circuit (22.3 against 488.0 CPU-s at tt 27 C, rows the same to every digit), the
+       divider bench likewise (71.5 against 438.1), the lock window to the counted cycles (34.8
+       against 121.8), the spur band search to two long runs (422 against 553); the duty samples,
+       the ring bench and the model bench not cut
+     - printed; over the budget (``ci_cpu_budget``)
+   * - DR39 at power-up the loop releases before the ring runs
+     - make dr9 at tt, ss -40 C and ff
+     - not built in this revision
+     - open (the issue "The jitter budget made whole, power-up on transistors")
+   * - DR40 switching the segments' gates dumps charge onto VBP
+     - VBP from an NMOS source follower after its filter, its Vgs cancelled by a matched replica in
+       the reference path; bench ``vbp_step`` (rows ``vbp_band_change``,
+       ``vbp_band_change_ss_cold``)
+     - f 0.3 us and 20 us after B5 turns on within 0.038 (tt 27 C) and 0.080 (ss -40 C) of a quarter
+       band step with the gate switches; the old replica read 21.1 at tt 27 C (vbp_step design runs)
+     - met
+   * - DR41 VBP is the slowest node at power-up
+     - the filter bypassed during the bias step; make dr9
+     - not built in this revision
+     - open (the issue "The jitter budget made whole, power-up on transistors")
+   * - DR42 damping the swing loop by lowering its crossover costs the margin
+     - damping by zeros, not a lower crossover; bench ``swing_step`` (row ``swing_step_speed``); the
+       model's well pole fitted over the whole settling
+     - the settled response's pole 24.6 to 60.9 MHz over the nine points (swing_step design runs);
+       the model's pole at tt 27 C 0.096 of the gain at 83 MHz (was 0.196 at 27 MHz)
+     - partly met: speed pending at tt and ss 27 C
+   * - DR43 the two-run form alone does not bring CI within budget
+     - the two-run form at ss and ff keeps the detector, pump, filter and well in transistors
+       (run A) and the lock row reads its last 40 cycles; each bench cut to what its rows read
+     - lock from run A at ss and ff; the transistor run from lock shows the right count and sign
+       but no step figures yet
+     - partly met (``model_agreement`` at ss and ff, ``ci_cpu_budget`` pending)
+   * - DR44 a single range ratio passes rings that miss
+     - the extremes of the nine-point table against 840 and 380 MHz
+     - least f_high 868.3 MHz, greatest f_low 385.6 MHz, least overlap 4.97 % (ff 27 C) on the
+       schematic with the layout's wire loads (signoff sim ``k1_*``)
+     - open at the low end (``band_overlap``; f_low over the plan's 380 at ff 125 C)
    * - Case 1 (second review): LOCK stays high while the loop slips
      - logic bench ``dr19_slip``
      - LOL 7 cycles after the slip began
