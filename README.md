@@ -41,7 +41,45 @@ still to come (see "Status").
 
 ## Results
 
-Every figure in this section is from one run unless it says otherwise: `.ci/run` on a clean clone of
+### This revision: the ring for its drawn range, and the sign-off's run time
+
+The circuits changed after the sign-off run described below, so its figures hold for the previous
+circuits only. The ring's off segments now take their VBP-gated loads' gates to VRING (DR32); the
+delay cell carries the drawn ring's wiring budget, 100 fF a stage node, on a lighter unit (loads
+L = 0.35 µm W = 0.7 µm, drain switches W = 0.7 µm, pair W = 0.84 µm, n0 = 15 units, six bits; DR34);
+the replica bias drives VBP through a source follower after its filter (DR40), and its swing loop
+and replica loop are damped by zeros (DR35, DR42). The transistor loop runs whole at tt and in the
+specification's two-run form at ss and ff. CI prints each configuration's and each bench's
+CPU-minutes. No whole `.ci/run` of this revision has finished: the design runs behind the figures
+below are `signoff sim` runs of one bench at one point, on a machine running about eight
+simulations on eight cores, whose CPU times read two to three times a quiet machine's.
+
+The ring's nine-point table on the schematic with the layout's wire loads (ring bench, signoff sim
+folders `k1_CORNER_TEMP`):
+
+| corner | °C | f_low | f_high | overlap % | band step % | swing err % | VSW V | VSET V | tail margin V | band_800 (f MHz) | I@800 mA | κ_800 /V | C_well pF |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | −40 | 216 | 1100 | 11.20 | 6.68 | 24.6 | 0.846 | 0.501 | 0.109 | 38 (803) | 2.34 | 0.46 | 1.17 |
+| tt | 27 | 250 | 1072 | 9.36 | 6.04 | 25.5 | 0.755 | 0.447 | 0.076 | 37 (804) | 2.27 | 0.48 | 1.19 |
+| tt | 125 | 274 | 996 | 8.78 | 5.66 | 23.6 | 0.586 | 0.346 | 0.083 | 39 (797) | 1.96 | 0.56 | 1.24 |
+| ss | −40 | 168 | 958 | 11.06 | 6.98 | 26.4 | 0.956 | 0.566 | 0.088 | 52 (800) | 2.59 | 0.47 | 1.23 |
+| ss | 27 | 184 | 931 | 11.32 | 6.38 | 25.9 | 0.870 | 0.515 | 0.063 | 53 (803) | 2.58 | 0.46 | 1.25 |
+| ss | 125 | 210 | 868 | 10.86 | 6.01 | 25.7 | 0.714 | 0.422 | 0.033 | 56 (794) | 2.40 | 0.56 | 1.30 |
+| ff | −40 | 320 | 1327 | 6.66 | 6.24 | 23.7 | 0.747 | 0.443 | 0.075 | 23 (810) | 2.17 | 0.40 | 1.11 |
+| ff | 27 | 364 | 1293 | **4.97** | 6.10 | 21.5 | 0.649 | 0.385 | 0.065 | 20 (798) | 1.94 | 0.37 | 1.14 |
+| ff | 125 | 385.6 | 1156 | 5.53 | 4.80 | 34.8 | 0.464 | 0.274 | 0.076 | 24 (795) | 1.57 | 0.54 | 1.17 |
+
+range_low, range_high, ring_current and the saturation rows are met at the nine points; the least
+f_high is 868 MHz against the plan's 840 for the drawn ring, the greatest f_low 385.6 MHz against
+its 380. The overlap misses by 0.03 points at ff 27 °C and the swing row is still missed. The VBP
+follower holds the ring's frequency within 0.04 (tt 27 °C) and 0.08 (ss −40 °C) of a quarter band
+step between 0.3 µs and 20 µs after B5 turns on (vbp_step runs); the swing loop's step rows
+(swing_step) are met at some points and open at others (`signoff/pending`). The drawn ring and
+replica bias predate these changes, so their LVS fails until the next issue redraws them.
+
+### The previous revision's sign-off run
+
+Every figure in the sections below is from one run unless it says otherwise: `.ci/run` on a clean clone of
 commit 9540f9a (2026-12-22, 8 cores, empty HOME), that is `signoff run` of `signoff/ring.toml` and
 `signoff/replica_bias.toml` (the drawn blocks alone, extracted) and of `signoff/ringpll.toml` (the
 whole IP on the schematic netlists, the ring with its estimated wire loads: none of its figures is
