@@ -69,9 +69,11 @@ folders `k1_CORNER_TEMP`):
 | ff | 27 | 364 | 1293 | **4.97** | 6.10 | 21.5 | 0.649 | 0.385 | 0.065 | 20 (798) | 1.94 | 0.37 | 1.14 |
 | ff | 125 | 385.6 | 1156 | 5.53 | 4.80 | 34.8 | 0.464 | 0.274 | 0.076 | 24 (795) | 1.57 | 0.54 | 1.17 |
 
-range_low, range_high, ring_current and the saturation rows are met at the nine points; the least
-f_high is 868 MHz against the plan's 840 for the drawn ring, the greatest f_low 385.6 MHz against
-its 380. The overlap misses by 0.03 points at ff 27 °C and the swing row is still missed. The VBP
+In the ring bench of the unfinished `.ci/run` of c91a1f2 (the merged circuits, follower and damped
+swing loop included) every ring row but swing is met at the nine points: f_high 889 MHz or more,
+f_low 394.4 MHz or less, overlap 5.09 % or more (ff 27 °C), ring current at 800 MHz 1.57 to 2.65 mA,
+tail margin +0.029 V or more, swing error 21.5 to 31.3 %. The greatest f_low stays over the plan's
+380 MHz for the drawn ring. The VBP
 follower holds the ring's frequency within 0.04 (tt 27 °C) and 0.08 (ss −40 °C) of a quarter band
 step between 0.3 µs and 20 µs after B5 turns on (vbp_step runs); the swing loop's step rows
 (swing_step) are met at some points and open at others (`signoff/pending`). The drawn ring and
