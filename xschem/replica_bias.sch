@@ -77,7 +77,7 @@ C {lab_pin.sym} 220 370 0 0 {name=lp35 sig_type=std_logic lab=VRING}
 C {lab_pin.sym} 180 400 0 0 {name=lp36 sig_type=std_logic lab=VX}
 C {lab_pin.sym} 220 430 0 0 {name=lp37 sig_type=std_logic lab=VX}
 C {lab_pin.sym} 220 400 0 0 {name=lp38 sig_type=std_logic lab=VRING}
-T {VSW reference: one load unit (lvt L=0.5 W=1) as a diode, body at VRING (the span's middle, so WELL still tunes)} 140 450 0 0 0.18 0.18 {}
+T {VSW reference: one load unit (lvt L=0.35 W=0.7) as a diode, body at VRING (the span's middle, so WELL still tunes)} 140 450 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 400 0 0 {name=MVN1 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 370 0 0 {name=lp39 sig_type=std_logic lab=VX}
 C {lab_pin.sym} 600 400 0 0 {name=lp40 sig_type=std_logic lab=VG}
@@ -209,13 +209,13 @@ C {lab_pin.sym} 220 1410 0 0 {name=lp119 sig_type=std_logic lab=VREPL}
 C {lab_pin.sym} 180 1440 0 0 {name=lp120 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 1470 0 0 {name=lp121 sig_type=std_logic lab=RDR}
 C {lab_pin.sym} 220 1440 0 0 {name=lp122 sig_type=std_logic lab=VSS}
-T {replica of one drain switch (W=1, as in the ring), on} 140 1490 0 0 0.18 0.18 {}
+T {replica of one drain switch (W=0.7, as in the ring), on} 140 1490 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 1440 0 0 {name=MRP L=0.15 W=0.84 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 1410 0 0 {name=lp123 sig_type=std_logic lab=RDR}
 C {lab_pin.sym} 600 1440 0 0 {name=lp124 sig_type=std_logic lab=VRING}
 C {lab_pin.sym} 640 1470 0 0 {name=lp125 sig_type=std_logic lab=RCS}
 C {lab_pin.sym} 640 1440 0 0 {name=lp126 sig_type=std_logic lab=VSS}
-T {replica of one unit of the pair, gate at VRING: all the unit current on this side; drawn as its two W=0.5 fingers side by side} 560 1490 0 0 0.18 0.18 {}
+T {replica of one unit of the pair, gate at VRING: all the unit current on this side; drawn as its two W=0.42 fingers side by side} 560 1490 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 1440 0 0 {name=MRTS L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 1410 0 0 {name=lp127 sig_type=std_logic lab=RCS}
 C {lab_pin.sym} 1020 1440 0 0 {name=lp128 sig_type=std_logic lab=EN}
