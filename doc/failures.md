@@ -709,6 +709,49 @@ Neither is kept in the project.
   788.3, 776.4 and 788.0 for r15_* on the same cells, on a machine shared with other work); still
   about 10 to 13 CPU-minutes a point.
 
+### R5. The ring bench's run time, second attempt (open)
+Runs: `signoff sim signoff/ringpll.toml ring --corner tt --at temp=27 --out build/signoff/NAME` and scratch
+copies of its deck under build/signoff, on a machine at a load of 5 to 7 on its 8 cores.
+- What failed: 628.2 CPU-s at tt 27 C (ring_base_tt27) against the 120 asked on a quiet machine.
+- Cause: every row reads the swing loop while it still settles. Read one cycle earlier and one
+  cycle later at every point (the same run with its waveforms written, scr_ring_w), the figures at
+  tt 27 C are: f_low_mhz 251.14 and 249.75 against 250.13, f_high_mhz 1091.1 and 1100.4 against
+  1096.0, overlap_min_pct 9.54 and 10.44 against 10.04, swing_error_max_pct 26.66 and 20.94 against
+  23.43, pair_vds_margin_min_v 0.2673 and 0.2463 against 0.2673, tail_vds_margin_min_v 0.0719 and
+  0.0760 against 0.0766. A shorter hold or a changed well step reads another point of that settling.
+- Tried and rejected:
+  - Fewer well points. In the nine logs of the .ci/run of c91a1f2 the swing maximum falls on
+    VRING-0.11 V at tt -40 C (23.65 % against 23.41 % at the span's ends) and the pair margin's minimum
+    on -0.11 and -0.06 V at ss 125 C (0.1838 against 0.1873 V), so those points stay. No maximum falls
+    on -0.015 V, but without it the well steps 0.21 V to its top in place of 0.165 V, and
+    swing_error_max_pct read 26.65 % against 23.43 % (85 tc a group, 560.2 CPU-s, ring_now3_tt27).
+    The other rows' figures moved less than a cycle's shift.
+  - `.options bypass=1`. On groups 0 and 1 alone (scr_ring_b0 against scr_ring_b1) it moved
+    f_800_band_mhz from 399.16 to 397.58 MHz, i_ring_800_ma from 1.1247 to 1.1183 mA and the tail
+    margin from 76.6 to 73.3 mV.
+- Open: the settled run is settled (i_ring_800_ma 2.24003 and 2.23999 mA over its last two windows,
+  scr_ring_w), so a run held at the middle preset alone would save about 4 % of the bench. It was not
+  tried. A swing loop that settles within the holds (DR30) is what would let the holds shrink.
+
+### R6. ring_top: 100 ns from a cold start for five cycles, and no figure in signoff
+- What failed: 413.6 CPU-s at tt 27 C (`signoff sim signoff/ring.toml ring_top --corner tt --at
+  temp=27 --out build/signoff/top_base_tt27`), and signoff took no figure from it or from ss 125 C
+  (top_base_ss125): "not measured", since ngspice warned "IC on non-existent node" for xrep.vint, smax
+  and smin. The drawn replica bias has no internal labels.
+- Cause: from the operating point the extracted swing loop settles and rings for about 80 ns. At tt
+  27 C five cycles read 678 MHz from 2 ns, 700 from 26 ns, 697.4 from 70 ns, 696.0 from 88 ns and
+  693.0 from 110 ns (scratch run of the deck to 120 ns, scr_top1).
+- Tried and rejected: the transient started from that run's state at 78 ns (the ring's labelled nodes,
+  VBP, VBN and the 55 named nets of the replica bias) and read the same five cycles from 10 ns of a
+  22 ns run. At tt 27 C it read 695.974 MHz against 696.022 (694.856 one window later) in 113.4 CPU-s
+  (top_new2_tt27), but at ss 125 C 628.587 MHz against 577.902 (top_new_ss125 against
+  top_base_ss125): the loop kept the tt state's swing (0.591 V against 0.512 V) over the whole run,
+  and the frequency moved only 0.13 % between two windows, as at tt. Held without the replica's nets,
+  the ring's nodes and VBP started the loop at its limit instead (637 MHz, 0.73 V swing, scr_top3). A
+  cut of this kind needs each point's own state.
+- Fix (the figure only): the .ic and .nodeset on the schematic's nodes are gone, so the run is the same
+  and signoff reads its figure.
+
 ## Pump over the whole span, input buffers and the lock window
 
 
