@@ -721,8 +721,9 @@ copies of its deck under build/signoff, on a machine at a load of 5 to 7 on its 
   0.0760 against 0.0766. A shorter hold or a changed well step reads another point of that settling.
 - Tried and rejected:
   - Fewer well points. In the nine logs of the .ci/run of c91a1f2 the swing maximum falls on
-    VRING-0.11 V at tt -40 C (23.65 % against 23.41 % at the span's ends) and the pair margin's minimum
-    on -0.11 and -0.06 V at ss 125 C (0.1838 against 0.1873 V), so those points stay. No maximum falls
+    VRING-0.11 V at tt -40 C (23.65 % against 23.41 % at the span's ends), the tail margin's minimum
+    there too (0.10632 against 0.10662 V), and the pair margin's minimum on -0.11 and -0.06 V at ss
+    125 C (0.1838 against 0.1873 V), so those points stay. No maximum falls
     on -0.015 V, but without it the well steps 0.21 V to its top in place of 0.165 V, and
     swing_error_max_pct read 26.65 % against 23.43 % (85 tc a group, 560.2 CPU-s, ring_now3_tt27).
     The other rows' figures moved less than a cycle's shift.
