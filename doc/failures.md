@@ -746,8 +746,8 @@ copies of its deck under build/signoff, on a machine at a load of 5 to 7 on its 
   VBP, VBN and the 55 named nets of the replica bias) and read the same five cycles from 10 ns of a
   22 ns run. At tt 27 C it read 695.974 MHz against 696.022 (694.856 one window later) in 113.4 CPU-s
   (top_new2_tt27), but at ss 125 C 628.587 MHz against 577.902 (top_new_ss125 against
-  top_base_ss125): the loop kept the tt state's swing (0.591 V against 0.512 V) over the whole run,
-  and the frequency moved only 0.13 % between two windows, as at tt. Held without the replica's nets,
+  top_base_ss125), with a swing of 0.591 V against 0.512 V, while the frequency moved only 0.13 %
+  between the two windows read, as at tt. Held without the replica's nets,
   the ring's nodes and VBP started the loop at its limit instead (637 MHz, 0.73 V swing, scr_top3). A
   cut of this kind needs each point's own state.
 - Fix (the figure only): the .ic and .nodeset on the schematic's nodes are gone, so the run is the same
