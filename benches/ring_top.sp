@@ -29,9 +29,10 @@ XRING VDD 0 VRING WELL VBN VBP B0 B1 B2 B3 B4 B5 OUTP OUTN ring
 CLDP OUTP 0 21f
 CLDN OUTN 0 21f
 .options klu
-* kick: x1's outputs apart; the swing loop from the ring bench's starting state
-.ic v(xring.a1)=1.3 v(xring.a1n)=0.7 v(xrep.vint)=1.1 v(xrep.smax)=0.5 v(xrep.smin)=1.1
-.nodeset v(xrep.vint)=1.1
+* kick: x1's outputs apart. The swing loop starts from the operating point: the drawn replica bias has no
+* internal labels, and an .ic on its schematic's nodes (xrep.vint, smax, smin) only made ngspice warn,
+* which signoff takes for a run without a figure
+.ic v(xring.a1)=1.3 v(xring.a1n)=0.7
 .control
 set num_threads=1
 option noinit
