@@ -43,7 +43,9 @@ Run time (architecture, run-time budget: 30 s a mismatch sample): 110 to 114 CPU
 base_buf_ff, on a machine running about eight simulations on its eight cores), nearly all of it the
 transient at 25 ps steps. The operating point takes 1.7 CPU-s and the deck's load 1.8.
 Rejected earlier, since each moved the duty: steps chosen by the truncation error before T_SETTLE,
-and starting the replica bias's slow nodes at their running means.
+and starting the replica bias's slow nodes at their running means. A restart from a 45 ns run,
+with the coupling voltages and the swing loop extrapolated to their limits, halved the cost and
+moved the duty by up to 0.042 % (Design failures, Buffer and dividers).
 
 A ngspice limitation: `.if` cannot choose between two instance lines of a subcircuit (the instance
 is checked against the subcircuit before `.if` is read), so the deck is written here and NBITS is

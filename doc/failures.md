@@ -283,6 +283,43 @@ and 247 s (ss -40 C) on one core, while other work shared the machine.
 - **Bench: run time at ff.** The whole deck takes 3.5 to 3.8 minutes at ss and tt but 5.2 minutes at
   ff 125 C and 6.1 at ff -40 C, over the 5-minute budget: the speed sweeps climb further (to 8.3 GHz
   for the div2). Fix still to do: start the div2 sweep higher or cap it at 4 GHz (twice DR2's need).
+- **Bench: the duty samples' run time (bench `buffer`, open).** Each mismatch sample of the row
+  duty_cycle runs 200 ns of settling and 10 judged periods at 25 ps steps. It cost 95 to 100 CPU-s a
+  sample at tt, 86 to 98 at ss and 115 to 125 at ff on a machine at a load of 5 to 7
+  (`signoff sim signoff/ringpll.toml buffer --corner tt --samples 3`, and `--corner ss` and
+  `--corner ff` with `--samples 2 -j 1`, in build/signoff/base_tt, base_ss and base_ff). A restart
+  was tried in place of the long settling. A 45 ns run from the kick was stopped at the ring's last
+  rising crossing, and its state seeded the next run as `.ic` on every node. The two coupling
+  capacitors' voltages and the swing loop's mode were moved to their limits by Aitken's
+  extrapolation of three samples at that crossing's phase, an 8-period run trimmed the capacitors
+  again, and the judged runs were repeated until the coupling voltages drifted less than 0.03 mV and
+  the swing integrator less than 0.01 mV over the judged periods. The restart itself is exact: the
+  uncut run's state at 200 ns of tt sample 1, restarted, gives 49.2909 to 49.2912 % over windows
+  starting up to 18 ns later, against 49.2912 % (decks in build/study/tt1). The extrapolated
+  version halved the cost but moved the duty:
+
+  | sample | uncut duty, % | restart duty, % | uncut cpu_s | restart cpu_s |
+  |--------|---------------|-----------------|-------------|---------------|
+  | tt 1   | 49.2912       | 49.2926         | 95.0        | 43.4          |
+  | tt 2   | 49.6002       | 49.6046         | 98.2        | 45.1          |
+  | tt 3   | 48.6372       | 48.6369         | 99.7        | 53.1          |
+  | ss 1   | 49.3223       | 49.3257         | 86.3        | 46.4          |
+  | ss 2   | 49.5979       | 49.6063         | 98.2        | 50.5          |
+  | ff 1   | 49.6147       | 49.5726         | 115.2       | 49.4          |
+  | ff 2   | 50.1704       | none (still drifting after 4 runs) | 125.3 | |
+
+  The restart runs are build/signoff/new3_tt, new3_ss and new3_ff, at a similar load (5 to 7). The
+  uncut deck of tt sample 2, run with every vector saved (build/study/tt2), reads 49.5971 to
+  49.6034 % over windows starting from 140 to 200 ns, so the bench resolves the duty to about
+  0.003 %, and the restart misses that at tt 2, ss 1, ss 2 and ff 1. Causes: the settling is not
+  one exponential, so in tt sample 1 the extrapolation overshoots by 3 to 5 % of the remaining
+  error. The swing loop's time constant differs by sample (about 7 ns in tt sample 1 and
+  13 ns in sample 2). The source nodes of the off segments (sr_b0 to sr_b4 of each stage) drift by
+  tens of millivolts with a time constant above 100 ns and are not settled at 200 ns either, and
+  the coupling voltage of tt sample 2 still drifts by 0.022 mV over the uncut bench's own window.
+  At ff 1 the drift bounds were met while the duty was 0.042 % low, so those bounds do not show a
+  settled duty. Fix: none yet, and T_SETTLE stays at 200 ns. The duty's sensitivity to the off
+  segments' nodes and a settled criterion that holds at ff are still to be found.
 
 ## Closing the loop
 
