@@ -553,8 +553,12 @@ wrdata lock.txt v(ref) v(fb) v(cp_en) v(lock) v(lol) v(xpll.well) v(xpll.vring) 
 SPAN_LIMITS = (-0.15, 0.25)   # drops from VRING that the lock curve may try (the span and 0.05 V)
 START_RELEASE = 400e-9  # run B: CP_EN rises once the ring's start has slowed to about 0.02 % in
                         # 120 ns (0.4 % from 120 to 240 ns at ss: doc/failures.md)
-START_CYCLES = 16       # run B: reference cycles from its first edge to the step; the tail is
-                        # fitted over the last ten
+START_CYCLES = 56       # run B: reference cycles from its first edge to the step. The release
+                        # slows the ring by about 0.25 % and the loop takes that up on its slow
+                        # pole, +296 ps at its peak 8 cycles on at ss (doc/failures.md), so the
+                        # step waits until only the slow pole is left; its tail is fitted over the
+                        # last 20
+START_FIT_CYCLES = 20
 
 
 def lock_curve(cache, band):
@@ -816,6 +820,26 @@ def logged_value(log_name, name, rundir=RUNDIR):
     return float(m.group(1))
 
 
+def release_figures(d, t_end, run):
+    """The record's length and the release: the divider starts when CP_EN rises, just after a
+    reference edge (DR16), and its first FB edge against the reference edge nearest to it is the
+    loop's initial phase error. Returns every rising edge of REF and FB."""
+    if d["t"][-1] < t_end * (1 - 1e-6):
+        sys.exit(f"loop: {run} stopped at {d['t'][-1]:.3e} s of {t_end:.3e} s")
+    t_rel = edges.rising_edges(d["t"], d["cp_en"], VDD / 2)
+    if len(t_rel) != 1:
+        sys.exit(f"loop: CP_EN rose {len(t_rel)} times in {run}, once expected")
+    r_all = edges.rising_edges(d["t"], d["ref"], VDD / 2)
+    f_all = edges.rising_edges(d["t"], d["fb"], VDD / 2)
+    f_first = f_all[f_all > t_rel[0]]
+    if len(f_first) == 0:
+        sys.exit(f"loop: no FB edge after the release in {run}")
+    e0 = f_first[0] - r_all[np.argmin(np.abs(r_all - f_first[0]))]
+    print(f"release_us = {t_rel[0] * 1e6:.3f}")
+    print(f"release_phase_error_ns = {e0 * 1e9:.3f}")
+    return r_all, f_all
+
+
 def two_run(cache, band, icp, kvco, k_det, icp_a, r_f, c1, c2, c_well):
     """The two-run form at this corner: run A for the lock row, run B for the count, the sign of
     the correction and the phase step (every figure's run is named in a note)."""
@@ -842,19 +866,7 @@ def two_run(cache, band, icp, kvco, k_det, icp_a, r_f, c1, c2, c_well):
     else:
         t_end = t_limit
         print(f"note: LOCK did not rise within {MAX_CYCLES} reference cycles in run A")
-    if d["t"][-1] < t_end * (1 - 1e-6):
-        sys.exit(f"loop: run A stopped at {d['t'][-1]:.3e} s of {t_end:.3e} s")
-    t_rel = edges.rising_edges(d["t"], d["cp_en"], VDD / 2)
-    if len(t_rel) != 1:
-        sys.exit(f"loop: CP_EN rose {len(t_rel)} times in run A, once expected")
-    r_all = edges.rising_edges(d["t"], d["ref"], VDD / 2)
-    f_all = edges.rising_edges(d["t"], d["fb"], VDD / 2)
-    f_first = f_all[f_all > t_rel[0]]
-    if len(f_first) == 0:
-        sys.exit("loop: no FB edge after the release in run A")
-    e0 = f_first[0] - r_all[np.argmin(np.abs(r_all - f_first[0]))]
-    print(f"release_us = {t_rel[0] * 1e6:.3f}")
-    print(f"release_phase_error_ns = {e0 * 1e9:.3f}")
+    r_all, f_all = release_figures(d, t_end, "run A")
     perr, err40 = edges.phase_error_max_ps(d["t"], d["ref"], d["fb"], VDD / 2, cycles=40)
     print(f"phase_error_max_ps = {perr:.2f}")
     print(f"phase_error_mean_ps = {float(np.mean(err40)) * 1e12:.2f}")
@@ -916,7 +928,7 @@ def start_figures(rundir, kvco, lp, lp_c):
     print(f"start_error_after_5_cycles = {e_rel[5]:.3f}")
     ok = e_rel[5] < e_rel[0] and math.copysign(1, well_step) == -math.copysign(1, kvco)
     print(f"start_correction_ok = {int(ok)}")
-    step_figures(r, e, t_step, lp, lp_c, fit_cycles=START_CYCLES - 6)
+    step_figures(r, e, t_step, lp, lp_c, fit_cycles=START_FIT_CYCLES)
 
 
 def write_lock_csv(r, e, f, d, title):
@@ -1037,21 +1049,7 @@ def main():
         # no step is applied, so step_error_pct is not printed (its row fails)
         t_step = t_end = t_limit
         print(f"note: LOCK did not rise within {MAX_CYCLES} reference cycles")
-    if d["t"][-1] < t_end * (1 - 1e-6):
-        sys.exit(f"loop: the run stopped at {d['t'][-1]:.3e} s of {t_end:.3e} s")
-    # the release: the divider starts when CP_EN rises, just after a reference edge (DR16); its first
-    # FB edge against the reference edge nearest to it is the loop's initial phase error
-    t_rel = edges.rising_edges(d["t"], d["cp_en"], VDD / 2)
-    if len(t_rel) != 1:
-        sys.exit(f"loop: CP_EN rose {len(t_rel)} times, once expected")
-    r_all = edges.rising_edges(d["t"], d["ref"], VDD / 2)
-    f_all = edges.rising_edges(d["t"], d["fb"], VDD / 2)
-    f_first = f_all[f_all > t_rel[0]]
-    if len(f_first) == 0:
-        sys.exit("loop: no FB edge after the release")
-    e0 = f_first[0] - r_all[np.argmin(np.abs(r_all - f_first[0]))]
-    print(f"release_us = {t_rel[0] * 1e6:.3f}")
-    print(f"release_phase_error_ns = {e0 * 1e9:.3f}")
+    r_all, f_all = release_figures(d, t_end, "the loop run")
     # the lock row: the last 40 reference cycles before the step
     pre = d["t"] <= t_step
     perr, err40 = edges.phase_error_max_ps(d["t"][pre], d["ref"][pre], d["fb"][pre], VDD / 2,
@@ -1086,16 +1084,7 @@ def main():
         lol = edges.rising_edges(d["t"], d["lol"], VDD / 2)
         print(f"lol_edges = {len(lol)}")
 
-    # a small record of the lock transient for the plot (doc/plots/lock_transient.py)
-    tf = f[1:]
-    fout = N / np.diff(f)
-    well_at_r = np.interp(r, d["t"], d["well"])
-    with open(os.path.join(RUNDIR, "lock.csv"), "w") as out:
-        out.write(f"# loop bench, corner {CORNER}, band {band}, icp code {icp} ({icp_a * 1e6:.0f} uA), N {N}\n")
-        out.write("t_s,well_v,phase_error_s,fout_hz\n")
-        for tk, wk, ek in zip(r, well_at_r, e):
-            fk = float(np.interp(tk, tf, fout)) if len(tf) > 1 else float("nan")
-            out.write(f"{tk:.6e},{wk:.6f},{ek:.6e},{fk:.6e}\n")
+    write_lock_csv(r, e, f, d, f"corner {CORNER}, band {band}, icp code {icp} ({icp_a * 1e6:.0f} uA), N {N}")
 
 
 if __name__ == "__main__":

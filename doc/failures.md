@@ -1755,6 +1755,28 @@ and `.spiceinit` that signoff wrote for those runs (folders `build/signoff/new*`
     and the step, or a release that does not disturb it; model_agreement at ss and ff has no figure
     until then.
 - **`.options bypass=1` rejected:** 27 % less device-load time, but a band trial's period moved 0.9 %.
+- **Run B's release transient outlasted 16 cycles at ss.** What failed: run B at ss
+  (`signoff sim signoff/ringpll.toml loop --corner ss --out build/signoff/base_loop_ss`, 2449 CPU-s
+  at a load of 5 to 7) gave no step figures. Cause: after the release the error rose by about 50 ps a
+  cycle to +296 ps eight cycles on and WELL fell 12 mV, so the ring ran about 0.25 % slower once
+  the pump and divider were released, and the loop took that up on its slow pole (0.970 a cycle).
+  The ten-cycle tail fit lay inside that transient (18.2 ps rms). Fix: the step waits 56 cycles
+  after REF's first edge and the tail is fitted over the last 20
+  (`--out build/signoff/new_loop_ss`, 3392 CPU-s at a load of 3 to 6). The record now gives figures:
+  peak 10.5 %, time to peak 414.9 ns, 10 % settling 448.2 ns, against the model's 13.6 %, 374.2 ns
+  and 591.8 ns, so step_error_pct = 32.0 % (limit 20). The fit leaves 3.05 ps rms, but the tail is
+  still 105.5 ps at the step. Run A and the lock row are unchanged (76.39 ps in both runs). Open:
+  the figure misses, and a start nearer the transistors' own lock point would be cheaper than more
+  waiting.
+- **The whole loop at tt: no cut keeps the figures.** The bench took 4088 CPU-s at tt at a load of
+  4 to 7 (`--out build/signoff/base_loop_tt`, LOCK at 1.742 us, step at 2.947 us, end at 3.787 us).
+  The band search, gain, parameter and detector runs took 9.3 minutes of wall time of it. The lock
+  row still drifts on the loop's tail, so it cannot be read earlier: the same record reads 66.64 ps
+  over the last 40 cycles before the step, 72.52 ps with the window ten cycles earlier and 79.46 ps
+  twenty cycles earlier. The step figures read the same (11.3 %) from the first 36 of the 42 cycles
+  after the step, and 10 % settling comes at 644.6 ns (32 cycles), so cutting STEP_CYCLES would save
+  at most six cycles, about 3 % of the run, with a thin margin. The tt target of 20 CPU-minutes is not
+  reached.
 - **The step record's spread.** With the same band and LOCK time, the tt step error read 9.7, 19.6 and
   20.3 % in three runs that differ only in the counter's start state or the solver: the release is an
   edge race (0.13 ns of ring phase moved the first FB edge by one ÷2 period), so model_agreement at
