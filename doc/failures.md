@@ -1765,9 +1765,12 @@ and `.spiceinit` that signoff wrote for those runs (folders `build/signoff/new*`
   (`--out build/signoff/new_loop_ss`, 3392 CPU-s at a load of 3 to 6). The record now gives figures:
   peak 10.5 %, time to peak 414.9 ns, 10 % settling 448.2 ns, against the model's 13.6 %, 374.2 ns
   and 591.8 ns, so step_error_pct = 32.0 % (limit 20). The fit leaves 3.05 ps rms, but the tail is
-  still 105.5 ps at the step. Run A and the lock row are unchanged (76.39 ps in both runs). Open:
-  the figure misses, and a start nearer the transistors' own lock point would be cheaper than more
-  waiting.
+  still 105.5 ps at the step. Run A and the lock row are unchanged (76.39 ps in both runs). The
+  figure depends on the fit, so it is not yet a measure of the model: the same record read with the
+  tail fitted over the last 10 cycles gives 13.7 % (0.28 ps rms), and over the last 30 or 40 cycles
+  gives no figure (15.6 and 35.7 ps rms), so the tail before the step is not the model's slow pole
+  alone. Open: a start nearer the transistors' own lock point (WELL and C1 where run B settles, about
+  12 mV under the band trials' chord at ss), which would also be cheaper than more waiting.
 - **The whole loop at tt: no cut keeps the figures.** The bench took 4088 CPU-s at tt at a load of
   4 to 7 (`--out build/signoff/base_loop_tt`, LOCK at 1.742 us, step at 2.947 us, end at 3.787 us).
   The band search, gain, parameter and detector runs took 9.3 minutes of wall time of it. The lock
