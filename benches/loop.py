@@ -553,12 +553,10 @@ wrdata lock.txt v(ref) v(fb) v(cp_en) v(lock) v(lol) v(xpll.well) v(xpll.vring) 
 SPAN_LIMITS = (-0.15, 0.25)   # drops from VRING that the lock curve may try (the span and 0.05 V)
 START_RELEASE = 400e-9  # run B: CP_EN rises once the ring's start has slowed to about 0.02 % in
                         # 120 ns (0.4 % from 120 to 240 ns at ss: doc/failures.md)
-START_CYCLES = 56       # run B: reference cycles from its first edge to the step. The release
-                        # slows the ring by about 0.25 % and the loop takes that up on its slow
-                        # pole, +296 ps at its peak 8 cycles on at ss (doc/failures.md), so the
-                        # step waits until only the slow pole is left; its tail is fitted over the
-                        # last 20
-START_FIT_CYCLES = 20
+START_CYCLES = 16       # run B: reference cycles from its first edge to the step; the tail is
+                        # fitted over the last ten. A 56-cycle wait read 32.0 % at ss, but that
+                        # figure moved with the fit's window (doc/failures.md, loop bench run time)
+START_FIT_CYCLES = 10
 
 
 def lock_curve(cache, band):
