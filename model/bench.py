@@ -47,12 +47,12 @@ computed. Exits non-zero, with its reason, when a simulation or a measurement fa
 stops, a swing loop that does not settle, steps that disagree, a noise run that fails). Two
 simulations at a time ($MODEL_BENCH_JOBS sets how many). Every step, here and in the noise runs,
 is held until its fit has settled (at most three holds), so a swing loop that rings holds them
-longer: at tt 27 C, run one simulation at a time on
-the ring of f0d39e9 and a machine running about eight simulations on its eight cores, 1215 s of
-CPU (the well path's start 73 s and branches 230 s, held 105 ns; the tuning decks 305 s; the
-sensitivities' settling 110 s and branches 306 s, held 120 ns; the ISF transient 252 s), where the
-sequential steps of f0d39e9 took 864 s (build/signoff/new6_tt27 and before_tt27, doc/failures.md,
-model bench).
+longer. At tt 27 C on the ring of 4336f9b, one simulation at a time on a machine running about
+four, the bench took 917 s of CPU with KLU in the ISF and tuning decks against 978 s without, every
+figure the same (build/signoff/klu_model_tt27 and base2_model_tt27). Of the runs' times: the well
+path's start 85 s and branches 146 s (held 70 ns), the tuning decks 203 s, the sensitivities'
+settling 78 s and branches 159 s (held 70 ns), the ISF transient 181 s (doc/failures.md, model
+bench run time).
 """
 from concurrent.futures import ThreadPoolExecutor
 import math
@@ -466,6 +466,7 @@ def tune_deck(c, b, plan, name, t_start, t_tap, t_band, state):
 {vco_fixture(b, bsrc, pwl)}
 {kick(c['netlist'], state)}
 .save v(clk)
+{noise_meas.TRAN_SOLVER}
 .control
 set num_threads=1
 option method=trap

@@ -113,6 +113,12 @@ SENS_SETTLE_S = 160e-9                 # from the warm kick (the top band's sett
 SENS_HOLD_S = 40e-9                    # each step held this long, and at least
 SENS_HOLD_CYCLES = 32
 
+# KLU in the long transients that load no saved state (the ISF and tuning decks): the well-path
+# deck's edges at 40 ns agree with Sparse's to 0.2 fs in the same time points, for about a tenth
+# less CPU. The branches stay on Sparse because snload of a KLU netlist crashed ngspice 45, and the
+# .noise runs because KLU breaks .noise.
+TRAN_SOLVER = ".options klu"
+
 ROOT = os.getcwd()
 
 
@@ -237,6 +243,7 @@ def isf_deck(c, p, q_kick):
 ikick 0 xring.a1 {src}
 {kick_ic(p)}
 .save {vec}
+{TRAN_SOLVER}
 .control
 set num_threads=1
 option method=trap

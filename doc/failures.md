@@ -1689,6 +1689,52 @@ and `.spiceinit` that signoff wrote for those runs (folders `build/signoff/new*`
   simulations run" after the last `resume` of a branch deck, which the bench reads as a failed run.
   Fix: the branch deck's control block ends with `quit`.
 
+## Model bench run time
+
+Runs named here are `signoff sim signoff/ringpll.toml model --corner tt --at temp=27 --out
+build/signoff/NAME`. base_model_tt27 ran two simulations at a time on a machine at load 6 to 7;
+base2_model_tt27 (the tree of 4336f9b) and klu_model_tt27 ran side by side, one simulation each,
+at load about 4. Replays (build/study) rerun the bench's own reading on a run's records with one
+reading changed, and simulate only the decks whose text changes.
+
+- **Where the time goes.** base_model_tt27 took 919.2 CPU-s and base2_model_tt27 978.4, every
+  figure the same. Of the runs' times in base_model_tt27: the well path's start 78 s and its
+  branches 144 s (two holds, 70 ns), the tuning decks 212 s, the sensitivities' settling 71 s and
+  branches 148 s (one hold, 70 ns), the ISF transient 209 s. A time point of the vco decks costs
+  about 9 ms (about 450 transistors, 3.7 Newton iterations a point, the device load most of it, in
+  a 10 ns stretch of the well-path deck, build/study/klu) and a deck's parse under 2 s, so only
+  fewer points save time.
+- **The uncut bench's figures move with a cycle.** With the tuning plateaus read one cycle later
+  (replay r1), kappa_b0 moved 0.4 %, the trim's code at N = 12 went from 33 to 34 and the band at
+  N = 14 from 28 to 27: bandwidth_min_mhz 1.9282 to 1.9341, lock_time_us 19.526 to 19.666,
+  phase_margin_min_deg 59.835 to 59.832, jitter_ps 10.379 to 10.375. With the sensitivities'
+  steps read 10 ns shorter (r3), jitter_ps read 10.337 and jitter_vring_ps 7.695 against 7.751.
+  In r1 the band switch at band 15 read 26.262 % against 2.877 % on the same record: that fit is
+  poorly conditioned.
+- **Shorter settling moved the band at N = 16 (cut1_model_tt27, one run at load 4 to 5).** What
+  failed: the well path's start was cut from 130 to 60 ns (band 63 is within 0.2 % by 26 ns and
+  moves 3e-5 more by 130 ns) and the sensitivities' settling from 160 to 100 ns (within 5e-6 of
+  its 160 ns frequency). The tuning decks then started from SMIN 1.0912 V in place of 1.0913 V and
+  read band 47's switch as 13.762 % with 3.91 ns against 25.430 % with 2.19 ns. With that switch
+  the model's band search picked band 35 for N = 16 in place of 36, the noise runs ran at band 35,
+  its sensitivities needed 120 ns instead of 70, and the bench took 1015.8 CPU-s against 919.2.
+  bandwidth_max_mhz moved from 2.0273 to 2.0147 and jitter_ps from 10.379 to 10.518. Cause: the
+  pick at N = 16 hangs on the band-switch fit, which moves with the start state. Fix: both
+  settlings stay as they were.
+- **snload of a KLU netlist crashed ngspice 45** (exit -11 at wellpath_mid, the first
+  klu_model_tt27). Fix: the netlists that branches load stay on Sparse.
+- **KLU in the ISF and tuning decks.** klu_model_tt27 printed every figure of base2_model_tt27
+  unchanged, in 917.4 CPU-s against 978.4: the ISF 181 s against 219 s and the tuning decks 203 s
+  against 228 s. A 40 ns stretch of the well-path deck gave the same time points and edges within
+  0.2 fs with either solver (build/study/klu).
+- **Not cut (open).** The target of 200 CPU-s a point is not met. The ISF's ring is still settling
+  after its 25 cycles: its period falls 0.1 ps a cycle and A1's swing, which sets q_max, grows
+  about 1 % from cycle 15 to 24 (base_model_tt27), so fewer cycles move gamma. The tuning plateaus still drift at their
+  ends (band 15 by 0.15 % over its last 30 ns), so shorter waits move the table. The well steps'
+  fits settle at 40 to 50 ns, but the sensitivities' first hold follows the well path's and their
+  VBN step settles only at 70 ns, so a shorter well hold would run them into a second hold. A band
+  search that does not hang on the band-switch fit would let the settlings above be cut.
+
 ## Loop bench run time
 
 - **XSPICE lowers trtol.** What failed: the loop deck took 51 steps a ns at tt with one step in eight
