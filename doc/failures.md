@@ -1725,15 +1725,19 @@ reading changed, and simulate only the decks whose text changes.
   klu_model_tt27). Fix: the netlists that branches load stay on Sparse.
 - **KLU in the ISF and tuning decks.** klu_model_tt27 printed every figure of base2_model_tt27
   unchanged, in 917.4 CPU-s against 978.4: the ISF 181 s against 219 s and the tuning decks 203 s
-  against 228 s. A 40 ns stretch of the well-path deck gave the same time points and edges within
-  0.2 fs with either solver (build/study/klu).
+  against 228 s. At ff -40 C (`--corner ff --at temp=-40`, klu_model_ffm40 against
+  base_model_ffm40 of the tree of 4336f9b, overlapping at load 4 to 5) it took 1215.2 CPU-s
+  against 1391.6, every row and jitter line the same, and three ISF figures moved in their sixth
+  digit (noise_gamma_rms 0.732236 to 0.732237). A 40 ns stretch of the well-path deck gave the same
+  time points and edges within 0.2 fs with either solver (build/study/klu).
 - **Not cut (open).** The target of 200 CPU-s a point is not met. The ISF's ring is still settling
   after its 25 cycles: its period falls 0.1 ps a cycle and A1's swing, which sets q_max, grows
-  about 1 % from cycle 15 to 24 (base_model_tt27), so fewer cycles move gamma. The tuning plateaus still drift at their
-  ends (band 15 by 0.15 % over its last 30 ns), so shorter waits move the table. The well steps'
-  fits settle at 40 to 50 ns, but the sensitivities' first hold follows the well path's and their
-  VBN step settles only at 70 ns, so a shorter well hold would run them into a second hold. A band
-  search that does not hang on the band-switch fit would let the settlings above be cut.
+  about 1 % from cycle 15 to 24 (base_model_tt27), so fewer cycles move gamma. The tuning
+  plateaus still drift at their ends (band 15 by 0.15 % over its last 30 ns), so shorter waits
+  move the table. The well steps' fits settle at 40 to 50 ns, but the sensitivities' first hold
+  follows the well path's and their VBN step settles only at 70 ns, so a shorter well hold would
+  run them into a second hold. A band search that does not hang on the band-switch fit would let
+  the settlings above be cut.
 
 ## Loop bench run time
 
