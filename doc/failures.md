@@ -764,6 +764,10 @@ copies of its deck under build/signoff, on a machine at a load of 5 to 7 on its 
     on -0.015 V, but without it the well steps 0.21 V to its top in place of 0.165 V, and
     swing_error_max_pct read 26.65 % against 23.43 % (85 tc a group, 560.2 CPU-s, ring_now3_tt27).
     The other rows' figures moved less than a cycle's shift.
+  - 30 trap steps a period in place of 50 (`signoff sim ... --out build/signoff/ring_s30` from a
+    scratch tree, tt 27 C, load 4 to 6): 611.3 against 628.2 CPU-s, since the steps are set by the
+    truncation error and not by the step limit, and the figures moved (f_high_mhz 1092.69 against
+    1096.01, tail_vds_margin_min_v 0.0711 against 0.0766, i_ring_800_ma 2.2719 against 2.2400).
   - `.options bypass=1`. On groups 0 and 1 alone (scr_ring_b0 against scr_ring_b1) it moved
     f_800_band_mhz from 399.16 to 397.58 MHz, i_ring_800_ma from 1.1247 to 1.1183 mA and the tail
     margin from 76.6 to 73.3 mV.
