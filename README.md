@@ -15,9 +15,8 @@ The SystemVerilog control logic runs the start-up (regulator, bias, band search,
 release), lock and loss of lock and the registers; it acts in the transistor loop through d_cosim.
 Every analog block is a transistor circuit on the kit's 1.8 V devices (sky130_fd_pr). A noise budget
 turns the ring's impulse sensitivity and the blocks' simulated noise into integrated jitter. The ring
-and its replica bias are drawn in Magic and pass DRC and LVS, but the loop still runs their
-schematics: the extracted ring does not reach 800 MHz yet. The logic's flow and the datasheet are
-still to come (see "Status").
+and its replica bias are drawn in Magic, but the drawings predate the present circuits, and the loop
+runs their schematics. The logic's flow and the datasheet are still to come.
 
 ```
  REF 50M ─►┌───────┐   ┌─────┐ UP,DN ┌──────────┐ Icp ┌──────────────────────┐
@@ -41,43 +40,55 @@ still to come (see "Status").
 
 ## Results
 
-### This revision: the ring for its drawn range, and the sign-off's run time
+### This revision
 
-The circuits changed after the sign-off run described below, so its figures hold for the previous
-circuits only. The ring's off segments now take their VBP-gated loads' gates to VRING (DR32); the
-delay cell carries the drawn ring's wiring budget, 100 fF a stage node, on a lighter unit (loads
-L = 0.35 µm W = 0.7 µm, drain switches W = 0.7 µm, pair W = 0.84 µm, n0 = 15 units, six bits; DR34);
-the replica bias drives VBP through a source follower after its filter (DR40), and its swing loop
-and replica loop are damped by zeros (DR35, DR42). The transistor loop runs whole at tt and in the
+The ring's off segments take their VBP-gated loads' gates to VRING (DR32). The delay cell carries
+the drawn ring's wiring budget, 100 fF a stage node, on a lighter unit (loads L = 0.35 µm
+W = 0.7 µm, drain switches W = 0.7 µm, pair W = 0.84 µm, n0 = 15 units, six bits; DR34). The
+replica bias drives VBP through a source follower after its filter (DR40), and its swing loop and
+replica loop carry zeros (DR35, DR42). The transistor loop runs whole at tt and in the
 specification's two-run form at ss and ff. CI prints each configuration's and each bench's
-CPU-minutes. No whole `.ci/run` of this revision has finished: the design runs behind the figures
-below are `signoff sim` runs of one bench at one point, on a machine running about eight
-simulations on eight cores, whose CPU times read two to three times a quiet machine's.
+CPU-minutes.
 
-The ring's nine-point table on the schematic with the layout's wire loads (ring bench, signoff sim
-folders `k1_CORNER_TEMP`):
+No whole `.ci/run` of this revision has finished: the landing CI of 4336f9b ran out of its 120
+minutes, and the sign-off needs about 650 CPU-minutes at a load of 4 to 7 against a budget of 200
+(pending `ci_cpu_budget`). The figures below come from the ring bench of an unfinished `.ci/run` of
+c91a1f2 (the same circuits, logs of `build/signoff/ringpll/spec/ring/`) and from `signoff sim` runs
+of one bench at one point.
 
-| corner | °C | f_low | f_high | overlap % | band step % | swing err % | VSW V | VSET V | tail margin V | band_800 (f MHz) | I@800 mA | κ_800 /V | C_well pF |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | −40 | 216 | 1100 | 11.20 | 6.68 | 24.6 | 0.846 | 0.501 | 0.109 | 38 (803) | 2.34 | 0.46 | 1.17 |
-| tt | 27 | 250 | 1072 | 9.36 | 6.04 | 25.5 | 0.755 | 0.447 | 0.076 | 37 (804) | 2.27 | 0.48 | 1.19 |
-| tt | 125 | 274 | 996 | 8.78 | 5.66 | 23.6 | 0.586 | 0.346 | 0.083 | 39 (797) | 1.96 | 0.56 | 1.24 |
-| ss | −40 | 168 | 958 | 11.06 | 6.98 | 26.4 | 0.956 | 0.566 | 0.088 | 52 (800) | 2.59 | 0.47 | 1.23 |
-| ss | 27 | 184 | 931 | 11.32 | 6.38 | 25.9 | 0.870 | 0.515 | 0.063 | 53 (803) | 2.58 | 0.46 | 1.25 |
-| ss | 125 | 210 | 868 | 10.86 | 6.01 | 25.7 | 0.714 | 0.422 | 0.033 | 56 (794) | 2.40 | 0.56 | 1.30 |
-| ff | −40 | 320 | 1327 | 6.66 | 6.24 | 23.7 | 0.747 | 0.443 | 0.075 | 23 (810) | 2.17 | 0.40 | 1.11 |
-| ff | 27 | 364 | 1293 | **4.97** | 6.10 | 21.5 | 0.649 | 0.385 | 0.065 | 20 (798) | 1.94 | 0.37 | 1.14 |
-| ff | 125 | 385.6 | 1156 | 5.53 | 4.80 | 34.8 | 0.464 | 0.274 | 0.076 | 24 (795) | 1.57 | 0.54 | 1.17 |
+The ring's nine points (ring bench, schematic with the layout's wire loads, ideal 1.40 V rail; f in
+MHz at the ends of the well span, VRING − 0.20 to + 0.15 V; margins at the swing peaks; band_800
+the band nearest 800 MHz at the middle preset):
 
-In the ring bench of the unfinished `.ci/run` of c91a1f2 (the merged circuits, follower and damped
-swing loop included) every ring row but swing is met at the nine points: f_high 889 MHz or more,
-f_low 394.4 MHz or less, overlap 5.09 % or more (ff 27 °C), ring current at 800 MHz 1.57 to 2.65 mA,
-tail margin +0.029 V or more, swing error 21.5 to 31.3 %. The greatest f_low stays over the plan's
-380 MHz for the drawn ring. The VBP
-follower holds the ring's frequency within 0.04 (tt 27 °C) and 0.08 (ss −40 °C) of a quarter band
-step between 0.3 µs and 20 µs after B5 turns on (vbp_step runs); the swing loop's step rows
-(swing_step) are met at some points and open at others (`signoff/pending`). The drawn ring and
-replica bias predate these changes, so their LVS fails until the next issue redraws them.
+| corner | °C | f_low | f_high | overlap % | swing error % | I@800 mA | tail margin V | pair margin V | load overdrive V | band_800 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | −40 | 218.2 | 1134.8 | 10.83 | 23.7 | 2.36 | 0.106 | 0.272 | 0.388 | 37 |
+| tt | 27 | 250.1 | 1096.0 | 10.04 | 23.4 | 2.24 | 0.077 | 0.267 | 0.434 | 35 |
+| tt | 125 | 279.0 | 1025.8 | 10.07 | 22.1 | 1.96 | 0.076 | 0.261 | 0.473 | 36 |
+| ss | −40 | 171.0 | 988.6 | 10.18 | 24.7 | 2.65 | 0.085 | 0.221 | 0.366 | 52 |
+| ss | 27 | 186.0 | 951.5 | 10.81 | 23.7 | 2.60 | 0.061 | 0.204 | 0.417 | 52 |
+| ss | 125 | 211.8 | 889.2 | 11.51 | 24.5 | 2.40 | 0.029 | 0.184 | 0.463 | 54 |
+| ff | −40 | 321.0 | 1362.7 | 6.89 | 22.3 | 2.16 | 0.076 | 0.336 | 0.423 | 22 |
+| ff | 27 | 364.2 | 1320.6 | 5.09 | 21.5 | 1.92 | 0.063 | 0.350 | 0.461 | 19 |
+| ff | 125 | 394.4 | 1210.9 | 6.49 | 31.3 | 1.57 | 0.064 | 0.346 | 0.474 | 21 |
+
+Every ring row but swing is met at the nine points. The least f_high (889 MHz) keeps the plan's
+margin for the drawn ring (840 MHz), and the greatest f_low (394.4 MHz at ff 125 °C) does not (380
+MHz, pending `range_low_margin`). The swing stays 21.5 to 31.3 % short of its target.
+
+Runs of one bench at one point on the present circuits:
+
+| bench, point | figures | run |
+|---|---|---|
+| loop, tt | lock 66.64 ps (≤ 100), power 6.38 mW (≤ 14), model agreement 11.3 % (≤ 20) | `build/signoff/base_loop_tt` |
+| loop, ss (two-run form) | lock 76.39 ps (run A); model agreement no figure | `build/signoff/base_loop_ss` |
+| model, tt 27 °C | bandwidth 1.93 to 2.03 MHz, phase margin 59.8°, lock time 19.53 µs, jitter 10.38 ps | `build/signoff/klu_model_tt27` |
+| model, ff −40 °C | bandwidth 1.89 to 1.96 MHz, phase margin 59.2°, lock time 19.43 µs, jitter 11.72 ps | `build/signoff/klu_model_ffm40` |
+| vbp_step, tt 27 °C and ss −40 °C | the frequency 0.3 µs and 20 µs after B5 turns on within 0.038 and 0.080 of a quarter band step | design runs of DR40 |
+
+The drawn ring and replica bias predate these circuits, so their LVS fails until they are redrawn.
+What is not met or not built is on `signoff/pending`; the previous revision's results are in
+`doc/revisions.md`.
 
 ## Set-up and use
 
