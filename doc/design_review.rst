@@ -227,12 +227,14 @@ Figures from design runs name their run. "Pending" rows are on ``signoff/pending
    * - DR38 CI will not fit on two cores
      - CI prints each configuration's and each bench's CPU-minutes (``benches/lib/cpu_report.py``
        from every run's own ``cpu_s``); the two-run form of the loop at ss and ff
-     - see the README's results for the figures of the sign-off run; the pump bench cut to its
-       rows' circuit (22.3 against 488.0 CPU-s at tt 27 C, rows the same to every digit), the
-       divider bench likewise (71.5 against 438.1), the lock window to the counted cycles (34.8
-       against 121.8), the spur band search to two long runs (422 against 553); the duty samples,
-       the ring bench and the model bench not cut
-     - printed; over the budget (``ci_cpu_budget``)
+     - the pump bench cut to its rows' circuit (22.3 against 488.0 CPU-s at tt 27 C, rows the same
+       to every digit), the divider bench likewise (71.5 against 438.1), the lock window to the
+       counted cycles (34.8 against 121.8), the spur band search to two long runs (422 against 553),
+       KLU in the model bench's ISF and tuning decks (917 against 978 at tt 27 C); the landing CI
+       of 4336f9b ran out of its 120 minutes; cuts of the ring, ring_top, duty, model and loop
+       benches each moved a row's figure, since the swing loop, the off segments' floating nodes and
+       the buffer's self-bias still settle when they are read (``doc/failures.md``)
+     - open: printed, about 650 CPU-minutes at load 4 to 7 (``ci_cpu_budget``)
    * - DR39 at power-up the loop releases before the ring runs
      - make dr9 at tt, ss -40 C and ff
      - not built in this revision
@@ -262,9 +264,10 @@ Figures from design runs name their run. "Pending" rows are on ``signoff/pending
      - partly met (``model_agreement`` at ss and ff, ``ci_cpu_budget`` pending)
    * - DR44 a single range ratio passes rings that miss
      - the extremes of the nine-point table against 840 and 380 MHz
-     - least f_high 868.3 MHz, greatest f_low 385.6 MHz, least overlap 4.97 % (ff 27 C) on the
-       schematic with the layout's wire loads (signoff sim ``k1_*``)
-     - open at the low end (``band_overlap``; f_low over the plan's 380 at ff 125 C)
+     - least f_high 889.2 MHz (ss 125 C), greatest f_low 394.4 MHz (ff 125 C), least overlap
+       5.09 % (ff 27 C) on the schematic with the layout's wire loads (ring bench of the unfinished
+       ``.ci/run`` of c91a1f2)
+     - open at the low end (f_low over the plan's 380 MHz, ``range_low_margin``)
    * - Case 1 (second review): LOCK stays high while the loop slips
      - logic bench ``dr19_slip``
      - LOL 7 cycles after the slip began
