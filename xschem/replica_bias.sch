@@ -12,7 +12,7 @@ T {whatever |Vtp|, so the ring's speed tracks 1/(R C) instead of |Vtp| (ring fai
 T {Swing loop: peak (NMOS) and valley (lvt PMOS) followers on the ring's outputs against the same followers fed with the string's taps} 0 -100 0 0 0.25 0.25 {}
 T {TH = VRING - 0.20 VSW and TL = VRING - 0.80 VSW (TH - TL = VSET); the replica followers run at K times the current, which adds} 0 -80 0 0 0.25 0.25 {}
 T {n Ut ln K, a PTAT offset for the detectors' conduction angle (DR29). The two differences are summed on an integrating node VINT,} 0 -60 0 0 0.25 0.25 {}
-T {which steers copies of the replica's unit current I_u into the ring's tail diode (4 tail units): each ring tail unit carries 0.5 to 3 I_u, a mirror ratio (DR31).} 0 -40 0 0 0.25 0.25 {}
+T {which steers copies of the replica's unit current I_u into the ring's tail diode (8 tail units): each ring tail unit carries 0.5 to 3 I_u, a mirror ratio (DR31).} 0 -40 0 0 0.25 0.25 {}
 T {VBP is driven by an NMOS follower (MF) after its filter. The filter takes VXH = VX + Vgs of a matched replica (MFR), so VBP = VX, and a band change puts its gate charge on the follower, not on the filter (DR40).} 0 -20 0 0 0.25 0.25 {}
 T {The swing loop is damped by a zero in its integrator (RINT) and small detector holds, not by a lower crossover (DR35, DR42); the replica loop has its own zero (RBR).} 0 0 0 0 0.25 0.25 {}
 T {EN = 1 on (1.8 V logic); EN = 0 turns the mirrors off, holds VBN and VBNR low and VBP at VRING. NBIAS: gate of the 10 uA diode (W=2 L=2).} 0 20 0 0 0.25 0.25 {}
@@ -280,12 +280,12 @@ C {lab_pin.sym} 180 1960 0 0 {name=lp166 sig_type=std_logic lab=PU}
 C {lab_pin.sym} 220 1990 0 0 {name=lp167 sig_type=std_logic lab=PU}
 C {lab_pin.sym} 220 1960 0 0 {name=lp168 sig_type=std_logic lab=VDD}
 T {pfet mirror of the base current} 140 2010 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1960 0 0 {name=MPU2 L=0.5 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1960 0 0 {name=MPU2 L=0.5 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 1930 0 0 {name=lp169 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 600 1960 0 0 {name=lp170 sig_type=std_logic lab=PU}
 C {lab_pin.sym} 640 1990 0 0 {name=lp171 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 640 1960 0 0 {name=lp172 sig_type=std_logic lab=VDD}
-T {into the ring's tail diode} 560 2010 0 0 0.18 0.18 {}
+T {into the ring's tail diode, twice MPU1: the diode has 8 units} 560 2010 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 1960 0 0 {name=MRRT L=0.5 W=2.0 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 1930 0 0 {name=lp173 sig_type=std_logic lab=RRS}
 C {lab_pin.sym} 1020 1960 0 0 {name=lp174 sig_type=std_logic lab=VBNR}
@@ -310,18 +310,18 @@ C {lab_pin.sym} 2280 1960 0 0 {name=lp186 sig_type=std_logic lab=PE}
 C {lab_pin.sym} 2320 1990 0 0 {name=lp187 sig_type=std_logic lab=PE}
 C {lab_pin.sym} 2320 1960 0 0 {name=lp188 sig_type=std_logic lab=VDD}
 T {pfet mirror of the loop's share} 2240 2010 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 2220 0 0 {name=MPE2 L=0.5 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2220 0 0 {name=MPE2 L=0.5 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 2190 0 0 {name=lp189 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180 2220 0 0 {name=lp190 sig_type=std_logic lab=PE}
 C {lab_pin.sym} 220 2250 0 0 {name=lp191 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 220 2220 0 0 {name=lp192 sig_type=std_logic lab=VDD}
-T {into the ring's tail diode} 140 2270 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 2220 0 0 {name=MND L=0.5 W=2.0 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+T {into the ring's tail diode, twice MPE1: the diode has 8 units} 140 2270 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 2220 0 0 {name=MND L=0.5 W=2.0 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 2190 0 0 {name=lp193 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 600 2220 0 0 {name=lp194 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 640 2250 0 0 {name=lp195 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 2220 0 0 {name=lp196 sig_type=std_logic lab=VSS}
-T {the ring's tail diode: 4 tail units} 560 2270 0 0 0.18 0.18 {}
+T {the ring's tail diode: 8 tail units at twice the current, which halves VBN's time constant on the ring's tail gates; at 4 units VBN's pole sat beside the detectors' and the swing loop overshot (failure notes)} 560 2270 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 2220 0 0 {name=MNEN2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 2190 0 0 {name=lp197 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1020 2220 0 0 {name=lp198 sig_type=std_logic lab=ENB}
