@@ -1646,6 +1646,94 @@ crossings) and divided by the cycle's length. Two more: the first cycle after a 
 10 ns; and the well window's last cycle ran into the band change (ringing 41 %), so each window ends
 2 ns before the next event.
 
+### The swing loop's second pole was the tail diode's node (DR35, DR42)
+
+Runs below: `signoff sim signoff/ringpll.toml swing_step --corner C --at temp=T --out
+build/signoff/ss_base_C_T` on main (87948a6) and `.../ss_vbn8_C_T` after the fix, and scratch decks
+under build/scratch/ of the swing-loop work tree (the bench's header and cells, not kept), named by
+their folder.
+
+**What failed.** On main the swing_step rows were met at tt 27 C, tt -40 C and ss -40 C but missed at
+four other points: overshoot 10.6 % at tt 125 C, 11.0 % at ff -40 C and 11.7 % at ff 125 C, ringing
+4.6 % at ff -40 C, and the well step's pole 32.9 MHz at tt 125 C and 32.5 MHz at ss 27 C.
+
+**Cause.** The loop was broken at VINT: VINT stepped by 2 mV, the comparators' output held at its
+settled level, and the per-cycle averages fitted with two poles (ol_tt_T).
+
+| Point | VBN pole | Detectors' pole | VINT to comparator current |
+|---|---|---|---|
+| tt -40 C | 57.9 MHz | 66.3 MHz | 48.2 uS |
+| tt 27 C | 53.1 MHz | 57.9 MHz | 35.9 uS |
+| tt 125 C | 45.5 MHz | 44.8 MHz | 32.6 uS |
+
+The detectors' pole includes the ring's own amplitude response. The replica loop is faster than both
+(VBNR settles within a cycle of the well step), but its correction reaches the ring through the same
+VBN node, which carries the gates of the ring's 234 tail units against a diode of 4. The integrator
+(about 0.42 pF, so a unity gain near 12 to 18 MHz) charges on the whole error while VBN lags. At
+tt 125 C VINT overshot by 0.6 mV of its 1.0 mV move and came back over 15 to 20 ns with the
+integrator's slow closed-loop pole (cyc_tt_125). That tail is what the overshoot row reads. The
+frequency's settled response after the well step is set by the VBN pole.
+
+**Fix.** The ring's tail diode is 8 units at twice the current (MND mult 8, MPE2 and MPU2 W=16), so the
+current per unit and the mirror ratios are unchanged and VBN's gm doubles. VBN's pole is 102.7, 93.6
+and 83.8 MHz at tt -40, 27 and 125 C (olA_tt_T). The detectors' pole is unchanged and is now the
+loop's second pole. The rows read the worse of the well step and the band change (32 to 36).
+
+| Point | Overshoot before | after | Ringing before | after | Well pole before | after |
+|---|---|---|---|---|---|---|
+| tt -40 C | 6.30 % | 1.21 % | 1.87 % | 0.64 % | 43.8 MHz | 46.4 MHz |
+| tt 27 C | 6.76 % | 2.64 % | 0.94 % | 1.38 % | 55.6 MHz | 121.5 MHz |
+| tt 125 C | 10.61 % | 4.67 % | 1.43 % | 1.26 % | 32.9 MHz | 48.3 MHz |
+| ss -40 C | 4.76 % | 1.49 % | 1.89 % | 0.97 % | 41.0 MHz | 53.0 MHz |
+| ss 27 C | 1.77 % | 0.48 % | 2.02 % | 0 % | 32.5 MHz | 44.2 MHz |
+| ss 125 C | 5.84 % | 0.43 % | 1.62 % | 0 % | 52.3 MHz | 67.4 MHz |
+| ff -40 C | 10.99 % | 14.38 % | 4.64 % | 5.65 % | 54.8 MHz | 62.7 MHz |
+| ff 27 C | 4.88 % | 3.15 % | 1.32 % | 1.34 % | 43.4 MHz | 57.0 MHz |
+| ff 125 C | 11.73 % | 7.66 % | 0.43 % | 2.27 % | 36.6 MHz | 52.7 MHz |
+
+The settled state is unchanged: at band 32 and the middle preset VBN, VBNR and VBP moved by at most
+0.1 mV at tt -40, 27 and 125 C, the swing by 0.06 % and the frequency by 0.04 % (cyc_tt_T against
+A_tt_T). VINT settles 6 to 8 mV lower, from the larger mirrors' systematic offset. Band 63 at the well's
+bottom, held for 300 ns, settles at 1106.1 and 1106.0 MHz before and after (b63c6_tt_27,
+b63c6A_tt_27).
+
+**Tried and not kept.** RINT at L=20 and L=30: the well step's overshoot fell to 5.5 and 1.4 % at
+tt 125 C, but the band step rang 6.3 % at tt 27 C and 5.5 % at tt 125 C (r20_tt_27, r30_tt_125).
+CINT halved: 29.0 % overshoot at tt 125 C, and 21.0 % with the 8-unit diode (c10_tt_125,
+Ac10_tt_125). Twice the detectors' bias: the frequency at band 32 moved by 0.5 % at tt 125 C
+(B_tt_125), which is a change of the settled state.
+
+**Open: ff -40 C.** Both rows still miss there (14.4 and 5.6 %). The well step's first deviation at
+that point is only 1.1 mV, and on the bench's 25 ps grid the per-cycle swing has a pattern of about
+0.1 mV. The same deck with 10 ps steps reads 1.60 % and 0.78 % after the fix and 1.35 % and 0.58 %
+before (fine_A_ff_-40, fine_base_ff_-40). At tt 125 C the two grids agree (4.07 against 4.67 %,
+fine_A_tt_125). The bench needs a finer grid or a larger step at that point. The circuit is not the
+cause.
+
+**What it changes in the benches.** Ring bench at tt 27 C (`signoff sim signoff/ringpll.toml ring
+--corner tt --at temp=27`, ring_base_tt27 and ring_vbn8_tt27):
+
+| Figure | Before | After |
+|---|---|---|
+| f_low | 250.129 MHz | 250.349 MHz |
+| f_high | 1096.01 MHz | 1109.25 MHz |
+| Overlap | 10.0433 % | 10.0162 % |
+| Swing error | 23.4315 % | 22.0539 % |
+| I@800 | 2.23999 mA (band 35, 791.8 MHz) | 2.27126 mA (band 36, 802.3 MHz) |
+| Tail margin | 0.0766 V | 0.0771 V |
+| Pair margin | 0.2673 V | 0.2692 V |
+| Load overdrive | 0.4344 V | 0.4344 V |
+
+The sweep reads each point before the loop has settled. Its readings move toward the settled values
+(band 63 at the well's bottom read 1096.0 before and 1109.3 MHz after, against 1106 MHz settled),
+so the band nearest 800 MHz changed from 35 to 36. After a 20 mV well step (tt 27 C, 10 ps steps,
+fine_base_tt_27 and fine_A_tt_27) the frequency is within 0.1 % after 3.1 and 1.8 ns and within
+0.01 % after 16.4 and 4.5 ns. The swing never leaves 1 % (the step moves it 0.7 %) and is within
+0.03 % after 17.7 and 7.1 ns. From the bench's kick at band 32 the settling is unchanged (0.01 % in
+frequency after 38 and 41 ns at tt 27 C, cold_tt_27 and coldA_tt_27). That slow part is the
+integrator's pole, not VBN's. vbp_step at tt 27 C reads 0.206 quarter steps after the fix
+(vbp_vbn8_tt) against 0.164 on main's cells in the same deck (scratch vbp_base_tt).
+
 ## Ring layout
 
 **Via pads of two rows on one track, 0.02 to 0.07 um apart (DRC: 138 m1.2, 108 m2.2, 6 via.2 in
