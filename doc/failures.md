@@ -1731,8 +1731,14 @@ fine_base_tt_27 and fine_A_tt_27) the frequency is within 0.1 % after 3.1 and 1.
 0.01 % after 16.4 and 4.5 ns. The swing never leaves 1 % (the step moves it 0.7 %) and is within
 0.03 % after 17.7 and 7.1 ns. From the bench's kick at band 32 the settling is unchanged (0.01 % in
 frequency after 38 and 41 ns at tt 27 C, cold_tt_27 and coldA_tt_27). That slow part is the
-integrator's pole, not VBN's. vbp_step at tt 27 C reads 0.206 quarter steps after the fix
-(vbp_vbn8_tt) against 0.164 on main's cells in the same deck (scratch vbp_base_tt).
+integrator's pole, not VBN's.
+
+vbp_step reads 0.206 and 0.195 quarter steps at tt 27 C and ss -40 C after the fix (vbp_vbn8_tt,
+vbp_vbn8_ss) against 0.164 and 0.125 on main's cells in the same decks (scratch vbp_base_tt,
+vbp_base_ss_-40). Both are under the limit of 1 but larger, and the cause was not looked for. The
+replica bench's swing_hold is unchanged (0.404 % at tt 27 C, rep_vbn8_tt and scratch rep_base_tt_27).
+The drawn replica bias (layout/replica_bias.tcl) still has the 4-unit diode and W=8 mirrors, so its
+LVS will refuse it until the layout follows the schematic.
 
 ## Ring layout
 
