@@ -209,13 +209,18 @@ Figures from design runs name their run. "Pending" rows are on ``signoff/pending
        ring is the next issue's
    * - DR35 the swing loop rings; sensitivities read on the ringing
      - zeros in the swing loop's and the replica loop's integrators, 0.03 pF detector holds
-       (``xschem/replica_bias.sch``); bench ``swing_step`` (rows ``swing_step_overshoot``,
+       (``xschem/replica_bias.sch``); the ring's tail diode MND of 8 units at twice the current,
+       which moves VBN's pole from 45 to 58 MHz up to 84 to 103 MHz, so that the detectors' pole is
+       the loop's second; bench ``swing_step`` (rows ``swing_step_overshoot``,
        ``swing_step_ringing``); the model bench's sensitivities from one saved state against an
        unstepped branch, fitted over the whole settling (``tests/test_step_fit.py``)
-     - overshoot 4.1 to 31.2 %, ringing 1.1 to 4.7 % over the nine points (swing_step design runs);
-       the old loop overshot 46 to 52 % on a band change; at tt -40 C the settled VBN sensitivity now
-       has the sign of its early one (-376 against -1105 MHz/V, model bench design run ``new7_ttm40``)
-     - partly met: the fit is built; overshoot and ringing pending at five and four points
+     - with the 8-unit diode overshoot 0.43 to 7.66 % and ringing 0 to 2.27 % at eight points, 14.38
+       and 5.65 % at ff -40 C, where the step's 1.1 mV first deviation meets the bench's 25 ps grid
+       (1.60 and 0.78 % at 10 ps); before it 1.77 to 11.73 % and 0.43 to 4.64 % (swing_step runs
+       ``ss_vbn8_*`` and ``ss_base_*`` of the swing-loop study); at tt -40 C the settled VBN
+       sensitivity has the sign of its early one (-376 against -1105 MHz/V, model bench design run
+       ``new7_ttm40``)
+     - partly met: ff -40 C pending (the bench's time grid)
    * - DR36 the regulator judged against a capacitor the chip does not have
      - the ldo bench loaded as the chip loads VRING
      - not built in this revision
@@ -243,8 +248,10 @@ Figures from design runs name their run. "Pending" rows are on ``signoff/pending
      - VBP from an NMOS source follower after its filter, its Vgs cancelled by a matched replica in
        the reference path; bench ``vbp_step`` (rows ``vbp_band_change``,
        ``vbp_band_change_ss_cold``)
-     - f 0.3 us and 20 us after B5 turns on within 0.038 (tt 27 C) and 0.080 (ss -40 C) of a quarter
-       band step with the gate switches; the old replica read 21.1 at tt 27 C (vbp_step design runs)
+     - f 0.3 us and 20 us after B5 turns on within 0.206 (tt 27 C) and 0.195 (ss -40 C) of a quarter
+       band step with the 8-unit tail diode, 0.164 and 0.125 before it (vbp_step runs ``vbp_vbn8_*``
+       and ``build/scratch/vbp_base_*`` of the swing-loop study); the old replica read 21.1 at
+       tt 27 C
      - met
    * - DR41 VBP is the slowest node at power-up
      - the filter bypassed during the bias step; make dr9
@@ -253,9 +260,10 @@ Figures from design runs name their run. "Pending" rows are on ``signoff/pending
    * - DR42 damping the swing loop by lowering its crossover costs the margin
      - damping by zeros, not a lower crossover; bench ``swing_step`` (row ``swing_step_speed``); the
        model's well pole fitted over the whole settling
-     - the settled response's pole 24.6 to 60.9 MHz over the nine points (swing_step design runs);
-       the model's pole at tt 27 C 0.096 of the gain at 83 MHz (was 0.196 at 27 MHz)
-     - partly met: speed pending at tt and ss 27 C
+     - the settled response's pole 44.2 to 121.5 MHz over the nine points with the 8-unit tail
+       diode, 32.5 to 55.6 MHz before it (swing_step runs ``ss_vbn8_*``, ``ss_base_*``); the
+       model's pole at tt 27 C 0.096 of the gain at 83 MHz (was 0.196 at 27 MHz)
+     - met in the swing_step runs; to be confirmed by a whole sign-off run
    * - DR43 the two-run form alone does not bring CI within budget
      - the two-run form at ss and ff keeps the detector, pump, filter and well in transistors
        (run A) and the lock row reads its last 40 cycles; each bench cut to what its rows read

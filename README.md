@@ -46,7 +46,8 @@ The ring's off segments take their VBP-gated loads' gates to VRING (DR32). The d
 the drawn ring's wiring budget, 100 fF a stage node, on a lighter unit (loads L = 0.35 µm
 W = 0.7 µm, drain switches W = 0.7 µm, pair W = 0.84 µm, n0 = 15 units, six bits; DR34). The
 replica bias drives VBP through a source follower after its filter (DR40), and its swing loop and
-replica loop carry zeros (DR35, DR42). The transistor loop runs whole at tt and in the
+replica loop carry zeros (DR35, DR42). The ring's tail diode in the replica bias is 8 units at
+twice the current, which moves VBN's pole above the detectors' and damps the swing loop. The transistor loop runs whole at tt and in the
 specification's two-run form at ss and ff. CI prints each configuration's and each bench's
 CPU-minutes.
 
@@ -86,7 +87,8 @@ Runs of one bench at one point on the present circuits:
 | model, ff −40 °C | bandwidth 1.89 to 1.96 MHz, phase margin 59.2°, lock time 19.43 µs, jitter 11.72 ps | `build/signoff/klu_model_ffm40` |
 | model, ss 125 °C | bandwidth 1.96 to 2.04 MHz, phase margin 58.6°, lock time 19.75 µs, jitter 11.11 ps | `build/signoff/lead_model_ss125` |
 | model, ff 125 °C | no loop figures: the search finds no band for N = 8 (band 0 at 433.7 MHz at the middle preset); jitter **13.95 ps** (ring 9.55, VBN 9.38) | `build/signoff/lead_model_ff125` |
-| vbp_step, tt 27 °C and ss −40 °C | the frequency 0.3 µs and 20 µs after B5 turns on within 0.038 and 0.080 of a quarter band step | design runs of DR40 |
+| vbp_step, tt 27 °C and ss −40 °C | the frequency 0.3 µs and 20 µs after B5 turns on within 0.206 and 0.195 of a quarter band step (limit 1) | `vbp_vbn8_tt`, `vbp_vbn8_ss` |
+| swing_step, nine points | overshoot 0.43 to 7.66 % and ringing 0 to 2.27 % at eight points, 14.38 and 5.65 % at ff −40 °C (the bench's 25 ps grid); the settled pole 44.2 to 121.5 MHz | `ss_vbn8_*` |
 
 The drawn ring and replica bias predate these circuits, so their LVS fails until they are redrawn.
 What is not met or not built is on `signoff/pending`; the previous revision's results are in
