@@ -77,7 +77,7 @@ Every ring row but swing is met at the nine points. The least f_high (889 MHz) k
 margin for the drawn ring (840 MHz), and the greatest f_low (394.4 MHz at ff 125 °C) does not (380
 MHz, pending `range_low_margin`). The swing stays 21.5 to 31.3 % short of its target.
 
-Runs of one bench at one point on the present circuits:
+Runs of one bench at one point (the loop and model runs before the 8-unit tail diode, the vbp_step and swing_step runs with it):
 
 | bench, point | figures | run |
 |---|---|---|
