@@ -64,6 +64,10 @@ NBITS = 6              # band bits B0..B(NBITS-1) of spice/vco.spice: the one li
 F_TARGET = 800e6
 T_SETTLE = 200e-9      # duty runs: time before the measured periods (see the module's notes)
 T_STEP = 25e-12        # 50 trap steps a cycle at 800 MHz
+# study mode, outside CI: BUFFER_STUDY_STOP=300e-9 runs on to that window start and prints the duty
+# over 10 periods from every 10 ns between 60 ns and it (duty_from_NNNns_pct), for the settling
+STUDY_STOP = float(os.environ.get("BUFFER_STUDY_STOP", "0"))
+STUDY_STEP = 10e-9
 
 
 try:
@@ -112,7 +116,7 @@ BAPBP APBP 0 V=v(xvco.xbuf.ap)-v(xvco.xbuf.bp)
 def long_run(f_guess, t_settle=T_SETTLE):
     """The long run of the band in bb: early and settled frequency, and the duty over 10 periods
     after t_settle (12.5 periods at 0.97 f_guess are run)."""
-    t_stop = t_settle + 12.5 / (0.97 * f_guess)
+    t_stop = max(t_settle, STUDY_STOP) + 12.5 / (0.97 * f_guess)
     return f"""tran {T_STEP:.4g} {t_stop:.6g} 0 {T_STEP:.4g}
 let offm = (v(xvco.xbuf.ap)[0] - v(xvco.xbuf.an)[0])*1000
 echo "buf_bias_offset_mv = $&offm"
@@ -159,13 +163,41 @@ end
 """
 
 
+def study_windows():
+    """Study mode: the duty over 10 periods from each window start, as the bench's own figure."""
+    text = ""
+    n_starts = int(round((STUDY_STOP - 60e-9) / STUDY_STEP)) + 1
+    for start in (60e-9 + i * STUDY_STEP for i in range(n_starts)):
+        text += f"""let tm = {start:.6g}
+let rs = vector(11)*0 - 1
+let fs = vector(10)*0 - 1
+let k = 1
+while k <= 11
+  let r = -1
+  meas tran r when v(clk)=$vhalf rise=$&k td=$&tm
+  let rs[k-1] = r
+  if k <= 10
+    let f = -1
+    meas tran f when v(clk)=$vhalf fall=1 td=$&r
+    let fs[k-1] = f
+  end
+  let k = k + 1
+end
+if rs[0] > 0 and rs[10] > rs[0] and fs[9] > rs[9] and fs[9] < rs[10]
+  let dw = 100*mean(fs - rs[0,9])*10/(rs[10] - rs[0])
+  echo "duty_from_{start * 1e9:03.0f}ns_pct = $&dw"
+end
+"""
+    return text
+
+
 def duty_control(f_guess):
     return f""".control
 set num_threads=1
 option method=trap
 * only the vectors read are kept (memory)
 save v(clk) v(dif) v(apbp) v(xvco.xbuf.ap) v(xvco.xbuf.an)
-{long_run(f_guess)}.endc
+{long_run(f_guess)}{study_windows() if STUDY_STOP else ""}.endc
 .end
 """
 
@@ -216,6 +248,8 @@ def main():
     print(f"duty_last5_pct = {fin['duty_last5_pct']:.4f}")
     print(f"duty_settling_pct = {fin['duty_last5_pct'] - fin['duty_first5_pct']:.4f}")
     print(f"buf_bias_error_mv = {fin['buf_bias_error_mv']:.3f}")
+    for key in sorted(k for k in fin if k.startswith("duty_from_")):
+        print(f"{key} = {fin[key]:.4f}")
     print(f"cpu_s = {ngrun.cpu_s():.1f}")
 
 
