@@ -794,6 +794,101 @@ copies of its deck under build/signoff, on a machine at a load of 5 to 7 on its 
 - Fix (the figure only): the .ic and .nodeset on the schematic's nodes are gone, so the run is the same
   and signoff reads its figure.
 
+### R7. An off segment's load sources drifted for over 100 ns after each start and band change
+
+Scratch decks here: the duty bench's deck of a mismatch sample at tt 27 C (band 36, with the header
+and cells that `signoff sim signoff/ringpll.toml buffer --corner tt --samples 2` wrote) run on to
+316 ns with every slow node saved, and a change from band 15 to 16 at 150 ns (tt 27 C, no mismatch,
+WELL at 1.375 V, the ring, its replica bias and the buffer). Both are read over 10 periods from
+each window start, the duty as the bench reads it. Ring bench runs are
+`signoff sim signoff/ringpll.toml ring --corner C --at temp=T --out build/signoff/NAME`; the main
+figures at tt 27 C are those of ring_base_tt27 on the ring branch, and base_ring_ff125 is this
+branch's run of the main delay cell.
+
+- What failed: a band's frequency never came to rest in the windows that the benches read. In tt
+  sample 1 (scratch base) the load sources of the off segments (SR_b0, SR_b1, SR_b3 and SR_b4) moved
+  by 19 to 31 mV in the first stage and by 39 to 48 mV in the other two between 60 and 300 ns, still
+  at 0.06 to 0.1 mV a nanosecond at the end. The frequency followed them, from 800.9360 MHz (window from
+  140 ns) to 800.9309 MHz (from 300 ns). After the band change (scratch bs_base) SR_b0 fell from
+  1.35 V to 0.89 V in 230 ns, and the frequency fell by 0.014 % from 42 to 227 ns after the change
+  and was still falling at the end.
+- Cause: the open load switch leaves SR floating. Only the switch's own leakage charges it, and the
+  diode halves discharge it at the outputs' low points, so it settles between two subthreshold
+  currents with a time constant of 100 to 200 ns. The common-source node and the pair's drains of an
+  off segment did not drift (within 0.1 mV over 240 ns). They keep whatever level the start or the
+  band change leaves on them, -0.04 to +0.06 V in these runs, since at 27 C only leakage reaches
+  them.
+- Fix (on this branch, not yet mergeable): a minimum nfet in every band segment (MHSbk, gate at the
+  inverted bit) pulls SR_bk to VSS while the segment is off, which keeps every load half of the
+  segment off. It touches no output node. While the segment is on it adds 0.19 fF of junction to
+  SR_bk and leaks 23 fA at 27 C and 6.8 pA at 125 C (operating point of the cell at band 63, tt,
+  scratch holdop).
+  After the band change the frequency reads 541.0092 MHz 42 ns after it, 540.9817 at 61 ns,
+  540.9731 at 98 ns and 540.9726 from 135 ns to the end at 227 ns (scratch bs_hs), so it is within
+  0.01 % of its final value 42 ns after the change and within 0.003 % after 61 ns. In the duty deck
+  of tt sample 1 with MHC as well (below), the frequency stays within 0.0001 MHz from 140 to 300 ns
+  (scratch hold1).
+- Left: with SR at VSS the off diode halves have all of VRING across them, and at ff 125 C their
+  leakage is large. Band 0 draws 0.950 mA against 0.881, which costs the rows at ff 125 C below:
+  17.6 mV of tail margin, 0.23 points of overlap, 63 uA at 800 MHz. At tt 27 C the tail margin
+  loses 1.2 mV and the swing error gains 0.14 points. A hold near the outputs' low level would
+  avoid the leakage, but the only node in the cell there is VBP, the output of an NMOS follower
+  (DR40), which would have to sink it.
+
+  | row | main tt 27 C | MHS tt 27 C | MHS and MHC tt 27 C | main ff 125 C | MHS ff 125 C | MHS and MHC ff 125 C |
+  |-----|--------------|-------------|---------------------|---------------|--------------|----------------------|
+  | f_low, MHz | 250.129 | 249.300 | 249.853 | 394.373 | 389.457 | 389.087 |
+  | f_high, MHz | 1096.01 | 1095.97 | 1095.39 | 1210.87 | 1208.96 | 1208.63 |
+  | overlap, % | 10.0433 | 10.1067 | 9.96284 | 6.49005 | 6.25863 | 6.27669 |
+  | swing error, % | 23.4315 | 23.5703 | 23.3580 | 31.2692 | 29.6388 | 29.6117 |
+  | I@800, mA | 2.23999 | 2.24003 | 2.24110 | 1.57226 | 1.63493 | 1.63532 |
+  | tail margin, V | 0.0766 | 0.0754 | 0.0746 | 0.0645 | 0.0468 | 0.0468 |
+  | pair margin, V | 0.2673 | 0.2687 | 0.2691 | 0.3456 | 0.3491 | 0.3467 |
+  | load overdrive, V | 0.4344 | 0.4344 | 0.4344 | 0.4743 | 0.4743 | 0.4743 |
+
+  The runs are hs_ring_tt27, hold_ring_tt27, base_ring_ff125, hs_ring_ff125 and hold_ring_ff125.
+- Tried and dropped: a second minimum nfet (MHCbk) from CS_bk to VSS, which holds DA_bk and DB_bk
+  through the pair as well. It adds 0.26 fF of junction to CS_bk while the segment is on, against
+  1.14 fF from the tail switch and 1.02 fF from the pair's sources of a one-unit segment. Since these
+  nodes do not drift, it bought no settling, and it cost 0.08 points of overlap and 0.6 MHz of
+  f_high at tt 27 C (the MHS and MHC columns).
+- Not taken: a smaller feedback resistor in buf_d2s. With the present 400 kOhm the input's high-pass
+  corner is already at 43.9 MHz (small signal, the buffer alone with INP at 1.035 V, tt 27 C), 200 kOhm
+  puts it at 82 MHz and 143 kOhm at 109 MHz, against 40 MHz for ten times below 400 MHz. The
+  self-bias settles with the same pole, so no resistor settles faster and keeps that margin. The
+  noise is no reason either way: 0.20 mV rms at the coupling node with 400 kOhm and 0.22 mV with
+  200 kOhm (kT/C of that node), 0.25 to 0.27 ps at its 0.83 V/ns slope through the trip point.
+- The duty samples: the duty settles with the buffer's self-bias alone, before and after the hold,
+  with a time constant of about 10 ns at tt. The off segments' drifting sources moved the duty by less
+  than 0.0001 % (scratch base, 49.29132 to 49.29134 % from 140 to 300 ns). The holds add devices ahead of the buffer in the netlist, so the kit's mismatch
+  draws for a seed change for every later device (tt sample 1's buffer offset went from 2.9353 mV
+  to -5.6426 mV), and a sample's figure before and after is another draw. One draw is compared with
+  the holds' gates tied to VSS. The duty over 10 periods also carries an error from the 25 ps time
+  step. Where a period is not close to a whole number of steps, the windows from 200 to 300 ns
+  spread by 0.004 to 0.017 % in a repeating pattern, a few cycles long, that also shows in the
+  CLK crossings interpolated as a cubic. Settling times, each the first window start after which
+  every window lies within the band around the mean from 200 to 300 ns (`BUFFER_STUDY_STOP=300e-9`
+  with the bench, or the scratch decks):
+
+  | sample | circuit | spread from 200 ns, % | to 0.01 % | to 0.003 % |
+  |--------|---------|-----------------------|-----------|------------|
+  | tt 1 | main (scratch base) | 0.0000 | 90 ns | 100 ns |
+  | tt 2 | main (scratch base2) | 0.0069 | 110 ns | not resolved |
+  | tt 1 | MHS and MHC, gates at VSS (scratch off1) | 0.0001 | 90 ns | 100 ns |
+  | tt 1 | MHS and MHC (scratch hold1) | 0.0000 | 90 ns | 100 ns |
+  | tt 2 | MHS and MHC (scratch hold2) | 0.0096 | 100 ns | not resolved |
+  | tt 1 | MHS (study_hs_buf_tt) | 0.0167 | not resolved | not resolved |
+  | tt 2 | MHS (study_hs_buf_tt) | 0.0068 | 110 ns | not resolved |
+  | ss 1 | MHS and MHC (study_buf_ss) | 0.0055 | 110 ns | 160 ns |
+  | ss 2 | MHS and MHC (study_buf_ss) | 0.0036 | 130 ns | 140 ns |
+  | ff 1 | MHS and MHC (study_buf_ff) | 0.0096 | 80 ns | not resolved |
+  | ff 2 | MHS and MHC (study_buf_ff) | 0.0021 | 100 ns | 120 ns |
+
+  In MHS tt 1 the bench's own window from 200 ns reads 48.7846 %, 0.011 % above the mean from 200
+  to 300 ns and 0.007 % above every other window from 100 to 300 ns (48.7679 to 48.7772 %). The bench resolves the duty to about 0.01 to 0.02 %, so
+  T_SETTLE can be set only by a criterion of that size. Every sample above but MHS tt 1, whose
+  200 ns window is the outlier, is within 0.01 % of its mean by 130 ns.
+
 ## Pump over the whole span, input buffers and the lock window
 
 
