@@ -860,34 +860,42 @@ branch's run of the main delay cell.
   200 kOhm (kT/C of that node), 0.25 to 0.27 ps at its 0.83 V/ns slope through the trip point.
 - The duty samples: the duty settles with the buffer's self-bias alone, before and after the hold,
   with a time constant of about 10 ns at tt. The off segments' drifting sources moved the duty by less
-  than 0.0001 % (scratch base, 49.29132 to 49.29134 % from 140 to 300 ns). The holds add devices ahead of the buffer in the netlist, so the kit's mismatch
-  draws for a seed change for every later device (tt sample 1's buffer offset went from 2.9353 mV
-  to -5.6426 mV), and a sample's figure before and after is another draw. One draw is compared with
-  the holds' gates tied to VSS. The duty over 10 periods also carries an error from the 25 ps time
-  step. Where a period is not close to a whole number of steps, the windows from 200 to 300 ns
-  spread by 0.004 to 0.017 % in a repeating pattern, a few cycles long, that also shows in the
-  CLK crossings interpolated as a cubic. Settling times, each the first window start after which
-  every window lies within the band around the mean from 200 to 300 ns (`BUFFER_STUDY_STOP=300e-9`
-  with the bench, or the scratch decks):
+  than 0.0001 % (scratch base, 49.29132 to 49.29134 % from 140 to 300 ns). The holds add devices ahead
+  of the buffer in the netlist, so the kit's mismatch draws for a seed change for every later device
+  (tt sample 1's buffer offset went from 2.9353 mV to -5.6426 mV), and a sample's figure before and
+  after is another draw. One draw is compared with the holds' gates tied to VSS. The nfet hold and the
+  pfet clamp have the same devices in the same order, so their draws are the same: tt samples 1 and 2
+  read 48.7846 and 49.8274 % with the nfet and 48.7755 and 49.8270 % with the pfet (study_hs_buf_tt,
+  study_hp_buf_tt), within the spread below. The duty over 10 periods also carries an error from the
+  25 ps time step. Where a period is not close to a whole number of steps, the windows from 200 to 300
+  ns spread by 0.004 to 0.018 % in a repeating pattern, a few cycles long, that also shows in the CLK
+  crossings interpolated as a cubic. Settling times, each the first window start after which every
+  window lies within the band around the mean from 200 to 300 ns (`BUFFER_STUDY_STOP=300e-9` with the
+  bench, or the scratch decks):
 
   | sample | circuit | spread from 200 ns, % | to 0.01 % | to 0.003 % |
   |--------|---------|-----------------------|-----------|------------|
   | tt 1 | main (scratch base) | 0.0000 | 90 ns | 100 ns |
   | tt 2 | main (scratch base2) | 0.0069 | 110 ns | not resolved |
-  | tt 1 | MHS and MHC, gates at VSS (scratch off1) | 0.0001 | 90 ns | 100 ns |
-  | tt 1 | MHS and MHC (scratch hold1) | 0.0000 | 90 ns | 100 ns |
-  | tt 2 | MHS and MHC (scratch hold2) | 0.0096 | 100 ns | not resolved |
-  | tt 1 | MHS (study_hs_buf_tt) | 0.0167 | not resolved | not resolved |
-  | tt 2 | MHS (study_hs_buf_tt) | 0.0068 | 110 ns | not resolved |
-  | ss 1 | MHS and MHC (study_buf_ss) | 0.0055 | 110 ns | 160 ns |
-  | ss 2 | MHS and MHC (study_buf_ss) | 0.0036 | 130 ns | 140 ns |
-  | ff 1 | MHS and MHC (study_buf_ff) | 0.0096 | 80 ns | not resolved |
-  | ff 2 | MHS and MHC (study_buf_ff) | 0.0021 | 100 ns | 120 ns |
+  | tt 1 | MHS nfet and MHC, gates at VSS (scratch off1) | 0.0001 | 90 ns | 100 ns |
+  | tt 1 | MHS nfet and MHC (scratch hold1) | 0.0000 | 90 ns | 100 ns |
+  | tt 2 | MHS nfet and MHC (scratch hold2) | 0.0096 | 100 ns | not resolved |
+  | tt 1 | MHS nfet (study_hs_buf_tt) | 0.0167 | not resolved | not resolved |
+  | tt 2 | MHS nfet (study_hs_buf_tt) | 0.0068 | 110 ns | not resolved |
+  | tt 1 | MHS pfet (study_hp_buf_tt) | 0.0183 | not resolved | not resolved |
+  | tt 2 | MHS pfet (study_hp_buf_tt) | 0.0085 | 110 ns | not resolved |
+  | ss 1 | MHS nfet and MHC (study_buf_ss) | 0.0055 | 110 ns | 160 ns |
+  | ss 2 | MHS nfet and MHC (study_buf_ss) | 0.0036 | 130 ns | 140 ns |
+  | ff 1 | MHS nfet and MHC (study_buf_ff) | 0.0096 | 80 ns | not resolved |
+  | ff 2 | MHS nfet and MHC (study_buf_ff) | 0.0021 | 100 ns | 120 ns |
 
-  In MHS tt 1 the bench's own window from 200 ns reads 48.7846 %, 0.011 % above the mean from 200
-  to 300 ns and 0.007 % above every other window from 100 to 300 ns (48.7679 to 48.7772 %). The bench resolves the duty to about 0.01 to 0.02 %, so
-  T_SETTLE can be set only by a criterion of that size. Every sample above but MHS tt 1, whose
-  200 ns window is the outlier, is within 0.01 % of its mean by 130 ns.
+  In MHS nfet tt 1 the bench's own window from 200 ns reads 48.7846 %, 0.011 % above the mean from 200
+  to 300 ns and 0.007 % above every other window from 100 to 300 ns (48.7679 to 48.7772 %). With the
+  pfet clamp the same sample has its outlier at 210 ns (48.7890 %), and every other window from 100 ns
+  lies within 48.7703 to 48.7759 %. The bench resolves the duty to about 0.01 to 0.02 %, so T_SETTLE
+  can be set only by a criterion of that size. Every sample above but tt 1 with either hold, whose
+  outlier window lies past 200 ns, is within 0.01 % of its mean by 130 ns, and those two outside their
+  one outlier by 100 ns.
 
 ## Pump over the whole span, input buffers and the lock window
 
