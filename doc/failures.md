@@ -802,7 +802,7 @@ and cells that `signoff sim signoff/ringpll.toml buffer --corner tt --samples 2`
 WELL at 1.375 V, the ring, its replica bias and the buffer). Both are read over 10 periods from
 each window start, the duty as the bench reads it. Ring bench runs are
 `signoff sim signoff/ringpll.toml ring --corner C --at temp=T --out build/signoff/NAME`; the main
-figures at tt 27 C are those of ring_base_tt27 on the ring branch, and base_ring_ff125 is this
+figures at tt 27 C are those of ring_base_tt27 on the ring branch, and base_ring_ff125 is the study
 branch's run of the main delay cell.
 
 - What failed: a band's frequency never came to rest in the windows that the benches read. In tt
@@ -818,7 +818,7 @@ branch's run of the main delay cell.
   off segment did not drift (within 0.1 mV over 240 ns). They keep whatever level the start or the
   band change leaves on them, -0.04 to +0.06 V in these runs, since at 27 C only leakage reaches
   them.
-- Fix (on this branch, not yet mergeable): a minimum nfet in every band segment (MHSbk, gate at the
+- Fix (open, on the study branch s4/offnode, not in the product): a minimum nfet in every band segment (MHSbk, gate at the
   inverted bit) pulls SR_bk to VSS while the segment is off, which keeps every load half of the
   segment off. It touches no output node. While the segment is on it adds 0.19 fF of junction to
   SR_bk and leaks 23 fA at 27 C and 6.8 pA at 125 C (operating point of the cell at band 63, tt,
@@ -847,6 +847,14 @@ branch's run of the main delay cell.
   | load overdrive, V | 0.4344 | 0.4344 | 0.4344 | 0.4743 | 0.4743 | 0.4743 |
 
   The runs are hs_ring_tt27, hold_ring_tt27, base_ring_ff125, hs_ring_ff125 and hold_ring_ff125.
+- A minimum pfet clamp in its place (MHSbk from SR_bk to VSS, gate at the bit, body at VRING) holds SR
+  near one threshold above VSS (0.47 to 0.75 V) and settles the band change the same way (540.9558 to
+  540.9562 MHz from 116 ns, scratch bs_hp). It costs less at ff 125 C but still moves the rows there:
+  f_low 367.255 against 394.373 MHz, f_high 1209.64 against 1210.87, overlap 6.308 against 6.490 %,
+  I@800 1.6025 against 1.5723 mA; the swing error falls from 31.27 to 22.94 % and the tail margin
+  rises from 0.0645 to 0.0927 V (hp_ring_ff125); at tt 27 C the tail margin loses 1.0 mV
+  (hp_ring_tt27). The low bands' 4 to 7 % at ff 125 C suggest that the floating SR lets the off
+  loads conduct when hot; not probed.
 - Tried and dropped: a second minimum nfet (MHCbk) from CS_bk to VSS, which holds DA_bk and DB_bk
   through the pair as well. It adds 0.26 fF of junction to CS_bk while the segment is on, against
   1.14 fF from the tail switch and 1.02 fF from the pair's sources of a one-unit segment. Since these
