@@ -20,7 +20,7 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 140 0 0 {name=RFP L=70 model=res_xhigh_
 C {lab_pin.sym} 0 110 0 0 {name=l3 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 0 170 0 0 {name=l4 sig_type=std_logic lab=ap}
 C {lab_pin.sym} -20 140 0 0 {name=l5 sig_type=std_logic lab=VSS}
-T {400 kOhm (200 squares of xhigh_po): with the 72 fF and the loop gain the high-pass corner is near 40 MHz, far under 400 MHz} 60 158 0 0 0.15 0.15 {}
+T {400 kOhm (200 squares of xhigh_po): with the 72 fF and the loop gain the high-pass corner is 43.9 MHz (small signal, tt 27 C), far under 400 MHz} 60 158 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 280 0 0 {name=M1NP L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 250 0 1 {name=l6 sig_type=std_logic lab=bp}
 C {lab_pin.sym} -20 280 0 0 {name=l7 sig_type=std_logic lab=ap}
