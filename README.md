@@ -85,6 +85,8 @@ Runs of one bench at one point (the loop and model runs before the 8-unit tail d
 | loop, ss (two-run form) | lock 76.39 ps (run A); model agreement no figure | `build/signoff/base_loop_ss` |
 | model, tt 27 °C | bandwidth 1.93 to 2.03 MHz, phase margin 59.8°, lock time 19.53 µs, jitter 10.38 ps | `build/signoff/klu_model_tt27` |
 | model, ff −40 °C | bandwidth 1.89 to 1.96 MHz, phase margin 59.2°, lock time 19.43 µs, jitter 11.72 ps | `build/signoff/klu_model_ffm40` |
+| model, tt 125 °C | bandwidth 1.92 to 1.98 MHz, phase margin 59.5°, lock time 19.19 µs, jitter **12.33 ps** (VBN 7.38) | `build/signoff/lead_model_tt125` |
+| model, ss −40 °C | bandwidth 1.96 to 2.09 MHz, phase margin 59.7°, no lock time (VBN not within 1 % in 3 µs from EN), jitter **14.41 ps** (VRING 12.82) | `build/signoff/lead_model_ss-40` |
 | model, ss 125 °C | bandwidth 1.96 to 2.04 MHz, phase margin 58.6°, lock time 19.75 µs, jitter 11.11 ps | `build/signoff/lead_model_ss125` |
 | model, ff 125 °C | no loop figures: the search finds no band for N = 8 (band 0 at 433.7 MHz at the middle preset); jitter **13.95 ps** (ring 9.55, VBN 9.38) | `build/signoff/lead_model_ff125` |
 | vbp_step, tt 27 °C and ss −40 °C | the frequency 0.3 µs and 20 µs after B5 turns on within 0.206 and 0.195 of a quarter band step (limit 1) | `vbp_vbn8_tt`, `vbp_vbn8_ss` |
