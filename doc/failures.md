@@ -2125,6 +2125,27 @@ reading changed, and simulate only the decks whose text changes.
   edge race (0.13 ns of ring phase moved the first FB edge by one ÷2 period), so model_agreement at
   tt moves by about 10 points with the start alone.
 
+## Sign-off run time, third revision (open)
+
+- What failed: the landing CI of 4336f9b ran out of its 120 minutes. Measured one point each at a load
+  of 4 to 7 on this machine's 8 cores, the benches cost: ring 628 CPU-s a point (ring_base_tt27),
+  ring_top 418 (top_fix_tt27), the duty samples 86 to 125 a sample, the model bench 917 to 1391 a
+  point, the loop 4088 at tt and 2449 at ss, about 650 CPU-minutes for the three configurations at
+  that load against the 200 of the budget.
+- Cause: each bench reads states that are still settling, so every shorter hold, earlier window or
+  restart moves a figure (R5, R6, the duty samples' run time, the model bench run time, the loop
+  bench run time). The slow states are the swing loop's integrator after a start (0.01 % of frequency
+  after about 40 ns from a kick at tt 27 C), the off segments' load sources (R7), the buffer's
+  self-bias (10 to 14 ns, R7) and the loop's own slow tail after LOCK. The time step is not the lever:
+  the steps are set by the truncation error (R5).
+- Done: KLU in the model bench's ISF and tuning decks (6 to 13 %, every figure the same); the swing
+  loop's second pole moved up with an 8-unit tail diode (the well step settles to 0.01 % in 4.5 ns
+  in place of 16.4 ns at tt 27 C, "The swing loop's second pole was the tail diode's node"), which
+  does not shorten the settling from a cold kick.
+- Open: the benches' settling criteria set from measured settling (the buffer's study mode prints the
+  duty against the window's start), each bench started from its point's own settled state, and a
+  hold for the off segments' load sources that costs nothing at ff 125 C.
+
 ## Block bench run times
 
 Runs named here are `signoff sim signoff/ringpll.toml BENCH --corner tt --at temp=27` with
