@@ -85,6 +85,7 @@ Runs of one bench at one point (the loop and model runs before the 8-unit tail d
 | loop, ss (two-run form) | lock 76.39 ps (run A); model agreement no figure | `build/signoff/base_loop_ss` |
 | model, tt 27 °C | bandwidth 1.93 to 2.03 MHz, phase margin 59.8°, lock time 19.53 µs, jitter 10.38 ps | `build/signoff/klu_model_tt27` |
 | model, ff −40 °C | bandwidth 1.89 to 1.96 MHz, phase margin 59.2°, lock time 19.43 µs, jitter 11.72 ps | `build/signoff/klu_model_ffm40` |
+| model, tt 27 °C, with the 8-unit tail diode | bandwidth 1.91 to 2.01 MHz, phase margin 59.8°, lock time 18.89 µs, jitter 10.42 ps | `build/signoff/lead_model_diode_tt27` |
 | model, tt 125 °C | bandwidth 1.92 to 1.98 MHz, phase margin 59.5°, lock time 19.19 µs, jitter **12.33 ps** (VBN 7.38) | `build/signoff/lead_model_tt125` |
 | model, ss −40 °C | bandwidth 1.96 to 2.09 MHz, phase margin 59.7°, no lock time (VBN not within 1 % in 3 µs from EN), jitter **14.41 ps** (VRING 12.82) | `build/signoff/lead_model_ss-40` |
 | model, ss 125 °C | bandwidth 1.96 to 2.04 MHz, phase margin 58.6°, lock time 19.75 µs, jitter 11.11 ps | `build/signoff/lead_model_ss125` |
