@@ -113,6 +113,24 @@ BAPBP APBP 0 V=v(xvco.xbuf.ap)-v(xvco.xbuf.bp)
 """
 
 
+# rising CLK edges 1..11 after tm and the falling edge after each of the first ten
+EDGES = """let rs = vector(11)*0 - 1
+let fs = vector(10)*0 - 1
+let k = 1
+while k <= 11
+  let r = -1
+  meas tran r when v(clk)=$vhalf rise=$&k td=$&tm
+  let rs[k-1] = r
+  if k <= 10
+    let f = -1
+    meas tran f when v(clk)=$vhalf fall=1 td=$&r
+    let fs[k-1] = f
+  end
+  let k = k + 1
+end
+"""
+
+
 def long_run(f_guess, t_settle=T_SETTLE):
     """The long run of the band in bb: early and settled frequency, and the duty over 10 periods
     after t_settle (12.5 periods at 0.97 f_guess are run)."""
@@ -129,21 +147,7 @@ if tper > 0
   echo "f_early_hz = $&fe"
 end
 * rising CLK edges 1..11 after tm, the falling edge after each of the first ten
-let rs = vector(11)*0 - 1
-let fs = vector(10)*0 - 1
-let k = 1
-while k <= 11
-  let r = -1
-  meas tran r when v(clk)=$vhalf rise=$&k td=$&tm
-  let rs[k-1] = r
-  if k <= 10
-    let f = -1
-    meas tran f when v(clk)=$vhalf fall=1 td=$&r
-    let fs[k-1] = f
-  end
-  let k = k + 1
-end
-if rs[0] > 0 and rs[10] > rs[0] and fs[9] > rs[9] and fs[9] < rs[10]
+{EDGES}if rs[0] > 0 and rs[10] > rs[0] and fs[9] > rs[9] and fs[9] < rs[10]
   let duty = 100*mean(fs - rs[0,9])*10/(rs[10] - rs[0])
   let d1 = 100*mean(fs[0,4] - rs[0,4])*5/(rs[5] - rs[0])
   let d2 = 100*mean(fs[5,9] - rs[5,9])*5/(rs[10] - rs[5])
@@ -169,21 +173,7 @@ def study_windows():
     n_starts = int(round((STUDY_STOP - 60e-9) / STUDY_STEP)) + 1
     for start in (60e-9 + i * STUDY_STEP for i in range(n_starts)):
         text += f"""let tm = {start:.6g}
-let rs = vector(11)*0 - 1
-let fs = vector(10)*0 - 1
-let k = 1
-while k <= 11
-  let r = -1
-  meas tran r when v(clk)=$vhalf rise=$&k td=$&tm
-  let rs[k-1] = r
-  if k <= 10
-    let f = -1
-    meas tran f when v(clk)=$vhalf fall=1 td=$&r
-    let fs[k-1] = f
-  end
-  let k = k + 1
-end
-if rs[0] > 0 and rs[10] > rs[0] and fs[9] > rs[9] and fs[9] < rs[10]
+{EDGES}if rs[0] > 0 and rs[10] > rs[0] and fs[9] > rs[9] and fs[9] < rs[10]
   let dw = 100*mean(fs - rs[0,9])*10/(rs[10] - rs[0])
   echo "duty_from_{start * 1e9:03.0f}ns_pct = $&dw"
 end
