@@ -20,11 +20,22 @@ the window moved, run beside them in build/study):
 | ff, %       | 49.6098 | 49.6155 | 49.6155 | 49.6176 | 49.6155 | 49.6155 | 49.6147 |
 
 After the settling the duty over 10 periods still moves in its last printed digit with the
-window's start, and a shorter run does not give the figure of a 200 ns start. A 140 ns start at
-tt gave it in samples 1 and 2 (build/signoff/new_buf_tt against base_buf_tt) but read 48.6381 %
-against 48.6372 % in sample 3. A 160 ns start at ss gave it in sample 1 but read 49.5947 % against
-49.5979 % in sample 2 (build/signoff/new2_buf_ss; the 200 ns figures from the bench's own decks
-in build/study). So T_SETTLE stays at 200 ns at every corner.
+window's start: at ff it spread over 0.011 % between the starts of 170 and 200 ns (ff sample 1 of the study
+below), which is the bench's resolution. The same study on the present cells (the 8-unit tail diode; this
+bench in study mode, BUFFER_STUDY_STOP = 200 ns, samples 1 and 2 at ss and ff, build/signoff/q_buf_ss
+and q_buf_ff of the run-time study of 2026-12-23), the duty from a start of 120, 140 and 200 ns:
+
+| sample     | 120 ns  | 140 ns  | 200 ns  |
+|------------|---------|---------|---------|
+| ss 1, %    | 49.318  | 49.321  | 49.321  |
+| ss 2, %    | 49.576  | 49.593  | 49.598  |
+| ff 1, %    | 49.571  | 49.566  | 49.572  |
+| ff 2, %    | 50.161  | 50.166  | 50.168  |
+
+A 140 ns start reads the 200 ns figure within 0.006 % in all four samples (and within 0.001 % in
+tt samples 1 to 3 of the earlier study), under the bench's resolution and 3 % from either limit; a
+120 ns start is 0.022 % off in ss sample 2, where the coupling settles slowest. So T_SETTLE is
+140 ns at every corner: 0.72 of the 200 ns run's time.
 
   1. the transient's operating point (its time 0): the self-bias points of the buffer's two
      AC-coupled first stages; they differ by the sample's mismatch (buf_bias_offset_mv), which
@@ -38,10 +49,11 @@ in build/study). So T_SETTLE stays at 200 ns at every corner.
   length, at 50 trap steps a cycle. The duty over the first and the last 5 periods and the mean
   voltage across the P side's feedback resistor (zero when settled) show what is still settling.
 
-Run time (architecture, run-time budget: 30 s a mismatch sample): 110 to 114 CPU-s a sample at tt,
-101 at ss and 172 at ff (sample 1 at ss and ff; build/signoff/base_buf_tt, base_buf_ss and
-base_buf_ff, on a machine running about eight simulations on its eight cores), nearly all of it the
-transient at 25 ps steps. The operating point takes 1.7 CPU-s and the deck's load 1.8.
+Run time (architecture, run-time budget: 30 s a mismatch sample): with a 200 ns start, 35 to 40
+CPU-s a sample at ss and 55 to 58 at ff (the study runs above, on a machine running about eight
+simulations on its eight cores; an earlier day's runs on the same machine at the same load took
+101 to 172), nearly all of it the transient at 25 ps steps. The operating point takes 1.7 CPU-s
+and the deck's load 1.8.
 Rejected earlier, since each moved the duty: steps chosen by the truncation error before T_SETTLE,
 and starting the replica bias's slow nodes at their running means. A restart from a 45 ns run,
 with the coupling voltages and the swing loop extrapolated to their limits, halved the cost and
@@ -62,7 +74,7 @@ import ngrun  # noqa: E402
 ROOT = os.getcwd()
 NBITS = 6              # band bits B0..B(NBITS-1) of spice/vco.spice: the one line to change
 F_TARGET = 800e6
-T_SETTLE = 200e-9      # duty runs: time before the measured periods (see the module's notes)
+T_SETTLE = 140e-9      # duty runs: time before the measured periods (see the module's notes)
 T_STEP = 25e-12        # 50 trap steps a cycle at 800 MHz
 # study mode, outside CI: BUFFER_STUDY_STOP=300e-9 runs on to that window start and prints the duty
 # over 10 periods from every 10 ns between 60 ns and it (duty_from_NNNns_pct), for the settling

@@ -2198,8 +2198,19 @@ CPU times are two to three times those of a quiet machine; each pair was compare
   (new_buf_tt against base_buf_tt, 91 CPU-s against 110 to 114) and moved sample 3 from 48.6372
   to 48.6381 %. A 160 ns start at ss held sample 1 (83.7 CPU-s against 101.0) and moved sample 2
   from 49.5979 to 49.5947 % (new2_buf_ss). The 200 ns figures of samples 2 at ss and 3 at tt come
-  from the bench's own decks run in build/study. T_SETTLE stays at 200 ns. A start with the
+  from the bench's own decks run in build/study. T_SETTLE stayed at 200 ns then. A start with the
   coupling capacitors at their running charge is what would cut the run. It has not been tried.
+- **Duty samples, second look (2026-12-23): a 140 ns start.** The criterion above asked the
+  duty to keep its fourth decimal, finer than the bench resolves: at ff the figure over 10 periods
+  spreads over 0.011 % as the window's start moves from 170 to 200 ns, with the circuit settled.
+  The bench's study mode on the present cells (the 8-unit tail diode), samples 1 and 2 at ss and ff
+  (build/signoff/q_buf_ss, q_buf_ff), read the duty from a start of 120, 140 and 200 ns: a 140 ns
+  start is within 0.006 % of the 200 ns figure in all four (ss 49.321 and 49.593 against 49.321 and
+  49.598 %; ff 49.566 and 50.166 against 49.572 and 50.168 %), a 120 ns start 0.022 % off in ss
+  sample 2. Fix: T_SETTLE = 140 ns, 0.72 of the run; the row's figures keep their value to the
+  bench's resolution, 3 % from either limit. The same runs took 35 to 40 CPU-s a sample at ss and
+  55 to 58 at ff with a 200 ns start, at about the load of the runs above: this machine's CPU time
+  at a given load differs from day to day by up to two and a half times.
 - **Spur bench: 553.1 CPU-s at tt (base_spur_tt), cut to 417.4 (new_spur_tt).** Cause: five long
   runs in the band search (bands 63, 38, 35, 36, 37), since the top band's early-to-settled ratio,
   0.988, sent the first guess two bands high, where the ratio is 0.970 to 0.972 (bands 35 to 38).
