@@ -2211,6 +2211,17 @@ CPU times are two to three times those of a quiet machine; each pair was compare
   bench's resolution, 3 % from either limit. The same runs took 35 to 40 CPU-s a sample at ss and
   55 to 58 at ff with a 200 ns start, at about the load of the runs above: this machine's CPU time
   at a given load differs from day to day by up to two and a half times.
+- **Duty samples from a warm start: rejected.** Tried: each sample started (`.ic`) from its corner's
+  running state without mismatch (stage outputs, the buffer's first stages, the swing loop's
+  integrator and holds, VBN and VBP at a crossing of OUTP and OUTN 190 ns after a kick; scratch runs
+  of the bench's deck with MC_MM_SWITCH = 0 in /work/scratch/snap), samples 1 to 3 at each corner in
+  study mode from 20 ns (build/signoff/w_buf_tt, w_buf_ss, w_buf_ff). It settled no faster than the
+  kick: within 0.01 % of its own 200 ns figure by about 90 to 100 ns, against 120 to 140 ns from the
+  kick, and at ff it settled elsewhere: 49.598 and 50.193 % at 200 ns in samples 1 and 2 against
+  the kick's 49.572 and 50.168 %, 0.025 to 0.029 % apart, so a state slower than the run (the VBP
+  filter, tens of microseconds) sets where each start ends. It also made the operating point's
+  self-bias offset (buf_bias_offset_mv) the same in every sample. The kick and the 140 ns start
+  stay.
 - **Spur bench: 553.1 CPU-s at tt (base_spur_tt), cut to 417.4 (new_spur_tt).** Cause: five long
   runs in the band search (bands 63, 38, 35, 36, 37), since the top band's early-to-settled ratio,
   0.988, sent the first guess two bands high, where the ratio is 0.970 to 0.972 (bands 35 to 38).
