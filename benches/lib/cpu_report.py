@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """CPU-minutes of each bench of a finished `signoff run`, from the cpu_s figure that every run prints
-in its own log (decks through benches/lib/cpu_s.py, command benches from their own rusage).
+in its own log (decks through benches/lib/cpu_s.py into run.log, command benches from their own
+rusage into command.log).
 
     cpu_report.py build/signoff/NAME [TOTAL_MINUTES]
 
@@ -27,7 +28,7 @@ def main():
     name = os.path.basename(top.rstrip("/"))
     benches = {}
     missing = []
-    for log in sorted(glob.glob(os.path.join(top, "spec", "*", "*", "run.log"))):
+    for log in run_logs(top, "*"):
         bench = log.split(os.sep)[-3]
         seconds = run_cpu(log)
         if seconds is None:
@@ -50,8 +51,20 @@ def main():
         print(f"  no cpu_s in {log}: not counted")
 
 
+def run_logs(top, bench):
+    """Each run's own log: run.log of a deck bench, command.log of a command bench (its folder holds
+    one of them)."""
+    logs = []
+    for folder in sorted(glob.glob(os.path.join(top, "spec", bench, "*", ""))):
+        for name in ("run.log", "command.log"):
+            if os.path.isfile(os.path.join(folder, name)):
+                logs.append(os.path.join(folder, name))
+                break
+    return logs
+
+
 def max_run(top, bench):
-    values = [run_cpu(log) or 0.0 for log in glob.glob(os.path.join(top, "spec", bench, "*", "run.log"))]
+    values = [run_cpu(log) or 0.0 for log in run_logs(top, bench)]
     return max(values, default=0.0)
 
 
