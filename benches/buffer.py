@@ -41,8 +41,9 @@ tt samples 1 to 3 of the earlier study), under the bench's resolution and 3 % fr
      AC-coupled first stages; they differ by the sample's mismatch (buf_bias_offset_mv), which
      shows that the samples differ. The coupling capacitors hold them apart from the ring's kick,
      so this is the value a separate op gave (the same to every printed digit; one op less).
-  2. one run of the band that runs nearest 800 MHz at this corner (BAND_800, typed in from the ring
-     bench's nine-point run), to T_SETTLE and 12.5 periods more: the frequency it ran at and the duty.
+  2. one run of the band that runs nearest 800 MHz at this corner without mismatch (BAND_800, typed
+     in from runs of this deck), to T_SETTLE and 12.5 periods more: the frequency it ran at and the
+     duty.
      Earlier versions searched the band in every sample on settled runs; that cost 150 to 185 CPU-s
      a sample, 250 CPU-minutes for the row's 90.
   The duty: the summed high times of CLK at VDD/2 over 10 whole periods after T_SETTLE, over their
@@ -215,15 +216,18 @@ def run(name, text):
 
 
 # The band that runs nearest 800 MHz at the middle of the well span at each corner of the row
-# (tt 27 C, ss 125 C, ff -40 C), typed in from the ring bench's nine-point run of the final cells
-# (doc/failures.md, ring, "Nine-point table, final set": band_800). Each sample runs that band once
-# and prints the frequency it ran at (f_clk_mhz). Without mismatch that is 800 MHz within a band
-# step; the samples' mismatch moves it: 736 to 847 MHz at tt, 694 to 832 at ss, 744 to 869 at ff in
-# the sign-off run of 2026-12-22 (README). A search in each sample cost 150 to 185 CPU-s against
-# 53 to 55 for one run, and moved the duty little (the 30 tt samples of this bench's run of
-# 2026-12-22 with a search in each: bands 32 to 46, duty 47.83 to 50.35 %; with one band: 47.86
-# to 50.39 %).
-BAND_800 = {"tt": 36, "ss": 63, "ff": 24}
+# (tt 27 C, ss 125 C, ff -40 C), without mismatch: scratch runs of this bench's deck with the kit's
+# mismatch switched off (MC_MM_SWITCH = 0, /work/scratch/snap of the run-time study of 2026-12-23,
+# the cells of 00f18fc): tt band 36 791.3 MHz, 37 801.5; ss 56 794.0, 57 800.5, 58 806.8 (and 63,
+# the band before, 837.6); ff 22 792.1, 23 809.1 (and 24, the band before, 825.7). The bands before
+# (tt 36, ss 63, ff 24) were typed in from the ring bench's band_800 before the 8-unit tail diode;
+# in the .ci/run of 00f18fc their samples ran 786, 834 and 815 MHz on average. Each sample runs its
+# corner's band once and prints the frequency it ran at (f_clk_mhz); the samples' mismatch moves it
+# by about +-13 % (688 to 947 MHz over the 90 samples of that run). A search in each sample cost 150
+# to 185 CPU-s against 53 to 55 for one run, and moved the duty little (the 30 tt samples of this
+# bench's run of 2026-12-22 with a search in each: bands 32 to 46, duty 47.83 to 50.35 %; with one
+# band: 47.86 to 50.39 %).
+BAND_800 = {"tt": 37, "ss": 57, "ff": 22}
 
 
 def main():

@@ -216,7 +216,7 @@ Figures from design runs name their run. "Pending" rows are on ``signoff/pending
        unstepped branch, fitted over the whole settling (``tests/test_step_fit.py``)
      - with the 8-unit diode overshoot 0.43 to 7.66 % and ringing 0 to 2.27 % at eight points, 14.38
        and 5.65 % at ff -40 C, where the step's 1.1 mV first deviation meets the bench's 25 ps grid
-       (1.60 and 0.78 % at 10 ps); before it 1.77 to 11.73 % and 0.43 to 4.64 % (swing_step runs
+       (1.60 and 0.78 % at 10 ps; the same figures in the ``.ci/run`` of 00f18fc); before it 1.77 to 11.73 % and 0.43 to 4.64 % (swing_step runs
        ``ss_vbn8_*`` and ``ss_base_*`` of the swing-loop study); at tt -40 C the settled VBN
        sensitivity has the sign of its early one (-376 against -1105 MHz/V, model bench design run
        ``new7_ttm40``)
@@ -236,10 +236,15 @@ Figures from design runs name their run. "Pending" rows are on ``signoff/pending
        to every digit), the divider bench likewise (71.5 against 438.1), the lock window to the
        counted cycles (34.8 against 121.8), the spur band search to two long runs (422 against 553),
        KLU in the model bench's ISF and tuning decks (917 against 978 at tt 27 C); the landing CI
-       of 4336f9b ran out of its 120 minutes; cuts of the ring, ring_top, duty, model and loop
-       benches each moved a row's figure, since the swing loop, the off segments' floating nodes and
-       the buffer's self-bias still settle when they are read (``doc/failures.md``)
-     - open: printed, about 650 CPU-minutes at load 4 to 7 (``ci_cpu_budget``)
+       of 4336f9b ran out of its 120 minutes; then the duty samples from a 140 ns start, ring_top at
+       50 trap steps a period and the filter fault on a blocks-deck bench (``filter_pm``), each
+       figure kept to its bench's resolution; the CPU report counts the command benches too. The
+       ``.ci/run`` of 00f18fc on this machine's 8 cores: 326.0 CPU-minutes in 66.8 minutes (loop
+       75.5, model 73.5, duty 48.7, ring 46.8, ring_top 34.8, spur 28.8). Other cuts of the ring,
+       ring_top, duty, model and loop benches moved a row's figure, since the swing loop, the off
+       segments' floating nodes, the buffer's self-bias and the VBP filter still settle when they
+       are read (``doc/failures.md``)
+     - open: printed, 326.0 CPU-minutes against 200 (``ci_cpu_budget``)
    * - DR39 at power-up the loop releases before the ring runs
      - make dr9 at tt, ss -40 C and ff
      - not built in this revision
@@ -263,18 +268,19 @@ Figures from design runs name their run. "Pending" rows are on ``signoff/pending
      - the settled response's pole 44.2 to 121.5 MHz over the nine points with the 8-unit tail
        diode, 32.5 to 55.6 MHz before it (swing_step runs ``ss_vbn8_*``, ``ss_base_*``); the
        model's pole at tt 27 C 0.096 of the gain at 83 MHz (was 0.196 at 27 MHz)
-     - met in the swing_step runs; to be confirmed by a whole sign-off run
+     - met: 44.2 to 121.5 MHz at the nine points in the ``.ci/run`` of 00f18fc
    * - DR43 the two-run form alone does not bring CI within budget
      - the two-run form at ss and ff keeps the detector, pump, filter and well in transistors
        (run A) and the lock row reads its last 40 cycles; each bench cut to what its rows read
-     - lock from run A at ss and ff; the transistor run from lock shows the right count and sign
-       but no step figures yet
+     - lock from run A at ss and ff (76.18 and 6.39 ps in the ``.ci/run`` of 00f18fc, tt 65.37 ps
+       whole); the transistor run from lock shows the right count and sign but no step figures
+       yet; run B costs 17.9 and 25.4 CPU-minutes at ss and ff
      - partly met (``model_agreement`` at ss and ff, ``ci_cpu_budget`` pending)
    * - DR44 a single range ratio passes rings that miss
      - the extremes of the nine-point table against 840 and 380 MHz
-     - least f_high 889.2 MHz (ss 125 C), greatest f_low 394.4 MHz (ff 125 C), least overlap
-       5.09 % (ff 27 C) on the schematic with the layout's wire loads (ring bench of the unfinished
-       ``.ci/run`` of c91a1f2)
+     - least f_high 898.7 MHz (ss 125 C), greatest f_low 391.7 MHz (ff 125 C), least overlap
+       5.28 % (ff 27 C) on the schematic with the layout's wire loads and the 8-unit tail diode
+       (ring bench of the ``.ci/run`` of 00f18fc; 889.2, 394.4 and 5.09 before the diode)
      - open at the low end (f_low over the plan's 380 MHz, ``range_low_margin``)
    * - Case 1 (second review): LOCK stays high while the loop slips
      - logic bench ``dr19_slip``

@@ -51,11 +51,12 @@ twice the current, which moves VBN's pole above the detectors' and damps the swi
 specification's two-run form at ss and ff. CI prints each configuration's and each bench's
 CPU-minutes.
 
-No whole `.ci/run` of this revision has finished: the landing CI of 4336f9b ran out of its 120
-minutes, and the sign-off needs about 650 CPU-minutes at a load of 4 to 7 against a budget of 200
-(pending `ci_cpu_budget`). The figures below come from the ring bench of an unfinished `.ci/run` of
-c91a1f2 (the same circuits, logs of `build/signoff/ringpll/spec/ring/`) and from `signoff sim` runs
-of one bench at one point.
+The figures below come from a whole `.ci/run` of 00f18fc on this machine (8 cores, 66.8 minutes;
+logs in `build/signoff/ring`, `replica_bias` and `ringpll` of that run), except where a row names
+another run. Every configuration's verdict there was SIGNOFF OPEN: everything that failed is on
+`signoff/pending`. The three sign-offs took 326.0 CPU-minutes against the budget of 200 (pending
+`ci_cpu_budget`): loop 75.5, model 73.5, duty samples 48.7, ring 46.8, ring_top 34.8, spur 28.8,
+the rest 18.
 
 The ring's nine points (ring bench, schematic with the layout's wire loads, ideal 1.40 V rail; f in
 MHz at the ends of the well span, VRING − 0.20 to + 0.15 V; margins at the swing peaks; band_800
@@ -63,35 +64,53 @@ the band nearest 800 MHz at the middle preset):
 
 | corner | °C | f_low | f_high | overlap % | swing error % | I@800 mA | tail margin V | pair margin V | load overdrive V | band_800 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | −40 | 218.2 | 1134.8 | 10.83 | 23.7 | 2.36 | 0.106 | 0.272 | 0.388 | 37 |
-| tt | 27 | 250.1 | 1096.0 | 10.04 | 23.4 | 2.24 | 0.077 | 0.267 | 0.434 | 35 |
-| tt | 125 | 279.0 | 1025.8 | 10.07 | 22.1 | 1.96 | 0.076 | 0.261 | 0.473 | 36 |
-| ss | −40 | 171.0 | 988.6 | 10.18 | 24.7 | 2.65 | 0.085 | 0.221 | 0.366 | 52 |
-| ss | 27 | 186.0 | 951.5 | 10.81 | 23.7 | 2.60 | 0.061 | 0.204 | 0.417 | 52 |
-| ss | 125 | 211.8 | 889.2 | 11.51 | 24.5 | 2.40 | 0.029 | 0.184 | 0.463 | 54 |
-| ff | −40 | 321.0 | 1362.7 | 6.89 | 22.3 | 2.16 | 0.076 | 0.336 | 0.423 | 22 |
-| ff | 27 | 364.2 | 1320.6 | 5.09 | 21.5 | 1.92 | 0.063 | 0.350 | 0.461 | 19 |
-| ff | 125 | 394.4 | 1210.9 | 6.49 | 31.3 | 1.57 | 0.064 | 0.346 | 0.474 | 21 |
+| tt | −40 | 218.6 | 1132.9 | 10.60 | 23.3 | 2.36 | 0.103 | 0.274 | 0.388 | 37 |
+| tt | 27 | 250.3 | 1109.3 | 10.02 | 22.1 | 2.27 | 0.077 | 0.269 | 0.434 | 36 |
+| tt | 125 | 278.3 | 1040.4 | 10.88 | 20.0 | 1.95 | 0.076 | 0.261 | 0.473 | 36 |
+| ss | −40 | 170.9 | 973.7 | 10.12 | 23.4 | 2.61 | 0.082 | 0.223 | 0.366 | 51 |
+| ss | 27 | 186.2 | 952.3 | 10.65 | 21.4 | 2.59 | 0.062 | 0.205 | 0.417 | 52 |
+| ss | 125 | 211.9 | 898.7 | 11.56 | 20.8 | 2.39 | 0.029 | 0.185 | 0.463 | 54 |
+| ff | −40 | 321.0 | 1377.6 | 7.00 | 21.6 | 2.15 | 0.077 | 0.337 | 0.423 | 22 |
+| ff | 27 | 363.1 | 1337.7 | 5.28 | 19.7 | 1.96 | 0.066 | 0.351 | 0.461 | 20 |
+| ff | 125 | 391.7 | 1218.3 | 8.76 | 28.3 | 1.57 | 0.065 | 0.349 | 0.474 | 21 |
 
-Every ring row but swing is met at the nine points. The least f_high (889 MHz) keeps the plan's
-margin for the drawn ring (840 MHz), and the greatest f_low (394.4 MHz at ff 125 °C) does not (380
-MHz, pending `range_low_margin`). The swing stays 21.5 to 31.3 % short of its target.
+Every ring row but swing is met at the nine points. The least f_high (898.7 MHz) keeps the plan's
+margin for the drawn ring (840 MHz), and the greatest f_low (391.7 MHz at ff 125 °C) does not (380
+MHz, pending `range_low_margin`). The swing stays 19.7 to 28.3 % short of its target.
 
-Runs of one bench at one point (the loop and model runs before the 8-unit tail diode, the vbp_step and swing_step runs with it):
+The loop model at the nine points (model bench: bandwidth and phase margin over N = 8 to 16 after
+the trim, lock time from cold start, integrated jitter at 800 MHz, 12 kHz to 20 MHz):
 
-| bench, point | figures | run |
-|---|---|---|
-| loop, tt | lock 66.64 ps (≤ 100), power 6.38 mW (≤ 14), model agreement 11.3 % (≤ 20) | `build/signoff/base_loop_tt` |
-| loop, ss (two-run form) | lock 76.39 ps (run A); model agreement no figure | `build/signoff/base_loop_ss` |
-| model, tt 27 °C | bandwidth 1.93 to 2.03 MHz, phase margin 59.8°, lock time 19.53 µs, jitter 10.38 ps | `build/signoff/klu_model_tt27` |
-| model, ff −40 °C | bandwidth 1.89 to 1.96 MHz, phase margin 59.2°, lock time 19.43 µs, jitter 11.72 ps | `build/signoff/klu_model_ffm40` |
-| model, tt 27 °C, with the 8-unit tail diode | bandwidth 1.91 to 2.01 MHz, phase margin 59.8°, lock time 18.89 µs, jitter 10.42 ps | `build/signoff/lead_model_diode_tt27` |
-| model, tt 125 °C | bandwidth 1.92 to 1.98 MHz, phase margin 59.5°, lock time 19.19 µs, jitter **12.33 ps** (VBN 7.38) | `build/signoff/lead_model_tt125` |
-| model, ss −40 °C | bandwidth 1.96 to 2.09 MHz, phase margin 59.7°, no lock time (VBN not within 1 % in 3 µs from EN), jitter **14.41 ps** (VRING 12.82) | `build/signoff/lead_model_ss-40` |
-| model, ss 125 °C | bandwidth 1.96 to 2.04 MHz, phase margin 58.6°, lock time 19.75 µs, jitter 11.11 ps | `build/signoff/lead_model_ss125` |
-| model, ff 125 °C | no loop figures: the search finds no band for N = 8 (band 0 at 433.7 MHz at the middle preset); jitter **13.95 ps** (ring 9.55, VBN 9.38) | `build/signoff/lead_model_ff125` |
-| vbp_step, tt 27 °C and ss −40 °C | the frequency 0.3 µs and 20 µs after B5 turns on within 0.206 and 0.195 of a quarter band step (limit 1) | `vbp_vbn8_tt`, `vbp_vbn8_ss` |
-| swing_step, nine points | overshoot 0.43 to 7.66 % and ringing 0 to 2.27 % at eight points, 14.38 and 5.65 % at ff −40 °C (the bench's 25 ps grid); the settled pole 44.2 to 121.5 MHz | `ss_vbn8_*` |
+| corner | °C | bandwidth MHz | phase margin ° | lock time µs | jitter ps | largest jitter lines ps |
+|---|---|---|---|---|---|---|
+| tt | −40 | 1.88 to 2.00 | 60.2 | 19.67 | **12.75** | VRING 11.23, VBP 4.32 |
+| tt | 27 | 1.91 to 2.01 | 59.8 | 18.89 | 10.42 | |
+| tt | 125 | 1.96 to 2.00 | 59.4 | 19.09 | **12.03** | VBN 6.89, ring 6.51, VRING 5.98 |
+| ss | −40 | 2.01 to 2.12 | 64.0 | none (VBN not within 1 % in 3 µs from EN) | **13.82** | VRING 12.27, VBP 4.62 |
+| ss | 27 | 1.94 to 2.10 | 59.2 | 19.81 | 11.45 | |
+| ss | 125 | 1.92 to 2.07 | 58.5 | **20.01** | 11.06 | |
+| ff | −40 | 1.86 to 1.95 | 59.1 | 18.99 | 11.94 | |
+| ff | 27 | 1.85 to 2.04 | 58.7 | 19.75 | 11.03 | |
+| ff | 125 | none: no band for N = 8 (band 0 at 433.1 MHz at the middle preset) | | none | **13.61** | ring 9.51, VBN 8.93 |
+
+The transistor loop: at tt, whole from the presets, LOCK at 1.742 µs, the worst edge error over the
+last 40 cycles 65.37 ps (lock_typical, ≤ 100), power 6.491 mW (≤ 14), the phase step's response
+12.4 % from the model's (model_agreement, ≤ 20). At ss and ff, the specification's two-run form:
+lock 76.18 and 6.39 ps from the settling run; the run from lock counts right and corrects with the
+right sign, but its step record gives no figure (pending `model_agreement`). Reference spur −69.95
+dBc at worst (ss 125 °C; ≤ −30). Duty cycle under mismatch, 90 samples: 47.73 to 50.78 % (47 to 53)
+in that run, on the bands that the buffer bench used then (tt 36, ss 63, ff 24, which ran 786, 834
+and 815 MHz on average); the bands nearest 800 MHz without mismatch are now tt 37, ss 57, ff 22,
+and on them the 90 samples read 47.74 to 50.83 % at 796, 797 and 782 MHz on average (`signoff sim`
+of the buffer bench at each corner, `build/signoff/band_buf_tt`, `band_buf_ss`, `band_buf_ff`).
+The drawn ring alone (signoff/ring.toml, extracted): its top band 577.4 to 876.3 MHz, the old
+drawing (pending `ring:spec:range_high`).
+
+The swing loop (swing_step bench, nine points): after a 20 mV well step and a band change the
+swing's overshoot is 0.43 to 7.66 % and its ringing 0 to 2.27 % at eight points, 14.38 and 5.65 % at
+ff −40 °C (the bench's 25 ps grid; pending), the settled response's pole 44.2 to 121.5 MHz (≥ 36).
+VBP through a band change (vbp_step bench): the frequency 0.3 µs and 20 µs after B5 turns on agrees
+within 0.206 (tt 27 °C) and 0.195 (ss −40 °C) of a quarter band step (≤ 1).
 
 The drawn ring and replica bias predate these circuits, so their LVS fails until they are redrawn.
 What is not met or not built is on `signoff/pending`; the previous revision's results are in

@@ -2146,6 +2146,42 @@ reading changed, and simulate only the decks whose text changes.
   duty against the window's start), each bench started from its point's own settled state, and a
   hold for the off segments' load sources that costs nothing at ff 125 C.
 
+## Sign-off run time, fourth revision (open)
+
+- What failed: the `.ci/run` of 00f18fc, whole, on this machine's 8 cores: green (every verdict
+  SIGNOFF OPEN) in 66.8 minutes, but 326.0 CPU-minutes against the 200 of the budget (ring 35.6,
+  replica_bias 0.6, ringpll 289.8; of ringpll: loop 75.5, model 73.5, duty samples 48.7, ring 46.8,
+  spur 28.8). The same benches on the same machine at the same load had taken 2 to 2.5 times as long
+  on earlier days (third revision, above), so a CI machine on such a day would need about twice this.
+- Cause: as in the third revision; in addition the duty samples' and ring_top's settings were
+  chosen finer than their benches resolve.
+- Done (each figure kept to its bench's resolution): the duty samples from a 140 ns start (Block
+  bench run times, duty samples, second look); ring_top's step limit at 50 trap steps a period of the
+  drawn ring at each corner (28, 32 and 22 ps at tt, ss and ff in place of 20 ps everywhere, 0.72 of
+  the run at tt): 695.53 against 696.02 MHz at tt 27 C and 590.47 against 591.43 at ss 27 C, the trap
+  rule's own error, on a drawing that misses the row by 13 to 35 % (build/signoff/q_top_tt27,
+  q_top_ss27 and the scratch decks of each at the other limit); the fault filter_shunt_c1_half
+  caught by a bench of its own (filter_pm: the model bench's blocks deck for the filter and pump,
+  the ring's side of the loop from tests/cases/loop_tt27.json, written by model/loop_case.py from the
+  model bench run q_model_tt27), 59.848 deg clean against the model bench's 59.849, 25.397 deg with
+  the fault, 10.6 CPU-s where the check ran the whole model bench twice (about 14 CPU-minutes, the
+  faults check being the run's last).
+- Tried and rejected: the duty samples from the running state without mismatch (Block bench run
+  times).
+- Found on the way: the CPU report counted only deck benches (run.log), so the command benches'
+  time (model, loop, spur, duty samples, logic: 227.3 of ringpll's 289.8 CPU-minutes) was printed as
+  "the rest (extraction, DRC, LVS, faults, signoff)". Cause: its glob read run.log alone. Fix: each
+  run folder's run.log or command.log (tests/test_cpu_report.py). The figures above are that report
+  on the run's logs.
+- Found on the way: the duty samples ran off 800 MHz. The bands of the buffer bench (tt 36, ss 63,
+  ff 24) were typed in from the ring bench's band_800 before the 8-unit tail diode, at the middle
+  preset, where the bench runs at the middle of the well span; with the diode the samples ran 786, 834
+  and 815 MHz on average (the .ci/run of 00f18fc). Fix: the bands nearest 800 MHz without mismatch,
+  from runs of the bench's own deck at MC_MM_SWITCH = 0: tt 37 (801.5 MHz), ss 57 (800.5), ff 22
+  (792.1).
+- Open: the loop's run B at ss and ff (43 CPU-minutes, no step figure yet), the model bench's
+  sensitivity branches (about half of its time), and the ring bench's 1840 simulated periods a point.
+
 ## Block bench run times
 
 Runs named here are `signoff sim signoff/ringpll.toml BENCH --corner tt --at temp=27` with
