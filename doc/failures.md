@@ -905,6 +905,23 @@ branch's run of the main delay cell.
   outlier window lies past 200 ns, is within 0.01 % of its mean by 130 ns, and those two outside their
   one outlier by 100 ns.
 
+### R8. f_low 391.7 MHz at ff 125 C against the 380 MHz that DR44 asks (open, first attempt)
+- What failed: in the .ci/run of 00f18fc the greatest f_low of the nine points is 391.7 MHz (band 0
+  at the well's top, ff 125 C), over the 380 MHz that keeps 5 % for the drawn ring; the least
+  overlap is 5.28 % (ff 27 C), between bands 0 and 1, and the least f_high 898.7 MHz (ss 125 C).
+- Attempt 1: n0 = 14 (every base device of the delay cell at 14 units in place of 15, and the ring
+  bench's n0; scratch copy /work/scratch/n0, `signoff sim` of the ring bench at ff 27 and 125 C,
+  build/signoff/n0_ff27 and n0_ff125 there): f_low 373.2 MHz at ff 125 C, met, but the overlap at
+  ff 27 C fell to 4.75 %, under the specification's 5 %. Not kept.
+- Cause: the least overlap is at the lowest band step, whose size the fixed wiring load sets: with
+  f(b) roughly (n0 + b) / ((n0 + b) c + F) for a unit's capacitance c and the stage node's fixed F,
+  d ln f / db = F / ((n0 + b)((n0 + b) c + F)), largest at band 0 and larger for a smaller n0 or a
+  larger F. A smaller base lowers f_low and widens the lowest step together; a uniform slow-down of
+  every band (3.5 %) would keep the overlaps and leave f_high at about 867 MHz, but neither the
+  unit's current nor its swing is free (the swing row already misses).
+- Open: a seventh band bit (half the lowest steps), or less fixed wiring on the stage nodes than the
+  100 fF budget (the compact drawing of the next issue), so that a smaller n0 keeps 5 % overlap.
+
 ## Pump over the whole span, input buffers and the lock window
 
 
