@@ -47,9 +47,9 @@ the drawn ring's wiring budget, 100 fF a stage node, on a lighter unit (loads L 
 W = 0.7 µm, drain switches W = 0.7 µm, pair W = 0.84 µm, n0 = 15 units, six bits; DR34). The
 replica bias drives VBP through a source follower after its filter (DR40), and its swing loop and
 replica loop carry zeros (DR35, DR42). The ring's tail diode in the replica bias is 8 units at
-twice the current, which moves VBN's pole above the detectors' and damps the swing loop. The transistor loop runs whole at tt and in the
-specification's two-run form at ss and ff. CI prints each configuration's and each bench's
-CPU-minutes.
+twice the current, which moves VBN's pole above the detectors' and damps the swing loop. The
+transistor loop runs whole at tt and in the specification's two-run form at ss and ff. CI prints
+each configuration's and each bench's CPU-minutes.
 
 The figures below come from a whole `.ci/run` of 00f18fc on this machine (8 cores, 66.8 minutes;
 logs in `build/signoff/ring`, `replica_bias` and `ringpll` of that run), except where a row names
