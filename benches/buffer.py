@@ -6,59 +6,20 @@ seed and the kit's mismatch models in $SIGNOFF_HEADER).
 The circuit: the ring, its replica bias with the swing loop, and buf_d2s (spice/vco.spice) on an
 ideal 1.40 V rail, WELL at the middle of its span (VRING - 0.025 V), CLK loaded as in the loop
 (100 fF of CLK_OUT and the TSPC div2, whose Q carries the counter's clock input, 5 fF). The ring
-starts from a kick (`.ic` on A1/A1N). The ring's swing settles by about 45 ns. The slow state is
-the buffer's AC-coupled self-bias (72 fF, 400 kOhm), which starts about 0.57 V off (the P side's
-feedback resistor at the first periods, tt sample 1) and decays with a time constant of about
-10 ns at tt and 14 ns at ss, and the duty follows it. The duty over 10 periods from each start
-time, sample 1 (the bench's deck of build/signoff/base_buf_tt, base_buf_ss and base_buf_ff with
-the window moved, run beside them in build/study):
-
-| start, ns   | 80      | 100     | 120     | 140     | 160     | 180     | 200     |
-|-------------|---------|---------|---------|---------|---------|---------|---------|
-| tt, %       | 49.2750 | 49.2884 | 49.2912 |         | 49.2912 |         | 49.2912 |
-| ss, %       | 49.2529 | 49.3054 | 49.3185 | 49.3214 | 49.3223 |         | 49.3223 |
-| ff, %       | 49.6098 | 49.6155 | 49.6155 | 49.6176 | 49.6155 | 49.6155 | 49.6147 |
-
-After the settling the duty over 10 periods still moves in its last printed digit with the
-window's start: at ff it spread over 0.011 % between the starts of 170 and 200 ns (ff sample 1 of the study
-below), which is the bench's resolution. The same study on the present cells (the 8-unit tail diode; this
-bench in study mode, BUFFER_STUDY_STOP = 200 ns, samples 1 and 2 at ss and ff, build/signoff/q_buf_ss
-and q_buf_ff of the run-time study of 2026-12-23), the duty from a start of 120, 140 and 200 ns:
-
-| sample     | 120 ns  | 140 ns  | 200 ns  |
-|------------|---------|---------|---------|
-| ss 1, %    | 49.318  | 49.321  | 49.321  |
-| ss 2, %    | 49.576  | 49.593  | 49.598  |
-| ff 1, %    | 49.571  | 49.566  | 49.572  |
-| ff 2, %    | 50.161  | 50.166  | 50.168  |
-
-A 140 ns start reads the 200 ns figure within 0.006 % in all four samples (and within 0.001 % in
-tt samples 1 to 3 of the earlier study), under the bench's resolution and 3 % from either limit; a
-120 ns start is 0.022 % off in ss sample 2, where the coupling settles slowest. So T_SETTLE is
-140 ns at every corner: 0.72 of the 200 ns run's time.
+starts from a kick (`.ic` on A1/A1N), and its swing settles by about 45 ns. The slow state is the
+buffer's AC-coupled self-bias (72 fF, 400 kOhm), which the kick leaves about 0.57 V off and which
+decays with a time constant of 10 to 14 ns; the duty follows it. From T_SETTLE = 140 ns the duty
+reads the 200 ns figure within 0.006 % in every sample studied, under the bench's resolution of
+about 0.01 % (doc/failures.md, duty samples).
 
   1. the transient's operating point (its time 0): the self-bias points of the buffer's two
      AC-coupled first stages; they differ by the sample's mismatch (buf_bias_offset_mv), which
-     shows that the samples differ. The coupling capacitors hold them apart from the ring's kick,
-     so this is the value a separate op gave (the same to every printed digit; one op less).
-  2. one run of the band that runs nearest 800 MHz at this corner without mismatch (BAND_800, typed
-     in from runs of this deck), to T_SETTLE and 12.5 periods more: the frequency it ran at and the
-     duty.
-     Earlier versions searched the band in every sample on settled runs; that cost 150 to 185 CPU-s
-     a sample, 250 CPU-minutes for the row's 90.
-  The duty: the summed high times of CLK at VDD/2 over 10 whole periods after T_SETTLE, over their
-  length, at 50 trap steps a cycle. The duty over the first and the last 5 periods and the mean
-  voltage across the P side's feedback resistor (zero when settled) show what is still settling.
-
-Run time (architecture, run-time budget: 30 s a mismatch sample): with a 200 ns start, 35 to 40
-CPU-s a sample at ss and 55 to 58 at ff (the study runs above, on a machine running about eight
-simulations on its eight cores; an earlier day's runs on the same machine at the same load took
-101 to 172), nearly all of it the transient at 25 ps steps. The operating point takes 1.7 CPU-s
-and the deck's load 1.8.
-Rejected earlier, since each moved the duty: steps chosen by the truncation error before T_SETTLE,
-and starting the replica bias's slow nodes at their running means. A restart from a 45 ns run,
-with the coupling voltages and the swing loop extrapolated to their limits, halved the cost and
-moved the duty by up to 0.042 % (Design failures, Buffer and dividers).
+     shows that the samples differ.
+  2. one run of the band that runs nearest 800 MHz at this corner without mismatch (BAND_800), to
+     T_SETTLE and 12.5 periods more: the frequency it ran at and the duty, the summed high times
+     of CLK at VDD/2 over 10 whole periods after T_SETTLE, over their length, at 50 trap steps a
+     cycle. The duty over the first and the last 5 periods and the mean voltage across the P
+     side's feedback resistor (zero when settled) show what is still settling.
 
 A ngspice limitation: `.if` cannot choose between two instance lines of a subcircuit (the instance
 is checked against the subcircuit before `.if` is read), so the deck is written here and NBITS is
@@ -215,18 +176,9 @@ def run(name, text):
     return {k.lower(): v for k, v in figures.items()}, os.path.join(RUNDIR, name + ".log")
 
 
-# The band that runs nearest 800 MHz at the middle of the well span at each corner of the row
-# (tt 27 C, ss 125 C, ff -40 C), without mismatch: scratch runs of this bench's deck with the kit's
-# mismatch switched off (MC_MM_SWITCH = 0, /work/scratch/snap of the run-time study of 2026-12-23,
-# the cells of 00f18fc): tt band 36 791.3 MHz, 37 801.5; ss 56 794.0, 57 800.5, 58 806.8 (and 63,
-# the band before, 837.6); ff 22 792.1, 23 809.1 (and 24, the band before, 825.7). The bands before
-# (tt 36, ss 63, ff 24) were typed in from the ring bench's band_800 before the 8-unit tail diode;
-# in the .ci/run of 00f18fc their samples ran 786, 834 and 815 MHz on average. Each sample runs its
-# corner's band once and prints the frequency it ran at (f_clk_mhz); the samples' mismatch moves it
-# by about +-13 % (688 to 947 MHz over the 90 samples of that run). A search in each sample cost 150
-# to 185 CPU-s against 53 to 55 for one run, and moved the duty little (the 30 tt samples of this
-# bench's run of 2026-12-22 with a search in each: bands 32 to 46, duty 47.83 to 50.35 %; with one
-# band: 47.86 to 50.39 %).
+# the band nearest 800 MHz without mismatch at the middle of the well span, at each corner's
+# temperature, from runs of this deck with MC_MM_SWITCH = 0 (doc/failures.md, sign-off run time,
+# fourth revision)
 BAND_800 = {"tt": 37, "ss": 57, "ff": 22}
 
 

@@ -8,14 +8,10 @@
 * the schematic at tt 27 C the swing over five cycles read 0.68, 0.48, 0.43, 0.48 and 0.61 V from 20, 40,
 * 50, 60 and 80 ns, then 0.57 to 0.59 V from 100 to 140 ns, with the frequency 1015 to 1045 MHz and
 * within 0.2 % of 1042 MHz from 80 ns on (scratch run of this deck to 160 ns); so it is read over five
-* whole cycles from 88 ns. The step limit gives 50 trap steps a period of the drawn ring's top band
-* at each corner (tool notes; tt 655 to 704 MHz, ss 574 to 584, ff 793 to 874 in the sign-off run of
-* 370b5dc), the corner told by its supply: 28 ps at tt, 32 ps at ss, 22 ps at ff. The run takes as
-* many steps as the limit allows (3580 in 100 ns at 28 ps, tt 27 C), so the limit sets its cost. The
-* earlier 20 ps everywhere (71 to 86 steps a period at tt and ss) cost 1.4 times as much and read
-* 696.02 MHz against 695.53 at tt 27 C and 591.43 against 590.47 at ss 27 C (build/signoff/q_top_tt27
-* and q_top_ss27 of the run-time study, each against the other limit's deck on the same netlist):
-* 0.07 and 0.16 %, the trap rule's own error at 50 to 85 steps a period.
+* whole cycles from 88 ns. The run takes as many steps as its limit allows, so the limit is set for
+* 50 trap steps a period of the drawn ring's top band at each corner (tt 655 to 704 MHz, ss 574 to
+* 584, ff 793 to 874): 28 ps at tt, 32 ps at ss, 22 ps at ff (doc/failures.md, sign-off run time,
+* fourth revision).
 .param vring=1.40
 VDD VDD 0 {vdd}
 VR VRING 0 {vring}
@@ -43,7 +39,7 @@ CLDN OUTN 0 21f
 set num_threads=1
 option noinit
 save v(outp) v(outn)
-* the corner by its supply (ss 1.71 V, tt 1.80 V, ff 1.89 V): the step limit for 50 steps a period
+* step limit by corner, told by the supply (ss 1.71 V, tt 1.80 V, ff 1.89 V)
 let vsup = @vdd[dc]
 set tmx = 28p
 if vsup < 1.75

@@ -1005,10 +1005,22 @@ def noise_rows(c, b, w, at, poles):
 
 # ---- the run ----
 
+def signoff_point():
+    """This run's corner and folder, from the environment signoff gives a command bench."""
+    return {"header": env("SIGNOFF_HEADER"), "netlist": env("SIGNOFF_NETLIST"),
+            "dir": env("SIGNOFF_DIR"), "vdd": float(env("SIGNOFF_VDD")),
+            "corner": env("SIGNOFF_CORNER"), "temp": env("SIGNOFF_TEMP")}
+
+
+def well_poles(fraction, tau):
+    """The well path's pole for the loop equations, [(f, fraction)]; none under 2 % of the gain."""
+    if abs(fraction) < 0.02:
+        return []
+    return [(1 / (2 * math.pi * tau), min(max(fraction, -1.0), 1.0))]
+
+
 def main():
-    c = {"header": env("SIGNOFF_HEADER"), "netlist": env("SIGNOFF_NETLIST"),
-         "dir": env("SIGNOFF_DIR"), "vdd": float(env("SIGNOFF_VDD")),
-         "corner": env("SIGNOFF_CORNER"), "temp": env("SIGNOFF_TEMP")}
+    c = signoff_point()
     n0 = N0_UNITS
     b = measure_blocks(c)
     print(f"vring_v = {b['vring']:.4f}")
@@ -1062,9 +1074,7 @@ def main():
                   "peak at the end): its tap and its pole carry the fit's tail")
     for k, v in w["state"].items():
         print(f"swing_state_{k}_v = {v:.4f}")
-    poles = []
-    if abs(w["pole_fraction"]) >= 0.02:
-        poles.append((1 / (2 * math.pi * w["pole_tau"]), min(max(w["pole_fraction"], -1.0), 1.0)))
+    poles = well_poles(w["pole_fraction"], w["pole_tau"])
     # the tuning decks start from the top band's settled swing loop; after a tap step at least 1.5
     # time constants of the swing loop, at most T_TAP_MAX, and the rest of its settling taken out
     # by its fraction and time constant (plateau_freqs); after a band switch BAND_SWITCH_S

@@ -41,26 +41,26 @@ def bench():
     sys.path.insert(0, HERE)
     import bench as model_bench   # model/bench.py: its blocks deck and pump interpolation
     import loop                   # model/loop.py
-    env = model_bench.env
-    c = {"header": env("SIGNOFF_HEADER"), "netlist": env("SIGNOFF_NETLIST"),
-         "dir": env("SIGNOFF_DIR"), "vdd": float(env("SIGNOFF_VDD")),
-         "corner": env("SIGNOFF_CORNER"), "temp": env("SIGNOFF_TEMP")}
     with open(CASE) as f:
         case = json.load(f)
-    b = model_bench.measure_blocks(c)
+    try:
+        b = model_bench.measure_blocks(model_bench.signoff_point())
+    except model_bench.BenchError as err:
+        sys.exit(f"check_pm: {err}")
     print(f"r_filter_ohm = {b['r']:.1f}")
     print(f"c1_pf = {b['c1'] * 1e12:.2f}")
     print(f"c2_pf = {b['c2'] * 1e12:.3f}")
-    poles = ()
-    if case["pole_mhz"] is not None and abs(case["pole_fraction"]) >= 0.02:
-        poles = ((case["pole_mhz"] * 1e6, min(max(case["pole_fraction"], -1.0), 1.0)),)
+    poles = []
+    if case["pole_mhz"] is not None:
+        tau = 1 / (2 * math.pi * case["pole_mhz"] * 1e6)
+        poles = model_bench.well_poles(case["pole_fraction"], tau)
     worst = None
     for n, r in sorted(case["ratios"].items(), key=lambda kv: int(kv[0])):
         n = int(n)
         icp = model_bench.icp_of_code(b, r["icp_code"])
         kvco = r["kappa_per_v"] * n * model_bench.F_REF
         lp = loop.Loop(icp=icp, kvco=kvco, r=b["r"], c1=b["c1"], c2=b["c2"], n=n,
-                       cwell=case["cwell_pf"] * 1e-12, poles=poles)
+                       cwell=case["cwell_pf"] * 1e-12, poles=tuple(poles))
         fc = loop.crossover(lp)
         pm = loop.phase_margin_deg(lp, fc)
         if not (math.isfinite(fc) and math.isfinite(pm)):
@@ -100,10 +100,7 @@ def main(argv=None):
     ap.add_argument("--limit", type=float, default=LIMIT_DEG)
     args = ap.parse_args(argv)
     if args.bench:
-        try:
-            bench()
-        except Exception as err:     # a failed deck or a missing figure: no figure, exit 1
-            sys.exit(f"check_pm: {err}")
+        bench()
         return 0
     if not args.dir:
         ap.error("a run folder is needed")
