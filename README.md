@@ -40,23 +40,11 @@ runs their schematics. The logic's flow and the datasheet are still to come.
 
 ## Results
 
-### This revision
-
-The ring's off segments take their VBP-gated loads' gates to VRING (DR32). The delay cell carries
-the drawn ring's wiring budget, 100 fF a stage node, on a lighter unit (loads L = 0.35 µm
-W = 0.7 µm, drain switches W = 0.7 µm, pair W = 0.84 µm, n0 = 15 units, six bits; DR34). The
-replica bias drives VBP through a source follower after its filter (DR40), and its swing loop and
-replica loop carry zeros (DR35, DR42). The ring's tail diode in the replica bias is 8 units at
-twice the current, which moves VBN's pole above the detectors' and damps the swing loop. The
-transistor loop runs whole at tt and in the specification's two-run form at ss and ff. CI prints
-each configuration's and each bench's CPU-minutes.
-
-The figures below come from a whole `.ci/run` of 00f18fc on this machine (8 cores, 66.8 minutes;
-logs in `build/signoff/ring`, `replica_bias` and `ringpll` of that run), except where a row names
-another run. Every configuration's verdict there was SIGNOFF OPEN: everything that failed is on
-`signoff/pending`. The three sign-offs took 326.0 CPU-minutes against the budget of 200 (pending
-`ci_cpu_budget`): loop 75.5, model 73.5, duty samples 48.7, ring 46.8, ring_top 34.8, spur 28.8,
-the rest 18.
+The figures come from a whole `.ci/run` of 00f18fc on an 8-core machine (logs in
+`build/signoff/ring`, `replica_bias` and `ringpll` of that run) unless a line names another run.
+Every configuration's verdict was SIGNOFF OPEN, with everything that failed on `signoff/pending`.
+The three sign-offs took 326.0 CPU-minutes in 66.8 minutes, against a budget of 200
+(`ci_cpu_budget`).
 
 The ring's nine points (ring bench, schematic with the layout's wire loads, ideal 1.40 V rail; f in
 MHz at the ends of the well span, VRING − 0.20 to + 0.15 V; margins at the swing peaks; band_800
@@ -93,28 +81,18 @@ the trim, lock time from cold start, integrated jitter at 800 MHz, 12 kHz to 20 
 | ff | 27 | 1.85 to 2.04 | 58.7 | 19.75 | 11.03 | |
 | ff | 125 | none: no band for N = 8 (band 0 at 433.1 MHz at the middle preset) | | none | **13.61** | ring 9.51, VBN 8.93 |
 
-The transistor loop: at tt, whole from the presets, LOCK at 1.742 µs, the worst edge error over the
-last 40 cycles 65.37 ps (lock_typical, ≤ 100), power 6.491 mW (≤ 14), the phase step's response
-12.4 % from the model's (model_agreement, ≤ 20). At ss and ff, the specification's two-run form:
-lock 76.18 and 6.39 ps from the settling run; the run from lock counts right and corrects with the
-right sign, but its step record gives no figure (pending `model_agreement`). Reference spur −69.95
-dBc at worst (ss 125 °C; ≤ −30). Duty cycle under mismatch, 90 samples: 47.73 to 50.78 % (47 to 53)
-in that run, on the bands that the buffer bench used then (tt 36, ss 63, ff 24, which ran 786, 834
-and 815 MHz on average); the bands nearest 800 MHz without mismatch are now tt 37, ss 57, ff 22,
-and on them the 90 samples read 47.74 to 50.83 % at 796, 797 and 782 MHz on average (`signoff sim`
-of the buffer bench at each corner, `build/signoff/band_buf_tt`, `band_buf_ss`, `band_buf_ff`).
-The drawn ring alone (signoff/ring.toml, extracted): its top band 577.4 to 876.3 MHz, the old
-drawing (pending `ring:spec:range_high`).
-
-The swing loop (swing_step bench, nine points): after a 20 mV well step and a band change the
-swing's overshoot is 0.43 to 7.66 % and its ringing 0 to 2.27 % at eight points, 14.38 and 5.65 % at
-ff −40 °C (the bench's 25 ps grid; pending), the settled response's pole 44.2 to 121.5 MHz (≥ 36).
-VBP through a band change (vbp_step bench): the frequency 0.3 µs and 20 µs after B5 turns on agrees
-within 0.206 (tt 27 °C) and 0.195 (ss −40 °C) of a quarter band step (≤ 1).
-
-The drawn ring and replica bias predate these circuits, so their LVS fails until they are redrawn.
-What is not met or not built is on `signoff/pending`; the previous revision's results are in
-`doc/revisions.md`.
+The transistor loop at tt, whole from the presets, locks at 1.742 µs with a worst edge error of
+65.37 ps over the last 40 cycles (lock_typical, ≤ 100) at 6.491 mW (≤ 14), and its phase step
+departs 12.4 % from the model's (≤ 20). At ss and ff the specification's two-run form gives lock
+76.18 and 6.39 ps; the run from lock counts right and corrects with the right sign, but gives no
+step figure yet. The reference spur is −69.95 dBc at worst (ss 125 °C, ≤ −30). The duty cycle
+under mismatch reads 47.74 to 50.83 % over 90 samples (47 to 53) on the bands nearest 800 MHz
+(`signoff sim` of the buffer bench at each corner, `build/signoff/band_buf_*`). The swing loop
+settles from a well step or a band change with 0.43 to 7.66 % overshoot and 0 to 2.27 % ringing
+at eight points (14.38 and 5.65 % at ff −40 °C, pending) and a pole of 44.2 to 121.5 MHz (≥ 36).
+VBP holds a band change to 0.206 (tt 27 °C) and 0.195 (ss −40 °C) of a quarter band step (≤ 1).
+The drawn ring and replica bias predate these circuits, so their LVS fails and the extracted
+ring's top band reaches only 577.4 to 876.3 MHz. Earlier revisions are in `doc/revisions.md`.
 
 ## Set-up and use
 
@@ -126,13 +104,10 @@ all the set-up and the work:
   phase step (`signoff sim signoff/ringpll.toml loop --corner tt`, about 40 to 60 minutes on one
   core) and makes its plot (`doc/lock_tt.png`; `doc/tuning_tt.png` comes from the ring bench's tt
   run, `make ring-run`).
-- `make test`: netlists, the drawn blocks' GDS (`make layout`: Magic runs `layout/ring.tcl` and
-  `layout/replica_bias.tcl` in batch into `build/layout/`), the project's own tests (pytest: the
-  edge-timing measure, the loop equations, the noise budget's cases, that every leaf and level is
-  transistors), then three sign-offs: `signoff run signoff/ring.toml` and `signoff run
-  signoff/replica_bias.toml` (each drawn block alone: DRC, LVS, extraction and its own row on the
-  extracted netlist), and `signoff run signoff/ringpll.toml` (the whole IP), followed by the
-  CPU-minutes that the runs took.
+- `make test`: netlists, the drawn blocks' GDS (`make layout`, Magic in batch), the project's
+  pytest cases, then three sign-offs (`signoff/ring.toml` and `signoff/replica_bias.toml`, each
+  drawn block alone and extracted, and `signoff/ringpll.toml`, the whole IP), each followed by its
+  CPU-minutes, by bench.
 
 `.ci/run` installs what these use (`requirements.txt` through pip; make, Icarus and Verilator
 through apt where missing), checks the tools, prints the pending list and calls `make test`.
@@ -141,10 +116,9 @@ The project needs the `signoff` tool: it judges every row of the specification f
 benches and prints the verdict as its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is on the pending list, `signoff/pending`; it is not a sign-off.
 
-Runs made once outside CI, whose figures are recorded in `doc/revisions.md`: `make dr9` (the loop from VDD = 0),
-`make dr10` (the loop at ss with its lock point at VRING − 0.1 V), `make crossings` (each block's
-shortest bench at the crossing corners of `signoff/crossings.toml`), `make logic` (the logic bench
-alone).
+Runs made once outside CI, with their figures in `doc/revisions.md`: `make dr9` (power-up from
+VDD = 0), `make dr10` (the loop at ss locked at VRING − 0.1 V), `make crossings` (the crossing
+corners of `signoff/crossings.toml`) and `make logic` (the logic bench alone).
 
 ## Layout of the project
 

@@ -4,6 +4,18 @@ The results of the sign-off run of the previous revision (commit 9540f9a) and th
 moved here from the README when the ring and the replica bias changed (DR32 to DR44). Each table names
 its run; none of them holds for the present circuits unless the README says so.
 
+## What the present revision changed
+
+The ring's off segments take their VBP-gated loads' gates to VRING (DR32). The delay cell carries
+the drawn ring's wiring budget, 100 fF a stage node, on a lighter unit (loads L = 0.35 µm
+W = 0.7 µm, drain switches W = 0.7 µm, pair W = 0.84 µm, n0 = 15 units, six bits; DR34). The
+replica bias drives VBP through a source follower after its filter (DR40), and its swing loop and
+replica loop carry zeros (DR35, DR42). The ring's tail diode in the replica bias is 8 units at
+twice the current, which moves VBN's pole above the detectors' and damps the swing loop. The
+transistor loop runs whole at tt and in the specification's two-run form at ss and ff. In the
+`.ci/run` of 00f18fc the duty samples still ran the bands of the revision before (tt 36, ss 63,
+ff 24), at 786, 834 and 815 MHz on average, and read 47.73 to 50.78 %.
+
 ## The previous revision's sign-off run
 
 Every figure in the sections below is from one run unless it says otherwise: `.ci/run` on a clean clone of
