@@ -40,11 +40,13 @@ runs their schematics. The logic's flow and the datasheet are still to come.
 
 ## Results
 
-The figures come from a whole `.ci/run` of 00f18fc on an 8-core machine (logs in
-`build/signoff/ring`, `replica_bias` and `ringpll` of that run) unless a line names another run.
-Every configuration's verdict was SIGNOFF OPEN, with everything that failed on `signoff/pending`.
-The three sign-offs took 326.0 CPU-minutes in 66.8 minutes, against a budget of 200
-(`ci_cpu_budget`).
+The figures come from a whole `.ci/run` of 313d3ba on a clean clone on an 8-core machine (logs in
+`build/signoff/ring`, `replica_bias` and `ringpll` of that run). Every configuration's verdict was
+SIGNOFF OPEN, with everything that failed on `signoff/pending`. The three sign-offs took 330.2
+CPU-minutes in 67.4 minutes (model 79.4, loop 72.7, duty samples 47.8, ring 45.6, ring_top 33.8,
+spur 31.8), against a budget of 200 (`ci_cpu_budget`); `make` ran beside it for 45 of those
+minutes. The run of 00f18fc before it gave the same figures but for the duty samples, which ran
+other bands then (`doc/revisions.md`).
 
 The ring's nine points (ring bench, schematic with the layout's wire loads, ideal 1.40 V rail; f in
 MHz at the ends of the well span, VRING − 0.20 to + 0.15 V; margins at the swing peaks; band_800
@@ -86,8 +88,7 @@ The transistor loop at tt, whole from the presets, locks at 1.742 µs with a wor
 departs 12.4 % from the model's (≤ 20). At ss and ff the specification's two-run form gives lock
 76.18 and 6.39 ps; the run from lock counts right and corrects with the right sign, but gives no
 step figure yet. The reference spur is −69.95 dBc at worst (ss 125 °C, ≤ −30). The duty cycle
-under mismatch reads 47.74 to 50.83 % over 90 samples (47 to 53) on the bands nearest 800 MHz
-(`signoff sim` of the buffer bench at each corner, `build/signoff/band_buf_*`). The swing loop
+under mismatch reads 47.74 to 50.83 % over 90 samples (47 to 53) on the bands nearest 800 MHz. The swing loop
 settles from a well step or a band change with 0.43 to 7.66 % overshoot and 0 to 2.27 % ringing
 at eight points (14.38 and 5.65 % at ff −40 °C, pending) and a pole of 44.2 to 121.5 MHz (≥ 36).
 VBP holds a band change to 0.206 (tt 27 °C) and 0.195 (ss −40 °C) of a quarter band step (≤ 1).

@@ -2196,6 +2196,9 @@ reading changed, and simulate only the decks whose text changes.
   and 815 MHz on average (the .ci/run of 00f18fc). Fix: the bands nearest 800 MHz without mismatch,
   from runs of the bench's own deck at MC_MM_SWITCH = 0: tt 37 (801.5 MHz), ss 57 (800.5), ff 22
   (792.1).
+- The `.ci/run` of 313d3ba (the duty samples on their new bands, check_pm on the model bench's
+  helpers, `make` running beside it for 45 minutes): green, 330.2 CPU-minutes in 67.4 minutes, every
+  figure as in 00f18fc's run but the duty samples' (47.74 to 50.83 %).
 - Open: the loop's run B at ss and ff (43 CPU-minutes, no step figure yet), the model bench's
   sensitivity branches (about half of its time), and the ring bench's 1840 simulated periods a point.
 
