@@ -72,12 +72,12 @@ C {lab_pin.sym} 2280 140 0 0 {name=lp32 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 2320 170 0 0 {name=lp33 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 2320 140 0 0 {name=lp34 sig_type=std_logic lab=VDD}
 T {pulls P1 to VDD when EN=0: every PMOS source is off} 2240 190 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 400 0 0 {name=MVD L=0.35 W=0.7 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 400 0 0 {name=MVD L=0.38 W=0.7 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 370 0 0 {name=lp35 sig_type=std_logic lab=VRING}
 C {lab_pin.sym} 180 400 0 0 {name=lp36 sig_type=std_logic lab=VX}
 C {lab_pin.sym} 220 430 0 0 {name=lp37 sig_type=std_logic lab=VX}
 C {lab_pin.sym} 220 400 0 0 {name=lp38 sig_type=std_logic lab=VRING}
-T {VSW reference: one load unit (lvt L=0.35 W=0.7) as a diode, body at VRING (the span's middle, so WELL still tunes)} 140 450 0 0 0.18 0.18 {}
+T {VSW reference: one load unit (lvt L=0.38 W=0.7) as a diode, body at VRING (the span's middle, so WELL still tunes)} 140 450 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 400 0 0 {name=MVN1 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 370 0 0 {name=lp39 sig_type=std_logic lab=VX}
 C {lab_pin.sym} 600 400 0 0 {name=lp40 sig_type=std_logic lab=VG}
@@ -192,13 +192,13 @@ C {lab_pin.sym} 1440 1180 0 0 {name=lp108 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1480 1210 0 0 {name=lp109 sig_type=std_logic lab=RSR}
 C {lab_pin.sym} 1480 1180 0 0 {name=lp110 sig_type=std_logic lab=VRING}
 T {replica of one unit: load switch, always on} 1400 1230 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 1180 0 0 {name=MRD L=0.35 W=0.7 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 1180 0 0 {name=MRD L=0.38 W=0.7 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1900 1150 0 0 {name=lp111 sig_type=std_logic lab=RSR}
 C {lab_pin.sym} 1860 1180 0 0 {name=lp112 sig_type=std_logic lab=VREPL}
 C {lab_pin.sym} 1900 1210 0 0 {name=lp113 sig_type=std_logic lab=VREPL}
 C {lab_pin.sym} 1900 1180 0 0 {name=lp114 sig_type=std_logic lab=WELL}
 T {replica of one unit: diode half of the load} 1820 1230 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 1180 0 0 {name=MRB L=0.35 W=0.7 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 1180 0 0 {name=MRB L=0.38 W=0.7 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2320 1150 0 0 {name=lp115 sig_type=std_logic lab=RSR}
 C {lab_pin.sym} 2280 1180 0 0 {name=lp116 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 2320 1210 0 0 {name=lp117 sig_type=std_logic lab=VREPL}
