@@ -178,8 +178,8 @@ def run(name, text):
 
 # the band nearest 800 MHz without mismatch at the middle of the well span, at each corner's
 # temperature, from runs of this deck with MC_MM_SWITCH = 0 (doc/failures.md, sign-off run time,
-# fourth revision)
-BAND_800 = {"tt": 37, "ss": 57, "ff": 22}
+# fourth revision; again for the loads at L = 0.38, R8: tt 798.9, ss 801.6, ff 798.9 MHz)
+BAND_800 = {"tt": 37, "ss": 58, "ff": 24}
 
 
 def main():

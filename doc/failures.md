@@ -905,7 +905,7 @@ branch's run of the main delay cell.
   outlier window lies past 200 ns, is within 0.01 % of its mean by 130 ns, and those two outside their
   one outlier by 100 ns.
 
-### R8. f_low 391.7 MHz at ff 125 C against the 380 MHz that DR44 asks (open, first attempt)
+### R8. f_low 391.7 MHz at ff 125 C against the 380 MHz that DR44 asks (fixed, second attempt)
 - What failed: in the .ci/run of 00f18fc the greatest f_low of the nine points is 391.7 MHz (band 0
   at the well's top, ff 125 C), over the 380 MHz that keeps 5 % for the drawn ring; the least
   overlap is 5.28 % (ff 27 C), between bands 0 and 1, and the least f_high 898.7 MHz (ss 125 C).
@@ -919,8 +919,21 @@ branch's run of the main delay cell.
   larger F. A smaller base lowers f_low and widens the lowest step together; a uniform slow-down of
   every band (3.5 %) would keep the overlaps and leave f_high at about 867 MHz, but neither the
   unit's current nor its swing is free (the swing row already misses).
-- Open: a seventh band bit (half the lowest steps), or less fixed wiring on the stage nodes than the
-  100 fF budget (the compact drawing of the next issue), so that a smaller n0 keeps 5 % overlap.
+- Attempt 2: every load of the delay cell (diode and bias halves, base and segments) at L = 0.38 in
+  place of 0.35, and the replica's copies of the load (MVD, MRD, MRB) with them; n0 stays 15. Ring
+  bench at the nine points (`signoff sim`, scratch worktree flow_low, a2_*): greatest f_low 363.5 MHz
+  (ff 125 C), least f_high 893.1 MHz (ss 125 C), least overlap 5.78 % (ff 27 C), ring current at
+  800 MHz 1.73 to 2.76 mA, tail margin 0.019 V or more (ss 125 C, from 0.029), pair margin 0.182 V or
+  more, swing error 17.1 to 22.8 % (from 19.7 to 28.3). Kept.
+- Why it works: the longer load does not slow every band alike but widens the well's range. Band 0
+  at the well's top runs 0.2 to 7.2 % slower (most at ff 125 C), band 63 at the well's bottom moves
+  by -1.3 to +0.5 %. One load at Vsg = Vsd = 0.5 V loses 18.4 % of its current over the well span at
+  L = 0.38 against 16.6 % at L = 0.35 (ff 125 C), and 34.6 % against 31.0 % at ss 125 C; its |Vth|
+  is about 20 mV higher. Cost: 7 to 10 % more ring current at 800 MHz, and the band nearest 800 MHz
+  moves up by about two at ss 125 C and ff -40 C. The duty samples' band (BAND_800 of the buffer
+  bench, its deck without mismatch) moved from 57 to 58 at ss and from 22 to 24 at ff (801.6 and
+  798.9 MHz; tt stays at 37, 798.9 MHz), and the deck's duty without mismatch did not move (ss band
+  57: 47.41 % before, 47.46 % after; tt band 37: 48.61 and 48.58 %; scratch runs b800).
 
 ## Pump over the whole span, input buffers and the lock window
 
