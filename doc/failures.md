@@ -2059,6 +2059,64 @@ reading changed, and simulate only the decks whose text changes.
   run them into a second hold. A band search that does not hang on the band-switch fit would let
   the settlings above be cut.
 
+### Second look: resolution, and the sensitivities' first hold
+
+The runs named here are `signoff sim signoff/ringpll.toml model` of a scratch tree:
+m_base2_tt27, m_base_ttm40 and m_base_ffm40 (build/signoff_base) on the tree of 6b2e4f6, and
+m_new2_tt27, m_new_ttm40, m_new2_ffm40, m_new_tt125 and m_new_ssm40 (build/signoff) with the
+sensitivities' first run at two holds (build/first_hold.diff). Each base and new pair ran side by side at load 6 to 9 on this machine's 8 cores. Replays
+(build/offline/replay.py) rerun the bench's reading on a finished run's records, every ngspice run
+read back from its files. On the nine run folders of the `.ci/run` of 313d3ba they print every
+figure unchanged.
+
+- **Resolution of jitter_ps.** The ISF fitted from its first 23 kicks in place of its last 23 moved
+  jitter_ps by 0.073 ps at ff 27 C, 0.031 at ss 125 C, 0.015 at ff -40 C and ff 125 C and 0.004 or
+  less at the other points (replays). Continuing the sensitivity branches from 80 ns in place of
+  40 ns, with records of the same length, moved it by 0.024 ps at tt -40 C and 0.001 at ff -40 C.
+  The bench resolves jitter_ps to about 0.03 ps, and to about 0.07 ps at ff 27 C.
+- **The sensitivities' first run at two holds (not kept).** The idea: after one hold (40 ns) the
+  fits had not settled at tt 27 C, so every branch ran again to the 120 ns cap, and at tt -40 C a
+  third time, each run paying a snapshot load. With the first run at 80 ns every row was unchanged
+  (bandwidth, phase margin and lock time to the last digit), but the total work was not:
+
+| Point | cpu_s base | cpu_s new | noise_cpu_s base | noise_cpu_s new | hold, ns | jitter_ps base | jitter_ps new |
+|---|---|---|---|---|---|---|---|
+| tt 27 C | 374.6 | 330.9 | 215.8 | 179.2 | 120 to 80 | 10.418 | 10.401 |
+| tt -40 C | 493.2 | 496.4 | 249.6 | 263.0 | 120 | 12.745 | 12.769 |
+| ff -40 C | 483.5 | 484.5 | 285.5 | 287.0 | 120 | 11.943 | 11.944 |
+| tt 125 C | | 366.2 | | 203.0 | 70 to 80 | 12.034 | 12.038 |
+| ss -40 C | | 432.8 | | 265.7 | 80 to 120 | 13.824 | 13.825 |
+
+  Cause: the cap sets the records' length wherever the swing loop still rings, so at the cold
+  points the work stays the same, and at ss -40 C the fits read settled at 80 ns only when the
+  record was continued from 40 ns, so the new first run went on to 120 ns. Estimated from each
+  point's branch lengths in the `.ci/run` of 313d3ba (0.15 CPU-s a simulated ns and 2.3 s a
+  snapshot load at tt), the nine points together save about 6 CPU-s. Single CPU figures carry the
+  machine's load: the same settle deck took 34 s of wall time in m_base_ttm40 and 59 s in
+  m_new_ttm40.
+- **Fewer ISF kicks (rejected).** With 20 kicks at the same spacing ff -40 C failed the phase-gap
+  check (its ring runs 0.5 % off 800 MHz, so the golden-ratio phases bunch) and ss 125 C read
+  11.128 ps against 11.060. With 12 kicks ff 125 C read 13.568 against 13.605.
+- **Kicks 2.618 cycles apart (rejected).** The ISF deck would be 22 % shorter. At tt 27 C it read
+  10.420 ps against 10.418, but at ff 27 C it read 10.898 against 11.029, with the double kick
+  14.7 % off twice the single (0.5 % before) and the Fourier fit's residual 0.11 (0.064). Cause:
+  1.6 cycles each side of a kick are too few for the delay fit while the swing loop still drifts.
+- **Shorter sensitivity records (rejected).** With the cap at 80 ns in place of 120 ns (replays)
+  tt -40 C read 12.845 ps against 12.745 and ff -40 C 11.856 against 11.943. At 105 ns ff -40 C
+  still read 11.907. Cause: at the cold points two of the three fits have not settled by 120 ns,
+  so jitter_ps follows the record's length.
+- **KLU in the settle run and the branches (rejected).** A branch that loads a snapshot saved by a
+  KLU run crashes ngspice 45 (signal 11), whether the branch's netlist is on KLU or on Sparse. The
+  settle run alone was 9 % faster with KLU.
+- **Where the time stays (open).** Run alone, the decks of m_base_tt27 took these CPU-s: the ISF
+  60, the tuning decks 25 and 34, the well path's start 27 and its branches 9 each, the
+  sensitivities' settling 25, their branches 9 to 11 for the first 40 ns and 15 to 16 for the next
+  80 ns (about 2.3 s of each run is the snapshot load), the blocks deck 8. The bench's own sum is
+  10 to 20 % higher under load. Each of these lengths sets a figure, so the budget of 5
+  CPU-minutes a point is met at none of the points run (331 to 496 CPU-s today). At tt -40 C the
+  tuning deck of bands 0 and 15 ran three times (its band 0 drifted more than 1 % twice), about
+  100 CPU-s of the point.
+
 ## Loop bench run time
 
 - **XSPICE lowers trtol.** What failed: the loop deck took 51 steps a ns at tt with one step in eight
