@@ -10,11 +10,16 @@ share no results, so this one measures what it needs itself:
      the band nearest 800 MHz there. The ring's swing loop settles with an overshoot (+3.6 % at
      10 ns, -1 % at 30 ns) and then rings slowly (+-0.2 %, about 50 ns a period, settled by about
      200 ns), so a settled frequency is the mean over SETTLED_PERIODS (50 ns) from T_SETTLE_VCO.
-     The sequencer's binary search runs on short trials, each trial's early frequency divided by
-     TRIAL_RATIO, for a first guess only, and long runs settle the choice: from the guess to its
-     neighbour, then the band where the line through the two nearest settled points crosses
-     800 MHz, until a band under and the band over 800 MHz are both settled, and the nearer of
-     them. The top band is run long only where the search reaches it;
+     BAND_SEED holds, by corner and temperature, the band of an earlier run and its neighbour
+     across 800 MHz. The band is run long; the neighbour only over the first CHECK_PERIODS of
+     those periods, its settled frequency taken as that times the band's own ratio of the two
+     windows. The seed stands where that lies across 800 MHz and farther from it by more than
+     E_CHECK. Otherwise (a note), long runs settle the choice from the band: its neighbour
+     towards 800 MHz, then the band where the line through the two nearest settled points
+     crosses 800 MHz, until a band under and the band over 800 MHz are both settled, and the
+     nearer of them. At a point with no seed (a note) the sequencer's binary search on short
+     trials, each trial's early frequency divided by TRIAL_RATIO, gives the first band of that
+     search. The top band is run long only where the search reaches it;
   2. gain and lock point: that band settled at the middle preset and at a second point towards
      the lock point, 30 mV or more so that it lies beyond the lock point for any |Kvco|/f over
      KAPPA_MIN; the lock point is where the line through them gives 800 MHz, and where that lies
@@ -83,12 +88,22 @@ BAL_OFFSETS_PS = [-10, 10]   # FB offsets of the balance run, ps, one cycle each
 RIPPLE_CYCLES = 6      # reference cycles of the ripple run, the last two read: A_1 within 0.1 dB
                        # of a 10-cycle run (tt 27 C, 2026-12-21)
 HARMONICS = 5
+# the band nearest 800 MHz at the middle preset and its neighbour across 800 MHz, by corner and
+# temperature: the settled runs of the .ci/run of 313d3ba (its spur/*/bandNN_long.log). A seed
+# only, checked at run time (choose_band)
+BAND_SEED = {("tt", -40): (37, 38), ("tt", 27): (36, 37), ("tt", 125): (37, 36),
+             ("ss", -40): (52, 51), ("ss", 27): (52, 53), ("ss", 125): (55, 56),
+             ("ff", -40): (22, 23), ("ff", 27): (20, 19), ("ff", 125): (22, 21)}
+CHECK_PERIODS = 10     # the seed's neighbour runs only to the end of this many settled periods
+E_CHECK = 1e6          # its settled frequency, estimated from them with the seed band's ratio of
+                       # the SETTLED_PERIODS to these, is taken within this, Hz: 0.09 MHz off its
+                       # long run at worst over the nine points (ff 27 C, build/signoff/pn_*)
 
 
 try:
-    HEADER, NETLIST, RUNDIR, VDD, CORNER = (ngrun.env(f"SIGNOFF_{k}") for k in
-                                            ("HEADER", "NETLIST", "DIR", "VDD", "CORNER"))
-    VDD = float(VDD)
+    HEADER, NETLIST, RUNDIR, VDD, CORNER, TEMP = (ngrun.env(f"SIGNOFF_{k}") for k in
+                                                  ("HEADER", "NETLIST", "DIR", "VDD", "CORNER", "TEMP"))
+    VDD, TEMP = float(VDD), float(TEMP)
 except ngrun.NgspiceError as e:
     sys.exit(f"spur: {e}")
 
@@ -136,7 +151,10 @@ def run_ngspice(name, text, t_needed=None):
     return {k.lower(): v for k, v in figures.items()}
 
 
-BENCH = Bench("spur", HEADER, NETLIST, CORNER, RUNDIR, run_ngspice)
+# KLU in the detector and pump decks as well: at tt 27 C the same figures in 16 % (balance) and
+# 4 % (ripple) less time; at ss -40 C the drift moved in its fourth digit, spur_dbc the same
+BENCH = Bench("spur", HEADER, NETLIST, CORNER, RUNDIR, run_ngspice,
+              "* KLU as the solver (same figures, less time)\n.options klu")
 
 
 def bits(value, n):
@@ -153,11 +171,13 @@ iref vdd iref {iref}
 
 # ---- 1, 2: the oscillator at one band and well point ----
 
-def vco_deck(title, band, drop, long=False, ac=False, f_guess=F_SLOWEST):
+def vco_deck(title, band, drop, long=False, ac=False, f_guess=F_SLOWEST, check=False):
     """Regulator and oscillator, WELL held at VRING - drop. Prints the early frequency of the
     ring's differential output (between its 3rd and 6th rising crossings, the short trial), and
     for a long run also the settled frequency (SETTLED_PERIODS periods after T_SETTLE_VCO) and
-    VRING; or (ac) the well's capacitance at the balanced operating point."""
+    VRING; a long or a check run prints the frequency over the first CHECK_PERIODS of those
+    periods, where a check run stops; or (ac) the well's capacitance at the balanced operating
+    point."""
     bsrc = "\n".join(f"vb{i} b{i} 0 {VDD * v}" for i, v in enumerate(bits(band, NBITS)))
     bnodes = " ".join(f"b{i}" for i in range(NBITS))
     t_step = 1 / F_TARGET / 50
@@ -167,7 +187,8 @@ let cw = abs(imag(i(vwac)))/(2*pi*1e6)*1e12
 echo "well_cap_pf = $&cw"
 """
     else:
-        t_stop = T_SETTLE_VCO + (SETTLED_PERIODS + 1.5) / (0.95 * f_guess) if long else T_TRIAL
+        t_stop = T_SETTLE_VCO + (SETTLED_PERIODS + 1.5) / (0.95 * f_guess) if long else \
+            T_SETTLE_VCO + (CHECK_PERIODS + 1.5) / (0.95 * f_guess) if check else T_TRIAL
         analysis = f"""tran {t_step:.4g} {t_stop:.4g} 0 {t_step:.4g}
 let tper = -1
 meas tran tper trig v(dif) val=0 rise=3 targ v(dif) val=0 rise=6
@@ -185,6 +206,14 @@ if tset > 0
 end
 meas tran vring_avg avg v(vring) from={T_SETTLE_VCO:.4g} to={t_stop:.4g}
 echo "vring_v = $&vring_avg"
+"""
+        if long or check:
+            analysis += f"""let tchk = -1
+meas tran tchk trig v(dif) val=0 rise=1 td={T_SETTLE_VCO:.4g} targ v(dif) val=0 rise={CHECK_PERIODS + 1} td={T_SETTLE_VCO:.4g}
+if tchk > 0
+  let fc = {CHECK_PERIODS}/tchk
+  echo "f_check_hz = $&fc"
+end
 """
     return f"""* spur bench, {title}: band {band}, WELL = VRING - {drop:.4f} V, corner {CORNER}
 .include {HEADER}
@@ -283,9 +312,11 @@ class Settled:
 
 
 def choose_band(drop):
-    """The band nearest 800 MHz with WELL at VRING - drop, on settled frequencies: a first guess
-    from the sequencer's binary search on short trials, each trial's early frequency divided by
-    TRIAL_RATIO, and refine() settles it on long runs. Returns (band, its long run, its early to
+    """The band nearest 800 MHz with WELL at VRING - drop, on settled frequencies. Where BAND_SEED
+    has this corner and temperature, its band runs long and its neighbour's check confirms it, or
+    (a note) refine() goes on from it. Without a seed, a first guess from the sequencer's binary
+    search on short trials, each trial's early frequency divided by TRIAL_RATIO, and refine()
+    settles it on long runs. Returns (band, its long run, its early to
     settled ratio, the number of trials, the number of long runs)."""
     top = 2 ** NBITS - 1
     runs = Settled(drop)
@@ -297,14 +328,38 @@ def choose_band(drop):
             trials[band] = fig.get("f_early_hz", 0.0) / TRIAL_RATIO
         return trials[band]
 
-    lo, hi = 0, top
-    while lo < hi:
-        mid = (lo + hi) // 2
-        if trial(mid) >= F_TARGET:
-            hi = mid
-        else:
-            lo = mid + 1
+    seed = BAND_SEED.get((CORNER, TEMP))
+    if seed is not None:
+        # the seed band long, its neighbour across 800 MHz to the end of CHECK_PERIODS settled
+        # periods: the neighbour's settled frequency is estimated with the seed band's ratio of
+        # its 40 settled periods to its first CHECK_PERIODS, and must lie across 800 MHz and
+        # farther from it by more than E_CHECK
+        c, n = seed
+        f_c = runs(c)
+        fig = run_ngspice(f"band{n}_check", vco_deck("neighbour check", n, drop, check=True,
+                                                     f_guess=0.95 * F_TARGET))
+        f_n = fig.get("f_check_hz", math.nan) * f_c / runs.runs[c].get("f_check_hz", math.nan)
+        if not math.isnan(f_n):     # no figure (the check's measure failed): not confirmed
+            print(f"f_neighbour_est_mhz = {f_n / 1e6:.2f}")
+        if f_c < F_TARGET and n == c + 1 and f_n - F_TARGET - E_CHECK > F_TARGET - f_c or \
+                f_c >= F_TARGET and n == c - 1 and F_TARGET - f_n - E_CHECK > f_c - F_TARGET:
+            fig = runs.runs[c]
+            return c, fig, fig["f_early_hz"] / fig["f_settled_hz"], 0, 1
+        lo = c
+    else:
+        print(f"note: no band seed for {CORNER} at {TEMP:g} C: the band search from short trials")
+        lo, hi = 0, top
+        while lo < hi:
+            mid = (lo + hi) // 2
+            if trial(mid) >= F_TARGET:
+                hi = mid
+            else:
+                lo = mid + 1
     band = refine(lo, top, runs)
+    if seed is not None:
+        print(f"note: the check of band {c}'s neighbour {n} did not settle the band; long runs of "
+              f"bands {', '.join(map(str, runs.known()))} chose band {band}"
+              + ("" if band == c else " (BAND_SEED in benches/spur.py is out of date)"))
     fig = runs.runs[band]
     return band, fig, fig["f_early_hz"] / fig["f_settled_hz"], len(trials), len(runs.runs)
 

@@ -26,6 +26,7 @@ class Bench:
     corner: str                    # $SIGNOFF_CORNER
     rundir: str                    # $SIGNOFF_DIR
     run: Callable                  # run(name, text, t_needed) -> {figure: value}, exits on failure
+    options: str = ""              # deck lines after the netlist (the spur bench: KLU)
 
 
 def bits(value, n):
@@ -74,7 +75,7 @@ def pump_deck(bench, title, icp, vring, vlock, fb_offsets_ps, held, cwell_pf):
     return f"""* {bench.name} bench, {title}: detector, pump and filter, icp {icp}, corner {bench.corner}
 .include {bench.header}
 .include {bench.netlist}
-vdd vdd 0 {{vdd}}
+{bench.options + chr(10) if bench.options else ""}vdd vdd 0 {{vdd}}
 vref vref 0 {{vref}}
 * the ring's rail: ideal, at the regulator's output measured at this corner
 vvr vring 0 {vring:.6f}

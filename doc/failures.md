@@ -2360,6 +2360,33 @@ CPU times are two to three times those of a quiet machine; each pair was compare
   new_spur_ss125, with no run of the old search there to compare). Still over the share: six trials (about 10 s
   of wall time each), the two long runs and the gain run (about 80 s each), the balance run
   (about 70 s) and the ripple run (about 100 s), the last two benches/lib/detector.py's.
+- **Spur bench, second cut: 1591 CPU-s over the nine points, cut to 936 (side by side on this
+  machine, a baseline of HEAD and the new bench at each point at once:
+  build/basetree/build/signoff/pb_* against build/signoff/pn_*; CI's run of 313d3ba had 1905).**
+  Cause: six short trials and two to five long runs a point for the band; the trials'
+  early-to-settled ratio runs from 0.866 (ff 27 C) to 1.138 (ss -40 C), not the 0.971 of tt 27 C, so
+  the first guess lay up to 14 bands off (ss -40 C: guess 38, long runs 38, 39, 50, 52, 51). Fix:
+  BAND_SEED, the band and its neighbour across 800 MHz by corner and temperature from that CI run.
+  The band runs long, the neighbour only to the end of 10 settled periods (76 ns against 117.5); its
+  settled frequency, estimated with the band's own ratio of its 40 periods to its first 10, came
+  within 0.09 MHz of the CI run's long run at every point (ff 27 C the worst), against the 1 MHz
+  (E_CHECK) the check allows. A seed not confirmed falls back to the long runs from the band, and a
+  point with no seed to the trials, each with a note (both tried at ss 125 C: fbA_ss125 with a wrong
+  seed 56/57, fbB_ss125 with none; band 55 and every figure as CI). KLU in the detector and pump
+  decks (16 % off the balance, 4 % off the ripple at tt 27 C). Band, lock point, |Kvco|, icp and
+  spur_dbc as in the CI run at all nine points, and every other figure too but
+  well_drift_uv_per_cycle (ss -40 C 2.0398 to 2.0421, tt -40 C 1.6700 to 1.6701) and ripple_a1/a2_uv
+  at ss -40 C in their fifth digit, from KLU. 92 to 132 CPU-s a point (the baseline 121 to 268 at
+  the same load, about 7 to 11 on 8 cores).
+- **The gain step inside the band's long run: rejected.** WELL stepped 30 mV at 117.5 ns (tt 27 C,
+  band 36, build/study/tt27/step.sp) gave |Kvco| 391 to 428 MHz/V for windows from 120 to 170 ns,
+  against the bench's 361.9. Cause: the settled frequency still rises with VRING, which creeps from
+  1.391 V at 40 ns to 1.398 V at 280 ns (the regulator settling after the ring starts: about +0.03
+  MHz a ns at 100 ns), so a later window adds 1 to 2 MHz to the step's 10.9 MHz; the separate gain
+  run reads the same window after the same start, and the creep cancels. The same 300 ns trace shows
+  no +-0.2 % ringing of 50 ns (the bench's text): the 10-period frequency rises monotonically.
+- **A 50 ps maximum step in the ripple run: rejected.** 12.1 CPU-s against 29.1 at tt 27 C, but
+  spur1 -79.40 against -80.32 dBc (A_1 29.60 against 26.64 uV): the pump's pulse needs the 10 ps.
 - **Pump and divider benches: the idle instances cost more than the rows' own runs.** Cause: every
   DC point and every time step loads the whole deck: the detector side slowed the pump's DC points
   about tenfold (the note above), and the divider's idle sweep instances slowed the chain's
