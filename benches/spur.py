@@ -89,11 +89,11 @@ RIPPLE_CYCLES = 6      # reference cycles of the ripple run, the last two read: 
                        # of a 10-cycle run (tt 27 C, 2026-12-21)
 HARMONICS = 5
 # the band nearest 800 MHz at the middle preset and its neighbour across 800 MHz, by corner and
-# temperature: the settled runs of the .ci/run of 313d3ba (its spur/*/bandNN_long.log). A seed
-# only, checked at run time (choose_band)
-BAND_SEED = {("tt", -40): (37, 38), ("tt", 27): (36, 37), ("tt", 125): (37, 36),
-             ("ss", -40): (52, 51), ("ss", 27): (52, 53), ("ss", 125): (55, 56),
-             ("ff", -40): (22, 23), ("ff", 27): (20, 19), ("ff", 125): (22, 21)}
+# temperature: the settled runs of the loads at L = 0.38 (signoff sim of d3cbb44, its
+# spur/*/bandNN_long.log). A seed only, checked at run time (choose_band)
+BAND_SEED = {("tt", -40): (38, 37), ("tt", 27): (37, 36), ("tt", 125): (38, 37),
+             ("ss", -40): (52, 51), ("ss", 27): (52, 53), ("ss", 125): (56, 57),
+             ("ff", -40): (24, 25), ("ff", 27): (21, 20), ("ff", 125): (23, 22)}
 CHECK_PERIODS = 10     # the seed's neighbour runs only to the end of this many settled periods
 E_CHECK = 1e6          # its settled frequency, estimated from them with the seed band's ratio of
                        # the SETTLED_PERIODS to these, is taken within this, Hz: 0.09 MHz off its
