@@ -36,10 +36,12 @@ oscillator's frequency against WELL - VRING through this corner's band trials (l
 trials and further full trials until two bracket 800 MHz) and the dividers as a count of its
 cycles; it starts from the presets, and the lock row reads its last 40 cycles as in 5. Run B has
 every block in transistors, started in lock: the ring from the running state of the band trial
-nearest the lock point, WELL at the lock point, the pump and divider released with REF's first edge
-on FB's first rise and REF at the running ring's frequency / N; it checks the count (N output
-periods in every FB period) and the sign of the correction, and after START_CYCLES it takes the
-phase step of 6.
+nearest the lock point, WELL at the lock point, the pump biased from the start, the detector and
+divider released with REF at the running ring's frequency / N and its first edge on FB's first rise
+less the detector's balance offset (the FB offset of zero charge in the detector run of 4); it
+checks the count (N output periods in every FB period) and the sign of the correction, and after
+START_CYCLES it takes the phase step of 6. At ss and ff the band search starts from BAND_SEED,
+checked by the two full trials that bracket 800 MHz.
 
 Run time (architecture, section 9: the transistor loop within 30 CPU-minutes a corner; the loop's
 share of the sign-off about 50 CPU-minutes over the three corners). The whole loop is 2.2 us after
@@ -203,6 +205,10 @@ ven en 0 {{vdd}}
 # trial, which only steers the search, runs 72 ns and reads twenty from the 25th (against the full
 # trial's: 0.2 % slow at tt band 36, 0.6 % at ss band 63, 0.4 % at ff -40 C band 23)
 TRIAL = {False: (170e-9, 100), True: (72e-9, 25)}
+# the two-run corners' lowest band at or above 800 MHz at the middle preset, with the loads at
+# L = 0.38 (the spur bench's settled runs: 805.7 MHz at ss, 817.0 MHz at ff); a wrong seed costs
+# trials, never the band
+BAND_SEED = {"ss": 57, "ff": 25}
 
 
 def band_deck(name, band, drop, solver, coarse=False):
@@ -263,8 +269,9 @@ def choose_band(cache, drop):
     middle preset unless --lock-drop), then whichever of it and the band under it is nearer 800 MHz;
     the top band if it is short of 800 MHz. Found on a ring whose frequency rises with the band, as
     a binary search finds it, in fewer full trials: coarse trials steer an interpolation search to
-    a candidate, then full trials walk from it to the lowest band at or above 800 MHz and read the
-    band under it. Every figure and decision after the search is from full trials."""
+    a candidate (or BAND_SEED gives it), then full trials walk from it to the lowest band at or
+    above 800 MHz and read the band under it. Every figure and decision after the search is from
+    full trials."""
     top = 2 ** NBITS - 1
 
     def coarse(b):
@@ -273,26 +280,38 @@ def choose_band(cache, drop):
     def full(b):
         return band_frequency(cache, b, drop)
 
-    # 1. the candidate: the lowest band at or above 800 MHz in coarse trials. lo is under the
-    # target (-1: not tried), hi at or above it; an interpolation step that does not halve the
-    # bracket is followed by a halving one
-    lo, f_lo, hi, f_hi = -1, 0.0, top, coarse(top)
-    halve = f_hi < F_TARGET
-    while f_hi >= F_TARGET and hi - lo > 1:
-        if f_lo > 0 and not halve:
-            g = lo + (F_TARGET - f_lo) / (f_hi - f_lo) * (hi - lo)
-            b = min(max(math.ceil(g), lo + 1), hi - 1)
-        else:
-            b = (lo + hi + 1) // 2
-        width = hi - lo
-        f_b = coarse(b)
-        if f_b >= F_TARGET:
-            hi, f_hi = b, f_b
-        else:
-            lo, f_lo = b, f_b
-        halve = not halve and 2 * (hi - lo) > width
+    def candidate():
+        # the lowest band at or above 800 MHz in coarse trials. lo is under the target (-1: not
+        # tried), hi at or above it; an interpolation step that does not halve the bracket is
+        # followed by a halving one
+        lo, f_lo, hi, f_hi = -1, 0.0, top, coarse(top)
+        halve = f_hi < F_TARGET
+        while f_hi >= F_TARGET and hi - lo > 1:
+            if f_lo > 0 and not halve:
+                g = lo + (F_TARGET - f_lo) / (f_hi - f_lo) * (hi - lo)
+                b = min(max(math.ceil(g), lo + 1), hi - 1)
+            else:
+                b = (lo + hi + 1) // 2
+            width = hi - lo
+            f_b = coarse(b)
+            if f_b >= F_TARGET:
+                hi, f_hi = b, f_b
+            else:
+                lo, f_lo = b, f_b
+            halve = not halve and 2 * (hi - lo) > width
+        return hi
+
+    # 1. the candidate: the seed where its full trial and the band under it bracket 800 MHz (the
+    # two trials that step 2 reads anyway), else the coarse search
+    b = BAND_SEED.get(CORNER) if TWO_RUN and drop == PRESET_MID_DROP else None
+    if b is not None and not (full(b) >= F_TARGET and (b == 0 or full(b - 1) < F_TARGET)):
+        print(f"note: band {b}, the seed at corner {CORNER}, is not the lowest band at or above "
+              f"800 MHz in its full trials; the coarse search runs (BAND_SEED in benches/loop.py)")
+        b = None
+    if b is None:
+        b = candidate()
+
     # 2. full trials from the candidate
-    b = hi
     while b < top and full(b) < F_TARGET:
         b += 1
     if full(b) < F_TARGET:
@@ -551,8 +570,10 @@ wrdata lock.txt v(ref) v(fb) v(cp_en) v(lock) v(lol) v(xpll.well) v(xpll.vring) 
 # reads its last 40 cycles. Run B: every block in transistors, started in lock, then the phase step
 # (the step figures and the count and sign checks).
 SPAN_LIMITS = (-0.15, 0.25)   # drops from VRING that the lock curve may try (the span and 0.05 V)
-START_RELEASE = 400e-9  # run B: CP_EN rises once the ring's start has slowed to about 0.02 % in
-                        # 120 ns (0.4 % from 120 to 240 ns at ss: doc/failures.md)
+# run B: CP_EN rises once the ring's start has slowed to about 0.02 % in 160 ns (250 ns at ff). At
+# ss VRING's own tail (about 300 ns) keeps the ring slowing, and a release at 250 ns read the wrong
+# sign of correction there, so ss keeps 400 ns (doc/failures.md)
+START_RELEASE = 250e-9 if CORNER == "ff" else 400e-9
 START_CYCLES = 16       # run B: reference cycles from its first edge to the step; the tail is
                         # fitted over the last ten. A 56-cycle wait read 32.0 % at ss, but that
                         # figure moved with the fit's window (doc/failures.md, loop bench run time)
@@ -651,12 +672,32 @@ wrdata settle.txt {" ".join(saves)}
 """
 
 
-def start_deck(band, icp, nhalf, well_v, state, solver):
+def pump_biased_core():
+    """spice/pll_analog.spice as pll_analog_b, with the pump's enable on a pin of its own (CP_BIAS,
+    last) in place of CP_EN, which still holds the detector and the divider."""
+    lines = open(os.path.join(ROOT, "spice", "pll_analog.spice")).read().splitlines()
+    head = [j for j, x in enumerate(lines) if x.startswith(".subckt pll_analog ")]
+    pump = [j for j, x in enumerate(lines)
+            if x.startswith("xcp ") and len(re.findall(r"\bCP_EN\b", x)) == 1]
+    if len(head) != 1 or len(pump) != 1:
+        sys.exit("loop: spice/pll_analog.spice: run B needs one pll_analog subcircuit and one pump "
+                 "instance (xcp) with CP_EN on its first line")
+    last = head[0]
+    while lines[last + 1].startswith("+"):
+        last += 1
+    lines[head[0]] = lines[head[0]].replace(".subckt pll_analog ", ".subckt pll_analog_b ")
+    lines[last] += " CP_BIAS"
+    lines[pump[0]] = re.sub(r"\bCP_EN\b", "CP_BIAS", lines[pump[0]])
+    lines = [".ends pll_analog_b" if x.startswith(".ends pll_analog") else x for x in lines]
+    return "\n".join(x for x in lines if not x.startswith("*"))
+
+
+def start_deck(band, icp, nhalf, well_v, state, ref_offset, solver):
     """Run B: every block in transistors, started in lock. The ring starts as in the band trials,
-    WELL and C1TOP at the lock point, the preset off; the
-    pump and divider are released at START_RELEASE, and REF, held high until then, starts with its
-    period K /2 periods of the running ring and its first edge on FB's first rise (K - 1 /2 periods
-    after FB falls on the release). START_CYCLES later its phase steps by STEP_S."""
+    WELL and C1TOP at the lock point, the preset off, the pump biased from 1 ns; the detector and
+    divider are released at START_RELEASE, and REF, held high until then, starts with its period K
+    /2 periods of the running ring and its first edge ref_offset before FB's first rise (K - 1 /2
+    periods after FB falls on the release). START_CYCLES later its phase steps by STEP_S."""
     k = nhalf + 4
     saves = ["v(ref)", "v(fb)", "v(cp_en)", "v(xpll.well)", "v(clk_out)"]
     icp_src = "\n".join(f"vicp{i} icp{i} 0 {VDD * v}" for i, v in enumerate(bits(icp, 6)))
@@ -681,16 +722,21 @@ bref refsrc 0 v = time < v(rg) ? {VDD} : {VDD / 2}*(1 + tanh(20*sin(2*pi*(time -
 rsrc refsrc ref {R_SRC}
 ven_ldo en_ldo 0 {{vdd}}
 ven_bias en_bias 0 {{vdd}}
-* the preset off (11), the band, pump current and ratio as the logic sets them; the pump and
+* the preset off (11), the band, pump current and ratio as the logic sets them; the detector and
 * divider released at {START_RELEASE * 1e9:.0f} ns
 vpre0 pre0 0 {{vdd}}
 vpre1 pre1 0 {{vdd}}
 vcpen cp_en 0 pwl(0 0 {START_RELEASE:.4e} 0 {START_RELEASE + 50e-12:.4e} {VDD})
+* the pump enabled ahead of the release, so that it has settled when the detector starts. Enabled
+* with the release, it came up during the first cycles and moved WELL (7.5 mV at ff). It rises after
+* the operating point, which at ff -40 C fails every stepping method with the pump on
+vcpbias cp_bias 0 pwl(0 0 1n 0 1.05n {VDD})
 {band_sources(band)}
 {icp_src}
 {n_src}
+{pump_biased_core()}
 xpll vdd 0 vref iref ref en_ldo en_bias cp_en pre0 pre1 {band_pins()}
-+ icp0 icp1 icp2 icp3 icp4 icp5 n0 n1 n2 clk_out fb ps inwin pll_analog
++ icp0 icp1 icp2 icp3 icp4 icp5 n0 n1 n2 clk_out fb ps inwin cp_bias pll_analog_b
 cload clk_out 0 100f
 * kick: the ring away from its balanced point and the swing loop near its running levels, as in
 * the band trials, so that the ring runs as in the trial until the release; the filter at the lock
@@ -721,7 +767,7 @@ stop when v(fb) < {thr}
 resume
 let tf = time[length(time)-1]
 echo "fb_fall_s = $&tf"
-let tr0 = tf + {(k - 1) / k}*tp
+let tr0 = tf + {(k - 1) / k}*tp - {ref_offset:.4e}
 let tg = tr0 - 0.75*tp
 alter vperiod dc = $&tp
 alter vphase dc = $&tr0
@@ -838,7 +884,7 @@ def release_figures(d, t_end, run):
     return r_all, f_all
 
 
-def two_run(cache, band, icp, kvco, k_det, icp_a, r_f, c1, c2, c_well):
+def two_run(cache, band, icp, kvco, k_det, fb_balance, icp_a, r_f, c1, c2, c_well):
     """The two-run form at this corner: run A for the lock row, run B for the count, the sign of
     the correction and the phase step (every figure's run is named in a note)."""
     curve, drop, state = lock_curve(cache, band)
@@ -879,7 +925,7 @@ def two_run(cache, band, icp, kvco, k_det, icp_a, r_f, c1, c2, c_well):
     # run B: transistors, started in lock, then the phase step
     well_v = state["vring_v"] - drop
     run_ngspice("start", ("loop", lambda solver: start_deck(band, icp, N // 2 - 4, well_v, state,
-                                                            solver)))
+                                                            fb_balance, solver)))
     lp, lp_c = models(k_det, icp_a, kvco, r_f, c1, c2, c_well)
     start_figures(RUNDIR, kvco, lp, lp_c)
 
@@ -895,8 +941,9 @@ def start_figures(rundir, kvco, lp, lp_c):
         sys.exit("loop: FB was not held high before the release in run B")
     print("note: the start_ figures, the step figures (step_*, model_step_*, tail_*, "
           "pre_step_drift_ps) and step_error_pct are from run B (start.sp: every block in "
-          "transistors, started in lock at the band trials' lock point, REF at the running ring's "
-          "frequency / N with its first edge on FB's first rise)")
+          "transistors, started in lock at the band trials' lock point with the pump biased, REF "
+          "at the running ring's frequency / N with its first edge on FB's first rise less "
+          "detector_balance_ps)")
     print(f"start_ref_offset_ppm = {(T_REF / t_ring - 1) * 1e6:.0f}")
     r = edges.rising_edges(b["t"], b["ref"], VDD / 2)
     f = edges.rising_edges(b["t"], b["fb"], VDD / 2)
@@ -999,12 +1046,15 @@ def main():
     k_det = -(q_det[1] - q_det[0]) / ((DET_OFFSETS_PS[1] - DET_OFFSETS_PS[0]) * 1e-12)
     if k_det <= 0:
         sys.exit(f"loop: a later FB edge should take charge from WELL (gain {k_det:.3g} A)")
+    # the offset at which the charge a cycle is zero (FB after REF positive)
+    fb_balance = DET_OFFSETS_PS[0] * 1e-12 + q_det[0] / k_det
     print(f"detector_gain_ua = {k_det * 1e6:.2f}")
     print(f"detector_gain_ratio = {k_det / icp_a:.3f}")
 
     # 5. the loop: whole, or in the two-run form
     if TWO_RUN:
-        two_run(cache, band, icp, kvco, k_det, icp_a, r_f, c1, c2, p["c_well_f"])
+        print(f"detector_balance_ps = {fb_balance * 1e12:.2f}")
+        two_run(cache, band, icp, kvco, k_det, fb_balance, icp_a, r_f, c1, c2, p["c_well_f"])
         return
     run_ngspice("loop", ("loop", lambda solver: loop_deck(band, icp, N // 2 - 4, solver)))
     names = ["ref", "fb", "cp_en", "lock", "lol", "well", "vring", "ivdd"] + [f"ivdd_{x}" for x in BLOCKS_VDD] \

@@ -2212,6 +2212,50 @@ figure unchanged.
   20.3 % in three runs that differ only in the counter's start state or the solver: the release is an
   edge race (0.13 ns of ring phase moved the first FB edge by one ÷2 period), so model_agreement at
   tt moves by about 10 points with the start alone.
+- **Run B: the pump came up with the release.** What failed: in run B of the .ci/run of 313d3ba the
+  error stayed within 27 ps for five cycles after the release at ff, then WELL fell 7.5 mV in four
+  cycles and the error swung to -248 ps; after the step it came to rest near +100 ps, and no step
+  figure was read. At ss the error rose by 26 to 56 ps a cycle from the release. Cause: CP_EN gates
+  the pump's code legs, so the pump came up from off during the first cycles after the release, while
+  the detector already ran, and its charge in those cycles was far more than the error's (WELL fell
+  7.5 mV at ff with the error within 27 ps). Fix: run B drives a copy of pll_analog
+  whose pump has its own enable (pump_biased_core), raised at 1 ns, while CP_EN still holds the
+  detector and the divider until the release, so the pump carries no pulse before it. The first
+  eight cycles at ff then stay within 23 ps (scratch build/scr/ff), and at ss the rise is halved
+  (14 to 27 ps a cycle, build/scr/ss). The pump enabled from t = 0 was rejected: the operating point
+  at ff -40 C then failed every stepping method, and ngspice's transient start put WELL at VRING
+  (the ring 4 % slow). Run B at ff with this start (build/signoff/l_ff_pump) reads step_error_pct
+  12.3 % (peak 15.0 % against the model's 15.7 %, 10 % settling 522.8 against 564.1 ns), the tail fit
+  0.87 ps rms; run A's figures are those of the CI run.
+- **Run B at ss: VRING still settling (open).** What failed: with the pump biased, run B at ss still
+  gave no step figure (scratch build/scr/ss_full, release at 400 ns: the error at +268 ps before the
+  step and +314 ps after it). Cause: VRING fell from 1.4197 V at 40 ns to 1.4029 V by 1.1 us (a tail
+  of about 300 ns at ss 125 C), and the ring slowed with it (a period of 1253.7 ps at 40 ns, 1263.6 ps
+  at 400 ns). REF, fixed at the ring's period before the release, leaves the loop a frequency ramp,
+  which a type II loop tracks with an error of 200 to 300 ps. Most of the VRING step comes from the
+  ring's start with the swing loop at the trials' generic levels (VRING 18 mV up in 40 ns).
+  Tried and rejected: the swing loop's integrator and detectors started at the band trial's running
+  levels. At ss VRING then stood at 1.4090 V at 40 ns and fell 0.25 mV in 40 ns at 400 ns against
+  0.7 mV (build/scr/ss_sw), but the step record still never crossed zero (build/signoff/l_ss_swing,
+  +242 ps after the step), and at ff the ring then drifted by 4 to 7 ps a cycle before the step, so
+  the record ended outside 10 % and ff lost its figure (build/signoff/l_ff_swing, tail fit 1.29 ps
+  rms). Open: VRING's own tail, which a later release only shortens.
+- **Band search seeded at ss and ff.** The coarse trials took 1.5 minutes at ss and 2.6 at ff of each
+  run, only to steer the search to the band that the full trials then confirm. BAND_SEED gives that
+  candidate for the two-run corners. Its full trial and the band under it are the two trials that the
+  choice reads anyway, so a seed that they confirm costs nothing, and one that they reject runs the
+  coarse search as before, with a note. Same band, trials and decks as in the CI run at both corners
+  (l_ss, l_ff_pump). tt keeps the search from the top band.
+- **Run B's length.** The release at ff moved from 400 to 250 ns (the ring there within 0.02 % of
+  its 400 ns period from 240 ns on), so run B at ff simulates 1.47 us in place of 1.62 us. The same
+  release at ss was rejected: the ring still slowed with VRING, the error reached +419 ps before the
+  step, and the WELL change after the step read -0.087 mV, the wrong sign (start_correction_ok 0,
+  build/signoff/l_ss). ss keeps 400 ns, where the pump-biased run reads the right sign (WELL up
+  1.79 mV, scratch ss_full). With the seeded search the bench took 1442 CPU-s at ff
+  (l_ff_pump, at a load of 4 to 9) against 1520 in the CI run, and ss saves its coarse trials (about
+  1.5 minutes). That is about 42 CPU-minutes for the two corners against a target of 25: run B still
+  needs START_CYCLES and the 42 cycles of the step record, and its cost a simulated ns rose by about
+  13 % on the loaded machine at the same 40 steps a ns.
 
 ## Sign-off run time, third revision (open)
 
