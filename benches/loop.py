@@ -206,9 +206,9 @@ ven en 0 {{vdd}}
 # trial's: 0.2 % slow at tt band 36, 0.6 % at ss band 63, 0.4 % at ff -40 C band 23)
 TRIAL = {False: (170e-9, 100), True: (72e-9, 25)}
 # the two-run corners' lowest band at or above 800 MHz at the middle preset, with the loads at
-# L = 0.38 (the spur bench's settled runs: 805.7 MHz at ss, 817.0 MHz at ff); a wrong seed costs
-# trials, never the band
-BAND_SEED = {"ss": 57, "ff": 25}
+# L = 0.38 (full trials of signoff sim of 2685a13: 801.3 MHz at ss, 810.9 MHz at ff); a wrong seed
+# costs trials, never the band
+BAND_SEED = {"ss": 55, "ff": 24}
 
 
 def band_deck(name, band, drop, solver, coarse=False):
