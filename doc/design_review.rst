@@ -205,8 +205,8 @@ Figures from design runs name their run. "Pending" rows are on ``signoff/pending
      - least f_high 868.3 MHz (ss 125 C), greatest f_low 385.6 MHz (ff 125 C), ring current at
        800 MHz 1.57 to 2.59 mA (signoff sim ``k1_*``); the shorter load's flicker current 2.0 to
        3.2 dB above the old one's from 1 MHz to 1 kHz (scratch ``.noise`` at 12 uA, tt 27 C)
-     - met on the schematic at f_high; f_low 5.6 MHz over the plan's 380 at ff 125 C; the drawn
-       ring is the next issue's
+     - met on the schematic at both ends once the loads went to L 0.38 (DR44); the drawn ring is
+       the next issue's
    * - DR35 the swing loop rings; sensitivities read on the ringing
      - zeros in the swing loop's and the replica loop's integrators, 0.03 pF detector holds
        (``xschem/replica_bias.sch``); the ring's tail diode MND of 8 units at twice the current,
@@ -214,13 +214,14 @@ Figures from design runs name their run. "Pending" rows are on ``signoff/pending
        the loop's second; bench ``swing_step`` (rows ``swing_step_overshoot``,
        ``swing_step_ringing``); the model bench's sensitivities from one saved state against an
        unstepped branch, fitted over the whole settling (``tests/test_step_fit.py``)
-     - with the 8-unit diode overshoot 0.43 to 7.66 % and ringing 0 to 2.27 % at eight points, 14.38
-       and 5.65 % at ff -40 C, where the step's 1.1 mV first deviation meets the bench's 25 ps grid
-       (1.60 and 0.78 % at 10 ps; the same figures in the ``.ci/run`` of 00f18fc); before it 1.77 to 11.73 % and 0.43 to 4.64 % (swing_step runs
-       ``ss_vbn8_*`` and ``ss_base_*`` of the swing-loop study); at tt -40 C the settled VBN
-       sensitivity has the sign of its early one (-376 against -1105 MHz/V, model bench design run
-       ``new7_ttm40``)
-     - partly met: ff -40 C pending (the bench's time grid)
+     - with the loads at L 0.38 overshoot 0.72 to 6.84 % at the nine points and ringing 0 to
+       2.42 % at eight, 4.16 % at ss -40 C on the band change (``.ci/run`` of 3f8b7d9); with the
+       loads at L 0.35 ff -40 C read 14.38 and 5.65 %, where the step's 1.1 mV first deviation met
+       the bench's 25 ps grid (``.ci/run`` of 00f18fc); before the 8-unit diode 1.77 to 11.73 % and
+       0.43 to 4.64 % (swing_step runs ``ss_vbn8_*`` and ``ss_base_*`` of the swing-loop study); at
+       tt -40 C the settled VBN sensitivity has the sign of its early one (-376 against -1105 MHz/V,
+       model bench design run ``new7_ttm40``)
+     - partly met: the ringing at ss -40 C pending
    * - DR36 the regulator judged against a capacitor the chip does not have
      - the ldo bench loaded as the chip loads VRING
      - not built in this revision
@@ -265,10 +266,11 @@ Figures from design runs name their run. "Pending" rows are on ``signoff/pending
    * - DR42 damping the swing loop by lowering its crossover costs the margin
      - damping by zeros, not a lower crossover; bench ``swing_step`` (row ``swing_step_speed``); the
        model's well pole fitted over the whole settling
-     - the settled response's pole 44.2 to 121.5 MHz over the nine points with the 8-unit tail
-       diode, 32.5 to 55.6 MHz before it (swing_step runs ``ss_vbn8_*``, ``ss_base_*``); the
-       model's pole at tt 27 C 0.096 of the gain at 83 MHz (was 0.196 at 27 MHz)
-     - met: 44.2 to 121.5 MHz at the nine points in the ``.ci/run`` of 00f18fc
+     - the settled response's pole 44.1 to 162.6 MHz over the nine points with the loads at L 0.38
+       (``.ci/run`` of 3f8b7d9), 44.2 to 121.5 MHz at L 0.35 with the 8-unit tail diode, 32.5 to
+       55.6 MHz before it (swing_step runs ``ss_vbn8_*``, ``ss_base_*``); the model's pole at tt
+       27 C 0.096 of the gain at 83 MHz (was 0.196 at 27 MHz)
+     - met at the nine points
    * - DR43 the two-run form alone does not bring CI within budget
      - the two-run form at ss and ff keeps the detector, pump, filter and well in transistors
        (run A) and the lock row reads its last 40 cycles; each bench cut to what its rows read
@@ -278,10 +280,11 @@ Figures from design runs name their run. "Pending" rows are on ``signoff/pending
      - partly met (``model_agreement`` at ss and ff, ``ci_cpu_budget`` pending)
    * - DR44 a single range ratio passes rings that miss
      - the extremes of the nine-point table against 840 and 380 MHz
-     - least f_high 898.7 MHz (ss 125 C), greatest f_low 391.7 MHz (ff 125 C), least overlap
-       5.28 % (ff 27 C) on the schematic with the layout's wire loads and the 8-unit tail diode
-       (ring bench of the ``.ci/run`` of 00f18fc; 889.2, 394.4 and 5.09 before the diode)
-     - open at the low end (f_low over the plan's 380 MHz, ``range_low_margin``)
+     - with the loads at L 0.38 least f_high 893.1 MHz (ss 125 C), greatest f_low 363.5 MHz
+       (ff 125 C), least overlap 5.78 % (ff 27 C) on the schematic with the layout's wire loads
+       (ring bench of the ``.ci/run`` of 3f8b7d9); at L 0.35 898.7, 391.7 and 5.28 (``.ci/run`` of
+       00f18fc), and n0 = 14 373.2 MHz with 4.75 % (``doc/failures.md``, R8)
+     - met on the schematic
    * - Case 1 (second review): LOCK stays high while the loop slips
      - logic bench ``dr19_slip``
      - LOL 7 cycles after the slip began
