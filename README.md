@@ -40,13 +40,13 @@ runs their schematics. The logic's flow and the datasheet are still to come.
 
 ## Results
 
-The figures come from a whole `.ci/run` of 313d3ba on a clean clone on an 8-core machine (logs in
+The figures come from a whole `.ci/run` of 3f8b7d9 on a clean clone on an 8-core machine (logs in
 `build/signoff/ring`, `replica_bias` and `ringpll` of that run). Every configuration's verdict was
-SIGNOFF OPEN, with everything that failed on `signoff/pending`. The three sign-offs took 330.2
-CPU-minutes in 67.4 minutes (model 79.4, loop 72.7, duty samples 47.8, ring 45.6, ring_top 33.8,
-spur 31.8), against a budget of 200 (`ci_cpu_budget`); `make` ran beside it for 45 of those
-minutes. The run of 00f18fc before it gave the same figures but for the duty samples, which ran
-other bands then (`doc/revisions.md`).
+SIGNOFF OPEN, with everything that failed on `signoff/pending`. The three sign-offs took CPU_TOTAL
+CPU-minutes in WALL minutes (CPU_SPLIT), against a budget of 200 (`ci_cpu_budget`). `make` and two
+loop runs ran beside it, so the machine ran at a load of up to 11 on its 8 cores and every bench
+cost more than in the quieter run of 313d3ba (330.2 CPU-minutes). The loads of the delay cell went
+from L 0.35 to 0.38 in this revision (`doc/failures.md`, R8), which moved every figure of the ring.
 
 The ring's nine points (ring bench, schematic with the layout's wire loads, ideal 1.40 V rail; f in
 MHz at the ends of the well span, VRING − 0.20 to + 0.15 V; margins at the swing peaks; band_800
@@ -54,46 +54,44 @@ the band nearest 800 MHz at the middle preset):
 
 | corner | °C | f_low | f_high | overlap % | swing error % | I@800 mA | tail margin V | pair margin V | load overdrive V | band_800 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | −40 | 218.6 | 1132.9 | 10.60 | 23.3 | 2.36 | 0.103 | 0.274 | 0.388 | 37 |
-| tt | 27 | 250.3 | 1109.3 | 10.02 | 22.1 | 2.27 | 0.077 | 0.269 | 0.434 | 36 |
-| tt | 125 | 278.3 | 1040.4 | 10.88 | 20.0 | 1.95 | 0.076 | 0.261 | 0.473 | 36 |
-| ss | −40 | 170.9 | 973.7 | 10.12 | 23.4 | 2.61 | 0.082 | 0.223 | 0.366 | 51 |
-| ss | 27 | 186.2 | 952.3 | 10.65 | 21.4 | 2.59 | 0.062 | 0.205 | 0.417 | 52 |
-| ss | 125 | 211.9 | 898.7 | 11.56 | 20.8 | 2.39 | 0.029 | 0.185 | 0.463 | 54 |
-| ff | −40 | 321.0 | 1377.6 | 7.00 | 21.6 | 2.15 | 0.077 | 0.337 | 0.423 | 22 |
-| ff | 27 | 363.1 | 1337.7 | 5.28 | 19.7 | 1.96 | 0.066 | 0.351 | 0.461 | 20 |
-| ff | 125 | 391.7 | 1218.3 | 8.76 | 28.3 | 1.57 | 0.065 | 0.349 | 0.474 | 21 |
+| tt | −40 | 214.2 | 1136.0 | 9.95 | 22.8 | 2.53 | 0.098 | 0.252 | 0.413 | 38 |
+| tt | 27 | 241.3 | 1108.4 | 9.75 | 21.7 | 2.42 | 0.069 | 0.246 | 0.463 | 36 |
+| tt | 125 | 270.5 | 1029.9 | 9.84 | 18.9 | 2.12 | 0.059 | 0.254 | 0.501 | 37 |
+| ss | −40 | 170.6 | 976.5 | 9.53 | 22.5 | 2.76 | 0.079 | 0.214 | 0.391 | 51 |
+| ss | 27 | 183.5 | 955.1 | 9.95 | 21.4 | 2.76 | 0.053 | 0.193 | 0.445 | 52 |
+| ss | 125 | 204.8 | 893.1 | 11.10 | 20.5 | 2.60 | 0.019 | 0.182 | 0.490 | 56 |
+| ff | −40 | 300.6 | 1376.8 | 8.10 | 21.1 | 2.34 | 0.078 | 0.308 | 0.449 | 24 |
+| ff | 27 | 346.9 | 1344.2 | 5.78 | 19.7 | 2.09 | 0.051 | 0.322 | 0.493 | 20 |
+| ff | 125 | 363.5 | 1202.0 | 8.60 | 17.1 | 1.73 | 0.063 | 0.336 | 0.520 | 22 |
 
-Every ring row but swing is met at the nine points. The least f_high (898.7 MHz) keeps the plan's
-margin for the drawn ring (840 MHz), and the greatest f_low (391.7 MHz at ff 125 °C) does not (380
-MHz, pending `range_low_margin`). The swing stays 19.7 to 28.3 % short of its target.
+Every ring row but swing is met at the nine points, and the extremes keep the plan's margins for
+the drawn ring: the least f_high is 893.1 MHz (840) and the greatest f_low 363.5 MHz (380). The
+swing stays 17.1 to 22.8 % short of its target.
 
 The loop model at the nine points (model bench: bandwidth and phase margin over N = 8 to 16 after
 the trim, lock time from cold start, integrated jitter at 800 MHz, 12 kHz to 20 MHz):
 
 | corner | °C | bandwidth MHz | phase margin ° | lock time µs | jitter ps | largest jitter lines ps |
 |---|---|---|---|---|---|---|
-| tt | −40 | 1.88 to 2.00 | 60.2 | 19.67 | **12.75** | VRING 11.23, VBP 4.32 |
-| tt | 27 | 1.91 to 2.01 | 59.8 | 18.89 | 10.42 | |
-| tt | 125 | 1.96 to 2.00 | 59.4 | 19.09 | **12.03** | VBN 6.89, ring 6.51, VRING 5.98 |
-| ss | −40 | 2.01 to 2.12 | 64.0 | none (VBN not within 1 % in 3 µs from EN) | **13.82** | VRING 12.27, VBP 4.62 |
-| ss | 27 | 1.94 to 2.10 | 59.2 | 19.81 | 11.45 | |
-| ss | 125 | 1.92 to 2.07 | 58.5 | **20.01** | 11.06 | |
-| ff | −40 | 1.86 to 1.95 | 59.1 | 18.99 | 11.94 | |
-| ff | 27 | 1.85 to 2.04 | 58.7 | 19.75 | 11.03 | |
-| ff | 125 | none: no band for N = 8 (band 0 at 433.1 MHz at the middle preset) | | none | **13.61** | ring 9.51, VBN 8.93 |
+| tt | −40 | 1.89 to 1.98 | 60.3 | 18.57 | **13.68** | VRING 12.27, VBP 4.24 |
+| tt | 27 | 1.92 to 1.97 | 60.0 | 19.43 | 10.76 | |
+| tt | 125 | 1.94 to 2.09 | 59.2 | 19.71 | 10.86 | |
+| ss | −40 | 1.91 to 2.04 | 60.2 | none (VBN not within 1 % in 3 µs from EN) | **15.33** | VRING 13.83, VBP 4.37 |
+| ss | 27 | 1.90 to 2.06 | 59.4 | 19.59 | **12.24** | VRING 10.54, VBP 4.48 |
+| ss | 125 | 1.95 to 2.07 | 58.5 | 18.99 | 10.50 | |
+| ff | −40 | 1.91 to 1.94 | 59.2 | 19.27 | **13.17** | VRING 11.92, ring 4.58 |
+| ff | 27 | 1.94 to 2.02 | 58.7 | 19.99 | 9.30 | |
+| ff | 125 | 1.84 to 2.07 | 58.8 | **20.09** | **12.78** | VBN 9.15, ring 8.14 |
 
-The transistor loop at tt, whole from the presets, locks at 1.742 µs with a worst edge error of
-65.37 ps over the last 40 cycles (lock_typical, ≤ 100) at 6.491 mW (≤ 14), and its phase step
-departs 12.4 % from the model's (≤ 20). At ss and ff the specification's two-run form gives lock
-76.18 and 6.39 ps; the run from lock counts right and corrects with the right sign, but gives no
-step figure yet. The reference spur is −69.95 dBc at worst (ss 125 °C, ≤ −30). The duty cycle
-under mismatch reads 47.74 to 50.83 % over 90 samples (47 to 53) on the bands nearest 800 MHz. The swing loop
-settles from a well step or a band change with 0.43 to 7.66 % overshoot and 0 to 2.27 % ringing
-at eight points (14.38 and 5.65 % at ff −40 °C, pending) and a pole of 44.2 to 121.5 MHz (≥ 36).
-VBP holds a band change to 0.206 (tt 27 °C) and 0.195 (ss −40 °C) of a quarter band step (≤ 1).
-The drawn ring and replica bias predate these circuits, so their LVS fails and the extracted
-ring's top band reaches only 577.4 to 876.3 MHz. Earlier revisions are in `doc/revisions.md`.
+The longer loads raised the ring's sensitivity to its rail at the cold points, so the VRING line
+grew there, and ff 125 °C now has a band for N = 8. LOOP_PARAGRAPH The reference spur is −70.53 dBc
+at worst (ss 125 °C, ≤ −30). The duty cycle under mismatch reads 47.79 to 50.84 % over 90 samples
+(47 to 53) on the bands nearest 800 MHz. The swing loop settles from a well step or a band change
+with 0.72 to 6.84 % overshoot, 0 to 2.42 % ringing at eight points (4.16 % at ss −40 °C, pending)
+and a pole of 44.1 to 162.6 MHz (≥ 36). VBP holds a band change to 0.083 (tt 27 °C) and 0.211
+(ss −40 °C) of a quarter band step (≤ 1). The drawn ring and replica bias predate these circuits,
+so their LVS fails and the extracted ring's top band reaches only 577.4 to 876.3 MHz. Earlier
+revisions are in `doc/revisions.md`.
 
 ## Set-up and use
 

@@ -16,6 +16,14 @@ transistor loop runs whole at tt and in the specification's two-run form at ss a
 `.ci/run` of 00f18fc the duty samples still ran the bands of the revision before (tt 36, ss 63,
 ff 24), at 786, 834 and 815 MHz on average, and read 47.73 to 50.78 %.
 
+Later in the same revision the loads went from L = 0.35 to 0.38 µm (failure notes, R8). With the
+loads at 0.35 the `.ci/run` of 313d3ba read the greatest f_low 391.7 MHz (ff 125 °C), the least
+f_high 898.7 MHz (ss 125 °C), the least overlap 5.28 % (ff 27 °C) and the swing error 19.7 to
+28.3 %. Its loop model had no band for N = 8 at ff 125 °C, and its jitter read 10.42 to 13.82 ps
+(13.61 ps at ff 125 °C). The whole tt loop locked with 65.37 ps of edge error at 6.491 mW, and its
+phase step departed 12.4 % from the model's. The duty samples read 47.74 to 50.83 % on bands 37,
+57 and 22.
+
 ## The previous revision's sign-off run
 
 Every figure in the sections below is from one run unless it says otherwise: `.ci/run` on a clean clone of
