@@ -42,10 +42,12 @@ runs their schematics. The logic's flow and the datasheet are still to come.
 
 The figures come from a whole `.ci/run` of 3f8b7d9 on a clean clone on an 8-core machine (logs in
 `build/signoff/ring`, `replica_bias` and `ringpll` of that run). Every configuration's verdict was
-SIGNOFF OPEN, with everything that failed on `signoff/pending`. The three sign-offs took CPU_TOTAL
-CPU-minutes in WALL minutes (CPU_SPLIT), against a budget of 200 (`ci_cpu_budget`). `make` and two
-loop runs ran beside it, so the machine ran at a load of up to 11 on its 8 cores and every bench
-cost more than in the quieter run of 313d3ba (330.2 CPU-minutes). The loads of the delay cell went
+SIGNOFF OPEN, with everything that failed on `signoff/pending`. The three sign-offs took 386.2
+CPU-minutes in 92 minutes (loop 100.6, model 90.5, duty samples 59.2, ring 55.4, ring_top 39.6,
+spur 20.1), against a budget of 200 (`ci_cpu_budget`). `make` and two loop runs ran beside it,
+at a load of up to 11 on the 8 cores, so a bench cost about a fifth more than in the quieter run
+of 313d3ba (330.2 CPU-minutes): the ring bench took 55.4 against 45.6 for the same steps, while the
+spur bench, now seeded with its band, took 20.1 against 31.8. The loads of the delay cell went
 from L 0.35 to 0.38 in this revision (`doc/failures.md`, R8), which moved every figure of the ring.
 
 The ring's nine points (ring bench, schematic with the layout's wire loads, ideal 1.40 V rail; f in
@@ -84,7 +86,11 @@ the trim, lock time from cold start, integrated jitter at 800 MHz, 12 kHz to 20 
 | ff | 125 | 1.84 to 2.07 | 58.8 | **20.09** | **12.78** | VBN 9.15, ring 8.14 |
 
 The longer loads raised the ring's sensitivity to its rail at the cold points, so the VRING line
-grew there, and ff 125 °C now has a band for N = 8. LOOP_PARAGRAPH The reference spur is −70.53 dBc
+grew there, and ff 125 °C now has a band for N = 8. The transistor loop at tt, whole from the presets, locks at
+1.862 µs with a worst edge error of 47.12 ps over the last 40 cycles (lock_typical, ≤ 100) at
+6.830 mW (≤ 14), and its phase step departs 12.3 % from the model's (≤ 20). At ss and ff the
+specification's two-run form gives lock 78.46 and 20.45 ps; the run from lock counts right and
+corrects with the right sign, but gives no step figure yet. The reference spur is −70.53 dBc
 at worst (ss 125 °C, ≤ −30). The duty cycle under mismatch reads 47.79 to 50.84 % over 90 samples
 (47 to 53) on the bands nearest 800 MHz. The swing loop settles from a well step or a band change
 with 0.72 to 6.84 % overshoot, 0 to 2.42 % ringing at eight points (4.16 % at ss −40 °C, pending)
