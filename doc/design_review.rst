@@ -244,8 +244,13 @@ Figures from design runs name their run. "Pending" rows are on ``signoff/pending
        75.5, model 73.5, duty 48.7, ring 46.8, ring_top 34.8, spur 28.8). Other cuts of the ring,
        ring_top, duty, model and loop benches moved a row's figure, since the swing loop, the off
        segments' floating nodes, the buffer's self-bias and the VBP filter still settle when they
-       are read (``doc/failures.md``)
-     - open: printed, 326.0 CPU-minutes against 200 (``ci_cpu_budget``)
+       are read (``doc/failures.md``). Then the spur bench's band from a seed table checked at run
+       time (936 against 1591 CPU-s over the nine points at the same load, every figure the same)
+       and the loop's band search seeded; the model bench's second look found no cut that keeps
+       jitter_ps within its 0.03 ps resolution. The ``.ci/run`` of 3f8b7d9, at a load of up to 11
+       on 8 cores: 386.2 CPU-minutes in 92 minutes (loop 100.6, model 90.5, duty 59.2, ring 55.4,
+       ring_top 39.6, spur 20.1)
+     - open: printed, 386.2 CPU-minutes against 200 (``ci_cpu_budget``)
    * - DR39 at power-up the loop releases before the ring runs
      - make dr9 at tt, ss -40 C and ff
      - not built in this revision
@@ -274,9 +279,11 @@ Figures from design runs name their run. "Pending" rows are on ``signoff/pending
    * - DR43 the two-run form alone does not bring CI within budget
      - the two-run form at ss and ff keeps the detector, pump, filter and well in transistors
        (run A) and the lock row reads its last 40 cycles; each bench cut to what its rows read
-     - lock from run A at ss and ff (76.18 and 6.39 ps in the ``.ci/run`` of 00f18fc, tt 65.37 ps
+     - lock from run A at ss and ff (78.46 and 20.45 ps in the ``.ci/run`` of 3f8b7d9, tt 47.12 ps
        whole); the transistor run from lock shows the right count and sign but no step figures
-       yet; run B costs 17.9 and 25.4 CPU-minutes at ss and ff
+       yet; with the pump biased before its release and REF at the detector's balance offset it
+       read 12.3 % at ff on the loads at L 0.35 (scratch run ``l_ff_pump``), none on the present
+       loads; the bench took 24.9 and 30.4 CPU-minutes at ss and ff
      - partly met (``model_agreement`` at ss and ff, ``ci_cpu_budget`` pending)
    * - DR44 a single range ratio passes rings that miss
      - the extremes of the nine-point table against 840 and 380 MHz
