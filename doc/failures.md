@@ -2226,7 +2226,9 @@ figure unchanged.
   at ff -40 C then failed every stepping method, and ngspice's transient start put WELL at VRING
   (the ring 4 % slow). Run B at ff with this start (build/signoff/l_ff_pump) reads step_error_pct
   12.3 % (peak 15.0 % against the model's 15.7 %, 10 % settling 522.8 against 564.1 ns), the tail fit
-  0.87 ps rms; run A's figures are those of the CI run.
+  0.87 ps rms; run A's figures are those of the CI run. With the loads at L 0.38 the same start gave
+  no figure at ff (the .ci/run of 3f8b7d9: the error still outside 10 % of the step at the record's
+  end, the run from lock within 85 ps before the step), so the row stays open at ff as at ss.
 - **Run B at ss: VRING still settling (open).** What failed: with the pump biased, run B at ss still
   gave no step figure (scratch build/scr/ss_full, release at 400 ns: the error at +268 ps before the
   step and +314 ps after it). Cause: VRING fell from 1.4197 V at 40 ns to 1.4029 V by 1.1 us (a tail
