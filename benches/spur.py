@@ -171,6 +171,17 @@ iref vdd iref {iref}
 
 # ---- 1, 2: the oscillator at one band and well point ----
 
+def settled_frequency(span, freq, periods, figure):
+    """The frequency over the first `periods` whole periods after T_SETTLE_VCO, printed as figure."""
+    return f"""let {span} = -1
+meas tran {span} trig v(dif) val=0 rise=1 td={T_SETTLE_VCO:.4g} targ v(dif) val=0 rise={periods + 1} td={T_SETTLE_VCO:.4g}
+if {span} > 0
+  let {freq} = {periods}/{span}
+  echo "{figure} = $&{freq}"
+end
+"""
+
+
 def vco_deck(title, band, drop, long=False, ac=False, f_guess=F_SLOWEST, check=False):
     """Regulator and oscillator, WELL held at VRING - drop. Prints the early frequency of the
     ring's differential output (between its 3rd and 6th rising crossings, the short trial), and
@@ -198,23 +209,12 @@ if tper > 0
 end
 """
         if long:
-            analysis += f"""let tset = -1
-meas tran tset trig v(dif) val=0 rise=1 td={T_SETTLE_VCO:.4g} targ v(dif) val=0 rise={SETTLED_PERIODS + 1} td={T_SETTLE_VCO:.4g}
-if tset > 0
-  let fs = {SETTLED_PERIODS}/tset
-  echo "f_settled_hz = $&fs"
-end
-meas tran vring_avg avg v(vring) from={T_SETTLE_VCO:.4g} to={t_stop:.4g}
+            analysis += settled_frequency("tset", "fs", SETTLED_PERIODS, "f_settled_hz")
+            analysis += f"""meas tran vring_avg avg v(vring) from={T_SETTLE_VCO:.4g} to={t_stop:.4g}
 echo "vring_v = $&vring_avg"
 """
         if long or check:
-            analysis += f"""let tchk = -1
-meas tran tchk trig v(dif) val=0 rise=1 td={T_SETTLE_VCO:.4g} targ v(dif) val=0 rise={CHECK_PERIODS + 1} td={T_SETTLE_VCO:.4g}
-if tchk > 0
-  let fc = {CHECK_PERIODS}/tchk
-  echo "f_check_hz = $&fc"
-end
-"""
+            analysis += settled_frequency("tchk", "fc", CHECK_PERIODS, "f_check_hz")
     return f"""* spur bench, {title}: band {band}, WELL = VRING - {drop:.4f} V, corner {CORNER}
 .include {HEADER}
 .include {NETLIST}
