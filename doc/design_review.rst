@@ -200,8 +200,8 @@ Figures from design runs name their run. "Pending" rows are on ``signoff/pending
      - pending (the issue "The ring drawn compact", ``ring:lvs``, ``ring:spec:range_high``)
    * - DR34 a compact layout alone does not reach 800 MHz at ss
      - the delay cell's wire loads at the layout's budget (100 fF a stage node, OUTP and OUTN no
-       more); a lighter unit (loads L 0.35 W 0.7, since R8 L 0.38, drain switches W 0.7, pair W 0.84, n0 = 15); ring
-       bench at the nine points
+       more); a lighter unit (loads L 0.35 W 0.7, since R8 L 0.38, drain switches W 0.7, pair
+       W 0.84, n0 = 15); ring bench at the nine points
      - least f_high 868.3 MHz (ss 125 C), greatest f_low 385.6 MHz (ff 125 C), ring current at
        800 MHz 1.57 to 2.59 mA (signoff sim ``k1_*``); the shorter load's flicker current 2.0 to
        3.2 dB above the old one's from 1 MHz to 1 kHz (scratch ``.noise`` at 12 uA, tt 27 C)
