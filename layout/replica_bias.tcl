@@ -20,10 +20,10 @@
 #     strap from each plate rises to its track in channel B;
 #   - the followers whose body is their source (peak detector and its replica) sit in two deep
 #     n-wells (the kit's deep n-well with its n-well ring, tied to VDD);
-#   - the resistors: the string and the degeneration one kit device for each schematic device (the
-#     kit's model has a contact end in every device), the upper end tapped by a metal1 jog; the two
-#     filter resistors ten equal segments in one guard ring, in series by metal1 straps at their
-#     ends (the schematic says so), tapped at their lower ends.
+#   - the resistors: the string, the degeneration and the loops' zeros one kit device for each
+#     schematic device (the kit's model has a contact end in every device), the upper end tapped by
+#     a metal1 jog; the three filter resistors equal 25 um segments in one guard ring, in series by
+#     metal1 straps at their ends (the schematic says so), tapped at their lower ends.
 # Ports are labelled on their tracks (metal3) in the top cell.
 
 set PDKTCL 1
@@ -238,7 +238,7 @@ lappend ROWA {mos {MB1 nfet_01v8 8 2 VSS NBS NBIAS P1}}
 lappend ROWA {mos {MPB pfet_01v8 8 1 VDD VDD P1 P1}}
 lappend ROWA {mos {MPEN pfet_01v8 1 0.15 VDD VDD EN P1}}
 # VSW reference: load diode, its sinks (matched pair side by side), start-up
-lappend ROWA {mos {MVD pfet_01v8_lvt 1 0.5 VRING VRING VX VX}}
+lappend ROWA {mos {MVD pfet_01v8_lvt 0.7 0.38 VRING VRING VX VX}}
 lappend ROWA {mos {MVN1 nfet_01v8 2 2 VSS VSS VG VX}}
 lappend ROWA {mos {MVN2 nfet_01v8 2 2 VSS VSS VG VW}}
 lappend ROWA {mos {MVSU nfet_01v8 0.42 1 VSS VSS SUG VX}}
@@ -262,11 +262,11 @@ lappend ROWA {resone RS3 res_high_po_0p35 13.6 TL VW}
 # replica of one unit segment: load switch, diode and bias halves (on WELL), drain switch,
 # pair unit (its two fingers), tail switch
 lappend ROWA {mos {MRS pfet_01v8 2 0.15 VRING VRING VSS RSR}}
-lappend ROWA {mos {MRD pfet_01v8_lvt 1 0.5 WELL RSR VREPL VREPL}}
-lappend ROWA {mos {MRB pfet_01v8_lvt 1 0.5 WELL RSR VBP VREPL}}
-lappend ROWA {mos {MRDS nfet_01v8 1 0.15 VSS RDR VDD VREPL}}
-lappend ROWA {mos {MRPa nfet_01v8 0.5 0.15 VSS RCS VRING RDR}}
-lappend ROWA {mos {MRPb nfet_01v8 0.5 0.15 VSS RCS VRING RDR}}
+lappend ROWA {mos {MRD pfet_01v8_lvt 0.7 0.38 WELL RSR VREPL VREPL}}
+lappend ROWA {mos {MRB pfet_01v8_lvt 0.7 0.38 WELL RSR VBP VREPL}}
+lappend ROWA {mos {MRDS nfet_01v8 0.7 0.15 VSS RDR VDD VREPL}}
+lappend ROWA {mos {MRPa nfet_01v8 0.42 0.15 VSS RCS VRING RDR}}
+lappend ROWA {mos {MRPb nfet_01v8 0.42 0.15 VSS RCS VRING RDR}}
 lappend ROWA {mos {MRTS nfet_01v8 2 0.15 VSS RTS EN RCS}}
 # replica amplifier: tail, input pair in halves ABBA, mirror load, hold switch
 lappend ROWA {mos {MPT pfet_01v8 8 1 VDD VDD P1 TAIL}}
@@ -283,23 +283,39 @@ lappend ROWA {dnw DNWS {{MDNOUTP nfet_01v8 8 0.15 SMAX SMAX OUTP VDD} {MDNOUTN n
 lappend ROWA {dnw DNWR {{MDNR1 nfet_01v8 8 0.15 RMAX RMAX TH VDD} {MDNR2 nfet_01v8 8 0.15 RMAX RMAX TH VDD}}}
 lappend ROWA {resone RDA res_high_po_0p35 30 EA1S EA2S}
 lappend ROWA {resone RDB res_high_po_0p35 30 EB1S EB2S}
-# the two filter resistors, xhigh_po, each ten segments of 25 um in series: RF (VX to VBP),
-# RFS (VSR to VSF)
-lappend ROWA {resarray RFILT res_xhigh_po_0p35 25 20 {{0 9} {10 19}} {{0 VX} {9 VBP} {10 VSR} {19 VSF}}}
+# the loops' zeros: RBR in series with CBR, RINT with CINT
+lappend ROWA {resone RBR res_high_po_0p35 1 VBNR VBNRC}
+lappend ROWA {resone RINT res_high_po_0p35 10 VINT VINTC}
+# the filter resistors, xhigh_po, in 25 um segments in series: RF (VXH to VBPH) and RFS (VSR to
+# VSF) ten each, RNB (NBIAS to NBF) four
+lappend ROWA {resarray RFILT res_xhigh_po_0p35 25 24 {{0 9} {10 19} {20 23}} {{0 VXH} {9 VBPH} {10 VSR} {19 VSF} {20 NBIAS} {23 NBF}}}
+# VBP follower: the level shift's sources side by side, its replica MFR amid the eight MF units,
+# the sink, the enable pull-up and the decoupling pfets
+lappend ROWA {mos {MFRS pfet_01v8 1 4 VDD VDD P1 VXH}}
+lappend ROWA {mos {MFRW pfet_01v8 1 4 VDD VDD P1 VW}}
+foreach i {1 2 3 4} { lappend ROWA [list mos [list MF$i nfet_01v8 10 1 VSS VBP VBPH VDD]] }
+lappend ROWA {mos {MFR nfet_01v8 3.1 1 VSS VX VXH VXH}}
+foreach i {5 6 7 8} { lappend ROWA [list mos [list MF$i nfet_01v8 10 1 VSS VBP VBPH VDD]] }
+lappend ROWA {mos {MFB nfet_01v8 16 4 VSS NBS NBF VBP}}
+lappend ROWA {mos {MFEN pfet_01v8 1 0.15 VRING VRING EN VBP}}
+foreach i {1 2 3 4 5 6 7 8} { lappend ROWA [list mos [list MCBP$i pfet_01v8 10 10 VRING VRING VBP VRING]] }
 # the VBNR mirrors (W=2 L=0.5 units): ratio tail (10), base copy (2) and the replica's tail in the middle
 foreach i {1 2 3 4 5} { lappend ROWB [list mos [list MRRT$i nfet_01v8 2 0.5 VSS VSS VBNR RRS]] }
 lappend ROWB {mos {MNUa nfet_01v8 2 0.5 VSS VSS VBNR PU}}
 lappend ROWB {mos {MRT nfet_01v8 2 0.5 VSS VSS VBNR RTS}}
 lappend ROWB {mos {MNUb nfet_01v8 2 0.5 VSS VSS VBNR PU}}
 foreach i {6 7 8 9 10} { lappend ROWB [list mos [list MRRT$i nfet_01v8 2 0.5 VSS VSS VBNR RRS]] }
-# ratio pair, the pfet mirrors into VBN, the ring's tail diode (4 units) and its hold switch
+# ratio pair, the pfet mirrors into VBN (each W=16 output in two halves round its diode), the
+# ring's tail diode (8 units) and its hold switch
 lappend ROWB {mos {MRRA nfet_01v8 8 0.5 VSS RRS VINT VDD}}
 lappend ROWB {mos {MRRB nfet_01v8 8 0.5 VSS RRS TH PE}}
+lappend ROWB {mos {MPU2a pfet_01v8 8 0.5 VDD VDD PU VBN}}
 lappend ROWB {mos {MPU1 pfet_01v8 8 0.5 VDD VDD PU PU}}
-lappend ROWB {mos {MPU2 pfet_01v8 8 0.5 VDD VDD PU VBN}}
-lappend ROWB {mos {MPE2 pfet_01v8 8 0.5 VDD VDD PE VBN}}
+lappend ROWB {mos {MPU2b pfet_01v8 8 0.5 VDD VDD PU VBN}}
+lappend ROWB {mos {MPE2a pfet_01v8 8 0.5 VDD VDD PE VBN}}
 lappend ROWB {mos {MPE1 pfet_01v8 8 0.5 VDD VDD PE PE}}
-foreach i {1 2 3 4} { lappend ROWB [list mos [list MND$i nfet_01v8 2 0.5 VSS VSS VBN VBN]] }
+lappend ROWB {mos {MPE2b pfet_01v8 8 0.5 VDD VDD PE VBN}}
+foreach i {1 2 3 4 5 6 7 8} { lappend ROWB [list mos [list MND$i nfet_01v8 2 0.5 VSS VSS VBN VBN]] }
 lappend ROWB {mos {MNEN2 nfet_01v8 2 0.15 VSS VSS ENB VBN}}
 lappend ROWB {mos {MDNIR1 nfet_01v8 0.5 8 VSS NBS NBIAS RMAX}}
 lappend ROWB {mos {MDNIR2 nfet_01v8 0.5 8 VSS NBS NBIAS RMAX}}
@@ -339,18 +355,19 @@ lappend ROWB {mos {MEB4 pfet_01v8 4 1 VDD VDD EB2 VINT}}
 # ================================================================ the capacitors (under row B)
 # each a column of ny kit units (plates tied by the generator); {cap name w l ny top bottom}
 set CAPS {
-    {cap CF1 23.33 23.33 3 VBP VRING}
-    {cap CF2 23.33 23.33 3 VBP VRING}
-    {cap CF3 23.33 23.33 3 VBP VRING}
+    {cap CF1 23.33 23.33 3 VBPH VRING}
+    {cap CF2 23.33 23.33 3 VBPH VRING}
+    {cap CF3 23.33 23.33 3 VBPH VRING}
     {cap CFS1 20 20 2 VSF VRING}
     {cap CFS2 20 20 2 VSF VRING}
-    {cap CBR 22 22 1 VBNR VSS}
+    {cap CNB 32 32 1 NBF VSS}
+    {cap CBR 22 22 1 VBNRC VSS}
     {cap CVG 16 16 1 VG VSS}
-    {cap CINT 16 16 1 VINT VSS}
-    {cap CSMAX 8 8 1 SMAX VSS}
-    {cap CRMAX 8 8 1 RMAX VSS}
-    {cap CSMIN 8 8 1 SMIN VSS}
-    {cap CRMIN 8 8 1 RMIN VSS}
+    {cap CINT 14.1 14.1 1 VINTC VSS}
+    {cap CSMAX 3 3 1 SMAX VSS}
+    {cap CRMAX 3 3 1 RMAX VSS}
+    {cap CSMIN 3 3 1 SMIN VSS}
+    {cap CRMIN 3 3 1 RMIN VSS}
 }
 proc cap {name w l ny top bot} {
     global XC YCAP
@@ -377,7 +394,7 @@ proc cap {name w l ny top bot} {
 # the nets that each row (and the capacitors, in channel B) brings: one metal3 track each
 set NETS {VDD VSS VRING WELL NBIAS EN OUTP OUTN VBN VBP ENB NBS P1 VX VG VW SUG TH VSR TL QT QA
           VSF RSR VREPL RDR RCS RTS VBNR TAIL OA1 PU RRS VINT PE SMAX RMAX SMIN RMIN EA1S EB1S
-          EA2S EB2S EA1 EA2 PF EB2}
+          EA2S EB2S EA1 EA2 PF EB2 VXH VBPH NBF VBNRC VINTC}
 proc cmdnets {c} {
     switch [lindex $c 0] {
         mos { return [lrange [lindex $c 1] 4 7] }
