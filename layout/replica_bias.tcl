@@ -8,7 +8,7 @@
 #   - row A: devices with their guard rings' lower edges on one line; under it channel A, a metal3
 #     track for each net of row A; under that channel B, a track for each net of row B and of the
 #     capacitors; row B hangs under channel B, its terminals rising to it; the capacitors under row B.
-#     A net in both channels is tied by a metal4 strap right of the rows.
+#     A net in both channels is tied by a metal4 strap between its two tracks.
 #   - every device is one kit generator cell in its own guard ring (p-tap ring for an nfet or a
 #     resistor, n-tap ring in its own n-well for a pfet), which is also its body contact (the replica's
 #     lvt loads: their n-wells on WELL). Matched devices sit side by side, interleaved (ABBA) where
@@ -449,22 +449,45 @@ foreach t $TAPS {
     set XMIN($ch,$net) [expr {min($XMIN($ch,$net), $x)}]
     set XMAX($ch,$net) [expr {max($XMAX($ch,$net), $x)}]
 }
-# a net in both channels: a metal4 tie from its track in A to its track in B, right of both rows
+# a net in both channels: a metal4 tie from its track in A to its track in B, where the two tracks
+# overlap or across their gap, clear of the capacitors' straps and the other ties. Ties right of
+# the rows carried every such track across the block (about 130 fF on each detector hold).
+set M4X {}
+foreach t $TAPS { if {[lindex $t 3] eq "metal4"} { lappend M4X [lindex $t 1] } }
+proc m4free {x} {
+    global M4X
+    foreach u $M4X { if {abs($x - $u) < 1.0} { return 0 } }
+    return 1
+}
 set XT [expr {max($XROWA, $XROWB, $XC) + 1.0}]
 foreach n $NETS {
-    if {[info exists INA($n)] && [info exists INB($n)]} {
-        rect metal4 [expr {$XT-0.3}] $TY(B,$n) [expr {$XT+0.3}] $TY(A,$n)
-        via3 $XT $TY(A,$n)
-        via3 $XT $TY(B,$n)
-        foreach c {A B} { set XMAX($c,$n) $XT }
-        set XT [expr {$XT + 1.0}]
+    if {!([info exists INA($n)] && [info exists INB($n)])} continue
+    set lo [expr {max($XMIN(A,$n), $XMIN(B,$n))}]
+    set hi [expr {min($XMAX(A,$n), $XMAX(B,$n))}]
+    set mid [expr {round(($lo + $hi) / 0.1) * 0.05}]
+    set x {}
+    for {set k 0} {$k <= 2000 && $x eq {}} {incr k} {
+        foreach xc [list [expr {$mid + $k*0.05}] [expr {$mid - $k*0.05}]] {
+            if {$x eq {} && [m4free $xc]} { set x $xc }
+        }
+    }
+    if {$x eq {}} { set x $XT; set XT [expr {$XT + 1.0}] }
+    lappend M4X $x
+    rect metal4 [expr {$x-0.3}] $TY(B,$n) [expr {$x+0.3}] $TY(A,$n)
+    via3 $x $TY(A,$n)
+    via3 $x $TY(B,$n)
+    foreach c {A B} {
+        set XMIN($c,$n) [expr {min($XMIN($c,$n), $x)}]
+        set XMAX($c,$n) [expr {max($XMAX($c,$n), $x)}]
     }
 }
 foreach c {A B} {
     foreach n $NETS {
         if {![info exists TY($c,$n)]} continue
         if {$XMIN($c,$n) > $XMAX($c,$n)} { error "net $n has no terminal in channel $c" }
-        rect metal3 [expr {$XMIN($c,$n)-0.3}] [expr {$TY($c,$n)-0.17}] [expr {$XMAX($c,$n)+0.3}] [expr {$TY($c,$n)+0.17}]
+        # a track held to one strap is lengthened to metal3's least area
+        set x2 [expr {max($XMAX($c,$n), $XMIN($c,$n) + 0.5)}]
+        rect metal3 [expr {$XMIN($c,$n)-0.3}] [expr {$TY($c,$n)-0.17}] [expr {$x2+0.3}] [expr {$TY($c,$n)+0.17}]
     }
 }
 
@@ -479,7 +502,7 @@ foreach p {VDD VSS VRING WELL NBIAS EN OUTP OUTN VBN VBP} {
     port make $i
 }
 
-puts "replica_bias: row A [format %.1f $XROWA] um, row B [format %.1f $XROWB] um, caps to [format %.1f $XC] um, ties to [format %.1f $XT] um; [llength $NA] + [llength $NB] tracks, [llength $TAPS] straps"
+puts "replica_bias: row A [format %.1f $XROWA] um, row B [format %.1f $XROWB] um, caps to [format %.1f $XC] um; [llength $NA] + [llength $NB] tracks, [llength $TAPS] straps"
 select top cell
 gds write replica_bias.gds
 quit -noprompt
