@@ -142,7 +142,13 @@ proc dev {type w l nf x y side even odd gate} {
             lappend tl $xg; lappend bl $xg
         }
     }
-    if {$gate ne {}} {
+    # with pads at both ends, only the bar on the gate's side is drawn: strips that leave the other
+    # way cross no gate bar (less coupling from the loads' gates to their sources)
+    if {$gate ne {} && $l >= 0.26} {
+        if {$gate > $y} { set bl {} } else { set tl {} }
+        lappend tl $xc; lappend bl $xc
+        if {$gate > $y} { set bl {} } else { set tl {} }
+    } elseif {$gate ne {}} {
         lappend tl $xc; lappend bl $xc
         rect li [expr {$xc-17}] [expr {$yb-17}] [expr {$xc+17}] [expr {$yt+17}]
     }
