@@ -17,7 +17,7 @@ LVSDIR  := build/netlist_lvs
 LVSCELLS := ring replica_bias buf_d2s
 LVSNETLISTS := $(LVSCELLS:%=$(LVSDIR)/%.spice)
 
-.PHONY: all netlists layout cosim logic test lock-run lock-plot noise-plot ring-run dr9 dr10 crossings pump-dynamics div-speed clean
+.PHONY: all netlists layout extracted cosim logic test lock-run lock-plot noise-plot ring-run dr9 dr10 crossings pump-dynamics div-speed clean
 all: netlists cosim lock-run lock-plot
 
 netlists: $(NETLISTS) $(LVSNETLISTS)
@@ -36,6 +36,19 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && HOME=$(XHOME) PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  $(CURDIR)/layout/$*.tcl > $*.magic.log 2>&1 || { tail -n 30 $*.magic.log; exit 1; }
 	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; tail -n 30 build/layout/$*.magic.log; exit 1; }
+
+# The drawn blocks as simulated: signoff's extraction (Magic, checked against the schematic) with the
+# fingers of each device merged into one with m (layout/reduce_parallel.py), so that the drawn ring
+# simulates near its schematic's speed. signoff/ring.toml names these files as its cells' netlists.
+EXTRACTED := $(LAYOUTS:%=build/extracted/%.reduced.spice)
+extracted: $(EXTRACTED)
+
+# signoff extract reads the configuration, which names these very files: it is given a copy without them.
+build/extracted/%.reduced.spice: build/layout/%.gds $(LVSDIR)/%.spice layout/reduce_parallel.py signoff/ring.toml
+	@mkdir -p build/extracted
+	grep -v '^extracted = ' signoff/ring.toml > build/extracted/ring_unreduced.toml
+	signoff extract build/extracted/ring_unreduced.toml $*
+	python3 layout/reduce_parallel.py build/extracted/$*.spice $@
 
 # The control logic Verilated for ngspice's d_cosim (the transistor loop runs it), and its bench.
 cosim:
@@ -122,7 +135,7 @@ crossings: netlists
 # split by bench from the cpu_s figure in every run's log (benches/lib/cpu_report.py).
 CPUMIN := awk '{n = 0; for (i = 1; i <= 2; i++) {split($$i, a, /[ms]/); n += a[1]*60 + a[2]} printf "%.1f", n/60}'
 CONFIGS := ring replica_bias ringpll
-test: netlists layout cosim
+test: netlists layout extracted cosim
 	python3 -m pytest -q tests
 	@rc=0; mkdir -p build; m0=0; \
 	 for c in $(CONFIGS); do \

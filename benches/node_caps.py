@@ -8,6 +8,7 @@ Prints figures as `name = number`; exits non-zero if the ring or a stage node is
 """
 import os
 import re
+import resource
 import sys
 
 STAGE_NODES = ["A1", "A1N", "A2", "A2N", "OUTP", "OUTN"]
@@ -60,6 +61,8 @@ def main():
     largest, smallest = max(caps.values()), min(caps.values())
     print(f"node_cap_max_ff = {largest * 1e15:.2f}")
     print(f"node_cap_spread_pct = {(largest / smallest - 1) * 100:.2f}")
+    use = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_s = {use.ru_utime + use.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

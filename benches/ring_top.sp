@@ -9,9 +9,8 @@
 * 50, 60 and 80 ns, then 0.57 to 0.59 V from 100 to 140 ns, with the frequency 1015 to 1045 MHz and
 * within 0.2 % of 1042 MHz from 80 ns on (scratch run of this deck to 160 ns); so it is read over five
 * whole cycles from 88 ns. The run takes as many steps as its limit allows, so the limit is set for
-* 50 trap steps a period of the drawn ring's top band at each corner (tt 655 to 704 MHz, ss 574 to
-* 584, ff 793 to 874): 28 ps at tt, 32 ps at ss, 22 ps at ff (doc/failures.md, sign-off run time,
-* fourth revision).
+* 50 trap steps a period of the drawn ring's top band at each corner (the compact drawing: tt 939 to
+* 1009 MHz, ss 819 to 874, ff 1089 to 1214): 19 ps at tt, 22 ps at ss, 16 ps at ff.
 .param vring=1.40
 VDD VDD 0 {vdd}
 VR VRING 0 {vring}
@@ -41,12 +40,12 @@ option noinit
 save v(outp) v(outn)
 * step limit by corner, told by the supply (ss 1.71 V, tt 1.80 V, ff 1.89 V)
 let vsup = @vdd[dc]
-set tmx = 28p
+set tmx = 19p
 if vsup < 1.75
-  set tmx = 32p
+  set tmx = 22p
 end
 if vsup > 1.85
-  set tmx = 22p
+  set tmx = 16p
 end
 tran 20p 100n 0 $tmx
 * five whole cycles from the first rising crossing after 88 ns (five fit in the 12 ns left above 450 MHz;

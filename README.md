@@ -15,8 +15,8 @@ The SystemVerilog control logic runs the start-up (regulator, bias, band search,
 release), lock and loss of lock and the registers; it acts in the transistor loop through d_cosim.
 Every analog block is a transistor circuit on the kit's 1.8 V devices (sky130_fd_pr). A noise budget
 turns the ring's impulse sensitivity and the blocks' simulated noise into integrated jitter. The ring
-and its replica bias are drawn in Magic, but the drawings predate the present circuits, and the loop
-runs their schematics. The logic's flow and the datasheet are still to come.
+and its replica bias are drawn in Magic and match their schematics; the loop still runs the
+schematics. The logic's flow and the datasheet are still to come.
 
 ```
  REF 50M ─►┌───────┐   ┌─────┐ UP,DN ┌──────────┐ Icp ┌──────────────────────┐
@@ -95,8 +95,11 @@ at worst (ss 125 °C, ≤ −30). The duty cycle under mismatch reads 47.79 to 5
 (47 to 53) on the bands nearest 800 MHz. The swing loop settles from a well step or a band change
 with 0.72 to 6.84 % overshoot, 0 to 2.42 % ringing at eight points (4.16 % at ss −40 °C, pending)
 and a pole of 44.1 to 162.6 MHz (≥ 36). VBP holds a band change to 0.083 (tt 27 °C) and 0.211
-(ss −40 °C) of a quarter band step (≤ 1). The drawn ring and replica bias predate these circuits,
-so their LVS fails and the extracted ring's top band reaches only 577.4 to 876.3 MHz. Earlier
+(ss −40 °C) of a quarter band step (≤ 1). The drawn ring and replica bias match their schematics.
+Extracted, the ring's top band at the well's bottom reaches 820.1 to 1216.8 MHz over the nine points
+(≥ 800; ring configuration's `signoff run` of this revision), but its stage nodes carry 127 to
+137 fF of wiring against the 100 fF budget (pending). The replica bias holds its swing reference to
+0.193 to 0.479 % extracted (≤ 3) and signs off. Earlier
 revisions are in `doc/revisions.md`.
 
 ## Set-up and use
@@ -109,7 +112,8 @@ all the set-up and the work:
   phase step (`signoff sim signoff/ringpll.toml loop --corner tt`, about 40 to 60 minutes on one
   core) and makes its plot (`doc/lock_tt.png`; `doc/tuning_tt.png` comes from the ring bench's tt
   run, `make ring-run`).
-- `make test`: netlists, the drawn blocks' GDS (`make layout`, Magic in batch), the project's
+- `make test`: netlists, the drawn blocks' GDS (`make layout`, Magic in batch) and their
+  extractions with each device's fingers merged for simulation (`make extracted`), the project's
   pytest cases, then three sign-offs (`signoff/ring.toml` and `signoff/replica_bias.toml`, each
   drawn block alone and extracted, and `signoff/ringpll.toml`, the whole IP), each followed by its
   CPU-minutes, by bench.
@@ -130,9 +134,9 @@ corners of `signoff/crossings.toml`) and `make logic` (the logic bench alone).
 | folder | what |
 |---|---|
 | `xschem/` | the leaf cells, one schematic and symbol each: `ldo`, `replica_bias` (with the swing loop), `ring` (three `delay_cell` stages, the cell's schematic beside it), `buf_d2s`, `div2_tspc`, `div_count`, `inbuf`, `pfd`, `lock_window`, `cp`, `loop_filter`; sizes explained beside the devices, estimated wire loads as marked capacitors (the delay cell's marked `lvs_ignore=open`, left out of the LVS netlist) |
-| `layout/` | one Magic Tcl script a drawn block: `ring.tcl`, `replica_bias.tcl` (the kit's device generators placed in rows and wired in the script); `make layout` writes `build/layout/*.gds` |
+| `layout/` | one Magic Tcl script a drawn block: `ring.tcl`, `replica_bias.tcl` (the kit's device generators placed in rows and wired in the script); `make layout` writes `build/layout/*.gds`; `reduce_parallel.py` merges an extraction's parallel fingers (`make extracted`) |
 | `spice/` | hand-written levels above the leaves: `vco` (ring, replica bias, buffer), `pll_analog` (the whole analog core, supply pins split by block) |
-| `benches/` | plain ngspice decks `ring`, `cp`, `ldo`, `div`, `lock_window`, `ring_top` (the drawn ring's top band) and `replica` (the drawn replica bias's static hold); command benches `loop.py` (the transistor loop with the logic through d_cosim, lock and phase step), `spur.py`, `buffer.py` (duty under mismatch) |
+| `benches/` | plain ngspice decks `ring`, `cp`, `ldo`, `div`, `lock_window`, `ring_top` (the drawn ring's top band), `node_caps.py` (its stage nodes' extracted wiring) and `replica` (the drawn replica bias's static hold); command benches `loop.py` (the transistor loop with the logic through d_cosim, lock and phase step), `spur.py`, `buffer.py` (duty under mismatch) |
 | `rtl/` | the control logic in SystemVerilog (`pll_ctrl`, `pll_count`) and its d_cosim wrapper |
 | `tb/` | the logic's self-checking bench around the real-number model (`python3 tb/run.py`) |
 | `model/` | the real-number model (`pll_analog_model.sv`), the loop equations (`loop.py`), the noise budget (`noise_budget.py`) and its measurements (`noise_meas.py`), the filter design (`filter_design.py`), the model bench (`bench.py`) and the phase-margin check of a fault (`check_pm.py`) |

@@ -1713,6 +1713,31 @@ body; VSET then 0.5003 V against 0.5036 V (-0.7 %). The filter resistors stay in
 0.005 um grid, its via1 rounded to 0.255 um and Magic wrote no cut for it. Fix: every contact's
 centre is snapped to the grid first and its sizes counted in whole grid units.
 
+### Drawn again on the present circuit
+
+The script was brought to the schematic of the VBP follower (DR40), the loops' zeros (DR35), the
+lighter unit's copies and the 8-unit tail diode; it matches (97 devices, 10 ports), DRC is clean in
+both decks, and swing_hold reads 0.193 to 0.479 % extracted over the nine points (signoff run of
+8eba9d4's replica configuration; 0.236 to 0.518 % on the schematic).
+
+**Nets in both channels tied at the block's right edge (OUTP 101 fF, SMAX 131 fF, 3940 fF of wiring
+in all).** Cause: the metal4 ties of every net that has a track in both channels sat right of the
+rows, so each track spanned the block. Fix: each such net tied where its two tracks overlap or meet,
+clear of the capacitors' straps: OUTP 18 fF, OUTN 16 fF, SMAX 61 fF, RMAX 75 fF, 2948 fF in all, and
+the block 28 um narrower. The first try left tracks with one strap under metal3's least area; they
+are lengthened.
+
+**Detector holds with more wiring than the schematic's hold capacitors (open).** SMAX 61, RMAX 75,
+SMIN 50 and RMIN 55 fF against about 30 fF each, since the sinks and the comparators' inputs sit
+about 120 um apart. The comparators moved between the peak and valley detectors gave 55, 68, 35 and
+43 fF, but raised OUTP and OUTN to 29 and 30 fF of load on the ring, so it was not kept. The swing
+loop's steps on the extracted block are not yet run.
+
+**VSET about 1 % low extracted (4.3 to 5.4 mV at every point).** Cause: Magic's extraction writes no
+nrd or nrs; the schematic's MVD put back into the extracted netlist (or nrd = nrs = 0.414 added)
+brings VX within 0.1 mV. swing_hold is unmoved, since MRD and MRB lose the same resistance; a bench
+that mixes extracted and schematic blocks sees the offset.
+
 ## Replica bias: VBP driven, the swing loop damped
 
 Runs below: scratch decks under build/scratch/ of the replica worktree (the kit's models through the
@@ -1913,6 +1938,40 @@ length twice (the outputs' track and the next cell's inputs' track), beside the 
 Doubling the pitch of those tracks took a1 from 237 to 215 fF. Not fixed: a cell about half as long
 (each device a row of its own, so the widest row is one side's pair) or the cells stacked with the well
 joined over them, and the row's bench with the swing loop read settled at every point.
+
+### Drawn compact
+
+The cells side by side over one WELL well with a p+ guard ring, seven columns (one a segment) of
+sixteen rows, P side mirrored on N about the well's middle, a segment's units one device of m
+fingers, the links between cells on metal3 and the wrap on metal4 over x2 (about 80 um); 252.8 x
+65.4 um. DRC clean in both decks, LVS matched (303 devices, 14 ports). ring_top reads 818.7 to
+1214.5 MHz over the nine points (signoff run of the ring configuration on this drawing, simulated
+from the reduced extraction).
+
+**Stage nodes at 127 to 137 fF, over the 100 fF budget (open, attempt 1).** Cause: most of a node's
+wiring is the devices' own finger wiring, not the links: on A1, 32.8 fF to VSS and 19.9 fF to WELL
+(the output strap over the WELL well), 21.5 fF between the loads' drain and source strips, 16.2 fF
+where the pair's source strips cross its gate bars, about 9 fF each to DA, DB and GB; the wrap adds
+about 6 fF. The L = 0.38 loads with a gate bar at one end only saved about 4 fF a node (130.5 to
+140.8 fF before). Next: narrower columns (b1 to b4 are as wide as the load switch and gate pull-up
+sharing a row), no gate bar under the pair's source strips, the drain switches landing on the strap
+without a metal2 track of their own.
+
+**Same-net notches and crowded via1s (1842 metal2 and 174 metal1 spacing errors).** Cause: rows of
+different finger pitch landing on one track (the tail switch and the tail on TS) put via pads too
+close. Fix: the vias drawn per track at the end, pads closer than the spacing rule bridged, a via1
+within 0.45 um of the last one left out.
+
+**A tap tie on a bare stretch of the WELL track, and guard-ring contacts near the strips' contacts.**
+Cause: a tie at the block's ends landed where the WELL track has no tap (an undersized local
+interconnect island), and the ring's contacts at its corners came too close to the strip contacts.
+Fix: that tie skipped, the ring's contacts started further in.
+
+**The drawn ring simulated finger by finger (3273 devices on the old drawing).** Magic writes every
+finger as a device, so ring_top took 283.8 CPU-s a point against about 20 for the same circuit with
+m. Fix: the simulated netlist is signoff's extraction with identical parallel fingers merged
+(layout/reduce_parallel.py, `make extracted`, named by the ring configuration's `extracted` keys);
+the old drawing's ring_top at tt 27 C read 696.022 MHz both ways, 22.7 against 283.8 CPU-s.
 
 ## Noise budget
 
