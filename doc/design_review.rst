@@ -196,8 +196,12 @@ Figures from design runs name their run. "Pending" rows are on ``signoff/pending
      - met (ring_tail_saturation met); the swing row stays open
    * - DR33 the drawn ring strings its cells out
      - the ring redrawn compact; ``signoff/ring.toml`` with the extracted stage nodes
-     - not drawn again in this revision: the drawn ring predates DR32 and DR34, so its LVS fails
-     - pending (the issue "The ring drawn compact", ``ring:lvs``, ``ring:spec:range_high``)
+     - drawn again side by side over one WELL well with a p+ guard ring, LVS matched, DRC clean;
+       bench ``node_caps`` (rows ``node_cap_max``, ``node_cap_spread``): 126.6 to 136.7 fF a stage
+       node, spread 7.95 %; ``ring_top`` 820.1 to 1216.8 MHz over the nine points (ring
+       configuration's ``signoff run`` at c0ed1ec, from the reduced extraction)
+     - partly met: range_high and the spread met; the 100 fF budget missed (``ring:spec:node_cap_max``,
+       attempt 1 in the failure notes)
    * - DR34 a compact layout alone does not reach 800 MHz at ss
      - the delay cell's wire loads at the layout's budget (100 fF a stage node, OUTP and OUTN no
        more); a lighter unit (loads L 0.35 W 0.7, since R8 L 0.38, drain switches W 0.7, pair
