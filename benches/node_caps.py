@@ -8,8 +8,10 @@ Prints figures as `name = number`; exits non-zero if the ring or a stage node is
 """
 import os
 import re
-import resource
 import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+import ngrun  # noqa: E402
 
 STAGE_NODES = ["A1", "A1N", "A2", "A2N", "OUTP", "OUTN"]
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -61,8 +63,7 @@ def main():
     largest, smallest = max(caps.values()), min(caps.values())
     print(f"node_cap_max_ff = {largest * 1e15:.2f}")
     print(f"node_cap_spread_pct = {(largest / smallest - 1) * 100:.2f}")
-    use = resource.getrusage(resource.RUSAGE_SELF)
-    print(f"cpu_s = {use.ru_utime + use.ru_stime:.1f}")
+    print(f"cpu_s = {ngrun.cpu_s():.1f}")
 
 
 if __name__ == "__main__":

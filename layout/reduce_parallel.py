@@ -27,10 +27,8 @@ def device_key(tokens):
     count = float(params.pop("m", "1"))
     if drain > source:
         drain, source = source, drain
-        for a, b in (("ad", "as"), ("pd", "ps"), ("nrd", "nrs")):
-            if a in params or b in params:
-                params[a], params[b] = params.get(b), params.get(a)
-                params = {k: v for k, v in params.items() if v is not None}
+        swap = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd", "nrd": "nrs", "nrs": "nrd"}
+        params = {swap.get(k, k): v for k, v in params.items()}
     return (drain, gate, source, body, model, tuple(sorted(params.items()))), count
 
 
