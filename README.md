@@ -97,10 +97,10 @@ with 0.72 to 6.84 % overshoot, 0 to 2.42 % ringing at eight points (4.16 % at ss
 and a pole of 44.1 to 162.6 MHz (≥ 36). VBP holds a band change to 0.083 (tt 27 °C) and 0.211
 (ss −40 °C) of a quarter band step (≤ 1). The drawn ring and replica bias match their schematics.
 Extracted, the ring's top band at the well's bottom reaches 820.1 to 1216.8 MHz over the nine points
-(≥ 800; ring configuration's `signoff run` of this revision), but its stage nodes carry 127 to
+(≥ 800; `signoff run` of the ring configuration at c0ed1ec), but its stage nodes carry 127 to
 137 fF of wiring against the 100 fF budget (pending). The replica bias holds its swing reference to
-0.193 to 0.479 % extracted (≤ 3) and signs off. Earlier
-revisions are in `doc/revisions.md`.
+0.193 to 0.479 % extracted (≤ 3; `signoff run` of the replica configuration at 8eba9d4)
+and signs off. Earlier revisions are in `doc/revisions.md`.
 
 ## Set-up and use
 

@@ -1718,7 +1718,7 @@ centre is snapped to the grid first and its sizes counted in whole grid units.
 The script was brought to the schematic of the VBP follower (DR40), the loops' zeros (DR35), the
 lighter unit's copies and the 8-unit tail diode; it matches (97 devices, 10 ports), DRC is clean in
 both decks, and swing_hold reads 0.193 to 0.479 % extracted over the nine points (signoff run of
-8eba9d4's replica configuration; 0.236 to 0.518 % on the schematic).
+the replica configuration at 8eba9d4; 0.236 to 0.518 % on the schematic).
 
 **Nets in both channels tied at the block's right edge (OUTP 101 fF, SMAX 131 fF, 3940 fF of wiring
 in all).** Cause: the metal4 ties of every net that has a track in both channels sat right of the
@@ -1944,9 +1944,9 @@ joined over them, and the row's bench with the swing loop read settled at every 
 The cells side by side over one WELL well with a p+ guard ring, seven columns (one a segment) of
 sixteen rows, P side mirrored on N about the well's middle, a segment's units one device of m
 fingers, the links between cells on metal3 and the wrap on metal4 over x2 (about 80 um); 252.8 x
-65.4 um. DRC clean in both decks, LVS matched (303 devices, 14 ports). ring_top reads 818.7 to
-1214.5 MHz over the nine points (signoff run of the ring configuration on this drawing, simulated
-from the reduced extraction).
+65.4 um. DRC clean in both decks, LVS matched (303 devices, 14 ports). ring_top reads 820.1 to
+1216.8 MHz over the nine points (signoff run of the ring configuration at c0ed1ec, simulated from
+the reduced extraction).
 
 **Stage nodes at 127 to 137 fF, over the 100 fF budget (open, attempt 1).** Cause: most of a node's
 wiring is the devices' own finger wiring, not the links: on A1, 32.8 fF to VSS and 19.9 fF to WELL
