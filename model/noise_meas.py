@@ -348,6 +348,16 @@ wrdata {name}.txt {save}
     return ngrun.run_deck(rundir, name, deck)
 
 
+def in_rundir(rundir, path):
+    """path's name within rundir, where it must lie."""
+    folder, base = os.path.split(path)
+    if folder and os.path.realpath(folder) != os.path.realpath(rundir):
+        raise ngrun.NgspiceError(f"{path} is not in the run folder {rundir}")
+    if base != base.lower():
+        raise ngrun.NgspiceError(f"{base}: ngspice's snload reads file names in lower case")
+    return base
+
+
 def branch_run(rundir, name, cir, branches, t_until, save):
     """Branches [(branch, snapshot, alter lines)] in one ngspice run: each loads its snapshot (the
     circuit of cir), alters its sources and runs on to t_until; branch.txt holds the vectors save
@@ -355,7 +365,10 @@ def branch_run(rundir, name, cir, branches, t_until, save):
     lines = [f"* {name}: branches from a saved state", "rdummy ndummy 0 1", ".control",
              "set num_threads=1"]
     for branch, snap, alters in branches:
-        lines += ["remcirc", f"snload {cir} {snap}", "altermod dsnap is=1e-14"]
+        # ngspice lowercases snload's file names, so they are given relative to the run folder
+        # (a clone under /tmp/tmp.XJtx... failed on an absolute path)
+        cir_file, snap_file = (in_rundir(rundir, x) for x in (cir, snap))
+        lines += ["remcirc", f"snload {cir_file} {snap_file}", "altermod dsnap is=1e-14"]
         lines += list(alters) + [
             "delete all", f"stop when time > {t_until:.6e}", "resume",
             f"wrdata {branch}.txt {save}", f"snsave {branch}.snap"]

@@ -2068,6 +2068,14 @@ and `.spiceinit` that signoff wrote for those runs (folders `build/signoff/new*`
   simulations run" after the last `resume` of a branch deck, which the bench reads as a failed run.
   Fix: the branch deck's control block ends with `quit`.
 
+**The model bench stopped at every point in a clone under /tmp/tmp.XJtxCqnENS (.ci/run of
+d28671a: SIGNOFF FAIL).** Cause: ngspice lowercases the file names of `snload`, and the branch runs
+named their netlist and state by absolute path, so a run folder with capitals in its path was not
+found ("wellpath.cir: No such file or directory"); earlier CI clones had lower-case paths. Fix
+(model/noise_meas.py, branch_run): the files are named relative to the run folder, where the
+branches run. The model bench at tt 27 C in such a clone then read the same figures as the .ci/run
+of 3f8b7d9 (jitter 10.76 ps, signoff sim at the fix).
+
 ## Model bench run time
 
 Runs named here are `signoff sim signoff/ringpll.toml model --corner tt --at temp=27 --out
