@@ -268,7 +268,9 @@ module pll_analog_model (
 
   // ---------------------------------------------------------------- dividers: /2, /4 prescaler, counter
   // Each ring cycle's end toggles the /2; each rising edge of the /2 toggles PS and steps the counter
-  // of N/2, which reloads N/2 from nhalf at its terminal count, where FB rises.
+  // of N/2, which reloads N/2 from nhalf at its terminal count, where FB rises. While CP_EN is low
+  // the counter loads on every edge and holds FB high, as div_count does (its EN is CP_EN): the first
+  // FB rise after CP_EN comes on the (N/2 + 1)th edge. PS runs whatever CP_EN is.
   task automatic ring_cycle(input real at);   // at: delay from now, ns
     if (f_ring > div2_fmax_mhz * 1e6) begin
       if (!warned_div2) begin
@@ -282,6 +284,12 @@ module pll_analog_model (
     if (!d2) return;
     ps_v = !ps_v;
     ps <= #(at) ps_v;
+    if (!cp_en) begin
+      cnt = -1;
+      nh  = nhalf + 4;
+      fb <= #(at) 1'b1;
+      return;
+    end
     cnt = cnt + 1;
     if (cnt >= nh) begin
       cnt = 0;

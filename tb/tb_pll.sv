@@ -240,21 +240,23 @@ module tb_pll;
       @(negedge ref_clk);
       ref_run = 0;                        // REF stays low from here: the next rising edge is missing
       t_stop = $realtime + TREF / 2;      // the first missing REF edge
-      #(TREF / 2);
-      fbn = 0;
+      // Whole FB cycles after REF's last edge: an FB edge count from the first missing rising edge
+      // would hang on the sign of the few picoseconds by which FB's edge there misses REF's.
+      fbn = -1;
       while (!lol && fbn < 100) begin
         @(posedge fb_d);
         fbn = fbn + 1;
         #0.01;
       end
       $display("dr8_lol_fb_cycles = %0d", fbn);
-      check(lol && fbn <= 8, "dr8_lol", $sformatf("LOL %0d FB cycles after REF stopped (<= 8)", fbn));
+      check(lol && fbn <= 8, "dr8_lol", $sformatf("LOL %0d whole FB cycles after REF's last edge (<= 8)", fbn));
       check(!lock && !cp_en && pre == 2'b00, "dr8_park", "LOCK low, pump off at the middle preset");
       #(1000.0 - ($realtime - t_stop));
       ref_run = 1;
       t_back = $realtime;
       wait_lock(25000.0, lt);
-      $display("dr8_relock_us = %0.3f", lt / 1000.0);
+      // no figure without a relock, so that the row on it fails
+      if (lt > 0) $display("dr8_relock_us = %0.3f", lt / 1000.0);
       check(lt > 0 && lt <= 20000.0, "dr8_relock", $sformatf("relock %0.3f us after REF returned (<= 20)", lt / 1000.0));
       if (lt > 0) hold_lock(2000.0, "dr8_after");
 
