@@ -74,6 +74,9 @@ endmodule
 // included, set `lost`; it holds until the REF domain disarms (it does so once it has seen `lost`,
 // after REF returns). At the fastest FB of a closed loop (246 MHz, N = 8) REF/2 changes every 4.9 FB
 // cycles, at most 6 with a metastable sample: under LIMIT = 8.
+//
+// Disarming clears `lost` and the arm synchroniser asynchronously. `lost` parks the pump, and with
+// CP_EN low the divider holds FB high, so a clear that waited for an FB edge would never come.
 module pll_ref_watchdog #(
   parameter int LIMIT = 8
 ) (
@@ -88,17 +91,24 @@ module pll_ref_watchdog #(
     if (!rst_n) ref2 <= 1'b0;
     else        ref2 <= ~ref2;
 
-  logic t1, t2, t3, a1, a2;
-  logic [3:0] quiet;     // FB cycles since the last REF/2 change seen at t2
+  logic t1, t2, t3;
   always_ff @(posedge fb or negedge rst_n)
-    if (!rst_n) begin
-      {t1, t2, t3, a1, a2} <= '0;
+    if (!rst_n) {t1, t2, t3} <= '0;
+    else        {t3, t2, t1} <= {t2, t1, ref2};
+
+  // arm comes from a REF-domain flop, so the clear is glitch-free; it is released with FB held
+  // high (the first FB edge comes a divider count after CP_EN), and a1 resynchronises arm
+  logic clr_n;
+  assign clr_n = rst_n & arm;
+
+  logic a1, a2;
+  logic [3:0] quiet;     // FB cycles since the last REF/2 change seen at t2
+  always_ff @(posedge fb or negedge clr_n)
+    if (!clr_n) begin
+      {a1, a2} <= '0;
       quiet <= '0;
       lost  <= 1'b0;
     end else begin
-      t1 <= ref2;
-      t2 <= t1;
-      t3 <= t2;
       a1 <= arm;
       a2 <= a1;
       if (!a2) begin

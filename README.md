@@ -13,6 +13,8 @@ current comes from VREF across copies of the filter resistor, a series-RC filter
 VRING, a TSPC ÷2 and a ÷4..÷8 counter close the loop at N = 8 to 16 with a bandwidth near 2 MHz.
 The SystemVerilog control logic runs the start-up (regulator, bias, band search, gain trim,
 release), lock and loss of lock and the registers; it acts in the transistor loop through d_cosim.
+A watchdog clocked by FB parks the pump when REF stops, and the sequence starts again from the band
+search when REF returns.
 Every analog block is a transistor circuit on the kit's 1.8 V devices (sky130_fd_pr). A noise budget
 turns the ring's impulse sensitivity and the blocks' simulated noise into integrated jitter. The ring
 and its replica bias are drawn in Magic and match their schematics; the loop still runs the

@@ -60,8 +60,12 @@ model bench, second pass").
   2. `INWIN` low for 4 consecutive reference cycles (a loop that slips cycles at a small frequency
      error, which the count test cannot see: at 1% error and W = 64 a window counts 63 or 64).
   LOL clears LOCK, parks the pump at the middle preset and restarts the band search.
-- **Reference watchdog (DR8).** Clocked by FB: REF/2 synchronised into FB; 8 FB cycles with no toggle
-  clears LOCK, sets LOL and parks the pump; the sequence restarts when REF returns.
+- **Reference watchdog (DR8).** Clocked by FB, with REF/2 synchronised into FB. Eight FB cycles
+  with no toggle clear LOCK, set LOL and park the pump at the middle preset. CP_EN low also holds
+  the divider at its load, so FB stops with REF, and the watchdog's flag cannot wait for an FB edge
+  to clear. When REF returns, the REF domain sees the flag and parks, and disarming the watchdog
+  clears the flag and its arm synchroniser asynchronously. The sequence then restarts with the band
+  search.
 
 ## Registers
 
@@ -83,7 +87,9 @@ named in the README's results.
   for good: LOCK after 32 consecutive cycles plus its synchroniser (second review, case 2; DR18). The
   fault `lock_count_not_cleared` (a lock counter that is not cleared by a cycle outside the window)
   must fail it.
-- `dr8`: REF stopped for 1 µs: LOL within 8 FB cycles, relock within 20 µs of REF's return.
+- `dr8`: REF stopped for 1 µs, with the model's divider held at its load while CP_EN is low as the
+  transistors hold it: LOL within 8 whole FB cycles of REF's last edge, relock within 20 µs of REF's
+  return (row `ref_return_relock`).
 - `cold8` to `cold16` and their variants: cold start at every ratio, band search and gain trim
   included, on the real-number model; `nocal_slow`, `nocal_dead`: no band reaches the target, or the
   ring is dead: flagged FAIL, never a hang; `nolock`: a loop that never locks ends in FAIL after
