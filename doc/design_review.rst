@@ -63,9 +63,9 @@ Figures from design runs name their run. "Pending" rows are on ``signoff/pending
      - no LOL in 10,000 windows; Icp Kvco / N within -2.0 to +2.6 % of its target (logic bench)
      - met
    * - DR8 a stopped reference
-     - logic bench ``dr8``: REF stopped 1 us
-     - LOL 8 FB cycles after REF stopped, pump parked; relock 10.4 us after REF returned
-     - met (logic bench; the transistor loop was not run with REF stopped)
+     - logic bench ``dr8``: REF stopped 1 us, divider held while CP_EN is low; row ``ref_return_relock``
+     - LOL after 8 FB cycles; relock 10.62 us after REF returned (logic bench at 4f51b30)
+     - met (logic bench only)
    * - DR9 reset state
      - reset state middle preset, pump off (logic ``reset`` test); the transistor loop from VDD = 0
        with the product's waits (``make dr9``)

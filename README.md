@@ -73,19 +73,22 @@ the drawn ring: the least f_high is 893.1 MHz (840) and the greatest f_low 363.5
 swing stays 17.1 to 22.8 % short of its target.
 
 The loop model at the nine points (model bench: bandwidth and phase margin over N = 8 to 16 after
-the trim, lock time from cold start, integrated jitter at 800 MHz, 12 kHz to 20 MHz):
+the trim, lock time from cold start, integrated jitter at 800 MHz, 12 kHz to 20 MHz). The lock
+times are from `signoff sim` of the model bench at 4f51b30, whose model holds its divider at the
+load while CP_EN is low as div_count does. At the eight points run, every other figure of the table
+was the same as in the sign-off; ss −40 °C was not run again:
 
 | corner | °C | bandwidth MHz | phase margin ° | lock time µs | jitter ps | largest jitter lines ps |
 |---|---|---|---|---|---|---|
-| tt | −40 | 1.89 to 1.98 | 60.3 | 18.57 | **13.68** | VRING 12.27, VBP 4.24 |
-| tt | 27 | 1.92 to 1.97 | 60.0 | 19.43 | 10.76 | |
-| tt | 125 | 1.94 to 2.09 | 59.2 | 19.71 | 10.86 | |
+| tt | −40 | 1.89 to 1.98 | 60.3 | 18.71 | **13.68** | VRING 12.27, VBP 4.24 |
+| tt | 27 | 1.92 to 1.97 | 60.0 | 19.39 | 10.76 | |
+| tt | 125 | 1.94 to 2.09 | 59.2 | 18.89 | 10.86 | |
 | ss | −40 | 1.91 to 2.04 | 60.2 | none (VBN not within 1 % in 3 µs from EN) | **15.33** | VRING 13.83, VBP 4.37 |
-| ss | 27 | 1.90 to 2.06 | 59.4 | 19.59 | **12.24** | VRING 10.54, VBP 4.48 |
-| ss | 125 | 1.95 to 2.07 | 58.5 | 18.99 | 10.50 | |
-| ff | −40 | 1.91 to 1.94 | 59.2 | 19.27 | **13.17** | VRING 11.92, ring 4.58 |
-| ff | 27 | 1.94 to 2.02 | 58.7 | 19.99 | 9.30 | |
-| ff | 125 | 1.84 to 2.07 | 58.8 | **20.09** | **12.78** | VBN 9.15, ring 8.14 |
+| ss | 27 | 1.90 to 2.06 | 59.4 | 19.93 | **12.24** | VRING 10.54, VBP 4.48 |
+| ss | 125 | 1.95 to 2.07 | 58.5 | 19.81 | 10.50 | |
+| ff | −40 | 1.91 to 1.94 | 59.2 | 19.33 | **13.17** | VRING 11.92, ring 4.58 |
+| ff | 27 | 1.94 to 2.02 | 58.7 | 19.89 | 9.30 | |
+| ff | 125 | 1.84 to 2.07 | 58.8 | **20.01** | **12.78** | VBN 9.15, ring 8.14 |
 
 The longer loads raised the ring's sensitivity to its rail at the cold points, so the VRING line
 grew there, and ff 125 °C now has a band for N = 8. The transistor loop at tt, whole from the presets, locks at

@@ -1175,6 +1175,33 @@ of the project the same (the former cp bench about 9 CPU-minutes of DC a point u
   swept +-1 ns, no LOL. No band reaching the target: FAIL at 7.6 us (search flag); dead ring: FAIL
   at 12.0 us; a loop that never locks: FAIL after three acquisitions at 53.9 us.
 
+### The watchdog's flag kept the loop parked after REF returned
+- What failed: with REF stopped and back, the loop never locked again. The sequencer parked,
+  searched, trimmed, released, was parked again at once, and kept doing so until RST_N; a restart
+  write did not end it. Meanwhile the trim read two equal counts and chose icp 63.
+- Cause: the watchdog's `lost` cleared only on an FB edge after the REF domain disarmed it, but
+  `lost` itself dropped CP_EN, and CP_EN low holds div_count at its load (FB high, no edges). FB
+  stopped, so `lost` stayed, parked every release (`wd_s` in S_TRACK) and forced the middle preset
+  on the trim. The logic bench passed because the real-number model ran its divider whatever CP_EN
+  was: in `dr8` FB kept running and `lost` cleared.
+- Fix, bench: the model's counter loads on every /2 edge while CP_EN is low and holds FB high, the
+  first FB rise after CP_EN coming on the (N/2 + 1)th edge, as in div_count. On the logic of
+  aacb034, `dr8` then gave no relock in 25 us (row `ref_return_relock`, new in ringpll.toml, without
+  a figure).
+- Fix, logic: disarming (`rst_n & arm`) clears `lost`, its count and the arm synchroniser
+  asynchronously. `dr8` relocks 10.62 us after REF returns (logic bench at 4f51b30, failures 0).
+- The held divider moved `dr8`'s LOL count, not its time: FB edges counted from the first missing
+  REF edge read 9 where FB's edge there fell 23 ps after REF's, against 8 when it fell a few ps
+  before, with LOL 184.8 ns after the stop in both. The bench now counts whole FB cycles after
+  REF's last edge (8).
+- The release now starts the model's divider from its load, so the model bench's lock times moved
+  (signoff sim of the model bench at 4f51b30 at eight points, build/sim_model_*, against the
+  .ci/run of 3f8b7d9): tt -40 C 18.71 against 18.57 us, tt 27 C 19.39 against 19.43, tt 125 C
+  18.89 against 19.71, ss 27 C 19.93 against 19.59, ss 125 C 19.81 against 18.99, ff -40 C 19.33
+  against 19.27, ff 27 C 19.89 against 19.99 and ff 125 C 20.01 against 20.09 (still over, pending).
+  At ff 27 C the old model on the same measured blocks gave N = 10 to 16 -1.0 to +0.4 us from the
+  new. Band, icp, bandwidth, phase margin and jitter did not move: the search and the trim count PS.
+
 ## Loop model and model bench
 
 
