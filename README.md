@@ -51,6 +51,9 @@ at a load of up to 11 on the 8 cores, so a bench cost about a fifth more than in
 of 313d3ba (330.2 CPU-minutes): the ring bench took 55.4 against 45.6 for the same steps, while the
 spur bench, now seeded with its band, took 20.1 against 31.8. The loads of the delay cell went
 from L 0.35 to 0.38 in this revision (`doc/failures.md`, R8), which moved every figure of the ring.
+The `.ci/run` of 97928c3, with the ring configuration on the reduced extraction and nothing beside
+it on the same machine, took 280.0 CPU-minutes in 59 minutes (model 73.6, loop 70.2, ring 47.5,
+duty samples 46.9, spur 17.5, ring_top 7.4).
 
 The ring's nine points (ring bench, schematic with the layout's wire loads, ideal 1.40 V rail; f in
 MHz at the ends of the well span, VRING − 0.20 to + 0.15 V; margins at the swing peaks; band_800
@@ -74,9 +77,8 @@ swing stays 17.1 to 22.8 % short of its target.
 
 The loop model at the nine points (model bench: bandwidth and phase margin over N = 8 to 16 after
 the trim, lock time from cold start, integrated jitter at 800 MHz, 12 kHz to 20 MHz). The lock
-times are from `signoff sim` of the model bench at 4f51b30, whose model holds its divider at the
-load while CP_EN is low as div_count does. At the eight points run, every other figure of the table
-was the same as in the sign-off; ss −40 °C was not run again:
+times are from the `.ci/run` of 97928c3, whose model holds its divider at the load while CP_EN is
+low as div_count does; its bandwidths, phase margins and jitter were the same as the sign-off's:
 
 | corner | °C | bandwidth MHz | phase margin ° | lock time µs | jitter ps | largest jitter lines ps |
 |---|---|---|---|---|---|---|
