@@ -111,15 +111,14 @@ module pll_ref_watchdog #(
     end else begin
       a1 <= arm;
       a2 <= a1;
-      if (!a2) begin
-        quiet <= '0;
-        lost  <= 1'b0;
-      end else if (t2 != t3) begin
-        quiet <= '0;
-      end else begin
-        if (quiet != 4'(LIMIT)) quiet <= quiet + 4'd1;
-        // two synchroniser cycles plus LIMIT - 2 quiet ones: LIMIT FB cycles since the last change
-        if (quiet == 4'(LIMIT - 3)) lost <= 1'b1;
+      if (a2) begin
+        if (t2 != t3) begin
+          quiet <= '0;
+        end else begin
+          if (quiet != 4'(LIMIT)) quiet <= quiet + 4'd1;
+          // two synchroniser cycles plus LIMIT - 2 quiet ones: LIMIT FB cycles since the last change
+          if (quiet == 4'(LIMIT - 3)) lost <= 1'b1;
+        end
       end
     end
 endmodule
