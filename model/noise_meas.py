@@ -366,7 +366,6 @@ def branch_run(rundir, name, cir, branches, t_until, save):
              "set num_threads=1"]
     for branch, snap, alters in branches:
         # ngspice lowercases snload's file names, so they are given relative to the run folder
-        # (a clone under /tmp/tmp.XJtx... failed on an absolute path)
         cir_file, snap_file = (in_rundir(rundir, x) for x in (cir, snap))
         lines += ["remcirc", f"snload {cir_file} {snap_file}", "altermod dsnap is=1e-14"]
         lines += list(alters) + [

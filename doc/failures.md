@@ -359,7 +359,7 @@ the run that made it (scratch runs are named by their folder; they are not kept 
 ## Ring, second revision: six bits, segmented pair, swing loop
 
 
-Runs below: scratch decks under /work/scratch/ring (one band, one well point, ring + replica_bias on an
+Runs below: scratch decks under ../scratch/ring (one band, one well point, ring + replica_bias on an
 ideal 1.40 V rail, the kit's models through the same header that signoff writes), named "scratch
 CORNER TEMP band b well W"; and the ring bench (`signoff sim signoff/ringpll.toml ring --corner C`).
 
@@ -472,7 +472,7 @@ held at VSET at I_u by the replica amplifier).
 ## Ring, second revision: speed, bench, further swing attempts
 
 
-Runs below: scratch decks under /work/scratch/ring2 (the ring bench or a short deck, the kit's models through
+Runs below: scratch decks under ../scratch/ring2 (the ring bench or a short deck, the kit's models through
 the same header that signoff writes, the cells netlisted from the schematics), named "scratch BENCH CORNER TEMP";
 and `signoff sim signoff/ringpll.toml ring --corner C --out DIR` runs, named by their folder.
 
@@ -511,14 +511,14 @@ and `signoff sim signoff/ringpll.toml ring --corner C --out DIR` runs, named by 
 - Still short: the sweep's points at the top bands are read before the loop has settled, so the swing
   row and the band step carry a bench part (B4). The settled run fixes kappa: with 35/25/25 periods it
   read 0.01 to 0.45 per volt (final runs, e.g. 0.01 at ss -40 C); with 60/40/40 it reads 0.521 at ss -40 C
-  against 0.493 from a scratch probe held 100/70/70 ns (scratch bench run /work/scratch/ring2/v5_ss_-40).
+  against 0.493 from a scratch probe held 100/70/70 ns (scratch bench run ../scratch/ring2/v5_ss_-40).
 - Run time: 5.1 CPU-minutes a point (303.6 s user, ss -40 C, scratch run v5_ss_-40, machine at load 9 on
   8 cores), over the 4 minutes asked; 5.9 with the longer holds (122 tc a group) that read the swing
   better. Not cut further: shorter holds read the loop further from its settled state.
 
 #### B3. The same stop in the settled run, and its cause
-- What failed: `signoff sim ... ring --corner ff --out /work/scratch/ring2/so_ff` (folder now
-  /work/scratch/ring2/v2logs/so_ff), ff -40 C: the settled
+- What failed: `signoff sim ... ring --corner ff --out ../scratch/ring2/so_ff` (folder now
+  ../scratch/ring2/v2logs/so_ff), ff -40 C: the settled
   run of band 41 stopped at 87.504 ns = 70.00 tk, exactly on the corner of its well step, "trouble with
   node vb5#branch" (a constant source), so the summary was not printed; the sweep needed 2 to 5 retries
   a point (each about 20 s).
@@ -634,7 +634,7 @@ f63m = band 63 at the middle preset, f0 = band 0 at the well's top (f_low).
   50 mV at 40 uA, inside the pair's margin).
 - Figures: scratch probe, ss 125 C: band 63 at the middle preset 661 -> 770 MHz (+16 %) at 3.11 mA (was 3.24),
   band 0 at the well's top 245 -> 294 MHz; ff 125 C band 0 at the top 426 -> 499 MHz. Scratch ring bench
-  (folders /work/scratch/ring2/n_ds1/C_temp_-40, bench with 122 tc a group): tt -40 C f_low 279, f_high 1061,
+  (folders ../scratch/ring2/n_ds1/C_temp_-40, bench with 122 tc a group): tt -40 C f_low 279, f_high 1061,
   band_800 38 (810 MHz, 3.10 mA, kappa 0.39); ss -40 C f_low 220, f_high 948, band_800 52 (802 MHz, 3.26 mA,
   kappa 0.23); ff -40 C f_low 372, f_high 1260, band_800 24 (812 MHz, 2.93 mA).
 - Cause of the gain: the drain switch's junction, overlap and on-channel (with the pair's drain behind
@@ -910,7 +910,7 @@ branch's run of the main delay cell.
   at the well's top, ff 125 C), over the 380 MHz that keeps 5 % for the drawn ring; the least
   overlap is 5.28 % (ff 27 C), between bands 0 and 1, and the least f_high 898.7 MHz (ss 125 C).
 - Attempt 1: n0 = 14 (every base device of the delay cell at 14 units in place of 15, and the ring
-  bench's n0; scratch copy /work/scratch/n0, `signoff sim` of the ring bench at ff 27 and 125 C,
+  bench's n0; scratch copy ../scratch/n0, `signoff sim` of the ring bench at ff 27 and 125 C,
   build/signoff/n0_ff27 and n0_ff125 there): f_low 373.2 MHz at ff 125 C, met, but the overlap at
   ff 27 C fell to 4.75 %, under the specification's 5 %. Not kept.
 - Cause: the least overlap is at the lowest band step, whose size the fixed wiring load sets: with
@@ -1022,7 +1022,7 @@ Runs named "scratch" are benches/cp.sp (the version named) run by plain ngspice 
 corner files (the header that `signoff sim` writes: ss = 1.71 V, res and cap high; ff = 1.89 V, res and
 cap low; tt = 1.80 V) on the netlist of xschem/cp.sch and the project's other leaves (build/netlist of
 23:33, loop_filter already at R = 1.41 x 10.1 um, C1 = 180 units, C2 = 9 units). Folders
-/work/scratch/pump2/<tag>_<corner><temp>.
+../scratch/pump2/<tag>_<corner><temp>.
 
 ### Pump
 **Steering switches doubled with the current: +23 fC a cycle of static charge (tt).** First cut: every
@@ -1085,7 +1085,7 @@ KLU is no faster (153 s). What would reach it: the detector transient at one tem
 (about 1.3 CPU-minutes a point on average), or a second deck for it without pump A (about a third less).
 
 **Under `signoff sim` the DC sweeps fall back to gmin stepping at every point: about 1 CPU-minute a
-71-point sweep.** The first nine-point run through signoff (folders /work/scratch/pump2/so/tt) had spent
+71-point sweep.** The first nine-point run through signoff (folders ../scratch/pump2/so/tt) had spent
 7.9 CPU-minutes a point after 7 of its 18 sweeps. Cause: signoff runs ngspice with its own .spiceinit
 (`set ngbehavior=hsa`, numdgt 10, norefvalue); in that mode every DC point of the pump failed its
 direct Newton solution and went through dynamic gmin stepping (the previous bench, old pump and old
@@ -1253,7 +1253,7 @@ command bench `model` (model/bench.py). Figures name the run that made them.
 
 ### Runs on the redesigned ring (STAGE A cells, netlisted from the work tree into scratch netlist6)
 Scratch emulation of signoff's command bench (header, cells, environment as signoff writes them):
-/work/scratch/model/fake_signoff.py CORNER TEMP netlist6 RUNDIR python3 model/bench.py.
+../scratch/model/fake_signoff.py CORNER TEMP netlist6 RUNDIR python3 model/bench.py.
 - tt 27 C (r_tt_27): VRING 1.4028 V, LDO 1.10 us, Cwell 2.04 pF (AC; 2.10 pF from the step's
   charge), leak -0.58 nA, ring settle 37/59 ns (1 %/0.2 %), well pole fraction -0.005 (none),
   band change -0.25 % / 24 ns, bias (VBN arrival) 1.41 us; kappa 0.727/0.475/0.435 per volt at bands
@@ -1292,13 +1292,13 @@ Scratch emulation of signoff's command bench (header, cells, environment as sign
 
 
 Running log of the second loop modeller. Runs are `signoff sim signoff/ringpll.toml model --corner C
-[--at temp=T] --out /work/scratch/model2/DIR` (named by DIR) on the cells of the work tree at the time
+[--at temp=T] --out ../scratch/model2/DIR` (named by DIR) on the cells of the work tree at the time
 (ring of S2, VSET 0.6 VSW; filter R 2.6 kOhm, C1 228 pF, C2 11.4 pF; pump about 4 uA a code).
 
 ### Failures met
 
 #### M1. The ring stopped in the bench's decks: "bands [63] gave no steady frequency"
-- What failed: /work/scratch/lead/model_tt27 (tt 27 C): kvco_step_mhz_per_v = nan, well_pole_fraction
+- What failed: ../scratch/lead/model_tt27 (tt 27 C): kvco_step_mhz_per_v = nan, well_pole_fraction
   = nan, cwell_step_pf = 64.4, then the tuning decks gave no frequency in three tries.
 - Cause (its wellpath.txt): the ring started from the kick, ran 15 ns and stopped (CLK flat from 20 to
   95 ns), then restarted when the 25 mV well step came. The bench set only VINT at the kick; the swing
@@ -1340,7 +1340,7 @@ Running log of the second loop modeller. Runs are `signoff sim signoff/ringpll.t
   grow as 1/N, e.g. W = ceil(TRIM_NW / max(N, 12)), or a faster counted clock).
 
 #### M6. -40 C and ss 27 C: the swing loop still rings after the start; the step fits ran away
-- What failed: /work/scratch/model2/old/n9_tt (tt -40 C) and old/n9_ss (ss -40 C, ss 27 C): "the three
+- What failed: ../scratch/model2/old/n9_tt (tt -40 C) and old/n9_ss (ss -40 C, ss 27 C): "the three
   well steps give gains that disagree" (2136, 973, -246 MHz/V at tt -40 C).
 - Cause (their wellpath.txt): at -40 C the swing loop rings for more than 200 ns after a cold start
   (tt -40 C, band 63: 1076 to 961 MHz at 45 to 70 ns, still +-1.3 % at 130 ns with a period of
@@ -1360,7 +1360,7 @@ Running log of the second loop modeller. Runs are `signoff sim signoff/ringpll.t
   step goes to the model; none kept fails the bench.
 
 #### M8. ss -40 C: band 31 drifted 2 % from the warm start
-- What failed: /work/scratch/model2/f9_ss (ss_temp_-40): "band 31 drifted +2.05 % at the middle tap
+- What failed: ../scratch/model2/f9_ss (ss_temp_-40): "band 31 drifted +2.05 % at the middle tap
   over its plateaus (more than 1 %)": the swing loop settles slower at -40 C than the top band's
   1 % settling from cold (the tuning decks' start) suggests.
 - Fix: a deck whose middle-tap drift exceeds 1 % runs once more with its first plateau twice as late
@@ -1401,7 +1401,7 @@ Running log of the second loop modeller. Runs are `signoff sim signoff/ringpll.t
   Between r2 and r3 kappa at band 31 read 0.423 and 0.451 per volt (the swing loop's ringing and the
   drift correction): the trim takes the table's kappa on both sides (its count and the lock point),
   so the bandwidth moves less than that (2.131 and 2.046 MHz at N = 16).
-- Fault filter_shunt_c1_half (scratch copy /work/scratch/model2/fault/proj, patch applied, make
+- Fault filter_shunt_c1_half (scratch copy ../scratch/model2/fault/proj, patch applied, make
   netlists there, `python3 model/check_pm.py --run build/check_pm`): C2 113.9 pF, PM 24.7 to 25.5 deg,
   bandwidth 1.10 to 1.18 MHz; check_pm exits 1 ("phase margin 24.655 deg at tt 27 C, under 55 deg").
   Clean (r3): exits 0 (58.303 deg).
@@ -1417,10 +1417,10 @@ Running log of the second loop modeller. Runs are `signoff sim signoff/ringpll.t
 - Fix: with no slow part found the wait after a tap step is T_TAP_MAX (40 ns) (f9_ss_m40b).
 
 ### Nine points (f9_*: K1 890, TRIM_NW 1664, the bench as left; one simulation at a time a corner)
-See the table below; runs /work/scratch/model2/f9_tt (tt -40, 27), f9_tt_125 (tt 125, after M9),
+See the table below; runs ../scratch/model2/f9_tt (tt -40, 27), f9_tt_125 (tt 125, after M9),
 f9_ss (ss 27, 125), f9_ss_m40b (ss -40, after M10), f9_ff (ff -40, 27, 125).
 
-| point | run (under /work/scratch/model2) | bandwidth_min_mhz | bandwidth_max_mhz | phase_margin_min_deg | lock_time_us | CPU s | why a row has no figure; per-N figures |
+| point | run (under ../scratch/model2) | bandwidth_min_mhz | bandwidth_max_mhz | phase_margin_min_deg | lock_time_us | CPU s | why a row has no figure; per-N figures |
 |---|---|---|---|---|---|---|---|
 | tt -40 | f9_tt/spec/model/tt_temp_-40 | 1.7644 | 1.9888 | 62.302 | 18.906 | 193.9 | dcount 33 at N = 14, 35 at N = 16 |
 | tt 27 | f9_tt/spec/model/tt_temp_27 | 1.8711 | 2.0238 | 58.572 | 18.846 | 128.0 | |
@@ -1476,7 +1476,7 @@ read (shown on a two-line test deck). Fix: the buffer bench is a command bench
 **signoff sim of `buffer` broke mid-run when spice/vco.spice went to six bits.** 23 of 30 samples
 failed with "Too few parameters for subcircuit vco" (run of 23:08, tt): the ring's redesign changed
 spice/vco.spice while the run was going. Not a fault of the bench; the five-bit results below come
-from a copy of the committed tree (HEAD 4b1d2c0 with its five-bit ring) under /work/scratch.
+from a copy of the committed tree (HEAD 4b1d2c0 with its five-bit ring) under ../scratch.
 
 ### Six-bit ring (STAGE A READY), benches switched: NBITS = 6 in both (one line each)
 
@@ -1670,12 +1670,12 @@ Cause: the unit current is VREF over a copy of the filter's res_high_po, so low 
 at code 63 to 279.5 uA (210.9 uA at ss 125 C with high resistors). The source-to-WELL switch MPSW,
 pfet_01v8 16 x 2/0.15, then drops 42 mV at a 1.578 V well and leaves the lvt source 90 mV of Vsd, in
 triode; its current rests on OTA2 holding the replica's drain PR at PS, and OTA2's offset moves from
-+1.6 mV at mid-span to -2.8 mV at the top (scratch op, /work/scratch/cp3/dc/op_old.log).
++1.6 mV at mid-span to -2.8 mV at the top (scratch op, ../scratch/cp3/dc/op_old.log).
 Fix: MPSW and MPSD (its dummy-side twin, so PS does not move when the source is steered) 16 -> 32 x
 2/0.15, and the replica's always-on switch MPRS 2 -> 4 x 2/0.15 (4 of 32 units, the same current
 density as before, so XR stays near WELL and the replica sink's drain NR near the pump sink's NS).
 The switch drops 22 mV at the top and leaves the source 110 mV; OTA2's offset there is -0.6 mV
-(/work/scratch/cp3/dc/op_new.log). The sink side needs nothing: at the span's bottom (WELL 1.172 V,
+(../scratch/cp3/dc/op_new.log). The sink side needs nothing: at the span's bottom (WELL 1.172 V,
 VRING 1.372 V) its deviation is 0.032 % at icp = 63 on this corner, and its drain NS sits at 0.81 V.
 Figures after the fix (cp bench, `signoff sim`, run folders under build/signoff/):
 
@@ -1696,7 +1696,7 @@ cp3_ff_lowv_hot) side_dev 2.327 % (was 3.850, crossings_ff_lowv_hot), mismatch 1
 (build/signoff/cp3_ss_m40; the same corner, every printed figure equal) side_dev 0.854 % (0.826),
 mismatch 1.288 % (1.310), q_0ps -1.13 fC (-1.98). The one figure that rose: at ss -40 C, code 36,
 VRING 1.428 V, the source alone rises toward the span's top by 0.854 % (0.785 before); a scratch DC of
-that sweep (/work/scratch/cp3/dc/sw36_old.log, sw36_new.log) gives +0.77 % and +0.84 % at WELL
+that sweep (../scratch/cp3/dc/sw36_old.log, sw36_new.log) gives +0.77 % and +0.84 % at WELL
 1.578 V: a rise, not a fall, from the replica loop, and 4.1 points inside the row.
 Not run with the mend: the specification's tt -40/125, ss 27 and ff 27/125 C points and the crossing
 corner ff_rc_high (its run before the mend: 0.09 % and 0.41 %). No loop, model or spur run with the new pump.
@@ -2095,7 +2095,7 @@ and `.spiceinit` that signoff wrote for those runs (folders `build/signoff/new*`
   simulations run" after the last `resume` of a branch deck, which the bench reads as a failed run.
   Fix: the branch deck's control block ends with `quit`.
 
-**The model bench stopped at every point in a clone under /tmp/tmp.XJtxCqnENS (.ci/run of
+**The model bench stopped at every point in a clone under a temporary folder whose name held capitals (.ci/run of
 d28671a: SIGNOFF FAIL).** Cause: ngspice lowercases the file names of `snload`, and the branch runs
 named their netlist and state by absolute path, so a run folder with capitals in its path was not
 found ("wellpath.cir: No such file or directory"); earlier CI clones had lower-case paths. Fix
@@ -2481,7 +2481,7 @@ CPU times are two to three times those of a quiet machine; each pair was compare
 - **Duty samples from a warm start: rejected.** Tried: each sample started (`.ic`) from its corner's
   running state without mismatch (stage outputs, the buffer's first stages, the swing loop's
   integrator and holds, VBN and VBP at a crossing of OUTP and OUTN 190 ns after a kick; scratch runs
-  of the bench's deck with MC_MM_SWITCH = 0 in /work/scratch/snap), samples 1 to 3 at each corner in
+  of the bench's deck with MC_MM_SWITCH = 0 in ../scratch/snap), samples 1 to 3 at each corner in
   study mode from 20 ns (build/signoff/w_buf_tt, w_buf_ss, w_buf_ff). It settled no faster than the
   kick: within 0.01 % of its own 200 ns figure by about 90 to 100 ns, against 120 to 140 ns from the
   kick, and at ff it settled elsewhere: 49.598 and 50.193 % at 200 ns in samples 1 and 2 against
