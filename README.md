@@ -43,17 +43,11 @@ schematics. The logic's flow and the datasheet are still to come.
 ## Results
 
 The figures come from a whole `.ci/run` of 3f8b7d9 on a clean clone on an 8-core machine (logs in
-`build/signoff/ring`, `replica_bias` and `ringpll` of that run). Every configuration's verdict was
-SIGNOFF OPEN, with everything that failed on `signoff/pending`. The three sign-offs took 386.2
-CPU-minutes in 92 minutes (loop 100.6, model 90.5, duty samples 59.2, ring 55.4, ring_top 39.6,
-spur 20.1), against a budget of 200 (`ci_cpu_budget`). `make` and two loop runs ran beside it,
-at a load of up to 11 on the 8 cores, so a bench cost about a fifth more than in the quieter run
-of 313d3ba (330.2 CPU-minutes): the ring bench took 55.4 against 45.6 for the same steps, while the
-spur bench, now seeded with its band, took 20.1 against 31.8. The loads of the delay cell went
-from L 0.35 to 0.38 in this revision (`doc/failures.md`, R8), which moved every figure of the ring.
-The `.ci/run` of 97928c3, with the ring configuration on the reduced extraction and nothing beside
-it on the same machine, took 280.0 CPU-minutes in 59 minutes (model 73.6, loop 70.2, ring 47.5,
-duty samples 46.9, spur 17.5, ring_top 7.4).
+`build/signoff/ring`, `replica_bias` and `ringpll` of that run), except where a figure names another
+run. Every configuration's verdict was SIGNOFF OPEN, with everything that failed on
+`signoff/pending`. The sign-offs take more CPU time than their budget of 200 CPU-minutes
+(`ci_cpu_budget`: 280.0 in the `.ci/run` of 97928c3). The run times of each revision are in
+`doc/failures.md`.
 
 The ring's nine points (ring bench, schematic with the layout's wire loads, ideal 1.40 V rail; f in
 MHz at the ends of the well span, VRING − 0.20 to + 0.15 V; margins at the swing peaks; band_800
@@ -92,17 +86,14 @@ low as div_count does; its bandwidths, phase margins and jitter were the same as
 | ff | 27 | 1.94 to 2.02 | 58.7 | 19.89 | 9.30 | |
 | ff | 125 | 1.84 to 2.07 | 58.8 | **20.01** | **12.78** | VBN 9.15, ring 8.14 |
 
-The longer loads raised the ring's sensitivity to its rail at the cold points, so the VRING line
-grew there, and ff 125 °C now has a band for N = 8. The transistor loop at tt, whole from the presets, locks at
+The transistor loop at tt, whole from the presets, locks at
 1.862 µs with a worst edge error of 47.12 ps over the last 40 cycles (lock_typical, ≤ 100) at
 6.830 mW (≤ 14), and its phase step departs 12.3 % from the model's (≤ 20). At ss and ff the
 specification's two-run form gives lock 78.46 and 20.45 ps; the run from lock counts right and
 corrects with the right sign, but gives no step figure yet. The reference spur is −70.53 dBc
 at worst (ss 125 °C, ≤ −30). The duty cycle under mismatch reads 47.79 to 50.84 % over 90 samples
-(47 to 53) on the bands nearest 800 MHz. The swing loop settles from a well step or a band change
-with 0.72 to 6.84 % overshoot, 0 to 2.42 % ringing at eight points (4.16 % at ss −40 °C, pending)
-and a pole of 44.1 to 162.6 MHz (≥ 36). VBP holds a band change to 0.083 (tt 27 °C) and 0.211
-(ss −40 °C) of a quarter band step (≤ 1). The drawn ring and replica bias match their schematics.
+(47 to 53). The swing loop's steps meet their rows at eight points and ring 4.16 % at ss −40 °C
+(pending). The drawn ring and replica bias match their schematics.
 Extracted, the ring's top band at the well's bottom reaches 820.1 to 1216.8 MHz over the nine points
 (≥ 800; `signoff run` of the ring configuration at c0ed1ec), but its stage nodes carry 127 to
 137 fF of wiring against the 100 fF budget (pending). The replica bias holds its swing reference to
@@ -116,12 +107,11 @@ all the set-up and the work:
 
 - `make`: netlists every leaf schematic (xschem, into `build/netlist/`), builds the logic for
   d_cosim (`make cosim`, Verilator through ngspice's vlnggen), runs the typical-corner lock and
-  phase step (`signoff sim signoff/ringpll.toml loop --corner tt`, about 40 to 60 minutes on one
-  core) and makes its plot (`doc/lock_tt.png`; `doc/tuning_tt.png` comes from the ring bench's tt
+  phase step (`signoff sim signoff/ringpll.toml loop --corner tt`, 31 CPU-minutes in the `.ci/run`
+  of 97928c3, with a time-out of 60) and makes its plot (`doc/lock_tt.png`; `doc/tuning_tt.png` comes from the ring bench's tt
   run, `make ring-run`).
-- `make test`: netlists, the drawn blocks' GDS (`make layout`, Magic in batch) and their
-  extractions with each device's fingers merged for simulation (`make extracted`), the project's
-  pytest cases, then three sign-offs (`signoff/ring.toml` and `signoff/replica_bias.toml`, each
+- `make test`: netlists, the drawn blocks' GDS (`make layout`) and their extractions with each
+  device's fingers merged (`make extracted`), the pytest cases, then three sign-offs (`signoff/ring.toml` and `signoff/replica_bias.toml`, each
   drawn block alone and extracted, and `signoff/ringpll.toml`, the whole IP), each followed by its
   CPU-minutes, by bench.
 
@@ -140,15 +130,15 @@ corners of `signoff/crossings.toml`) and `make logic` (the logic bench alone).
 
 | folder | what |
 |---|---|
-| `xschem/` | the leaf cells, one schematic and symbol each: `ldo`, `replica_bias` (with the swing loop), `ring` (three `delay_cell` stages, the cell's schematic beside it), `buf_d2s`, `div2_tspc`, `div_count`, `inbuf`, `pfd`, `lock_window`, `cp`, `loop_filter`; sizes explained beside the devices, estimated wire loads as marked capacitors (the delay cell's marked `lvs_ignore=open`, left out of the LVS netlist) |
+| `xschem/` | the leaf cells, one schematic and symbol each, with `delay_cell` beside `ring`; estimated wire loads are marked capacitors, left out of the LVS netlist (`lvs_ignore=open`) |
 | `layout/` | one Magic Tcl script a drawn block: `ring.tcl`, `replica_bias.tcl` (the kit's device generators placed in rows and wired in the script); `make layout` writes `build/layout/*.gds`; `reduce_parallel.py` merges an extraction's parallel fingers (`make extracted`) |
 | `spice/` | hand-written levels above the leaves: `vco` (ring, replica bias, buffer), `pll_analog` (the whole analog core, supply pins split by block) |
 | `benches/` | plain ngspice decks `ring`, `cp`, `ldo`, `div`, `lock_window`, `ring_top` (the drawn ring's top band), `node_caps.py` (its stage nodes' extracted wiring) and `replica` (the drawn replica bias's static hold); command benches `loop.py` (the transistor loop with the logic through d_cosim, lock and phase step), `spur.py`, `buffer.py` (duty under mismatch) |
 | `rtl/` | the control logic in SystemVerilog (`pll_ctrl`, `pll_count`) and its d_cosim wrapper |
 | `tb/` | the logic's self-checking bench around the real-number model (`python3 tb/run.py`) |
-| `model/` | the real-number model (`pll_analog_model.sv`), the loop equations (`loop.py`), the noise budget (`noise_budget.py`) and its measurements (`noise_meas.py`), the filter design (`filter_design.py`), the model bench (`bench.py`) and the phase-margin check of a fault (`check_pm.py`) |
-| `signoff/` | `ringpll.limits.toml`, `ring.limits.toml`, `replica_bias.limits.toml` (locked copies), `ringpll.toml` (cells, benches, the project's rows and faults), `ring.toml` and `replica_bias.toml` (the drawn blocks alone), `crossings.toml` (the crossing corners, for `signoff sim`), `pending` |
-| `tests/` | pytest cases of the project's own; `tests/cases/` inputs the project writes, `tests/fixtures/` figures typed in from a cited document (the thesis's 65 MHz phase-noise table); `tests/faults/` the fault patches, each a deliberate test bug |
+| `model/` | the real-number model (`pll_analog_model.sv`), loop equations (`loop.py`), noise budget (`noise_budget.py`, `noise_meas.py`), filter design, the model bench (`bench.py`) and `check_pm.py` |
+| `signoff/` | the locked `*.limits.toml`, `ringpll.toml` (cells, benches, the project's rows and faults), `ring.toml` and `replica_bias.toml` (the drawn blocks alone), `crossings.toml`, `pending` |
+| `tests/` | pytest cases; `cases/` inputs the project writes, `fixtures/` figures typed in from the thesis (its 65 MHz phase-noise table), `faults/` the fault patches |
 | `doc/` | `design_review.rst` (every finding with its test and result), `failures.md` (design failures: what, cause, fix), `logic.md` (the control logic's description), plots and their scripts (`doc/plots/`) |
 
 ### pll_analog ports

@@ -2412,6 +2412,14 @@ figure unchanged.
   figure as in 00f18fc's run but the duty samples' (47.74 to 50.83 %).
 - Open: the loop's run B at ss and ff (43 CPU-minutes, no step figure yet), the model bench's
   sensitivity branches (about half of its time), and the ring bench's 1840 simulated periods a point.
+- The `.ci/run` of 3f8b7d9 (the delay cell's loads at L 0.38, `make` and two loop runs beside it at
+  a load of up to 11 on the 8 cores): 386.2 CPU-minutes in 92 minutes (loop 100.6, model 90.5, duty
+  samples 59.2, ring 55.4, ring_top 39.6, spur 20.1). A bench cost about a fifth more than in the
+  quieter run of 313d3ba: the ring bench took 55.4 against 45.6 for the same steps, while the spur
+  bench, seeded with its band, took 20.1 against 31.8.
+- The `.ci/run` of 97928c3 (the ring configuration on the reduced extraction, nothing beside it):
+  280.0 CPU-minutes in 58.5 minutes (model 73.6, loop 70.2, ring 47.5, duty samples 46.9, spur 17.5,
+  ring_top 7.4). The whole loop at tt took 31.3 of them, over the plan's 30 a corner.
 
 ## Block bench run times
 
