@@ -240,8 +240,8 @@ module tb_pll;
       @(negedge ref_clk);
       ref_run = 0;                        // REF stays low from here: the next rising edge is missing
       t_stop = $realtime + TREF / 2;      // the first missing REF edge
-      // Whole FB cycles after REF's last edge: an FB edge count from the first missing rising edge
-      // would hang on the sign of the few picoseconds by which FB's edge there misses REF's.
+      // whole FB cycles from REF's last edge, since an edge count from the first missing REF edge
+      // turns on the few picoseconds by which FB's edge there misses REF's
       fbn = -1;
       while (!lol && fbn < 100) begin
         @(posedge fb_d);
