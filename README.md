@@ -42,12 +42,11 @@ schematics. The logic's flow and the datasheet are still to come.
 
 ## Results
 
-The figures come from a whole `.ci/run` of 3f8b7d9 on a clean clone on an 8-core machine (logs in
+The figures come from a whole `.ci/run` of 97928c3 on a clean clone on an 8-core machine (logs in
 `build/signoff/ring`, `replica_bias` and `ringpll` of that run), except where a figure names another
-run. Every configuration's verdict was SIGNOFF OPEN, with everything that failed on
-`signoff/pending`. The sign-offs take more CPU time than their budget of 200 CPU-minutes
-(`ci_cpu_budget`: 280.0 in the `.ci/run` of 97928c3). The run times of each revision are in
-`doc/failures.md`.
+run. The ring and the whole IP were SIGNOFF OPEN, with everything that failed on `signoff/pending`,
+and the replica bias SIGNOFF PASS. The sign-offs took 280.0 CPU-minutes against a budget of 200
+(`ci_cpu_budget`); the run times of each revision are in `doc/failures.md`.
 
 The ring's nine points (ring bench, schematic with the layout's wire loads, ideal 1.40 V rail; f in
 MHz at the ends of the well span, VRING − 0.20 to + 0.15 V; margins at the swing peaks; band_800
@@ -70,9 +69,7 @@ the drawn ring: the least f_high is 893.1 MHz (840) and the greatest f_low 363.5
 swing stays 17.1 to 22.8 % short of its target.
 
 The loop model at the nine points (model bench: bandwidth and phase margin over N = 8 to 16 after
-the trim, lock time from cold start, integrated jitter at 800 MHz, 12 kHz to 20 MHz). The lock
-times are from the `.ci/run` of 97928c3, whose model holds its divider at the load while CP_EN is
-low as div_count does; its bandwidths, phase margins and jitter were the same as the sign-off's:
+the trim, lock time from cold start, integrated jitter at 800 MHz, 12 kHz to 20 MHz):
 
 | corner | °C | bandwidth MHz | phase margin ° | lock time µs | jitter ps | largest jitter lines ps |
 |---|---|---|---|---|---|---|

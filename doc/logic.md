@@ -12,11 +12,11 @@ so. Its flow (OpenROAD) is not built yet.
 
 As built, the band search and the gain trim count PS (the output divided by 4 in transistors) on
 both of its edges, not FB; the trim's window is W = ceil(TRIM_NW / N) reference cycles, so that
-icp = K1 N W / (count difference) keeps Icp |Kvco| / N constant (DR7). With the six-bit ring's
-|Kvco|/f of 0.32 to 0.52 per volt, a count difference of 40 at every corner would need
-TRIM_NW >= 2066 and a lock time of 20.9 us or more at N = 8; TRIM_NW is 1664 (count difference
-41 at tt, 32 expected at 0.32 per volt) and the conflict is open (doc/failures.md, "Loop model and
-model bench, second pass").
+icp = K1 N W / (count difference) keeps Icp |Kvco| / N constant (DR7). At the least |Kvco|/f of
+0.32 per volt taken in the model bench's second pass (doc/failures.md, M5), a count difference of 40
+at every corner would need TRIM_NW >= 2066 and a lock time of 20.9 us or more at N = 8. TRIM_NW is
+1664, and the count difference reads 31 to 52 over the nine points, 40 to 42 at tt 27 °C (model
+bench of the `.ci/run` of 97928c3), so the conflict is open.
 
 ## Clocks and domains
 
@@ -29,17 +29,17 @@ model bench, second pass").
   frequency (top band, well at the bottom of its span, every point of the nine-point table) divided
   by the lowest ratio that the search or trim counts at, with 10% margin. That clock, not the 20 ns of
   FB in lock, is the period of the FB domain in the SDC, and the gate-level simulation drives FB at
-  that rate with the routed delays. The figure is taken from the ring bench's nine-point run; until
-  the ring covers all nine points it is the highest frequency measured so far: 1969 MHz (ff 125 °C,
-  top band, well at the bottom of its span; the sign-off run on commit 08022e5), so FB at N = 8 runs
-  at up to 246 MHz (4.1 ns) and the ÷2 output at up to 985 MHz (1.0 ns), against FB's 20 ns in lock.
+  that rate with the routed delays. The ring bench's nine points give 1376.8 MHz at most (ff −40 °C,
+  top band, well at the bottom of its span; the `.ci/run` of 97928c3), so FB at N = 8 runs at up to
+  172 MHz (5.8 ns) and the ÷2 output at up to 688 MHz (1.45 ns), against FB's 20 ns in lock. The
+  RTL's comments still carry the 1969 MHz of an earlier ring, a wider bound.
 
 ## Start-up sequence
 
 | step | budget |
 |---|---|
 | reset: middle preset, pump off (DR9); regulator on, wait | 2.5 µs |
-| bias on, wait | 1.0 µs |
+| bias on, wait | 1.5 µs |
 | band search at the middle preset, binary over the band bits, 0.3 µs settle + count each | 5.0 µs |
 | gain trim: counts at the low and high presets, then icp = K / Δcount (DR7), clamped, saturation flagged | 3.5 µs |
 | release: preset none, pump on | 0 |
