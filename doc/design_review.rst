@@ -1,16 +1,16 @@
 Design review: every finding, its test and its result
 =====================================================
 
-One table for every finding of the design review (DR1 to DR44: the review of the plan, the second
-revision from the first closed loop's measurements, the reviews of its fixes, and the third round on
-the drawn ring and the noise budget) and for the three
-cases of the second review of the plan. Each row names the test or run that answers the finding, its
-result and its status. No limit of the specification was eased.
+One table for every finding of the design review (DR1 to DR55: the review of the plan, the second
+revision from the first closed loop's measurements, the reviews of its fixes, the third round on the
+drawn ring and the noise budget, and the fourth round on the third revision as built with a reading
+of its fixes) and for the three cases of the second review of the plan. Each row names the test or
+run that answers the finding, its result and its status. No limit of the specification was eased.
 
-Unless a row says otherwise, its figures come from the sign-off run named in the README's section
-"Results" (``.ci/run`` on a clean clone, schematic netlists with estimated wire loads; the ring and
-the replica bias are drawn and judged extracted in their own configurations, not yet in the loop).
-Figures from design runs name their run. "Pending" rows are on ``signoff/pending``.
+Unless a row says otherwise, its figures come from the ``.ci/run`` of 97928c3 on a clean clone,
+which simulates schematic netlists with estimated wire loads in the whole IP's configuration and
+judges the ring and the replica bias extracted in their own configurations. Figures from design runs
+name their run. "Pending" rows are on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -26,36 +26,37 @@ Figures from design runs name their run. "Pending" rows are on ``signoff/pending
        ``ring_pair_saturation``, ``ring_load_overdrive``
      - lvt loads; VSW is now the Vsg of an lvt load unit at VSW/R (not an NMOS pair replica: the
        frequency spread over the nine points fell from 2.3x to 1.5x); the pair's margin is checked
-       at the swing peaks instead. VSW 0.60 to 1.02 V over the nine points; load overdrive at the well's top 0.39 to 0.53 V; the pair's vds - vdsat at the swing peaks 0.18 V or more (drain switch included); f_high 797 MHz at ss 125 C, f_low 446 and 499 MHz at ff 27 and 125 C
-     - partly met: pair and overdrive rows met; range rows pending
+       at the swing peaks instead. VSW 0.54 to 1.00 V over the nine points; load overdrive at the well's top 0.39 to 0.52 V; the pair's vds - vdsat at the swing peaks 0.18 V or more (drain switch included); least f_high 893.1 MHz (ss 125 C), greatest f_low 363.5 MHz (ff 125 C)
+     - met (pair, overdrive and range rows)
    * - DR2 band plan and the dividers at over-speed
-     - nine-point ring table (six bits, n0 = 20); div bench ``f_div2_max_mhz``,
+     - nine-point ring table (six bits, n0 = 15); div bench ``f_div2_max_mhz``,
        ``f_count_max_mhz``; the model's band search on the measured table
-     - six bits, n0 = 20: every point covers 800 MHz but ss 125 C (797 MHz) and 400 MHz but ff 27 and 125 C; band step 3.4 to 4.3 % at seven points (6.0 % at tt -40 C and 7.5 % at ss -40 C, read before the swing loop settles); the dividers as in the first loop (div bench); the model's search on the measured table
-     - open (range_low, range_high, band_overlap pending)
+     - six bits, n0 = 15: every point covers 800 MHz (least f_high 893.1 MHz, ss 125 C) and 400 MHz (greatest f_low 363.5 MHz, ff 125 C); band step 4.9 to 6.9 %, least overlap 5.78 % (ff 27 C); the dividers as in the first loop (div bench); the model's search on the measured table
+     - met (range_low, range_high, band_overlap)
    * - DR3 Kvco several times the plan's
      - ring bench ``kappa_800_per_v`` and ``kappa_b*_per_v`` at every point; loop bench
        ``kappa_per_v``
-     - |Kvco|/f at the band nearest 800 MHz is 0.32 to 0.52 per volt over the nine points (ring
-       bench runs of 2026-12-22, see the README); the filter and pump were resized from it
-       (R 2.6 kOhm, C1 228 pF, C2 11.4 pF; Icp R 10 mV a code)
+     - \|Kvco\|/f at the band nearest 800 MHz is 0.33 to 0.47 per volt over the nine points; the
+       filter and pump were resized from the ring bench runs of 2026-12-22 (0.32 to 0.52 per volt)
+       to R 2.6 kOhm, C1 228 pF, C2 11.4 pF and Icp R 10 mV a code
      - met (filter resized); the noise budget's resistor term (4kTR through the filter's divider,
        the well path and the loop, with the measured Kvco) is 0.37 to 0.76 ps over the nine points
        (signoff sim of the model bench at 20223f6), against the plan's 4 ps
    * - DR4 the well's own capacitance
      - ring bench ``well_cap_pf_*``; model bench ``cwell``; the model adds it
-     - 1.9 to 2.2 pF with the six-bit ring. C2 = 11.4 pF is 5.2x, not 10x: the phase margin is kept
-       by a larger C1 instead (model/filter_design.py: worst 55.9 degrees over the R, C and trim
-       corners with the well included)
-     - open as written (C2 under 10x the well); the margin is judged by the row phase_margin
+     - 1.07 to 1.45 pF with the six-bit ring. C2 = 11.4 pF is 7.8 to 10.6 times it, not 10 times
+       at every point, and the phase margin is kept by a larger C1 instead (model/filter_design.py:
+       worst 55.9 degrees over the R, C and trim corners with the well included)
+     - open: C2 is not raised to 10 times the well's capacitance at every point; the margin is
+       judged by the row phase_margin, met
    * - DR5 phase-margin budget
      - model bench: the loop gain with the well, Tref/2 and the swing loop's measured pole at every
        corner, temperature and ratio; cp bench ``icp_r_v``
-     - phase margin 58.0 to 62.3 deg where the model prints it (tt -40 and 27 C, ss -40 and 27 C); where only some ratios compute, 52.4 deg at tt 125 C and 53.4 deg at ff 125 C (the swing loop's measured pole costs about 5 deg); Icp R 0.374 to 0.375 V at code 36 at every point (pump bench)
-     - Icp R tracking met; phase margin pending at tt 125 C and ff
+     - least phase margin over the ratios 58.5 to 60.3 deg at the nine points, the swing loop's measured pole included; Icp R 0.374 to 0.375 V at code 36 at every point (pump bench)
+     - met (Icp R tracking, phase_margin)
    * - DR6 gain-trim resolution
      - logic bench (``cold*`` tests: trim count difference ``dcount_n*``); model bench ``dcount``
-     - count difference 41 at tt 27 C; about 32 expected at the least |Kvco|/f (0.32 per volt), under 40; 47 to 79 in the logic bench's model runs at kappa 0.48 to 0.9
+     - count difference 31 to 52 over the nine points and the five ratios (40 to 42 at tt 27 C, 31 to 35 at ff 27 C); 47 to 79 in the logic bench's model runs at kappa 0.48 to 0.9
      - open (trim_count_difference pending)
    * - DR7 counts of FB, not of the VCO
      - logic bench ``dr7``: FB locked 10,000 windows with its phase swept +-1 ns; Icp Kvco / N at
@@ -75,37 +76,35 @@ Figures from design runs name their run. "Pending" rows are on ``signoff/pending
      - cp bench over 1.20 to 1.55 V at nine points (rows ``cp_mismatch``, ``cp_side_dev``); the loop
        at ss with the lock point at VRING - 0.1 V (``make dr10``)
      - cp_mismatch 0.49 to 1.46 % and cp_side_dev 0.08 to 0.85 % over 1.20 to 1.55 V at the nine points (sign-off run of c9f2bea); ``make dr10`` (2026-12-22): at ss 125 C no band reaches 800 MHz above VRING - 0.19 V, so the bench chose band 63 as the ss loop does, and the loop locked at WELL = VRING - 0.20 V, the span's bottom (LOCK 2.94 us); the lock point at VRING - 0.1 V is out of the ring's reach at ss (range_high)
-     - pump met; the run made; the low lock point out of reach with the ring's range (range_high pending)
+     - met (pump, range_high); ``make dr10`` not made again on the present ring
    * - DR11 regulator dropout
      - ldo bench at every corner with 6 mA (rows ``ldo_regulation``, ``ldo_dropout``)
-     - VRING within 0.65 % from 0.2 to 6 mA at every corner, 0.31 V of headroom at ss with 6 mA, phase margin 80 degrees or more (ldo bench)
+     - VRING within 0.65 % from 0.2 to 6 mA at every corner, 0.31 V of headroom at ss with 6 mA, phase margin 61.7 to 62.3 deg (ldo bench)
      - met
    * - DR12 ring current
      - loop bench power split by block; ring bench ``i_ring_800_ma`` (row ``ring_current``)
-     - 7.95 mW at tt and 800 MHz (loop bench, over the 40 cycles before the step); ring current at the band nearest 800 MHz 2.22 to 3.33 mA (over 3.0 at tt -40/27 C and at ss)
-     - power met; ring_current pending
+     - 6.83 mW at tt and 800 MHz (loop bench, over the 40 cycles before the step); ring current at the band nearest 800 MHz 1.73 to 2.76 mA
+     - met (power, ring_current)
    * - DR13 replica bias and swing reference in the jitter budget
      - model bench noise runs (``model/noise_meas.py``): ``.noise`` of VBN and VBP with the swing
        loop's integrator at its running value, df/dVBN and df/dVBP from steps on the running ring
        (early and settled, joined by the swing loop's time constant), into ``model/noise_budget.py``
        as lines of their own
-     - signoff sim of the model bench at 20223f6, nine points: VBN 0.5 to 26.3 ps, VBP 0.9 to 5.9 ps;
-       at tt 27 C df/dVBP -1.41 GHz/V (4.1 times the well's), df/dVBN -579 MHz/V early and -113
-       settled (the swing loop takes out most of VBN's noise below about 27 MHz): 2.0 and 1.3 ps.
-       At -40 C VBN's line is 15.5 ps (tt) and 26.3 ps (ss), where the settled sensitivity reads
-       with the opposite sign to the early one. The swing loop's detectors are not in the budget
-       yet
-     - built; the jitter row is missed at -40 C and ff 125 C (pending ``jitter``,
+     - nine points: VBN 0.36 to 9.15 ps (the largest at ff 125 C, where df/dVBN reads -2.28 GHz/V
+       early), VBP 1.86 to 4.48 ps; at tt 27 C df/dVBP -1.61 GHz/V settled and df/dVBN +353 MHz/V
+       early and +28 settled give 3.76 and 1.20 ps. The swing loop's detectors are not in the
+       budget yet
+     - built; the jitter row is missed at -40 C, ss 27 C and ff 125 C (pending ``jitter``,
        ``noise_budget_sources``)
    * - DR14 the ring never reaches its set swing
      - the swing loop (replica bias); ring bench: swing of every band at five well points, VSET,
        margins at the swing peaks; three recorded attempts (doc/failures.md)
-     - the swing loop holds the swing within 20.8 to 41.0 % of VSET (ring bench, nine points) after five recorded attempts; the analysis is in doc/failures.md
+     - the swing loop holds the swing within 17.1 to 22.8 % of VSET (ring bench, nine points) after five recorded attempts; the analysis is in doc/failures.md
      - pending (row swing), out of reach in this revision
    * - DR15 a fixed pair couples the low bands
      - the pair split into the band's segments, each switched at drain and tail; ring bench band 0
        and top band at the nine points
-     - band 0 oscillates at every point (f_low 219 to 499 MHz); its swing is inside the same 20.8 to 41.0 % as the top band's
+     - band 0 oscillates at every point (f_low 170.6 to 363.5 MHz); its swing is inside the same 17.1 to 22.8 % as the top band's
      - met (the low bands oscillate); swing: see DR14
    * - DR16 the lock run ends on the loop's slow tail
      - filter resized (fz 268 kHz at tt, fc/fz 4.4); band step from the nine-point table; release
@@ -160,8 +159,8 @@ Figures from design runs name their run. "Pending" rows are on ``signoff/pending
      - met
    * - DR26 a buffer on REF alone shifts the lock point
      - equal ``inbuf`` cells on REF and FB with equal loads; loop bench phase error at the pins
-     - mean edge error at the pins over the judged 40 cycles: -19.2 ps at tt, +23.2 ps at ss, +19.4 ps at ff (sign-off run of c9f2bea); at ss part of it is the loop's slow tail (the error still drifting)
-     - open (20 ps asked: met at tt and ff, 23.2 ps at ss)
+     - mean edge error at the pins over the judged 40 cycles: +38.02 ps at tt, -42.84 ps at ss and -11.25 ps at ff (run A at ss and ff); the error still drifts on the loop's slow tail where it is read
+     - open (20 ps asked: missed at tt and ss, met at ff; ``dr26_offset`` pending)
    * - DR27 an off segment switched at its tail stays on the nodes
      - each segment switched at its drain and its tail; the drain switch's drop counted in
        ``pair_vds_margin_min_v``
@@ -175,17 +174,19 @@ Figures from design runs name their run. "Pending" rows are on ``signoff/pending
    * - DR29 a peak detector reads low by its conduction angle
      - replica followers at K = 5 times the current (a PTAT offset n Ut ln K); ring bench
        ``det_err`` at the bands nearest 400 MHz and 2 GHz
-     - the detectors' largest error 13.1 to 21.3 % of VSET over the nine points (ring bench det_err_max_pct)
-     - open (3 % asked); part of the swing row
+     - the detectors' largest error 9.0 to 14.1 % of VSET over the nine points (ring bench det_err_max_pct)
+     - open: the detectors' error is not brought within the 3 % asked; no row reads it alone, and the
+       swing row that carries it is pending
    * - DR30 a frozen trim neither holds the swing nor keeps the lock point
      - a continuous loop (no frozen trim); model bench: the swing loop's pole and share of the
        well's gain at each corner
-     - the swing loop's share of the well's gain and its pole are measured at each point by the model bench (tt 27 C: negligible; ff 125 C: 0.8 at 10 to 12 MHz) and enter the loop equations
-     - built; its cost in phase margin at ff 125 C is open (phase_margin)
+     - the swing loop's share of the well's gain and its pole are measured at each point by the model bench (tt 27 C: -0.094 of the gain at 52 MHz; ff 125 C: 0.43 at 56 MHz) and enter the loop equations
+     - met (phase_margin at the nine points, the swing loop's pole included)
    * - DR31 the actuator's gain must stay flat
      - the ring's tails take 0.5 to 3 times the replica's unit current through a mirror ratio
      - built; the loop's step response at the end bands was not run separately
-     - partly tested (model bench's well-path measure at the top band only)
+     - open: the loop's step response at the end bands is not run; the model bench measures the well
+       path at the top band only
    * - DR32 an off band segment is not off
      - each segment's VBP-gated loads switch their gate to VRING with the band bit
        (``xschem/delay_cell.sch``); ring bench at ff 125 C, band 0 at the well's top
@@ -206,8 +207,8 @@ Figures from design runs name their run. "Pending" rows are on ``signoff/pending
      - the delay cell's wire loads at the layout's budget (100 fF a stage node, OUTP and OUTN no
        more); a lighter unit (loads L 0.35 W 0.7, since R8 L 0.38, drain switches W 0.7, pair
        W 0.84, n0 = 15); ring bench at the nine points
-     - least f_high 868.3 MHz (ss 125 C), greatest f_low 385.6 MHz (ff 125 C), ring current at
-       800 MHz 1.57 to 2.59 mA (signoff sim ``k1_*``); the shorter load's flicker current 2.0 to
+     - with the loads at L 0.38 least f_high 893.1 MHz (ss 125 C), greatest f_low 363.5 MHz
+       (ff 125 C), ring current at 800 MHz 1.73 to 2.76 mA; the shorter load's flicker current 2.0 to
        3.2 dB above the old one's from 1 MHz to 1 kHz (scratch ``.noise`` at 12 uA, tt 27 C)
      - met on the schematic at both ends once the loads went to L 0.38 (DR44); the drawn ring is
        the next issue's
@@ -253,8 +254,9 @@ Figures from design runs name their run. "Pending" rows are on ``signoff/pending
        and the loop's band search seeded; the model bench's second look found no cut that keeps
        jitter_ps within its 0.03 ps resolution. The ``.ci/run`` of 3f8b7d9, at a load of up to 11
        on 8 cores: 386.2 CPU-minutes in 92 minutes (loop 100.6, model 90.5, duty 59.2, ring 55.4,
-       ring_top 39.6, spur 20.1)
-     - open: printed, 386.2 CPU-minutes against 200 (``ci_cpu_budget``)
+       ring_top 39.6, spur 20.1). The quiet ``.ci/run`` of 97928c3: 280.0 CPU-minutes in 58.5
+       minutes (model 73.6, loop 70.2, ring 47.5, duty 46.9, spur 17.5, ring_top 7.4)
+     - open: printed, 280.0 CPU-minutes against 200 (``ci_cpu_budget``)
    * - DR39 at power-up the loop releases before the ring runs
      - make dr9 at tt, ss -40 C and ff
      - not built in this revision
@@ -278,7 +280,7 @@ Figures from design runs name their run. "Pending" rows are on ``signoff/pending
      - the settled response's pole 44.1 to 162.6 MHz over the nine points with the loads at L 0.38
        (``.ci/run`` of 3f8b7d9), 44.2 to 121.5 MHz at L 0.35 with the 8-unit tail diode, 32.5 to
        55.6 MHz before it (swing_step runs ``ss_vbn8_*``, ``ss_base_*``); the model's pole at tt
-       27 C 0.096 of the gain at 83 MHz (was 0.196 at 27 MHz)
+       27 C -0.094 of the gain at 52 MHz (was 0.196 at 27 MHz)
      - met at the nine points
    * - DR43 the two-run form alone does not bring CI within budget
      - the two-run form at ss and ff keeps the detector, pump, filter and well in transistors
@@ -287,7 +289,7 @@ Figures from design runs name their run. "Pending" rows are on ``signoff/pending
        whole); the transistor run from lock shows the right count and sign but no step figures
        yet; with the pump biased before its release and REF at the detector's balance offset it
        read 12.3 % at ff on the loads at L 0.35 (scratch run ``l_ff_pump``), none on the present
-       loads; the bench took 24.9 and 30.4 CPU-minutes at ss and ff
+       loads; the bench took 17.1 and 21.8 CPU-minutes at ss and ff
      - partly met (``model_agreement`` at ss and ff, ``ci_cpu_budget`` pending)
    * - DR44 a single range ratio passes rings that miss
      - the extremes of the nine-point table against 840 and 380 MHz
@@ -296,6 +298,52 @@ Figures from design runs name their run. "Pending" rows are on ``signoff/pending
        (ring bench of the ``.ci/run`` of 3f8b7d9); at L 0.35 898.7, 391.7 and 5.28 (``.ci/run`` of
        00f18fc), and n0 = 14 373.2 MHz with 4.75 % (``doc/failures.md``, R8)
      - met on the schematic
+   * - DR45 the swing sits above VSET, more at higher frequency
+     - ring bench ``swing`` row at the nine points
+     - worst departure from VSET 17.1 to 22.8 %; the detectors' shared bias, scaled with the band,
+       not built
+     - pending (``ringpll:spec:swing``, ``dr45_dr51_detector_bias``)
+   * - DR46 the width-specific poly resistors are noiseless in ngspice
+     - a known resistor's noise read back, the operating point printed with and without
+     - not built
+     - pending (``dr46_dr54_resistor_noise``)
+   * - DR47 the regulator's noise is mainly its error amplifier's devices
+     - VRING line of the noise budget at the nine points, against 3 ps
+     - 1.5 to 13.8 ps (8.90 ps at tt 27 C)
+     - pending (``vring_noise``)
+   * - DR48 a met row went back to pending
+     - ``model_agreement`` at tt, ss and ff
+     - 12.3 % at tt from the whole loop, met; no figure at ss and ff from run B
+     - pending (``ringpll:spec:model_agreement``)
+   * - DR49 VBP's line is the follower's flicker
+     - VBP line of the noise budget at the nine points
+     - 1.86 to 4.48 ps; the check by device and MF and MFR scaled together not built
+     - pending (``dr49_dr52_vbp_follower``)
+   * - DR50 the CPU budget, three attempts on
+     - the CPU and wall time that CI prints
+     - 280.0 CPU-minutes against 200, in 58.5 minutes of wall time
+     - pending (``ci_cpu_budget``)
+   * - DR51 the ring's detectors scaled alone make DR45 worse
+     - detector error at bands 0 and 63 and the swing step at both, nine points
+     - not built
+     - pending (``dr45_dr51_detector_bias``)
+   * - DR52 the follower misread; an RC after it breaks power-up
+     - VBP line, ``vbp_band_change`` at tt and ss -40 C, ``make dr9``
+     - not built
+     - pending (``dr49_dr52_vbp_follower``)
+   * - DR53 the run-time rule does not make landings land
+     - time-outs, run times
+     - time-outs at most 60 minutes; wall 58.5 minutes (45 asked); whole loop at tt 31.3
+       CPU-minutes (30 asked), kept as run B lacks a step figure
+     - pending (``dr53_run_time``)
+   * - DR54 DR46's generic model moves the noise deck's operating point
+     - VSW, VSET, VBN and VBP with and without the added noise, within 0.1 mV
+     - not built
+     - pending (``dr46_dr54_resistor_noise``)
+   * - DR55 nothing bounds or filters VREF
+     - VRING line with VREF's part printed; ldo bench settling from EN
+     - no VREF filter; VREF is ideal in the benches
+     - pending (``dr55_vref_filter``)
    * - Case 1 (second review): LOCK stays high while the loop slips
      - logic bench ``dr19_slip``
      - LOL 7 cycles after the slip began
